@@ -1,0 +1,5 @@
+* case: L = 0.16 um, just past L = 0.15 um; MMN0 must be refused.
+.SUBCKT l_0p16 A Y VGND VNB VPB VPWR
+MMP0 Y A VPWR VPB pfet_01v8_hvt m=1 w=0.42 l=0.15 mult=1
+MMN0 Y A VGND VNB nfet_01v8 m=1 w=0.42 l=0.16 mult=1
+.ENDS

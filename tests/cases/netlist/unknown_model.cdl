@@ -1,0 +1,5 @@
+* case: model pfet_01v8 (not pfet_01v8_hvt), not one of the two models prstk reads; must fail.
+.SUBCKT unknown_model A Y VGND VNB VPB VPWR
+MMP0 Y A VPWR VPB pfet_01v8 m=1 w=0.42 l=0.15 mult=1
+MMN0 Y A VGND VNB nfet_01v8 m=1 w=0.42 l=0.15 mult=1
+.ENDS

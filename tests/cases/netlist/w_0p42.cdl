@@ -1,0 +1,5 @@
+* case: W = 0.42 um, exactly the limit; accepted.
+.SUBCKT w_0p42 A Y VGND VNB VPB VPWR
+MMP0 Y A VPWR VPB pfet_01v8_hvt m=1 w=0.42 l=0.15 mult=1
+MMNA0 Y A VGND VNB nfet_01v8 m=1 w=0.42 l=0.15 mult=1
+.ENDS

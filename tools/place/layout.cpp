@@ -1,0 +1,876 @@
+// prstk: draws a placed cell and routes it. See layout.hpp.
+#include "place/layout.hpp"
+
+#include <algorithm>
+#include <cstdlib>
+#include <fstream>
+#include <cmath>
+#include <functional>
+#include <queue>
+#include <set>
+#include <sstream>
+#include <tuple>
+
+namespace prstk {
+
+const char* magic_name(Layer l) {
+    switch (l) {
+        case Layer::nwell: return "nwell";
+        case Layer::pwell: return "pwell";
+        case Layer::nchan: return "scnmos";
+        case Layer::pchan: return "scpmoshvt";
+        case Layer::ndiff: return "ndiff";
+        case Layer::pdiff: return "pdiff";
+        case Layer::ndiffc: return "ndiffc";
+        case Layer::pdiffc: return "pdiffc";
+        case Layer::poly: return "poly";
+        case Layer::polycont: return "polycont";
+        case Layer::li: return "locali";
+        case Layer::mcon: return "viali";
+        case Layer::m1: return "metal1";
+    }
+    return "?";
+}
+
+namespace {
+
+long gap(long a0, long a1, long b0, long b1) { return std::max(0L, std::max(b0 - a1, a0 - b1)); }
+long overlap(long a0, long a1, long b0, long b1) { return std::min(a1, b1) - std::max(a0, b0); }
+
+// Two rects of one layer keep `space` apart unless they are one piece of one net
+// (overlapping, or abutting along an edge).
+bool clash(const Rect& a, const std::string& na, const Rect& b, const std::string& nb, long space) {
+    long dx = gap(a.x0, a.x1, b.x0, b.x1);
+    long dy = gap(a.y0, a.y1, b.y0, b.y1);
+    if (dx >= space || dy >= space) return false;
+    if (na == nb && !na.empty()) {
+        long ox = overlap(a.x0, a.x1, b.x0, b.x1);
+        long oy = overlap(a.y0, a.y1, b.y0, b.y1);
+        if (ox >= 0 && oy >= 0 && (ox > 0 || oy > 0)) return false;  // overlap or abut along an edge
+    }
+    return true;
+}
+
+std::vector<Rect> subtract(const std::vector<Rect>& from, const std::vector<Rect>& cut) {
+    std::vector<Rect> cur = from;
+    for (const Rect& c : cut) {
+        std::vector<Rect> next;
+        for (const Rect& a : cur) {
+            if (c.x0 >= a.x1 || c.x1 <= a.x0 || c.y0 >= a.y1 || c.y1 <= a.y0) {
+                next.push_back(a);
+                continue;
+            }
+            if (c.y0 > a.y0) next.push_back({a.x0, a.y0, a.x1, c.y0});
+            if (c.y1 < a.y1) next.push_back({a.x0, c.y1, a.x1, a.y1});
+            long y0 = std::max(a.y0, c.y0), y1 = std::min(a.y1, c.y1);
+            if (c.x0 > a.x0) next.push_back({a.x0, y0, c.x0, y1});
+            if (c.x1 < a.x1) next.push_back({c.x1, y0, a.x1, y1});
+        }
+        cur.swap(next);
+    }
+    return cur;
+}
+
+struct Terminal {
+    std::string net;
+    int group = 0;  // terminals already joined by drawn metal share a group
+    std::vector<int> nodes;
+};
+
+class Drawer {
+public:
+    Drawer(const Subckt& c, const Tech& t, const Placement& p) : cell(c), tech(t), pl(p) {}
+
+    Layout run() {
+        setup();
+        for (int r = 0; r < 2; ++r) draw_row(r);
+        draw_rails_and_wells();
+        route_all();
+        self_check();
+        label_pins();
+        out.cell = cell.name;
+        out.width = W;
+        out.height = H;
+        return out;
+    }
+
+private:
+    const Subckt& cell;
+    const Tech& tech;
+    const Placement& pl;
+    Layout out;
+    long W = 0, H = 0, row = 0, x0 = 0, step = 0;
+    int nh = 0, nk = 0;
+    std::vector<Terminal> terms;
+    std::map<std::string, int> rail_group;  // VGND / VPWR -> group id of the rail
+    int next_group = 0;
+    std::map<std::string, Rect> pin_rect;   // a li1 rect for each signal port's label
+    long yc_row[2] = {0, 0};
+
+    long R(const char* n) const { return tech.r(n); }
+    long T(const char* n) const { return tech.t(n); }
+
+    long xg(int c) const {
+        return x0 + T("edge_diff_nm") + R("licon.5a") + R("licon.1") + R("licon.11") + R("poly.1a") / 2 +
+               T("gate_pitch_nm") * c;
+    }
+    long xh(int h) const { return x0 + T("edge_diff_nm") + R("licon.5a") + R("licon.1") / 2 + h * (T("gate_pitch_nm") / 2); }
+    // row-local rect to cell rect
+    Rect at(int r, long xa, long ya, long xb, long yb) const {
+        if (r == 0) return {xa, ya, xb, yb};
+        return {xa, H - yb, xb, H - ya};
+    }
+    void add(Layer l, const Rect& rc, const std::string& net = "") {
+        if (rc.x1 <= rc.x0 || rc.y1 <= rc.y0) throw Error("draw: empty rect on " + std::string(magic_name(l)));
+        out.shapes.push_back({l, rc, net});
+    }
+
+    void setup() {
+        row = T("row_nm");
+        H = 2 * row;
+        W = static_cast<long>(pl.sites) * T("site_nm");
+        long least = least_width_nm(tech, pl.cols);
+        if (least > W) throw Error("draw: " + std::to_string(pl.cols) + " gate columns do not fit " +
+                                   std::to_string(pl.sites) + " sites");
+        x0 = ((W - least) / 2) / 5 * 5;
+        step = T("route_step_y_nm");
+        nh = 2 * pl.cols + 1;
+        nk = static_cast<int>(H / step) + 1;
+        if (H % step) throw Error("draw: route_step_y_nm does not divide the cell height");
+        if ((T("gate_pitch_nm") / 2) * 2 != T("gate_pitch_nm")) throw Error("draw: odd gate pitch");
+    }
+
+    int node(int layer, int h, int k) const { return (layer * nk + k) * nh + h; }
+    long nx(int h) const { return xh(h); }
+    long ny(int k) const { return k * step; }
+
+    // terminal nodes: li1 nodes whose 170 nm square lies inside rect `rc`
+    std::vector<int> li_nodes_in(const Rect& rc) const {
+        std::vector<int> v;
+        long hw = R("li.1") / 2;
+        for (int h = 0; h < nh; ++h)
+            for (int k = 0; k < nk; ++k) {
+                long x = nx(h), y = ny(k);
+                if (x - hw >= rc.x0 && x + hw <= rc.x1 && y - hw >= rc.y0 && y + hw <= rc.y1) v.push_back(node(0, h, k));
+            }
+        return v;
+    }
+
+    int net_uses(const std::string& net) const {  // gate uses + port
+        int n = 0;
+        for (const Device& d : cell.devices) n += d.g == net;
+        for (const std::string& p : cell.ports) n += p == net;
+        return n;
+    }
+
+    void draw_row(int r) {
+        std::vector<const PlacedFinger*> nf, pf;
+        for (const PlacedFinger& f : pl.fingers)
+            if (f.row == r) (f.nfet ? nf : pf).push_back(&f);
+        if (nf.empty() && pf.empty()) return;
+        auto bycol = [](const PlacedFinger* a, const PlacedFinger* b) { return a->col < b->col; };
+        std::sort(nf.begin(), nf.end(), bycol);
+        std::sort(pf.begin(), pf.end(), bycol);
+        long nmax = 0, pmax = 0;
+        for (auto* f : nf) nmax = std::max(nmax, f->w_nm);
+        for (auto* f : pf) pmax = std::max(pmax, f->w_nm);
+        const long a = T("ndiff_from_rail_nm");           // nfet diffusion bottom (row-local)
+        const long b = row - T("pdiff_from_rail_nm");      // pfet diffusion top
+        const long lc = R("licon.1"), hl = lc / 2;
+        long lo = a + nmax + R("licon.14") + hl;
+        long hi = b - pmax - R("licon.9+psdm.5a") - hl;
+        if (lo > hi) throw RouteError("draw: row " + std::to_string(r) + " has no room for a poly licon");
+        long yc = ((lo + hi) / 2) / 5 * 5;
+        if (lo <= T("poly_licon_y_nm") && T("poly_licon_y_nm") <= hi) yc = T("poly_licon_y_nm");
+        yc_row[r] = yc;
+        const long pad_lo = yc - hl - R("li.5"), pad_hi = yc + hl + R("li.5");  // li1 over the poly licon
+
+        // count diffusion regions a net appears in (contact columns)
+        std::map<std::string, int> regions;
+        auto strips = [&](std::vector<const PlacedFinger*>& fs) {
+            std::vector<std::vector<const PlacedFinger*>> runs;
+            for (auto* f : fs) {
+                bool joins = !runs.empty() && (runs.back().back()->col + 1 == f->col ||
+                                               (runs.back().back()->col + 2 == f->col &&
+                                                runs.back().back()->right() == f->left()));
+                if (!joins) runs.push_back({});
+                runs.back().push_back(f);
+            }
+            return runs;
+        };
+        auto nruns = strips(nf), pruns = strips(pf);
+        std::map<std::string, int>& reg = regions;
+        auto count_regions = [&](const std::vector<std::vector<const PlacedFinger*>>& runs) {
+            for (auto& run : runs) {
+                reg[run.front()->left()]++;
+                for (auto* f : run) reg[f->right()]++;
+            }
+        };
+        // a net's diffusion regions over the whole cell
+        static std::map<std::string, int> all_regions;
+        if (r == 0) {
+            all_regions.clear();
+            for (int rr = 0; rr < 2; ++rr) {
+                std::vector<const PlacedFinger*> n2, p2;
+                for (const PlacedFinger& f : pl.fingers)
+                    if (f.row == rr) (f.nfet ? n2 : p2).push_back(&f);
+                std::sort(n2.begin(), n2.end(), bycol);
+                std::sort(p2.begin(), p2.end(), bycol);
+                reg.clear();
+                count_regions(strips(n2));
+                count_regions(strips(p2));
+                for (auto& [k, v] : reg) all_regions[k] += v;
+            }
+        }
+
+        auto draw_strip = [&](const std::vector<const PlacedFinger*>& run, bool n) {
+            Layer diff = n ? Layer::ndiff : Layer::pdiff;
+            Layer chan = n ? Layer::nchan : Layer::pchan;
+            Layer cont = n ? Layer::ndiffc : Layer::pdiffc;
+            auto span = [&](long w) { return n ? std::make_pair(a, a + w) : std::make_pair(b - w, b); };
+            const long encl = R("licon.5a"), gl = R("poly.1a") / 2, pst = R("poly.4");
+            for (auto* f : run) {
+                auto [y0, y1] = span(f->w_nm);
+                add(chan, at(r, xg(f->col) - gl, y0, xg(f->col) + gl, y1));
+            }
+            for (size_t q = 0; q <= run.size(); ++q) {
+                const PlacedFinger* L = q > 0 ? run[q - 1] : nullptr;
+                const PlacedFinger* Rf = q < run.size() ? run[q] : nullptr;
+                int j = L ? L->col + 1 : Rf->col;  // the contact column (the first, beside a spacer)
+                std::string net = Rf ? Rf->left() : L->right();
+                long xl = L ? xg(L->col) + gl : xh(2 * j) - hl - encl;
+                long xr = Rf ? xg(Rf->col) - gl : xh(2 * j) + hl + encl;
+                long wl = L ? L->w_nm : Rf->w_nm, wr = Rf ? Rf->w_nm : L->w_nm;
+                long wn = std::min(wl, wr), wx = std::max(wl, wr);
+                auto [y0, y1] = span(wn);
+                add(diff, at(r, xl, y0, xr, y1), net);
+                if (wx > wn) {  // the wider side steps back poly.4 from the narrower gate
+                    auto [z0, z1] = span(wx);
+                    if (wl > wr) add(diff, at(r, xl, z0, xr - pst, z1), net);
+                    else add(diff, at(r, xl + pst, z0, xr, z1), net);
+                }
+                // contact
+                bool need = all_regions[net] > 1 || net_uses(net) > 0;
+                if (!need) continue;
+                long xc = xh(2 * j);
+                std::vector<std::pair<long, long>> licons;  // row-local y ranges
+                if (n) {
+                    // a signal contact keeps li.3 from the VGND li1 rail of this and the abutting row
+                    long l0 = a + R("licon.5c");
+                    if (net != "VGND") l0 = std::max(l0, R("li.1") / 2 + R("li.3") + R("li.5"));
+                    licons.push_back({l0, l0 + lc});
+                    if (l0 + lc + R("li.5") > pad_lo - R("li.3"))
+                        throw RouteError("draw: nfet contact li1 reaches the poly licon pad in row " + std::to_string(r));
+                } else {
+                    long top = b - R("licon.5c"), bot = b - wn + R("licon.5c");
+                    long floor_li = pad_hi + R("li.3") + R("li.5");  // least licon bottom
+                    if (net == "VPWR") {
+                        for (long t = top; t - lc >= std::max(bot, floor_li); t -= lc + R("licon.2"))
+                            licons.push_back({t - lc, t});
+                    } else {
+                        long l0 = std::max(bot, floor_li);
+                        if (l0 + lc > top) throw RouteError("draw: no room for a pfet contact in row " + std::to_string(r));
+                        licons.push_back({l0, l0 + lc});
+                    }
+                    if (licons.empty()) throw RouteError("draw: no room for a pfet supply contact in row " + std::to_string(r));
+                }
+                long s0 = licons.front().first, s1 = licons.front().second;
+                for (auto& [u0, u1] : licons) {
+                    add(cont, at(r, xc - hl, u0, xc + hl, u1), net);
+                    s0 = std::min(s0, u0);
+                    s1 = std::max(s1, u1);
+                }
+                Rect stripe = at(r, xc - hl, s0 - R("li.5"), xc + hl, s1 + R("li.5"));
+                add(Layer::li, stripe, net);
+                Terminal t;
+                t.net = net;
+                t.nodes = li_nodes_in(stripe);
+                t.group = next_group++;
+                if (n && net == "VGND") {  // straight down to the VGND rail
+                    add(Layer::li, at(r, xc - hl, 0, xc + hl, s1 + R("li.5")), net);
+                    t.group = rail_group.at("VGND");
+                } else if (!n && net == "VPWR") {  // straight up to the VPWR rail, with an mcon
+                    add(Layer::li, at(r, xc - hl, s0 - R("li.5"), xc + hl, row + hl), net);
+                    Rect m = at(r, xc - hl, row - hl, xc + hl, row + hl);
+                    bool dup = false;
+                    for (const Shape& s : out.shapes) dup |= s.layer == Layer::mcon && s.r == m;
+                    if (!dup) add(Layer::mcon, m, net);
+                    t.group = rail_group.at("VPWR");
+                }
+                if (t.nodes.empty()) throw RouteError("draw: contact of " + net + " has no router node");
+                if (!pin_rect.count(net)) pin_rect[net] = stripe;
+                terms.push_back(t);
+            }
+        };
+        for (auto& run : nruns) draw_strip(run, true);
+        for (auto& run : pruns) draw_strip(run, false);
+
+        // gates: one poly line a column, one poly licon in the channel
+        std::set<int> cols;
+        for (auto* f : nf) cols.insert(f->col);
+        for (auto* f : pf) cols.insert(f->col);
+        const long gl = R("poly.1a") / 2, ext = R("poly.8");
+        const long px = hl + R("licon.8"), py = hl + R("licon.8a");
+        for (int c : cols) {
+            const PlacedFinger* fn = nullptr;
+            const PlacedFinger* fp = nullptr;
+            for (auto* f : nf) if (f->col == c) fn = f;
+            for (auto* f : pf) if (f->col == c) fp = f;
+            std::string g = fn ? fn->g : fp->g;
+            auto it = pl.polycont.find({r, c});
+            if (it == pl.polycont.end()) throw Error("draw: gate column without a poly licon");
+            long xp = xh(it->second);
+            long ylo = fn ? a - ext : yc - py;
+            long yhi = fp ? b + ext : yc + py;
+            std::vector<Rect> line = {at(r, xg(c) - gl, ylo, xg(c) + gl, yhi)};
+            std::vector<Rect> chans;
+            if (fn) chans.push_back(at(r, xg(c) - gl, a, xg(c) + gl, a + fn->w_nm));
+            if (fp) chans.push_back(at(r, xg(c) - gl, b - fp->w_nm, xg(c) + gl, b));
+            for (const Rect& q : subtract(line, chans)) add(Layer::poly, q, g);
+            add(Layer::poly, at(r, std::min(xg(c) - gl, xp - px), yc - py, std::max(xg(c) + gl, xp + px), yc + py), g);
+            add(Layer::polycont, at(r, xp - hl, yc - hl, xp + hl, yc + hl), g);
+            Rect pad = at(r, xp - hl, pad_lo, xp + hl, pad_hi);
+            add(Layer::li, pad, g);
+            Terminal t;
+            t.net = g;
+            t.group = next_group++;
+            t.nodes = li_nodes_in(pad);
+            if (t.nodes.empty()) throw RouteError("draw: poly licon of " + g + " has no router node");
+            terms.push_back(t);
+            if (!pin_rect.count(g) || true) {
+                bool have_pad = false;
+                for (auto& [k, v] : pin_rect) have_pad |= (k == g);
+                if (!have_pad) pin_rect[g] = pad;
+            }
+        }
+    }
+
+    void draw_rails_and_wells() {
+        const long rw = T("rail_nm") / 2, hl = R("li.1") / 2, mc = R("ct.1") / 2;
+        add(Layer::m1, {0, -rw, W, rw}, "VGND");
+        add(Layer::m1, {0, H - rw, W, H + rw}, "VGND");
+        add(Layer::m1, {0, row - rw, W, row + rw}, "VPWR");
+        add(Layer::li, {0, -hl, W, hl}, "VGND");
+        add(Layer::li, {0, H - hl, W, H + hl}, "VGND");
+        const long site = T("site_nm");
+        for (long x = site / 2; x < W; x += site) {
+            add(Layer::mcon, {x - mc, -mc, x + mc, mc}, "VGND");
+            add(Layer::mcon, {x - mc, H - mc, x + mc, H + mc}, "VGND");
+        }
+        const long nw = T("nwell_from_vgnd_nm"), past = T("nwell_past_side_nm");
+        add(Layer::nwell, {-past, nw, W + past, H - nw}, "VPB");
+        // pwell under each row's nfets, with a tab to the rail for the VNB label (as the kit draws it)
+        const long pw_lo = T("ndiff_from_rail_nm") - R("poly.8");
+        const long pw_hi = nw - (R("difftap.9") - (nw - T("ndiff_from_rail_nm") - 730)) ;
+        (void)pw_hi;
+        const long top = T("ndiff_from_rail_nm") + 780;  // above the widest nfet (730 nm)
+        for (int r = 0; r < 2; ++r) {
+            add(Layer::pwell, at(r, 20, pw_lo, W - 20, top), "VNB");
+            add(Layer::pwell, at(r, site / 2 - mc, -hl, site / 2 + mc, pw_lo), "VNB");
+        }
+        // implant, hvtp and npc bands across the whole width, as the kit's hd rows draw them, so
+        // that the cell abuts hd cells and itself (Magic ORs these mask hints into its own)
+        const long ipast = T("implant_past_edge_nm");
+        for (int r = 0; r < 2; ++r) {
+            long ntop = T("ndiff_from_rail_nm");
+            for (const PlacedFinger& f : pl.fingers)
+                if (f.row == r && f.nfet) ntop = std::max(ntop, T("ndiff_from_rail_nm") + f.w_nm);
+            out.hints.push_back({"NSDM", at(r, 0, -ipast, W, std::max(T("nsdm_to_nm"), ntop + 125))});
+            bool any = false;
+            for (const PlacedFinger& f : pl.fingers) any |= f.row == r;
+            if (any)
+                out.hints.push_back({"NPC", at(r, 0, std::min(T("npc_lo_nm"), yc_row[r] - 185), W,
+                                               std::max(T("npc_hi_nm"), yc_row[r] + 185))});
+        }
+        out.hints.push_back({"PSDM", {0, T("psdm_from_nm"), W, H - T("psdm_from_nm")}});
+        out.hints.push_back({"HVTP", {0, T("hvtp_from_nm"), W, H - T("hvtp_from_nm")}});
+    }
+
+    // ---------------------------------------------------------------- router
+    struct Obst {
+        Layer l;
+        Rect r;
+        std::string net;
+    };
+
+    long space(Layer l) const {
+        if (l == Layer::li) return R("li.3");
+        if (l == Layer::m1) return R("m1.2");
+        return R("ct.2");
+    }
+
+    // shapes of li1, met1 and mcon by 1 um bucket, for the router's spacing look-ups
+    static constexpr long kBucket = 1000;
+    std::map<std::tuple<int, long, long>, std::vector<size_t>> index;
+    size_t indexed = 0;
+    void reindex() {
+        if (indexed > out.shapes.size()) {
+            index.clear();
+            indexed = 0;
+        }
+        for (; indexed < out.shapes.size(); ++indexed) {
+            const Shape& s = out.shapes[indexed];
+            if (s.layer != Layer::li && s.layer != Layer::m1 && s.layer != Layer::mcon) continue;
+            for (long bx = fdiv(s.r.x0); bx <= fdiv(s.r.x1); ++bx)
+                for (long by = fdiv(s.r.y0); by <= fdiv(s.r.y1); ++by)
+                    index[{static_cast<int>(s.layer), bx, by}].push_back(indexed);
+        }
+    }
+    static long fdiv(long v) { return v >= 0 ? v / kBucket : -((-v + kBucket - 1) / kBucket); }
+
+    bool legal(Layer l, const Rect& rc, const std::string& net) {
+        if (l == Layer::li && (rc.x0 < T("edge_li_nm") || rc.x1 > W - T("edge_li_nm"))) return false;
+        if (l == Layer::m1 && (rc.x0 < T("edge_m1_nm") || rc.x1 > W - T("edge_m1_nm"))) return false;
+        long sp = space(l);
+        reindex();
+        std::set<size_t> seen;
+        for (long bx = fdiv(rc.x0 - sp); bx <= fdiv(rc.x1 + sp); ++bx)
+            for (long by = fdiv(rc.y0 - sp); by <= fdiv(rc.y1 + sp); ++by) {
+                auto it = index.find({static_cast<int>(l), bx, by});
+                if (it == index.end()) continue;
+                for (size_t k : it->second) {
+                    if (!seen.insert(k).second) continue;
+                    const Shape& s = out.shapes[k];
+                    if (l == Layer::mcon && s.net == net && s.r == rc) continue;
+                    if (l != Layer::mcon && s.net == net) continue;
+                    if (clash(rc, net, s.r, s.net, sp)) return false;
+                }
+            }
+        return true;
+    }
+
+    Rect seg_rect(Layer l, int a, int b) const {
+        long hw = l == Layer::li ? R("li.1") / 2 : R("m1.1") / 2;
+        auto xy = [&](int n) {
+            int h = n % nh, k = (n / nh) % nk;
+            return std::make_pair(nx(h), ny(k));
+        };
+        auto [xa, ya] = xy(a);
+        auto [xb, yb] = xy(b);
+        return {std::min(xa, xb) - hw, std::min(ya, yb) - hw, std::max(xa, xb) + hw, std::max(ya, yb) + hw};
+    }
+    std::vector<Shape> via_shapes(int n, const std::string& net) const {
+        int h = n % nh, k = (n / nh) % nk;
+        long x = nx(h), y = ny(k), c = R("ct.1") / 2;
+        long ex = c + R("m1.4"), ey = c + R("m1.5");
+        return {{Layer::mcon, {x - c, y - c, x + c, y + c}, net},
+                {Layer::li, {x - c, y - c, x + c, y + c}, net},
+                {Layer::m1, {x - ex, y - ey, x + ex, y + ey}, net}};
+    }
+
+    bool in_nfet_band(long y) const {
+        long local = y <= row ? y : H - y;
+        return local <= T("nwell_from_vgnd_nm") - R("difftap.9");
+    }
+
+    void init_rail_groups() {
+        rail_group["VGND"] = next_group++;
+        rail_group["VPWR"] = next_group++;
+    }
+
+    // Connects every group of `net`; false when a group cannot be reached.
+    bool route_net(const std::string& net, std::vector<Shape>& added) {
+        std::vector<const Terminal*> ts;
+        for (const Terminal& t : terms)
+            if (t.net == net) ts.push_back(&t);
+        std::set<int> groups;
+        for (auto* t : ts) groups.insert(t->group);
+        // the rails themselves as terminals
+        std::vector<int> rail_nodes;
+        if (net == "VGND" || net == "VPWR") {
+            for (int h = 0; h < nh; ++h) {
+                if (net == "VGND") {
+                    rail_nodes.push_back(node(1, h, 0));
+                    rail_nodes.push_back(node(1, h, nk - 1));
+                    rail_nodes.push_back(node(0, h, 0));
+                    rail_nodes.push_back(node(0, h, nk - 1));
+                } else {
+                    rail_nodes.push_back(node(1, h, static_cast<int>(row / step)));
+                }
+            }
+            groups.insert(rail_group.at(net));
+        }
+        if (groups.size() <= 1) return true;
+        int first = *groups.begin();
+        std::set<int> tree;
+        auto nodes_of = [&](int g) {
+            std::vector<int> v;
+            for (auto* t : ts)
+                if (t->group == g) v.insert(v.end(), t->nodes.begin(), t->nodes.end());
+            if ((net == "VGND" || net == "VPWR") && g == rail_group.at(net)) v.insert(v.end(), rail_nodes.begin(), rail_nodes.end());
+            return v;
+        };
+        for (int n : nodes_of(first)) tree.insert(n);
+        groups.erase(first);
+        const int total = 2 * nk * nh;
+        while (!groups.empty()) {
+            std::map<int, int> target;  // node -> group
+            for (int g : groups)
+                for (int n : nodes_of(g)) target[n] = g;
+            std::vector<long> dist(total, -1);
+            std::vector<int> prev(total, -1);
+            using QE = std::pair<long, int>;
+            std::priority_queue<QE, std::vector<QE>, std::greater<QE>> q;
+            for (int n : tree) {
+                dist[n] = 0;
+                q.push({0, n});
+            }
+            int hit = -1;
+            while (!q.empty()) {
+                auto [d, n] = q.top();
+                q.pop();
+                if (d != dist[n]) continue;
+                if (target.count(n) && !tree.count(n)) {
+                    hit = n;
+                    break;
+                }
+                int layer = n / (nk * nh), k = (n / nh) % nk, h = n % nh;
+                Layer L = layer == 0 ? Layer::li : Layer::m1;
+                long factor = layer == 0 ? 4 : 1;
+                const int dh[4] = {1, -1, 0, 0}, dk[4] = {0, 0, 1, -1};
+                for (int e = 0; e < 4; ++e) {
+                    int h2 = h + dh[e], k2 = k + dk[e];
+                    if (h2 < 0 || h2 >= nh || k2 < 0 || k2 >= nk) continue;
+                    int m = node(layer, h2, k2);
+                    long cost = d + factor * (dh[e] ? T("gate_pitch_nm") / 2 : step) + (dh[e] ? 40 : 0);
+                    // met1 across the nfet band is the one way out of an nfet contact: keep it free
+                    if (layer == 1 && dh[e] && in_nfet_band(ny(k))) cost += 3 * (T("gate_pitch_nm") / 2);
+                    if (dist[m] >= 0 && dist[m] <= cost) continue;
+                    if (!legal(L, seg_rect(L, n, m), net)) continue;
+                    dist[m] = cost;
+                    prev[m] = n;
+                    q.push({cost, m});
+                }
+                int m = node(1 - layer, h, k);
+                long cost = d + 600;
+                if (!(dist[m] >= 0 && dist[m] <= cost)) {
+                    bool ok = true;
+                    for (const Shape& s : via_shapes(n, net)) ok = ok && legal(s.layer, s.r, net);
+                    if (ok) {
+                        dist[m] = cost;
+                        prev[m] = n;
+                        q.push({cost, m});
+                    }
+                }
+            }
+            if (hit < 0) return false;
+            // walk back, draw
+            std::vector<int> path;
+            for (int n = hit; n >= 0; n = prev[n]) {
+                path.push_back(n);
+                if (tree.count(n)) break;
+            }
+            std::reverse(path.begin(), path.end());
+            size_t i = 0;
+            while (i + 1 < path.size()) {
+                int la = path[i] / (nk * nh), lb = path[i + 1] / (nk * nh);
+                if (la != lb) {
+                    for (const Shape& s : via_shapes(path[i], net)) {
+                        out.shapes.push_back(s);
+                        added.push_back(s);
+                    }
+                    ++out.vias;
+                    ++i;
+                    continue;
+                }
+                // longest straight run on one layer
+                size_t j = i + 1;
+                auto dir = [&](int a, int b) { return (b % nh != a % nh) ? 0 : 1; };
+                int d0 = dir(path[i], path[j]);
+                while (j + 1 < path.size() && path[j + 1] / (nk * nh) == la && dir(path[j], path[j + 1]) == d0) ++j;
+                Layer L = la == 0 ? Layer::li : Layer::m1;
+                Shape s{L, seg_rect(L, path[i], path[j]), net};
+                out.shapes.push_back(s);
+                added.push_back(s);
+                long len = (s.r.x1 - s.r.x0) + (s.r.y1 - s.r.y0);
+                (la == 0 ? out.li_um : out.m1_um) += len;
+                i = j;
+            }
+            for (int n : path) tree.insert(n);
+            int g = target.at(hit);
+            for (int n : nodes_of(g)) tree.insert(n);
+            groups.erase(g);
+        }
+        return true;
+    }
+
+    void route_all() {
+        // nets: signals that span both rows first, then by terminal count, then by name
+        std::map<std::string, std::set<int>> rows_of;
+        std::map<std::string, int> count;
+        for (const Terminal& t : terms) count[t.net]++;
+        for (const PlacedFinger& f : pl.fingers)
+            for (const std::string* n : {&f.d, &f.g, &f.s}) rows_of[*n].insert(f.row);
+        std::vector<std::string> nets;
+        for (auto& [n, c] : count) nets.push_back(n);
+        std::sort(nets.begin(), nets.end(), [&](const std::string& a, const std::string& b) {
+            bool sa = is_supply(a), sb = is_supply(b);
+            if (sa != sb) return !sa;
+            size_t ra = rows_of[a].size(), rb = rows_of[b].size();
+            if (ra != rb) return ra > rb;
+            if (count[a] != count[b]) return count[a] > count[b];
+            return a < b;
+        });
+        const std::vector<Shape> fixed = out.shapes;
+        const int vias0 = out.vias;
+        // net orders tried: rip-up (the failed net first), then permutations, by count
+        const size_t max_orders = 24;
+        std::vector<std::string> base = nets;
+        std::sort(base.begin(), base.end());
+        for (size_t attempt = 0; attempt < max_orders; ++attempt) {
+            if (attempt > nets.size()) {
+                if (!std::next_permutation(base.begin(), base.end())) break;
+                nets = base;
+            }
+            out.shapes = fixed;
+            indexed = out.shapes.size() + 1;  // rebuild the index
+            out.vias = vias0;
+            out.li_um = out.m1_um = 0;
+            std::string failed;
+            int routed = 0;
+            for (const std::string& n : nets) {
+                std::vector<Shape> added;
+                if (!route_net(n, added)) {
+                    failed = n;
+                    break;
+                }
+                routed += !added.empty();
+            }
+            if (failed.empty()) {
+                out.routed_nets = routed;
+                return;
+            }
+            // rip up: the failed net goes first next time
+            nets.erase(std::find(nets.begin(), nets.end(), failed));
+            nets.insert(nets.begin(), failed);
+            if (attempt + 1 == max_orders) {
+                if (const char* dbg = std::getenv("PRSTK_PLACE_DEBUG_MAG")) {
+                    out.width = W;
+                    out.height = H;
+                    out.cell = cell.name;
+                    std::ofstream f(dbg);
+                    f << write_mag(out, {"a refused placement, written for debugging"});
+                }
+                throw RouteError("route: net " + failed + " cannot be connected");
+            }
+        }
+        throw RouteError("route: no net order connects every net");
+    }
+
+    // The space between two pieces of one net is filled by that net's other pieces.
+    bool gap_filled(const Shape& a, const Shape& b) const {
+        Rect g;
+        if (a.r.x1 <= b.r.x0 || b.r.x1 <= a.r.x0) {
+            g.x0 = std::min(a.r.x1, b.r.x1);
+            g.x1 = std::max(a.r.x0, b.r.x0);
+        } else {
+            g.x0 = std::max(a.r.x0, b.r.x0);
+            g.x1 = std::min(a.r.x1, b.r.x1);
+        }
+        if (a.r.y1 <= b.r.y0 || b.r.y1 <= a.r.y0) {
+            g.y0 = std::min(a.r.y1, b.r.y1);
+            g.y1 = std::max(a.r.y0, b.r.y0);
+        } else {
+            g.y0 = std::max(a.r.y0, b.r.y0);
+            g.y1 = std::min(a.r.y1, b.r.y1);
+        }
+        if (g.x1 <= g.x0 || g.y1 <= g.y0) return true;
+        std::vector<Rect> same;
+        for (const Shape& s : out.shapes)
+            if (s.layer == a.layer && s.net == a.net) same.push_back(s.r);
+        return subtract({g}, same).empty();
+    }
+
+    void self_check() const {
+        for (Layer l : {Layer::li, Layer::m1, Layer::mcon})
+            for (size_t i = 0; i < out.shapes.size(); ++i) {
+                const Shape& a = out.shapes[i];
+                if (a.layer != l) continue;
+                for (size_t j = i + 1; j < out.shapes.size(); ++j) {
+                    const Shape& b = out.shapes[j];
+                    if (b.layer != l) continue;
+                    if (l == Layer::mcon && a.r == b.r && a.net == b.net) continue;
+                    // pieces of one net that merge through a third piece are judged by the drawn check
+                    if (a.net == b.net && l != Layer::mcon) {
+                        long dx = gap(a.r.x0, a.r.x1, b.r.x0, b.r.x1), dy = gap(a.r.y0, a.r.y1, b.r.y0, b.r.y1);
+                        if ((dx > 0 || dy > 0) && dx < space(l) && dy < space(l) && !gap_filled(a, b))
+                            throw RouteError(std::string("route: a notch in ") + magic_name(l) + " of net " + a.net);
+                        continue;
+                    }
+                    if (clash(a.r, a.net, b.r, b.net, space(l)))
+                        throw RouteError(std::string("route: spacing on ") + magic_name(l) + " between " + a.net +
+                                         " and " + b.net);
+                }
+            }
+        // met1 least area, for each routed piece of met1 (rails aside)
+        std::vector<const Shape*> m1;
+        for (const Shape& s : out.shapes)
+            if (s.layer == Layer::m1 && !(s.r.x0 == 0 && s.r.x1 == W)) m1.push_back(&s);
+        std::vector<int> comp(m1.size(), -1);
+        int nc = 0;
+        for (size_t i = 0; i < m1.size(); ++i) {
+            if (comp[i] >= 0) continue;
+            std::vector<size_t> st = {i};
+            comp[i] = nc;
+            while (!st.empty()) {
+                size_t a = st.back();
+                st.pop_back();
+                for (size_t j = 0; j < m1.size(); ++j)
+                    if (comp[j] < 0 && m1[j]->net == m1[a]->net &&
+                        overlap(m1[a]->r.x0, m1[a]->r.x1, m1[j]->r.x0, m1[j]->r.x1) >= 0 &&
+                        overlap(m1[a]->r.y0, m1[a]->r.y1, m1[j]->r.y0, m1[j]->r.y1) >= 0) {
+                        comp[j] = nc;
+                        st.push_back(j);
+                    }
+            }
+            ++nc;
+        }
+        for (int c = 0; c < nc; ++c) {
+            std::vector<Rect> rs;
+            for (size_t i = 0; i < m1.size(); ++i)
+                if (comp[i] == c) rs.push_back(m1[i]->r);
+            // area of the union: the rects minus what the earlier ones cover
+            long area = 0;
+            for (size_t i = 0; i < rs.size(); ++i) {
+                std::vector<Rect> piece = {rs[i]};
+                std::vector<Rect> earlier(rs.begin(), rs.begin() + i);
+                for (const Rect& q : subtract(piece, earlier)) area += (q.x1 - q.x0) * (q.y1 - q.y0);
+            }
+            if (area < R("m1.6")) throw RouteError("route: a met1 piece is under the least area (m1.6)");
+        }
+    }
+
+    void label_pins() {
+        const long site = T("site_nm"), c = R("ct.1") / 2;
+        int port = 0;
+        for (const std::string& p : cell.ports) {
+            ++port;
+            PinLabel lb;
+            lb.name = p;
+            lb.port = port;
+            if (p == "VGND") {
+                lb.layer = Layer::m1;
+                lb.use = "ground";
+                lb.r = {site / 2 - c, -c, site / 2 + c, c};
+                out.labels.push_back(lb);
+                lb.r = {site / 2 - c, H - c, site / 2 + c, H + c};
+                out.labels.push_back(lb);
+            } else if (p == "VPWR") {
+                lb.layer = Layer::m1;
+                lb.use = "power";
+                lb.r = {site / 2 - c, row - c, site / 2 + c, row + c};
+                out.labels.push_back(lb);
+            } else if (p == "VPB") {
+                lb.layer = Layer::nwell;
+                lb.use = "power";
+                lb.r = {site / 2 - c, row - c, site / 2 + c, row + c};
+                out.labels.push_back(lb);
+            } else if (p == "VNB") {
+                lb.layer = Layer::pwell;
+                lb.use = "ground";
+                lb.r = {site / 2 - c, -c, site / 2 + c, c};
+                out.labels.push_back(lb);
+                lb.r = {site / 2 - c, H - c, site / 2 + c, H + c};
+                out.labels.push_back(lb);
+            } else {
+                auto it = pin_rect.find(p);
+                if (it == pin_rect.end()) throw Error("draw: port " + p + " has no li1 in the cell");
+                bool gate = false, diff = false;
+                for (const Device& d : cell.devices) {
+                    gate |= d.g == p;
+                    diff |= d.d == p || d.s == p;
+                }
+                lb.layer = Layer::li;
+                lb.use = diff ? "signal output" : "signal input";
+                lb.r = it->second;
+                out.labels.push_back(lb);
+            }
+        }
+    }
+
+public:
+    Layout draw() {
+        setup();
+        init_rail_groups();
+        for (int r = 0; r < 2; ++r) draw_row(r);
+        draw_rails_and_wells();
+        route_all();
+        self_check();
+        label_pins();
+        out.cell = cell.name;
+        out.width = W;
+        out.height = H;
+        return out;
+    }
+};
+
+}  // namespace
+
+Layout draw_cell(const Subckt& cell, const Tech& tech, const Placement& p) {
+    Drawer d(cell, tech, p);
+    return d.draw();
+}
+
+std::string write_mag(const Layout& l, const std::vector<std::string>& header) {
+    std::ostringstream o;
+    o << "magic\n";
+    for (const std::string& h : header) o << "# " << h << "\n";
+    o << "tech sky130A\nmagscale 1 2\ntimestamp 0\n";
+    std::vector<Rect> by[kLayers];
+    for (const Shape& s : l.shapes) by[static_cast<int>(s.layer)].push_back(s.r);
+    auto get = [&](Layer x) { return by[static_cast<int>(x)]; };
+    auto cat = [](std::vector<Rect> a, const std::vector<Rect>& b) {
+        a.insert(a.end(), b.begin(), b.end());
+        return a;
+    };
+    std::vector<std::pair<Layer, std::vector<Rect>>> sections = {
+        {Layer::nwell, get(Layer::nwell)},
+        {Layer::pwell, get(Layer::pwell)},
+        {Layer::nchan, get(Layer::nchan)},
+        {Layer::pchan, get(Layer::pchan)},
+        {Layer::ndiff, subtract(get(Layer::ndiff), cat(get(Layer::nchan), get(Layer::ndiffc)))},
+        {Layer::pdiff, subtract(get(Layer::pdiff), cat(get(Layer::pchan), get(Layer::pdiffc)))},
+        {Layer::ndiffc, get(Layer::ndiffc)},
+        {Layer::pdiffc, get(Layer::pdiffc)},
+        {Layer::poly, subtract(get(Layer::poly), cat(cat(get(Layer::nchan), get(Layer::pchan)), get(Layer::polycont)))},
+        {Layer::polycont, get(Layer::polycont)},
+        {Layer::li, subtract(get(Layer::li), cat(cat(get(Layer::ndiffc), get(Layer::pdiffc)), cat(get(Layer::polycont), get(Layer::mcon))))},
+        {Layer::mcon, get(Layer::mcon)},
+        {Layer::m1, subtract(get(Layer::m1), get(Layer::mcon))},
+    };
+    auto u = [](long nm) {
+        if (nm % 5) throw Error("mag: a coordinate off the 5 nm grid: " + std::to_string(nm));
+        return nm / 5;
+    };
+    for (auto& [layer, rects] : sections) {
+        if (rects.empty()) continue;
+        std::sort(rects.begin(), rects.end(), [](const Rect& a, const Rect& b) {
+            return std::tie(a.y0, a.x0, a.y1, a.x1) < std::tie(b.y0, b.x0, b.y1, b.x1);
+        });
+        rects.erase(std::unique(rects.begin(), rects.end()), rects.end());
+        o << "<< " << magic_name(layer) << " >>\n";
+        for (const Rect& r : rects) o << "rect " << u(r.x0) << " " << u(r.y0) << " " << u(r.x1) << " " << u(r.y1) << "\n";
+    }
+    o << "<< labels >>\n";
+    for (const PinLabel& p : l.labels) {
+        o << "flabel " << magic_name(p.layer) << " s " << u(p.r.x0) << " " << u(p.r.y0) << " " << u(p.r.x1) << " "
+          << u(p.r.y1) << " 0 FreeSans 200 0 0 0 " << p.name << "\n";
+        std::string cls;
+        if (p.use == "power") cls = (p.layer == Layer::m1 ? "power bidirectional abutment" : "power bidirectional");
+        else if (p.use == "ground") cls = (p.layer == Layer::m1 ? "ground bidirectional abutment" : "ground bidirectional");
+        else cls = p.use;
+        o << "port " << p.port << " nsew " << cls << "\n";
+    }
+    o << "<< properties >>\n";
+    o << "string FIXED_BBOX 0 0 " << u(l.width) << " " << u(l.height) << "\n";
+    o << "string LEFclass CORE\nstring LEFsite prstk_dbl\nstring LEFsymmetry X Y\n";
+    std::map<std::string, std::string> hints;
+    for (const auto& [name, r] : l.hints)
+        hints[name] += " " + std::to_string(u(r.x0)) + " " + std::to_string(u(r.y0)) + " " + std::to_string(u(r.x1)) +
+                       " " + std::to_string(u(r.y1));
+    for (const auto& [name, v] : hints) o << "string MASKHINTS_" << name << v << "\n";
+    o << "<< end >>\n";
+    return o.str();
+}
+
+}  // namespace prstk

@@ -1,0 +1,59 @@
+// prstk: the drawn cell, from a placement: diffusion, poly, contacts, rails and wells,
+// then a track router on li1 and met1 (mcon between them) for every net.
+#pragma once
+#include <map>
+#include <string>
+#include <vector>
+
+#include "common/error.hpp"
+#include "netlist/cdl.hpp"
+#include "place/placer.hpp"
+#include "place/tech.hpp"
+
+namespace prstk {
+
+enum class Layer { nwell, pwell, nchan, pchan, ndiff, pdiff, ndiffc, pdiffc, poly, polycont, li, mcon, m1 };
+constexpr int kLayers = 13;
+const char* magic_name(Layer l);  // the kit's Magic layer name (locali for li1, viali for mcon, ...)
+
+struct Rect {
+    long x0 = 0, y0 = 0, x1 = 0, y1 = 0;
+    bool operator==(const Rect& o) const { return x0 == o.x0 && y0 == o.y0 && x1 == o.x1 && y1 == o.y1; }
+};
+
+struct Shape {
+    Layer layer;
+    Rect r;
+    std::string net;  // "" where no net is meant (wells, channels)
+};
+
+struct PinLabel {
+    Layer layer;
+    Rect r;
+    std::string name;
+    int port = 0;        // 1-based, in the schematic's port order
+    std::string use;     // "signal input", "signal output", "power", "ground"
+};
+
+struct Layout {
+    std::string cell;
+    long width = 0, height = 0;  // nm
+    std::vector<Shape> shapes;
+    std::vector<PinLabel> labels;
+    std::vector<std::pair<std::string, Rect>> hints;  // Magic mask hints: NSDM, PSDM, HVTP, NPC
+    int routed_nets = 0;
+    long li_um = 0, m1_um = 0;   // routed wire length, nm
+    int vias = 0;
+};
+
+// The router could not connect a net or broke a spacing rule: the placement is refused.
+struct RouteError : Error {
+    explicit RouteError(const std::string& w) : Error(w) {}
+};
+
+Layout draw_cell(const Subckt& cell, const Tech& tech, const Placement& p);
+
+// Writes the layout as a Magic .mag file (magscale 1 2) after `header` comment lines.
+std::string write_mag(const Layout& l, const std::vector<std::string>& header);
+
+}  // namespace prstk

@@ -1,0 +1,54 @@
+# prstk: builds the library under build/ (architecture, section 4) and runs its tests.
+#   make        every cell's views: build/mag, build/gds, build/lef, placement reports
+#   make test   ctest, then `signoff run signoff/prstk.toml`
+# Tools: Magic, ngspice, signoff and the sky130A kit under $PDK_ROOT; a project venv (.venv)
+# with the pinned z3-solver wheel, whose libz3 and headers tools/ links.
+
+CELLS   := prstk_aoi21_1
+PYTHON  ?= python3
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PLACE   := build/tools/prstk-place
+JOBS    ?= $(shell nproc)
+
+.PHONY: all tools test ctest signoff clean
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+.SECONDARY:
+
+all: $(foreach c,$(CELLS),build/gds/$(c).gds build/lef/$(c).lef build/studies/placement/$(c).txt)
+
+.venv/stamp: requirements.txt
+	$(PYTHON) -m venv .venv
+	.venv/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+build/tools/CMakeCache.txt: tools/CMakeLists.txt .venv/stamp
+	cmake -S tools -B build/tools -DCMAKE_BUILD_TYPE=Release
+
+# cmake knows the C++ dependencies; make asks it every time
+tools: build/tools/CMakeCache.txt
+	cmake --build build/tools -j $(JOBS)
+
+$(PLACE): tools
+
+# layout: the CDL schematic and the rules -> z3 placement and routing -> .mag
+build/mag/%.mag build/studies/placement/%.txt: cells/$$*/$$*.cdl tech/sky130.toml $(PLACE)
+	$(PLACE) --cdl cells/$*/$*.cdl --cell $* --tech tech/sky130.toml \
+	  --mag build/mag/$*.mag --report build/studies/placement/$*.txt
+
+build/gds/%.gds: build/mag/%.mag tech/mag2gds.tcl tech/magic_load.tcl
+	PRSTK_CELL=$* $(MAGIC) tech/mag2gds.tcl </dev/null
+
+build/lef/%.lef: build/mag/%.mag tech/lef.tcl tech/magic_load.tcl
+	PRSTK_CELL=$* $(MAGIC) tech/lef.tcl </dev/null
+
+ctest: tools
+	cd build/tools && ctest --output-on-failure -j $(JOBS)
+
+signoff: all
+	signoff run signoff/prstk.toml
+
+test: ctest signoff
+
+clean:
+	rm -rf build

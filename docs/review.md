@@ -9,14 +9,14 @@ The table names what stands at the end of the session that builds prstk_aoi21_1,
 | id | finding | what covers it now | status |
 |---|---|---|---|
 | B3 | leakage floor was ngspice's gmin | `[spice] options = "gmin=1e-15"` in signoff/prstk.limits.toml; gmin=1e-15 in studies/review/case1_pri2_chain.sp; the 1% test: prstk-plan:test:gmin_1pct; the check against the kit's Liberty at one state: prstk-plan:test:hand:leak_kit_liberty | option in place; tests pending |
-| O1, B1 | in-cell SLEEP_B inverter leaks more than the kit cell | leakage rows prstk:spec:ratio_awake, prstk:spec:ratio_kit_mean, prstk:spec:ratio_kit_same (bench not built) | pending |
+| O1, B1 | in-cell SLEEP_B inverter leaks more than the kit cell | leakage rows prstk-plan:spec:ratio_awake, prstk-plan:spec:ratio_kit_mean, prstk-plan:spec:ratio_kit_same (bench not built) | pending |
 | O2 | block needed cells built after it | signoff/prstk.toml holds stage 1 (central cells; prstk_aoi21_1 so far); prstk-plan:block:central; prstk-plan:block:full; prstk-plan:ci:stage2 | stage 1 configuration in place; rest pending |
 | O3 | `[[rebuilt]]` compared a file with itself | signoff's rebuilt check: layout/*.mag against build/mag/*.mag, lef/ against build/lef/; CDL, Liberty and Verilog pairs come with prstk-plan:prstk-stack and prstk-plan:prstk-char:liberty | covered for .mag and LEF |
 | O4 | vector rule gave prstk_aoi21_1 a header, no footer | prstk_aoi21_1 has its nfet footer: tests/faults/short_footer.patch fails lvs (signoff's faults check); the rule itself: prstk-plan:prstk-char:sweep, prstk-plan:test:vector_rule | footer in place; rule pending |
 | O5 | tapless cells without body ports fail LVS | VPB and VNB in CDL, .mag and LEF: signoff's lvs and lef checks on prstk_aoi21_1; Liberty pg_pins and Verilog ports: prstk-plan:prstk-char:liberty | covered for CDL, .mag, LEF |
 | L1 | Verilog X rule fails signoff's logic check | the two encodings are tried on prstk_aoi21_1 with the Liberty writer: prstk-plan:prstk-char:liberty | pending |
-| L2 | footer short barely moves tt leakage | tests/faults/short_footer.patch fails lvs at every corner; sleep-leakage row at ss_100C_1v60: prstk:spec:leak_sleep; its fault entry: prstk-plan:fault:short_footer_leak | lvs entry covered; leakage entry pending |
-| L3 | ratio against the kit's Liberty compares model versions | kit figures by ngspice on the kit cell's extracted netlist, in the bench of prstk:spec:ratio_kit_same, prstk:spec:ratio_kit_mean, prstk:spec:ratio_kit_least | pending |
+| L2 | footer short barely moves tt leakage | tests/faults/short_footer.patch fails lvs at every corner; sleep-leakage row at ss_100C_1v60: prstk-plan:spec:leak_sleep; its fault entry: prstk-plan:fault:short_footer_leak | lvs entry covered; leakage entry pending |
+| L3 | ratio against the kit's Liberty compares model versions | kit figures by ngspice on the kit cell's extracted netlist, in the bench of prstk-plan:spec:ratio_kit_same, prstk-plan:spec:ratio_kit_mean, prstk-plan:spec:ratio_kit_least | pending |
 | L4 | standby vector unreachable in the block | prstk-plan:prstk-ivc; the asleep gate-level run in prstk-plan:block:central; the chaining check: prstk-plan:review:R2-1 | pending |
 | L5 | own site gets no hd neighbours and no tap | `library.tap` and `library.abuts` in signoff/prstk.toml: signoff's drc (cell between sky130_fd_sc_hd__tapvpwrvgnd_1 taps) and abutment (hd neighbours) checks on prstk_aoi21_1; the odd row pair: prstk-plan:block:central | covered for the cell; block part pending |
 | B2 | characterisation took about 55 of 60 minutes | prstk-plan:prstk-char:measure (5 x 5 grids, counts); stage times against the 2-core table: prstk-plan:ci:budget | pending |

@@ -1,0 +1,42 @@
+# prstk
+
+Double-height SKY130 (sky130A) standard cells whose stack carries a leakage-control sleep
+transistor, for sky130_fd_sc_hd blocks that idle most of the time. What the library is and
+what it is held to: the specification; how it is built: the architecture.
+
+## Set-up on a fresh machine
+
+    make         # builds the library: every cell's views under build/
+    make test    # ctest (the project's own tests), then `signoff run signoff/prstk.toml`
+
+`.ci/run` does both after installing what they use (Debian packages and the project venv,
+.venv, with the pinned z3-solver wheel from requirements.txt).
+
+## Tools the project needs
+
+- `signoff`, the installed sign-off command. It judges build/ against signoff/prstk.toml.
+  Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed
+  stands in signoff/pending; it is not a sign-off.
+- Magic 8.3 with the sky130A tech, ngspice 45, and the sky130A kit under $PDK_ROOT.
+- cmake, g++ (C++17), Catch2 3, toml++, nlohmann-json, fmt and CLI11 (Debian packages);
+  libz3 and its headers come from the z3-solver wheel in .venv only: a missing libz3 fails
+  the build.
+
+## Data flow (built so far)
+
+    cells/CELL/CELL.cdl   the LVS schematic (prstk_aoi21_1: written by hand for now)
+      | prstk-place       z3 placement (folding, row, order, flip, diffusion sharing; width in
+      |                   sites first), a track router on li1 and met1 -> build/mag/CELL.mag,
+      |                   build/studies/placement/CELL.txt
+      | tech/mag2gds.tcl  Magic -> build/gds/CELL.gds
+      | tech/lef.tcl      Magic -> build/lef/CELL.lef
+      v
+    signoff run signoff/prstk.toml
+
+Committed copies of build outputs: layout/CELL.mag and lef/CELL.lef; signoff's rebuilt check
+holds them equal to build/. lef/prstk_site.lef (SITE prstk_dbl, 0.46 x 5.44 um) and
+tech/sky130.toml (the generator's rule numbers, each with its rule name in the kit's design
+rule manual) are written by hand.
+
+What is not built yet, and every unmet figure, stands in signoff/pending.
+docs/review.md is the project's review table.

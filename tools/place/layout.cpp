@@ -400,42 +400,48 @@ private:
     }
 
     // shapes of li1, met1 and mcon by 1 um bucket, for the router's spacing look-ups
-    static constexpr long kBucket = 1000;
-    std::map<std::tuple<int, long, long>, std::vector<size_t>> index;
+    static constexpr long kBucket = 1000, kMargin = 2000;
+    std::vector<std::vector<size_t>> index;  // (layer, bx, by) -> shapes
+    std::vector<size_t> stamp;
+    size_t stamp_now = 0;
+    long nbx = 0, nby = 0;
     size_t indexed = 0;
+    static int lid(Layer l) { return l == Layer::li ? 0 : l == Layer::m1 ? 1 : 2; }
+    long bxof(long x) const { return std::clamp((x + kMargin) / kBucket, 0L, nbx - 1); }
+    long byof(long y) const { return std::clamp((y + kMargin) / kBucket, 0L, nby - 1); }
     void reindex() {
-        if (indexed > out.shapes.size()) {
-            index.clear();
+        if (index.empty() || indexed > out.shapes.size()) {
+            nbx = (W + 2 * kMargin) / kBucket + 1;
+            nby = (H + 2 * kMargin) / kBucket + 1;
+            index.assign(3 * nbx * nby, {});
             indexed = 0;
         }
         for (; indexed < out.shapes.size(); ++indexed) {
             const Shape& s = out.shapes[indexed];
             if (s.layer != Layer::li && s.layer != Layer::m1 && s.layer != Layer::mcon) continue;
-            for (long bx = fdiv(s.r.x0); bx <= fdiv(s.r.x1); ++bx)
-                for (long by = fdiv(s.r.y0); by <= fdiv(s.r.y1); ++by)
-                    index[{static_cast<int>(s.layer), bx, by}].push_back(indexed);
+            for (long bx = bxof(s.r.x0); bx <= bxof(s.r.x1); ++bx)
+                for (long by = byof(s.r.y0); by <= byof(s.r.y1); ++by)
+                    index[(lid(s.layer) * nbx + bx) * nby + by].push_back(indexed);
         }
+        if (stamp.size() < out.shapes.size()) stamp.resize(out.shapes.size() + 256, 0);
     }
-    static long fdiv(long v) { return v >= 0 ? v / kBucket : -((-v + kBucket - 1) / kBucket); }
 
     bool legal(Layer l, const Rect& rc, const std::string& net) {
         if (l == Layer::li && (rc.x0 < T("edge_li_nm") || rc.x1 > W - T("edge_li_nm"))) return false;
         if (l == Layer::m1 && (rc.x0 < T("edge_m1_nm") || rc.x1 > W - T("edge_m1_nm"))) return false;
         long sp = space(l);
         reindex();
-        std::set<size_t> seen;
-        for (long bx = fdiv(rc.x0 - sp); bx <= fdiv(rc.x1 + sp); ++bx)
-            for (long by = fdiv(rc.y0 - sp); by <= fdiv(rc.y1 + sp); ++by) {
-                auto it = index.find({static_cast<int>(l), bx, by});
-                if (it == index.end()) continue;
-                for (size_t k : it->second) {
-                    if (!seen.insert(k).second) continue;
+        ++stamp_now;
+        for (long bx = bxof(rc.x0 - sp); bx <= bxof(rc.x1 + sp); ++bx)
+            for (long by = byof(rc.y0 - sp); by <= byof(rc.y1 + sp); ++by)
+                for (size_t k : index[(lid(l) * nbx + bx) * nby + by]) {
+                    if (stamp[k] == stamp_now) continue;
+                    stamp[k] = stamp_now;
                     const Shape& s = out.shapes[k];
                     if (l == Layer::mcon && s.net == net && s.r == rc) continue;
                     if (l != Layer::mcon && s.net == net) continue;
                     if (clash(rc, net, s.r, s.net, sp)) return false;
                 }
-            }
         return true;
     }
 
@@ -594,6 +600,17 @@ private:
         return true;
     }
 
+    // PRSTK_PLACE_DEBUG_MAG=path writes a refused placement's partial layout, for debugging
+    void dump_refused() {
+        if (const char* dbg = std::getenv("PRSTK_PLACE_DEBUG_MAG")) {
+            out.width = W;
+            out.height = H;
+            out.cell = cell.name;
+            std::ofstream f(dbg);
+            f << write_mag(out, {"a refused placement, written for debugging"});
+        }
+    }
+
     void route_all() {
         // nets: signals that span both rows first, then by terminal count, then by name
         std::map<std::string, std::set<int>> rows_of;
@@ -640,17 +657,16 @@ private:
                 out.routed_nets = routed;
                 return;
             }
+            // a net that fails with nothing routed before it fails in every order
+            if (nets.front() == failed) {
+                dump_refused();
+                throw RouteError("route: net " + failed + " cannot be connected");
+            }
             // rip up: the failed net goes first next time
             nets.erase(std::find(nets.begin(), nets.end(), failed));
             nets.insert(nets.begin(), failed);
             if (attempt + 1 == max_orders) {
-                if (const char* dbg = std::getenv("PRSTK_PLACE_DEBUG_MAG")) {
-                    out.width = W;
-                    out.height = H;
-                    out.cell = cell.name;
-                    std::ofstream f(dbg);
-                    f << write_mag(out, {"a refused placement, written for debugging"});
-                }
+                dump_refused();
                 throw RouteError("route: net " + failed + " cannot be connected");
             }
         }

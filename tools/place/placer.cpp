@@ -50,11 +50,11 @@ struct Placer::Impl {
     std::vector<z3::expr> wexpr;                 // per finger: width in nm
     std::map<std::tuple<int, int, int>, z3::expr> occ;  // (row, nfet?, col)
     std::map<std::pair<int, int>, z3::expr> pc;         // (row, col) -> half column
-    z3::expr G, sites, breaks, crossings, span, channel_blocked;
+    z3::expr G, sites, breaks, crossings, channel_blocked;
 
     Impl(const Subckt& c, const Tech& t, const PlaceOptions& p)
         : cell(c), tech(t), opt(p), ctx(), o(ctx), G(ctx), sites(ctx), breaks(ctx), crossings(ctx),
-          span(ctx), channel_blocked(ctx) {
+          channel_blocked(ctx) {
         build();
     }
 
@@ -246,41 +246,23 @@ struct Placer::Impl {
             }
         breaks = z3::sum(brk);
 
-        // nets in both rows, and net span in half columns
+        // signal nets in both rows
         std::set<std::string> nets;
         for (const Finger& f : fingers)
             for (const std::string* n : {&f.d, &f.g, &f.s})
                 if (!is_supply(*n)) nets.insert(*n);
-        z3::expr_vector cross(ctx), spans(ctx);
+        z3::expr_vector cross(ctx);
         for (const std::string& net : nets) {
             z3::expr_vector in0(ctx), in1(ctx);
-            z3::expr lo = ctx.int_const(("lo_" + net).c_str());
-            z3::expr hi = ctx.int_const(("hi_" + net).c_str());
             for (size_t i = 0; i < N; ++i) {
                 const Finger& f = fingers[i];
-                bool touches = f.d == net || f.g == net || f.s == net;
-                if (!touches) continue;
+                if (f.d != net && f.g != net && f.s != net) continue;
                 in0.push_back(active[i] && row[i] == 0);
                 in1.push_back(active[i] && row[i] == 1);
-                if (f.g == net) {
-                    z3::expr p = 2 * col[i] + 1;
-                    o.add(z3::implies(active[i], lo <= p && hi >= p));
-                }
-                if (f.d == net) {
-                    z3::expr p = 2 * col[i] + z3::ite(flip[i], ctx.int_val(0), ctx.int_val(2));
-                    o.add(z3::implies(active[i], lo <= p && hi >= p));
-                }
-                if (f.s == net) {
-                    z3::expr p = 2 * col[i] + z3::ite(flip[i], ctx.int_val(2), ctx.int_val(0));
-                    o.add(z3::implies(active[i], lo <= p && hi >= p));
-                }
             }
-            o.add(lo >= 0 && hi >= lo && hi <= 2 * C);
             cross.push_back(z3::ite(z3::mk_or(in0) && z3::mk_or(in1), ctx.int_val(1), ctx.int_val(0)));
-            spans.push_back(hi - lo);
         }
         crossings = cross.empty() ? ctx.int_val(0) : z3::sum(cross);
-        span = spans.empty() ? ctx.int_val(0) : z3::sum(spans);
 
         z3::params prm(ctx);
         prm.set("priority", ctx.str_symbol("lex"));
@@ -290,7 +272,6 @@ struct Placer::Impl {
         o.minimize(channel_blocked);
         o.minimize(breaks);
         o.minimize(crossings);
-        o.minimize(span);
     }
 
     Placement solve() {
@@ -306,7 +287,6 @@ struct Placer::Impl {
         p.sites = ival(sites);
         p.breaks = ival(breaks);
         p.crossings = ival(crossings);
-        p.span = ival(span);
         for (size_t i = 0; i < fingers.size(); ++i) {
             if (!m.eval(active[i], true).is_true()) continue;
             PlacedFinger pf;

@@ -14,10 +14,11 @@
 //  - each occupied gate column gets one poly licon in the row's channel, at its own
 //    half column or the one on either side, at least three half columns from the next
 //    and two from any other gate line (poly.2 and npc spacing).
-// Objective, in this order: width in sites, contact columns where no poly licon bars li1
-// from crossing the channel, diffusion breaks, nets that span both rows, summed net span
-// in half columns. Fixed seed; a resource limit by count (rlimit);
-// an undecided solve is an Error.
+// Objective, in this order: width in sites, contact columns where a poly licon bars li1
+// from crossing the channel, diffusion breaks, signal nets that span both rows.
+// Fixed seed; a resource limit by count (rlimit); an undecided solve is an Error.
+// Shared diffusion also asks one width of its fingers (a step cannot keep poly.7 and poly.4
+// at the gate pitch).
 #pragma once
 #include <map>
 #include <memory>
@@ -51,7 +52,6 @@ struct Placement {
     int sites = 0;      // cell width in sites
     int breaks = 0;     // diffusion breaks
     int crossings = 0;  // signal nets with terminals in both rows
-    int span = 0;       // summed span of signal nets, in half columns
     std::vector<PlacedFinger> fingers;
     std::map<std::pair<int, int>, int> polycont;  // (row, gate column) -> half column of its poly licon
     std::map<std::string, double> stats;          // z3's statistics of the solve

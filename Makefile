@@ -48,7 +48,11 @@ ctest: tools
 signoff: all
 	signoff run signoff/prstk.toml
 
-test: ctest signoff
+# each stage's wall time goes to build/stages.tsv (scripts/stage), for .ci/run's budget table
+test:
+	scripts/stage "tools and ctest" $(MAKE) ctest
+	scripts/stage "layout, Magic and extract" $(MAKE) all
+	scripts/stage "signoff stage 1" signoff run signoff/prstk.toml
 
 clean:
 	rm -rf build

@@ -81,19 +81,6 @@ class Drawer {
 public:
     Drawer(const Subckt& c, const Tech& t, const Placement& p) : cell(c), tech(t), pl(p) {}
 
-    Layout run() {
-        setup();
-        for (int r = 0; r < 2; ++r) draw_row(r);
-        draw_rails_and_wells();
-        route_all();
-        self_check();
-        label_pins();
-        out.cell = cell.name;
-        out.width = W;
-        out.height = H;
-        return out;
-    }
-
 private:
     const Subckt& cell;
     const Tech& tech;
@@ -156,6 +143,39 @@ private:
         return v;
     }
 
+    // Runs of fingers that share diffusion (neighbouring columns, or across a spacer).
+    static std::vector<std::vector<const PlacedFinger*>> strips(const std::vector<const PlacedFinger*>& fs) {
+        std::vector<std::vector<const PlacedFinger*>> runs;
+        for (auto* f : fs) {
+            bool joins = !runs.empty() && (runs.back().back()->col + 1 == f->col ||
+                                           (runs.back().back()->col + 2 == f->col && runs.back().back()->right() == f->left()));
+            if (!joins) runs.push_back({});
+            runs.back().push_back(f);
+        }
+        return runs;
+    }
+
+    // Fingers of one row and polarity, by column.
+    std::vector<const PlacedFinger*> row_fingers(int r, bool nfet) const {
+        std::vector<const PlacedFinger*> v;
+        for (const PlacedFinger& f : pl.fingers)
+            if (f.row == r && f.nfet == nfet) v.push_back(&f);
+        std::sort(v.begin(), v.end(), [](const PlacedFinger* a, const PlacedFinger* b) { return a->col < b->col; });
+        return v;
+    }
+
+    // How many diffusion regions (contact columns) each net has over the whole cell; a net in
+    // one region that no gate or port uses (a series node) gets no contact.
+    std::map<std::string, int> regions;
+    void count_regions() {
+        for (int r = 0; r < 2; ++r)
+            for (bool n : {true, false})
+                for (auto& run : strips(row_fingers(r, n))) {
+                    regions[run.front()->left()]++;
+                    for (auto* f : run) regions[f->right()]++;
+                }
+    }
+
     int net_uses(const std::string& net) const {  // gate uses + port
         int n = 0;
         for (const Device& d : cell.devices) n += d.g == net;
@@ -164,13 +184,8 @@ private:
     }
 
     void draw_row(int r) {
-        std::vector<const PlacedFinger*> nf, pf;
-        for (const PlacedFinger& f : pl.fingers)
-            if (f.row == r) (f.nfet ? nf : pf).push_back(&f);
+        std::vector<const PlacedFinger*> nf = row_fingers(r, true), pf = row_fingers(r, false);
         if (nf.empty() && pf.empty()) return;
-        auto bycol = [](const PlacedFinger* a, const PlacedFinger* b) { return a->col < b->col; };
-        std::sort(nf.begin(), nf.end(), bycol);
-        std::sort(pf.begin(), pf.end(), bycol);
         long nmax = 0, pmax = 0;
         for (auto* f : nf) nmax = std::max(nmax, f->w_nm);
         for (auto* f : pf) pmax = std::max(pmax, f->w_nm);
@@ -185,43 +200,7 @@ private:
         yc_row[r] = yc;
         const long pad_lo = yc - hl - R("li.5"), pad_hi = yc + hl + R("li.5");  // li1 over the poly licon
 
-        // count diffusion regions a net appears in (contact columns)
-        std::map<std::string, int> regions;
-        auto strips = [&](std::vector<const PlacedFinger*>& fs) {
-            std::vector<std::vector<const PlacedFinger*>> runs;
-            for (auto* f : fs) {
-                bool joins = !runs.empty() && (runs.back().back()->col + 1 == f->col ||
-                                               (runs.back().back()->col + 2 == f->col &&
-                                                runs.back().back()->right() == f->left()));
-                if (!joins) runs.push_back({});
-                runs.back().push_back(f);
-            }
-            return runs;
-        };
         auto nruns = strips(nf), pruns = strips(pf);
-        std::map<std::string, int>& reg = regions;
-        auto count_regions = [&](const std::vector<std::vector<const PlacedFinger*>>& runs) {
-            for (auto& run : runs) {
-                reg[run.front()->left()]++;
-                for (auto* f : run) reg[f->right()]++;
-            }
-        };
-        // a net's diffusion regions over the whole cell
-        static std::map<std::string, int> all_regions;
-        if (r == 0) {
-            all_regions.clear();
-            for (int rr = 0; rr < 2; ++rr) {
-                std::vector<const PlacedFinger*> n2, p2;
-                for (const PlacedFinger& f : pl.fingers)
-                    if (f.row == rr) (f.nfet ? n2 : p2).push_back(&f);
-                std::sort(n2.begin(), n2.end(), bycol);
-                std::sort(p2.begin(), p2.end(), bycol);
-                reg.clear();
-                count_regions(strips(n2));
-                count_regions(strips(p2));
-                for (auto& [k, v] : reg) all_regions[k] += v;
-            }
-        }
 
         auto draw_strip = [&](const std::vector<const PlacedFinger*>& run, bool n) {
             Layer diff = n ? Layer::ndiff : Layer::pdiff;
@@ -250,7 +229,7 @@ private:
                     else add(diff, at(r, xl + pst, z0, xr, z1), net);
                 }
                 // contact
-                bool need = all_regions[net] > 1 || net_uses(net) > 0;
+                bool need = regions[net] > 1 || net_uses(net) > 0;
                 if (!need) continue;
                 long xc = xh(2 * j);
                 std::vector<std::pair<long, long>> licons;  // row-local y ranges
@@ -337,11 +316,7 @@ private:
             t.nodes = li_nodes_in(pad);
             if (t.nodes.empty()) throw RouteError("draw: poly licon of " + g + " has no router node");
             terms.push_back(t);
-            if (!pin_rect.count(g) || true) {
-                bool have_pad = false;
-                for (auto& [k, v] : pin_rect) have_pad |= (k == g);
-                if (!have_pad) pin_rect[g] = pad;
-            }
+            if (!pin_rect.count(g)) pin_rect[g] = pad;
         }
     }
 
@@ -359,11 +334,10 @@ private:
         }
         const long nw = T("nwell_from_vgnd_nm"), past = T("nwell_past_side_nm");
         add(Layer::nwell, {-past, nw, W + past, H - nw}, "VPB");
-        // pwell under each row's nfets, with a tab to the rail for the VNB label (as the kit draws it)
+        // pwell under each row's nfets (up to 50 nm past the widest nfet the rules allow), with a
+        // tab to the rail for the VNB label, as the kit draws it
         const long pw_lo = T("ndiff_from_rail_nm") - R("poly.8");
-        const long pw_hi = nw - (R("difftap.9") - (nw - T("ndiff_from_rail_nm") - 730)) ;
-        (void)pw_hi;
-        const long top = T("ndiff_from_rail_nm") + 780;  // above the widest nfet (730 nm)
+        const long top = nw - R("difftap.9") + 50;
         for (int r = 0; r < 2; ++r) {
             add(Layer::pwell, at(r, 20, pw_lo, W - 20, top), "VNB");
             add(Layer::pwell, at(r, site / 2 - mc, -hl, site / 2 + mc, pw_lo), "VNB");
@@ -808,6 +782,7 @@ public:
     Layout draw() {
         setup();
         init_rail_groups();
+        count_regions();
         for (int r = 0; r < 2; ++r) draw_row(r);
         draw_rails_and_wells();
         route_all();

@@ -98,10 +98,10 @@ private:
     long T(const char* n) const { return tech.t(n); }
 
     long xg(int c) const {
-        return x0 + T("edge_diff_nm") + R("licon.5a") + R("licon.1") + R("licon.11") + R("poly.1a") / 2 +
+        return x0 + R("difftap.3") / 2 + R("licon.5a") + R("licon.1") + R("licon.11") + R("poly.1a") / 2 +
                T("gate_pitch_nm") * c;
     }
-    long xh(int h) const { return x0 + T("edge_diff_nm") + R("licon.5a") + R("licon.1") / 2 + h * (T("gate_pitch_nm") / 2); }
+    long xh(int h) const { return x0 + R("difftap.3") / 2 + R("licon.5a") + R("licon.1") / 2 + h * (T("gate_pitch_nm") / 2); }
     // row-local rect to cell rect
     Rect at(int r, long xa, long ya, long xb, long yb) const {
         if (r == 0) return {xa, ya, xb, yb};
@@ -401,8 +401,9 @@ private:
     }
 
     bool legal(Layer l, const Rect& rc, const std::string& net) {
-        if (l == Layer::li && (rc.x0 < T("edge_li_nm") || rc.x1 > W - T("edge_li_nm"))) return false;
-        if (l == Layer::m1 && (rc.x0 < T("edge_m1_nm") || rc.x1 > W - T("edge_m1_nm"))) return false;
+        // half a spacing from the cell's sides, for the neighbour's half
+        if (l == Layer::li && (rc.x0 < R("li.3") / 2 || rc.x1 > W - R("li.3") / 2)) return false;
+        if (l == Layer::m1 && (rc.x0 < R("m1.2") / 2 || rc.x1 > W - R("m1.2") / 2)) return false;
         long sp = space(l);
         reindex();
         ++stamp_now;
@@ -692,23 +693,28 @@ private:
                                          " and " + b.net);
                 }
             }
-        // met1 least area, for each routed piece of met1 (rails aside)
-        std::vector<const Shape*> m1;
+        least_area(Layer::li, R("li.6"), "li.6");
+        least_area(Layer::m1, R("m1.6"), "m1.6");
+    }
+
+    // Each connected piece of li1 or met1 (the full-width rails aside) holds the least area.
+    void least_area(Layer layer, long least, const char* rule) const {
+        std::vector<const Shape*> pieces;
         for (const Shape& s : out.shapes)
-            if (s.layer == Layer::m1 && !(s.r.x0 == 0 && s.r.x1 == W)) m1.push_back(&s);
-        std::vector<int> comp(m1.size(), -1);
+            if (s.layer == layer && !(s.r.x0 == 0 && s.r.x1 == W)) pieces.push_back(&s);
+        std::vector<int> comp(pieces.size(), -1);
         int nc = 0;
-        for (size_t i = 0; i < m1.size(); ++i) {
+        for (size_t i = 0; i < pieces.size(); ++i) {
             if (comp[i] >= 0) continue;
             std::vector<size_t> st = {i};
             comp[i] = nc;
             while (!st.empty()) {
                 size_t a = st.back();
                 st.pop_back();
-                for (size_t j = 0; j < m1.size(); ++j)
-                    if (comp[j] < 0 && m1[j]->net == m1[a]->net &&
-                        overlap(m1[a]->r.x0, m1[a]->r.x1, m1[j]->r.x0, m1[j]->r.x1) >= 0 &&
-                        overlap(m1[a]->r.y0, m1[a]->r.y1, m1[j]->r.y0, m1[j]->r.y1) >= 0) {
+                for (size_t j = 0; j < pieces.size(); ++j)
+                    if (comp[j] < 0 && pieces[j]->net == pieces[a]->net &&
+                        overlap(pieces[a]->r.x0, pieces[a]->r.x1, pieces[j]->r.x0, pieces[j]->r.x1) >= 0 &&
+                        overlap(pieces[a]->r.y0, pieces[a]->r.y1, pieces[j]->r.y0, pieces[j]->r.y1) >= 0) {
                         comp[j] = nc;
                         st.push_back(j);
                     }
@@ -717,16 +723,14 @@ private:
         }
         for (int c = 0; c < nc; ++c) {
             std::vector<Rect> rs;
-            for (size_t i = 0; i < m1.size(); ++i)
-                if (comp[i] == c) rs.push_back(m1[i]->r);
-            // area of the union: the rects minus what the earlier ones cover
-            long area = 0;
-            for (size_t i = 0; i < rs.size(); ++i) {
-                std::vector<Rect> piece = {rs[i]};
-                std::vector<Rect> earlier(rs.begin(), rs.begin() + i);
-                for (const Rect& q : subtract(piece, earlier)) area += (q.x1 - q.x0) * (q.y1 - q.y0);
-            }
-            if (area < R("m1.6")) throw RouteError("route: a met1 piece is under the least area (m1.6)");
+            for (size_t i = 0; i < pieces.size(); ++i)
+                if (comp[i] == c) rs.push_back(pieces[i]->r);
+            long area = 0;  // of the union: each rect less what the earlier ones cover
+            for (size_t i = 0; i < rs.size(); ++i)
+                for (const Rect& q : subtract({rs[i]}, std::vector<Rect>(rs.begin(), rs.begin() + i)))
+                    area += (q.x1 - q.x0) * (q.y1 - q.y0);
+            if (area < least)
+                throw RouteError(std::string("route: a piece of ") + magic_name(layer) + " is under the least area (" + rule + ")");
         }
     }
 

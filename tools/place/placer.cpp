@@ -16,10 +16,11 @@ bool is_supply(const std::string& net) {
 }
 
 long least_width_nm(const Tech& t, int cols) {
-    // end contact: diffusion from the edge margin, licon, then licon.11 to the first gate
-    long end = t.r("licon.5a") + t.r("licon.1") + t.r("licon.11");
-    return 2 * t.t("edge_diff_nm") + 2 * end + cols * t.r("poly.1a") +
-           std::max(0, cols - 1) * (2 * t.r("licon.11") + t.r("licon.1"));
+    // half of difftap.3 from each side; an end contact (licon.5a, licon, licon.11 to the gate,
+    // at least poly.7); gates at the gate pitch
+    long end = std::max(t.r("poly.7"), t.r("licon.5a") + t.r("licon.1") + t.r("licon.11"));
+    return t.r("difftap.3") + 2 * end + cols * t.r("poly.1a") +
+           std::max(0, cols - 1) * (t.t("gate_pitch_nm") - t.r("poly.1a"));
 }
 
 namespace {
@@ -33,7 +34,19 @@ struct DevFold {
     std::vector<FoldOption> options;  // finger counts offered to z3
 };
 
-long round5(double nm) { return static_cast<long>(std::lround(nm / 5.0)) * 5; }
+long round5(double nm) { return static_cast<long>(std::lround(nm / 5.0)) * 5; }  // Magic's 5 nm grid
+
+// Half columns between two poly licon pads, and between a pad and another gate line, from poly.2.
+int pad_to_pad(const Tech& t) {
+    long pad = t.r("licon.1") + 2 * t.r("licon.8");
+    long half = t.t("gate_pitch_nm") / 2;
+    return static_cast<int>((pad + t.r("poly.2") + half - 1) / half);
+}
+int pad_to_line(const Tech& t) {
+    long need = (t.r("licon.1") + 2 * t.r("licon.8")) / 2 + t.r("poly.2") + t.r("poly.1a") / 2;
+    long half = t.t("gate_pitch_nm") / 2;
+    return static_cast<int>((need + half - 1) / half);
+}
 
 }  // namespace
 
@@ -197,6 +210,7 @@ struct Placer::Impl {
                 o.add(z3::implies(occ_at(r, true, c) || occ_at(r, false, c), v <= 2 * G));
                 pc.emplace(std::make_pair(r, c), v);
             }
+        const int pp = pad_to_pad(tech), pl = pad_to_line(tech);
         for (int r = 0; r < 2; ++r)
             for (int c = 0; c < C; ++c)
                 for (int c2 = c + 1; c2 < C; ++c2) {
@@ -204,9 +218,9 @@ struct Placer::Impl {
                                     (occ_at(r, true, c2) || occ_at(r, false, c2));
                     const z3::expr& a = pc.at({r, c});
                     const z3::expr& b = pc.at({r, c2});
-                    o.add(z3::implies(both, b - a >= 3));
-                    o.add(z3::implies(both, a <= 2 * c2 + 1 - 2 || a >= 2 * c2 + 1 + 2));
-                    o.add(z3::implies(both, b <= 2 * c + 1 - 2 || b >= 2 * c + 1 + 2));
+                    o.add(z3::implies(both, b - a >= pp));
+                    o.add(z3::implies(both, a <= 2 * c2 + 1 - pl || a >= 2 * c2 + 1 + pl));
+                    o.add(z3::implies(both, b <= 2 * c + 1 - pl || b >= 2 * c + 1 + pl));
                 }
 
         // contact columns where li1 can cross the channel (no poly licon within one half column)
@@ -224,10 +238,10 @@ struct Placer::Impl {
 
         // width in sites
         const long site = tech.t("site_nm");
-        const long base = least_width_nm(tech, 0) - 0;  // width with no gate
-        const long per = tech.r("poly.1a") + 2 * tech.r("licon.11") + tech.r("licon.1");
-        // least_width(G) = base + per*G - (2*licon.11 + licon.1) for G >= 1
-        const long sub = 2 * tech.r("licon.11") + tech.r("licon.1");
+        // least_width(G) = least_width(1) + (G - 1) * gate pitch
+        const long per = tech.t("gate_pitch_nm");
+        const long base = least_width_nm(tech, 1) + per;
+        const long sub = 2 * per;
         o.add(G >= 1 && G <= C);
         o.add(sites * ctx.int_val(static_cast<int64_t>(site)) >= ctx.int_val(static_cast<int64_t>(base - sub)) + G * ctx.int_val(static_cast<int64_t>(per)));
         o.add(sites >= 1);

@@ -4,7 +4,8 @@ One row per finding of the design review and per case of the second review.
 "What covers it now" names the test or run that covers the row, or the pending row that says it is not covered yet.
 Pending keys prstk:CHECK:ITEM are `signoff`'s own items; prstk-plan:... keys are the project's own rows of signoff/pending.
 The sign-off run named below is `signoff run signoff/prstk.toml` (stage 1, kind cells, kit sky130; corners tt_025C_1v80 and ss_100C_1v60).
-The table names what stands at the end of the session that builds prstk_aoi21_1, its drawn checks (drc, abutment, lvs, pex, lef, original) and the skeleton; no other cell and no block is built, nor prstk-stack, prstk-char or prstk-ivc.
+The table names what stands once prstk_aoi21_1, its drawn checks (drc, abutment, lvs, pex, lef, original) and the skeleton are built; no other cell and no block is built, nor prstk-stack, prstk-char or prstk-ivc.
+In `.ci/run` on a fresh clone of that state, the sign-off run ended SIGNOFF OPEN: drc, abutment, lvs, pex, lef, original, rebuilt and faults passed; routed, logic, liberty and arcs failed, each a row of signoff/pending.
 
 | id | finding | what covers it now | status |
 |---|---|---|---|

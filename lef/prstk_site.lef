@@ -1,4 +1,4 @@
-# The prstk template's site (architecture.md section 2), written by hand, not generated.
+# The prstk template's site (the architecture, section 2): SITE prstk_dbl, 0.46 x 5.44 um; not generated.
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

@@ -24,7 +24,7 @@ what it is held to: the specification; how it is built: the architecture.
 
 ## Data flow (built so far)
 
-    cells/CELL/CELL.cdl   the LVS schematic (prstk_aoi21_1: written by hand for now)
+    cells/CELL/CELL.cdl   the LVS schematic (prstk_aoi21_1: written directly for now, not generated)
       | prstk-place       z3 placement (folding, row, order, flip, diffusion sharing; width in
       |                   sites first), a track router on li1 and met1 -> build/mag/CELL.mag,
       |                   build/studies/placement/CELL.txt
@@ -36,7 +36,7 @@ what it is held to: the specification; how it is built: the architecture.
 Committed copies of build outputs: layout/CELL.mag and lef/CELL.lef; signoff's rebuilt check
 holds them equal to build/. lef/prstk_site.lef (SITE prstk_dbl, 0.46 x 5.44 um) and
 tech/sky130.toml (the generator's rule numbers, each with its rule name in the kit's design
-rule manual) are written by hand.
+rule manual) are written directly, not generated.
 
 What is not built yet, and every unmet figure, stands in signoff/pending.
 docs/review.md is the project's review table.

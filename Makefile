@@ -29,7 +29,9 @@ build/tools/CMakeCache.txt: tools/CMakeLists.txt .venv/stamp
 tools: build/tools/CMakeCache.txt
 	cmake --build build/tools -j $(JOBS)
 
-$(PLACE): tools
+TOOL_SRC := tools/CMakeLists.txt $(wildcard tools/common/*.?pp tools/netlist/*.?pp tools/place/*.?pp)
+$(PLACE): build/tools/CMakeCache.txt $(TOOL_SRC)
+	cmake --build build/tools -j $(JOBS) --target prstk-place
 
 # layout: the CDL schematic and the rules -> z3 placement and routing -> .mag
 build/mag/%.mag build/studies/placement/%.txt: cells/$$*/$$*.cdl tech/sky130.toml $(PLACE)

@@ -278,6 +278,8 @@ struct Placer::Impl {
         }
         crossings = cross.empty() ? ctx.int_val(0) : z3::sum(cross);
 
+        z3::set_param("smt.random_seed", static_cast<int>(opt.seed));
+        z3::set_param("sat.random_seed", static_cast<int>(opt.seed));
         z3::params prm(ctx);
         prm.set("priority", ctx.str_symbol("lex"));
         prm.set("rlimit", static_cast<unsigned>(opt.rlimit));

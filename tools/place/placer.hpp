@@ -12,8 +12,8 @@
 //  - an nfet and a pfet in one column and row share their gate net (one poly line);
 //  - the widest nfet and pfet of a row leave room for a poly licon between them;
 //  - each occupied gate column gets one poly licon in the row's channel, at its own
-//    half column or the one on either side, at least three half columns from the next
-//    and two from any other gate line (poly.2 and npc spacing).
+//    half column or the one on either side, far enough from the next licon's pad and from
+//    any other gate line for poly.2 (at the 430 nm pitch: three and two half columns).
 // Objective, in this order: width in sites, contact columns where a poly licon bars li1
 // from crossing the channel, diffusion breaks, signal nets that span both rows.
 // Fixed seed; a resource limit by count (rlimit); an undecided solve is an Error.
@@ -59,7 +59,7 @@ struct Placement {
 
 struct PlaceOptions {
     unsigned long rlimit = 4000000000UL;  // z3 resource limit, by count, over all solves of a run
-    unsigned seed = 1;
+    unsigned seed = 0;                    // z3's smt.random_seed and sat.random_seed
     int max_cols = 8;                 // gate columns offered a row
 };
 

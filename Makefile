@@ -1,6 +1,6 @@
 # prstk: builds the library under build/ (architecture, section 4) and runs its tests.
 #   make        every cell's views: build/mag, build/gds, build/lef, placement reports
-#   make test   ctest, then `signoff run signoff/prstk.toml`
+#   make test   ctest, the build, then `signoff run signoff/prstk.toml`, each stage timed
 # Tools: Magic, ngspice, signoff and the sky130A kit under $PDK_ROOT; a project venv (.venv)
 # with the pinned z3-solver wheel, whose libz3 and headers tools/ links.
 

@@ -7,7 +7,7 @@ what it is held to: the specification; how it is built: the architecture.
 ## Set-up on a fresh machine
 
     make         # builds the library: every cell's views under build/
-    make test    # ctest (the project's own tests), then `signoff run signoff/prstk.toml`
+    make test    # ctest (the project's own tests), the build, then `signoff run signoff/prstk.toml`
 
 `.ci/run` does both after installing what they use (Debian packages and the project venv,
 .venv, with the pinned z3-solver wheel from requirements.txt).

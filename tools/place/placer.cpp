@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <set>
 
 #include "common/error.hpp"
@@ -239,11 +240,9 @@ struct Placer::Impl {
         // width in sites
         const long site = tech.t("site_nm");
         // least_width(G) = least_width(1) + (G - 1) * gate pitch
-        const long per = tech.t("gate_pitch_nm");
-        const long base = least_width_nm(tech, 1) + per;
-        const long sub = 2 * per;
+        const int64_t first = least_width_nm(tech, 1), per = tech.t("gate_pitch_nm");
         o.add(G >= 1 && G <= C);
-        o.add(sites * ctx.int_val(static_cast<int64_t>(site)) >= ctx.int_val(static_cast<int64_t>(base - sub)) + G * ctx.int_val(static_cast<int64_t>(per)));
+        o.add(sites * ctx.int_val(static_cast<int64_t>(site)) >= ctx.int_val(first - per) + G * ctx.int_val(per));
         o.add(sites >= 1);
 
         // diffusion breaks
@@ -282,6 +281,9 @@ struct Placer::Impl {
         z3::set_param("sat.random_seed", static_cast<int>(opt.seed));
         z3::params prm(ctx);
         prm.set("priority", ctx.str_symbol("lex"));
+        if (opt.rlimit > std::numeric_limits<unsigned>::max())
+            throw Error("place: rlimit " + std::to_string(opt.rlimit) + " is over z3's largest, " +
+                        std::to_string(std::numeric_limits<unsigned>::max()));
         prm.set("rlimit", static_cast<unsigned>(opt.rlimit));
         o.set(prm);
         o.minimize(sites);

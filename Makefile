@@ -1,6 +1,7 @@
 # prstk: builds the library under build/ (architecture, section 4) and runs its tests.
 #   make        every cell's views: build/mag, build/gds, build/lef, placement reports
 #   make test   ctest, the build, then `signoff run signoff/prstk.toml`, each stage timed
+#   make study-junction   both a21oi cells extracted and swept at both corners (prstk-char junction)
 # Tools: Magic, ngspice, signoff and the sky130A kit under $PDK_ROOT; a project venv (.venv)
 # with the pinned z3-solver wheel, whose libz3 and headers tools/ links.
 
@@ -8,9 +9,10 @@ CELLS   := prstk_aoi21_1
 PYTHON  ?= python3
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PLACE   := build/tools/prstk-place
+CHAR    := build/tools/prstk-char
 JOBS    ?= $(shell nproc)
 
-.PHONY: all tools test ctest signoff clean
+.PHONY: all tools test ctest signoff clean study-junction
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 .SECONDARY:
@@ -33,9 +35,13 @@ TOOL_SRC := tools/CMakeLists.txt $(wildcard tools/common/*.?pp tools/netlist/*.?
 $(PLACE): build/tools/CMakeCache.txt $(TOOL_SRC)
 	cmake --build build/tools -j $(JOBS) --target prstk-place
 
+CHAR_SRC := tools/CMakeLists.txt $(wildcard tools/common/*.?pp tools/netlist/*.?pp tools/char/*.?pp)
+$(CHAR): build/tools/CMakeCache.txt $(CHAR_SRC)
+	cmake --build build/tools -j $(JOBS) --target prstk-char
+
 # layout: the CDL schematic and the rules -> z3 placement and routing -> .mag
-build/mag/%.mag build/studies/placement/%.txt: cells/$$*/$$*.cdl tech/sky130.toml $(PLACE)
-	$(PLACE) --cdl cells/$*/$*.cdl --cell $* --tech tech/sky130.toml \
+build/mag/%.mag build/studies/placement/%.txt: cells/$$*/$$*.cdl cells/$$*/recipe.toml tech/sky130.toml $(PLACE)
+	$(PLACE) --cdl cells/$*/$*.cdl --cell $* --recipe cells/$*/recipe.toml --tech tech/sky130.toml \
 	  --mag build/mag/$*.mag --report build/studies/placement/$*.txt
 
 build/gds/%.gds: build/mag/%.mag tech/mag2gds.tcl tech/magic_load.tcl
@@ -43,6 +49,12 @@ build/gds/%.gds: build/mag/%.mag tech/mag2gds.tcl tech/magic_load.tcl
 
 build/lef/%.lef: build/mag/%.mag tech/lef.tcl tech/magic_load.tcl
 	PRSTK_CELL=$* $(MAGIC) tech/lef.tcl </dev/null
+
+# the junction study (architecture, section 1): prstk_aoi21_1 and the kit's a21oi_1, extracted,
+# every vector at both corners -> build/studies/junction/
+study-junction: all $(CHAR)
+	signoff extract signoff/prstk.toml prstk_aoi21_1 sky130_fd_sc_hd__a21oi_1
+	$(CHAR) junction --extracted build/extracted --out build/studies/junction --jobs $(JOBS)
 
 ctest: tools
 	cd build/tools && ctest --output-on-failure -j $(JOBS)

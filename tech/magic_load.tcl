@@ -9,6 +9,9 @@ proc fail {msg} {
     if {[info exists ::output] && [file isfile $::output]} {
         file delete $::output
     }
+    if {[info exists ::scratch]} {
+        file delete -force $::scratch
+    }
     exit 1
 }
 
@@ -20,7 +23,9 @@ proc env_or {name default} {
 }
 
 # Reads the .mag's text: a Magic header for sky130A, magscale 1 2, known layers only, no
-# subcells, a FIXED_BBOX, and a last line "<< end >>". Returns the FIXED_BBOX.
+# subcells, a FIXED_BBOX, mask hints of whole rectangles as "string MASKHINTS_NAME x0 y0 x1 y1
+# ...", and a last line "<< end >>". Returns the FIXED_BBOX, a dict of each hint's values, and
+# the lines other than the hints.
 proc check_mag_text {path} {
     if {![file isfile $path] || ![file readable $path]} {
         fail "$path: no such readable file"
@@ -34,9 +39,22 @@ proc check_mag_text {path} {
     }
     if {[lindex $lines end] ne "<< end >>"} { fail "$path: last line is not \"<< end >>\"" }
     set bbox ""
+    set hints [dict create]
+    set kept {}
+    set section ""
     set n 0
     foreach line $lines {
         incr n
+        if {[regexp {^string (MASKHINTS_[A-Za-z0-9_]+)((?: -?[0-9]+)+)$} $line -> name values]} {
+            if {$section ne "properties"} { fail "$path:$n: $name outside the properties" }
+            if {[llength $values] % 4} { fail "$path:$n: $name holds [llength $values] values, not whole rectangles" }
+            if {[dict exists $hints $name]} { fail "$path:$n: $name given a second time" }
+            dict set hints $name [string trim $values]
+            continue
+        } elseif {[regexp {MASKHINTS_} $line]} {
+            fail "$path:$n: a mask hint not written as \"string MASKHINTS_NAME x0 y0 x1 y1 ...\""
+        }
+        lappend kept $line
         if {[regexp {^<< (\S+) >>$} $line -> section]} {
             if {[lsearch -exact {labels properties end} $section] < 0 && [tech layers $section] eq ""} {
                 fail "$path:$n: unknown Magic layer \"$section\""
@@ -47,7 +65,31 @@ proc check_mag_text {path} {
         }
     }
     if {$bbox eq ""} { fail "$path: no FIXED_BBOX property" }
-    return $bbox
+    return [list $bbox $hints $kept]
+}
+
+# sort the rectangles of a hint
+proc rectangles {values} {
+    set boxes {}
+    foreach {x0 y0 x1 y1} $values { lappend boxes [list $x0 $y0 $x1 $y1] }
+    return [lsort $boxes]
+}
+
+# Sets each mask hint with `property`, one value an argument, and reads it back. Magic 8.3.629
+# takes the values in lambda unless the units are internal, keeps a hint given as one quoted
+# string without its type (`property` then reads it back empty), and gives the rectangles back
+# in reverse order.
+proc set_mask_hints {path hints} {
+    set saved [units]
+    units internal
+    dict for {name values} $hints {
+        property $name {*}$values
+        set kept [property $name]
+        if {[rectangles $kept] ne [rectangles $values]} {
+            fail "$path: Magic did not take $name as a mask hint; it holds \"$kept\", the file \"$values\""
+        }
+    }
+    units {*}$saved
 }
 
 # Loads the cell named by PRSTK_CELL from PRSTK_MAG_DIR (default build/mag); `output` is the
@@ -58,10 +100,25 @@ proc load_cell {output} {
     file delete $output
     set ::output $output
     set mag [file join [env_or PRSTK_MAG_DIR build/mag] $cell.mag]
-    set bbox [check_mag_text $mag]
-    load $mag
+    lassign [check_mag_text $mag] bbox hints kept
+
+    # Magic warns once for every rectangle of a string MASKHINTS_ line that it reads, so it
+    # loads a copy without them, named as the cell so that the cell keeps its name.
+    set ::scratch [file join [env_or TMPDIR /tmp] prstk_load_[pid]]
+    file delete -force $::scratch
+    file mkdir $::scratch
+    set copy [file join $::scratch $cell.mag]
+    set f [open $copy w]
+    puts $f [join $kept "\n"]
+    close $f
+    load $copy
+    file delete -force $::scratch
+    unset ::scratch
+
+    # check what Magic read
     if {[cellname list window] ne $cell} { fail "$mag: Magic did not load cell $cell" }
     if {[property FIXED_BBOX] ne $bbox} { fail "$mag: Magic did not read the cell's FIXED_BBOX" }
+    set_mask_hints $mag $hints
     file mkdir [file dirname $output]
     return $cell
 }

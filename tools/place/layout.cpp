@@ -75,6 +75,7 @@ struct Terminal {
     std::string net;
     int group = 0;  // terminals already joined by drawn metal share a group
     std::vector<int> nodes;
+    Rect rect;      // its li1: a contact stripe or a poly licon's pad
 };
 
 class Drawer {
@@ -185,7 +186,10 @@ private:
 
     void draw_row(int r) {
         std::vector<const PlacedFinger*> nf = row_fingers(r, true), pf = row_fingers(r, false);
-        if (nf.empty() && pf.empty()) return;
+        if (nf.empty() && pf.empty()) {
+            yc_row[r] = T("poly_licon_y_nm");
+            return;
+        }
         long nmax = 0, pmax = 0;
         for (auto* f : nf) nmax = std::max(nmax, f->w_nm);
         for (auto* f : pf) pmax = std::max(pmax, f->w_nm);
@@ -194,7 +198,7 @@ private:
         const long lc = R("licon.1"), hl = lc / 2;
         long lo = a + nmax + R("licon.14") + hl;
         long hi = b - pmax - R("licon.9+psdm.5a") - hl;
-        if (lo > hi) throw RouteError("draw: row " + std::to_string(r) + " has no room for a poly licon");
+        if (lo > hi) throw RouteError("draw: row " + std::to_string(r) + " has no room for a poly licon", {}, r);
         long yc = ((lo + hi) / 2) / 5 * 5;
         if (lo <= T("poly_licon_y_nm") && T("poly_licon_y_nm") <= hi) yc = T("poly_licon_y_nm");
         yc_row[r] = yc;
@@ -239,7 +243,7 @@ private:
                     if (net != "VGND") l0 = std::max(l0, R("li.1") / 2 + R("li.3") + R("li.5"));
                     licons.push_back({l0, l0 + lc});
                     if (l0 + lc + R("li.5") > pad_lo - R("li.3"))
-                        throw RouteError("draw: nfet contact li1 reaches the poly licon pad in row " + std::to_string(r));
+                        throw RouteError("draw: nfet contact li1 reaches the poly licon pad in row " + std::to_string(r), {net}, r);
                 } else {
                     long top = b - R("licon.5c"), bot = b - wn + R("licon.5c");
                     long floor_li = pad_hi + R("li.3") + R("li.5");  // least licon bottom
@@ -248,10 +252,10 @@ private:
                             licons.push_back({t - lc, t});
                     } else {
                         long l0 = std::max(bot, floor_li);
-                        if (l0 + lc > top) throw RouteError("draw: no room for a pfet contact in row " + std::to_string(r));
+                        if (l0 + lc > top) throw RouteError("draw: no room for a pfet contact in row " + std::to_string(r), {net}, r);
                         licons.push_back({l0, l0 + lc});
                     }
-                    if (licons.empty()) throw RouteError("draw: no room for a pfet supply contact in row " + std::to_string(r));
+                    if (licons.empty()) throw RouteError("draw: no room for a pfet supply contact in row " + std::to_string(r), {net}, r);
                 }
                 long s0 = licons.front().first, s1 = licons.front().second;
                 for (auto& [u0, u1] : licons) {
@@ -263,6 +267,7 @@ private:
                 add(Layer::li, stripe, net);
                 Terminal t;
                 t.net = net;
+                t.rect = stripe;
                 t.nodes = li_nodes_in(stripe);
                 t.group = next_group++;
                 if (n && net == "VGND") {  // straight down to the VGND rail
@@ -276,7 +281,7 @@ private:
                     if (!dup) add(Layer::mcon, m, net);
                     t.group = rail_group.at("VPWR");
                 }
-                if (t.nodes.empty()) throw RouteError("draw: contact of " + net + " has no router node");
+                if (t.nodes.empty()) throw RouteError("draw: contact of " + net + " has no router node", {net}, r);
                 if (!pin_rect.count(net)) pin_rect[net] = stripe;
                 terms.push_back(t);
             }
@@ -296,6 +301,16 @@ private:
             for (auto* f : nf) if (f->col == c) fn = f;
             for (auto* f : pf) if (f->col == c) fp = f;
             std::string g = fn ? fn->g : fp->g;
+            if (pl.remote.count({r, c})) {
+                // the line runs on to the middle of the cell; its licon is drawn in the other row
+                long ylo = fn ? a - ext : b - fp->w_nm - ext;
+                std::vector<Rect> line = {at(r, xg(c) - gl, ylo, xg(c) + gl, row)};
+                std::vector<Rect> chans;
+                if (fn) chans.push_back(at(r, xg(c) - gl, a, xg(c) + gl, a + fn->w_nm));
+                if (fp) chans.push_back(at(r, xg(c) - gl, b - fp->w_nm, xg(c) + gl, b));
+                for (const Rect& q : subtract(line, chans)) add(Layer::poly, q, g);
+                continue;
+            }
             auto it = pl.polycont.find({r, c});
             if (it == pl.polycont.end()) throw Error("draw: gate column without a poly licon");
             long xp = xh(it->second);
@@ -312,11 +327,72 @@ private:
             add(Layer::li, pad, g);
             Terminal t;
             t.net = g;
+            t.rect = pad;
             t.group = next_group++;
             t.nodes = li_nodes_in(pad);
-            if (t.nodes.empty()) throw RouteError("draw: poly licon of " + g + " has no router node");
+            if (t.nodes.empty()) throw RouteError("draw: poly licon of " + g + " has no router node", {g}, r);
+            pad_term[{r, c}] = terms.size();
             terms.push_back(t);
             if (!pin_rect.count(g)) pin_rect[g] = pad;
+        }
+    }
+
+    // licons of gate lines that run on from the other row
+    void draw_remote_pads() {
+        const long hl = R("licon.1") / 2, gl = R("poly.1a") / 2;
+        const long px = hl + R("licon.8"), py = hl + R("licon.8a");
+        for (const std::pair<int, int>& key : pl.remote) {
+            int r = key.first, c = key.second, q = 1 - r;
+            std::string g;
+            for (const PlacedFinger& f : pl.fingers)
+                if (f.row == r && f.col == c) g = f.g;
+            if (g.empty()) throw Error("draw: a remote licon of a gate column with no finger");
+            auto it = pl.polycont.find({q, c});
+            if (it == pl.polycont.end()) throw Error("draw: a remote gate line without a licon");
+            long yc = yc_row[q], xp = xh(it->second);
+            const long pad_lo = yc - hl - R("li.5"), pad_hi = yc + hl + R("li.5");
+            add(Layer::poly, at(q, xg(c) - gl, yc - py, xg(c) + gl, row), g);
+            add(Layer::poly, at(q, std::min(xg(c) - gl, xp - px), yc - py, std::max(xg(c) + gl, xp + px), yc + py), g);
+            add(Layer::polycont, at(q, xp - hl, yc - hl, xp + hl, yc + hl), g);
+            Rect padr = at(q, xp - hl, pad_lo, xp + hl, pad_hi);
+            add(Layer::li, padr, g);
+            Terminal t;
+            t.net = g;
+            t.rect = padr;
+            t.group = next_group++;
+            t.nodes = li_nodes_in(padr);
+            if (t.nodes.empty()) throw RouteError("draw: poly licon of " + g + " has no router node", {g}, q);
+            pad_term[{q, c}] = terms.size();
+            terms.push_back(t);
+            if (!pin_rect.count(g)) pin_rect[g] = padr;
+        }
+    }
+
+    // li1 and poly lines that carry nets across the VPWR centre line
+    std::map<std::pair<int, int>, size_t> pad_term;  // (row, gate column) -> its licon's terminal
+    void draw_crossings() {
+        const long hl = R("li.1") / 2, gl = R("poly.1a") / 2;
+        for (auto& [net, k] : pl.li_cross) {
+            long x = xh(2 * k);
+            Rect r = {x - hl, yc_row[0] - hl, x + hl, H - yc_row[1] + hl};
+            add(Layer::li, r, net);
+            Terminal t;
+            t.net = net;
+            t.rect = r;
+            t.group = next_group++;
+            t.nodes = li_nodes_in(r);
+            if (t.nodes.empty()) throw RouteError("draw: the row crossing of " + net + " has no router node", {net});
+            terms.push_back(t);
+        }
+        for (auto& [net, c] : pl.poly_cross) {
+            long b = row - T("pdiff_from_rail_nm");
+            add(Layer::poly, {xg(c) - gl, b, xg(c) + gl, H - b}, net);
+            auto lo = pad_term.find({0, c}), hi = pad_term.find({1, c});
+            if (lo == pad_term.end() || hi == pad_term.end())
+                throw Error("draw: a poly row crossing of " + net + " without a licon in each row");
+            int from = terms[hi->second].group, to = terms[lo->second].group;
+            for (Terminal& t : terms)
+                if (t.group == from) t.group = to;
         }
     }
 
@@ -400,7 +476,25 @@ private:
         if (stamp.size() < out.shapes.size()) stamp.resize(out.shapes.size() + 256, 0);
     }
 
+    // via pads kept for pin access: met1 and mcon of other nets keep their spacing from them
+    std::vector<Shape> keepout;
+    // via pads where pins may be reached: met1 of other nets pays to come near them
+    std::vector<Shape> avoid;
+    long avoid_cost(Layer l, const Rect& r, const std::string& net) const {
+        long c = 0;
+        for (const Shape& a : avoid)
+            if (a.layer == l && a.net != net && clash(r, net, a.r, a.net, space(l))) c += T("gate_pitch_nm") * 4;
+        return c;
+    }
+
     bool legal(Layer l, const Rect& rc, const std::string& net) {
+        if (l == Layer::m1 || l == Layer::mcon)
+            for (const Shape& k : keepout) {
+                if (k.layer != l) continue;
+                // a kept via's mcon keeps ct.2 from every other mcon, of its own net too
+                bool mine = k.net == net && (l == Layer::m1 || k.r == rc);
+                if (!mine && clash(rc, l == Layer::mcon ? "" : net, k.r, l == Layer::mcon ? " " : k.net, space(l))) return false;
+            }
         // half a spacing from the cell's sides, for the neighbour's half
         if (l == Layer::li && (rc.x0 < R("li.3") / 2 || rc.x1 > W - R("li.3") / 2)) return false;
         if (l == Layer::m1 && (rc.x0 < R("m1.2") / 2 || rc.x1 > W - R("m1.2") / 2)) return false;
@@ -449,14 +543,51 @@ private:
         rail_group["VPWR"] = next_group++;
     }
 
-    // Connects every group of `net`; false when a group cannot be reached.
-    bool route_net(const std::string& net, std::vector<Shape>& added) {
+    // ---- negotiated routing: every net is routed against the fixed shapes as hard obstacles
+    // and against the other nets' wires at a price that rises each round, with a history price
+    // on places that were fought over; a round with no conflict ends it.
+    std::map<std::string, std::vector<Shape>> wires;  // routed shapes per net
+    std::map<std::string, std::vector<int>> claimed;  // grid nodes each net's wires claim
+    std::vector<int> users;                           // per grid node: nets claiming it
+    std::vector<long> history;                        // per grid node
+    long present = 0;
+
+    // grid nodes of one layer whose least wire would clash with `r`
+    std::vector<int> zone(Layer l, const Rect& r) const {
+        std::vector<int> v;
+        if (l != Layer::li && l != Layer::m1) return v;
+        int layer = l == Layer::li ? 0 : 1;
+        long hw = (l == Layer::li ? R("li.1") : R("m1.1")) / 2, sp = space(l);
+        for (int h = 0; h < nh; ++h) {
+            long x = nx(h);
+            if (x + hw <= r.x0 - sp || x - hw >= r.x1 + sp) continue;
+            for (int k = 0; k < nk; ++k) {
+                long y = ny(k);
+                if (y + hw <= r.y0 - sp || y - hw >= r.y1 + sp) continue;
+                v.push_back(node(layer, h, k));
+            }
+        }
+        return v;
+    }
+    void claim(const std::string& net, bool add) {
+        for (int n : claimed[net]) users[n] += add ? 1 : -1;
+        if (!add) claimed[net].clear();
+    }
+    // the net being routed has given up its own claims, so every user counted here is another net
+    long price(int node_id, const std::string&) const {
+        return present * users[node_id] + history[node_id];
+    }
+
+    // Connects every group of `net` on the grid: Dijkstra from the tree to the nearest other
+    // group, again and again. False when a group cannot be reached past the fixed shapes.
+    bool route_net(const std::string& net) {
+        std::vector<Shape>& added = wires[net];
+        added.clear();
         std::vector<const Terminal*> ts;
         for (const Terminal& t : terms)
             if (t.net == net) ts.push_back(&t);
         std::set<int> groups;
         for (auto* t : ts) groups.insert(t->group);
-        // the rails themselves as terminals
         std::vector<int> rail_nodes;
         if (net == "VGND" || net == "VPWR") {
             for (int h = 0; h < nh; ++h) {
@@ -472,8 +603,6 @@ private:
             groups.insert(rail_group.at(net));
         }
         if (groups.size() <= 1) return true;
-        int first = *groups.begin();
-        std::set<int> tree;
         auto nodes_of = [&](int g) {
             std::vector<int> v;
             for (auto* t : ts)
@@ -481,6 +610,8 @@ private:
             if ((net == "VGND" || net == "VPWR") && g == rail_group.at(net)) v.insert(v.end(), rail_nodes.begin(), rail_nodes.end());
             return v;
         };
+        std::set<int> tree;
+        int first = *groups.begin();
         for (int n : nodes_of(first)) tree.insert(n);
         groups.erase(first);
         const int total = 2 * nk * nh;
@@ -507,15 +638,14 @@ private:
                 }
                 int layer = n / (nk * nh), k = (n / nh) % nk, h = n % nh;
                 Layer L = layer == 0 ? Layer::li : Layer::m1;
-                long factor = layer == 0 ? 4 : 1;
+                long factor = layer == 0 ? 2 : 1;
                 const int dh[4] = {1, -1, 0, 0}, dk[4] = {0, 0, 1, -1};
                 for (int e = 0; e < 4; ++e) {
                     int h2 = h + dh[e], k2 = k + dk[e];
                     if (h2 < 0 || h2 >= nh || k2 < 0 || k2 >= nk) continue;
                     int m = node(layer, h2, k2);
                     long cost = d + factor * (dh[e] ? T("gate_pitch_nm") / 2 : step) + (dh[e] ? 40 : 0);
-                    // met1 across the nfet band is the one way out of an nfet contact: keep it free
-                    if (layer == 1 && dh[e] && in_nfet_band(ny(k))) cost += 3 * (T("gate_pitch_nm") / 2);
+                    cost += avoid_cost(L, seg_rect(L, n, m), net) + price(m, net);
                     if (dist[m] >= 0 && dist[m] <= cost) continue;
                     if (!legal(L, seg_rect(L, n, m), net)) continue;
                     dist[m] = cost;
@@ -523,10 +653,12 @@ private:
                     q.push({cost, m});
                 }
                 int m = node(1 - layer, h, k);
-                long cost = d + 600;
+                std::vector<Shape> via = via_shapes(n, net);
+                long cost = d + 600 + avoid_cost(Layer::m1, via[2].r, net) + avoid_cost(Layer::li, via[1].r, net) +
+                            price(m, net) + price(n, net);
                 if (!(dist[m] >= 0 && dist[m] <= cost)) {
                     bool ok = true;
-                    for (const Shape& s : via_shapes(n, net)) ok = ok && legal(s.layer, s.r, net);
+                    for (const Shape& sh : via) ok = ok && legal(sh.layer, sh.r, net);
                     if (ok) {
                         dist[m] = cost;
                         prev[m] = n;
@@ -535,7 +667,6 @@ private:
                 }
             }
             if (hit < 0) return false;
-            // walk back, draw
             std::vector<int> path;
             for (int n = hit; n >= 0; n = prev[n]) {
                 path.push_back(n);
@@ -546,11 +677,7 @@ private:
             while (i + 1 < path.size()) {
                 int la = path[i] / (nk * nh), lb = path[i + 1] / (nk * nh);
                 if (la != lb) {
-                    for (const Shape& s : via_shapes(path[i], net)) {
-                        out.shapes.push_back(s);
-                        added.push_back(s);
-                    }
-                    ++out.vias;
+                    for (const Shape& sh : via_shapes(path[i], net)) added.push_back(sh);
                     ++i;
                     continue;
                 }
@@ -560,11 +687,7 @@ private:
                 int d0 = dir(path[i], path[j]);
                 while (j + 1 < path.size() && path[j + 1] / (nk * nh) == la && dir(path[j], path[j + 1]) == d0) ++j;
                 Layer L = la == 0 ? Layer::li : Layer::m1;
-                Shape s{L, seg_rect(L, path[i], path[j]), net};
-                out.shapes.push_back(s);
-                added.push_back(s);
-                long len = (s.r.x1 - s.r.x0) + (s.r.y1 - s.r.y0);
-                (la == 0 ? out.li_um : out.m1_um) += len;
+                added.push_back({L, seg_rect(L, path[i], path[j]), net});
                 i = j;
             }
             for (int n : path) tree.insert(n);
@@ -575,81 +698,114 @@ private:
         return true;
     }
 
-    // PRSTK_PLACE_DEBUG_MAG=path writes a refused placement's partial layout, for debugging
+    // Pairs of routed shapes of different nets that break a spacing rule.
+    std::vector<std::pair<const Shape*, const Shape*>> conflicts() const {
+        std::vector<const Shape*> all;
+        for (auto& [net, v] : wires)
+            for (const Shape& sh : v) all.push_back(&sh);
+        std::vector<std::pair<const Shape*, const Shape*>> bad;
+        for (size_t i = 0; i < all.size(); ++i)
+            for (size_t j = i + 1; j < all.size(); ++j) {
+                const Shape& a = *all[i];
+                const Shape& b = *all[j];
+                if (a.layer != b.layer || a.net == b.net) continue;
+                if (clash(a.r, a.net, b.r, b.net, space(a.layer))) bad.push_back({&a, &b});
+            }
+        return bad;
+    }
+
+    // PRSTK_PLACE_DEBUG=path writes a refused placement's shapes with their nets, for debugging
     void dump_refused() {
-        if (const char* dbg = std::getenv("PRSTK_PLACE_DEBUG_MAG")) {
-            out.width = W;
-            out.height = H;
-            out.cell = cell.name;
+        if (const char* dbg = std::getenv("PRSTK_PLACE_DEBUG")) {
             std::ofstream f(dbg);
-            f << write_mag(out, {"a refused placement, written for debugging"});
+            f << "cell " << cell.name << " " << W << " " << H << "\n";
+            for (const Shape& s : out.shapes)
+                f << magic_name(s.layer) << " " << s.r.x0 << " " << s.r.y0 << " " << s.r.x1 << " " << s.r.y1 << " "
+                  << (s.net.empty() ? "-" : s.net) << "\n";
+            for (auto& [net, v] : wires)
+                for (const Shape& s : v)
+                    f << magic_name(s.layer) << " " << s.r.x0 << " " << s.r.y0 << " " << s.r.x1 << " " << s.r.y1 << " "
+                      << s.net << "\n";
+            for (const Shape& s : keepout)
+                f << "keepout_" << magic_name(s.layer) << " " << s.r.x0 << " " << s.r.y0 << " " << s.r.x1 << " "
+                  << s.r.y1 << " " << s.net << "\n";
         }
     }
 
     void route_all() {
-        // nets: signals that span both rows first, then by terminal count, then by name
-        std::map<std::string, std::set<int>> rows_of;
-        std::map<std::string, int> count;
-        for (const Terminal& t : terms) count[t.net]++;
-        for (const PlacedFinger& f : pl.fingers)
-            for (const std::string* n : {&f.d, &f.g, &f.s}) rows_of[*n].insert(f.row);
         std::vector<std::string> nets;
-        for (auto& [n, c] : count) nets.push_back(n);
-        std::sort(nets.begin(), nets.end(), [&](const std::string& a, const std::string& b) {
-            bool sa = is_supply(a), sb = is_supply(b);
-            if (sa != sb) return !sa;
-            size_t ra = rows_of[a].size(), rb = rows_of[b].size();
-            if (ra != rb) return ra > rb;
-            if (count[a] != count[b]) return count[a] > count[b];
-            return a < b;
-        });
-        const std::vector<Shape> fixed = out.shapes;
-        const int vias0 = out.vias;
-        // net orders tried: rip-up (the failed net first), then permutations, by count
-        const size_t max_orders = 24;
-        std::vector<std::string> base = nets;
-        std::sort(base.begin(), base.end());
-        for (size_t attempt = 0; attempt < max_orders; ++attempt) {
-            if (attempt > nets.size()) {
-                if (!std::next_permutation(base.begin(), base.end())) break;
-                nets = base;
-            }
-            out.shapes = fixed;
-            indexed = out.shapes.size() + 1;  // rebuild the index
-            out.vias = vias0;
-            out.li_um = out.m1_um = 0;
-            std::string failed;
-            int routed = 0;
-            for (const std::string& n : nets) {
-                std::vector<Shape> added;
-                if (!route_net(n, added)) {
-                    failed = n;
-                    break;
+        {
+            std::set<std::string> s;
+            for (const Terminal& t : terms) s.insert(t.net);
+            nets.assign(s.begin(), s.end());
+        }
+        const int total = 2 * nk * nh;
+        users.assign(total, 0);
+        history.assign(total, 0);
+        wires.clear();
+        claimed.clear();
+        present = T("gate_pitch_nm");
+        const int rounds = static_cast<int>(T("route_rounds"));
+        std::set<std::string> fighting;
+        for (int round = 0; round < rounds; ++round) {
+            for (const std::string& net : nets) {
+                if (round > 0 && !fighting.count(net)) continue;
+                claim(net, false);
+                if (!route_net(net)) {
+                    dump_refused();
+                    throw RouteError("route: net " + net + " cannot be connected", {net});
                 }
-                routed += !added.empty();
+                for (const Shape& sh : wires[net]) {
+                    std::vector<int> z = zone(sh.layer, sh.r);
+                    claimed[net].insert(claimed[net].end(), z.begin(), z.end());
+                    if (sh.layer == Layer::mcon) {
+                        // a via claims both layers around it
+                        Rect li = sh.r, m1 = sh.r;
+                        std::vector<int> zl = zone(Layer::li, li), zm = zone(Layer::m1, m1);
+                        claimed[net].insert(claimed[net].end(), zl.begin(), zl.end());
+                        claimed[net].insert(claimed[net].end(), zm.begin(), zm.end());
+                    }
+                }
+                std::sort(claimed[net].begin(), claimed[net].end());
+                claimed[net].erase(std::unique(claimed[net].begin(), claimed[net].end()), claimed[net].end());
+                claim(net, true);
             }
-            if (failed.empty()) {
-                out.routed_nets = routed;
+            auto bad = conflicts();
+            if (bad.empty()) {
+                out.routed_nets = 0;
+                out.li_um = out.m1_um = 0;
+                for (auto& [net, v] : wires) {
+                    out.routed_nets += !v.empty();
+                    for (const Shape& sh : v) {
+                        out.shapes.push_back(sh);
+                        long len = (sh.r.x1 - sh.r.x0) + (sh.r.y1 - sh.r.y0);
+                        if (sh.layer == Layer::li) out.li_um += len;
+                        if (sh.layer == Layer::m1) out.m1_um += len;
+                        out.vias += sh.layer == Layer::mcon;
+                    }
+                }
+                indexed = out.shapes.size() + 1;
                 return;
             }
-            // a net that fails with nothing routed before it fails in every order
-            if (nets.front() == failed) {
-                dump_refused();
-                throw RouteError("route: net " + failed + " cannot be connected");
+            // the nets in conflict route again next round, dearer where they fought
+            fighting.clear();
+            for (auto& [a, b] : bad) {
+                fighting.insert(a->net);
+                fighting.insert(b->net);
+                for (const Shape* sh : {a, b})
+                    for (int n : zone(sh->layer == Layer::mcon ? Layer::m1 : sh->layer, sh->r)) history[n] += T("gate_pitch_nm");
             }
-            // rip up: the failed net goes first next time
-            nets.erase(std::find(nets.begin(), nets.end(), failed));
-            nets.insert(nets.begin(), failed);
-            if (attempt + 1 == max_orders) {
-                dump_refused();
-                throw RouteError("route: net " + failed + " cannot be connected");
-            }
+            present = present * 3 / 2;
         }
-        throw RouteError("route: no net order connects every net");
+        dump_refused();
+        std::vector<std::string> names(fighting.begin(), fighting.end());
+        std::string list;
+        for (const std::string& n : names) list += (list.empty() ? "" : ", ") + n;
+        throw RouteError("route: nets " + list + " still conflict after " + std::to_string(rounds) + " rounds", names);
     }
 
-    // The space between two pieces of one net is filled by that net's other pieces.
-    bool gap_filled(const Shape& a, const Shape& b) const {
+    // The space between two pieces of one net: the box between their facing sides.
+    static Rect gap_rect(const Shape& a, const Shape& b) {
         Rect g;
         if (a.r.x1 <= b.r.x0 || b.r.x1 <= a.r.x0) {
             g.x0 = std::min(a.r.x1, b.r.x1);
@@ -665,11 +821,44 @@ private:
             g.y0 = std::max(a.r.y0, b.r.y0);
             g.y1 = std::min(a.r.y1, b.r.y1);
         }
+        return g;
+    }
+
+    // The space between two pieces of one net is filled by that net's other pieces.
+    bool gap_filled(const Shape& a, const Shape& b) const {
+        Rect g = gap_rect(a, b);
         if (g.x1 <= g.x0 || g.y1 <= g.y0) return true;
         std::vector<Rect> same;
         for (const Shape& s : out.shapes)
             if (s.layer == a.layer && s.net == a.net) same.push_back(s.r);
         return subtract({g}, same).empty();
+    }
+
+    // Fills a gap under the spacing between two pieces of one net with that net's metal where no
+    // other net comes near: the router may leave two wires of one net side by side.
+    void fill_notches() {
+        for (int pass = 0; pass < 4; ++pass) {
+            bool added = false;
+            for (Layer l : {Layer::li, Layer::m1}) {
+                const size_t n = out.shapes.size();
+                for (size_t i = 0; i < n; ++i) {
+                    const Shape a = out.shapes[i];
+                    if (a.layer != l || a.net.empty()) continue;
+                    for (size_t j = i + 1; j < n; ++j) {
+                        const Shape b = out.shapes[j];
+                        if (b.layer != l || b.net != a.net) continue;
+                        long dx = gap(a.r.x0, a.r.x1, b.r.x0, b.r.x1), dy = gap(a.r.y0, a.r.y1, b.r.y0, b.r.y1);
+                        if (!((dx > 0 || dy > 0) && dx < space(l) && dy < space(l)) || gap_filled(a, b)) continue;
+                        Rect g = gap_rect(a, b);
+                        if (!legal(l, g, a.net)) continue;
+                        out.shapes.push_back({l, g, a.net});
+                        indexed = out.shapes.size() + 1;
+                        added = true;
+                    }
+                }
+            }
+            if (!added) return;
+        }
     }
 
     void self_check() const {
@@ -685,12 +874,12 @@ private:
                     if (a.net == b.net && l != Layer::mcon) {
                         long dx = gap(a.r.x0, a.r.x1, b.r.x0, b.r.x1), dy = gap(a.r.y0, a.r.y1, b.r.y0, b.r.y1);
                         if ((dx > 0 || dy > 0) && dx < space(l) && dy < space(l) && !gap_filled(a, b))
-                            throw RouteError(std::string("route: a notch in ") + magic_name(l) + " of net " + a.net);
+                            throw RouteError(std::string("route: a notch in ") + magic_name(l) + " of net " + a.net, {a.net});
                         continue;
                     }
                     if (clash(a.r, a.net, b.r, b.net, space(l)))
                         throw RouteError(std::string("route: spacing on ") + magic_name(l) + " between " + a.net +
-                                         " and " + b.net);
+                                         " and " + b.net, {a.net, b.net});
                 }
             }
         least_area(Layer::li, R("li.6"), "li.6");
@@ -723,17 +912,252 @@ private:
         }
         for (int c = 0; c < nc; ++c) {
             std::vector<Rect> rs;
+            const Shape* c0 = nullptr;
             for (size_t i = 0; i < pieces.size(); ++i)
-                if (comp[i] == c) rs.push_back(pieces[i]->r);
+                if (comp[i] == c) {
+                    rs.push_back(pieces[i]->r);
+                    c0 = pieces[i];
+                }
             long area = 0;  // of the union: each rect less what the earlier ones cover
             for (size_t i = 0; i < rs.size(); ++i)
                 for (const Rect& q : subtract({rs[i]}, std::vector<Rect>(rs.begin(), rs.begin() + i)))
                     area += (q.x1 - q.x0) * (q.y1 - q.y0);
             if (area < least)
-                throw RouteError(std::string("route: a piece of ") + magic_name(layer) + " is under the least area (" + rule + ")");
+                throw RouteError(std::string("route: a piece of ") + magic_name(layer) + " of net " + c0->net +
+                                 " is under the least area (" + rule + ")", {c0->net});
         }
     }
 
+    // ---------------------------------------------------------------- pin access
+    // A pin's access point is a via from its li1 to met1 on the kit's met1 track grid: the
+    // mcon inside the pin's li1, the via's met1 pad clear of met1 of other nets and of the
+    // cell's sides, the mcon clear of other mcons. The cell's height is a whole number of
+    // track pitches, so the points are the same in R0 and MX.
+    std::vector<long> track_ys() const {
+        std::vector<long> v;
+        for (long y = T("m1_track_offset_nm"); y < H; y += T("m1_track_pitch_nm")) v.push_back(y);
+        return v;
+    }
+    Rect mcon_at(long x, long y) const {
+        long c = R("ct.1") / 2;
+        return {x - c, y - c, x + c, y + c};
+    }
+    Rect via_pad_at(long x, long y) const {
+        long c = R("ct.1") / 2;
+        return {x - c - R("m1.5"), y - c - R("m1.4"), x + c + R("m1.5"), y + c + R("m1.4")};
+    }
+    bool via_clear(long x, long y, const std::string& net) {
+        return legal(Layer::m1, via_pad_at(x, y), net) && legal(Layer::mcon, mcon_at(x, y), net);
+    }
+    bool li_covers(const std::string& net, const Rect& r) const {
+        std::vector<Rect> mine;
+        for (const Shape& s : out.shapes)
+            if (s.layer == Layer::li && s.net == net) mine.push_back(s.r);
+        return subtract({r}, mine).empty();
+    }
+
+    // A possible access point of a pin: a via at (x, y) on a terminal's li1, drawn out to the
+    // track where `stretch` > 0.
+    struct Access {
+        long x = 0, y = 0, stretch = 0;
+        Rect li;
+    };
+    std::vector<Access> access_options(const std::string& pin) {
+        const long hc = R("ct.1") / 2;
+        std::vector<Access> options;
+        for (const Terminal& t : terms) {
+            if (t.net != pin) continue;
+            long x = (t.rect.x0 + t.rect.x1) / 2;
+            for (long y : track_ys()) {
+                Rect li = {t.rect.x0, std::min(t.rect.y0, y - hc), t.rect.x1, std::max(t.rect.y1, y + hc)};
+                long stretch = (li.y1 - li.y0) - (t.rect.y1 - t.rect.y0);
+                if (stretch > T("m1_track_pitch_nm")) continue;
+                if (stretch > 0 && !legal(Layer::li, li, pin)) continue;
+                if (!via_clear(x, y, pin)) continue;
+                options.push_back({x, y, stretch, li});
+            }
+        }
+        std::sort(options.begin(), options.end(), [](const Access& a, const Access& b) {
+            return std::tie(a.stretch, a.y, a.x) < std::tie(b.stretch, b.y, b.x);
+        });
+        return options;
+    }
+    bool pads_overlap(const Access& a, const Access& b) const {
+        Rect p = via_pad_at(a.x, a.y), q = via_pad_at(b.x, b.y);
+        return overlap(p.x0, p.x1, q.x0, q.x1) > 0 && overlap(p.y0, p.y1, q.y0, q.y1) > 0;
+    }
+    // Two access points of different pins can be used at once: their via pads keep met1 and
+    // mcon spacing.
+    bool together(const Access& a, const Access& b) const {
+        return !clash(via_pad_at(a.x, a.y), "a", via_pad_at(b.x, b.y), "b", R("m1.2")) &&
+               !clash(mcon_at(a.x, a.y), "a", mcon_at(b.x, b.y), "b", R("ct.2"));
+    }
+    // The stretched li1 of two access points of different pins keeps li1 spacing.
+    bool drawable(const Access& a, const Access& b) const {
+        return !(a.stretch && b.stretch && clash(a.li, "a", b.li, "b", R("li.3")));
+    }
+
+    // Chooses two access points for every signal pin, least stretch first: the stretched li1 of
+    // all of them drawable together, and one point of each pin usable at the same time as one
+    // of every other pin. Draws the stretched li1 and keeps the vias clear of other nets' met1
+    // and mcon. Error naming the pins when no choice serves them all.
+    bool reserve_access(bool keep, bool inputs_only = false) {
+        std::vector<std::string> pins;
+        std::vector<std::vector<std::pair<int, int>>> pairs;  // per pin: two option indices
+        std::vector<std::vector<Access>> options;
+        for (const std::string& pin : cell.ports) {
+            if (is_supply(pin)) continue;
+            if (inputs_only && !is_input(pin)) continue;
+            pins.push_back(pin);
+            options.push_back(access_options(pin));
+            const auto& o = options.back();
+            std::vector<std::pair<int, int>> v;
+            for (size_t i = 0; i < o.size(); ++i)
+                for (size_t j = i + 1; j < o.size(); ++j)
+                    if (!pads_overlap(o[i], o[j]) && (o[i].x == o[j].x || drawable(o[i], o[j])))
+                        v.push_back({static_cast<int>(i), static_cast<int>(j)});
+            std::stable_sort(v.begin(), v.end(), [&](auto& a, auto& b) {
+                return o[a.first].stretch + o[a.second].stretch < o[b.first].stretch + o[b.second].stretch;
+            });
+            if (v.empty()) {
+                access_short = pin;
+                return false;
+            }
+            pairs.push_back(v);
+        }
+        std::vector<int> pick(pins.size(), -1);
+        auto point = [&](size_t k, int which) -> const Access& {
+            return options[k][which ? pairs[k][pick[k]].second : pairs[k][pick[k]].first];
+        };
+        // one point of each pin, all usable together
+        std::function<bool(size_t, std::vector<const Access*>&)> at_once = [&](size_t k, std::vector<const Access*>& used) {
+            if (k == pins.size()) return true;
+            for (int which = 0; which < 2; ++which) {
+                const Access& a = point(k, which);
+                bool ok = true;
+                for (const Access* u : used) ok = ok && together(a, *u);
+                if (!ok) continue;
+                used.push_back(&a);
+                if (at_once(k + 1, used)) return true;
+                used.pop_back();
+            }
+            return false;
+        };
+        long steps = 0;
+        std::function<bool(size_t)> search = [&](size_t k) -> bool {
+            if (k == pins.size()) {
+                std::vector<const Access*> used;
+                return at_once(0, used);
+            }
+            for (size_t q = 0; q < pairs[k].size(); ++q) {
+                if (++steps > 100000) return false;
+                pick[k] = static_cast<int>(q);
+                bool ok = true;
+                for (size_t m = 0; m < k && ok; ++m)
+                    for (int w1 = 0; w1 < 2; ++w1)
+                        for (int w2 = 0; w2 < 2; ++w2) ok = ok && drawable(point(k, w1), point(m, w2));
+                if (ok && search(k + 1)) return true;
+            }
+            pick[k] = -1;
+            return false;
+        };
+        if (!search(0)) {
+            access_short.clear();
+            return false;
+        }
+        for (size_t k = 0; k < pins.size(); ++k)
+            for (int which = 0; which < 2; ++which) {
+                const Access& a = point(k, which);
+                if (a.stretch) add(Layer::li, a.li, pins[k]);
+                if (keep) {
+                    keepout.push_back({Layer::m1, via_pad_at(a.x, a.y), pins[k]});
+                    keepout.push_back({Layer::mcon, mcon_at(a.x, a.y), pins[k]});
+                }
+            }
+        indexed = out.shapes.size() + 1;
+        return true;
+    }
+    std::string access_short;  // the pin that had no two points, if one pin was the reason
+
+    // The vias kept for each pin, counted on the routed cell against its drawn shapes; kept vias
+    // are alternatives, so they are not held to each other's spacing.
+    int kept_access(const std::string& pin) {
+        std::vector<std::pair<long, long>> mine;
+        for (const Shape& k : keepout)
+            if (k.net == pin && k.layer == Layer::mcon) mine.push_back({(k.r.x0 + k.r.x1) / 2, (k.r.y0 + k.r.y1) / 2});
+        std::vector<Shape> none;
+        std::swap(keepout, none);
+        int n = 0;
+        for (auto& [x, y] : mine) n += li_covers(pin, mcon_at(x, y)) && via_clear(x, y, pin);
+        std::swap(keepout, none);
+        return n;
+    }
+
+    bool pad_of(const std::string& pin, long x) const {
+        for (auto& [key, idx] : pad_term)
+            if (terms[idx].net == pin && (terms[idx].rect.x0 + terms[idx].rect.x1) / 2 == x) return true;
+        return false;
+    }
+
+    // Routes, then chooses the pins' access points on the routed cell. Where the routed cell
+    // leaves no choice, the points are chosen on the unrouted cell, kept clear, and the cell is
+    // routed again around them.
+    bool is_input(const std::string& pin) const {
+        for (const Device& d : cell.devices)
+            if (d.d == pin || d.s == pin) return false;
+        return true;
+    }
+
+    // Routes with the inputs' access points kept clear (their licon pads are known before
+    // routing), then chooses the outputs' points on the routed cell. Where the routed cell
+    // leaves no choice, every pin's points are kept clear first and the cell is routed again.
+    void route_with_access() {
+        const std::vector<Shape> before = out.shapes;
+        const int vias0 = out.vias;
+        for (const std::string& pin : cell.ports)
+            if (!is_supply(pin))
+                for (const Access& a : access_options(pin)) {
+                    avoid.push_back({Layer::m1, via_pad_at(a.x, a.y), pin});
+                    if (a.stretch) avoid.push_back({Layer::li, a.li, pin});
+                }
+        if (reserve_access(true, true)) {
+            route_all();
+            if (reserve_access(false)) return;
+        }
+        out.shapes = before;
+        out.vias = vias0;
+        keepout.clear();
+        indexed = out.shapes.size() + 1;
+        if (!reserve_access(true)) {
+            dump_refused();
+            std::vector<std::string> pins;
+            if (!access_short.empty()) pins.push_back(access_short);
+            else for (const std::string& p : cell.ports) if (!is_supply(p)) pins.push_back(p);
+            throw RouteError(access_short.empty() ? "pin access: no two access points for every pin at once"
+                                                  : "pin access: " + access_short + " has fewer than two access points on the met1 track grid",
+                             pins);
+        }
+        route_all();
+        for (const std::string& pin : cell.ports)
+            if (!is_supply(pin) && kept_access(pin) < 2) {
+                dump_refused();
+                throw RouteError("pin access: " + pin + " lost an access point in routing", {pin});
+            }
+    }
+
+    // Counts each signal pin's access points on the finished cell; fewer than two is a refusal.
+    void count_pin_access() {
+        out.width = W;
+        out.height = H;
+        for (const std::string& pin : cell.ports) {
+            if (is_supply(pin)) continue;
+            int n = count_access_points(out, tech, pin);
+            out.access_points[pin] = n;
+            if (n < 2)
+                throw RouteError("pin access: " + pin + " has " + std::to_string(n) +
+                                 " access point on the met1 track grid after routing, not 2", {pin});
+        }
+    }
     void label_pins() {
         const long site = T("site_nm"), c = R("ct.1") / 2;
         int port = 0;
@@ -788,9 +1212,13 @@ public:
         init_rail_groups();
         count_regions();
         for (int r = 0; r < 2; ++r) draw_row(r);
+        draw_remote_pads();
+        draw_crossings();
         draw_rails_and_wells();
-        route_all();
+        route_with_access();
+        fill_notches();
         self_check();
+        count_pin_access();
         label_pins();
         out.cell = cell.name;
         out.width = W;
@@ -800,6 +1228,39 @@ public:
 };
 
 }  // namespace
+
+int count_access_points(const Layout& l, const Tech& t, const std::string& pin) {
+    const long hc = t.r("ct.1") / 2, ex = hc + t.r("m1.5"), ey = hc + t.r("m1.4");
+    std::vector<Rect> li;
+    for (const Shape& s : l.shapes)
+        if (s.layer == Layer::li && s.net == pin) li.push_back(s.r);
+    std::set<long> xs;
+    for (const Rect& r : li) {
+        xs.insert((r.x0 + r.x1) / 2);
+        xs.insert(r.x0 + hc);
+        xs.insert(r.x1 - hc);
+    }
+    std::vector<Rect> taken;
+    for (long y = t.t("m1_track_offset_nm"); y < l.height; y += t.t("m1_track_pitch_nm"))
+        for (long x : xs) {
+            Rect m = {x - hc, y - hc, x + hc, y + hc};
+            Rect pad = {x - ex, y - ey, x + ex, y + ey};
+            if (!subtract({m}, li).empty()) continue;
+            if (pad.x0 < t.r("m1.2") / 2 || pad.x1 > l.width - t.r("m1.2") / 2) continue;
+            bool clear = true;
+            for (const Shape& s : l.shapes) {
+                if (s.layer == Layer::m1 && s.net != pin && clash(pad, pin, s.r, s.net, t.r("m1.2"))) clear = false;
+                if (s.layer == Layer::mcon && !(s.r == m) && clash(m, "", s.r, " ", t.r("ct.2"))) clear = false;
+                if (!clear) break;
+            }
+            if (!clear) continue;
+            bool apart = true;
+            for (const Rect& q : taken)
+                if (overlap(pad.x0, pad.x1, q.x0, q.x1) > 0 && overlap(pad.y0, pad.y1, q.y0, q.y1) > 0) apart = false;
+            if (apart) taken.push_back(pad);
+        }
+    return static_cast<int>(taken.size());
+}
 
 Layout draw_cell(const Subckt& cell, const Tech& tech, const Placement& p) {
     Drawer d(cell, tech, p);
@@ -863,6 +1324,8 @@ std::string write_mag(const Layout& l, const std::vector<std::string>& header) {
     for (const auto& [name, r] : l.hints)
         hints[name] += " " + std::to_string(u(r.x0)) + " " + std::to_string(u(r.y0)) + " " + std::to_string(u(r.x1)) +
                        " " + std::to_string(u(r.y1));
+    // Magic's own form of a mask hint, which plain Magic paints in gds write. Magic 8.3.629 warns
+    // on every rectangle of it; tech/magic_load.tcl sets the hints itself so that its loads are silent.
     for (const auto& [name, v] : hints) o << "string MASKHINTS_" << name << v << "\n";
     o << "<< end >>\n";
     return o.str();

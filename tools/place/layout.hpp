@@ -42,16 +42,26 @@ struct Layout {
     std::vector<PinLabel> labels;
     std::vector<std::pair<std::string, Rect>> hints;  // Magic mask hints: NSDM, PSDM, HVTP, NPC
     int routed_nets = 0;
+    std::map<std::string, int> access_points;  // per signal pin: vias to met1 on the track grid
     long li_um = 0, m1_um = 0;   // routed wire length, nm
     int vias = 0;
 };
 
 // The router could not connect a net or broke a spacing rule: the placement is refused.
 struct RouteError : Error {
-    explicit RouteError(const std::string& w) : Error(w) {}
+    explicit RouteError(const std::string& w, std::vector<std::string> n = {}, int r = -1)
+        : Error(w), nets(std::move(n)), row(r) {}
+    std::vector<std::string> nets;  // the nets that failed, if the router can name them
+    int row = -1;                   // the row that failed, if it is one row's drawing
 };
 
 Layout draw_cell(const Subckt& cell, const Tech& tech, const Placement& p);
+
+// Access points of a signal pin on a drawn cell: vias from its li1 to met1 on the kit's met1
+// track grid whose met1 pad keeps m1.2 from other nets' met1 and the cell's sides and whose mcon
+// keeps ct.2 from other mcons, counted so that no two via pads overlap. The cell is a whole
+// number of track pitches high, so the count holds in R0 and MX alike.
+int count_access_points(const Layout& l, const Tech& tech, const std::string& pin);
 
 // Writes the layout as a Magic .mag file (magscale 1 2) after `header` comment lines.
 std::string write_mag(const Layout& l, const std::vector<std::string>& header);

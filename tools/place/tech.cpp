@@ -19,6 +19,12 @@ long Tech::t(const std::string& name) const {
     return it->second;
 }
 
+double Tech::junction(const std::string& name) const {
+    auto it = coef.find(name);
+    if (it == coef.end()) throw Error("tech: junction coefficient " + name + " is not in the rule file");
+    return it->second;
+}
+
 Tech load_tech(const std::string& path) {
     toml::table tbl;
     try {
@@ -43,6 +49,15 @@ Tech load_tech(const std::string& path) {
         if (!n) throw Error("tech: template " + std::string(k.str()) + " is not an integer");
         tech.tmpl[std::string(k.str())] = *n;
     }
+    auto* junction = tbl["junction"].as_table();
+    if (!junction) throw Error("tech: " + path + " lacks a [junction] table");
+    for (auto&& [k, v] : *junction) {
+        auto d = v.value<double>();
+        if (!d || *d < 0) throw Error("tech: junction coefficient " + std::string(k.str()) + " is not a number of at least 0");
+        tech.coef[std::string(k.str())] = *d;
+    }
+    for (const char* need : {"n_area_pA_um2", "n_edge_pA_um", "p_area_pA_um2", "p_edge_pA_um"})
+        if (!tech.coef.count(need)) throw Error("tech: " + path + " lacks the junction coefficient " + need);
     return tech;
 }
 

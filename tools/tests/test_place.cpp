@@ -1,10 +1,13 @@
-// Tests of prstk-place's z3 placement and its drawn output.
+// Tests of prstk-place: the z3 placement, the generator's run and the drawn cell.
 #include <catch2/catch_test_macros.hpp>
 
+#include <algorithm>
 #include <string>
 
 #include "common/error.hpp"
 #include "netlist/cdl.hpp"
+#include "netlist/recipe.hpp"
+#include "place/generate.hpp"
 #include "place/layout.hpp"
 #include "place/placer.hpp"
 #include "place/tech.hpp"
@@ -15,6 +18,24 @@ namespace {
 const std::string root = PRSTK_ROOT;
 Tech tech() { return load_tech(root + "/tech/sky130.toml"); }
 Subckt cdl(const std::string& name) { return read_cdl(root + "/tests/cases/place/" + name + ".cdl", name); }
+
+// how many diffusion regions of one net a placement draws (a region shared by two fingers counts once)
+int regions_of(const Placement& p, const std::string& net) {
+    int n = 0;
+    for (int r = 0; r < 2; ++r)
+        for (bool nfet : {true, false}) {
+            std::vector<const PlacedFinger*> fs;
+            for (const PlacedFinger& f : p.fingers)
+                if (f.row == r && f.nfet == nfet) fs.push_back(&f);
+            std::sort(fs.begin(), fs.end(), [](auto* a, auto* b) { return a->col < b->col; });
+            for (size_t i = 0; i < fs.size(); ++i) {
+                bool shared_left = i > 0 && fs[i - 1]->col + 1 == fs[i]->col;
+                if (fs[i]->left() == net && !shared_left) ++n;
+                if (fs[i]->right() == net) ++n;
+            }
+        }
+    return n;
+}
 }  // namespace
 
 TEST_CASE("least width: one column is 950 nm, each more column 430 nm", "[place]") {
@@ -23,74 +44,189 @@ TEST_CASE("least width: one column is 950 nm, each more column 430 nm", "[place]
     CHECK(least_width_nm(t, 1) == 950);
     CHECK(least_width_nm(t, 2) == 1380);
     CHECK(least_width_nm(t, 3) == 1810);
+    // 3 sites (1380 nm) hold two columns, 4 sites (1840 nm) three
+    CHECK(columns_for_sites(t, 2) == 0);
+    CHECK(columns_for_sites(t, 3) == 2);
+    CHECK(columns_for_sites(t, 4) == 3);
 }
 
-TEST_CASE("NAND2 core: the placer's width is the hand count, 3 sites", "[place]") {
-    // By hand: one gate column needs 950 nm, more than 2 sites (920 nm); two columns need
-    // 1380 nm, exactly 3 sites, and hold the NAND2 in one row (n: VGND-B-n1-A-Y, p: VPWR-B-Y-A-VPWR).
-    Placer p(cdl("nand2_core"), tech(), PlaceOptions{});
-    Placement pl = p.solve();
-    CHECK(pl.sites == 3);
-    CHECK(pl.breaks == 0);
+TEST_CASE("counted bound: the NAND2 core needs 3 sites, by its gate columns", "[place]") {
+    // By hand: two nfets and two pfets on gates A and B share two columns; two columns fit 3 sites.
+    WidthBound b = least_sites(cdl("nand2_core"), tech());
+    CHECK(b.sites == 3);
 }
 
-TEST_CASE("AOI21 core: the placer's width is the hand count, 3 sites", "[place]") {
-    // By hand: three nfets need two gate columns (two rows hold two a column), so at least
-    // 1380 nm = 3 sites; two columns suffice: lower row n VGND-B1-Y-A1-a1_n under p VPWR-B1-pu-A1-Y,
-    // upper row n a1_n-A2-VGND under p pu-A2-Y.
-    Placer p(cdl("aoi21_core"), tech(), PlaceOptions{});
-    Placement pl = p.solve();
-    CHECK(pl.sites == 3);
-    CHECK(pl.cols == 2);
+TEST_CASE("NAND2 core: the generator's width is the hand count, 3 sites", "[place]") {
+    // By hand: one row, n VGND-B-n1-A-Y and p VPWR-B-Y-A-VPWR in two columns, 1380 nm = 3 sites.
+    GenerateOptions opt;
+    Generated g = generate(cdl("nand2_core"), tech(), opt);
+    CHECK(g.placement.sites == 3);
+    CHECK(g.placement.breaks == 0);
+    for (const std::string pin : {"A", "B", "Y"}) CHECK(g.layout.access_points.at(pin) >= 2);
 }
 
-TEST_CASE("an undecided solve is an error, not a layout", "[place]") {
+TEST_CASE("junction objective: the reverse-biased net gets the shared region, in both orders", "[place]") {
+    // Three nfets at two gate columns and 3 sites: either X is shared (MA and MC side by side,
+    // MB alone) or n1 is (MA and MB side by side, MC alone); the other net gets two end regions.
+    Tech t = tech();
+    const long inner = region_junction_fA(t, true, 650, true), end = region_junction_fA(t, true, 650, false);
+    REQUIRE(2 * end > inner);
+    for (const std::string name : {"junction_choice", "junction_choice_reversed"}) {
+        Subckt c = read_cdl(root + "/tests/cases/place/" + name + ".cdl", "junction_choice");
+        Budget budget;
+        PlaceOptions high_x;
+        high_x.rest = {{"X", Rest::high}, {"n1", Rest::low}, {"A", Rest::low}, {"B", Rest::low}, {"C", Rest::low}};
+        std::optional<Placement> p = Placer(c, t, high_x, 2, budget).solve();
+        REQUIRE(p);
+        CHECK(p->junction_fA == inner);
+        CHECK(regions_of(*p, "X") == 1);
+        PlaceOptions floating_n1 = high_x;
+        floating_n1.rest["X"] = Rest::low;
+        floating_n1.rest["n1"] = Rest::floating;
+        p = Placer(c, t, floating_n1, 2, budget).solve();
+        REQUIRE(p);
+        CHECK(p->junction_fA == inner);
+        CHECK(regions_of(*p, "n1") == 1);
+    }
+}
+
+TEST_CASE("a refusal's cause forbids its placement and not its mirror image, in both orders", "[place]") {
+    Subckt c = cdl("nand2_core");
+    Tech t = tech();
+    Budget budget;
+    Placer placer(c, t, PlaceOptions{}, 2, budget);
+    std::optional<Placement> p = placer.solve();
+    REQUIRE(p);
+    Placement mirror = *p;
+    for (PlacedFinger& f : mirror.fingers) {
+        f.col = p->cols - 1 - f.col;
+        f.flip = !f.flip;
+    }
+    mirror.polycont.clear();
+    for (auto& [key, h] : p->polycont) mirror.polycont[{key.first, p->cols - 1 - key.second}] = 2 * p->cols - h;
+    Cause cause;
+    for (const PlacedFinger& f : p->fingers) cause.fingers.push_back({f.device, f.index, f.row, f.col, f.flip});
+    Cause reversed = cause;
+    std::reverse(reversed.fingers.begin(), reversed.fingers.end());
+    for (const Cause* k : {&cause, &reversed}) {
+        CHECK(matches(*k, *p));
+        CHECK_FALSE(matches(*k, mirror));
+    }
+    placer.forbid(reversed);
+    for (int i = 0; i < 3; ++i) {
+        std::optional<Placement> next = placer.solve();
+        if (!next) break;
+        CHECK_FALSE(matches(cause, *next));
+        Cause more;
+        for (const PlacedFinger& f : next->fingers) more.fingers.push_back({f.device, f.index, f.row, f.col, f.flip});
+        placer.forbid(more);
+    }
+}
+
+TEST_CASE("a cause naming a finger or place the cell lacks is an error", "[place]") {
+    Subckt c = cdl("nand2_core");
+    Budget budget;
+    Placer placer(c, tech(), PlaceOptions{}, 2, budget);
+    Cause none;
+    CHECK_THROWS_AS(placer.forbid(none), Error);
+    Cause off;
+    off.fingers.push_back({0, 0, 0, 7, false});
+    CHECK_THROWS_AS(placer.forbid(off), Error);
+    Cause unknown;
+    unknown.fingers.push_back({9, 0, 0, 0, false});
+    CHECK_THROWS_AS(placer.forbid(unknown), Error);
+}
+
+TEST_CASE("the rlimit bounds the whole run: the count it used decides, 1% less is undecided", "[place]") {
     Subckt c = cdl("aoi21_core");
-    Placer first(c, tech(), PlaceOptions{});
-    Placement pl = first.solve();
-    REQUIRE(pl.stats.count("rlimit count"));
-    auto used = static_cast<unsigned long>(pl.stats.at("rlimit count"));
-    REQUIRE(used > 10);
-    // with exactly what the first solve used, the same solve is decided again ...
-    PlaceOptions enough;
-    enough.rlimit = used;
-    Placer again(c, tech(), enough);
-    CHECK(again.solve().sites == pl.sites);
-    // ... and with 1% less it is not: the limit is just too small
-    PlaceOptions tight;
-    tight.rlimit = used - used / 100;
-    Placer second(c, tech(), tight);
+    Tech t = tech();
+    GenerateOptions opt;
+    Generated first = generate(c, t, opt);
+    REQUIRE(first.rlimit_used > 1000);
+    GenerateOptions enough;
+    enough.rlimit = first.rlimit_used;
+    CHECK(generate(c, t, enough).placement.sites == first.placement.sites);
+    GenerateOptions tight;
+    tight.rlimit = first.rlimit_used - first.rlimit_used / 100;
     try {
-        second.solve();
-        FAIL("a solve within rlimit " << tight.rlimit << " was decided; it took " << used);
+        generate(c, t, tight);
+        FAIL("a run within rlimit " << tight.rlimit << " was decided; it took " << first.rlimit_used);
     } catch (const Error& e) {
         CHECK(std::string(e.what()).find("undecided") != std::string::npos);
+    }
+}
+
+TEST_CASE("a cell that routes at no width up to the limit is an error, not a layout", "[place]") {
+    Subckt c = cdl("aoi21_core");
+    GenerateOptions opt;
+    opt.max_sites = least_sites(c, tech()).sites - 1;
+    try {
+        generate(c, tech(), opt);
+        FAIL("a placement came out narrower than the counted bound");
+    } catch (const Error& e) {
+        CHECK(std::string(e.what()).find("counted bound") != std::string::npos);
     }
 }
 
 TEST_CASE("a fixed seed gives the same .mag on a second run", "[place]") {
     Subckt c = cdl("nand2_core");
     Tech t = tech();
-    auto once = [&] {
-        Placer p(c, t, PlaceOptions{});
-        for (int i = 0; i < 20; ++i) {
-            Placement pl = p.solve();
-            try {
-                return write_mag(draw_cell(c, t, pl), {"test"});
-            } catch (const RouteError&) {
-                p.exclude(pl);
-            }
-        }
-        throw Error("nand2_core did not route");
-    };
+    auto once = [&] { return write_mag(generate(c, t, GenerateOptions{}).layout, {"test"}); };
     std::string a = once(), b = once();
     CHECK(a == b);
     CHECK(a.find("<< scnmos >>") != std::string::npos);
+}
+
+TEST_CASE("pin access: met1 of another net over a pin's points leaves it short", "[place]") {
+    Subckt c = cdl("nand2_core");
+    Tech t = tech();
+    Layout l = generate(c, t, GenerateOptions{}).layout;
+    const int before = count_access_points(l, t, "A");
+    CHECK(before >= 2);
+    // a met1 strip of net Y over every li1 of A
+    for (const Shape& s : std::vector<Shape>(l.shapes))
+        if (s.layer == Layer::li && s.net == "A") l.shapes.push_back({Layer::m1, {s.r.x0 - 200, s.r.y0, s.r.x1 + 200, s.r.y1}, "Y"});
+    CHECK(count_access_points(l, t, "A") == 0);
+    // met1 of A itself over the same places keeps them
+    Layout own = generate(c, t, GenerateOptions{}).layout;
+    for (const Shape& s : std::vector<Shape>(own.shapes))
+        if (s.layer == Layer::li && s.net == "A") own.shapes.push_back({Layer::m1, s.r, "A"});
+    CHECK(count_access_points(own, t, "A") == before);
 }
 
 TEST_CASE("a missing rule in the rule file is an error", "[place]") {
     Tech t = tech();
     t.rule.erase("poly.2");
     CHECK_THROWS_AS(t.r("poly.2"), Error);
+    t.coef.erase("n_edge_pA_um");
+    CHECK_THROWS_AS(t.junction("n_edge_pA_um"), Error);
     CHECK_THROWS_AS(load_tech(root + "/tests/cases/place/no_such_rules.toml"), Error);
+}
+
+TEST_CASE("recipe: the vector is read, and a missing, short or garbled one fails", "[recipe]") {
+    Recipe r = read_recipe(root + "/tests/cases/recipe/good.toml");
+    CHECK(r.cell == "prstk_aoi21_1");
+    CHECK(r.vector.at("A1") == 0);
+    CHECK(r.vector.size() == 3);
+    for (const std::string bad : {"no_vector", "garbled_vector", "short_vector", "garbled", "no_such_recipe"})
+        CHECK_THROWS_AS(read_recipe(root + "/tests/cases/recipe/" + bad + ".toml"), Error);
+}
+
+TEST_CASE("resting values of the split-footer AOI21 asleep at 000", "[recipe]") {
+    Subckt c = read_cdl(root + "/tests/cases/recipe/aoi21_split.cdl", "prstk_aoi21_1");
+    Recipe r = read_recipe(root + "/tests/cases/recipe/good.toml");
+    auto rest = resting_values(c, r);
+    // by hand: every pull-up pfet conducts, both footers are off, SLEEP_B is pulled low
+    CHECK(rest.at("Y") == Rest::high);
+    CHECK(rest.at("pu") == Rest::high);
+    CHECK(rest.at("SLEEP_B") == Rest::low);
+    CHECK(rest.at("sb_mid") == Rest::low);
+    CHECK(rest.at("a1_n") == Rest::floating);
+    CHECK(rest.at("sleep_na") == Rest::floating);
+    CHECK(rest.at("sleep_nb") == Rest::floating);
+    // at 100 the A1 nfet conducts and a1_n joins Y
+    r.vector["A1"] = 1;
+    rest = resting_values(c, r);
+    CHECK(rest.at("a1_n") == Rest::high);
+    CHECK(rest.at("sleep_na") == Rest::floating);
 }

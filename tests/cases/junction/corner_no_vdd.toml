@@ -1,0 +1,5 @@
+# a corner without its supply voltage
+[[corner]]
+name = "tt_025C_1v80"
+process = "tt"
+temp = 25

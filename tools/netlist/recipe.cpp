@@ -1,0 +1,151 @@
+// prstk: recipe reader and switch-level resting values.
+#include "netlist/recipe.hpp"
+
+#include <toml++/toml.hpp>
+
+#include <algorithm>
+#include <fstream>
+#include <functional>
+#include <set>
+#include <sstream>
+
+#include "common/error.hpp"
+
+namespace prstk {
+
+namespace {
+
+std::vector<std::string> name_list(const toml::table& t, const char* key, const std::string& source) {
+    const toml::array* a = t[key].as_array();
+    if (!a) throw Error("recipe " + source + ": no " + key + " list");
+    std::vector<std::string> out;
+    std::set<std::string> seen;
+    for (const toml::node& n : *a) {
+        auto s = n.value<std::string>();
+        if (!s || s->empty()) throw Error("recipe " + source + ": " + key + " holds a value that is not a name");
+        if (!seen.insert(*s).second) throw Error("recipe " + source + ": " + key + " names " + *s + " twice");
+        out.push_back(*s);
+    }
+    if (out.empty()) throw Error("recipe " + source + ": " + key + " is empty");
+    return out;
+}
+
+}  // namespace
+
+Recipe parse_recipe(const std::string& text, const std::string& source) {
+    toml::table tbl;
+    try {
+        tbl = toml::parse(text, source);
+    } catch (const toml::parse_error& e) {
+        throw Error("recipe " + source + ": " + std::string(e.description()));
+    }
+    static const std::set<std::string> known = {"cell", "inputs", "outputs", "function", "standby", "sleep", "layout"};
+    for (auto&& [k, v] : tbl)
+        if (!known.count(std::string(k.str())))
+            throw Error("recipe " + source + ": unknown key " + std::string(k.str()));
+    Recipe r;
+    auto cell = tbl["cell"].value<std::string>();
+    if (!cell || cell->empty()) throw Error("recipe " + source + ": no cell name");
+    r.cell = *cell;
+    r.inputs = name_list(tbl, "inputs", source);
+    r.outputs = name_list(tbl, "outputs", source);
+
+    const toml::table* standby = tbl["standby"].as_table();
+    if (!standby) throw Error("recipe " + source + ": no [standby] table");
+    auto bits = (*standby)["vector"].value<std::string>();
+    if (!bits) throw Error("recipe " + source + ": [standby] has no vector");
+    if (bits->size() != r.inputs.size())
+        throw Error("recipe " + source + ": vector \"" + *bits + "\" has " + std::to_string(bits->size()) +
+                    " bits for " + std::to_string(r.inputs.size()) + " inputs");
+    for (size_t i = 0; i < bits->size(); ++i) {
+        char b = (*bits)[i];
+        if (b != '0' && b != '1') throw Error("recipe " + source + ": vector \"" + *bits + "\" is not binary");
+        r.vector[r.inputs[i]] = b - '0';
+    }
+    if (const toml::table* layout = tbl["layout"].as_table()) {
+        for (auto&& [k, v] : *layout)
+            if (std::string(k.str()) != "min_sites")
+                throw Error("recipe " + source + ": unknown key layout." + std::string(k.str()));
+        auto sites = (*layout)["min_sites"].value<int64_t>();
+        if (!sites || *sites < 1 || *sites > 200)
+            throw Error("recipe " + source + ": layout.min_sites is not a width in sites");
+        r.min_sites = static_cast<int>(*sites);
+    }
+    return r;
+}
+
+Recipe read_recipe(const std::string& path) {
+    std::ifstream f(path);
+    if (!f) throw Error("recipe " + path + ": no such readable file");
+    std::ostringstream s;
+    s << f.rdbuf();
+    return parse_recipe(s.str(), path);
+}
+
+const char* rest_name(Rest r) {
+    switch (r) {
+        case Rest::low: return "low";
+        case Rest::high: return "high";
+        case Rest::floating: return "floating";
+    }
+    return "?";
+}
+
+std::map<std::string, Rest> resting_values(const Subckt& cell, const Recipe& recipe) {
+    // known levels: supplies, the vector, SLEEP
+    std::map<std::string, int> level = {{"VPWR", 1}, {"VPB", 1}, {"VGND", 0}, {"VNB", 0}, {"SLEEP", 1}};
+    for (auto& [in, v] : recipe.vector) {
+        if (std::find(cell.ports.begin(), cell.ports.end(), in) == cell.ports.end())
+            throw Error("resting values: input " + in + " of the recipe is not a port of " + cell.name);
+        level[in] = v;
+    }
+    std::set<std::string> nets;
+    for (const Device& d : cell.devices)
+        for (const std::string* n : {&d.d, &d.g, &d.s}) nets.insert(*n);
+
+    std::map<std::string, Rest> rest;
+    for (size_t round = 0; round <= nets.size(); ++round) {
+        // join nets through devices whose gate level is known and conducts
+        std::map<std::string, std::string> parent;
+        std::function<std::string(const std::string&)> find = [&](const std::string& n) -> std::string {
+            auto it = parent.find(n);
+            if (it == parent.end() || it->second == n) return n;
+            return parent[n] = find(it->second);
+        };
+        for (const std::string& n : nets) parent[n] = n;
+        for (const Device& d : cell.devices) {
+            auto g = level.find(d.g);
+            if (g == level.end()) continue;
+            if ((d.nfet() && g->second == 1) || (!d.nfet() && g->second == 0)) parent[find(d.d)] = find(d.s);
+        }
+        std::map<std::string, std::set<int>> driven;
+        for (const std::string& n : nets) {
+            auto l = level.find(n);
+            bool supply = n == "VPWR" || n == "VGND" || n == "VPB" || n == "VNB";
+            if (supply && l != level.end()) driven[find(n)].insert(l->second);
+        }
+        rest.clear();
+        bool changed = false;
+        for (const std::string& n : nets) {
+            const std::set<int>& by = driven[find(n)];
+            if (by.size() == 2) throw Error("resting values: net " + n + " of " + cell.name + " joins VPWR and VGND at the standby vector");
+            Rest r = by.empty() ? Rest::floating : (*by.begin() ? Rest::high : Rest::low);
+            bool is_input = recipe.vector.count(n) || n == "SLEEP";
+            if (is_input) r = level.at(n) ? Rest::high : Rest::low;
+            rest[n] = r;
+            if (!is_input && r != Rest::floating && !level.count(n)) {
+                level[n] = r == Rest::high ? 1 : 0;
+                changed = true;
+            }
+        }
+        if (!changed) {
+            for (const Device& d : cell.devices)
+                if (!level.count(d.g))
+                    throw Error("resting values: the gate net " + d.g + " of M" + d.name + " floats at the standby vector");
+            return rest;
+        }
+    }
+    throw Error("resting values: the nets of " + cell.name + " do not settle");
+}
+
+}  // namespace prstk

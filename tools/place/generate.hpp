@@ -1,0 +1,43 @@
+// prstk: the generator's run: width search from a counted bound, z3 placement, routing,
+// and refusals fed back to z3 as the local configurations that caused them.
+#pragma once
+#include <map>
+#include <ostream>
+#include <string>
+#include <vector>
+
+#include "netlist/cdl.hpp"
+#include "place/layout.hpp"
+#include "place/placer.hpp"
+#include "place/tech.hpp"
+
+namespace prstk {
+
+struct GenerateOptions {
+    PlaceOptions place;
+    unsigned long rlimit = 4000000000UL;  // z3's resource limit over the whole run, by count
+    int min_sites = 0;                    // narrowest cell tried, when above the counted bound
+    int max_sites = 40;                   // widest cell tried
+    int refusals_per_width = 12;          // refused placements before a wider cell is tried
+    std::ostream* progress = nullptr;     // each log line as it happens
+};
+
+struct Generated {
+    Placement placement;
+    Layout layout;
+    WidthBound bound;                     // the counted lower bound
+    int offered = 0;                      // placements offered to the router
+    std::vector<std::string> log;         // one line a width tried and a refusal
+    std::map<std::string, double> stats;  // z3's statistics, summed over widths
+    unsigned long rlimit_used = 0;
+};
+
+// The cell of least width that routes. Error when no width up to max_sites routes, naming
+// what failed at each width, or when z3 is undecided within the run's rlimit.
+Generated generate(const Subckt& cell, const Tech& tech, const GenerateOptions& opt);
+
+// The local configuration behind a refusal: the fingers and licons near the nets or the
+// row that the router names.
+Cause cause_of(const Placement& p, const RouteError& e);
+
+}  // namespace prstk

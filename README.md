@@ -33,10 +33,16 @@ what it is held to: the specification; how it is built: the architecture.
       v
     signoff run signoff/prstk.toml
 
+`make study-junction` extracts prstk_aoi21_1 and sky130_fd_sc_hd__a21oi_1 with `signoff extract`
+and runs `prstk-char junction` (tools/char), which sweeps both over their vectors at both corners
+with ngspice into build/studies/junction/. Its report is studies/junction/README.md.
+
 Committed copies of build outputs: layout/CELL.mag and lef/CELL.lef; signoff's rebuilt check
 holds them equal to build/. lef/prstk_site.lef (SITE prstk_dbl, 0.46 x 5.44 um) and
 tech/sky130.toml (the generator's rule numbers, each with its rule name in the kit's design
 rule manual) are written directly, not generated.
 
 What is not built yet, and every unmet figure, stands in signoff/pending.
-docs/review.md is the project's review table.
+doc/design_review.rst is the design review table: a row for each finding of the design
+review, with the test, check or run that covers it, or the pending row that says it is not
+covered yet.

@@ -12,7 +12,7 @@ PLACE   := build/tools/prstk-place
 CHAR    := build/tools/prstk-char
 JOBS    ?= $(shell nproc)
 
-.PHONY: all tools test ctest signoff clean study-junction
+.PHONY: all tools test ctest signoff clean study-junction bench-place
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 .SECONDARY:
@@ -55,6 +55,19 @@ build/lef/%.lef: build/mag/%.mag tech/lef.tcl tech/magic_load.tcl
 study-junction: all $(CHAR)
 	signoff extract signoff/prstk.toml prstk_aoi21_1 sky130_fd_sc_hd__a21oi_1
 	$(CHAR) junction --extracted build/extracted --out build/studies/junction --jobs $(JOBS)
+
+# the placement benchmark: the cases of tests/cases/place/bench_*.cdl, one after another on one
+# core each -> build/studies/placement/benchmark.md
+BENCH := $(sort $(wildcard tests/cases/place/bench_*.cdl))
+bench-place: $(PLACE)
+	mkdir -p build/studies/placement/bench
+	for cdl in $(BENCH); do \
+	  cell=$$(basename $$cdl .cdl); \
+	  taskset -c 0 $(PLACE) --cdl $$cdl --cell $$cell --tech tech/sky130.toml \
+	    --mag build/studies/placement/bench/$$cell.mag --report build/studies/placement/bench/$$cell.txt || exit 1; \
+	done
+	scripts/bench_table $(patsubst tests/cases/place/%.cdl,build/studies/placement/bench/%.txt,$(BENCH)) \
+	  > build/studies/placement/benchmark.md
 
 ctest: tools
 	cd build/tools && ctest --output-on-failure -j $(JOBS)

@@ -2,6 +2,7 @@
 #include "place/generate.hpp"
 
 #include <algorithm>
+#include <cstdlib>
 #include <set>
 
 #include "common/error.hpp"
@@ -56,32 +57,83 @@ Generated generate(const Subckt& cell, const Tech& tech, const GenerateOptions& 
         int cols = columns_for_sites(tech, s);
         if (cols == last_cols) continue;
         last_cols = cols;
-        Placer placer(cell, tech, opt.place, cols, budget);
-        int refused = 0;
-        while (true) {
-            std::optional<Placement> p = placer.solve();
-            for (auto& [k, v] : placer.stats()) out.stats[k] = v;
-            if (!p) {
-                log.push_back(std::to_string(s) + " sites (" + std::to_string(cols) + " gate columns): " +
-                                  (refused ? "no placement left after " + std::to_string(refused) + " refusals"
-                                           : "no placement"));
-                break;
-            }
-            ++out.offered;
-            try {
-                out.layout = draw_cell(cell, tech, *p);
-                out.placement = *p;
-                out.rlimit_used = budget.used;
-                log.push_back(std::to_string(s) + " sites (" + std::to_string(cols) + " gate columns): routed");
-                return out;
-            } catch (const RouteError& e) {
-                ++refused;
-                log.push_back(std::to_string(s) + " sites: refused: " + e.what());
-                placer.forbid(cause_of(*p, e));
-                if (refused >= opt.refusals_per_width) {
-                    log.push_back(std::to_string(s) + " sites: " + std::to_string(refused) + " refusals, a wider cell next");
+        if (budget.left() == 0)
+            throw Error("place: z3 is undecided on " + cell.name + ": the run's rlimit " + std::to_string(opt.rlimit) +
+                        " is used up before " + std::to_string(s) + " sites" + [&] {
+                            std::string why;
+                            for (const std::string& l : out.log) why += "\n  " + l;
+                            return why;
+                        }());
+        // the rows: groups of the cell in their most even assignments first, then z3's own choice
+        std::vector<std::map<int, int>> rows = row_assignments(cell, tech, opt.row_assignments);
+        rows.push_back({});
+        const unsigned long width_share = std::min(opt.width_rlimit, budget.left());
+        unsigned long width_used = 0;
+        for (size_t a = 0; a < rows.size(); ++a) {
+            const bool free_rows = rows[a].empty();
+            const std::string what = std::to_string(s) + " sites (" + std::to_string(cols) + " gate columns, " +
+                                     (free_rows ? std::string("rows free") : "rows " + std::to_string(a + 1)) + ")";
+            Budget share;
+            // each try may take half of what the width has left, so a width that no try decides
+            // leaves most of its share to the next widths
+            // z3's own choice of rows, tried last, rarely decides what the even assignments
+            // could not, so it takes at most an eighth of the width's share
+            unsigned long left = width_share - width_used;
+            share.limit = free_rows ? std::min(left / 2, width_share / 8) : left / 2;
+            if (share.limit == 0) break;
+            PlaceOptions po = opt.place;
+            po.device_row = rows[a];
+            Placer placer(cell, tech, po, cols, share);
+            int refused = 0;
+            bool routed = false;
+            while (true) {
+                std::optional<Placement> p;
+                try {
+                    p = placer.solve();
+                } catch (const Undecided&) {
+                    log.push_back(what + ": undecided within " + std::to_string(share.limit) +
+                                  (refused ? " after " + std::to_string(refused) + " refusals" : ""));
                     break;
                 }
+                if (!p) {
+                    log.push_back(what + ": " + (refused ? "no placement left after " + std::to_string(refused) + " refusals"
+                                                         : "no placement"));
+                    break;
+                }
+                ++out.offered;
+                try {
+                    out.layout = draw_cell(cell, tech, *p);
+                    out.placement = *p;
+                    log.push_back(what + ": routed");
+                    routed = true;
+                    break;
+                } catch (const RouteError& e) {
+                    if (std::getenv("PRSTK_PLACE_DEBUG")) {
+                        for (const PlacedFinger& f : p->fingers)
+                            *opt.progress << "  M" << cell.devices[f.device].name << "." << f.index << " row " << f.row
+                                          << " col " << f.col << " " << f.left() << " |" << f.g << "| " << f.right() << "\n";
+                        for (auto& [net, k] : p->li_cross) *opt.progress << "  li crossing " << net << " at slot " << k << "\n";
+                        for (auto& [net, c] : p->poly_cross) *opt.progress << "  poly crossing " << net << " at column " << c << "\n";
+                        for (auto& rc : p->remote) *opt.progress << "  remote licon row " << rc.first << " column " << rc.second << "\n";
+                    }
+                    ++refused;
+                    log.push_back(what + ": refused: " + e.what());
+                    placer.forbid(cause_of(*p, e));
+                    if (refused >= opt.refusals_per_width) {
+                        log.push_back(what + ": " + std::to_string(refused) + " refusals");
+                        break;
+                    }
+                }
+            }
+            // z3's counts of this try (its memory figures are no counts, and are left out)
+            for (auto& [k, v] : placer.stats())
+                if (k.find("memory") == std::string::npos && k.find("allocs") == std::string::npos && k != "rlimit count")
+                    out.stats[k] += v;
+            width_used += share.used;
+            budget.used += share.used;
+            if (routed) {
+                out.rlimit_used = budget.used;
+                return out;
             }
         }
     }

@@ -573,6 +573,8 @@ private:
         for (int n : claimed[net]) users[n] += add ? 1 : -1;
         if (!add) claimed[net].clear();
     }
+    std::string unreached;  // a piece of the last net that could not be reached
+
     // the net being routed has given up its own claims, so every user counted here is another net
     long price(int node_id, const std::string&) const {
         return present * users[node_id] + history[node_id];
@@ -616,6 +618,18 @@ private:
         groups.erase(first);
         const int total = 2 * nk * nh;
         while (!groups.empty()) {
+            // a group whose li1 already touches the tree is joined by that li1
+            for (auto g = groups.begin(); g != groups.end();) {
+                bool touches = false;
+                for (int n : nodes_of(*g)) touches |= tree.count(n) > 0;
+                if (!touches) {
+                    ++g;
+                    continue;
+                }
+                for (int n : nodes_of(*g)) tree.insert(n);
+                g = groups.erase(g);
+            }
+            if (groups.empty()) break;
             std::map<int, int> target;  // node -> group
             for (int g : groups)
                 for (int n : nodes_of(g)) target[n] = g;
@@ -666,7 +680,17 @@ private:
                     }
                 }
             }
-            if (hit < 0) return false;
+            if (hit < 0) {
+                // name a piece of the net that the tree could not reach, for the refusal's text
+                unreached.clear();
+                for (auto* t : ts)
+                    if (groups.count(t->group)) {
+                        unreached = "li1 at (" + std::to_string(t->rect.x0) + ", " + std::to_string(t->rect.y0) + ")-(" +
+                                    std::to_string(t->rect.x1) + ", " + std::to_string(t->rect.y1) + ") nm";
+                        break;
+                    }
+                return false;
+            }
             std::vector<int> path;
             for (int n = hit; n >= 0; n = prev[n]) {
                 path.push_back(n);
@@ -753,7 +777,9 @@ private:
                 claim(net, false);
                 if (!route_net(net)) {
                     dump_refused();
-                    throw RouteError("route: net " + net + " cannot be connected", {net});
+                    throw RouteError("route: net " + net + " cannot be connected" +
+                                         (unreached.empty() ? std::string() : ": no way to its " + unreached),
+                                     {net});
                 }
                 for (const Shape& sh : wires[net]) {
                     std::vector<int> z = zone(sh.layer, sh.r);

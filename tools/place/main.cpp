@@ -38,10 +38,12 @@ int main(int argc, char** argv) {
     app.add_option("--mag", mag, "the .mag to write")->required();
     app.add_option("--report", report, "the placement report to write");
     app.add_option("--rlimit", opt.rlimit, "z3 resource limit over the whole run, by count");
+    app.add_option("--width-rlimit", opt.width_rlimit, "of it, the most one width may use");
     app.add_option("--seed", opt.place.seed, "z3 random seed");
     app.add_option("--min-sites", opt.min_sites, "narrowest cell tried, in sites (a study of wider cells)");
     app.add_option("--max-sites", opt.max_sites, "widest cell tried, in sites");
-    app.add_option("--refusals", opt.refusals_per_width, "refused placements before a wider cell is tried");
+    app.add_option("--refusals", opt.refusals_per_width, "refused placements of one row assignment before the next");
+    app.add_option("--row-assignments", opt.row_assignments, "fixed row assignments tried at each width");
     CLI11_PARSE(app, argc, argv);
     try {
         prstk::Subckt cell = prstk::read_cdl(cdl, cellname);
@@ -81,6 +83,7 @@ int main(int argc, char** argv) {
               << "diffusion_breaks " << g.placement.breaks << "\n"
               << "nets_in_both_rows " << g.placement.crossings << "\n"
               << "junction_fA " << g.placement.junction_fA << "\n"
+              << "objectives_proven_least " << (g.placement.least_proven ? "yes" : "no") << "\n"
               << "placements_offered " << g.offered << "\n";
             for (const std::string& line : g.log) r << "log " << line << "\n";
             for (auto& [pin, n] : g.layout.access_points) r << "access_points " << pin << " " << n << "\n";
@@ -89,6 +92,7 @@ int main(int argc, char** argv) {
               << "seed " << opt.place.seed << "\n"
               << "seconds " << static_cast<long>(seconds + 0.5) << "\n"
               << "rlimit " << opt.rlimit << "\n"
+              << "width_rlimit " << opt.width_rlimit << "\n"
               << "rlimit_used " << g.rlimit_used << "\n";
             for (auto& [k, v] : g.stats) {
                 std::string key = k;

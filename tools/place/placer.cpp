@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <functional>
 #include <limits>
 #include <set>
 
@@ -110,6 +111,55 @@ std::vector<FoldOption> fold_options(const Device& d, const Tech& t) {
 
 }  // namespace
 
+std::vector<std::vector<int>> diffusion_groups(const Subckt& cell) {
+    std::vector<int> parent(cell.devices.size());
+    for (size_t i = 0; i < parent.size(); ++i) parent[i] = static_cast<int>(i);
+    std::function<int(int)> find = [&](int i) { return parent[i] == i ? i : parent[i] = find(parent[i]); };
+    std::map<std::string, int> first;
+    for (size_t i = 0; i < cell.devices.size(); ++i)
+        for (const std::string* n : {&cell.devices[i].d, &cell.devices[i].s}) {
+            if (is_supply(*n)) continue;
+            auto it = first.find(*n);
+            if (it == first.end()) first[*n] = static_cast<int>(i);
+            else parent[find(static_cast<int>(i))] = find(it->second);
+        }
+    std::map<int, std::vector<int>> by_root;
+    for (size_t i = 0; i < cell.devices.size(); ++i) by_root[find(static_cast<int>(i))].push_back(static_cast<int>(i));
+    std::vector<std::vector<int>> groups;
+    for (auto& [root, v] : by_root) groups.push_back(v);
+    std::sort(groups.begin(), groups.end(), [](auto& a, auto& b) { return a.front() < b.front(); });
+    return groups;
+}
+
+std::vector<std::map<int, int>> row_assignments(const Subckt& cell, const Tech& tech, size_t limit) {
+    std::vector<std::vector<int>> groups = diffusion_groups(cell);
+    std::vector<int> load;
+    for (auto& g : groups) {
+        int n = 0, p = 0;
+        for (int d : g) (cell.devices[d].nfet() ? n : p) += fold_options(cell.devices[d], tech).front().count;
+        load.push_back(std::max(n, p));
+    }
+    const size_t k = groups.size();
+    if (k > 16) throw Error("place: " + cell.name + " has " + std::to_string(k) + " diffusion groups, over the 16 the row search takes");
+    std::vector<std::pair<std::pair<int, unsigned>, unsigned>> order;  // ((imbalance, mask), mask)
+    for (unsigned mask = 0; mask < (1u << k); ++mask) {
+        if (mask & 1u) continue;  // group 0 in row 0
+        int row_load[2] = {0, 0};
+        for (size_t g = 0; g < k; ++g) row_load[(mask >> g) & 1u] += load[g];
+        order.push_back({{std::max(row_load[0], row_load[1]), mask}, mask});
+    }
+    std::sort(order.begin(), order.end());
+    std::vector<std::map<int, int>> out;
+    for (auto& [key, mask] : order) {
+        if (out.size() >= limit) break;
+        std::map<int, int> rows;
+        for (size_t g = 0; g < k; ++g)
+            for (int d : groups[g]) rows[d] = static_cast<int>((mask >> g) & 1u);
+        out.push_back(rows);
+    }
+    return out;
+}
+
 WidthBound least_sites(const Subckt& cell, const Tech& t) {
     // fingers of each polarity at their least fold, and gate columns: an nfet and a pfet
     // share a column only with one gate net
@@ -187,11 +237,11 @@ struct Placer::Impl {
         for (auto& e : v) ev.push_back(e);
         return z3::mk_or(ev);
     }
-    z3::expr count(const std::vector<z3::expr>& bools) {
-        if (bools.empty()) return ctx.int_val(0);
+    // a pseudo-Boolean bound, which z3's SAT core takes far faster than a sum of integers
+    z3::expr at_most_k(const std::vector<z3::expr>& bools, int k) {
         z3::expr_vector ev(ctx);
-        for (auto& e : bools) ev.push_back(z3::ite(e, ctx.int_val(1), ctx.int_val(0)));
-        return z3::sum(ev);
+        for (auto& e : bools) ev.push_back(e);
+        return z3::atmost(ev, static_cast<unsigned>(k));
     }
     z3::expr occ_at(int r, bool n, int c) {
         if (c < 0 || c >= C) return F();
@@ -260,10 +310,21 @@ struct Placer::Impl {
         // symmetry: the rows are mirror images of each other, a cell mirrored left to right is
         // the same cell, and empty columns on the left only move it; so device 0's first finger
         // stands in row 0 in the left half, and column 0 holds a finger
-        {
+        if (opt.device_row.empty()) {
             std::vector<z3::expr> left_half;
             for (int c = 0; c <= (C - 1) / 2; ++c) left_half.push_back(X(0, 0, c));
             o.add(any(left_half));
+        } else {
+            std::vector<z3::expr> left_half;
+            for (int r = 0; r < 2; ++r)
+                for (int c = 0; c <= (C - 1) / 2; ++c) left_half.push_back(X(0, r, c));
+            o.add(any(left_half));
+        }
+        // rows given by the caller
+        for (size_t i = 0; i < N; ++i) {
+            auto it = opt.device_row.find(fingers[i].device);
+            if (it == opt.device_row.end()) continue;
+            for (int c = 0; c < C; ++c) o.add(!X(i, 1 - it->second, c));
         }
         // occupancy, one finger of a polarity a place
         for (int r = 0; r < 2; ++r)
@@ -559,18 +620,34 @@ struct Placer::Impl {
                             at[2 * c + t].push_back(X(i, 1 - r, c) && remote.at({1 - r, c}) && pad.at({r, c, t}));
                         }
                 }
-                std::vector<z3::expr> all;
-                for (auto& v : at) all.insert(all.end(), v.begin(), v.end());
-                in_row[r].push_back(any(all));
-                for (int h = 0; h <= 2 * C; ++h) at[h].insert(at[h].end(), bridge[h].begin(), bridge[h].end());
+                // presence of the net at or left of each half column, and at or right of it,
+                // as one new Boolean each, so that every cut reads two of them
+                auto named = [&](const std::string& tag, const z3::expr& e) {
+                    z3::expr v = ctx.bool_const((tag + "_" + net + "_" + std::to_string(r)).c_str());
+                    o.add(v == e);
+                    return v;
+                };
+                std::vector<z3::expr> here;
+                for (int h = 0; h <= 2 * C; ++h) here.push_back(named("at" + std::to_string(h), any(at[h])));
+                in_row[r].push_back(any(here));
+                std::vector<z3::expr> with_bridge;
+                for (int h = 0; h <= 2 * C; ++h) with_bridge.push_back(here[h] || any(bridge[h]));
+                std::vector<z3::expr> upto, from, n_upto, n_from;
+                for (int h = 0; h <= 2 * C; ++h)
+                    upto.push_back(named("upto" + std::to_string(h), h ? upto.back() || with_bridge[h] : with_bridge[h]));
+                for (int h = 2 * C; h >= 0; --h)
+                    from.insert(from.begin(), named("from" + std::to_string(h), h < 2 * C ? from.front() || with_bridge[h] : with_bridge[h]));
+                for (int j = 0; j <= C; ++j)
+                    n_upto.push_back(named("nupto" + std::to_string(j), j ? n_upto.back() || slot_at(r, true, j, net) : slot_at(r, true, j, net)));
+                for (int j = C; j >= 0; --j)
+                    n_from.insert(n_from.begin(), named("nfrom" + std::to_string(j), j < C ? n_from.front() || slot_at(r, true, j, net) : slot_at(r, true, j, net)));
                 for (int k = 0; k <= C; ++k) {
-                    std::vector<z3::expr> left, right, n_left, n_right;
-                    for (int h = 0; h < 2 * k; ++h) left.insert(left.end(), at[h].begin(), at[h].end());
-                    for (int h = 2 * k + 1; h <= 2 * C; ++h) right.insert(right.end(), at[h].begin(), at[h].end());
-                    for (int j = 0; j < k; ++j) n_left.push_back(slot_at(r, true, j, net));
-                    for (int j = k + 1; j <= C; ++j) n_right.push_back(slot_at(r, true, j, net));
-                    crossing[r * (C + 1) + k].push_back(any(left) && any(right));
-                    n_crossing[r * (C + 1) + k].push_back(any(n_left) && any(n_right));
+                    z3::expr left = k > 0 ? upto[2 * k - 1] : F();
+                    z3::expr right = 2 * k + 1 <= 2 * C ? from[2 * k + 1] : F();
+                    crossing[r * (C + 1) + k].push_back(left && right);
+                    z3::expr n_left = k > 0 ? n_upto[k - 1] : F();
+                    z3::expr n_right = k < C ? n_from[k + 1] : F();
+                    n_crossing[r * (C + 1) + k].push_back(n_left && n_right);
                 }
             }
             z3::expr in_both = any(in_row[0]) && any(in_row[1]);
@@ -583,11 +660,11 @@ struct Placer::Impl {
             both.push_back(in_both);
         }
         for (auto& v : crossing)
-            if (!v.empty()) o.add(count(v) <= tracks);
+            if (!v.empty()) o.add(at_most_k(v, tracks));
         // between the VGND rail and the licons only one met1 track reaches nfet contacts
         const int n_tracks = static_cast<int>(tech.t("n_tracks_per_row"));
         for (auto& v : n_crossing)
-            if (!v.empty()) o.add(count(v) <= n_tracks);
+            if (!v.empty()) o.add(at_most_k(v, n_tracks));
         Objective crossings_obj{"nets_in_both_rows", both, std::vector<int>(both.size(), 1)};
 
         // junction current of diffusion that rests reverse-biased, in fA: per finger side, the
@@ -635,10 +712,11 @@ struct Placer::Impl {
     long wmaxf_of(size_t i) const { return folds[fingers[i].device].front().w_nm; }
 
     // One z3 check within what is left of the run's budget; undecided is an Error.
-    z3::check_result check() {
+    z3::check_result check(unsigned long cap = 0) {
         unsigned long left = budget.left();
-        if (left == 0) throw Error("place: z3 is undecided on " + cell.name + ": the run's rlimit " +
-                                   std::to_string(budget.limit) + " is used up");
+        if (cap && cap < left) left = cap;
+        if (left == 0) throw Undecided("place: z3 is undecided on " + cell.name + ": the rlimit " +
+                                       std::to_string(budget.limit) + " is used up");
         if (left > std::numeric_limits<unsigned>::max())
             throw Error("place: rlimit " + std::to_string(budget.limit) + " is over z3's largest, " +
                         std::to_string(std::numeric_limits<unsigned>::max()));
@@ -658,7 +736,7 @@ struct Placer::Impl {
         counted = static_cast<unsigned long>(used_now);
         stats["rlimit count"] = static_cast<double>(counted);
         if (res == z3::unknown)
-            throw Error("place: z3 is undecided on " + cell.name + " at " + std::to_string(C) +
+            throw Undecided("place: z3 is undecided on " + cell.name + " at " + std::to_string(C) +
                         " gate columns within the run's rlimit " + std::to_string(budget.limit) + " (" +
                         std::string(Z3_optimize_get_reason_unknown(ctx, o)) + ")");
         return res;
@@ -680,6 +758,9 @@ struct Placer::Impl {
     // The least placement at this width, objective by objective: each objective's terms are
     // weighted soft constraints, and z3's MaxSAT takes them in order (priority lex).
     std::optional<Placement> solve() {
+        // whether a placement is left, then its objectives as low as the budget allows
+        if (check() == z3::unsat) return std::nullopt;
+        z3::model m = o.get_model();
         for (const Objective& obj : objectives)
             for (size_t k = 0; k < obj.terms.size(); ++k)
                 Z3_optimize_assert_soft(ctx, o, !obj.terms[k], std::to_string(obj.weights[k]).c_str(),
@@ -687,8 +768,14 @@ struct Placer::Impl {
         z3::params prm(ctx);
         prm.set("priority", ctx.str_symbol("lex"));
         o.set(prm);
-        if (check() == z3::unsat) return std::nullopt;
-        z3::model m = o.get_model();
+        // lowering the objectives may take at most half of what is left, so that a refusal
+        // leaves the next solve of this width something to decide with
+        bool proven = true;
+        try {
+            if (check(budget.left() / 2) == z3::sat) m = o.get_model();
+        } catch (const Undecided&) {
+            proven = false;
+        }
         std::vector<long> least;
         for (const Objective& obj : objectives) least.push_back(value(obj, m));
         Placement p;
@@ -701,6 +788,7 @@ struct Placer::Impl {
                 break;
             }
         p.junction_fA = least[0];
+        p.least_proven = proven;
         p.breaks = static_cast<int>(least[2]);  // strip starts here; less one a strip below
         p.crossings = static_cast<int>(least[3]);
         for (size_t i = 0; i < fingers.size(); ++i) {

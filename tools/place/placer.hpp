@@ -31,6 +31,7 @@
 #include <utility>
 #include <vector>
 
+#include "common/error.hpp"
 #include "netlist/cdl.hpp"
 #include "netlist/recipe.hpp"
 #include "place/tech.hpp"
@@ -59,6 +60,7 @@ struct Placement {
     int breaks = 0;      // diffusion breaks
     int crossings = 0;   // signal nets with terminals in both rows
     long junction_fA = 0;  // modelled junction current of reverse-biased diffusion, fA
+    bool least_proven = true;  // z3 proved the objectives least within the budget
     std::vector<PlacedFinger> fingers;
     std::map<std::pair<int, int>, int> polycont;  // (row, gate column) -> half column of a poly licon in that row's channel
     std::set<std::pair<int, int>> remote;          // (row, gate column) whose licon is in the other row's channel
@@ -81,6 +83,11 @@ struct Cause {
 // Whether a placement holds every finger place and licon of a cause.
 bool matches(const Cause& cause, const Placement& p);
 
+// z3 ran out of its budget before deciding.
+struct Undecided : Error {
+    explicit Undecided(const std::string& w) : Error(w) {}
+};
+
 // z3's resource budget of one run, by count.
 struct Budget {
     unsigned long limit = 4000000000UL;
@@ -91,7 +98,15 @@ struct Budget {
 struct PlaceOptions {
     unsigned seed = 0;                  // z3's smt.random_seed and sat.random_seed
     std::map<std::string, Rest> rest;   // resting values; empty: no junction objective
+    std::map<int, int> device_row;      // device index -> the row it must stand in; empty: z3 chooses
 };
+
+// The cell's devices in groups joined through their sources and drains (supplies aside): a
+// group's inner nets stay in one row when the group does.
+std::vector<std::vector<int>> diffusion_groups(const Subckt& cell);
+// Row assignments of the groups to try, the most even first (by the columns each group needs),
+// at most `limit` of them; group 0 stands in row 0.
+std::vector<std::map<int, int>> row_assignments(const Subckt& cell, const Tech& tech, size_t limit);
 
 // Least cell width in nm for `cols` gate columns, before rounding up to whole sites.
 long least_width_nm(const Tech& tech, int cols);
@@ -119,8 +134,9 @@ class Placer {
 public:
     Placer(const Subckt& cell, const Tech& tech, const PlaceOptions& opt, int cols, Budget& budget);
     ~Placer();
-    // The best placement not yet forbidden; nullopt when none is left at this width.
-    // Error when z3 is undecided within the budget.
+    // A placement not yet forbidden, its objectives lowered as far as the budget allows;
+    // nullopt when none is left at this width. Undecided when z3 cannot tell within the budget
+    // whether one is left.
     std::optional<Placement> solve();
     // Forbids a refused local configuration in later solves.
     void forbid(const Cause& cause);

@@ -1,8 +1,9 @@
 # prstk: builds the library under build/ (architecture, section 4) and runs its tests.
 #   make        every cell's views: build/mag, build/gds, build/lef, placement reports
-#   make test   ctest, the build, then `signoff run signoff/prstk.toml`, each stage timed
+#   make test   ctest, the build, the pin-access run, then `signoff run signoff/prstk.toml`, each stage timed
 #   make study-junction   both a21oi cells extracted and swept at both corners (prstk-char junction)
-# Tools: Magic, ngspice, signoff and the sky130A kit under $PDK_ROOT; a project venv (.venv)
+#   make pinaccess   every cell routed by OpenROAD in R0 and MX among hd cells (block/pinaccess)
+# Tools: Magic, ngspice, OpenROAD, signoff and the sky130A kit under $PDK_ROOT; a project venv (.venv)
 # with the pinned z3-solver wheel, whose libz3 and headers tools/ links.
 
 CELLS   := prstk_aoi21_1
@@ -12,7 +13,7 @@ PLACE   := build/tools/prstk-place
 CHAR    := build/tools/prstk-char
 JOBS    ?= $(shell nproc)
 
-.PHONY: all tools test ctest signoff clean study-junction
+.PHONY: all tools test ctest signoff clean study-junction pinaccess
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 .SECONDARY:
@@ -56,6 +57,24 @@ study-junction: all $(CHAR)
 	signoff extract signoff/prstk.toml prstk_aoi21_1 sky130_fd_sc_hd__a21oi_1
 	$(CHAR) junction --extracted build/extracted --out build/studies/junction --jobs $(JOBS)
 
+# the pin-access run (architecture, section 7): one run folder a cell and orientation, at most
+# JOBS at a time; -k lets every run finish and report before make fails
+ORIENTATIONS := R0 MX
+PINACCESS := $(foreach c,$(CELLS),$(foreach o,$(ORIENTATIONS),build/block/pinaccess/$(c)/$(o)/passed))
+PINACCESS_SRC := block/pinaccess/flow.tcl block/pinaccess/run.sh block/pinaccess/check.py lef/prstk_site.lef
+
+build/block/pinaccess/%/passed: build/lef/$$(firstword $$(subst /, ,$$*)).lef $(PINACCESS_SRC)
+	block/pinaccess/run.sh $(firstword $(subst /, ,$*)) $(notdir $*) $< $(@D)
+	touch $@
+
+pinaccess:
+	@status=0; $(MAKE) --no-print-directory -k -j $(JOBS) $(PINACCESS) || status=$$?; \
+	echo "=== pin-access runs"; \
+	for run in $(PINACCESS:/passed=); do \
+	  tail -n 1 $$run/verdict.txt 2>/dev/null || echo "$$run: no verdict"; \
+	done; \
+	exit $$status
+
 ctest: tools
 	cd build/tools && ctest --output-on-failure -j $(JOBS)
 
@@ -66,6 +85,7 @@ signoff: all
 test:
 	scripts/stage "tools and ctest" $(MAKE) ctest
 	scripts/stage "layout, Magic and extract" $(MAKE) all
+	scripts/stage "blocks" $(MAKE) pinaccess
 	scripts/stage "signoff stage 1" signoff run signoff/prstk.toml
 
 clean:

@@ -7,7 +7,8 @@ what it is held to: the specification; how it is built: the architecture.
 ## Set-up on a fresh machine
 
     make         # builds the library: every cell's views under build/
-    make test    # ctest (the project's own tests), the build, then `signoff run signoff/prstk.toml`
+    make test    # ctest (the project's own tests), the build, the pin-access run, then
+                 # `signoff run signoff/prstk.toml`
 
 `.ci/run` does both after installing what they use (Debian packages and the project venv,
 .venv, with the pinned z3-solver wheel from requirements.txt).
@@ -18,6 +19,7 @@ what it is held to: the specification; how it is built: the architecture.
   Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed
   stands in signoff/pending; it is not a sign-off.
 - Magic 8.3 with the sky130A tech, ngspice 45, and the sky130A kit under $PDK_ROOT.
+- OpenROAD 26Q2 (`openroad`) and python3, for the pin-access run.
 - cmake, g++ (C++17), Catch2 3, toml++, nlohmann-json, fmt and CLI11 (Debian packages);
   libz3 and its headers come from the z3-solver wheel in .venv only: a missing libz3 fails
   the build.
@@ -36,6 +38,11 @@ what it is held to: the specification; how it is built: the architecture.
 `make study-junction` extracts prstk_aoi21_1 and sky130_fd_sc_hd__a21oi_1 with `signoff extract`
 and runs `prstk-char junction` (tools/char), which sweeps both over their vectors at both corners
 with ngspice into build/studies/junction/. Its report is studies/junction/README.md.
+
+`make pinaccess` routes every cell with OpenROAD in R0 and in MX, among sky130_fd_sc_hd cells
+on hybrid rows, one run folder each under build/block/pinaccess/. A run fails on a pin that
+the router cannot reach and on any violation left. The guide to the run, what fails it and
+its tests is the README in block/pinaccess.
 
 Committed copies of build outputs: layout/CELL.mag and lef/CELL.lef; signoff's rebuilt check
 holds them equal to build/. lef/prstk_site.lef (SITE prstk_dbl, 0.46 x 5.44 um) and

@@ -42,19 +42,18 @@ The fix column cites the sections of the architecture that carry each fix. The l
   of the form ``prstk:CHECK`` are the sign-off's own items. Keys that start with
   ``prstk-plan:`` are the project's own parts, rows, faults and tests that are not built yet;
 - "no pending row yet", where a finding is still open and no row of ``signoff/pending``
-  names it. The repairs of J1, J2, J4 and J7 are open in issue 11, and those of P1 and P2 in
-  issue 12.
+  names it.
 
 What this version of the table stands on: prstk_aoi21_1 is built. Its schematic is written
-directly, with one sleep nfet of W 0.65 um at the rail end and the SLEEP_B driver of the
-architecture, section 1. prstk-place lays it out in 5 sites, and Magic writes its GDS and
-LEF. The CDL reader, prstk-place and their ctest tests exist, and so does the stage 1
-sign-off configuration. Not built yet: the other cells, prstk-stack, prstk-char, prstk-ivc
-and any block. CI's sign-off run at commit 28655b5 ended SIGNOFF OPEN. The checks ``drc``,
-``abutment``, ``lvs``, ``pex``, ``lef``, ``original``, ``rebuilt`` and ``faults`` passed.
-The checks ``routed``, ``logic``, ``liberty`` and ``arcs`` failed, and each is a row of
-``signoff/pending``: ``prstk:routed``, ``prstk:logic``, ``prstk:liberty`` and
-``prstk:arcs``.
+directly, with the footer split per branch (one sleep nfet of W 0.65 um at the rail end of
+each branch) and the SLEEP_B driver of the architecture, section 1. prstk-place lays it out in
+8 sites, after least width by the junction current of diffusion that rests reverse-biased,
+and Magic writes its GDS and LEF. prstk-char's junction study, the pin-access run and the
+placement benchmark exist. Not built yet: the other cells, prstk-stack, prstk-char's sweep,
+measure and liberty, prstk-ivc and any routed block. The sign-off run ends SIGNOFF OPEN: the
+checks ``drc``, ``abutment``, ``lvs``, ``pex``, ``lef``, ``original``, ``rebuilt`` and
+``faults`` pass, and ``routed``, ``logic``, ``liberty`` and ``arcs``, which need parts not
+built yet, are rows of ``signoff/pending``.
 
 .. list-table:: Findings of the design review
    :header-rows: 1
@@ -248,9 +247,12 @@ The checks ``routed``, ``logic``, ``liberty`` and ``arcs`` failed, and each is a
      - blocks sign-off
      - After width, the placer minimises the reverse-biased junction current. Every leakage
        choice runs on netlists with diffusion geometry. (Sections 1, 3, 4, 5.)
-     - Nothing yet; the repair is open (issue 11). The rows that the cell misses:
-       ``prstk-plan:spec:ratio_kit_same`` and ``prstk-plan:spec:ratio_kit_mean``. The
-       junction objective in prstk-place and the geometry netlists: no pending row yet.
+     - prstk-place's junction objective (first after width, from the coefficients of
+       ``tech/sky130.toml``) and its test ``junction objective: the reverse-biased net gets
+       the shared region, in both orders``. The junction study (studies/junction) on the built
+       cell: 6.972 pW at ss against the kit's 7.406 pW at 000 and 6.439 pW mean. Still missed:
+       ``prstk-plan:spec:ratio_kit_mean``. The geometry netlists: ``prstk-plan:prstk-stack``
+       and issue 13.
    * - J2
      - The first repair's figures could not be drawn, and the single-footer cell that can be
        drawn still misses the kit's average at ss.
@@ -260,8 +262,10 @@ The checks ``routed``, ``logic``, ``liberty`` and ``arcs`` failed, and each is a
      - Split the footer by branch, 2 x 0.42 um, with each inner node uncontacted: 5.87 pW
        (0.91 of the average, 0.79 of the kit at 000) and 0.173 pW at tt. prstk-stack makes
        this change to the schematic. (Section 1.)
-     - Nothing yet: prstk_aoi21_1 still has one footer of W 0.65 um. The split footer: no
-       pending row yet (issue 11). Its generation by prstk-stack:
+     - prstk_aoi21_1 has the split footer, W 0.65 um a branch (W 0.42 um footers cannot share
+       diffusion with the W 0.65 um AOI21 nfets at the generator's gate pitch). Its figure:
+       the junction study, 6.972 pW at ss (1.08 of the kit's mean), with its three attempts in
+       ``prstk-plan:spec:ratio_kit_mean``. Its generation by prstk-stack:
        ``prstk-plan:prstk-stack``.
    * - J3
      - A check of the placer's geometry netlist by area alone cannot see perimeter, which
@@ -272,7 +276,7 @@ The checks ``routed``, ``logic``, ``liberty`` and ``arcs`` failed, and each is a
      - Use Magic's convention. On every build, per net, area and perimeter less gate widths
        must lie within 5% of ``signoff extract``. pd or ps below W is an error.
        (Section 5.)
-     - Nothing: prstk-place writes no geometry netlist yet. No pending row yet.
+     - Nothing yet: ``prstk-plan:prstk-place:geometry_netlist``.
    * - J4
      - The junction figures of the change were averages over shapes, and "p about twice n"
        had the wrong form.
@@ -282,8 +286,9 @@ The checks ``routed``, ``logic``, ``liberty`` and ``arcs`` failed, and each is a
      - Three coefficients at ss: n 3.0 pA/um2 of area and 0.65 pA/um of edge, p 1.1 pA/um
        of edge. The objective is in pA. (Sections 1, 5; section 5 still reads "p-diffusion
        weighted about twice n-diffusion".)
-     - Nothing: ``tech/sky130.toml`` holds no junction coefficients yet. No pending row yet
-       (issue 11).
+     - The three coefficients stand in ``tech/sky130.toml`` ([junction]), with p-diffusion
+       area at zero, and prstk-place's objective is in fA. The test ``a missing rule in the
+       rule file is an error`` refuses a missing coefficient.
    * - J5
      - The confirmation on the extracted netlist, as first written, fails every build.
      - Asleep, the least vector over all vectors is 111, where Y floats; awake it is 001.
@@ -292,9 +297,9 @@ The checks ``routed``, ``logic``, ``liberty`` and ``arcs`` failed, and each is a
      - Two fixed passes: rank without geometry, place the leading variant, rank again.
        Confirm only within the built variant, and treat differences inside 15% as ties.
        (Section 3.)
-     - The sweep is not built: ``prstk-plan:prstk-char:sweep``. The two passes, the
-       confirmation on the extracted netlist, and the hand check of a placed vector against
-       the extracted one: no pending row yet.
+     - The sweep is not built: ``prstk-plan:prstk-char:sweep``. The two passes and the
+       confirmation on the extracted netlist: ``prstk-plan:prstk-char:sweep:two_passes``. The
+       hand check of a vector against a direct .op: ``prstk-plan:test:hand:sweep_op``.
    * - J6
      - Forcing gates cost more than the cells they protect.
      - arb8 at REQ=1 BLKI=0 needs 7 gates. A forced sky130_fd_sc_hd__nor2b_1 leaks 4.25 pW
@@ -314,11 +319,10 @@ The checks ``routed``, ``logic``, ``liberty`` and ``arcs`` failed, and each is a
      - wrong figure
      - The row binds at both corners where the window allows. With a split footer, the short
        goes in B1's branch (5.87 pW to 9.60 pW at ss). (Section 6.)
-     - The lvs entry ``short_footer_lvs`` still shorts the single footer (net sleep_n drawn
-       on VGND) and fails ``lvs:prstk_aoi21_1``. The row: ``prstk-plan:spec:leak_sleep``,
-       whose text still says ss_100C_1v60 only, as L2 had it. Its fault entry:
-       ``prstk-plan:fault:short_footer_leak``. The short in B1's branch: no pending row yet
-       (issue 11).
+     - The lvs entry ``short_footer_lvs`` shorts the footer of B1's branch (net sleep_nb
+       drawn on VGND) and fails ``lvs:prstk_aoi21_1``. The row, at both corners:
+       ``prstk-plan:spec:leak_sleep``. Its fault entry:
+       ``prstk-plan:fault:short_footer_leak``.
    * - P1
      - The block router cannot reach the cell's inputs.
      - OpenROAD 26Q2, four prstk_aoi21_1 among hd cells on hybrid rows: DRT-0073 "No access
@@ -328,8 +332,13 @@ The checks ``routed``, ``logic``, ``liberty`` and ``arcs`` failed, and each is a
      - Wiring on li1 where it can, and met1 off every signal pin. Two access points per pin
        on the met1 grid. A pin-access run of every cell in R0 and MX in CI.
        (Sections 5, 7.)
-     - Nothing yet; the repair is open (issue 12). The pin-access run: no pending row yet.
-       The routed block: ``prstk-plan:block:central`` and ``prstk:routed``.
+     - prstk-place keeps two access points a signal pin clear of other nets' met1 and counts
+       them in its report; the test ``pin access: met1 of another net over a pin's points
+       leaves it short``. The pin-access run (block/pinaccess, ``make pinaccess`` in CI):
+       prstk_aoi21_1 routes in R0 and MX with no violation, and the tests ``pinaccess: the
+       check passes a clean log and fails each broken one`` and ``pinaccess: prstk_aoi21_1
+       routes, and met1 over an input fails the run``. The routed block:
+       ``prstk-plan:block:central`` and ``prstk:routed``.
    * - P2
      - The placer does not finish the larger central cells.
      - Time to the first offer is 1.4, 6.1, 88 and 466 s for 8, 10, 14 and 17 devices. The
@@ -339,10 +348,14 @@ The checks ``routed``, ``logic``, ``liberty`` and ``arcs`` failed, and each is a
      - Refusals go back to z3 as constraints on their cause, and the model carries track
        capacity. The width grows with the cell, from a counted lower bound. A committed
        placement benchmark. (Section 5.)
-     - Nothing yet; the repair is open (issue 12). The benchmark: no pending row yet. The
-       cells that this blocks: ``prstk-plan:cell:prstk_maj3b_1``,
-       ``prstk-plan:cell:prstk_ha_1`` and ``prstk-plan:cell:prstk_pri2_1``. The placer's
-       ctest tests hold only the 3-site NAND2 and AOI21 cores.
+     - The placement benchmark (studies/placement/benchmark.md, ``make bench-place``):
+       NAND2, majority gate, priority cell and half adder each route within their rlimit, in
+       0 to 38 s on one core. The tests ``a refusal's cause forbids its placement and not its
+       mirror image, in both orders``, ``the rlimit bounds the whole run, and a run that it
+       cuts short is an error`` and ``a cell that routes at no width up to the limit is an
+       error, not a layout``. The library cells themselves:
+       ``prstk-plan:cell:prstk_maj3b_1``, ``prstk-plan:cell:prstk_ha_1`` and
+       ``prstk-plan:cell:prstk_pri2_1``.
    * - P3
      - pdngen puts the followpin rails of hybrid rows on the wrong net, and says nothing.
      - 3 of 11 met1 rails are on VPWR where VGND belongs. Detailed routing is clean, and

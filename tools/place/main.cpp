@@ -7,6 +7,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <limits>
 
 #include "common/error.hpp"
 #include "netlist/cdl.hpp"
@@ -46,6 +47,9 @@ int main(int argc, char** argv) {
     app.add_option("--row-assignments", opt.row_assignments, "fixed row assignments tried at each width");
     CLI11_PARSE(app, argc, argv);
     try {
+        if (opt.width_rlimit > std::numeric_limits<unsigned>::max())
+            throw prstk::Error("place: a width's rlimit " + std::to_string(opt.width_rlimit) + " is over z3's largest, " +
+                               std::to_string(std::numeric_limits<unsigned>::max()));
         prstk::Subckt cell = prstk::read_cdl(cdl, cellname);
         prstk::Tech tech = prstk::load_tech(techf);
         if (!recipe.empty()) {

@@ -137,23 +137,24 @@ TEST_CASE("a cause naming a finger or place the cell lacks is an error", "[place
     CHECK_THROWS_AS(placer.forbid(unknown), Error);
 }
 
-TEST_CASE("the rlimit bounds the whole run: the count it used decides, 1% less is undecided", "[place]") {
+TEST_CASE("the rlimit bounds the whole run, and a run that it cuts short is an error", "[place]") {
     Subckt c = cdl("aoi21_core");
     Tech t = tech();
-    GenerateOptions opt;
-    Generated first = generate(c, t, opt);
+    Generated first = generate(c, t, GenerateOptions{});
     REQUIRE(first.rlimit_used > 1000);
-    GenerateOptions enough;
-    enough.rlimit = first.rlimit_used;
-    CHECK(generate(c, t, enough).placement.sites == first.placement.sites);
-    GenerateOptions tight;
-    tight.rlimit = first.rlimit_used - first.rlimit_used / 100;
-    try {
-        generate(c, t, tight);
-        FAIL("a run within rlimit " << tight.rlimit << " was decided; it took " << first.rlimit_used);
-    } catch (const Error& e) {
-        CHECK(std::string(e.what()).find("undecided") != std::string::npos);
+    for (unsigned long limit : {first.rlimit_used, first.rlimit_used / 2, first.rlimit_used / 4, 1000UL}) {
+        GenerateOptions opt;
+        opt.rlimit = limit;
+        try {
+            Generated g = generate(c, t, opt);
+            CHECK(g.rlimit_used <= limit);
+        } catch (const Error& e) {
+            CHECK(std::string(e.what()).find("undecided") != std::string::npos);
+        }
     }
+    GenerateOptions starved;
+    starved.rlimit = 1000;
+    CHECK_THROWS_AS(generate(c, t, starved), Error);
 }
 
 TEST_CASE("a cell that routes at no width up to the limit is an error, not a layout", "[place]") {

@@ -27,13 +27,31 @@ what it is held to: the specification; how it is built: the architecture.
 ## Data flow (built so far)
 
     cells/CELL/CELL.cdl   the LVS schematic (prstk_aoi21_1: written directly for now, not generated)
-      | prstk-place       z3 placement (folding, row, order, flip, diffusion sharing; width in
-      |                   sites first), a track router on li1 and met1 -> build/mag/CELL.mag,
-      |                   build/studies/placement/CELL.txt
+    cells/CELL/recipe.toml  the standby vector, and the least width the cell takes
+      | prstk-place       z3 placement (folding, row, order, flip, diffusion sharing, poly
+      |                   licons): least width in sites first, then the junction current of
+      |                   the diffusion that rests reverse-biased at the standby vector; a
+      |                   negotiated router on li1 and met1 that keeps two access points a pin
+      |                   -> build/mag/CELL.mag, build/studies/placement/CELL.txt
       | tech/mag2gds.tcl  Magic -> build/gds/CELL.gds
       | tech/lef.tcl      Magic -> build/lef/CELL.lef
       v
     signoff run signoff/prstk.toml
+
+prstk-place tries widths upward from a bound it counts before z3 starts. At each width it
+first tries the cell's diffusion groups in their most even row assignments, then lets z3 choose
+the rows. A placement that the router refuses goes back to z3 as the local configuration that
+caused it. Every z3 call of a run draws on one rlimit (a count), of which one width may use a
+share; a width that z3 does not decide within its share is skipped and named in the report.
+The report gives the sites, the counted bound, the junction current, each pin's access points
+and z3's counts. `make bench-place` runs the placement benchmark of tests/cases/place/bench_*.cdl,
+whose report is studies/placement/benchmark.md.
+
+Magic 8.3.629 warns "Mask-hint property number of values is not divisible by four" once for
+every rectangle of a mask hint it reads from a .mag, the kit's own cells too, although it keeps
+every value. The .mag files keep Magic's own form of the hints, so that a plain Magic load
+paints them. tech/magic_load.tcl loads a copy without them and sets them itself, so the
+project's Magic steps run without the warning.
 
 `make study-junction` extracts prstk_aoi21_1 and sky130_fd_sc_hd__a21oi_1 with `signoff extract`
 and runs `prstk-char junction` (tools/char), which sweeps both over their vectors at both corners

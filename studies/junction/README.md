@@ -232,7 +232,7 @@ Asleep at 000 at ss_100C_1v60, the node sleep_n between the footer X3 and the st
 
 ### After: the split footer at 8 sites
 
-The run was made on the work tree that this report is committed with, on Sun Dec 20 06:34:22 UTC 2026, with `make study-junction` on 8 cores.
+The run was made on the work tree that this report is committed with, on Sun Dec 20 07:38:10 UTC 2026, with `make study-junction` on 8 cores.
 
 #### Leakage at A1 A2 B1 = 000
 

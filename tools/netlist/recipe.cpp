@@ -39,7 +39,7 @@ Recipe parse_recipe(const std::string& text, const std::string& source) {
     } catch (const toml::parse_error& e) {
         throw Error("recipe " + source + ": " + std::string(e.description()));
     }
-    static const std::set<std::string> known = {"cell", "inputs", "outputs", "function", "standby", "sleep", "layout"};
+    static const std::set<std::string> known = {"cell", "inputs", "outputs", "function", "stages", "sleep", "chain", "standby", "layout"};
     for (auto&& [k, v] : tbl)
         if (!known.count(std::string(k.str())))
             throw Error("recipe " + source + ": unknown key " + std::string(k.str()));
@@ -49,6 +49,50 @@ Recipe parse_recipe(const std::string& text, const std::string& source) {
     r.cell = *cell;
     r.inputs = name_list(tbl, "inputs", source);
     r.outputs = name_list(tbl, "outputs", source);
+
+    auto only_keys = [&](const toml::table& t, const std::string& where, const std::set<std::string>& keys) {
+        for (auto&& [k, v] : t)
+            if (!keys.count(std::string(k.str())))
+                throw Error("recipe " + source + ": unknown key " + where + "." + std::string(k.str()));
+    };
+    if (const toml::table* fn = tbl["function"].as_table())
+        for (auto&& [k, v] : *fn) {
+            auto e = v.value<std::string>();
+            std::string out(k.str());
+            if (!e || e->empty()) throw Error("recipe " + source + ": function of " + out + " is not an expression");
+            if (std::find(r.outputs.begin(), r.outputs.end(), out) == r.outputs.end())
+                throw Error("recipe " + source + ": function of " + out + ", which is not an output");
+            r.function[out] = *e;
+        }
+    if (const toml::table* st = tbl["stages"].as_table()) {
+        only_keys(*st, "stages", {"outputs"});
+        r.stages = name_list(*st, "outputs", source);
+    }
+    if (const toml::table* sl = tbl["sleep"].as_table()) {
+        only_keys(*sl, "sleep", {"place", "split", "w", "driver_w"});
+        if (auto place = (*sl)["place"].value<std::string>()) {
+            if (*place != "rail" && *place != "output")
+                throw Error("recipe " + source + ": sleep.place is \"" + *place + "\", not rail or output");
+            r.sleep.place = *place;
+        }
+        if ((*sl)["split"] && !(*sl)["split"].is_boolean()) throw Error("recipe " + source + ": sleep.split is not true or false");
+        if (auto split = (*sl)["split"].value<bool>()) r.sleep.split = *split;
+        for (auto [key, field] : {std::pair<const char*, double*>{"w", &r.sleep.w_um}, {"driver_w", &r.sleep.driver_w_um}}) {
+            if (!(*sl)[key]) continue;
+            auto w = (*sl)[key].value<double>();
+            if (!w || *w < kMinW_um - 1e-9) throw Error("recipe " + source + ": sleep." + key + " is not a W of at least 0.42 um");
+            *field = *w;
+        }
+    }
+    if (const toml::table* ch = tbl["chain"].as_table())
+        for (auto&& [k, v] : *ch) {
+            std::string out(k.str());
+            auto in = v.value<std::string>();
+            if (!in || std::find(r.outputs.begin(), r.outputs.end(), out) == r.outputs.end() ||
+                std::find(r.inputs.begin(), r.inputs.end(), *in) == r.inputs.end())
+                throw Error("recipe " + source + ": chain " + out + " must map an output to an input");
+            r.chain[out] = *in;
+        }
 
     const toml::table* standby = tbl["standby"].as_table();
     if (!standby) throw Error("recipe " + source + ": no [standby] table");

@@ -8,16 +8,30 @@
 
 namespace prstk {
 
-struct Recipe {
-    std::string cell;
-    std::vector<std::string> inputs;   // in the order of the standby vector's bits
-    std::vector<std::string> outputs;
-    std::map<std::string, int> vector; // standby vector, input -> 0 or 1
-    int min_sites = 0;                 // [layout] min_sites: narrowest width the generator offers
+// Where a cell's sleep devices go and how they are sized ([sleep]).
+struct SleepPlan {
+    std::string place = "rail";  // "rail": at the rail end of the stack; "output": at the output end
+    bool split = false;          // one sleep device a parallel branch of the stack
+    double w_um = 0.65;          // W of each sleep device
+    double driver_w_um = 0.42;   // W of the three devices of the SLEEP_B driver
 };
 
-// Reads a recipe. A missing file, a missing or garbled vector, an input named twice or an
-// unknown key is an Error.
+struct Recipe {
+    std::string cell;
+    std::vector<std::string> inputs;        // in the order of the standby vector's bits
+    std::vector<std::string> outputs;
+    std::map<std::string, std::string> function;  // output -> Boolean expression ([function])
+    std::vector<std::string> stages;        // stage outputs, outputs first ([stages] outputs)
+    SleepPlan sleep;
+    std::map<std::string, std::string> chain;    // chained output -> the input it drives in the next cell
+    std::map<std::string, int> vector;      // standby vector, input -> 0 or 1 ([standby] vector)
+    int min_sites = 0;                      // [layout] min_sites: narrowest width the generator offers
+};
+
+// Reads a recipe. A missing file, a missing or garbled vector, an input named twice, an unknown
+// key, a sleep place other than rail or output, a W under 0.42 um or a chain naming a pin the
+// recipe lacks is an Error. [function], [stages], [sleep] and [chain] are optional; [standby]
+// vector is not.
 Recipe read_recipe(const std::string& path);
 Recipe parse_recipe(const std::string& text, const std::string& source);
 

@@ -11,6 +11,7 @@ PYTHON  ?= python3
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PLACE   := build/tools/prstk-place
 CHAR    := build/tools/prstk-char
+GEOMCHECK := build/tools/prstk-geomcheck
 JOBS    ?= $(shell nproc)
 
 .PHONY: all tools test ctest signoff clean study-junction bench-place pinaccess
@@ -18,7 +19,7 @@ JOBS    ?= $(shell nproc)
 .SECONDEXPANSION:
 .SECONDARY:
 
-all: $(foreach c,$(CELLS),build/gds/$(c).gds build/lef/$(c).lef build/studies/placement/$(c).txt)
+all: $(foreach c,$(CELLS),build/gds/$(c).gds build/lef/$(c).lef build/studies/placement/$(c).txt build/studies/geometry/$(c).txt)
 
 .venv/stamp: requirements.txt
 	$(PYTHON) -m venv .venv
@@ -36,20 +37,32 @@ TOOL_SRC := tools/CMakeLists.txt $(wildcard tools/common/*.?pp tools/netlist/*.?
 $(PLACE): build/tools/CMakeCache.txt $(TOOL_SRC)
 	cmake --build build/tools -j $(JOBS) --target prstk-place
 
+$(GEOMCHECK): build/tools/CMakeCache.txt $(wildcard tools/geom/*.?pp tools/char/extracted.?pp)
+	cmake --build build/tools -j $(JOBS) --target prstk-geomcheck
+
 CHAR_SRC := tools/CMakeLists.txt $(wildcard tools/common/*.?pp tools/netlist/*.?pp tools/char/*.?pp)
 $(CHAR): build/tools/CMakeCache.txt $(CHAR_SRC)
 	cmake --build build/tools -j $(JOBS) --target prstk-char
 
 # layout: the CDL schematic and the rules -> z3 placement and routing -> .mag
-build/mag/%.mag build/studies/placement/%.txt: cells/$$*/$$*.cdl cells/$$*/recipe.toml tech/sky130.toml $(PLACE)
+build/mag/%.mag build/studies/placement/%.txt build/place/%.spice: cells/$$*/$$*.cdl cells/$$*/recipe.toml tech/sky130.toml $(PLACE)
 	$(PLACE) --cdl cells/$*/$*.cdl --cell $* --recipe cells/$*/recipe.toml --tech tech/sky130.toml \
-	  --mag build/mag/$*.mag --report build/studies/placement/$*.txt
+	  --mag build/mag/$*.mag --report build/studies/placement/$*.txt --spice build/place/$*.spice
 
 build/gds/%.gds: build/mag/%.mag tech/mag2gds.tcl tech/magic_load.tcl
 	PRSTK_CELL=$* $(MAGIC) tech/mag2gds.tcl </dev/null
 
 build/lef/%.lef: build/mag/%.mag tech/lef.tcl tech/magic_load.tcl
 	PRSTK_CELL=$* $(MAGIC) tech/lef.tcl </dev/null
+
+# the placer's geometry netlist against the extracted cell, net by net (architecture, section 5)
+build/extracted/%.spice: build/gds/%.gds
+	signoff extract signoff/prstk.toml $*
+
+build/studies/geometry/%.txt: build/place/%.spice build/extracted/%.spice $(GEOMCHECK)
+	mkdir -p $(@D)
+	$(GEOMCHECK) --placed build/place/$*.spice --extracted build/extracted/$*.spice --cell $* > $@.part
+	mv $@.part $@
 
 # the junction study (architecture, section 1): prstk_aoi21_1 and the kit's a21oi_1, extracted,
 # every vector at both corners -> build/studies/junction/

@@ -101,6 +101,12 @@ Generated generate(const Subckt& cell, const Tech& tech, const GenerateOptions& 
                     break;
                 }
                 ++out.offered;
+                if (!opt.route) {
+                    out.placement = *p;
+                    log.push_back(what + ": placed, not routed");
+                    routed = true;
+                    break;
+                }
                 try {
                     out.layout = draw_cell(cell, tech, *p);
                     out.placement = *p;

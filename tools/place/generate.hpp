@@ -22,6 +22,7 @@ struct GenerateOptions {
     int refusals_per_width = 12;          // refused placements of one row assignment before the next
     size_t row_assignments = 4;           // fixed row assignments tried at each width before z3's own
     std::ostream* progress = nullptr;     // each log line as it happens
+    bool route = true;                    // false: the first placement at the least width, not drawn
 };
 
 struct Generated {

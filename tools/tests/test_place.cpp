@@ -2,9 +2,13 @@
 #include <catch2/catch_test_macros.hpp>
 
 #include <algorithm>
+#include <cmath>
 #include <string>
 
+#include "char/extracted.hpp"
 #include "common/error.hpp"
+#include "geom/check.hpp"
+#include "place/geometry.hpp"
 #include "netlist/cdl.hpp"
 #include "netlist/recipe.hpp"
 #include "place/generate.hpp"
@@ -230,4 +234,44 @@ TEST_CASE("resting values of the split-footer AOI21 asleep at 000", "[recipe]") 
     rest = resting_values(c, r);
     CHECK(rest.at("a1_n") == Rest::high);
     CHECK(rest.at("sleep_na") == Rest::floating);
+}
+
+TEST_CASE("geometry check: a perimeter 6% off or an area 6% off fails, 4% passes", "[geometry]") {
+    const std::string dir = root + "/tests/cases/geometry/";
+    ExtractedCell base = read_extracted(dir + "base.spice", "geo");
+    auto all_within = [](const std::vector<NetGeometry>& v) {
+        for (const NetGeometry& g : v)
+            if (!g.within) return false;
+        return true;
+    };
+    CHECK(all_within(compare_geometry(base, base, 0.05)));
+    CHECK(all_within(compare_geometry(read_extracted(dir + "edge_4pct.spice", "geo"), base, 0.05)));
+    CHECK(all_within(compare_geometry(base, read_extracted(dir + "edge_4pct.spice", "geo"), 0.05)));
+    for (const std::string off : {"edge_6pct", "area_6pct"}) {
+        ExtractedCell c = read_extracted(dir + off + ".spice", "geo");
+        CHECK_FALSE(all_within(compare_geometry(c, base, 0.05)));
+        CHECK_FALSE(all_within(compare_geometry(base, c, 0.05)));
+    }
+    CHECK_THROWS_AS(compare_geometry(read_extracted(dir + "ps_under_w.spice", "geo"), base, 0.05), Error);
+    CHECK_THROWS_AS(read_extracted(dir + "no_such.spice", "geo"), Error);
+}
+
+TEST_CASE("geometry: the placed netlist of prstk_aoi21_1's placement has Magic's shares", "[geometry]") {
+    // By hand: an inner region of two W 0.65 um fingers is 0.28 x 0.65 um, 0.182 um2, split in two
+    // (0.091 um2 and a perimeter of 0.93 um each); an end region is 0.265 x 0.65 um, 0.17225 um2,
+    // with a perimeter of 1.83 um; a region that runs on under a free column is 0.71 x 0.65 um,
+    // 0.23075 um2 a side.
+    Subckt c = read_cdl(root + "/tests/cases/recipe/aoi21_split.cdl", "prstk_aoi21_1");
+    Tech t = tech();
+    Generated g = generate(c, t, GenerateOptions{});
+    for (const PlacedDevice& d : placed_geometry(c, t, g.placement)) {
+        CHECK(d.pd_um >= d.w_nm / 1000.0);
+        CHECK(d.ps_um >= d.w_nm / 1000.0);
+        for (double a : {d.ad_um2, d.as_um2}) {
+            if (d.w_nm != 650) continue;
+            bool inner = std::fabs(a - 0.091) < 1e-9, end = std::fabs(a - 0.17225) < 1e-9;
+            bool spacer = std::fabs(a - 0.23075) < 1e-9;
+            CHECK((inner || end || spacer));
+        }
+    }
 }

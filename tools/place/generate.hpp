@@ -1,5 +1,4 @@
-// prstk: the generator's run: width search from a counted bound, z3 placement, routing,
-// and refusals fed back to z3 as the local configurations that caused them.
+// prstk: the generator's run, from the counted width upward
 #pragma once
 #include <map>
 #include <ostream>

@@ -1,5 +1,4 @@
-// prstk: the drawn cell, from a placement: diffusion, poly, contacts, rails and wells,
-// then a track router on li1 and met1 (mcon between them) for every net.
+// prstk: the drawn and routed cell
 #pragma once
 #include <map>
 #include <string>

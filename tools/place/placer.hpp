@@ -1,27 +1,4 @@
-// prstk: device placement of a double-height cell, solved by z3.
-//
-// The cell has two rows (0: lower, upright; 1: upper, flipped). Each row has an nfet
-// strip beside its VGND edge and a pfet strip beside the VPWR centre line. Gates stand
-// in gate columns at the template's gate pitch; a diffusion slot (a contact column) lies
-// on either side of each gate column. For a given number of gate columns, z3 chooses the
-// finger count of each device (folding) and, per finger, the row, the column and the
-// flip, and per gate column the place of its poly licon, under these rules:
-//  - one finger of each polarity a gate column and row; an nfet and a pfet in one column
-//    and row share their gate net (one poly line);
-//  - each slot holds one diffusion net; neighbouring fingers share the slot between them,
-//    and shared diffusion has one width (a step cannot keep poly.7 and poly.4 at the pitch);
-//  - one empty column inside a strip is a spacer, where the diffusion runs on under the
-//    free column with one net; a break leaves two columns free (difftap.3);
-//  - each occupied gate column gets one poly licon in the row's channel, at its own half
-//    column or the one on either side, far enough from the next licon's pad and from any
-//    other gate line for poly.2;
-//  - at each contact column, the signal nets that must cross it in a row fit the row's
-//    horizontal routing tracks.
-// Objective at that width, in this order: the junction current of diffusion that rests
-// reverse-biased at the standby vector, contact columns where a poly licon bars li1 from
-// crossing the channel, diffusion breaks, signal nets in both rows.
-// Every z3 call of one run draws on one resource budget (rlimit, by count); a call that runs
-// out is undecided, which is an Error, never a layout.
+// prstk: device placement of a double-height cell, by z3
 #pragma once
 #include <map>
 #include <memory>
@@ -130,6 +107,27 @@ long region_junction_fA(const Tech& tech, bool nfet, long w_nm, bool inner);
 // stack node counts: its junction pins the node near its rail and takes the stack effect away).
 bool counts_for_junction(Rest r, bool nfet);
 
+// The model at a given number of gate columns. Row 0 is upright and row 1 flipped; each has
+// an nfet strip beside its VGND edge and a pfet strip beside the VPWR centre line. z3 chooses
+// each device's finger count and each finger's row, column and flip, and each gate column's
+// poly licon, under these rules:
+//  - one finger of each polarity a gate column and row; an nfet and a pfet in one column and
+//    row share their gate net (one poly line);
+//  - each contact column holds one diffusion net a strip; shared diffusion has one width
+//    (a step cannot keep poly.7 and poly.4 at the 430 nm pitch);
+//  - one free column inside a strip is a spacer that the diffusion runs on under, never on a
+//    net that rests reverse-biased; a break leaves two columns free (difftap.3);
+//  - each gate column's licon sits at its own half column or one beside it, in its row's
+//    channel or, where the other row leaves the column and its pfet neighbours free, in the
+//    other row's channel (the gate line runs on); licons keep poly.2 from each other and from
+//    other gate lines, so at most three neighbouring gates are contacted in one channel;
+//  - a net in both rows crosses the VPWR centre line on li1 at a contact column free of other
+//    nets' pfet diffusion and of licons, or on one poly line through pfets of its gate;
+//  - the nets that cross a contact column of a row fit its tracks, and of the nfet contacts
+//    that a licon bars from leaving upward, one net a row may run on the one met1 track below
+//    the licons.
+// Objectives, in this order: the junction current of the diffusion that rests reverse-biased at
+// the standby vector, contact columns that a licon bars, strip starts, nets in both rows.
 class Placer {
 public:
     Placer(const Subckt& cell, const Tech& tech, const PlaceOptions& opt, int cols, Budget& budget);

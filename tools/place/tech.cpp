@@ -1,4 +1,4 @@
-// prstk: reads tech/sky130.toml. Every rule is { nm = N } or { nm2 = N }; anything else is an Error.
+// prstk: the rule file reader
 #include "place/tech.hpp"
 
 #include <toml++/toml.hpp>

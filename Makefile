@@ -1,5 +1,5 @@
 # prstk: builds the library under build/ (architecture, section 4) and runs its tests.
-#   make        every cell's views: build/mag, build/gds, build/lef, placement reports
+#   make        every cell's views: build/cdl, build/mag, build/gds, build/lef, placement reports
 #   make test   ctest, the build, the pin-access run, then `signoff run signoff/prstk.toml`, each stage timed
 #   make study-junction   both a21oi cells extracted and swept at both corners (prstk-char junction)
 #   make pinaccess   every cell routed by OpenROAD in R0 and MX among hd cells (block/pinaccess)
@@ -18,7 +18,7 @@ JOBS    ?= $(shell nproc)
 .SECONDEXPANSION:
 .SECONDARY:
 
-all: $(foreach c,$(CELLS),build/gds/$(c).gds build/lef/$(c).lef build/studies/placement/$(c).txt)
+all: $(foreach c,$(CELLS),build/cdl/$(c).cdl build/gds/$(c).gds build/lef/$(c).lef build/studies/placement/$(c).txt)
 
 .venv/stamp: requirements.txt
 	$(PYTHON) -m venv .venv
@@ -40,9 +40,20 @@ CHAR_SRC := tools/CMakeLists.txt $(wildcard tools/common/*.?pp tools/netlist/*.?
 $(CHAR): build/tools/CMakeCache.txt $(CHAR_SRC)
 	cmake --build build/tools -j $(JOBS) --target prstk-char
 
+# ---- prstk-stack: the core and the recipe -> the cell's LVS schematic, build/cdl/CELL.cdl
+# cells/CELL/CELL.cdl is the committed copy; signoff's rebuilt check holds it equal to build/cdl.
+STACK     := build/tools/prstk-stack
+STACK_SRC := tools/CMakeLists.txt $(wildcard tools/common/*.?pp tools/netlist/*.?pp tools/stack/*.?pp)
+$(STACK): build/tools/CMakeCache.txt $(STACK_SRC)
+	cmake --build build/tools -j $(JOBS) --target prstk-stack
+
+build/cdl/%.cdl: cells/$$*/core.cdl cells/$$*/recipe.toml $(STACK)
+	$(STACK) --core cells/$*/core.cdl --recipe cells/$*/recipe.toml --cell $* --out $@
+# ---- end of prstk-stack
+
 # layout: the CDL schematic and the rules -> z3 placement and routing -> .mag
-build/mag/%.mag build/studies/placement/%.txt: cells/$$*/$$*.cdl cells/$$*/recipe.toml tech/sky130.toml $(PLACE)
-	$(PLACE) --cdl cells/$*/$*.cdl --cell $* --recipe cells/$*/recipe.toml --tech tech/sky130.toml \
+build/mag/%.mag build/studies/placement/%.txt: build/cdl/%.cdl cells/$$*/recipe.toml tech/sky130.toml $(PLACE)
+	$(PLACE) --cdl build/cdl/$*.cdl --cell $* --recipe cells/$*/recipe.toml --tech tech/sky130.toml \
 	  --mag build/mag/$*.mag --report build/studies/placement/$*.txt
 
 build/gds/%.gds: build/mag/%.mag tech/mag2gds.tcl tech/magic_load.tcl

@@ -44,16 +44,16 @@ The fix column cites the sections of the architecture that carry each fix. The l
 - "no pending row yet", where a finding is still open and no row of ``signoff/pending``
   names it.
 
-What this version of the table stands on: prstk_aoi21_1 is built. Its schematic is written
-directly, with the footer split per branch (one sleep nfet of W 0.65 um at the rail end of
-each branch) and the SLEEP_B driver of the architecture, section 1. prstk-place lays it out in
-8 sites, after least width by the junction current of diffusion that rests reverse-biased,
-and Magic writes its GDS and LEF. prstk-char's junction study, the pin-access run and the
-placement benchmark exist. Not built yet: the other cells, prstk-stack, prstk-char's sweep,
-measure and liberty, prstk-ivc and any routed block. The sign-off run ends SIGNOFF OPEN: the
-checks ``drc``, ``abutment``, ``lvs``, ``pex``, ``lef``, ``original``, ``rebuilt`` and
-``faults`` pass, and ``routed``, ``logic``, ``liberty`` and ``arcs``, which need parts not
-built yet, are rows of ``signoff/pending``.
+What this version of the table stands on: prstk_aoi21_1 is built. prstk-stack makes its
+schematic from the core written by hand, with the footer split per branch (one sleep nfet of
+W 0.65 um at the rail end of each branch) and the SLEEP_B driver of the architecture,
+section 1. prstk-place lays it out in 8 sites, after least width by the junction current of
+diffusion that rests reverse-biased, and Magic writes its GDS and LEF. prstk-char's junction
+study, the pin-access run and the placement benchmark exist. Not built yet: the other cells,
+prstk-char's sweep, measure and liberty, prstk-ivc and any routed block. The sign-off run
+ends SIGNOFF OPEN: the checks ``drc``, ``abutment``, ``lvs``, ``pex``, ``lef``,
+``original``, ``rebuilt`` and ``faults`` pass, and ``routed``, ``logic``, ``liberty`` and
+``arcs``, which need parts not built yet, are rows of ``signoff/pending``.
 
 .. list-table:: Findings of the design review
    :header-rows: 1
@@ -110,10 +110,11 @@ built yet, are rows of ``signoff/pending``.
      - wrong figure
      - Every build output goes under ``build/``, and the sign-off judges ``build/``.
        ``[[rebuilt]]`` pairs each committed copy with its ``build/`` copy. (Section 4.)
-     - The sign-off's ``rebuilt`` check, with two pairs: ``layout/*.mag`` against
-       ``build/mag/*.mag``, and ``lef/prstk_aoi21_1.lef`` against
-       ``build/lef/prstk_aoi21_1.lef``. The CDL, Liberty and Verilog pairs come with
-       their builders: ``prstk-plan:prstk-stack`` and ``prstk-plan:prstk-char:liberty``.
+     - The sign-off's ``rebuilt`` check, with three pairs: ``layout/*.mag`` against
+       ``build/mag/*.mag``, ``lef/prstk_aoi21_1.lef`` against
+       ``build/lef/prstk_aoi21_1.lef``, and ``cells/prstk_aoi21_1/prstk_aoi21_1.cdl``
+       against ``build/cdl/prstk_aoi21_1.cdl``. The Liberty and Verilog pairs come with
+       their builder: ``prstk-plan:prstk-char:liberty``.
    * - O4
      - The vector rule would have given prstk_aoi21_1 a pfet header and no footer.
      - The least-leakage vector of the AOI21 core awake is a B1 = 1 vector (Y = 0) at tt,
@@ -251,8 +252,8 @@ built yet, are rows of ``signoff/pending``.
        ``tech/sky130.toml``) and its test ``junction objective: the reverse-biased net gets
        the shared region, in both orders``. The junction study (studies/junction) on the built
        cell: 6.972 pW at ss against the kit's 7.406 pW at 000 and 6.439 pW mean. Still missed:
-       ``prstk-plan:spec:ratio_kit_mean``. The geometry netlists: ``prstk-plan:prstk-stack``
-       and issue 13.
+       ``prstk-plan:spec:ratio_kit_mean``. The geometry netlists:
+       ``prstk-plan:prstk-place:geometry_netlist``.
    * - J2
      - The first repair's figures could not be drawn, and the single-footer cell that can be
        drawn still misses the kit's average at ss.
@@ -265,8 +266,9 @@ built yet, are rows of ``signoff/pending``.
      - prstk_aoi21_1 has the split footer, W 0.65 um a branch (W 0.42 um footers cannot share
        diffusion with the W 0.65 um AOI21 nfets at the generator's gate pitch). Its figure:
        the junction study, 6.972 pW at ss (1.08 of the kit's mean), with its three attempts in
-       ``prstk-plan:spec:ratio_kit_mean``. Its generation by prstk-stack:
-       ``prstk-plan:prstk-stack``.
+       ``prstk-plan:spec:ratio_kit_mean``. prstk-stack generates it; its test
+       ``stack: the AOI21 core gives each of its four schematics`` holds each variant to a
+       schematic written by hand.
    * - J3
      - A check of the placer's geometry netlist by area alone cannot see perimeter, which
        moves leakage as much as area does.

@@ -1,11 +1,7 @@
-* prstk_aoi21_1: Y = !((A1&A2)|B1), with a sleep nfet at the rail end of each branch of the pull-down.
-* The LVS schematic, written here for now; the stack inserter (prstk-stack) makes it in the next issue.
-* AOI21 gate: nfet_01v8 pull-down W 0.65 um, pfet_01v8_hvt pull-up W 1.0 um (the sizes of sky130_fd_sc_hd__a21oi_1).
-* Split footer: one sleep nfet a branch, gate SLEEP_B, W 0.65 um, between the branch and VGND, so that each
-* branch's inner node (sleep_na, sleep_nb) is shared diffusion with no contact.
-* SLEEP_B driver: the switching pfet (gate SLEEP) over an always-on pfet (gate VGND), and an nfet pull-down
-* (gate SLEEP); all W 0.42 um.
-* Bodies: every pfet on VPB, every nfet on VNB. L = 0.15 um throughout.
+* prstk_aoi21_1: made by prstk-stack from cells/prstk_aoi21_1/core.cdl and cells/prstk_aoi21_1/recipe.toml; do not edit.
+* Standby vector A1 A2 B1 = 000, from the recipe.
+* Stage Y rests at 1: sleep nfets MNSA MNSB at the rail end of its pull-down, one a branch, W 0.65 um.
+* SLEEP_B driver MPSW MPON MNDRV, W 0.42 um.
 .SUBCKT prstk_aoi21_1 A1 A2 B1 SLEEP VGND VNB VPB VPWR Y
 MNA1 Y A1 a1_n VNB nfet_01v8 w=0.65 l=0.15
 MNA2 a1_n A2 sleep_na VNB nfet_01v8 w=0.65 l=0.15

@@ -1,0 +1,7 @@
+* Test case: a NAND2 core that prstk-stack takes, the base of the refused cores
+.SUBCKT nand2 A B VGND VNB VPB VPWR Y
+MNA Y A n1 VNB nfet_01v8 w=0.65 l=0.15
+MNB n1 B VGND VNB nfet_01v8 w=0.65 l=0.15
+MPA Y A VPWR VPB pfet_01v8_hvt w=1 l=0.15
+MPB Y B VPWR VPB pfet_01v8_hvt w=1 l=0.15
+.ENDS

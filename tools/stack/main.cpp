@@ -1,0 +1,54 @@
+// prstk-stack: a core's sleep variant, the cell's LVS schematic.
+#include <CLI/CLI.hpp>
+
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+
+#include "common/error.hpp"
+#include "netlist/cdl.hpp"
+#include "netlist/recipe.hpp"
+#include "stack/stack.hpp"
+
+int main(int argc, char** argv) {
+    CLI::App app{"prstk-stack: inserts the sleep devices and the SLEEP_B driver into a cell's core"};
+    std::string core_path, recipe_path, cellname, out_path, bits;
+    app.add_option("--core", core_path, "the core schematic, without sleep devices")->required();
+    app.add_option("--recipe", recipe_path, "the cell's recipe")->required();
+    app.add_option("--cell", cellname, "the cell's name")->required();
+    app.add_option("--out", out_path, "the CDL to write")->required();
+    app.add_option("--vector", bits, "standby vector, one bit an input in the recipe's order, in place of the recipe's");
+    CLI11_PARSE(app, argc, argv);
+    try {
+        prstk::Recipe recipe = prstk::read_recipe(recipe_path);
+        if (recipe.cell != cellname) throw prstk::Error("recipe " + recipe_path + " is for " + recipe.cell + ", not " + cellname);
+        std::string from = "from the recipe";
+        if (app.count("--vector")) {
+            recipe = prstk::with_vector(recipe, bits);
+            from = "given on the command line";
+        }
+        prstk::Subckt core = prstk::read_cdl(core_path, cellname);
+        prstk::Stacked stacked = prstk::insert_sleep(core, recipe);
+
+        std::string inputs;
+        for (const std::string& in : recipe.inputs) inputs += in + " ";
+        std::vector<std::string> head = {
+            "* " + cellname + ": made by prstk-stack from " + core_path + " and " + recipe_path + "; do not edit.",
+            "* Standby vector " + inputs + "= " + prstk::vector_bits(recipe) + ", " + from + "."};
+        for (const std::string& line : stacked.summary) head.push_back("* " + line + ".");
+        std::ostringstream text;
+        prstk::write_cdl(text, stacked.cell, head);
+
+        std::filesystem::path p(out_path);
+        if (p.has_parent_path()) std::filesystem::create_directories(p.parent_path());
+        std::ofstream f(out_path);
+        f << text.str();
+        if (!f) throw prstk::Error("cannot write " + out_path);
+        for (const std::string& line : stacked.summary) std::cerr << "prstk-stack: " << cellname << ": " << line << "\n";
+        return 0;
+    } catch (const std::exception& e) {
+        std::cerr << "error: " << e.what() << "\n";
+        return 1;
+    }
+}

@@ -26,8 +26,10 @@ what it is held to: the specification; how it is built: the architecture.
 
 ## Data flow (built so far)
 
-    cells/CELL/CELL.cdl   the LVS schematic (prstk_aoi21_1: written directly for now, not generated)
-    cells/CELL/recipe.toml  the standby vector, and the least width the cell takes
+    cells/CELL/core.cdl     the gate without sleep devices, written by hand
+    cells/CELL/recipe.toml  function, stage outputs, sleep plan, standby vector, least width
+      | prstk-stack       the sleep devices and the SLEEP_B driver for the standby vector
+      |                   -> build/cdl/CELL.cdl, the LVS schematic
       | prstk-place       z3 placement (folding, row, order, flip, diffusion sharing, poly
       |                   licons): least width in sites first, then the junction current of
       |                   the diffusion that rests reverse-biased at the standby vector; a
@@ -37,6 +39,26 @@ what it is held to: the specification; how it is built: the architecture.
       | tech/lef.tcl      Magic -> build/lef/CELL.lef
       v
     signoff run signoff/prstk.toml
+
+prstk-stack finds each stage of the core (a channel-connected group of devices and the one net
+it drives) and the value its output rests at with the inputs at the standby vector. An output
+that rests at 1 gets an nfet_01v8 sleep device in its pull-down, gated by SLEEP_B. One that
+rests at 0 gets a pfet_01v8_hvt in its pull-up, gated by SLEEP. The recipe's [sleep] place puts
+the device at the rail end or the output end of the stack, and [sleep] split gives each
+parallel branch its own. A cell with an nfet sleep device also gets the SLEEP_B driver. Give
+`--vector` to build the cell for another vector than the recipe's. The names read as follows.
+
+| name | what it is |
+|---|---|
+| MNS, MPS | the nfet or pfet sleep device of a stage |
+| MNSA, MNSB | one sleep device a branch, lettered after the branch's gate nets (A1 and A2 give A) |
+| sleep_n, sleep_na | the net between the sleep device and the rest of the stack |
+| MNS_Y, sleep_n_Y | in a cell of several stages, the stage output follows |
+| MPSW, MPON, MNDRV, sb_mid | the SLEEP_B driver |
+
+prstk-stack refuses a core with a floating gate, a stage with no path to its rail, stages that
+differ from the recipe's [stages] outputs, and a split where two branches share a device. The
+message names the fault.
 
 prstk-place tries widths upward from a bound it counts before z3 starts. At each width it
 first tries the cell's diffusion groups in their most even row assignments, then lets z3 choose
@@ -62,10 +84,10 @@ on hybrid rows, one run folder each under build/block/pinaccess/. A run fails on
 the router cannot reach and on any violation left. The guide to the run, what fails it and
 its tests is the README in block/pinaccess.
 
-Committed copies of build outputs: layout/CELL.mag and lef/CELL.lef; signoff's rebuilt check
-holds them equal to build/. lef/prstk_site.lef (SITE prstk_dbl, 0.46 x 5.44 um) and
-tech/sky130.toml (the generator's rule numbers, each with its rule name in the kit's design
-rule manual) are written directly, not generated.
+Committed copies of build outputs: cells/CELL/CELL.cdl, layout/CELL.mag and lef/CELL.lef;
+signoff's rebuilt check holds them equal to build/. lef/prstk_site.lef (SITE prstk_dbl,
+0.46 x 5.44 um) and tech/sky130.toml (the generator's rule numbers, each with its rule name in
+the kit's design rule manual) are written directly, not generated.
 
 What is not built yet, and every unmet figure, stands in signoff/pending.
 doc/design_review.rst is the design review table: a row for each finding of the design

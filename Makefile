@@ -2,6 +2,7 @@
 #   make        every cell's views: build/mag, build/gds, build/lef, placement reports
 #   make test   ctest, the build, the pin-access run, then `signoff run signoff/prstk.toml`, each stage timed
 #   make study-junction   both a21oi cells extracted and swept at both corners (prstk-char junction)
+#   make study-vectors    the standby vector of prstk_aoi21_1 in two passes (prstk-char sweep)
 #   make pinaccess   every cell routed by OpenROAD in R0 and MX among hd cells (block/pinaccess)
 # Tools: Magic, ngspice, OpenROAD, signoff and the sky130A kit under $PDK_ROOT; a project venv (.venv)
 # with the pinned z3-solver wheel, whose libz3 and headers tools/ links.
@@ -13,7 +14,7 @@ PLACE   := build/tools/prstk-place
 CHAR    := build/tools/prstk-char
 JOBS    ?= $(shell nproc)
 
-.PHONY: all tools test ctest signoff clean study-junction bench-place pinaccess
+.PHONY: all tools test ctest signoff clean study-junction study-vectors bench-place pinaccess
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 .SECONDARY:
@@ -56,6 +57,18 @@ build/lef/%.lef: build/mag/%.mag tech/lef.tcl tech/magic_load.tcl
 study-junction: all $(CHAR)
 	signoff extract signoff/prstk.toml prstk_aoi21_1 sky130_fd_sc_hd__a21oi_1
 	$(CHAR) junction --extracted build/extracted --out build/studies/junction --jobs $(JOBS)
+
+# the vector sweep: prstk-stack's schematic of every vector, the leading
+# variant placed, and the built cell extracted, every vector at both corners -> build/studies/vectors/.
+# SWEEP_CORE, SWEEP_STACK and SWEEP_PLACE name other programs or a core in their place.
+SWEEP_CORE  ?= cells/prstk_aoi21_1/core.cdl
+SWEEP_STACK ?= build/tools/prstk-stack
+SWEEP_PLACE ?= $(PLACE)
+study-vectors: all tools
+	signoff extract signoff/prstk.toml prstk_aoi21_1 sky130_fd_sc_hd__a21oi_1
+	$(CHAR) sweep --cell prstk_aoi21_1 --recipe cells/prstk_aoi21_1/recipe.toml --core $(SWEEP_CORE) \
+	  --stack $(SWEEP_STACK) --place $(SWEEP_PLACE) --kit sky130_fd_sc_hd__a21oi_1 \
+	  --out build/studies/vectors --jobs $(JOBS)
 
 # the placement benchmark: the cases of tests/cases/place/bench_*.cdl, one after another on one
 # core each -> build/studies/placement/benchmark.md

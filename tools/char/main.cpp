@@ -7,6 +7,7 @@
 #include <thread>
 
 #include "char/junction.hpp"
+#include "char/sweep.hpp"
 #include "common/error.hpp"
 
 int main(int argc, char** argv) {
@@ -23,11 +24,32 @@ int main(int argc, char** argv) {
     j->add_option("--jobs", junction.jobs, "ngspice workers");
     j->add_option("--ngspice", junction.ngspice, "the ngspice program");
 
+    prstk::SweepOptions sweep;
+    sweep.jobs = junction.jobs;
+    CLI::App* s = app.add_subcommand("sweep", "the standby vector of a cell: schematic, placed and extracted netlists");
+    s->add_option("--cell", sweep.cell, "the cell")->required();
+    s->add_option("--recipe", sweep.recipe, "the cell's recipe.toml")->required();
+    s->add_option("--core", sweep.core, "the cell's core.cdl, the gate without sleep devices")->required();
+    s->add_option("--stack", sweep.stack, "the prstk-stack program");
+    s->add_option("--place", sweep.place, "the prstk-place program");
+    s->add_option("--extracted", sweep.extracted, "folder of the extracted netlists (signoff extract)");
+    s->add_option("--kit", sweep.kit, "a kit cell swept beside, from its extracted netlist");
+    s->add_option("--limits", sweep.limits, "the limits file whose [[corner]] tables name the corners");
+    s->add_option("--out", sweep.out, "folder for CELL.csv, CELL.md and the run folders");
+    s->add_flag("--write-recipe", sweep.write_recipe, "write the chosen vector into the recipe's [standby] table");
+    s->add_option("--jobs", sweep.jobs, "ngspice workers");
+    s->add_option("--ngspice", sweep.ngspice, "the ngspice program");
+
     CLI11_PARSE(app, argc, argv);
+    std::string command = "prstk-char";
+    for (int i = 1; i < argc; ++i) command += std::string(" ") + argv[i];
     try {
+        if (s->parsed()) {
+            sweep.command = command;
+            prstk::run_sweep(sweep, std::cout);
+        }
         if (j->parsed()) {
-            junction.command = "prstk-char";
-            for (int i = 1; i < argc; ++i) junction.command += std::string(" ") + argv[i];
+            junction.command = command;
             prstk::run_junction(junction, std::cout);
         }
         return 0;

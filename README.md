@@ -57,6 +57,11 @@ project's Magic steps run without the warning.
 and runs `prstk-char junction` (tools/char), which sweeps both over their vectors at both corners
 with ngspice into build/studies/junction/. Its report is studies/junction/README.md.
 
+`make study-vectors` runs `prstk-char sweep` on prstk_aoi21_1, which chooses the cell's standby
+vector in two passes: prstk-stack's schematic of every vector, then the leading sleep variant
+placed by prstk-place, confirmed on the built cell's extracted netlist, every vector at both
+corners, with sky130_fd_sc_hd__a21oi_1 beside. Its guide and its last run are in studies/vectors.
+
 `make pinaccess` routes every cell with OpenROAD in R0 and in MX, among sky130_fd_sc_hd cells
 on hybrid rows, one run folder each under build/block/pinaccess/. A run fails on a pin that
 the router cannot reach and on any violation left. The guide to the run, what fails it and

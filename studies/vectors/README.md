@@ -1,0 +1,116 @@
+# Standby vector of prstk_aoi21_1
+
+prstk_aoi21_1.md and prstk_aoi21_1.csv in this folder are build/studies/vectors/ of the run named under "Figures", copied unchanged. Their first line names the command that wrote them. Run the command again rather than editing them.
+
+## What the sweep does
+
+`prstk-char sweep` chooses the standby vector of one cell, the input vector that the cell holds while it sleeps. It simulates every vector asleep (SLEEP at VDD) and awake (SLEEP at 0 V) at tt_025C_1v80 and ss_100C_1v60, the corners of signoff/prstk.limits.toml.
+
+Each vector calls for a sleep variant. A stage output that rests at 1 gets an nfet footer under it, and one that rests at 0 gets a pfet header over it. The outputs rest at the recipe's [function], and the core's switch-level values give the stage outputs that are not outputs. Where both exist they must agree.
+
+The sweep works in two passes.
+
+| step | netlist | what it does |
+|---|---|---|
+| pass 1 | prstk-stack's schematic for each vector, W and L only | simulates every vector and ranks the vectors the cell may take |
+| pass 2 | prstk-place's netlist with ad, as, pd and ps (`--spice --no-route`) | places the leading variant, and any other whose least sum lies within 15% of the least, for its first vector by the rule; simulates every vector of each placed variant and chooses |
+| confirmation | the built cell's extracted netlist, build/extracted/CELL.spice | simulates every vector of the chosen variant |
+
+Vectors that call for the same variant share one schematic and one placement. prstk-stack must write the same devices for all of them.
+
+### Which vectors the cell may take
+
+This release is footer-side. A single-stage cell may take only the vectors that rest its output at 1. The tables print the other vectors' figures beside, as the figures of the next release's header cells. A multi-stage cell may take every vector.
+
+A cell with [chain] pins may take only the vectors that a chain of itself can hold. At such a vector each chained output rests at the value that the vector gives the input it drives in the next cell.
+
+### The vector rule
+
+The figure that ranks a vector is the sum of its asleep figures at tt and ss, in pW. The least sum wins. Vectors whose sums lie within 1% of the least are ties. A tie goes to the vector with the lower tt figure, and an equal tt figure goes to the lower binary index, with the first input as the most significant bit.
+
+### The confirmation
+
+On the extracted netlist, the chosen vector's ss figure must lie within 15% of its placed ss figure. No vector of the chosen variant may sum more than 15% lower than the chosen vector. Smaller differences are ties that the rule has already decided.
+
+### How a figure is simulated
+
+Each deck holds one variant at one corner. Every vector and state is an instance with its own source on every port except the outputs. VPWR and VPB sit at the corner's VDD and VGND and VNB at 0 V. The figure is the power that the VPWR and VPB sources deliver in a `.op`, with gmin 1e-15. Each ngspice runs with one thread in its own folder, and a pool of workers runs the decks.
+
+## How to run it
+
+You need the sky130A kit under $PDK_ROOT, ngspice 45, `signoff`, the project's build, prstk-stack and prstk-place with `--vector` and `--spice`. From the repository root, run this command.
+
+    make study-vectors JOBS=2
+
+The target extracts prstk_aoi21_1 and sky130_fd_sc_hd__a21oi_1 with `signoff extract`, then runs the sweep. It writes build/studies/vectors/prstk_aoi21_1.csv and prstk_aoi21_1.md, and keeps each step's files under build/studies/vectors/prstk_aoi21_1/. SWEEP_CORE, SWEEP_STACK and SWEEP_PLACE on the make line put another core or program in place of cells/prstk_aoi21_1/core.cdl, prstk-stack and prstk-place.
+
+| option of `prstk-char sweep` | what it gives |
+|---|---|
+| `--cell`, `--recipe`, `--core` | the cell, its recipe.toml and its core.cdl |
+| `--stack`, `--place` | the prstk-stack and prstk-place programs |
+| `--extracted` | the folder of the extracted netlists, build/extracted by default |
+| `--kit` | a kit cell to sweep beside, from its extracted netlist |
+| `--write-recipe` | writes the chosen vector into the `vector = "..."` line of the recipe's [standby] table and changes no other byte |
+| `--jobs` | the number of ngspice workers |
+
+Without `--write-recipe` the sweep says when the recipe holds another vector than the one it chooses.
+
+## What fails a run
+
+A failed run writes no tables and leaves the recipe as it was. A run fails when any of these holds.
+
+- prstk-stack or prstk-place exits with a status other than 0, or cannot be run.
+- A schematic has other ports than the inputs, SLEEP, VGND, VNB, VPB, VPWR and the outputs in that order, or an output does not rest asleep at its vector's value (switch level).
+- Two vectors of one variant get different schematics.
+- A placed or extracted netlist holds another total W for some model and gate net than the variant's schematic.
+- A print line is garbled, missing or given twice, or ngspice reports an error, a warning or a failed step.
+- An output lies more than 10% of VDD from its vector's value in the simulation, or the supplies deliver no power.
+- The core and the recipe's function disagree, or no vector is both footer-side and holdable by a chain.
+- The confirmation fails.
+
+## Figures
+
+### The run
+
+The copies in this folder come from the run of Sun Dec 20 08:01:59 UTC 2026, on commit 2cc3670 with the sweep's sources not yet committed, on 2 cores. prstk-stack, prstk-place's `--vector` and `--spice` options and cells/prstk_aoi21_1/core.cdl had not landed, so the run used stand-ins.
+
+    make study-vectors JOBS=2 SWEEP_CORE=tests/cases/sweep/aoi21_core.cdl \
+      SWEEP_STACK=tests/cases/sweep/stand_in_stack SWEEP_PLACE=tests/cases/sweep/stand_in_place
+
+| interface | stand-in |
+|---|---|
+| cells/prstk_aoi21_1/core.cdl | tests/cases/sweep/aoi21_core.cdl, the devices of the committed schematic without the sleep devices |
+| prstk-stack | tests/cases/sweep/stand_in_stack: cells/prstk_aoi21_1/prstk_aoi21_1.cdl at the vectors that rest Y at 1, tests/cases/sweep/prstk_aoi21_1_header.cdl at the others |
+| prstk-place `--spice --no-route` | tests/cases/sweep/stand_in_place, which copies build/extracted/prstk_aoi21_1.spice |
+
+Pass 2 and the confirmation therefore simulate the same netlist, so their agreement says nothing yet about the placer's geometry.
+
+### The result
+
+The sweep chose 000, as the recipe holds. The footer vectors asleep, and the kit cell at the same vectors, in pW:
+
+| A1 A2 B1 | schematic tt | schematic ss | placed tt | placed ss | kit tt | kit ss |
+|---|---|---|---|---|---|---|
+| 000 | 0.3232 | 1.183 | 0.1889 | 6.972 | 0.2279 | 7.406 |
+| 010 | 0.3450 | 1.477 | 0.1972 | 7.574 | 0.4149 | 10.49 |
+| 100 | 0.3649 | 1.468 | 0.2025 | 8.394 | 0.3724 | 10.90 |
+
+Every vector, awake and asleep at each pass, is in prstk_aoi21_1.md. On the schematic netlists the header variant leaks least (0.5402 pW summed at 001), which is why this release's footer-side rule decides, not the least over all vectors.
+
+| pass | seconds |
+|---|---|
+| pass 1, 8 prstk-stack runs and 4 decks | 12.4 |
+| pass 2, 1 placement and 2 decks | 6.6 |
+| extracted netlist and kit cell, 4 decks | 11.8 |
+
+### With the landed prstk-stack and prstk-place
+
+Another run, which ended at Sun Dec 20 08:01:51 UTC 2026, took the sweep of this work tree to a copy of commit a3a1ed9, where prstk-stack and prstk-place's `--vector`, `--spice` and `--no-route` had landed. That copy built prstk_aoi21_1 with `make all` and extracted both cells, and the sweep ran on it with cells/prstk_aoi21_1/core.cdl, the real prstk-place and the real prstk-stack.
+
+prstk-stack wrote the footer variant with the same devices as cells/prstk_aoi21_1/prstk_aoi21_1.cdl. It refused every vector that rests Y at 0 with "sleep.split: MPB1 of stage Y in prstk_aoi21_1 lies on more than one branch from Y to VPWR, so the stack cannot take one sleep device a branch", because the recipe asks for a split footer and the AOI21 pull-up has one device at its rail end. So `make study-vectors` stops at 001 until prstk-stack writes a header variant for this recipe. For this run a wrapper took tests/cases/sweep/prstk_aoi21_1_header.cdl at those vectors.
+
+The sweep chose 000 again. Pass 1 and the extracted netlist gave the figures of prstk_aoi21_1.md. On the placer's own netlist pass 2 gave the same figures to four digits, except 010 asleep at tt (0.1975 pW), 100 asleep at tt (0.2024 pW) and three awake figures at tt, each within 0.2%. The placed and the extracted ss figure at 000 agreed to four digits (6.972 pW). The three steps took 11.5, 6.0 and 10.2 s.
+
+### gmin at tt
+
+The test "ngspice: every figure of the footer variant moves under 1% from gmin 1e-15 to 1e-16" fails at tt_025C_1v80. On the footer schematic the tt figures moved by -1.7% to -4.8% and the ss figures by less than 1%. The placed decks of this study, with gmin 1e-16 in place of 1e-15 and nothing else changed, moved by -1.9% to -9.0% at tt (000 asleep from 0.1889 to 0.1759 pW) and by less than 0.2% at ss. The tt figures are therefore not settled to the 1% of the tie band.

@@ -74,10 +74,13 @@ ends SIGNOFF OPEN: the checks ``drc``, ``abutment``, ``lvs``, ``pex``, ``lef``,
      - ``gmin=1e-15`` in every deck and in the sign-off's ``[spice] options``. A test holds
        each leakage figure within 1% between gmin 1e-15 and 1e-16. A hand check against the
        kit's Liberty at one state. (Section 1.)
-     - ``[spice] options = "gmin=1e-15"`` in ``signoff/prstk.limits.toml``, so every deck of
-       the sign-off uses it. The project's one deck, ``studies/review/case1_pri2_chain.sp``,
-       sets it too. The 1% test: ``prstk-plan:test:gmin_1pct``. The hand check:
-       ``prstk-plan:test:hand:leak_kit_liberty``.
+     - ``[spice] options = "gmin=1e-15"`` in ``signoff/prstk.limits.toml``, and in every deck
+       of prstk-char. The 1% test, ``ngspice: every figure of the footer variant moves under
+       1% from gmin 1e-15 to 1e-16``, fails at tt_025C_1v80 (1.7% to 4.8% on the schematic,
+       up to 9.0% placed) and holds at ss; it stands as a listed miss,
+       ``prstk-plan:test:gmin_1pct``. The hand check against the kit's Liberty: the test
+       ``ngspice: sky130_fd_sc_hd__a21oi_1 at 000 by the sweep against its Liberty at
+       tt`` (0.2279 pW against 0.3427 pW at tt).
    * - O1, B1
      - In a footer cell, the SLEEP_B inverter inside the cell leaks more at tt than the whole
        kit cell.
@@ -123,10 +126,11 @@ ends SIGNOFF OPEN: the checks ``drc``, ``abutment``, ``lvs``, ``pex``, ``lef``,
      - This release is footer-side. A single-stage cell takes the least vector among those
        that rest its output at 1. "Least" is the least sum of the tt and ss figures in pW;
        ties go to the lower tt figure, then the lower index. (Section 3.)
-     - prstk_aoi21_1 has its nfet footer (``MNSLP``). The fault entry
+     - prstk_aoi21_1 has its nfet footers (``MNSA``, ``MNSB``). The fault entry
        ``short_footer_lvs`` (``tests/faults/short_footer.patch``) fails
-       ``lvs:prstk_aoi21_1`` in the sign-off's ``faults`` check. The rule itself:
-       ``prstk-plan:prstk-char:sweep`` and ``prstk-plan:test:vector_rule``.
+       ``lvs:prstk_aoi21_1`` in the sign-off's ``faults`` check. The rule: prstk-char sweep
+       (studies/vectors chooses 000 for prstk_aoi21_1) and its tests of the vector rule and
+       the footer-side filter in tools/tests/test_sweep.cpp.
    * - O5
      - Tapless cells without body ports fail LVS on every cell.
      - Magic extracts the pfet bodies on an unlabelled nwell net, so a CDL with its bodies on
@@ -227,8 +231,10 @@ ends SIGNOFF OPEN: the checks ``drc``, ``abutment``, ``lvs``, ``pex``, ``lef``,
      - A chained cell takes its vector from those that a chain of itself can hold. Forcing
        gates are a last resort (J6). (Section 3.)
      - The case: the deck ``studies/review/case1_pri2_chain.sp`` and its result
-       ``studies/review/case1_pri2_chain.txt`` (not run by CI). The chaining check:
-       ``prstk-plan:review:R2-1``. The cell: ``prstk-plan:cell:prstk_pri2_1``.
+       ``studies/review/case1_pri2_chain.txt`` (not run by CI). The chain rule in the sweep
+       and its test with a holdable and an unholdable vector (tools/tests/test_sweep.cpp).
+       The chaining check in a block: ``prstk-plan:review:R2-1``. The cell:
+       ``prstk-plan:cell:prstk_pri2_1``.
    * - S2 (R2-2)
      - prstk-ivc accepted block vectors at which the Verilog model drives X.
      - prstk_aoi21_1 held at 010 asleep: Y is driven to 1, so the old rule accepts the
@@ -278,7 +284,11 @@ ends SIGNOFF OPEN: the checks ``drc``, ``abutment``, ``lvs``, ``pex``, ``lef``,
      - Use Magic's convention. On every build, per net, area and perimeter less gate widths
        must lie within 5% of ``signoff extract``. pd or ps below W is an error.
        (Section 5.)
-     - Nothing yet: ``prstk-plan:prstk-place:geometry_netlist``.
+     - prstk-place writes build/place/CELL.spice in Magic's convention, and prstk-geomcheck
+       holds it within 5% of ``signoff extract`` per net on every build (``make all``;
+       prstk_aoi21_1 agrees exactly). The tests ``geometry check: a perimeter 6% off or an
+       area 6% off fails, 4% passes`` and ``geometry: the placed netlist of prstk_aoi21_1's
+       placement has Magic's shares``.
    * - J4
      - The junction figures of the change were averages over shapes, and "p about twice n"
        had the wrong form.
@@ -299,9 +309,11 @@ ends SIGNOFF OPEN: the checks ``drc``, ``abutment``, ``lvs``, ``pex``, ``lef``,
      - Two fixed passes: rank without geometry, place the leading variant, rank again.
        Confirm only within the built variant, and treat differences inside 15% as ties.
        (Section 3.)
-     - The sweep is not built: ``prstk-plan:prstk-char:sweep``. The two passes and the
-       confirmation on the extracted netlist: ``prstk-plan:prstk-char:sweep:two_passes``. The
-       hand check of a vector against a direct .op: ``prstk-plan:test:hand:sweep_op``.
+     - prstk-char sweep ranks on prstk-stack's schematics, places the leading variant,
+       ranks again, and confirms on the extracted netlist within 15%; for prstk_aoi21_1 the
+       placed and extracted figures at 000 agree to four digits at ss (studies/vectors). The
+       hand check against a direct .op: the test ``ngspice: the sweep's least against a direct
+       .op at that vector`` in tools/tests/test_sweep.cpp.
    * - J6
      - Forcing gates cost more than the cells they protect.
      - arb8 at REQ=1 BLKI=0 needs 7 gates. A forced sky130_fd_sc_hd__nor2b_1 leaks 4.25 pW

@@ -450,9 +450,22 @@ void run_sweep(const SweepOptions& o, std::ostream& out) {
     out << "pass 1: prstk-stack for every vector\n";
     for (const VectorCall& c : calls) {
         const fs::path cdl = work / "pass1" / "stack" / (c.bits + ".cdl");
-        run_program({o.stack, "--core", o.core, "--recipe", o.recipe, "--cell", o.cell, "--vector", c.bits, "--out",
-                     cdl.string()},
-                    work / "pass1" / "stack" / (c.bits + ".log"), "prstk-stack at " + c.bits);
+        const fs::path log = work / "pass1" / "stack" / (c.bits + ".log");
+        std::vector<std::string> args = {o.stack, "--core", o.core, "--recipe", o.recipe, "--cell", o.cell,
+                                         "--vector", c.bits, "--out", cdl.string()};
+        try {
+            run_program(args, log, "prstk-stack at " + c.bits);
+        } catch (const Error&) {
+            // A split that the vector's polarity cannot take (the AOI21's pull-up shares B1's
+            // pfet between its branches) is a variant of the other side: one device a stage.
+            std::ifstream l(log);
+            std::stringstream text;
+            text << l.rdbuf();
+            if (!recipe.sleep.split || text.str().find("sleep.split:") == std::string::npos) throw;
+            args.push_back("--unsplit");
+            run_program(args, log, "prstk-stack --unsplit at " + c.bits);
+            out << fmt::format("  {}: the recipe's split does not fit this variant; one sleep device a stage\n", c.bits);
+        }
         const Subckt stacked = read_cdl(cdl.string(), o.cell);
         if (stacked.ports != port_order)
             throw Error(fmt::format("{}: ports {}, not {}", cdl.string(), fmt::join(stacked.ports, " "),

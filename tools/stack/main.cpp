@@ -19,11 +19,14 @@ int main(int argc, char** argv) {
     app.add_option("--cell", cellname, "the cell's name")->required();
     app.add_option("--out", out_path, "the CDL to write")->required();
     app.add_option("--vector", bits, "standby vector, one bit an input in the recipe's order, in place of the recipe's");
+    bool unsplit = false;
+    app.add_flag("--unsplit", unsplit, "one sleep device a stage, whatever the recipe's [sleep] split says");
     CLI11_PARSE(app, argc, argv);
     try {
         prstk::Recipe recipe = prstk::read_recipe(recipe_path);
         if (recipe.cell != cellname) throw prstk::Error("recipe " + recipe_path + " is for " + recipe.cell + ", not " + cellname);
         std::string from = "from the recipe";
+        if (unsplit) recipe.sleep.split = false;
         if (app.count("--vector")) {
             recipe = prstk::with_vector(recipe, bits);
             from = "given on the command line";
@@ -36,6 +39,7 @@ int main(int argc, char** argv) {
         std::vector<std::string> head = {
             "* " + cellname + ": made by prstk-stack from " + core_path + " and " + recipe_path + "; do not edit.",
             "* Standby vector " + inputs + "= " + prstk::vector_bits(recipe) + ", " + from + "."};
+        if (unsplit) head.push_back("* One sleep device a stage (--unsplit), whatever the recipe's split says.");
         for (const std::string& line : stacked.summary) head.push_back("* " + line + ".");
         std::ostringstream text;
         prstk::write_cdl(text, stacked.cell, head);

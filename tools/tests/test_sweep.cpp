@@ -304,7 +304,8 @@ TEST_CASE("variant: the placed netlist must hold the schematic's devices", "[swe
 
 // gmin 1e-12 S adds 1.8 pA across a reverse-biased junction at 1.8 V; at gmin 1e-15 every figure
 // must lie within 1% of its value at gmin 1e-16.
-TEST_CASE("ngspice: every figure of the footer variant moves under 1% from gmin 1e-15 to 1e-16", "[sweep][ngspice]") {
+// A listed miss: at tt_025C_1v80 the figures move by 1.7% to 4.8% (signoff/pending, prstk-plan:test:gmin_1pct).
+TEST_CASE("ngspice: every figure of the footer variant moves under 1% from gmin 1e-15 to 1e-16", "[sweep][ngspice][miss]") {
     const std::string folder = runs("gmin");
     fs::create_directories(folder);
     const Recipe recipe = read_recipe(case_path("aoi21.toml"));

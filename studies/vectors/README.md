@@ -72,44 +72,27 @@ A failed run writes no tables and leaves the recipe as it was. A run fails when 
 
 ### The run
 
-The copies in this folder come from the run of Sun Dec 20 08:01:59 UTC 2026, on commit 2cc3670 with the sweep's sources not yet committed, on 2 cores. prstk-stack, prstk-place's `--vector` and `--spice` options and cells/prstk_aoi21_1/core.cdl had not landed, so the run used stand-ins.
+The copies in this folder come from the run of Sun Dec 20 08:06:09 UTC 2026, on the work tree committed with them, with `make study-vectors JOBS=3` on this machine. It used cells/prstk_aoi21_1/core.cdl, prstk-stack and prstk-place as built.
 
-    make study-vectors JOBS=2 SWEEP_CORE=tests/cases/sweep/aoi21_core.cdl \
-      SWEEP_STACK=tests/cases/sweep/stand_in_stack SWEEP_PLACE=tests/cases/sweep/stand_in_place
-
-| interface | stand-in |
-|---|---|
-| cells/prstk_aoi21_1/core.cdl | tests/cases/sweep/aoi21_core.cdl, the devices of the committed schematic without the sleep devices |
-| prstk-stack | tests/cases/sweep/stand_in_stack: cells/prstk_aoi21_1/prstk_aoi21_1.cdl at the vectors that rest Y at 1, tests/cases/sweep/prstk_aoi21_1_header.cdl at the others |
-| prstk-place `--spice --no-route` | tests/cases/sweep/stand_in_place, which copies build/extracted/prstk_aoi21_1.spice |
-
-Pass 2 and the confirmation therefore simulate the same netlist, so their agreement says nothing yet about the placer's geometry.
+The recipe asks for a footer split per branch. At the vectors that rest Y at 0 the variant is a header over the pull-up, whose two branches share B1's pfet, so the split does not fit: prstk-stack refuses it, and the sweep asks it again with `--unsplit`, one header a stage, and says so in its output.
 
 ### The result
 
 The sweep chose 000, as the recipe holds. The footer vectors asleep, and the kit cell at the same vectors, in pW:
 
-| A1 A2 B1 | schematic tt | schematic ss | placed tt | placed ss | kit tt | kit ss |
-|---|---|---|---|---|---|---|
-| 000 | 0.3232 | 1.183 | 0.1889 | 6.972 | 0.2279 | 7.406 |
-| 010 | 0.3450 | 1.477 | 0.1972 | 7.574 | 0.4149 | 10.49 |
-| 100 | 0.3649 | 1.468 | 0.2025 | 8.394 | 0.3724 | 10.90 |
+| A1 A2 B1 | schematic tt | schematic ss | placed tt | placed ss | extracted tt | extracted ss | kit tt | kit ss |
+|---|---|---|---|---|---|---|---|---|
+| 000 | 0.3232 | 1.183 | 0.1889 | 6.972 | 0.1889 | 6.972 | 0.2279 | 7.406 |
+| 010 | 0.3450 | 1.477 | 0.1975 | 7.574 | 0.1972 | 7.574 | 0.4149 | 10.49 |
+| 100 | 0.3649 | 1.468 | 0.2024 | 8.394 | 0.2025 | 8.394 | 0.3724 | 10.90 |
 
-Every vector, awake and asleep at each pass, is in prstk_aoi21_1.md. On the schematic netlists the header variant leaks least (0.5402 pW summed at 001), which is why this release's footer-side rule decides, not the least over all vectors.
+Every vector, awake and asleep at each pass, is in prstk_aoi21_1.md. On the schematic netlists the header variant leaks least (0.5402 pW summed at 001), which is why this release's footer-side rule decides, not the least over all vectors. The placer's netlist gives the extracted figures to within 0.2% at tt and to four digits at ss.
 
-| pass | seconds |
+| step | seconds |
 |---|---|
-| pass 1, 8 prstk-stack runs and 4 decks | 12.4 |
-| pass 2, 1 placement and 2 decks | 6.6 |
-| extracted netlist and kit cell, 4 decks | 11.8 |
-
-### With the landed prstk-stack and prstk-place
-
-Another run, which ended at Sun Dec 20 08:01:51 UTC 2026, took the sweep of this work tree to a copy of commit a3a1ed9, where prstk-stack and prstk-place's `--vector`, `--spice` and `--no-route` had landed. That copy built prstk_aoi21_1 with `make all` and extracted both cells, and the sweep ran on it with cells/prstk_aoi21_1/core.cdl, the real prstk-place and the real prstk-stack.
-
-prstk-stack wrote the footer variant with the same devices as cells/prstk_aoi21_1/prstk_aoi21_1.cdl. It refused every vector that rests Y at 0 with "sleep.split: MPB1 of stage Y in prstk_aoi21_1 lies on more than one branch from Y to VPWR, so the stack cannot take one sleep device a branch", because the recipe asks for a split footer and the AOI21 pull-up has one device at its rail end. So `make study-vectors` stops at 001 until prstk-stack writes a header variant for this recipe. For this run a wrapper took tests/cases/sweep/prstk_aoi21_1_header.cdl at those vectors.
-
-The sweep chose 000 again. Pass 1 and the extracted netlist gave the figures of prstk_aoi21_1.md. On the placer's own netlist pass 2 gave the same figures to four digits, except 010 asleep at tt (0.1975 pW), 100 asleep at tt (0.2024 pW) and three awake figures at tt, each within 0.2%. The placed and the extracted ss figure at 000 agreed to four digits (6.972 pW). The three steps took 11.5, 6.0 and 10.2 s.
+| pass 1, 8 prstk-stack runs and 4 decks | 12.1 |
+| pass 2, 1 placement and 2 decks | 7.8 |
+| extracted netlist and kit cell, 4 decks | 12.3 |
 
 ### gmin at tt
 

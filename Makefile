@@ -88,11 +88,12 @@ study-junction: all $(CHAR)
 SWEEP_CORE  ?= cells/prstk_aoi21_1/core.cdl
 SWEEP_STACK ?= build/tools/prstk-stack
 SWEEP_PLACE ?= $(PLACE)
+SWEEP_FLAGS ?= --check-recipe
 study-vectors: all tools
 	signoff extract signoff/prstk.toml prstk_aoi21_1 sky130_fd_sc_hd__a21oi_1
 	$(CHAR) sweep --cell prstk_aoi21_1 --recipe cells/prstk_aoi21_1/recipe.toml --core $(SWEEP_CORE) \
 	  --stack $(SWEEP_STACK) --place $(SWEEP_PLACE) --kit sky130_fd_sc_hd__a21oi_1 \
-	  --out build/studies/vectors --jobs $(JOBS)
+	  --out build/studies/vectors --jobs $(JOBS) $(SWEEP_FLAGS)
 
 # the placement benchmark: the cases of tests/cases/place/bench_*.cdl, one after another on one
 # core each -> build/studies/placement/benchmark.md
@@ -139,6 +140,7 @@ signoff: all
 test:
 	scripts/stage "tools and ctest" $(MAKE) ctest
 	scripts/stage "layout, Magic and extract" $(MAKE) all
+	scripts/stage "characterisation" $(MAKE) study-vectors
 	scripts/stage "blocks" $(MAKE) pinaccess
 	scripts/stage "signoff stage 1" signoff run signoff/prstk.toml
 

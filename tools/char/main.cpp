@@ -37,6 +37,7 @@ int main(int argc, char** argv) {
     s->add_option("--limits", sweep.limits, "the limits file whose [[corner]] tables name the corners");
     s->add_option("--out", sweep.out, "folder for CELL.csv, CELL.md and the run folders");
     s->add_flag("--write-recipe", sweep.write_recipe, "write the chosen vector into the recipe's [standby] table");
+    s->add_flag("--check-recipe", sweep.check_recipe, "fail when the recipe's [standby] vector is not the chosen one");
     s->add_option("--jobs", sweep.jobs, "ngspice workers");
     s->add_option("--ngspice", sweep.ngspice, "the ngspice program");
 

@@ -735,11 +735,18 @@ void run_sweep(const SweepOptions& o, std::ostream& out) {
         out << fmt::format("prstk-char sweep: {} now holds vector = \"{}\" (it held {})\n", o.recipe, chosen.bits,
                            recipe_bits);
     } else if (recipe_bits != chosen.bits) {
+        if (o.check_recipe) require_recipe_vector(o.recipe, recipe_bits, chosen.bits);
         out << fmt::format("prstk-char sweep: {} holds {}, the sweep chooses {}; --write-recipe writes it\n", o.recipe,
                            recipe_bits, chosen.bits);
     }
     out << fmt::format("prstk-char sweep: pass 1 {:.1f} s, pass 2 {:.1f} s, extracted {:.1f} s, in all {:.1f} s\n",
                        pass1.seconds, pass2.seconds, extracted.seconds, seconds_since(start));
+}
+
+void require_recipe_vector(const std::string& recipe, const std::string& held, const std::string& chosen) {
+    if (held != chosen)
+        throw Error(fmt::format("{} holds the vector {}, the sweep chooses {}; run the sweep with --write-recipe", recipe,
+                                held, chosen));
 }
 
 }  // namespace prstk

@@ -23,6 +23,7 @@ struct SweepOptions {
     std::string limits = "signoff/prstk.limits.toml";
     std::string out = "build/studies/vectors";
     bool write_recipe = false;
+    bool check_recipe = false;  // fail when the recipe's vector is not the chosen one
     std::string command;  // the command line, for the reports' first line
     int jobs = 1;
     std::string ngspice = "ngspice";
@@ -91,6 +92,9 @@ std::vector<RankRow> rank_rows(const std::vector<std::string>& vectors, Sleep sl
                                const std::vector<SweepFigure>& tt, const std::vector<SweepFigure>& ss);
 
 // Runs both passes, the confirmation and the kit cell beside, prints every figure and writes
+// Fails when a recipe's vector is not the one the sweep chose.
+void require_recipe_vector(const std::string& recipe, const std::string& held, const std::string& chosen);
+
 // CELL.csv and CELL.md under options.out (and the recipe's vector with write_recipe).
 void run_sweep(const SweepOptions& options, std::ostream& out);
 

@@ -422,3 +422,9 @@ TEST_CASE("ngspice: sky130_fd_sc_hd__a21oi_1 at 000 by the sweep against its Lib
     CHECK(ratio > 0.47);
     CHECK(ratio < 0.94);
 }
+
+TEST_CASE("sweep: a recipe that holds another vector than the chosen one fails the check", "[sweep]") {
+    CHECK_NOTHROW(require_recipe_vector("recipe.toml", "000", "000"));
+    CHECK_THROWS_AS(require_recipe_vector("recipe.toml", "000", "010"), Error);
+    CHECK_THROWS_AS(require_recipe_vector("recipe.toml", "010", "000"), Error);
+}

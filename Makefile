@@ -1,6 +1,8 @@
 # prstk: builds the library under build/ (architecture, section 4) and runs its tests.
 #   make        every cell's views: build/cdl, build/mag, build/gds, build/lef, placement reports
-#   make test   ctest, the build, the pin-access run, then `signoff run signoff/prstk.toml`, each stage timed
+#   make test   ctest, the build, the pin-access run, the characterisation, then
+#               `signoff run signoff/prstk.toml`, each stage timed
+#   make char   prstk-char measure at each corner, then prstk-char liberty -> build/lib, build/verilog
 #   make study-junction   both a21oi cells extracted and swept at both corners (prstk-char junction)
 #   make pinaccess   every cell routed by OpenROAD in R0 and MX among hd cells (block/pinaccess)
 # Tools: Magic, ngspice, OpenROAD, signoff and the sky130A kit under $PDK_ROOT; a project venv (.venv)
@@ -14,7 +16,7 @@ CHAR    := build/tools/prstk-char
 GEOMCHECK := build/tools/prstk-geomcheck
 JOBS    ?= $(shell nproc)
 
-.PHONY: all tools test ctest signoff clean study-junction bench-place pinaccess
+.PHONY: all tools test ctest signoff clean study-junction bench-place pinaccess char
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 .SECONDARY:
@@ -65,6 +67,23 @@ build/gds/%.gds: build/mag/%.mag tech/mag2gds.tcl tech/magic_load.tcl
 
 build/lef/%.lef: build/mag/%.mag tech/lef.tcl tech/magic_load.tcl
 	PRSTK_CELL=$* $(MAGIC) tech/lef.tcl </dev/null
+
+# ---- characterisation: prstk-char measure at both corners, then prstk-char liberty
+# (architecture, sections 4 and 5); lib/ and verilog/ are the committed copies
+CORNERS   := tt_025C_1v80 ss_100C_1v60
+CHAR_JSON := $(foreach k,$(CORNERS),$(foreach c,$(CELLS),build/char/$(k)/$(c).json))
+LIBS      := $(foreach k,$(CORNERS),build/lib/prstk_$(k).lib)
+VERILOG   := $(foreach c,$(CELLS),build/verilog/$(c).v)
+
+# one run a cell measures every corner, so that one pool of JOBS workers takes all its decks
+$(foreach k,$(CORNERS),build/char/$(k)/%.json): build/extracted/%.spice build/lef/%.lef cells/$$*/recipe.toml $(CHAR)
+	$(CHAR) measure --cell $* $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
+
+$(LIBS) $(VERILOG) &: $(CHAR_JSON) $(CHAR)
+	$(CHAR) liberty $(addprefix --cell ,$(CELLS)) $(addprefix --corner ,$(CORNERS))
+
+char: $(LIBS) $(VERILOG)
+# ---- end of characterisation
 
 # the placer's geometry netlist against the extracted cell, net by net (architecture, section 5)
 build/extracted/%.spice: build/gds/%.gds
@@ -123,6 +142,7 @@ test:
 	scripts/stage "tools and ctest" $(MAKE) ctest
 	scripts/stage "layout, Magic and extract" $(MAKE) all
 	scripts/stage "blocks" $(MAKE) pinaccess
+	scripts/stage "characterisation" $(MAKE) char
 	scripts/stage "signoff stage 1" signoff run signoff/prstk.toml
 
 clean:

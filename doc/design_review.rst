@@ -49,11 +49,11 @@ schematic from the core written by hand, with the footer split per branch (one s
 W 0.65 um at the rail end of each branch) and the SLEEP_B driver of the architecture,
 section 1. prstk-place lays it out in 8 sites, after least width by the junction current of
 diffusion that rests reverse-biased, and Magic writes its GDS and LEF. prstk-char's junction
-study, the pin-access run and the placement benchmark exist. Not built yet: the other cells,
-prstk-char's sweep, measure and liberty, prstk-ivc and any routed block. The sign-off run
-ends SIGNOFF OPEN: the checks ``drc``, ``abutment``, ``lvs``, ``pex``, ``lef``,
-``original``, ``rebuilt`` and ``faults`` pass, and ``routed``, ``logic``, ``liberty`` and
-``arcs``, which need parts not built yet, are rows of ``signoff/pending``.
+study, the pin-access run, the placement benchmark, and its Liberty and Verilog model from
+prstk-char measure and liberty exist. Not built yet: the other cells, prstk-char's sweep,
+prstk-ivc and any routed block. The checks ``drc``, ``abutment``, ``lvs``, ``pex``, ``lef``,
+``original``, ``rebuilt``, ``faults``, ``logic``, ``liberty`` and ``arcs`` pass, and
+``routed``, which needs a block not built yet, is a row of ``signoff/pending``.
 
 .. list-table:: Findings of the design review
    :header-rows: 1
@@ -145,8 +145,22 @@ ends SIGNOFF OPEN: the checks ``drc``, ``abutment``, ``lvs``, ``pex``, ``lef``,
      - Try ``x_function`` with ``three_state``, and ``legal = "!SLEEP | standby"``, on
        prstk_aoi21_1. Keep the one that keeps every check whole, and give the reason in this
        document. (Section 3.)
-     - Not tried yet, because there is no Liberty and no Verilog model:
-       ``prstk-plan:prstk-char:liberty`` and ``prstk:logic``.
+     - Encoding (b) is kept: ``legal = "!SLEEP | (!A1 & !A2 & !B1)"`` in the ``[[cell]]``
+       entry of prstk_aoi21_1 in ``signoff/prstk.toml``. Both encodings were run with
+       ``signoff run signoff/prstk.toml --only logic,liberty,arcs`` on the same tables of
+       ``prstk-char measure``, at both corners. Under (a), Y had
+       ``x_function : "SLEEP & !(!A1&!A2&!B1)"`` and ``three_state : "SLEEP & ((A1&A2)|B1)"``,
+       the wake-up arc was a ``three_state_enable`` arc, and Y's capacitance with its driver
+       off was a stand-in figure, not a measured one. Logic compared 33 steps, and logic,
+       liberty and arcs passed. Under (b), logic compared 28 steps, and the three checks
+       passed too. (b) is kept because it is the block's protocol written down, it leaves Y a
+       plain combinational output for every tool that reads the Liberty, and it needs no
+       capacitance of Y with its driver off. In neither run did the arcs check simulate the
+       wake-up arc. It notes "not simulated, since no allowed input sequence shows them": (a)
+       makes every asleep state off the standby vector x, which hides the floating Y, and (b)
+       forbids those states. The arc (SLEEP falling while Y floats, at the slowest of the five
+       states where Y falls on waking) is in the Liberty, and
+       ``prstk-plan:tool:arcs_wakeup`` says what stands in for its second simulation.
    * - L2
      - The footer-short fault barely moves leakage at tt.
      - At 000 and tt, under the old gmin: 14.04 pW built against 14.13 pW shorted, a window of
@@ -202,8 +216,9 @@ ends SIGNOFF OPEN: the checks ``drc``, ``abutment``, ``lvs``, ``pex``, ``lef``,
        point, one deck per arc, and stage times printed against a 2-core table.
        (Sections 5, 8.)
      - ``.ci/run`` prints the minutes of each built stage against the budget table of the
-       architecture, section 8, and flags a stage over its 2-core figure. Characterisation is
-       not built yet: ``prstk-plan:prstk-char:measure`` and ``prstk-plan:ci:budget``.
+       architecture, section 8, and flags a stage over its 2-core figure. ``make test`` runs
+       the stage "characterisation" (``make char``): one deck an arc, 5 x 5 grids at the
+       kit's indices, side states searched at the middle of the grid.
    * - B4
      - A fault in the Liberty writer re-ran the whole characterisation in the fault's copy.
      - A ``when`` patch forces ``prstk-char`` to measure 10 cells at 2 corners again, about
@@ -214,9 +229,8 @@ ends SIGNOFF OPEN: the checks ``drc``, ``abutment``, ``lvs``, ``pex``, ``lef``,
        (Sections 5, 6.)
      - The two fault entries, ``short_footer_lvs`` and ``swap_a1_b1``, each rebuild only the
        tools and prstk_aoi21_1's layout, and each expects only ``lvs:prstk_aoi21_1`` to fail.
-       The split of ``measure`` and ``liberty``: ``prstk-plan:prstk-char:measure`` and
-       ``prstk-plan:prstk-char:liberty``. The ``when`` fault:
-       ``prstk-plan:fault:wrong_when``.
+       ``prstk-char measure`` writes build/char/CORNER/CELL.json, and ``prstk-char liberty``
+       only formats it. The ``when`` fault: ``prstk-plan:fault:wrong_when``.
    * - S1 (R2-1)
      - A chain of prstk_pri2_1 may have no standby state, because each cell's vector is
        chosen on its own.

@@ -7,6 +7,10 @@
 #include <thread>
 
 #include "char/junction.hpp"
+// ---- prstk-char measure and liberty
+#include "char/liberty.hpp"
+#include "char/measure.hpp"
+// ---- end of prstk-char measure and liberty
 #include "common/error.hpp"
 
 int main(int argc, char** argv) {
@@ -23,6 +27,30 @@ int main(int argc, char** argv) {
     j->add_option("--jobs", junction.jobs, "ngspice workers");
     j->add_option("--ngspice", junction.ngspice, "the ngspice program");
 
+    // ---- prstk-char measure and liberty
+    prstk::MeasureOptions measure;
+    measure.jobs = junction.jobs;
+    CLI::App* m = app.add_subcommand("measure", "characterise a cell on its extracted netlist -> OUT/CORNER/CELL.json");
+    m->add_option("--cell", measure.cell, "the cell")->required();
+    m->add_option("--corner", measure.corners, "a corner of the limits file; repeat for more")->required();
+    m->add_option("--recipe", measure.recipe, "the cell's recipe (default cells/CELL/recipe.toml)");
+    m->add_option("--netlist", measure.netlist, "the netlist of signoff extract (default build/extracted/CELL.spice)");
+    m->add_option("--lef", measure.lef, "the cell's LEF, for its width (default build/lef/CELL.lef)");
+    m->add_option("--limits", measure.limits, "the limits file whose [[corner]] tables name the corners");
+    m->add_option("--out", measure.out, "folder of the JSON files and the run folders");
+    m->add_option("--jobs", measure.jobs, "ngspice workers");
+    m->add_option("--ngspice", measure.ngspice, "the ngspice program");
+
+    prstk::LibertyOptions liberty;
+    CLI::App* l = app.add_subcommand("liberty", "format the JSON of prstk-char measure as Liberty and Verilog");
+    l->add_option("--cell", liberty.cells, "a cell; repeat for more")->required();
+    l->add_option("--corner", liberty.corners, "a corner; repeat for more")->required();
+    l->add_option("--char", liberty.char_dir, "folder of the JSON files (CORNER/CELL.json)");
+    l->add_option("--lib", liberty.lib_dir, "folder for prstk_CORNER.lib");
+    l->add_option("--verilog", liberty.verilog_dir, "folder for CELL.v");
+    l->add_option("--verilog-corner", liberty.verilog_corner, "the corner whose tables give the specify delays");
+    // ---- end of prstk-char measure and liberty
+
     CLI11_PARSE(app, argc, argv);
     try {
         if (j->parsed()) {
@@ -30,6 +58,21 @@ int main(int argc, char** argv) {
             for (int i = 1; i < argc; ++i) junction.command += std::string(" ") + argv[i];
             prstk::run_junction(junction, std::cout);
         }
+        // ---- prstk-char measure and liberty
+        auto command_line = [&] {
+            std::string text = "prstk-char";
+            for (int i = 1; i < argc; ++i) text += std::string(" ") + argv[i];
+            return text;
+        };
+        if (m->parsed()) {
+            measure.command = command_line();
+            prstk::run_measure(measure, std::cout);
+        }
+        if (l->parsed()) {
+            liberty.command = command_line();
+            prstk::run_liberty(liberty, std::cout);
+        }
+        // ---- end of prstk-char measure and liberty
         return 0;
     } catch (const std::exception& e) {
         std::cerr << "error: " << e.what() << "\n";

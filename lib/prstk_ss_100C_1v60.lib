@@ -1,0 +1,383 @@
+/* prstk_ss_100C_1v60: made by prstk-char liberty --cell prstk_aoi21_1 --corner tt_025C_1v80 --corner ss_100C_1v60 */
+/* formatted from the JSON of prstk-char measure under build/char; do not edit */
+library ("prstk_ss_100C_1v60") {
+    technology ("cmos");
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    current_unit : "1mA";
+    leakage_power_unit : "1pW";
+    pulling_resistance_unit : "1kohm";
+    capacitive_load_unit (1, "pf");
+    default_cell_leakage_power : 0;
+    default_fanout_load : 1;
+    default_inout_pin_cap : 0;
+    default_input_pin_cap : 0;
+    default_output_pin_cap : 0;
+    default_leakage_power_density : 0;
+    default_max_transition : 1.5;
+    default_operating_conditions : "ss_100C_1v60";
+    nom_process : 1;
+    nom_temperature : 100;
+    nom_voltage : 1.6;
+    operating_conditions ("ss_100C_1v60") {
+        process : 1;
+        temperature : 100;
+        voltage : 1.6;
+        tree_type : "balanced_tree";
+    }
+    input_threshold_pct_fall : 50;
+    output_threshold_pct_fall : 50;
+    slew_lower_threshold_pct_fall : 20;
+    slew_upper_threshold_pct_fall : 80;
+    input_threshold_pct_rise : 50;
+    output_threshold_pct_rise : 50;
+    slew_lower_threshold_pct_rise : 20;
+    slew_upper_threshold_pct_rise : 80;
+    slew_derate_from_library : 1;
+    voltage_map ("VPWR", 1.6);
+    voltage_map ("VGND", 0);
+    voltage_map ("VPB", 1.6);
+    voltage_map ("VNB", 0);
+    lu_table_template ("delay_slew_load") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("0.01, 0.0531329, 0.1224745, 0.2823108, 1.5");
+        index_2 ("0.0005, 0.0026468, 0.0060897, 0.0140109, 0.0741677");
+    }
+    power_lut_template ("energy_slew_load") {
+        variable_1 : "input_transition_time";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("0.01, 0.0531329, 0.1224745, 0.2823108, 1.5");
+        index_2 ("0.0005, 0.0026468, 0.0060897, 0.0140109, 0.0741677");
+    }
+    power_lut_template ("energy_slew") {
+        variable_1 : "input_transition_time";
+        index_1 ("0.01, 0.0531329, 0.1224745, 0.2823108, 1.5");
+    }
+    cell ("prstk_aoi21_1") {
+        area : 20.0192;
+        cell_leakage_power : 7.71287;
+        leakage_power () {
+            value : 9.0627;
+            when : "!A1&!A2&!B1&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 6.97205;
+            when : "!A1&!A2&!B1&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 7.01511;
+            when : "!A1&!A2&B1&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 8.02401;
+            when : "!A1&!A2&B1&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 12.1753;
+            when : "!A1&A2&!B1&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 7.57447;
+            when : "!A1&A2&!B1&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 7.40929;
+            when : "!A1&A2&B1&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 8.04729;
+            when : "!A1&A2&B1&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 12.5134;
+            when : "A1&!A2&!B1&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 8.39413;
+            when : "A1&!A2&!B1&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 7.40936;
+            when : "A1&!A2&B1&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 8.24062;
+            when : "A1&!A2&B1&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 4.87574;
+            when : "A1&A2&!B1&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 5.78279;
+            when : "A1&A2&!B1&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 4.46005;
+            when : "A1&A2&B1&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 5.44961;
+            when : "A1&A2&B1&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("A1") {
+            direction : "input";
+            capacitance : 0.00266051;
+            rise_capacitance : 0.00265923;
+            fall_capacitance : 0.00266179;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            max_transition : 1.5;
+        }
+        pin ("A2") {
+            direction : "input";
+            capacitance : 0.00260551;
+            rise_capacitance : 0.00261676;
+            fall_capacitance : 0.00259426;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            max_transition : 1.5;
+        }
+        pin ("B1") {
+            direction : "input";
+            capacitance : 0.002354555;
+            rise_capacitance : 0.00234531;
+            fall_capacitance : 0.0023638;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            max_transition : 1.5;
+        }
+        pin ("SLEEP") {
+            direction : "input";
+            capacitance : 0.00147348;
+            rise_capacitance : 0.00147108;
+            fall_capacitance : 0.00147588;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            max_transition : 1.5;
+            internal_power () {
+                rise_power ("energy_slew") {
+                    values("0.00201743, 0.00197723, 0.00195104, 0.00190779, 0.0018509");
+                }
+                fall_power ("energy_slew") {
+                    values("0.0102912, 0.0101356, 0.0100594, 0.0100016, 0.00993373");
+                }
+            }
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "!((A1&A2)|B1)";
+            max_capacitance : 0.0741677;
+            max_transition : 2.28538;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                related_pin : "A1";
+                rise_power ("energy_slew_load") {
+                    values("0.00744284, 0.0102898, 0.0147432, 0.0249129, 0.101805", \
+                            "0.00710823, 0.0100657, 0.0146312, 0.0249032, 0.101894", \
+                            "0.00693461, 0.00985485, 0.0144427, 0.0247835, 0.101883", \
+                            "0.00685701, 0.00968892, 0.0142225, 0.0245681, 0.101799", \
+                            "0.00733038, 0.00999325, 0.0143348, 0.024428, 0.10134");
+                }
+                fall_power ("energy_slew_load") {
+                    values("-0.000769985, -0.00343489, -0.0077902, -0.0178995, -0.0948784", \
+                            "-0.000971383, -0.00352586, -0.00781523, -0.0178652, -0.0947877", \
+                            "-0.00116005, -0.00370375, -0.00793911, -0.0179236, -0.0947721", \
+                            "-0.00132286, -0.00391944, -0.00815265, -0.0180791, -0.0948044", \
+                            "-0.000921275, -0.00374937, -0.00819969, -0.0183229, -0.0950095");
+                }
+            }
+            timing () {
+                related_pin : "A1";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+                cell_rise ("delay_slew_load") {
+                    values("0.0759117, 0.124996, 0.201646, 0.376431, 1.69928", \
+                            "0.0895363, 0.140341, 0.218764, 0.395195, 1.71971", \
+                            "0.118355, 0.168103, 0.246793, 0.424285, 1.75064", \
+                            "0.182329, 0.238161, 0.315307, 0.492684, 1.82124", \
+                            "0.447856, 0.588103, 0.750631, 1.01446, 2.36329");
+                }
+                rise_transition ("delay_slew_load") {
+                    values("0.0781813, 0.142197, 0.24445, 0.479179, 2.26059", \
+                            "0.077543, 0.142152, 0.244414, 0.479195, 2.26059", \
+                            "0.0788666, 0.141482, 0.2444, 0.479188, 2.26059", \
+                            "0.107431, 0.154829, 0.24611, 0.479188, 2.26059", \
+                            "0.270202, 0.358575, 0.461135, 0.63817, 2.26059");
+                }
+                cell_fall ("delay_slew_load") {
+                    values("0.0469204, 0.0754474, 0.120472, 0.223628, 1.00649", \
+                            "0.0609183, 0.0906363, 0.136504, 0.240319, 1.02377", \
+                            "0.084156, 0.115015, 0.161317, 0.265724, 1.04989", \
+                            "0.117493, 0.163872, 0.219046, 0.323964, 1.10899", \
+                            "0.189145, 0.302947, 0.435531, 0.652831, 1.56107");
+                }
+                fall_transition ("delay_slew_load") {
+                    values("0.0474254, 0.0846942, 0.144593, 0.282328, 1.32809", \
+                            "0.0465949, 0.0845779, 0.144616, 0.282363, 1.32809", \
+                            "0.0552122, 0.0870619, 0.14429, 0.282343, 1.32809", \
+                            "0.0812898, 0.115521, 0.162119, 0.28492, 1.32808", \
+                            "0.225356, 0.293486, 0.372852, 0.509838, 1.36505");
+                }
+            }
+            internal_power () {
+                related_pin : "A2";
+                rise_power ("energy_slew_load") {
+                    values("0.00990647, 0.012658, 0.0170655, 0.027202, 0.104016", \
+                            "0.00963595, 0.0124698, 0.0169433, 0.0271384, 0.104008", \
+                            "0.00945267, 0.0122978, 0.0168035, 0.0270506, 0.103993", \
+                            "0.009337, 0.0121437, 0.0166322, 0.0268971, 0.103928", \
+                            "0.00970006, 0.0123891, 0.0167416, 0.0268292, 0.103574");
+                }
+                fall_power ("energy_slew_load") {
+                    values("-0.000770527, -0.00349454, -0.00788475, -0.0180147, -0.0950083", \
+                            "-0.00103299, -0.00361283, -0.00792035, -0.0179852, -0.0949208", \
+                            "-0.00120209, -0.00375585, -0.00801542, -0.0180273, -0.0949004", \
+                            "-0.00138378, -0.00397515, -0.00821717, -0.0181659, -0.0949269", \
+                            "-0.00136717, -0.00410667, -0.00847851, -0.0185246, -0.0951447");
+                }
+            }
+            timing () {
+                related_pin : "A2";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+                cell_rise ("delay_slew_load") {
+                    values("0.105773, 0.154316, 0.230918, 0.405896, 1.7293", \
+                            "0.120495, 0.170262, 0.247898, 0.423812, 1.74817", \
+                            "0.148739, 0.198597, 0.276708, 0.453426, 1.77903", \
+                            "0.219108, 0.268317, 0.345961, 0.522836, 1.84998", \
+                            "0.545906, 0.662036, 0.806788, 1.05393, 2.39407");
+                }
+                rise_transition ("delay_slew_load") {
+                    values("0.0999976, 0.164365, 0.266985, 0.502396, 2.28537", \
+                            "0.0999035, 0.164341, 0.267014, 0.502387, 2.28538", \
+                            "0.0989362, 0.164153, 0.267007, 0.502398, 2.28537", \
+                            "0.115615, 0.170455, 0.267038, 0.502387, 2.28538", \
+                            "0.283997, 0.367944, 0.468815, 0.646398, 2.28537");
+                }
+                cell_fall ("delay_slew_load") {
+                    values("0.0613671, 0.0896119, 0.134497, 0.237514, 1.02025", \
+                            "0.0768807, 0.106205, 0.151768, 0.25533, 1.03855", \
+                            "0.0982544, 0.128775, 0.174888, 0.279017, 1.06288", \
+                            "0.133987, 0.173618, 0.225984, 0.331673, 1.11686", \
+                            "0.229875, 0.330788, 0.448284, 0.640972, 1.52348");
+                }
+                fall_transition ("delay_slew_load") {
+                    values("0.0471332, 0.0845212, 0.144415, 0.282177, 1.32807", \
+                            "0.0473692, 0.0845745, 0.144458, 0.282228, 1.32807", \
+                            "0.0515841, 0.0862701, 0.144494, 0.282212, 1.32808", \
+                            "0.0708312, 0.104291, 0.155289, 0.284472, 1.32807", \
+                            "0.20013, 0.253292, 0.320633, 0.447231, 1.3541");
+                }
+            }
+            internal_power () {
+                related_pin : "B1";
+                rise_power ("energy_slew_load") {
+                    values("0.0117086, 0.0145043, 0.0189411, 0.0291006, 0.10593", \
+                            "0.011443, 0.0143008, 0.0188052, 0.0290389, 0.105954", \
+                            "0.0112474, 0.014093, 0.0186108, 0.0288896, 0.105897", \
+                            "0.0111233, 0.0139336, 0.0184235, 0.028702, 0.105808", \
+                            "0.0110358, 0.0137975, 0.0182252, 0.0284057, 0.105311");
+                }
+                fall_power ("energy_slew_load") {
+                    values("0.00211442, -0.000608016, -0.00499974, -0.0151305, -0.0921376", \
+                            "0.00199987, -0.000713956, -0.0050922, -0.0152044, -0.0921857", \
+                            "0.00184715, -0.000844419, -0.00519554, -0.01528, -0.0922235", \
+                            "0.00168529, -0.00100533, -0.00534573, -0.0153974, -0.0922681", \
+                            "0.0018387, -0.000938194, -0.00536847, -0.0155149, -0.0923998");
+                }
+            }
+            timing () {
+                related_pin : "B1";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+                cell_rise ("delay_slew_load") {
+                    values("0.140514, 0.189612, 0.266652, 0.441976, 1.76571", \
+                            "0.159068, 0.209096, 0.287172, 0.463657, 1.78881", \
+                            "0.190315, 0.240196, 0.318501, 0.495745, 1.82252", \
+                            "0.258256, 0.307608, 0.38545, 0.562679, 1.89128", \
+                            "0.600332, 0.691869, 0.811422, 1.03428, 2.38051");
+                }
+                rise_transition ("delay_slew_load") {
+                    values("0.0999129, 0.164333, 0.266998, 0.502402, 2.28538", \
+                            "0.100011, 0.16431, 0.267007, 0.502405, 2.28537", \
+                            "0.0999788, 0.16437, 0.267018, 0.502389, 2.28538", \
+                            "0.104665, 0.165837, 0.267088, 0.5024, 2.28537", \
+                            "0.222535, 0.292797, 0.390441, 0.590068, 2.28537");
+                }
+                cell_fall ("delay_slew_load") {
+                    values("0.0596491, 0.0805598, 0.112485, 0.184047, 0.719515", \
+                            "0.0761552, 0.0972323, 0.129338, 0.20104, 0.736687", \
+                            "0.103732, 0.124442, 0.156644, 0.228548, 0.764475", \
+                            "0.154145, 0.182715, 0.219857, 0.291969, 0.828063", \
+                            "0.306805, 0.376624, 0.467406, 0.628074, 1.31322");
+                }
+                fall_transition ("delay_slew_load") {
+                    values("0.0495802, 0.0750733, 0.116175, 0.210691, 0.927625", \
+                            "0.0492803, 0.0752553, 0.116282, 0.210712, 0.927645", \
+                            "0.0526671, 0.0765583, 0.116249, 0.210767, 0.927664", \
+                            "0.0771597, 0.101545, 0.134027, 0.2164, 0.927644", \
+                            "0.211548, 0.265356, 0.329709, 0.438801, 1.00556");
+                }
+            }
+            timing () {
+                related_pin : "SLEEP";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                cell_fall ("delay_slew_load") {
+                    values("0.459696, 0.489222, 0.530537, 0.614308, 1.16566", \
+                            "0.477032, 0.506546, 0.547808, 0.631598, 1.18295", \
+                            "0.507358, 0.53689, 0.578216, 0.66198, 1.21333", \
+                            "0.574668, 0.604186, 0.645491, 0.729267, 1.28062", \
+                            "1.0402, 1.07172, 1.11498, 1.2012, 1.75534");
+                }
+                fall_transition ("delay_slew_load") {
+                    values("0.0809554, 0.108861, 0.150221, 0.24118, 0.935048", \
+                            "0.0810866, 0.108891, 0.150217, 0.241224, 0.935046", \
+                            "0.0809519, 0.108884, 0.150174, 0.241207, 0.935044", \
+                            "0.0810081, 0.108839, 0.150237, 0.241169, 0.935049", \
+                            "0.088703, 0.116689, 0.157746, 0.247451, 0.93625");
+                }
+            }
+        }
+    }
+}

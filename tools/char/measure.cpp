@@ -1,0 +1,844 @@
+// prstk-char measure: timing, power, capacitance and leakage of one cell from its extracted netlist
+#include "char/measure.hpp"
+
+#include "char/extracted.hpp"
+#include "char/junction.hpp"
+#include "common/error.hpp"
+#include "netlist/recipe.hpp"
+
+#include <fmt/format.h>
+#include <nlohmann/json.hpp>
+
+#include <algorithm>
+#include <cctype>
+#include <charconv>
+#include <chrono>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <ostream>
+#include <set>
+#include <sstream>
+#include <system_error>
+
+namespace prstk {
+namespace {
+
+namespace fs = std::filesystem;
+using json = nlohmann::ordered_json;
+
+// the library's thresholds, shares of the swing
+constexpr double kInputMid = 0.5;
+constexpr double kOutputMid = 0.5;
+constexpr double kSlewLower = 0.2;
+constexpr double kSlewUpper = 0.8;
+
+// Counts of the largest slew: the input edge lies at one, the transient ends at eight, and no
+// time step is longer than a 200th of it. The slowest edge of prstk_aoi21_1, A2 to Y rising at
+// ss_100C_1v60, passes its 80% point 4.7 ns after the input's; the window leaves 10.5 ns.
+constexpr double kEdgeCount = 1;
+constexpr double kStopCount = 8;
+constexpr double kStepCount = 200;
+
+// an output ends within this share of the supply of the rail it switches to
+constexpr double kRailSlack = 0.1;
+
+// a table entry and the search deck's figure at the same point agree within the larger of these
+constexpr double kAgreeShare = 0.05;
+constexpr double kAgree_ns = 0.002;
+
+constexpr double kHeight_um = 5.44;
+const std::vector<std::string> kPowerPorts = {"VPWR", "VPB"};
+const std::vector<std::string> kGroundPorts = {"VGND", "VNB"};
+
+std::string lower(std::string s) {
+    std::transform(s.begin(), s.end(), s.begin(),
+                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
+    return s;
+}
+
+std::string trim(const std::string& s) {
+    const char* ws = " \t\r\f\v";
+    const auto b = s.find_first_not_of(ws);
+    if (b == std::string::npos) return {};
+    return s.substr(b, s.find_last_not_of(ws) - b + 1);
+}
+
+bool identifier(const std::string& s) {
+    if (s.empty() || !(std::isalpha(static_cast<unsigned char>(s[0])) || s[0] == '_')) return false;
+    return std::all_of(s.begin(), s.end(), [](unsigned char c) { return std::isalnum(c) || c == '_'; });
+}
+
+bool plain_number(const std::string& s, double& v) {
+    if (s.empty()) return false;
+    const char* b = s.data();
+    const char* e = s.data() + s.size();
+    if (*b == '+') ++b;
+    const auto r = std::from_chars(b, e, v);
+    return r.ec == std::errc() && r.ptr == e && std::isfinite(v);
+}
+
+std::string read_text(const fs::path& path) {
+    std::ifstream in(path, std::ios::binary);
+    if (!in) throw Error(path.string() + ": cannot open for reading");
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+const char* edge_name(int edge) { return edge ? "rise" : "fall"; }
+
+double supply_volts(const std::string& port, double vdd) {
+    if (std::find(kPowerPorts.begin(), kPowerPorts.end(), port) != kPowerPorts.end()) return vdd;
+    if (std::find(kGroundPorts.begin(), kGroundPorts.end(), port) != kGroundPorts.end()) return 0;
+    throw Error("port " + port + " is no supply that prstk-char knows");
+}
+
+bool is_supply(const std::string& port) {
+    return std::find(kPowerPorts.begin(), kPowerPorts.end(), port) != kPowerPorts.end() ||
+           std::find(kGroundPorts.begin(), kGroundPorts.end(), port) != kGroundPorts.end();
+}
+
+State flipped(State s, const std::vector<std::string>& pins) {
+    for (const std::string& p : pins) s[p] = 1 - s.at(p);
+    return s;
+}
+
+// a straight ramp whose 20% to 80% lasts the slew
+double ramp_ns(double slew_ns) { return slew_ns / (kSlewUpper - kSlewLower); }
+
+std::string source_of(const std::string& pin) { return "vin_" + lower(pin); }
+
+std::string pwl(const Transient& t, const std::string& pin, double vdd, const Window& w) {
+    const double before = t.start.at(pin) * vdd;
+    if (std::find(t.moved.begin(), t.moved.end(), pin) == t.moved.end())
+        return fmt::format("0 {} {:.6g} {}", before, w.stop_ns * 2e-9, before);
+    const double after = vdd - before;
+    const double half = ramp_ns(t.slew_ns) / 2;
+    return fmt::format("0 {} {:.6g} {} {:.6g} {} {:.6g} {}", before, (w.edge_ns - half) * 1e-9, before,
+                       (w.edge_ns + half) * 1e-9, after, w.stop_ns * 2e-9, after);
+}
+
+std::string meas_name(const std::string& stem, std::size_t k) { return fmt::format("{}_{}", stem, k); }
+
+void check_transient(const Bench& bench, const Transient& t) {
+    for (const std::string& p : bench.cell.pins())
+        if (!t.start.count(p)) throw Error("a transient gives no start level for " + p);
+    if (t.moved.empty()) throw Error("a transient moves no pin");
+    if (std::find(t.moved.begin(), t.moved.end(), t.trigger) == t.moved.end())
+        throw Error("a transient's delay starts at " + t.trigger + ", which does not move");
+    if (!(t.slew_ns > 0) || !(t.load_pf >= 0)) throw Error("a transient needs a slew above 0 and a load of 0 or more");
+    if (ramp_ns(t.slew_ns) / 2 > bench.window.edge_ns)
+        throw Error(fmt::format("a slew of {} ns starts before the transient does", t.slew_ns));
+}
+
+}  // namespace
+
+Grid kit_grid() {
+    return {{0.01, 0.0531329, 0.1224745, 0.2823108, 1.5}, {0.0005, 0.0026468, 0.0060897, 0.0140109, 0.0741677}};
+}
+
+Window window_of(const Grid& grid) {
+    if (grid.slews_ns.empty() || grid.loads_pf.empty()) throw Error("a grid with no slew or no load");
+    for (std::size_t i = 1; i < grid.slews_ns.size(); ++i)
+        if (!(grid.slews_ns[i] > grid.slews_ns[i - 1])) throw Error("the grid's slews do not rise");
+    for (std::size_t i = 1; i < grid.loads_pf.size(); ++i)
+        if (!(grid.loads_pf[i] > grid.loads_pf[i - 1])) throw Error("the grid's loads do not rise");
+    if (!(grid.slews_ns.front() > 0) || grid.loads_pf.front() < 0) throw Error("a grid slew of 0 or a negative load");
+    const double largest = grid.slews_ns.back();
+    return {kEdgeCount * largest, kStopCount * largest, largest / kStepCount};
+}
+
+std::vector<std::string> CellSpec::pins() const {
+    std::vector<std::string> out = inputs;
+    out.push_back(sleep);
+    return out;
+}
+
+CellSpec cell_spec(const Recipe& recipe) {
+    CellSpec c;
+    c.name = recipe.cell;
+    c.inputs = recipe.inputs;
+    if (recipe.outputs.size() != 1)
+        throw Error(fmt::format("{}: prstk-char measure takes a cell with one output; the recipe has {}", recipe.cell,
+                                recipe.outputs.size()));
+    c.output = recipe.outputs.front();
+    const auto fn = recipe.function.find(c.output);
+    if (fn == recipe.function.end()) throw Error(recipe.cell + ": the recipe gives no function of " + c.output);
+    c.function = Expression(fn->second, c.inputs);
+    for (const std::string& p : c.inputs) {
+        const auto v = recipe.vector.find(p);
+        if (v == recipe.vector.end()) throw Error(recipe.cell + ": the standby vector gives no level for " + p);
+        c.standby[p] = v->second;
+    }
+    if (std::find(c.inputs.begin(), c.inputs.end(), c.sleep) != c.inputs.end())
+        throw Error(recipe.cell + ": " + c.sleep + " is listed among the inputs");
+    State asleep = c.standby;
+    asleep[c.sleep] = 1;
+    if (c.function.eval(asleep) != 1)
+        throw Error(recipe.cell + ": the standby vector rests " + c.output + " at 0; prstk-char measures footer cells");
+    return c;
+}
+
+int output_level(const CellSpec& cell, const State& state) {
+    const int f = cell.function.eval(state);
+    if (state.at(cell.sleep) == 0) return f;
+    return f == 1 ? 1 : -1;
+}
+
+std::string ArcPlan::name() const { return lower(related) + "_" + edge_name(edge); }
+
+std::vector<ArcPlan> plan_arcs(const CellSpec& cell) {
+    std::vector<ArcPlan> arcs;
+    for (const std::string& pin : cell.inputs)
+        for (int edge : {1, 0}) {
+            ArcPlan arc;
+            arc.related = pin;
+            arc.edge = edge;
+            arc.moved = {pin};
+            std::set<int> senses;
+            for (State s : all_states(cell.inputs)) {
+                s[cell.sleep] = 0;
+                const State after = flipped(s, {pin});
+                if (cell.function.eval(s) != 1 - edge || cell.function.eval(after) != edge) continue;
+                arc.starts.push_back(s);
+                senses.insert(after.at(pin) == edge);
+            }
+            if (arc.starts.empty()) continue;
+            arc.sense = senses.size() == 2 ? "non_unate" : *senses.begin() ? "positive_unate" : "negative_unate";
+            arcs.push_back(arc);
+        }
+
+    // the wake-up: SLEEP falls where the output floats asleep
+    for (int edge : {1, 0}) {
+        ArcPlan arc;
+        arc.related = cell.sleep;
+        arc.edge = edge;
+        arc.wakeup = true;
+        arc.moved = {cell.sleep};
+        arc.initial_output = 1 - edge;
+        arc.sense = edge == 0 ? "positive_unate" : "negative_unate";
+        for (State s : all_states(cell.inputs)) {
+            s[cell.sleep] = 1;
+            if (output_level(cell, s) == -1 && output_level(cell, flipped(s, {cell.sleep})) == edge) arc.starts.push_back(s);
+        }
+        if (!arc.starts.empty()) arcs.push_back(arc);
+    }
+    return arcs;
+}
+
+const StateLeakage& worst_leakage(const std::vector<StateLeakage>& states, const std::vector<std::string>& pins) {
+    if (states.empty()) throw Error("worst_leakage: no states");
+    const StateLeakage* worst = &states.front();
+    for (const StateLeakage& s : states) {
+        if (!std::isfinite(s.pw)) throw Error("worst_leakage: the state " + s.when + " has no figure");
+        if (s.pw > worst->pw || (s.pw == worst->pw && bits_of(s.state, pins) < bits_of(worst->state, pins)))
+            worst = &s;
+    }
+    return *worst;
+}
+
+namespace {
+
+std::string instance_of(const State& s, const std::vector<std::string>& pins) { return "s" + bits_of(s, pins); }
+
+}  // namespace
+
+std::vector<StateLeakage> read_leakage(const CellSpec& cell, const Corner& corner, const Run& run,
+                                       const std::vector<State>& states) {
+    const std::vector<std::string> pins = cell.pins();
+    auto print = [&](const std::string& name, const std::string& when) {
+        const auto it = run.prints.find(lower(name));
+        if (it == run.prints.end()) throw Error("deck " + run.deck + ": no print " + lower(name) + " of the state " + when);
+        return it->second;
+    };
+    std::vector<StateLeakage> out;
+    for (const State& s : states) {
+        const std::string id = instance_of(s, pins);
+        StateLeakage l;
+        l.state = s;
+        l.when = when_of(s, pins);
+        l.deck = run.deck;
+        l.instance = "x" + id;
+        const double i_vpwr = print(id + "_ivpwr", l.when);
+        const double i_vpb = print(id + "_ivpb", l.when);
+        l.pw = leakage_pw("deck " + run.deck + ": " + l.when, corner.vdd, i_vpwr, i_vpb);
+        l.vy = print(id + "_vy", l.when);
+        const int level = output_level(cell, s);
+        if (level >= 0 && std::fabs(l.vy - level * corner.vdd) > kRailSlack * corner.vdd)
+            throw Error(fmt::format("deck {}: at {} {} rests at {:.4f} V, the state calls for {} V", run.deck, l.when,
+                                    cell.output, l.vy, level * corner.vdd));
+        out.push_back(l);
+    }
+    return out;
+}
+
+Measures parse_measures(const std::string& deck, const std::string& text, const std::vector<std::string>& expected) {
+    std::set<std::string> wanted;
+    for (const std::string& name : expected) {
+        if (!identifier(name)) throw Error("deck " + deck + ": \"" + name + "\" is no meas name");
+        if (!wanted.insert(lower(name)).second) throw Error("deck " + deck + ": meas " + name + " expected twice");
+    }
+    static const std::set<std::string> trailing = {"targ", "trig", "from", "to", "at"};
+    Measures found;
+    std::map<std::string, int> first_line;
+    std::istringstream in(text);
+    std::string raw;
+    for (int n = 1; std::getline(in, raw); ++n) {
+        const std::string line = trim(raw);
+        if (line.empty()) continue;
+        const std::string at = fmt::format("deck {}: meas.txt line {}: ", deck, n);
+        const std::size_t eq = line.find('=');
+        if (eq == std::string::npos) throw Error(at + "garbled meas line \"" + line + "\"");
+        const std::string name = lower(trim(line.substr(0, eq)));
+        if (!wanted.count(name)) throw Error(at + "a meas not expected, \"" + line + "\"");
+
+        // the value, then key= value pairs
+        std::istringstream words(line.substr(eq + 1));
+        std::string word;
+        double value = 0;
+        if (!(words >> word) || !plain_number(word, value)) throw Error(at + "garbled meas line \"" + line + "\"");
+        while (words >> word) {
+            double extra = 0;
+            std::string number;
+            if (word.size() < 2 || word.back() != '=' || !trailing.count(word.substr(0, word.size() - 1)) ||
+                !(words >> number) || !plain_number(number, extra))
+                throw Error(at + "garbled meas line \"" + line + "\"");
+        }
+        if (first_line.count(name))
+            throw Error(fmt::format("{}{} measured again (first at line {})", at, name, first_line[name]));
+        first_line[name] = n;
+        found[name] = value;
+    }
+    std::vector<std::string> missing;
+    for (const std::string& name : expected)
+        if (!found.count(lower(name))) missing.push_back(name);
+    if (!missing.empty()) {
+        std::string list;
+        for (std::size_t i = 0; i < missing.size() && i < 5; ++i) list += (i ? ", " : "") + missing[i];
+        if (missing.size() > 5) list += fmt::format(" and {} more", missing.size() - 5);
+        throw Error(fmt::format("deck {}: {} expected meas{} missing: {}", deck, missing.size(),
+                                missing.size() == 1 ? "" : "es", list));
+    }
+    return found;
+}
+
+Deck transient_deck(const std::string& name, const Bench& bench, const std::vector<Transient>& transients,
+                    std::vector<std::string>& expected) {
+    if (transients.empty()) throw Error("deck " + name + " has no transient");
+    const double vdd = bench.corner.vdd;
+    const Window& w = bench.window;
+    const CellSpec& cell = bench.cell;
+    for (const Transient& t : transients) check_transient(bench, t);
+
+    std::set<std::string> known;
+    for (const std::string& p : cell.pins()) known.insert(p);
+    known.insert(cell.output);
+    for (const std::string& port : bench.ports)
+        if (!known.count(port) && !is_supply(port)) throw Error(bench.netlist + ": port " + port + " is no pin or supply of " + cell.name);
+
+    Deck deck;
+    deck.name = name;
+    deck.temp = bench.corner.temp;
+    std::ostringstream text;
+    text << deck_head("prstk-char measure " + cell.name + ", " + name, bench.corner);
+    text << ".include " << fs::absolute(bench.netlist).string() << "\n";
+    std::string nets;
+    for (const std::string& port : bench.ports) nets += " " + lower(port);
+    text << "xcell" << nets << " " << cell.name << "\n";
+    for (const std::string& port : bench.ports)
+        if (is_supply(port)) text << fmt::format("v{} {} 0 {}\n", lower(port), lower(port), supply_volts(port, vdd));
+    const Transient& first = transients.front();
+    for (const std::string& pin : cell.pins())
+        text << fmt::format("{} {} 0 pwl({})\n", source_of(pin), lower(pin), pwl(first, pin, vdd, w));
+    text << fmt::format("cload {} 0 {:.6g}\n", lower(cell.output), first.load_pf * 1e-12);
+    // a floating output starts where it was left: held there for the operating point only
+    for (const Transient& t : transients)
+        if (t.initial_output != first.initial_output)
+            throw Error("deck " + name + ": its transients start the output at different levels");
+    if (first.initial_output >= 0)
+        text << fmt::format(".ic v({})={}\n", lower(cell.output), first.initial_output * vdd);
+    text << ".option method=gear\n";
+
+    const std::string y = "v(" + lower(cell.output) + ")";
+    const double stop = w.stop_ns * 1e-9;
+    text << "\n.control\n";
+    expected.clear();
+    for (std::size_t k = 0; k < transients.size(); ++k) {
+        const Transient& t = transients[k];
+        if (k > 0) {
+            for (const std::string& pin : cell.pins())
+                text << fmt::format("alter @{}[pwl] = [ {} ]\n", source_of(pin), pwl(t, pin, vdd, w));
+            text << fmt::format("alter cload = {:.6g}\n", t.load_pf * 1e-12);
+        }
+        text << fmt::format("tran {:.6g} {:.6g} 0 {:.6g}\n", w.step_ns * 1e-10, stop, w.step_ns * 1e-9);
+        auto meas = [&](const std::string& stem, const std::string& what) {
+            const std::string m = meas_name(stem, k);
+            text << "meas tran " << m << " " << what << " >> meas.txt\n";
+            expected.push_back(m);
+        };
+        if (t.edge >= 0) {
+            const char* in = t.start.at(t.trigger) ? "fall" : "rise";
+            const char* out = edge_name(t.edge);
+            meas("d", fmt::format("trig v({}) val={:.6g} {}=1 targ {} val={:.6g} {}=1", lower(t.trigger), kInputMid * vdd, in,
+                                  y, kOutputMid * vdd, out));
+            const double from = (t.edge ? kSlewLower : kSlewUpper) * vdd;
+            const double to = (t.edge ? kSlewUpper : kSlewLower) * vdd;
+            meas("t", fmt::format("trig {} val={:.6g} {}=1 targ {} val={:.6g} {}=1", y, from, out, y, to, out));
+        }
+        meas("vy", fmt::format("find {} at={:.6g}", y, stop));
+        for (const std::string& port : kPowerPorts) {
+            meas("q" + lower(port), fmt::format("integ i(v{}) from=0 to={:.6g}", lower(port), stop));
+            meas("i" + lower(port), fmt::format("find i(v{}) at={:.6g}", lower(port), stop));
+        }
+        for (const std::string& pin : t.charges) {
+            meas("qin_" + lower(pin), fmt::format("integ i({}) from=0 to={:.6g}", source_of(pin), stop));
+            meas("iin_" + lower(pin), fmt::format("find i({}) at={:.6g}", source_of(pin), stop));
+        }
+        text << "destroy all\n";
+    }
+    text << ".endc\n.end\n";
+    deck.text = text.str();
+    return deck;
+}
+
+std::vector<TransientResult> read_transients(const Run& run, const Bench& bench, const std::vector<Transient>& transients,
+                                             const std::vector<std::string>& expected) {
+    const fs::path file = fs::path(run.folder) / "meas.txt";
+    std::error_code ec;
+    if (!fs::is_regular_file(file, ec)) throw Error("deck " + run.deck + ": ngspice wrote no meas.txt in " + run.folder);
+    const Measures m = parse_measures(run.deck, read_text(file), expected);
+    const double vdd = bench.corner.vdd;
+    const double stop = bench.window.stop_ns * 1e-9;
+    std::vector<TransientResult> out;
+    for (std::size_t k = 0; k < transients.size(); ++k) {
+        const Transient& t = transients[k];
+        auto get = [&](const std::string& stem) { return m.at(lower(meas_name(stem, k))); };
+        TransientResult r;
+        r.vy_end = get("vy");
+        State end = flipped(t.start, t.moved);
+        const int level = t.edge >= 0 ? t.edge : output_level(bench.cell, end);
+        if (level >= 0 && std::fabs(r.vy_end - level * vdd) > kRailSlack * vdd)
+            throw Error(fmt::format("deck {}: transient {}: {} ends at {:.4f} V, not at {} V; the window is too short or "
+                                    "the cell does not switch",
+                                    run.deck, k, bench.cell.output, r.vy_end, level * vdd));
+        if (t.edge >= 0) {
+            r.delay_ns = get("d") * 1e9;
+            r.transition_ns = get("t") * 1e9;
+            if (!(r.transition_ns > 0))
+                throw Error(fmt::format("deck {}: transient {}: a transition of {} ns", run.deck, k, r.transition_ns));
+        }
+        double joules = 0;
+        for (const std::string& port : kPowerPorts)
+            joules += -supply_volts(port, vdd) * (get("q" + lower(port)) - get("i" + lower(port)) * stop);
+        r.energy_pj = joules * 1e12;
+        for (const std::string& pin : t.charges)
+            r.charge_pc[pin] = -(get("qin_" + lower(pin)) - get("iin_" + lower(pin)) * stop) * 1e12;
+        out.push_back(r);
+    }
+    return out;
+}
+
+std::vector<TransientResult> run_transients(const std::string& name, const Bench& bench,
+                                            const std::vector<Transient>& transients, const RunOptions& options,
+                                            std::ostream& progress) {
+    std::vector<std::string> expected;
+    const Deck deck = transient_deck(name, bench, transients, expected);
+    const std::vector<Run> runs = run_decks({deck}, options, progress);
+    return read_transients(runs.front(), bench, transients, expected);
+}
+
+double lef_width_um(const std::string& path, const std::string& cell) {
+    std::ifstream in(path);
+    if (!in) throw Error(path + ": no such LEF file");
+    std::string line;
+    bool inside = false;
+    while (std::getline(in, line)) {
+        std::istringstream words(line);
+        std::string first;
+        words >> first;
+        if (first == "MACRO") {
+            std::string name;
+            words >> name;
+            inside = name == cell;
+        } else if (inside && first == "SIZE") {
+            std::string w, by, h;
+            words >> w >> by >> h;
+            double width = 0, height = 0;
+            if (by != "BY" || !plain_number(w, width) || !plain_number(h, height))
+                throw Error(path + ": garbled SIZE line \"" + trim(line) + "\"");
+            if (std::fabs(height - kHeight_um) > 1e-6)
+                throw Error(fmt::format("{}: {} is {} um high, not {} um", path, cell, height, kHeight_um));
+            return width;
+        } else if (inside && first == "END") {
+            std::string name;
+            words >> name;
+            if (name == cell) break;
+        }
+    }
+    throw Error(path + ": no MACRO " + cell + " with a SIZE");
+}
+
+namespace {
+
+struct ArcRun {
+    ArcPlan plan;
+    State start;
+    json search;
+    double search_delay_ns = 0;
+    std::string deck;
+    std::vector<Transient> transients;
+    std::vector<std::string> expected;
+};
+
+struct CornerWork {
+    Bench bench;
+    Grid grid;
+    std::vector<ArcRun> arcs;
+    std::vector<std::string> leakage_names;
+    std::vector<State> leakage_states;
+    std::vector<Transient> pin_transients;
+    std::vector<std::string> pin_expected;
+    std::vector<std::size_t> search_of;  // arc index of each search deck
+    std::vector<std::vector<Transient>> search_transients;
+    std::vector<std::vector<std::string>> search_expected;
+};
+
+
+Deck leakage_deck(const CornerWork& w, std::vector<std::string>& expected) {
+    const Bench& b = w.bench;
+    const std::vector<std::string> pins = b.cell.pins();
+    Deck deck;
+    deck.name = b.corner.name + "_leakage";
+    deck.temp = b.corner.temp;
+    std::ostringstream text, control;
+    text << deck_head("prstk-char measure " + b.cell.name + ", leakage of every state", b.corner);
+    text << ".include " << fs::absolute(b.netlist).string() << "\n";
+    control << "\n.control\nop\n";
+    auto print = [&](const std::string& name, const std::string& what) {
+        control << "let " << name << " = " << what << "\nprint " << name << "\n";
+        expected.push_back(name);
+    };
+    for (const State& s : w.leakage_states) {
+        const std::string id = instance_of(s, pins);
+        text << "\n* " << when_of(s, pins) << "\n";
+        std::string nets;
+        for (const std::string& port : b.ports) {
+            const std::string net = lower(id + "_" + port);
+            nets += " " + net;
+            if (port == b.cell.output) continue;
+            const double volts = is_supply(port) ? supply_volts(port, b.corner.vdd) : s.at(port) * b.corner.vdd;
+            text << fmt::format("v{} {} 0 {}\n", net, net, volts);
+        }
+        text << "x" << id << nets << " " << b.cell.name << "\n";
+        for (const std::string& port : kPowerPorts) print(lower(id + "_i" + port), lower("i(v" + id + "_" + port + ")"));
+        print(id + "_vy", lower("v(" + id + "_" + b.cell.output + ")"));
+    }
+    control << ".endc\n.end\n";
+    deck.text = text.str() + control.str();
+    return deck;
+}
+
+json matrix(const std::vector<std::vector<double>>& m) {
+    json out = json::array();
+    for (const auto& row : m) out.push_back(row);
+    return out;
+}
+
+double round6(double v) { return v == 0 ? 0 : std::stod(fmt::format("{:.6g}", v)); }
+
+std::string other_pins_when(const CellSpec& cell, const State& after, const std::string& related) {
+    std::vector<std::string> others;
+    for (const std::string& p : cell.pins())
+        if (p != related) others.push_back(p);
+    return when_of(after, others);
+}
+
+}  // namespace
+
+void run_measure(const MeasureOptions& o, std::ostream& out) {
+    if (o.jobs < 1) throw Error(fmt::format("--jobs {}: at least one worker", o.jobs));
+    if (o.cell.empty()) throw Error("no --cell");
+    if (o.corners.empty()) throw Error("no --corner");
+    const auto start = std::chrono::steady_clock::now();
+    const std::string recipe_path = o.recipe.empty() ? "cells/" + o.cell + "/recipe.toml" : o.recipe;
+    const std::string netlist = o.netlist.empty() ? "build/extracted/" + o.cell + ".spice" : o.netlist;
+    const std::string lef = o.lef.empty() ? "build/lef/" + o.cell + ".lef" : o.lef;
+    const Recipe recipe = read_recipe(recipe_path);
+    if (recipe.cell != o.cell) throw Error(recipe_path + " is the recipe of " + recipe.cell + ", not " + o.cell);
+    const CellSpec cell = cell_spec(recipe);
+    const ExtractedCell extracted = read_extracted(netlist, o.cell);
+    std::vector<std::string> ports = cell.pins();
+    ports.push_back(cell.output);
+    for (const std::string& s : kGroundPorts) ports.push_back(s);
+    for (const std::string& s : kPowerPorts) ports.push_back(s);
+    require_ports(extracted, ports);
+    const double width = lef_width_um(lef, o.cell);
+
+    std::vector<Corner> corners;
+    const std::vector<Corner> known = load_corners(o.limits);
+    for (const std::string& name : o.corners) {
+        const auto it = std::find_if(known.begin(), known.end(), [&](const Corner& c) { return c.name == name; });
+        if (it == known.end()) throw Error("corner " + name + " is not in " + o.limits);
+        corners.push_back(*it);
+    }
+
+    const Grid grid = kit_grid();
+    const Window window = window_of(grid);
+    const std::vector<ArcPlan> plans = plan_arcs(cell);
+    const std::vector<std::string> pins = cell.pins();
+    // the side states are searched at the middle of the grid
+    const std::size_t search_slew = grid.slews_ns.size() / 2, search_load = grid.loads_pf.size() / 2;
+    // capacitance at the second slew (50 ps) and the lightest load
+    const std::size_t pin_slew = std::min<std::size_t>(1, grid.slews_ns.size() - 1);
+
+    std::vector<CornerWork> work;
+    for (const Corner& c : corners) {
+        CornerWork w;
+        w.bench = {c, netlist, extracted.ports, cell, window};
+        w.grid = grid;
+        for (const ArcPlan& p : plans) w.arcs.push_back({p, p.starts.front(), json(), 0, "", {}, {}});
+        w.leakage_states = all_states(pins);
+
+        // pins: each input's edges in its first arc's side state, and SLEEP at the standby
+        // vector at every slew, for its internal power
+        for (const std::string& pin : cell.inputs) {
+            const auto arc = std::find_if(plans.begin(), plans.end(), [&](const ArcPlan& p) { return p.related == pin && !p.wakeup; });
+            if (arc == plans.end()) throw Error(cell.name + ": " + pin + " switches " + cell.output + " in no state");
+            State s = arc->starts.front();
+            for (int level : {0, 1}) {
+                s[pin] = level;
+                w.pin_transients.push_back({s, {pin}, pin, -1, grid.slews_ns[pin_slew], grid.loads_pf.front(), {pin}});
+            }
+        }
+        State asleep = cell.standby;
+        asleep[cell.sleep] = 1;
+        for (double slew : grid.slews_ns)
+            for (int level : {0, 1}) {
+                State s = asleep;
+                s[cell.sleep] = level;
+                w.pin_transients.push_back({s, {cell.sleep}, cell.sleep, -1, slew, grid.loads_pf.front(), {cell.sleep}});
+            }
+
+        for (std::size_t a = 0; a < w.arcs.size(); ++a) {
+            const ArcPlan& p = w.arcs[a].plan;
+            if (p.starts.size() < 2) continue;
+            std::vector<Transient> ts;
+            for (const State& s : p.starts)
+                ts.push_back({s, p.moved, p.related, p.edge, grid.slews_ns[search_slew], grid.loads_pf[search_load], {},
+                              p.initial_output});
+            w.search_of.push_back(a);
+            w.search_transients.push_back(ts);
+            w.search_expected.emplace_back();
+        }
+        work.push_back(std::move(w));
+    }
+
+    std::error_code ec;
+    const fs::path root = fs::path(o.out) / "runs";
+    fs::create_directories(root, ec);
+    if (ec) throw Error("cannot make " + root.string() + ": " + ec.message());
+    const RunOptions run_options{root.string(), o.jobs, o.ngspice};
+    out << fmt::format("prstk-char measure: {} at {} corner{}, {} arcs, {} x {} grid, {} worker{}\n", o.cell, corners.size(),
+                       corners.size() == 1 ? "" : "s", plans.size(), grid.slews_ns.size(), grid.loads_pf.size(), o.jobs,
+                       o.jobs == 1 ? "" : "s");
+
+    // first pass: leakage, pins and the side-state searches
+    std::vector<Deck> first;
+    std::vector<std::vector<std::string>> leakage_expected(work.size());
+    for (std::size_t i = 0; i < work.size(); ++i) {
+        CornerWork& w = work[i];
+        Deck leak = leakage_deck(w, leakage_expected[i]);
+        leak.expected = leakage_expected[i];
+        first.push_back(leak);
+        first.push_back(transient_deck(w.bench.corner.name + "_pins", w.bench, w.pin_transients, w.pin_expected));
+        for (std::size_t s = 0; s < w.search_of.size(); ++s)
+            first.push_back(transient_deck(w.bench.corner.name + "_search_" + w.arcs[w.search_of[s]].plan.name(), w.bench,
+                                           w.search_transients[s], w.search_expected[s]));
+    }
+    const std::vector<Run> first_runs = run_decks(first, run_options, out);
+
+    std::vector<json> docs(work.size());
+    std::size_t at = 0;
+    for (std::size_t i = 0; i < work.size(); ++i) {
+        CornerWork& w = work[i];
+        const Corner& c = w.bench.corner;
+        json& doc = docs[i];
+        doc["made_by"] = o.command;
+        doc["cell"] = o.cell;
+        doc["corner"] = {{"name", c.name}, {"process", c.process}, {"vdd", c.vdd}, {"temp", c.temp}};
+        doc["netlist"] = netlist;
+        doc["lef"] = lef;
+        doc["width_um"] = width;
+        doc["height_um"] = kHeight_um;
+        doc["pins"] = {{"inputs", cell.inputs},
+                       {"sleep", cell.sleep},
+                       {"output", cell.output},
+                       {"function", cell.function.text()},
+                       {"standby", bits_of(cell.standby, cell.inputs)}};
+        doc["thresholds_pct"] = {{"input", kInputMid * 100}, {"output", kOutputMid * 100},
+                                 {"slew_lower", kSlewLower * 100}, {"slew_upper", kSlewUpper * 100}};
+        doc["window_ns"] = {{"edge", window.edge_ns}, {"stop", window.stop_ns}, {"step", window.step_ns}};
+        doc["index"] = {{"slew_ns", grid.slews_ns}, {"load_pf", grid.loads_pf}};
+
+        // leakage of every state
+        const std::vector<StateLeakage> leaks = read_leakage(cell, c, first_runs[at++], w.leakage_states);
+        double sum = 0;
+        json states = json::array();
+        for (const StateLeakage& l : leaks) {
+            sum += l.pw;
+            states.push_back({{"when", l.when}, {"bits", bits_of(l.state, pins)}, {"pw", round6(l.pw)}, {"y_v", round6(l.vy)},
+                              {"deck", l.deck}, {"instance", l.instance}});
+        }
+        const StateLeakage& worst = worst_leakage(leaks, pins);
+        doc["leakage"] = {{"pins", pins},
+                          {"states", states},
+                          {"mean_pw", round6(sum / static_cast<double>(leaks.size()))},
+                          {"worst", {{"when", worst.when}, {"pw", round6(worst.pw)}}}};
+
+        // pin capacitance and SLEEP's internal energy
+        const Run& pin_run = first_runs[at++];
+        const std::vector<TransientResult> pr = read_transients(pin_run, w.bench, w.pin_transients, w.pin_expected);
+        json caps;
+        std::size_t k = 0;
+        for (const std::string& pin : cell.inputs) {
+            const double rise = std::fabs(pr[k].charge_pc.at(pin)) / c.vdd, fall = std::fabs(pr[k + 1].charge_pc.at(pin)) / c.vdd;
+            caps[pin] = {{"rise_pf", round6(rise)}, {"fall_pf", round6(fall)}, {"when", other_pins_when(cell, w.pin_transients[k].start, pin)},
+                         {"slew_ns", grid.slews_ns[pin_slew]}, {"load_pf", grid.loads_pf.front()}, {"deck", pin_run.deck},
+                         {"transients", {k, k + 1}}};
+            k += 2;
+        }
+        std::vector<double> sleep_rise, sleep_fall;
+        double sleep_cap_rise = 0, sleep_cap_fall = 0;
+        for (std::size_t s = 0; s < grid.slews_ns.size(); ++s, k += 2) {
+            sleep_rise.push_back(round6(pr[k].energy_pj));
+            sleep_fall.push_back(round6(pr[k + 1].energy_pj));
+            if (s == pin_slew) {
+                sleep_cap_rise = std::fabs(pr[k].charge_pc.at(cell.sleep)) / c.vdd;
+                sleep_cap_fall = std::fabs(pr[k + 1].charge_pc.at(cell.sleep)) / c.vdd;
+                caps[cell.sleep] = {{"rise_pf", round6(sleep_cap_rise)}, {"fall_pf", round6(sleep_cap_fall)},
+                                    {"when", other_pins_when(cell, w.pin_transients[k].start, cell.sleep)},
+                                    {"slew_ns", grid.slews_ns[pin_slew]}, {"load_pf", grid.loads_pf.front()},
+                                    {"deck", pin_run.deck}, {"transients", {k, k + 1}}};
+            }
+        }
+        doc["capacitance"] = caps;
+        doc["sleep_power"] = {{"pin", cell.sleep},
+                              {"when", bits_of(cell.standby, cell.inputs)},
+                              {"slew_ns", grid.slews_ns},
+                              {"rise_pj", sleep_rise},
+                              {"fall_pj", sleep_fall},
+                              {"deck", pin_run.deck}};
+
+        // the slowest side state of each arc with more than one
+        for (std::size_t s = 0; s < w.search_of.size(); ++s) {
+            ArcRun& arc = w.arcs[w.search_of[s]];
+            const Run& run = first_runs[at++];
+            const std::vector<TransientResult> r = read_transients(run, w.bench, w.search_transients[s], w.search_expected[s]);
+            std::size_t slowest = 0;
+            json tried = json::array();
+            for (std::size_t t = 0; t < r.size(); ++t) {
+                if (r[t].delay_ns > r[slowest].delay_ns) slowest = t;
+                tried.push_back({{"when", other_pins_when(cell, flipped(arc.plan.starts[t], arc.plan.moved), arc.plan.related)},
+                                 {"delay_ns", round6(r[t].delay_ns)}});
+            }
+            arc.start = arc.plan.starts[slowest];
+            arc.search_delay_ns = r[slowest].delay_ns;
+            arc.search = {{"deck", run.deck}, {"slew_ns", grid.slews_ns[search_slew]}, {"load_pf", grid.loads_pf[search_load]},
+                          {"states", tried}, {"slowest", slowest}};
+            out << fmt::format("{} {}: slowest side state {} of {}\n", c.name, arc.plan.name(),
+                               other_pins_when(cell, flipped(arc.start, arc.plan.moved), arc.plan.related), r.size());
+        }
+    }
+
+    // second pass: one deck an arc, the whole grid
+    std::vector<Deck> second;
+    for (CornerWork& w : work)
+        for (ArcRun& arc : w.arcs) {
+            for (double slew : grid.slews_ns)
+                for (double load : grid.loads_pf)
+                    arc.transients.push_back(
+                        {arc.start, arc.plan.moved, arc.plan.related, arc.plan.edge, slew, load, {}, arc.plan.initial_output});
+            arc.deck = w.bench.corner.name + "_" + arc.plan.name();
+            second.push_back(transient_deck(arc.deck, w.bench, arc.transients, arc.expected));
+        }
+    const std::vector<Run> second_runs = run_decks(second, run_options, out);
+
+    at = 0;
+    for (std::size_t i = 0; i < work.size(); ++i) {
+        CornerWork& w = work[i];
+        const Corner& c = w.bench.corner;
+        json arcs = json::array();
+        for (ArcRun& arc : w.arcs) {
+            const Run& run = second_runs[at++];
+            const std::vector<TransientResult> r = read_transients(run, w.bench, arc.transients, arc.expected);
+            std::vector<std::vector<double>> delay, transition, energy, internal;
+            std::size_t k = 0;
+            for (std::size_t s = 0; s < grid.slews_ns.size(); ++s) {
+                delay.emplace_back();
+                transition.emplace_back();
+                energy.emplace_back();
+                internal.emplace_back();
+                for (std::size_t l = 0; l < grid.loads_pf.size(); ++l, ++k) {
+                    if (!(r[k].delay_ns > 0))
+                        throw Error(fmt::format("deck {}: transient {}: a delay of {} ns", run.deck, k, r[k].delay_ns));
+                    delay.back().push_back(round6(r[k].delay_ns));
+                    transition.back().push_back(round6(r[k].transition_ns));
+                    energy.back().push_back(round6(r[k].energy_pj));
+                    internal.back().push_back(round6(r[k].energy_pj - grid.loads_pf[l] * c.vdd * c.vdd / 2));
+                }
+            }
+            const State after = flipped(arc.start, arc.plan.moved);
+            json a = {{"name", arc.plan.name()},
+                      {"related", arc.plan.related},
+                      {"output", cell.output},
+                      {"edge", edge_name(arc.plan.edge)},
+                      {"sense", arc.plan.sense},
+                      {"wakeup", arc.plan.wakeup},
+                      {"moved", arc.plan.moved},
+                      {"start", when_of(arc.start, pins)},
+                      {"initial_output", arc.plan.initial_output},
+                      {"when", other_pins_when(cell, after, arc.plan.related)},
+                      {"side_states", arc.plan.starts.size()}};
+            if (!arc.search.is_null()) {
+                // the search deck ran the chosen state at one grid point: a second simulation of that entry
+                const double table = delay[search_slew][search_load];
+                const double allowed = std::max(kAgreeShare * arc.search_delay_ns, kAgree_ns);
+                if (std::fabs(table - arc.search_delay_ns) > allowed)
+                    throw Error(fmt::format("deck {}: the delay at slew {} ns, load {} pF is {:.6g} ns, and deck {} gave {:.6g} ns "
+                                            "for the same state (allowed {:.3g} ns)",
+                                            run.deck, grid.slews_ns[search_slew], grid.loads_pf[search_load], table,
+                                            arc.search["deck"].get<std::string>(), arc.search_delay_ns, allowed));
+                arc.search["table_delay_ns"] = table;
+                a["search"] = arc.search;
+            }
+            a["deck"] = run.deck;
+            a["transients"] = "one a table entry, slew by slew, each over the loads";
+            a["delay_ns"] = matrix(delay);
+            a["transition_ns"] = matrix(transition);
+            a["supply_energy_pj"] = matrix(energy);
+            a["internal_energy_pj"] = matrix(internal);
+            arcs.push_back(a);
+        }
+        docs[i]["arcs"] = arcs;
+
+        const fs::path dir = fs::path(o.out) / c.name;
+        fs::create_directories(dir, ec);
+        if (ec) throw Error("cannot make " + dir.string() + ": " + ec.message());
+        const fs::path path = dir / (o.cell + ".json");
+        const fs::path part = dir / (o.cell + ".json.part");
+        {
+            std::ofstream f(part);
+            f << docs[i].dump(1) << "\n";
+            if (!f) throw Error("cannot write " + part.string());
+        }
+        fs::rename(part, path, ec);
+        if (ec) throw Error("cannot write " + path.string() + ": " + ec.message());
+        out << "prstk-char measure: wrote " << path.string() << "\n";
+    }
+    const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    out << fmt::format("prstk-char measure: {} decks in {:.1f} s ({:.2f} minutes) on {} worker{}\n", first.size() + second.size(),
+                       seconds, seconds / 60, o.jobs, o.jobs == 1 ? "" : "s");
+}
+
+}  // namespace prstk

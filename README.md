@@ -7,8 +7,8 @@ what it is held to: the specification; how it is built: the architecture.
 ## Set-up on a fresh machine
 
     make         # builds the library: every cell's views under build/
-    make test    # ctest (the project's own tests), the build, the pin-access run, then
-                 # `signoff run signoff/prstk.toml`
+    make test    # ctest (the project's own tests), the build, the pin-access run, the
+                 # characterisation (make char), then `signoff run signoff/prstk.toml`
 
 `.ci/run` does both after installing what they use (Debian packages and the project venv,
 .venv, with the pinned z3-solver wheel from requirements.txt).
@@ -37,6 +37,9 @@ what it is held to: the specification; how it is built: the architecture.
       |                   -> build/mag/CELL.mag, build/studies/placement/CELL.txt
       | tech/mag2gds.tcl  Magic -> build/gds/CELL.gds
       | tech/lef.tcl      Magic -> build/lef/CELL.lef
+      | signoff extract   -> build/extracted/CELL.spice, the netlist that is characterised
+      | prstk-char measure  -> build/char/CORNER/CELL.json
+      | prstk-char liberty  -> build/lib/prstk_CORNER.lib, build/verilog/CELL.v
       v
     signoff run signoff/prstk.toml
 
@@ -79,12 +82,25 @@ project's Magic steps run without the warning.
 and runs `prstk-char junction` (tools/char), which sweeps both over their vectors at both corners
 with ngspice into build/studies/junction/. Its report is studies/junction/README.md.
 
+`make char` characterises every cell at tt_025C_1v80 and ss_100C_1v60 on the netlist of
+`signoff extract`. `prstk-char measure` runs one ngspice deck an arc in a pool of workers
+(JOBS, one thread each), over a 5 x 5 grid of input slew and output load taken from the kit's
+sky130_fd_sc_hd__a21oi_1 tables. Where several side states make an arc, it first runs them all
+at the middle of the grid and keeps the slowest. It also measures each input's capacitance,
+SLEEP's internal energy and the leakage of every state of the inputs and SLEEP, and writes
+every figure with the deck that made it to build/char/CORNER/CELL.json. `prstk-char liberty`
+only formats those files, so a change to the Liberty or Verilog writer rebuilds in seconds.
+The Verilog model gives x asleep unless the inputs hold the standby vector. The sign-off entry
+of prstk_aoi21_1 states the same protocol as `legal`, for the reason given in the design review
+table, row L1.
+
 `make pinaccess` routes every cell with OpenROAD in R0 and in MX, among sky130_fd_sc_hd cells
 on hybrid rows, one run folder each under build/block/pinaccess/. A run fails on a pin that
 the router cannot reach and on any violation left. The guide to the run, what fails it and
 its tests is the README in block/pinaccess.
 
-Committed copies of build outputs: cells/CELL/CELL.cdl, layout/CELL.mag and lef/CELL.lef;
+Committed copies of build outputs: cells/CELL/CELL.cdl, layout/CELL.mag, lef/CELL.lef,
+lib/prstk_CORNER.lib and verilog/CELL.v;
 signoff's rebuilt check holds them equal to build/. lef/prstk_site.lef (SITE prstk_dbl,
 0.46 x 5.44 um) and tech/sky130.toml (the generator's rule numbers, each with its rule name in
 the kit's design rule manual) are written directly, not generated.

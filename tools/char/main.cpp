@@ -7,6 +7,8 @@
 #include <thread>
 
 #include "char/junction.hpp"
+#include "char/liberty.hpp"
+#include "char/measure.hpp"
 #include "char/sweep.hpp"
 #include "common/error.hpp"
 
@@ -40,6 +42,27 @@ int main(int argc, char** argv) {
     s->add_flag("--check-recipe", sweep.check_recipe, "fail when the recipe's [standby] vector is not the chosen one");
     s->add_option("--jobs", sweep.jobs, "ngspice workers");
     s->add_option("--ngspice", sweep.ngspice, "the ngspice program");
+    prstk::MeasureOptions measure;
+    measure.jobs = junction.jobs;
+    CLI::App* m = app.add_subcommand("measure", "characterise a cell on its extracted netlist -> OUT/CORNER/CELL.json");
+    m->add_option("--cell", measure.cell, "the cell")->required();
+    m->add_option("--corner", measure.corners, "a corner of the limits file; repeat for more")->required();
+    m->add_option("--recipe", measure.recipe, "the cell's recipe (default cells/CELL/recipe.toml)");
+    m->add_option("--netlist", measure.netlist, "the netlist of signoff extract (default build/extracted/CELL.spice)");
+    m->add_option("--lef", measure.lef, "the cell's LEF, for its width (default build/lef/CELL.lef)");
+    m->add_option("--limits", measure.limits, "the limits file whose [[corner]] tables name the corners");
+    m->add_option("--out", measure.out, "folder of the JSON files and the run folders");
+    m->add_option("--jobs", measure.jobs, "ngspice workers");
+    m->add_option("--ngspice", measure.ngspice, "the ngspice program");
+
+    prstk::LibertyOptions liberty;
+    CLI::App* l = app.add_subcommand("liberty", "format the JSON of prstk-char measure as Liberty and Verilog");
+    l->add_option("--cell", liberty.cells, "a cell; repeat for more")->required();
+    l->add_option("--corner", liberty.corners, "a corner; repeat for more")->required();
+    l->add_option("--char", liberty.char_dir, "folder of the JSON files (CORNER/CELL.json)");
+    l->add_option("--lib", liberty.lib_dir, "folder for prstk_CORNER.lib");
+    l->add_option("--verilog", liberty.verilog_dir, "folder for CELL.v");
+    l->add_option("--verilog-corner", liberty.verilog_corner, "the corner whose tables give the specify delays");
 
     CLI11_PARSE(app, argc, argv);
     std::string command = "prstk-char";
@@ -52,6 +75,14 @@ int main(int argc, char** argv) {
         if (j->parsed()) {
             junction.command = command;
             prstk::run_junction(junction, std::cout);
+        }
+        if (m->parsed()) {
+            measure.command = command;
+            prstk::run_measure(measure, std::cout);
+        }
+        if (l->parsed()) {
+            liberty.command = command;
+            prstk::run_liberty(liberty, std::cout);
         }
         return 0;
     } catch (const std::exception& e) {

@@ -75,6 +75,14 @@ build/studies/geometry/%.txt: build/place/%.spice build/extracted/%.spice $(GEOM
 	$(GEOMCHECK) --placed build/place/$*.spice --extracted build/extracted/$*.spice --cell $* > $@.part
 	mv $@.part $@
 
+# ---- standby bench: the kit cell's netlist from signoff extract, for the bench's hand checks
+# (signoff's own runs extract it again for the bench, as the bench names the kit cell)
+KIT_NETLIST := build/extracted/sky130_fd_sc_hd__a21oi_1.spice
+all: $(KIT_NETLIST)
+$(KIT_NETLIST):
+	signoff extract signoff/prstk.toml sky130_fd_sc_hd__a21oi_1
+# ---- end of standby bench
+
 # the junction study (architecture, section 1): prstk_aoi21_1 and the kit's a21oi_1, extracted,
 # every vector at both corners -> build/studies/junction/
 study-junction: all $(CHAR)

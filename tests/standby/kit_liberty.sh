@@ -1,0 +1,21 @@
+#!/usr/bin/env bash
+# hand check: the kit cell's simulated leakage against the kit's Liberty at the standby vector, tt
+set -euo pipefail
+fail() { echo "kit_liberty.sh: $*" >&2; exit 1; }
+[ $# -eq 1 ] || fail "usage: kit_liberty.sh WORKDIR"
+here=$(cd "$(dirname "$0")" && pwd)
+work=$1
+corner=tt_025C_1v80
+rm -rf "$work"
+mkdir -p "$work"
+
+# The check is made at the standby vector, not at the kit's least state by ngspice (110, 0.2%
+# below 000 at tt): there the kit's Liberty gives 2.709 pW against 0.227 pW simulated, and its
+# figures for 110 and 111 match ngspice's for 111 and 110.
+echo "=== $corner"
+"$here/run_bench.sh" "$corner" "$work/bench" >"$work/figures"
+simulated=$(awk '$1 == "leak_kit_pw" && $2 == "=" { print $3 }' "$work/figures")
+liberty=$(awk '$1 == "lib_kit_same_pw" && $2 == "=" { print $3 }' "$work/figures")
+[ -n "$simulated" ] && [ -n "$liberty" ] || fail "the bench printed no leak_kit_pw or lib_kit_same_pw"
+echo "$corner: sky130_fd_sc_hd__a21oi_1 at the standby vector, ngspice $simulated pW, Liberty $liberty pW"
+awk -f "$here/agree.awk" -v what="$corner leak_kit_pw" -v measured="$simulated" -v reference="$liberty" -v factor=2

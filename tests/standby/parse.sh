@@ -1,0 +1,166 @@
+#!/usr/bin/env bash
+# the standby bench's readers and the hand checks' comparison on cases written here
+set -u
+fail() { echo "parse.sh: $*" >&2; exit 1; }
+[ $# -eq 1 ] || fail "usage: parse.sh WORKDIR"
+here=$(cd "$(dirname "$0")" && pwd)
+root=$(cd "$here/../.." && pwd)
+bench=$root/benches/standby
+cases=$root/tests/cases/standby
+log=$cases/tt_025C_1v80.log
+work=$1
+rm -rf "$work"
+mkdir -p "$work"
+wrong=0
+
+# expect success and TEXT
+pass() {
+    local title=$1 text=$2 out
+    shift 2
+    if ! out=$("$@" 2>&1); then
+        echo "FAIL $title: exit status not 0: $out"; wrong=1; return
+    fi
+    case "$out" in *"$text"*) echo "ok   $title" ;; *) echo "FAIL $title: output lacks \"$text\": $out"; wrong=1 ;; esac
+}
+
+# expect status 1 and TEXT
+refuse() {
+    local title=$1 text=$2 out rc
+    shift 2
+    out=$("$@" 2>&1)
+    rc=$?
+    if [ "$rc" -ne 1 ]; then echo "FAIL $title: exit status $rc, not 1: $out"; wrong=1; return; fi
+    case "$out" in *"$text"*) echo "ok   $title" ;; *) echo "FAIL $title: output lacks \"$text\": $out"; wrong=1 ;; esac
+}
+
+# expect any failure and TEXT
+fails() {
+    local title=$1 text=$2 out rc
+    shift 2
+    out=$("$@" 2>&1)
+    rc=$?
+    if [ "$rc" -eq 0 ]; then echo "FAIL $title: exit status 0: $out"; wrong=1; return; fi
+    case "$out" in *"$text"*) echo "ok   $title" ;; *) echo "FAIL $title: output lacks \"$text\": $out"; wrong=1 ;; esac
+}
+
+# copy the log with one edit
+variant() {
+    local name=$1 edit=$2 made=$3
+    sed "$edit" "$log" >"$work/$name.log"
+    grep -qF -- "$made" "$work/$name.log" || fail "$name.log was not made"
+}
+
+figures() {
+    awk -f "$bench/figures.awk" -v vdd=1.8 -v vector=000 -v vectors="000 001 010 011 100 101 110 111" "$1"
+}
+
+echo "=== figures.awk"
+[ -f "$log" ] || fail "$log: no such file"
+# The expected figures agree with the junction study's at tt to the digits it prints.
+out=$(figures "$log" 2>&1) && [ "$out" = "$(cat "$cases/tt_025C_1v80.figures")" ] \
+    && echo "ok   the case log gives the expected figures" \
+    || { echo "FAIL the case log: $out"; wrong=1; }
+variant missing '/^kit101_vy = /d' "kit100_vy"
+refuse "a missing print fails" "not printed: kit101_vy" figures "$work/missing.log"
+variant garbled 's/^kit000_ivpwr = -1.265341998e-13$/kit000_ivpwr = -1.265341998e-1x3/' "e-1x3"
+refuse "a garbled print fails" "garbled print line" figures "$work/garbled.log"
+variant cut 's/^kit011_ivpb = .*$/kit011_ivpb =/' "kit011_ivpb ="
+refuse "a print without its number fails" "garbled print line" figures "$work/cut.log"
+variant twice '/^sleep_ivpb = /p' "sleep_ivpb"
+refuse "a print given twice fails" "sleep_ivpb printed again" figures "$work/twice.log"
+: >"$work/empty.log"
+refuse "an empty log fails" "not printed" figures "$work/empty.log"
+fails "a missing log fails" "no_such.log" figures "$work/no_such.log"
+
+# pick the least in both orders
+variant exchanged 's/^kit000_ivpwr = .*/kit000_ivpwr = -6.390721285e-15/; s/^kit000_ivpb = .*/kit000_ivpb = -1.199249033e-13/; s/^kit110_ivpwr = .*/kit110_ivpwr = -1.265341998e-13/; s/^kit110_ivpb = .*/kit110_ivpb = -5.551115123e-17/' \
+    "kit110_ivpb = -5.551115123e-17"
+pass "the least is 110 when 110 leaks less" "* kit least at 110" figures "$log"
+pass "the least is 000 when 000 leaks less" "* kit least at 000" figures "$work/exchanged.log"
+pass "its figure follows it" "leak_kit_least_pw = 0.227368" figures "$work/exchanged.log"
+
+# hold Y within 0.18 V
+variant y_inside 's/^sleep_vy = .*/sleep_vy = 1.6201/' "sleep_vy = 1.6201"
+variant y_past 's/^sleep_vy = .*/sleep_vy = 1.6199/' "sleep_vy = 1.6199"
+pass "Y 0.1799 V off its rail passes" "leak_sleep_pw" figures "$work/y_inside.log"
+refuse "Y 0.1801 V off its rail fails" "sleep: Y rests at 1.6199 V" figures "$work/y_past.log"
+variant kit_y_past 's/^kit111_vy = .*/kit111_vy = 0.1801/' "kit111_vy = 0.1801"
+refuse "the kit's Y 0.1801 V off its rail fails" "kit111: Y rests at 0.1801 V" figures "$work/kit_y_past.log"
+
+# check supply sense and level
+variant delivered 's/^sleep_ivpwr = -/sleep_ivpwr = /; s/^sleep_ivpb = -/sleep_ivpb = /' "sleep_ivpb = 8"
+refuse "supplies that take power in fail" "leakage is drawn" figures "$work/delivered.log"
+variant supply 's/^awake_vvpb = .*/awake_vvpb = 1.6000000000e+00/' "awake_vvpb = 1.6"
+refuse "a supply off the corner's VDD fails" "awake: vpb at 1.6" figures "$work/supply.log"
+refuse "a vector of two bits fails" "is not three bits" \
+    awk -f "$bench/figures.awk" -v vdd=1.8 -v vector=00 -v vectors="000 001 010 011 100 101 110 111" "$log"
+refuse "seven kit vectors fail" "needs all 8 vectors" \
+    awk -f "$bench/figures.awk" -v vdd=1.8 -v vector=000 -v vectors="000 001 010 011 100 101 110" "$log"
+
+echo "=== log.awk"
+pass "the case log is clean" "" awk -f "$bench/log.awk" -v temp=25 "$log"
+variant error 's/^Using SPARSE 1.3 as Direct Linear Solver$/Error: no such vector kit000_vy/' "Error: no such"
+refuse "an error line fails" "ngspice reports" awk -f "$bench/log.awk" -v temp=25 "$work/error.log"
+variant no_mode '/Compatibility modes selected/d' "Circuit:"
+refuse "a run without the kit's mode fails" "compatibility mode" awk -f "$bench/log.awk" -v temp=25 "$work/no_mode.log"
+refuse "a run at another temperature fails" "ngspice ran at 25.000000 C, the corner is at 100 C" \
+    awk -f "$bench/log.awk" -v temp=100 "$log"
+variant no_analysis '/Doing analysis at TEMP/d' "Circuit:"
+refuse "a run without an analysis fails" "no analysis" awk -f "$bench/log.awk" -v temp=25 "$work/no_analysis.log"
+
+echo "=== liberty.awk"
+lib=$cases/case.lib
+liberty() { awk -f "$bench/liberty.awk" -v cell=case_a21 -v pins="A1 A2 B1" -v vector="$1" "$2"; }
+libvariant() {
+    local name=$1 edit=$2 made=$3
+    sed "$edit" "$lib" >"$work/$name.lib"
+    grep -qF -- "$made" "$work/$name.lib" || fail "$name.lib was not made"
+}
+pass "000 reads its own state" "lib_kit_same_pw = 1
+lib_kit_cell_leakage_pw = 1.0555" liberty 000 "$lib"
+pass "100 is A1 alone" "lib_kit_same_pw = 1.1
+" liberty 100 "$lib"
+pass "011 is A2 and B1" "lib_kit_same_pw = 1.011
+" liberty 011 "$lib"
+# drop the group of state 111
+awk '/leakage_power \(\)/ { group = $0; next } group != "" { group = group "\n" $0; if ($0 !~ /}/) next; if (group !~ /0\.0011110/) print group; group = ""; next } { print }' \
+    "$lib" >"$work/missing_state.lib"
+[ "$(grep -c 'leakage_power ()' "$work/missing_state.lib")" -eq 8 ] && ! grep -q 'value : 0.0011110;' "$work/missing_state.lib" \
+    || fail "missing_state.lib was not made"
+refuse "a missing state fails" "gives 7 leakage states of 8" liberty 000 "$work/missing_state.lib"
+libvariant twice 's/when : "A1&A2&B1";/when : "A1\&A2\&!B1";/' 'value : 0.0011110;'
+refuse "a state given twice fails" "state 110 (A1&A2&!B1) given twice" liberty 000 "$work/twice.lib"
+libvariant garbled 's/value : 0.0011010;/value : 0.00110x10;/' "0.00110x10"
+refuse "a garbled value fails" "is not a number" liberty 000 "$work/garbled.lib"
+libvariant other_pin 's/when : "!A1&A2&B1";/when : "!A1\&C1\&B1";/' '"!A1&C1&B1"'
+refuse "a pin not among the cell's fails" "names C1" liberty 000 "$work/other_pin.lib"
+libvariant partial 's/when : "!A1&A2&B1";/when : "!A1\&A2";/' '"!A1&A2"'
+refuse "a when of fewer pins fails" "names 2 pins" liberty 000 "$work/partial.lib"
+libvariant no_unit '/leakage_power_unit/d' "voltage_unit"
+refuse "a library without its unit fails" "no leakage_power_unit" liberty 000 "$work/no_unit.lib"
+refuse "a missing cell fails" "no whole cell nokit_cell" \
+    awk -f "$bench/liberty.awk" -v cell=nokit_cell -v pins="A1 A2 B1" -v vector=000 "$lib"
+
+echo "=== recipe.awk"
+pass "the vector is read from [standby]" "100" awk -f "$bench/recipe.awk" -v want=vector "$cases/recipe_100.toml"
+pass "the inputs are read in order" "A1 A2 B1" awk -f "$bench/recipe.awk" -v want=inputs "$cases/recipe_100.toml"
+refuse "a recipe without a standby vector fails" "no vector in [standby]" \
+    awk -f "$bench/recipe.awk" -v want=vector "$cases/recipe_no_vector.toml"
+refuse "a garbled vector fails" "not a quoted string of 0 and 1" \
+    awk -f "$bench/recipe.awk" -v want=vector "$cases/recipe_garbled.toml"
+
+echo "=== agree.awk"
+agree() { awk -f "$here/agree.awk" -v what=case -v measured="$1" -v reference="$2" -v "$3"; }
+pass "2.99% over passes within 3%" "within 3%" agree 1.0299 1 share=0.03
+refuse "3.01% over fails" "outside 3%" agree 1.0301 1 share=0.03
+pass "2.99% under passes" "within 3%" agree 0.9701 1 share=0.03
+refuse "3.01% under fails" "outside 3%" agree 0.9699 1 share=0.03
+pass "a ratio of 1.999 is inside a factor of 2" "inside a factor of 2" agree 1.999 1 factor=2
+refuse "a ratio of 2 fails" "not inside a factor of 2" agree 2 1 factor=2
+pass "a ratio of 0.5001 is inside" "inside a factor of 2" agree 0.5001 1 factor=2
+refuse "a ratio of 0.5 fails" "not inside a factor of 2" agree 0.5 1 factor=2
+refuse "a garbled figure fails" "not two numbers" agree 0.2x 1 factor=2
+refuse "a reference of 0 fails" "both must be above 0" agree 1 0 factor=2
+
+[ "$wrong" -eq 0 ] || fail "some cases failed"
+echo "parse.sh: every case passed"

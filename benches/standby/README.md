@@ -1,0 +1,102 @@
+# The standby bench
+
+The standby bench measures the leakage of prstk_aoi21_1 asleep at its standby vector, and sets it against the cell awake and against sky130_fd_sc_hd__a21oi_1. `signoff` runs it as the command bench `standby` of signoff/prstk.toml, once at each corner, and judges its figures by the rows of signoff/prstk.limits.toml.
+
+## What the bench simulates
+
+Each corner is one ngspice deck with one `.op`. Every instance has its own sources on every port except Y, so the supply currents of one instance are its own.
+
+| instance | cell | A1 A2 B1 | SLEEP |
+|---|---|---|---|
+| sleep | prstk_aoi21_1 | the standby vector | VDD |
+| awake | prstk_aoi21_1 | the standby vector | 0 V |
+| kit000 to kit111 | sky130_fd_sc_hd__a21oi_1 | each of the eight vectors | the cell has none |
+
+The standby vector and the input order come from `[standby] vector` and `inputs` of cells/prstk_aoi21_1/recipe.toml. VPWR and VPB sit at the corner's VDD, and VGND and VNB at 0 V.
+
+A figure is the power that the VPWR and VPB sources deliver, in pW. The deck prints each instance's supply currents and voltages, so that the figure uses the voltages that the deck applied.
+
+## Where the netlists come from
+
+The bench entry names both cells in its `cell` list. `signoff` then extracts both layouts in the same run, the cell's from build/gds and the kit cell's from the kit, and writes both netlists into the file that `$SIGNOFF_NETLIST` names. The deck includes that file and `$SIGNOFF_HEADER`, which holds the corner's models, temperature, `vdd` and `gmin=1e-15`. Under a fault, the cell's netlist is extracted from the patched layout.
+
+`make` also writes the kit cell's netlist to build/extracted/sky130_fd_sc_hd__a21oi_1.spice with `signoff extract`, for the hand checks below.
+
+## Figures
+
+| name | what it is |
+|---|---|
+| leak_sleep_pw | the cell asleep at the standby vector |
+| leak_awake_pw | the cell awake at the same vector |
+| leak_kit_pw | the kit cell at the same vector |
+| leak_kit_mean_pw | the kit cell's mean over its eight vectors |
+| leak_kit_least_pw | the kit cell's least over its eight vectors |
+| ratio_awake | leak_sleep_pw / leak_awake_pw |
+| ratio_kit_same | leak_sleep_pw / leak_kit_pw |
+| ratio_kit_mean | leak_sleep_pw / leak_kit_mean_pw |
+| ratio_kit_least | leak_sleep_pw / leak_kit_least_pw |
+| leak_kit_VECTOR_pw | the kit cell at each vector |
+| lib_kit_same_pw | the kit's Liberty at the standby vector, for context |
+| lib_kit_cell_leakage_pw | the kit's Liberty cell_leakage_power, for context |
+
+The bench also prints a line `* kit least at VECTOR`, which `signoff` does not read as a figure. No row binds the per-vector and Liberty figures. The kit's Liberty comes from an older model version (at ss_100C_1v60 its cell_leakage_power is 2055 pW), so it serves as context only.
+
+## How to run it
+
+From the repository root, after `make`, print every figure at both corners with this command.
+
+    signoff sim signoff/prstk.toml standby
+
+To judge the rows and the faults that plant the footer short, run this command.
+
+    signoff run signoff/prstk.toml --only spec,faults
+
+Each corner's deck and its ngspice log, standby.sp and standby.log, stay in the run folder that `signoff` names.
+
+## When the bench fails
+
+The bench exits with status 1, and `signoff` records no figure, when any of these holds.
+
+- `$SIGNOFF_NETLIST` holds no `.subckt` of either cell, or a signoff variable is not set.
+- The recipe has no standby vector, or its vector does not fit its inputs.
+- ngspice exits with an error, its log reports an error or a warning, it ran at another temperature than the corner's, or it ran without the kit's compatibility mode (`ngbehavior=hsa`).
+- A printed name is missing, printed twice or garbled.
+- An instance's supplies sit off the corner's VDD, deliver no power, or Y rests more than a tenth of VDD away from the level that the vector calls for.
+- The kit's Liberty of the corner is missing, or it lacks the cell, its unit, its cell_leakage_power or one of the eight states.
+
+## Rows and results
+
+The figures below come from `signoff run signoff/prstk.toml --only spec,faults` on the 8-site split-footer cell (commit a3a1ed9 with this bench), run on Sun Dec 20 2026.
+
+| row | limit | tt_025C_1v80 | ss_100C_1v60 | verdict |
+|---|---|---|---|---|
+| ratio_awake | at most 1 | 0.660 | 0.769 | met |
+| ratio_kit_same | at most 1 | 0.828 | 0.941 | met |
+| ratio_kit_mean | at most 1 | 0.125 | 1.083 | missed at ss, a row of signoff/pending |
+| ratio_kit_least | at most 1, stretch | 0.830 | 1.889 | missed at ss, gates nothing |
+| leak_sleep_tt | at most 0.27 pW, tt only | 0.1887 pW | | met |
+| leak_sleep_ss | at most 8.4 pW, ss only | | 6.972 pW | met |
+
+| figure, pW | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|
+| leak_awake_pw | 0.2860 | 9.063 |
+| leak_kit_pw | 0.2279 | 7.406 |
+| leak_kit_mean_pw | 1.510 | 6.439 |
+| leak_kit_least_pw (vector) | 0.2274 (110) | 3.691 (111) |
+| lib_kit_same_pw | 0.3427 | 654.8 |
+| lib_kit_cell_leakage_pw | 1.652 | 2055 |
+
+Each sleep-leakage row holds one corner, because the cell leaks about 37 times more at ss_100C_1v60 than at tt_025C_1v80. Its max lies near the geometric mean of the built figure and the figure with the footer of B1's branch shorted (tests/faults/short_footer.patch). With the short, the same run gives 0.3758 pW at tt and 10.08 pW at ss, and the faults short_footer_leak_tt and short_footer_leak_ss fail leak_sleep_tt and leak_sleep_ss.
+
+## Hand checks
+
+ctest runs these checks on the netlists in build/extracted, outside `signoff`, with tests/standby/run_bench.sh. That script gives the bench a header and a start-up file of its own, with the corners and options of signoff/prstk.limits.toml.
+
+| check | bound | result of the run above |
+|---|---|---|
+| leak_sleep_pw against the mean supply power of a transient that puts the cell to sleep and holds it 100 ms, averaged over the last 50 ms (tests/cases/standby/transient.sp) | within 3% | -0.25% at tt, -0.03% at ss |
+| leak_kit_pw against lib_kit_same_pw at tt | inside a factor of 2, a factor of exactly 2 fails | ratio 0.665 |
+
+The check against the kit's Liberty is made at the standby vector and not at the kit's least state. At tt the least state by ngspice is 110, 0.2% under 000, and there the Liberty gives 2.709 pW against 0.2274 pW simulated. The Liberty's figures for 110 and 111 match the simulated figures for 111 and 110, on the extracted netlist and on the kit's schematic netlist alike.
+
+tests/standby/parse.sh tries every reader of the bench on cases in tests/cases/standby, with a case just past each bound and the least vector in both orders. tests/standby/test_bench.sh runs the bench on a netlist without the kit cell, on a kit netlist that ngspice cannot simulate, and without its inputs, and each run must fail.

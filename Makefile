@@ -38,7 +38,7 @@ CHAR_SRC := tools/CMakeLists.txt $(wildcard tools/common/*.?pp tools/netlist/*.?
 $(CHAR): build/tools/CMakeCache.txt $(CHAR_SRC)
 	cmake --build build/tools -j $(JOBS) --target prstk-char
 
-# ---- prstk-stack: the core and the recipe -> the cell's LVS schematic, build/cdl/CELL.cdl
+# prstk-stack: the core and the recipe -> the cell's LVS schematic, build/cdl/CELL.cdl
 # cells/CELL/CELL.cdl is the committed copy; signoff's rebuilt check holds it equal to build/cdl.
 STACK     := build/tools/prstk-stack
 STACK_SRC := tools/CMakeLists.txt $(wildcard tools/common/*.?pp tools/netlist/*.?pp tools/stack/*.?pp)
@@ -47,7 +47,6 @@ $(STACK): build/tools/CMakeCache.txt $(STACK_SRC)
 
 build/cdl/%.cdl: cells/$$*/core.cdl cells/$$*/recipe.toml $(STACK)
 	$(STACK) --core cells/$*/core.cdl --recipe cells/$*/recipe.toml --cell $* --out $@
-# ---- end of prstk-stack
 
 # layout: the CDL schematic and the rules -> z3 placement and routing -> .mag
 build/mag/%.mag build/studies/placement/%.txt build/place/%.spice: build/cdl/%.cdl cells/$$*/recipe.toml tech/sky130.toml $(PLACE)
@@ -84,6 +83,13 @@ build/studies/geometry/%.txt: build/place/%.spice build/extracted/%.spice $(GEOM
 	mkdir -p $(@D)
 	$(GEOMCHECK) --placed build/place/$*.spice --extracted build/extracted/$*.spice --cell $* > $@.part
 	mv $@.part $@
+
+# the kit cell's netlist from signoff extract, for the standby bench's hand checks. signoff's
+# own runs extract it again, since the bench names the kit cell.
+KIT_NETLIST := build/extracted/sky130_fd_sc_hd__a21oi_1.spice
+all: $(KIT_NETLIST)
+$(KIT_NETLIST):
+	signoff extract signoff/prstk.toml sky130_fd_sc_hd__a21oi_1
 
 # the junction study (architecture, section 1): prstk_aoi21_1 and the kit's a21oi_1, extracted,
 # every vector at both corners -> build/studies/junction/

@@ -7,7 +7,7 @@ here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 bench=$root/benches/standby
 cases=$root/tests/cases/standby
-log=$cases/tt_025C_1v80.log
+log=$cases/tt_025C_1v80.ngspice.txt
 work=$1
 rm -rf "$work"
 mkdir -p "$work"

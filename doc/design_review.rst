@@ -92,9 +92,10 @@ prstk-ivc and any routed block. The checks ``drc``, ``abutment``, ``lvs``, ``pex
        VGND). Asleep at tt it leaks 0.20 pW instead of 4.07 pW, and the AOI21 asleep at 000
        then reads 0.325 pW (rail end). The rows stay binding. (Sections 1, 2, 6.)
      - The driver is in prstk_aoi21_1's schematic (``MPSW``, ``MPON``, ``MNDRV``), and the
-       sign-off's ``lvs`` check holds the layout to it. No run judges its leakage yet:
-       ``prstk-plan:spec:ratio_awake``, ``prstk-plan:spec:ratio_kit_same`` and
-       ``prstk-plan:spec:ratio_kit_mean`` (no standby bench yet).
+       sign-off's ``lvs`` check holds the layout to it. The standby bench of the sign-off's
+       ``spec`` check measures the cell asleep at 000 on its extracted netlist. ratio_awake
+       is met at both corners (0.660 at tt, 0.769 at ss). ratio_kit_mean misses at ss:
+       ``prstk:spec:ratio_kit_mean``.
    * - O2
      - The routed block needed cells that CI built only after the block.
      - The block used prstk_slpbuf_4 and prstk_lod4_1 in stage 1, before they had a LEF or
@@ -116,8 +117,8 @@ prstk-ivc and any routed block. The checks ``drc``, ``abutment``, ``lvs``, ``pex
      - The sign-off's ``rebuilt`` check, with three pairs: ``layout/*.mag`` against
        ``build/mag/*.mag``, ``lef/prstk_aoi21_1.lef`` against
        ``build/lef/prstk_aoi21_1.lef``, and ``cells/prstk_aoi21_1/prstk_aoi21_1.cdl``
-       against ``build/cdl/prstk_aoi21_1.cdl``. The Liberty and Verilog pairs come with
-       their builder: ``prstk-plan:prstk-char:liberty``.
+       against ``build/cdl/prstk_aoi21_1.cdl``, and the Liberty of each corner and the
+       Verilog model against ``build/lib`` and ``build/verilog``.
    * - O4
      - The vector rule would have given prstk_aoi21_1 a pfet header and no footer.
      - The least-leakage vector of the AOI21 core awake is a B1 = 1 vector (Y = 0) at tt,
@@ -138,9 +139,9 @@ prstk-ivc and any routed block. The checks ``drc``, ``abutment``, ``lvs``, ``pex
      - blocks sign-off
      - VPB and VNB ports, as the kit has them, in the CDL, the .mag labels, the LEF pins,
        the Liberty pg_pins and the Verilog. (Section 2.)
-     - For the CDL, .mag and LEF: the sign-off's ``lvs`` and ``lef`` checks on
-       prstk_aoi21_1. For the Liberty pg_pins and Verilog ports:
-       ``prstk-plan:prstk-char:liberty``, ``prstk:liberty`` and ``prstk:logic``.
+     - The sign-off's ``lvs`` and ``lef`` checks on prstk_aoi21_1 hold the CDL, .mag and
+       LEF. Its ``liberty`` and ``logic`` checks hold the Liberty pg_pins and the Verilog
+       ports.
    * - L1
      - The Verilog X rule fails the sign-off's logic check.
      - prstk_aoi21_1 asleep at 100: the Liberty gives Y = 1 and the Verilog gives x. The
@@ -173,9 +174,8 @@ prstk-ivc and any routed block. The checks ``drc``, ``abutment``, ``lvs``, ``pex
      - The sleep-leakage row binds at ss_100C_1v60 only, with its reason. Its max lies
        between the built and the shorted figure. The lvs entry catches the short at every
        corner. (Section 6; the corners were changed by J7.)
-     - The lvs entry: fault ``short_footer_lvs`` fails ``lvs:prstk_aoi21_1``. The
-       sleep-leakage row: ``prstk-plan:spec:leak_sleep``. Its fault entry:
-       ``prstk-plan:fault:short_footer_leak``.
+     - The lvs entry: fault ``short_footer_lvs`` fails ``lvs:prstk_aoi21_1``. J3 replaced
+       the single sleep-leakage row by one at each corner, each with its own fault entry.
    * - L3
      - A ratio against the kit's Liberty compares two model versions, not two designs.
      - For a21oi_1, cell_leakage_power is 2055 pW at ss in the Liberty, against 3.45 pW by
@@ -184,8 +184,11 @@ prstk-ivc and any routed block. The checks ``drc``, ``abutment``, ``lvs``, ``pex
      - Every kit figure comes from ngspice on the kit cell's ``signoff extract`` netlist,
        with the same deck, corner and gmin. The Liberty is printed as context only.
        (Section 6.)
-     - No bench yet: ``prstk-plan:spec:ratio_kit_same``,
-       ``prstk-plan:spec:ratio_kit_mean`` and ``prstk-plan:spec:ratio_kit_least``.
+     - The standby bench names sky130_fd_sc_hd__a21oi_1 beside the cell, so signoff extracts
+       both in one run and simulates both in one deck a corner. The kit's Liberty figure at
+       000 and its cell_leakage_power are printed as context. ratio_kit_same is met (0.828
+       at tt, 0.941 at ss). ratio_kit_mean misses at ss (1.083): ``prstk:spec:ratio_kit_mean``.
+       The stretch row ratio_kit_least misses at ss (1.889).
    * - L4
      - A cell's standby vector may be unreachable in the block, so outputs float into hd
        gates.
@@ -234,7 +237,8 @@ prstk-ivc and any routed block. The checks ``drc``, ``abutment``, ``lvs``, ``pex
      - The two fault entries, ``short_footer_lvs`` and ``swap_a1_b1``, each rebuild only the
        tools and prstk_aoi21_1's layout, and each expects only ``lvs:prstk_aoi21_1`` to fail.
        ``prstk-char measure`` writes build/char/CORNER/CELL.json, and ``prstk-char liberty``
-       only formats it. The ``when`` fault: ``prstk-plan:fault:wrong_when``.
+       only formats it. The fault ``wrong_when`` patches the Liberty writer alone, reruns
+       ``prstk-char liberty`` on the JSON in the copy, and fails ``arcs:prstk_aoi21_1``.
    * - S1 (R2-1)
      - A chain of prstk_pri2_1 may have no standby state, because each cell's vector is
        chosen on its own.
@@ -272,8 +276,7 @@ prstk-ivc and any routed block. The checks ``drc``, ``abutment``, ``lvs``, ``pex
        ``tech/sky130.toml``) and its test ``junction objective: the reverse-biased net gets
        the shared region, in both orders``. The junction study (studies/junction) on the built
        cell: 6.972 pW at ss against the kit's 7.406 pW at 000 and 6.439 pW mean. Still missed:
-       ``prstk-plan:spec:ratio_kit_mean``. The geometry netlists:
-       ``prstk-plan:prstk-place:geometry_netlist``.
+       ``prstk:spec:ratio_kit_mean``.
    * - J2
      - The first repair's figures could not be drawn, and the single-footer cell that can be
        drawn still misses the kit's average at ss.
@@ -286,7 +289,7 @@ prstk-ivc and any routed block. The checks ``drc``, ``abutment``, ``lvs``, ``pex
      - prstk_aoi21_1 has the split footer, W 0.65 um a branch (W 0.42 um footers cannot share
        diffusion with the W 0.65 um AOI21 nfets at the generator's gate pitch). Its figure:
        the junction study, 6.972 pW at ss (1.08 of the kit's mean), with its three attempts in
-       ``prstk-plan:spec:ratio_kit_mean``. prstk-stack generates it; its test
+       ``prstk:spec:ratio_kit_mean``. prstk-stack generates it; its test
        ``stack: the AOI21 core gives each of its four schematics`` holds each variant to a
        schematic written by hand.
    * - J3
@@ -337,8 +340,8 @@ prstk-ivc and any routed block. The checks ``drc``, ``abutment``, ``lvs``, ``pex
      - Chain-holdable vectors come first. prstk-ivc runs on the Yosys netlist before the
        flow. Gates go only where no valid vector exists, and their cost is counted.
        (Section 3.)
-     - The chain-holdable vector, in the sweep: ``prstk-plan:prstk-char:sweep``. The
-       chaining check and its forcing gates: ``prstk-plan:review:R2-1``. prstk-ivc:
+     - The chain-holdable vector: prstk-char sweep has no chain rule yet, and it comes with
+       the first chained cell. The chaining check and its forcing gates: ``prstk-plan:review:R2-1``. prstk-ivc:
        ``prstk-plan:prstk-ivc``. The cell: ``prstk-plan:cell:prstk_pri2_1``.
    * - J7
      - L2's reason for a sleep-leakage row at ss only no longer holds after extraction.
@@ -348,9 +351,10 @@ prstk-ivc and any routed block. The checks ``drc``, ``abutment``, ``lvs``, ``pex
      - The row binds at both corners where the window allows. With a split footer, the short
        goes in B1's branch (5.87 pW to 9.60 pW at ss). (Section 6.)
      - The lvs entry ``short_footer_lvs`` shorts the footer of B1's branch (net sleep_nb
-       drawn on VGND) and fails ``lvs:prstk_aoi21_1``. The row, at both corners:
-       ``prstk-plan:spec:leak_sleep``. Its fault entry:
-       ``prstk-plan:fault:short_footer_leak``.
+       drawn on VGND) and fails ``lvs:prstk_aoi21_1``. The sleep-leakage rows leak_sleep_tt
+       (max 0.27 pW) and leak_sleep_ss (max 8.4 pW) bind at both corners. The standby bench
+       measures 0.1887 and 6.972 pW built, 0.3758 and 10.08 pW with the short. The faults
+       ``short_footer_leak_tt`` and ``short_footer_leak_ss`` each fail their row.
    * - P1
      - The block router cannot reach the cell's inputs.
      - OpenROAD 26Q2, four prstk_aoi21_1 among hd cells on hybrid rows: DRT-0073 "No access

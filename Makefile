@@ -1,6 +1,6 @@
 # prstk library build and tests
 
-CELLS   := prstk_aoi21_1
+CELLS   := prstk_aoi21_1 prstk_aoi21t_1
 PYTHON  ?= python3
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PLACE   := build/tools/prstk-place
@@ -99,16 +99,23 @@ study-junction: all $(CHAR)
 
 # the vector sweep: prstk-stack's schematic of every vector, the leading
 # variant placed, and the built cell extracted, every vector at both corners -> build/studies/vectors/.
-# SWEEP_CORE, SWEEP_STACK and SWEEP_PLACE name other programs or a core in their place.
-SWEEP_CORE  ?= cells/prstk_aoi21_1/core.cdl
+# SWEEP_CELLS, SWEEP_STACK and SWEEP_PLACE name other cells or programs in their place, and
+# SWEEP_CORE another core for a single cell. KIT_CELL gives each cell the kit cell swept beside it.
+KIT_prstk_aoi21_1  := sky130_fd_sc_hd__a21oi_1
+KIT_prstk_aoi21t_1 := sky130_fd_sc_hd__a21oi_1
+SWEEP_CELLS ?= $(CELLS)
 SWEEP_STACK ?= build/tools/prstk-stack
 SWEEP_PLACE ?= $(PLACE)
 SWEEP_FLAGS ?= --check-recipe
-study-vectors: all tools
-	signoff extract signoff/prstk.toml prstk_aoi21_1 sky130_fd_sc_hd__a21oi_1
-	$(CHAR) sweep --cell prstk_aoi21_1 --recipe cells/prstk_aoi21_1/recipe.toml --core $(SWEEP_CORE) \
-	  --stack $(SWEEP_STACK) --place $(SWEEP_PLACE) --kit sky130_fd_sc_hd__a21oi_1 \
+define sweep_cell
+	signoff extract signoff/prstk.toml $(1) $(KIT_$(1))
+	$(CHAR) sweep --cell $(1) --recipe cells/$(1)/recipe.toml --core $(or $(SWEEP_CORE),cells/$(1)/core.cdl) \
+	  --stack $(SWEEP_STACK) --place $(SWEEP_PLACE) --kit $(KIT_$(1)) \
 	  --out build/studies/vectors --jobs $(JOBS) $(SWEEP_FLAGS)
+
+endef
+study-vectors: all tools
+	$(foreach c,$(SWEEP_CELLS),$(call sweep_cell,$(c)))
 
 # the placement benchmark: the cases of tests/cases/place/bench_*.cdl, one after another on one
 # core each -> build/studies/placement/benchmark.md

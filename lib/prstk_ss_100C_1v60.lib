@@ -1,4 +1,4 @@
-/* prstk_ss_100C_1v60: made by prstk-char liberty --cell prstk_aoi21_1 --corner tt_025C_1v80 --corner ss_100C_1v60 */
+/* prstk_ss_100C_1v60: made by prstk-char liberty --cell prstk_aoi21_1 --cell prstk_aoi21t_1 --corner tt_025C_1v80 --corner ss_100C_1v60 */
 /* formatted from the JSON of prstk-char measure under build/char; do not edit */
 library ("prstk_ss_100C_1v60") {
     technology ("cmos");
@@ -376,6 +376,331 @@ library ("prstk_ss_100C_1v60") {
                             "0.0809519, 0.108884, 0.150174, 0.241207, 0.935044", \
                             "0.0810081, 0.108839, 0.150237, 0.241169, 0.935049", \
                             "0.088703, 0.116689, 0.157746, 0.247451, 0.93625");
+                }
+            }
+        }
+    }
+    cell ("prstk_aoi21t_1") {
+        area : 20.0192;
+        cell_leakage_power : 10.0298;
+        leakage_power () {
+            value : 10.7364;
+            when : "!A1&!A2&!B1&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 6.97204;
+            when : "!A1&!A2&!B1&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 11.4474;
+            when : "!A1&!A2&B1&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 9.83502;
+            when : "!A1&!A2&B1&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 12.8519;
+            when : "!A1&A2&!B1&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 7.0587;
+            when : "!A1&A2&!B1&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 11.8413;
+            when : "!A1&A2&B1&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 9.91301;
+            when : "!A1&A2&B1&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 14.1877;
+            when : "A1&!A2&!B1&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 7.57444;
+            when : "A1&!A2&!B1&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 11.8414;
+            when : "A1&!A2&B1&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 10.3648;
+            when : "A1&!A2&B1&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 9.30781;
+            when : "A1&A2&!B1&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 8.79913;
+            when : "A1&A2&!B1&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 8.89203;
+            when : "A1&A2&B1&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 8.85315;
+            when : "A1&A2&B1&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("A1") {
+            direction : "input";
+            capacitance : 0.002586025;
+            rise_capacitance : 0.00259696;
+            fall_capacitance : 0.00257509;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            max_transition : 1.5;
+        }
+        pin ("A2") {
+            direction : "input";
+            capacitance : 0.00231676;
+            rise_capacitance : 0.00232884;
+            fall_capacitance : 0.00230468;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            max_transition : 1.5;
+        }
+        pin ("B1") {
+            direction : "input";
+            capacitance : 0.00245032;
+            rise_capacitance : 0.00245418;
+            fall_capacitance : 0.00244646;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            max_transition : 1.5;
+        }
+        pin ("SLEEP") {
+            direction : "input";
+            capacitance : 0.00146522;
+            rise_capacitance : 0.00146273;
+            fall_capacitance : 0.00146771;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            max_transition : 1.5;
+            internal_power () {
+                rise_power ("energy_slew") {
+                    values("0.00321869, 0.00317494, 0.00313795, 0.00310306, 0.00306294");
+                }
+                fall_power ("energy_slew") {
+                    values("0.00861888, 0.00845847, 0.00838578, 0.00832799, 0.00825268");
+                }
+            }
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "!((A1&A2)|B1)";
+            max_capacitance : 0.0741677;
+            max_transition : 2.36031;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                related_pin : "A1";
+                rise_power ("energy_slew_load") {
+                    values("0.0101194, 0.0128608, 0.0172608, 0.0273909, 0.104148", \
+                            "0.00989022, 0.0126913, 0.0171445, 0.0273272, 0.104139", \
+                            "0.00971061, 0.0125293, 0.0170122, 0.027241, 0.104123", \
+                            "0.00956441, 0.0123633, 0.0168402, 0.0270898, 0.104055", \
+                            "0.00981461, 0.0125236, 0.0168922, 0.0269934, 0.103668");
+                }
+                fall_power ("energy_slew_load") {
+                    values("0.00397822, 0.00124522, -0.00314922, -0.0132791, -0.0902719", \
+                            "0.0037853, 0.00115997, -0.00316326, -0.0132332, -0.0901688", \
+                            "0.00363107, 0.00103154, -0.00325094, -0.0132752, -0.0901523", \
+                            "0.00341941, 0.000812656, -0.00344718, -0.0134106, -0.0901782", \
+                            "0.00336728, 0.000637248, -0.00373128, -0.0137753, -0.0903971");
+                }
+            }
+            timing () {
+                related_pin : "A1";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+                cell_rise ("delay_slew_load") {
+                    values("0.150243, 0.199449, 0.277268, 0.454126, 1.78053", \
+                            "0.165842, 0.215901, 0.294536, 0.472238, 1.79961", \
+                            "0.194296, 0.244541, 0.323588, 0.501986, 1.83055", \
+                            "0.264897, 0.31436, 0.393012, 0.571543, 1.90155", \
+                            "0.663911, 0.758842, 0.885068, 1.11243, 2.44569");
+                }
+                rise_transition ("delay_slew_load") {
+                    values("0.155748, 0.219787, 0.321998, 0.556498, 2.33759", \
+                            "0.156055, 0.22006, 0.322155, 0.556589, 2.33759", \
+                            "0.155766, 0.220089, 0.322256, 0.556642, 2.33759", \
+                            "0.162069, 0.221065, 0.321419, 0.556572, 2.33759", \
+                            "0.349877, 0.418037, 0.507998, 0.679931, 2.33746");
+                }
+                cell_fall ("delay_slew_load") {
+                    values("0.0799673, 0.110567, 0.158375, 0.26555, 1.05487", \
+                            "0.0960693, 0.127485, 0.175866, 0.283556, 1.07328", \
+                            "0.117656, 0.149496, 0.198399, 0.306587, 1.0969", \
+                            "0.156188, 0.194521, 0.247257, 0.356494, 1.14856", \
+                            "0.28343, 0.371316, 0.479734, 0.664865, 1.54842");
+                }
+                fall_transition ("delay_slew_load") {
+                    values("0.0898148, 0.132534, 0.196523, 0.338894, 1.39067", \
+                            "0.0899382, 0.132831, 0.196781, 0.339113, 1.39068", \
+                            "0.092517, 0.133376, 0.196719, 0.339042, 1.39067", \
+                            "0.111901, 0.146695, 0.203859, 0.339697, 1.39063", \
+                            "0.262013, 0.305338, 0.366831, 0.491917, 1.41447");
+                }
+            }
+            internal_power () {
+                related_pin : "A2";
+                rise_power ("energy_slew_load") {
+                    values("0.0115755, 0.0143084, 0.018702, 0.028823, 0.10552", \
+                            "0.0113767, 0.0141392, 0.018557, 0.0287008, 0.105419", \
+                            "0.0112624, 0.0140401, 0.018477, 0.0286466, 0.105397", \
+                            "0.0111538, 0.0139279, 0.0183687, 0.0285558, 0.105345", \
+                            "0.011365, 0.0140778, 0.0184462, 0.0285358, 0.105048");
+                }
+                fall_power ("energy_slew_load") {
+                    values("0.00463038, 0.00190414, -0.00248539, -0.0126124, -0.0896024", \
+                            "0.00444486, 0.0018064, -0.00252466, -0.0126011, -0.0895428", \
+                            "0.00427864, 0.00167802, -0.00260616, -0.012631, -0.0895096", \
+                            "0.00405654, 0.00145208, -0.00280627, -0.0127696, -0.0895389", \
+                            "0.0039168, 0.00120182, -0.00315037, -0.0131768, -0.0897691");
+                }
+            }
+            timing () {
+                related_pin : "A2";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+                cell_rise ("delay_slew_load") {
+                    values("0.177714, 0.227278, 0.305474, 0.482756, 1.81025", \
+                            "0.193881, 0.243816, 0.322322, 0.499942, 1.82783", \
+                            "0.223354, 0.273463, 0.352237, 0.530225, 1.85872", \
+                            "0.294102, 0.343973, 0.422628, 0.600769, 1.93005", \
+                            "0.725121, 0.811489, 0.92922, 1.14643, 2.47602");
+                }
+                rise_transition ("delay_slew_load") {
+                    values("0.178986, 0.242781, 0.344634, 0.578797, 2.3603", \
+                            "0.179088, 0.242831, 0.344706, 0.578795, 2.36031", \
+                            "0.17893, 0.242757, 0.344679, 0.578811, 2.3603", \
+                            "0.180728, 0.242073, 0.344213, 0.578671, 2.3603", \
+                            "0.360563, 0.426926, 0.515703, 0.689763, 2.36023");
+                }
+                cell_fall ("delay_slew_load") {
+                    values("0.0890052, 0.120236, 0.168724, 0.276695, 1.06639", \
+                            "0.105368, 0.137379, 0.186419, 0.29478, 1.08483", \
+                            "0.12557, 0.157918, 0.207408, 0.31622, 1.10681", \
+                            "0.160941, 0.196816, 0.248423, 0.357889, 1.14973", \
+                            "0.286432, 0.356458, 0.445208, 0.604827, 1.46886");
+                }
+                fall_transition ("delay_slew_load") {
+                    values("0.0908374, 0.13461, 0.198788, 0.340781, 1.39081", \
+                            "0.0908998, 0.134695, 0.198818, 0.34072, 1.3908", \
+                            "0.0918339, 0.134729, 0.198715, 0.340644, 1.39079", \
+                            "0.104574, 0.142997, 0.20312, 0.341055, 1.39076", \
+                            "0.216954, 0.258095, 0.318675, 0.449085, 1.41495");
+                }
+            }
+            internal_power () {
+                related_pin : "B1";
+                rise_power ("energy_slew_load") {
+                    values("0.0138679, 0.0166109, 0.0210112, 0.031137, 0.107829", \
+                            "0.0137014, 0.0164742, 0.0209031, 0.0310598, 0.107787", \
+                            "0.0136083, 0.0163829, 0.0208194, 0.0309935, 0.10775", \
+                            "0.0135293, 0.0162987, 0.0207335, 0.0309155, 0.107703", \
+                            "0.013464, 0.0162128, 0.0206224, 0.0307672, 0.107371");
+                }
+                fall_power ("energy_slew_load") {
+                    values("0.00692995, 0.00416149, -0.000263207, -0.010422, -0.0874514", \
+                            "0.0067463, 0.00402459, -0.000358268, -0.0104726, -0.0874489", \
+                            "0.00665485, 0.00394274, -0.000431567, -0.0105352, -0.0874931", \
+                            "0.00649849, 0.00380166, -0.000556996, -0.010632, -0.0875328", \
+                            "0.00639299, 0.00365431, -0.00073512, -0.0108347, -0.0876694");
+                }
+            }
+            timing () {
+                related_pin : "B1";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+                cell_rise ("delay_slew_load") {
+                    values("0.21113, 0.260778, 0.339009, 0.516329, 1.84386", \
+                            "0.231306, 0.281309, 0.359909, 0.537658, 1.86575", \
+                            "0.264569, 0.314638, 0.393403, 0.571466, 1.9002", \
+                            "0.334612, 0.384572, 0.463312, 0.641505, 1.97106", \
+                            "0.744614, 0.817284, 0.9208, 1.12683, 2.46482");
+                }
+                rise_transition ("delay_slew_load") {
+                    values("0.179016, 0.242767, 0.344659, 0.578767, 2.36031", \
+                            "0.179115, 0.242855, 0.344724, 0.578806, 2.36031", \
+                            "0.179161, 0.242924, 0.344764, 0.578844, 2.36031", \
+                            "0.179167, 0.242732, 0.344643, 0.57882, 2.36031", \
+                            "0.290802, 0.353592, 0.44627, 0.64575, 2.36023");
+                }
+                cell_fall ("delay_slew_load") {
+                    values("0.0862135, 0.109088, 0.143956, 0.220422, 0.765439", \
+                            "0.102896, 0.12588, 0.160858, 0.237412, 0.782493", \
+                            "0.125079, 0.148163, 0.183274, 0.259966, 0.805246", \
+                            "0.169941, 0.195944, 0.232978, 0.31013, 0.856473", \
+                            "0.349729, 0.404159, 0.476825, 0.609355, 1.25814");
+                }
+                fall_transition ("delay_slew_load") {
+                    values("0.0827686, 0.114617, 0.161223, 0.260994, 0.983687", \
+                            "0.0827242, 0.114787, 0.161392, 0.261138, 0.983718", \
+                            "0.0835494, 0.114796, 0.161112, 0.260945, 0.98368", \
+                            "0.0974487, 0.125369, 0.167717, 0.262519, 0.983535", \
+                            "0.221624, 0.257248, 0.306329, 0.402835, 1.03228");
+                }
+            }
+            timing () {
+                related_pin : "SLEEP";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                cell_fall ("delay_slew_load") {
+                    values("0.457297, 0.48705, 0.529073, 0.613602, 1.16236", \
+                            "0.474582, 0.504321, 0.54632, 0.630871, 1.17964", \
+                            "0.505, 0.534748, 0.57675, 0.661297, 1.21006", \
+                            "0.572317, 0.602069, 0.644101, 0.728623, 1.27739", \
+                            "1.03466, 1.06644, 1.11074, 1.19827, 1.7494");
+                }
+                fall_transition ("delay_slew_load") {
+                    values("0.111703, 0.143312, 0.18834, 0.28167, 0.979373", \
+                            "0.111491, 0.143283, 0.188309, 0.281685, 0.979382", \
+                            "0.111661, 0.143336, 0.188347, 0.281678, 0.979377", \
+                            "0.111705, 0.143287, 0.188331, 0.281662, 0.979376", \
+                            "0.123155, 0.154977, 0.200049, 0.291961, 0.98095");
                 }
             }
         }

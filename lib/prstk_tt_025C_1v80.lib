@@ -1,4 +1,4 @@
-/* prstk_tt_025C_1v80: made by prstk-char liberty --cell prstk_aoi21_1 --corner tt_025C_1v80 --corner ss_100C_1v60 */
+/* prstk_tt_025C_1v80: made by prstk-char liberty --cell prstk_aoi21_1 --cell prstk_aoi21t_1 --corner tt_025C_1v80 --corner ss_100C_1v60 */
 /* formatted from the JSON of prstk-char measure under build/char; do not edit */
 library ("prstk_tt_025C_1v80") {
     technology ("cmos");
@@ -376,6 +376,331 @@ library ("prstk_tt_025C_1v80") {
                             "0.0516963, 0.0682116, 0.0925387, 0.146338, 0.563254", \
                             "0.051582, 0.0682639, 0.0925715, 0.146363, 0.563261", \
                             "0.0643382, 0.0818024, 0.106454, 0.158787, 0.56727");
+                }
+            }
+        }
+    }
+    cell ("prstk_aoi21t_1") {
+        area : 20.0192;
+        cell_leakage_power : 1.24079;
+        leakage_power () {
+            value : 0.249359;
+            when : "!A1&!A2&!B1&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 0.189025;
+            when : "!A1&!A2&!B1&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 0.217453;
+            when : "!A1&!A2&B1&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 0.209738;
+            when : "!A1&!A2&B1&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 0.388327;
+            when : "!A1&A2&!B1&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 0.196691;
+            when : "!A1&A2&!B1&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 2.9836;
+            when : "!A1&A2&B1&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 0.220132;
+            when : "!A1&A2&B1&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 0.388919;
+            when : "A1&!A2&!B1&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 0.197542;
+            when : "A1&!A2&!B1&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 2.98371;
+            when : "A1&!A2&B1&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 0.220385;
+            when : "A1&!A2&B1&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 5.48021;
+            when : "A1&A2&!B1&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 0.217098;
+            when : "A1&A2&!B1&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 5.46642;
+            when : "A1&A2&B1&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 0.244063;
+            when : "A1&A2&B1&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("A1") {
+            direction : "input";
+            capacitance : 0.002637005;
+            rise_capacitance : 0.00264691;
+            fall_capacitance : 0.0026271;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            max_transition : 1.5;
+        }
+        pin ("A2") {
+            direction : "input";
+            capacitance : 0.002370285;
+            rise_capacitance : 0.00238323;
+            fall_capacitance : 0.00235734;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            max_transition : 1.5;
+        }
+        pin ("B1") {
+            direction : "input";
+            capacitance : 0.00250085;
+            rise_capacitance : 0.00250225;
+            fall_capacitance : 0.00249945;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            max_transition : 1.5;
+        }
+        pin ("SLEEP") {
+            direction : "input";
+            capacitance : 0.001509915;
+            rise_capacitance : 0.00150771;
+            fall_capacitance : 0.00151212;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            max_transition : 1.5;
+            internal_power () {
+                rise_power ("energy_slew") {
+                    values("0.00393498, 0.00384188, 0.00389826, 0.00380896, 0.00436138");
+                }
+                fall_power ("energy_slew") {
+                    values("0.0106224, 0.0103218, 0.0102603, 0.0102067, 0.0103392");
+                }
+            }
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "!((A1&A2)|B1)";
+            max_capacitance : 0.0741677;
+            max_transition : 1.66083;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                related_pin : "A1";
+                rise_power ("energy_slew_load") {
+                    values("0.0123679, 0.0158584, 0.0214419, 0.0342757, 0.131692", \
+                            "0.0119184, 0.0154966, 0.0211752, 0.0341198, 0.131676", \
+                            "0.0117096, 0.0152725, 0.0209603, 0.0339524, 0.131643", \
+                            "0.0116508, 0.0151608, 0.0207943, 0.0337481, 0.131531", \
+                            "0.0129226, 0.0162617, 0.0216823, 0.034298, 0.131407");
+                }
+                fall_power ("energy_slew_load") {
+                    values("0.00491564, 0.00145887, -0.00409669, -0.0169191, -0.114365", \
+                            "0.00460106, 0.00130778, -0.00413315, -0.0168532, -0.114194", \
+                            "0.00437678, 0.00105752, -0.00432228, -0.0169624, -0.114197", \
+                            "0.00412606, 0.000795984, -0.00460209, -0.0171876, -0.114257", \
+                            "0.00472459, 0.00114135, -0.00450775, -0.0173638, -0.114526");
+                }
+            }
+            timing () {
+                related_pin : "A1";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+                cell_rise ("delay_slew_load") {
+                    values("0.0997582, 0.133877, 0.187689, 0.309696, 1.22257", \
+                            "0.114444, 0.149235, 0.203807, 0.326731, 1.24081", \
+                            "0.14261, 0.17708, 0.231601, 0.354849, 1.27003", \
+                            "0.211049, 0.245649, 0.298981, 0.421465, 1.33717", \
+                            "0.525073, 0.602904, 0.707882, 0.899367, 1.85647");
+                }
+                rise_transition ("delay_slew_load") {
+                    values("0.108715, 0.153382, 0.224882, 0.389045, 1.63727", \
+                            "0.108738, 0.153574, 0.224997, 0.389093, 1.63728", \
+                            "0.10858, 0.152943, 0.224918, 0.389109, 1.63728", \
+                            "0.128927, 0.165387, 0.228904, 0.388653, 1.63727", \
+                            "0.291762, 0.3522, 0.430978, 0.574068, 1.64532");
+                }
+                cell_fall ("delay_slew_load") {
+                    values("0.0465014, 0.0643643, 0.0924314, 0.155211, 0.616339", \
+                            "0.0598354, 0.0782641, 0.106749, 0.169927, 0.631379", \
+                            "0.0750452, 0.0964044, 0.125878, 0.189566, 0.65173", \
+                            "0.0965618, 0.125503, 0.162955, 0.233649, 0.698427", \
+                            "0.104437, 0.176132, 0.264597, 0.414753, 1.0478");
+                }
+                fall_transition ("delay_slew_load") {
+                    values("0.0506685, 0.075755, 0.113558, 0.197792, 0.815953", \
+                            "0.0514657, 0.0760111, 0.113643, 0.197888, 0.815967", \
+                            "0.0597574, 0.080835, 0.11575, 0.197678, 0.815947", \
+                            "0.0810654, 0.102324, 0.134092, 0.206922, 0.815885", \
+                            "0.219835, 0.252156, 0.297421, 0.384149, 0.902494");
+                }
+            }
+            internal_power () {
+                related_pin : "A2";
+                rise_power ("energy_slew_load") {
+                    values("0.0141854, 0.0176502, 0.0232173, 0.0360369, 0.133417", \
+                            "0.0138654, 0.0173822, 0.0229979, 0.0358698, 0.133314", \
+                            "0.0137272, 0.0172478, 0.022878, 0.035782, 0.133297", \
+                            "0.0136779, 0.0171727, 0.0227784, 0.0356695, 0.133239", \
+                            "0.0148636, 0.0182196, 0.0236518, 0.0362719, 0.133283");
+                }
+                fall_power ("energy_slew_load") {
+                    values("0.00579493, 0.00233189, -0.00323245, -0.0160553, -0.113501", \
+                            "0.00537376, 0.00210971, -0.00332193, -0.0160311, -0.113363", \
+                            "0.00518491, 0.00187807, -0.00350206, -0.01614, -0.113376", \
+                            "0.00491348, 0.00159355, -0.00379817, -0.0163763, -0.113444", \
+                            "0.00525671, 0.00172406, -0.00387795, -0.0166809, -0.113754");
+                }
+            }
+            timing () {
+                related_pin : "A2";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+                cell_rise ("delay_slew_load") {
+                    values("0.118652, 0.152818, 0.20671, 0.328826, 1.2421", \
+                            "0.134499, 0.169016, 0.223261, 0.34579, 1.25961", \
+                            "0.163145, 0.197582, 0.25187, 0.374608, 1.28899", \
+                            "0.232462, 0.265945, 0.319659, 0.441988, 1.35661", \
+                            "0.576432, 0.647512, 0.7456, 0.928626, 1.87745");
+                }
+                rise_transition ("delay_slew_load") {
+                    values("0.125667, 0.170164, 0.241472, 0.405387, 1.65377", \
+                            "0.125652, 0.170239, 0.241472, 0.405378, 1.65377", \
+                            "0.124732, 0.169901, 0.241357, 0.405358, 1.65377", \
+                            "0.139156, 0.177633, 0.24336, 0.405053, 1.65377", \
+                            "0.304867, 0.362937, 0.439687, 0.581186, 1.66083");
+                }
+                cell_fall ("delay_slew_load") {
+                    values("0.0519069, 0.0701939, 0.0986685, 0.161972, 0.623435", \
+                            "0.0646737, 0.0835358, 0.112412, 0.176044, 0.637797", \
+                            "0.0782643, 0.0985299, 0.127842, 0.191841, 0.654054", \
+                            "0.0973739, 0.121949, 0.156087, 0.224709, 0.688743", \
+                            "0.104162, 0.164212, 0.238783, 0.366047, 0.949211");
+                }
+                fall_transition ("delay_slew_load") {
+                    values("0.0514354, 0.0770386, 0.115031, 0.19906, 0.816091", \
+                            "0.0517214, 0.0771081, 0.11499, 0.199011, 0.81608", \
+                            "0.0567498, 0.0797119, 0.11605, 0.198822, 0.816074", \
+                            "0.0713741, 0.0937013, 0.12796, 0.205308, 0.816048", \
+                            "0.190468, 0.218231, 0.2577, 0.337558, 0.882593");
+                }
+            }
+            internal_power () {
+                related_pin : "B1";
+                rise_power ("energy_slew_load") {
+                    values("0.0171941, 0.0206804, 0.0262626, 0.0390945, 0.136484", \
+                            "0.0169021, 0.0204273, 0.0260544, 0.038944, 0.136418", \
+                            "0.0168014, 0.0203152, 0.0259399, 0.0388428, 0.13638", \
+                            "0.0167344, 0.0202333, 0.0258414, 0.0387307, 0.136313", \
+                            "0.0168976, 0.020354, 0.0259091, 0.038714, 0.136115");
+                }
+                fall_power ("energy_slew_load") {
+                    values("0.00831063, 0.00484585, -0.000733145, -0.0135729, -0.111051", \
+                            "0.0081561, 0.00470961, -0.000842459, -0.0136448, -0.111066", \
+                            "0.00800612, 0.00454238, -0.000976189, -0.0137375, -0.111103", \
+                            "0.00779595, 0.00437058, -0.00114367, -0.0138792, -0.111164", \
+                            "0.0081847, 0.00465974, -0.000965388, -0.0138451, -0.111259");
+                }
+            }
+            timing () {
+                related_pin : "B1";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+                cell_rise ("delay_slew_load") {
+                    values("0.141739, 0.175986, 0.229932, 0.352096, 1.26542", \
+                            "0.160946, 0.195445, 0.249727, 0.37234, 1.28635", \
+                            "0.190834, 0.225283, 0.279569, 0.402337, 1.31694", \
+                            "0.254317, 0.288566, 0.342698, 0.465379, 1.38048", \
+                            "0.58702, 0.648366, 0.73365, 0.898025, 1.84846");
+                }
+                rise_transition ("delay_slew_load") {
+                    values("0.125655, 0.170178, 0.241471, 0.405378, 1.65377", \
+                            "0.125683, 0.170187, 0.24152, 0.405413, 1.65377", \
+                            "0.125679, 0.170208, 0.241503, 0.405402, 1.65377", \
+                            "0.131465, 0.173468, 0.24231, 0.405271, 1.65377", \
+                            "0.254857, 0.302401, 0.371288, 0.515322, 1.66044");
+                }
+                cell_fall ("delay_slew_load") {
+                    values("0.0514209, 0.0653909, 0.086569, 0.132941, 0.462799", \
+                            "0.0651176, 0.0791493, 0.100413, 0.146854, 0.476781", \
+                            "0.0828483, 0.0977769, 0.119322, 0.165998, 0.496353", \
+                            "0.111559, 0.130668, 0.157091, 0.209049, 0.542153", \
+                            "0.166802, 0.212248, 0.273034, 0.383099, 0.872422");
+                }
+                fall_transition ("delay_slew_load") {
+                    values("0.0505421, 0.0689094, 0.0964953, 0.156787, 0.593004", \
+                            "0.0503377, 0.068761, 0.0964493, 0.156788, 0.593008", \
+                            "0.055305, 0.0719236, 0.0980504, 0.156736, 0.592942", \
+                            "0.0728427, 0.0896157, 0.114003, 0.166812, 0.592843", \
+                            "0.190046, 0.217952, 0.255246, 0.324602, 0.706325");
+                }
+            }
+            timing () {
+                related_pin : "SLEEP";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                cell_fall ("delay_slew_load") {
+                    values("0.263968, 0.282583, 0.308573, 0.36067, 0.69405", \
+                            "0.279475, 0.297986, 0.324036, 0.376123, 0.709506", \
+                            "0.305886, 0.32447, 0.350476, 0.40257, 0.735949", \
+                            "0.365025, 0.383559, 0.409593, 0.461679, 0.795058", \
+                            "0.710492, 0.732181, 0.761922, 0.819233, 1.16");
+                }
+                fall_transition ("delay_slew_load") {
+                    values("0.0693632, 0.0886451, 0.115932, 0.172359, 0.591469", \
+                            "0.0694154, 0.0886867, 0.11588, 0.172326, 0.591467", \
+                            "0.0694082, 0.0886725, 0.115923, 0.172334, 0.59147", \
+                            "0.0694204, 0.0886834, 0.115893, 0.172303, 0.591468", \
+                            "0.0871582, 0.107332, 0.135263, 0.190875, 0.598182");
                 }
             }
         }

@@ -1,13 +1,14 @@
 #!/usr/bin/env bash
-# standby leakage of prstk_aoi21_1 against sky130_fd_sc_hd__a21oi_1
+# standby leakage of a prstk cell against a kit cell
 set -euo pipefail
 
-cell=prstk_aoi21_1
-kit=sky130_fd_sc_hd__a21oi_1
+fail() { echo "standby: $*" >&2; exit 1; }
+
+[ $# -eq 2 ] || fail "usage: standby.sh CELL KIT_CELL"
+cell=$1
+kit=$2
 here=$(dirname "$0")
 recipe=${STANDBY_RECIPE:-cells/$cell/recipe.toml}
-
-fail() { echo "standby: $*" >&2; exit 1; }
 
 for name in SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT; do
     [ -n "${!name:-}" ] || fail "$name is not set"

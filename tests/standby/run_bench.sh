@@ -39,4 +39,4 @@ echo "run_bench.sh: the standby bench at $corner in $folder" >&2
 cd "$root"
 SPICE_USERINIT_DIR=$folder/init SIGNOFF_CORNER=$corner SIGNOFF_PROCESS=$process SIGNOFF_VDD=$vdd \
     SIGNOFF_TEMP=$temp SIGNOFF_DIR=$folder SIGNOFF_HEADER=$folder/header.spice SIGNOFF_NETLIST=$folder/cells.spice \
-    benches/standby/standby.sh
+    benches/standby/standby.sh prstk_aoi21_1 sky130_fd_sc_hd__a21oi_1

@@ -37,10 +37,17 @@ refuse "a missing Liberty fails" "no such file" no_liberty STANDBY_LIBERTY="$cas
 
 # run without SIGNOFF_NETLIST
 out=$(cd "$root" && env -u SIGNOFF_NETLIST SIGNOFF_CORNER=tt_025C_1v80 SIGNOFF_VDD=1.8 SIGNOFF_TEMP=25 SIGNOFF_DIR="$work" \
-    SIGNOFF_HEADER="$cases/case.lib" benches/standby/standby.sh 2>&1)
+    SIGNOFF_HEADER="$cases/case.lib" benches/standby/standby.sh prstk_aoi21_1 sky130_fd_sc_hd__a21oi_1 2>&1)
 rc=$?
 if [ "$rc" -eq 1 ] && [[ "$out" == *"SIGNOFF_NETLIST is not set"* ]]; then echo "ok   a missing SIGNOFF_NETLIST fails"
 else echo "FAIL a missing SIGNOFF_NETLIST: exit status $rc: $out"; wrong=1; fi
+
+# run without the cell names
+out=$(cd "$root" && SIGNOFF_CORNER=tt_025C_1v80 SIGNOFF_VDD=1.8 SIGNOFF_TEMP=25 SIGNOFF_DIR="$work" \
+    SIGNOFF_HEADER="$cases/case.lib" SIGNOFF_NETLIST="$cell" benches/standby/standby.sh prstk_aoi21_1 2>&1)
+rc=$?
+if [ "$rc" -eq 1 ] && [[ "$out" == *"usage: standby.sh CELL KIT_CELL"* ]]; then echo "ok   a bench without the kit cell's name fails"
+else echo "FAIL a bench without the kit cell's name: exit status $rc: $out"; wrong=1; fi
 
 [ "$wrong" -eq 0 ] || fail "some cases failed"
 echo "test_bench.sh: every case passed"

@@ -1,6 +1,6 @@
-# Standby vector of prstk_aoi21_1
+# Standby vectors of the prstk cells
 
-prstk_aoi21_1.md and prstk_aoi21_1.csv in this folder are build/studies/vectors/ of the run named under "Figures", copied unchanged. Their first line names the command that wrote them. Run the command again rather than editing them.
+CELL.md and CELL.csv in this folder are build/studies/vectors/ of the runs named under "Figures", copied unchanged. Their first line names the command that wrote them. Run the command again rather than editing them.
 
 ## What the sweep does
 
@@ -42,7 +42,7 @@ You need the sky130A kit under $PDK_ROOT, ngspice 45, `signoff`, the project's b
 
     make study-vectors JOBS=2
 
-The target extracts prstk_aoi21_1 and sky130_fd_sc_hd__a21oi_1 with `signoff extract`, then runs the sweep. It writes build/studies/vectors/prstk_aoi21_1.csv and prstk_aoi21_1.md, and keeps each step's files under build/studies/vectors/prstk_aoi21_1/. SWEEP_CORE, SWEEP_STACK and SWEEP_PLACE on the make line put another core or program in place of cells/prstk_aoi21_1/core.cdl, prstk-stack and prstk-place.
+For each cell of the build, the target extracts the cell and its kit counterpart (sky130_fd_sc_hd__a21oi_1 for both AOI21 cells) with `signoff extract`, then runs the sweep. It writes build/studies/vectors/CELL.csv and CELL.md, and keeps each step's files under build/studies/vectors/CELL/. SWEEP_CELLS on the make line names fewer cells. SWEEP_CORE, SWEEP_STACK and SWEEP_PLACE put another core or program in place of cells/CELL/core.cdl, prstk-stack and prstk-place.
 
 | option of `prstk-char sweep` | what it gives |
 |---|---|

@@ -152,10 +152,14 @@ def check_log(lines, args, pins, fail, report):
         if summary.get(key, 0) > 0:
             fail(f"pin access counts #{key} = {summary[key]}")
     if found["table"] and all(key in summary for key in SUMMARY_KEYS):
-        valid = sum(summary[key] for key in SUMMARY_KEYS if "Valid" in key)
+        # Pin access counts an access point that has both planar and via access in both sums,
+        # so the table lies between the greater sum and their total.
+        planar = summary["stdCellValidPlanarAp"] + summary["macroValidPlanarAp"]
+        via = summary["stdCellValidViaAp"] + summary["macroValidViaAp"]
         table = int(found["table"][0][0])
-        if table != valid:
-            fail(f"the block holds {table} access points, pin access found {valid} valid")
+        if not max(planar, via) <= table <= planar + via:
+            fail(f"the block holds {table} access points, pin access found {planar} valid planar "
+                 f"and {via} valid via ones")
 
     # find violations left and unrouted nets
     if iterations:

@@ -47,6 +47,12 @@ variant drt_error 's/^\[INFO DRT-0180\] Post processing\.$/&\n[ERROR DRT-0206] c
 variant pin_no_ap 's/^#stdCellPinNoAp        = 0$/#stdCellPinNoAp        = 1/' "#stdCellPinNoAp        = 1"
 variant no_points 's/^\(pinaccess: pin Y output access points\) [0-9]*/\1 0/' "pin Y output access points 0"
 variant table 's/^pinaccess: access point table \([0-9]*\)$/pinaccess: access point table 1\1/' "access point table 1"
+variant planar_and_via 's/^#stdCellValidPlanarAp  = 0$/#stdCellValidPlanarAp  = 4/' "#stdCellValidPlanarAp  = 4"
+variant table_under 's/^#stdCellValidPlanarAp  = 0$/#stdCellValidPlanarAp  = 4/; s/^pinaccess: access point table 43$/pinaccess: access point table 42/' \
+    "access point table 42"
+variant table_over 's/^#stdCellValidPlanarAp  = 0$/#stdCellValidPlanarAp  = 4/; s/^pinaccess: access point table 43$/pinaccess: access point table 48/' \
+    "access point table 48"
+variant planar_over 's/^#stdCellValidPlanarAp  = 0$/#stdCellValidPlanarAp  = 44/' "#stdCellValidPlanarAp  = 44"
 head -n 60 "$clean" >"$work/truncated.out"
 : >"$work/empty.out"
 { head -n 40 "$clean"; printf '\xff\xfe\n'; tail -n +41 "$clean"; } >"$work/binary.out"
@@ -90,6 +96,14 @@ expect "a pin of no access point fails" "pin Y has no access point" \
     "$work/no_points.out" "$work/zero.status" "$work/clean.drc"
 expect "an access point table unlike pin access's summary fails" "access points, pin access found" \
     "$work/table.out" "$work/zero.status" "$work/clean.drc"
+expect "4 planar and 43 via access points in a table of 43 pass" PASS \
+    "$work/planar_and_via.out" "$work/zero.status" "$work/clean.drc"
+expect "a table of 42 under 43 via access points fails" "the block holds 42 access points" \
+    "$work/table_under.out" "$work/zero.status" "$work/clean.drc"
+expect "a table of 48 over 4 planar and 43 via access points fails" "the block holds 48 access points" \
+    "$work/table_over.out" "$work/zero.status" "$work/clean.drc"
+expect "a table of 43 under 44 planar access points fails" "the block holds 43 access points" \
+    "$work/planar_over.out" "$work/zero.status" "$work/clean.drc"
 expect "a nonzero exit status fails" "OpenROAD exited with status 1" "$clean" "$work/one.status" "$work/clean.drc"
 expect "a garbled exit status fails" "is not a number" "$clean" "$work/garbled.status" "$work/clean.drc"
 expect "a missing exit status fails" "no exit status" "$clean" "$work/none.status" "$work/clean.drc"

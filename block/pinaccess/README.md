@@ -54,7 +54,7 @@ check.py reads the cell's LEF, the log, the exit status and the DRC report. Any 
 - A missing or unreadable part of the log: the flow's lines, pin access's summary, the end of detailed routing and its violation count. A flow line that does not parse and a log that is not text fail too.
 - A log of another cell or orientation, or one that lacks a signal pin of the LEF.
 
-The check prints, for each signal pin, the number of access points that OpenROAD kept and how many of them lie on a met1 track. It also prints the violation count of each routing iteration and the flow's time. These figures do not decide the verdict. OpenROAD counts access points off the met1 tracks too, such as the middle of a pin, so its count is not the generator's. The check holds the access points it lists against pin access's summary of valid points, so that a pin cannot be missed.
+The check prints, for each signal pin, the number of access points that OpenROAD kept and how many of them lie on a met1 track. It also prints the violation count of each routing iteration and the flow's time. These figures do not decide the verdict. OpenROAD counts access points off the met1 tracks too, such as the middle of a pin, so its count is not the generator's. The check holds the number of access points in the block against pin access's summary of valid points, so that a pin cannot be missed. Pin access counts a point with both planar and via access under both headings, so the block's number must lie between the greater count and the sum of the two.
 
 ## Tests
 
@@ -62,7 +62,7 @@ ctest runs two tests from tools/CMakeLists.txt.
 
 | test | what it holds |
 |---|---|
-| tests/pinaccess/test_check.sh | check.py passes the log of a clean run (tests/cases/pinaccess/clean.out) and fails the log of a run stopped by DRT-0073 (no_access_point.out). It also fails copies of the clean log with one violation left, one DRC marker, an unrouted net, DRT-0073 as a warning, another DRT error, a pin without access, garbled or missing lines, a truncated, empty, missing or binary log, a bad exit status, a missing or garbled DRC report, the other orientation and an extra signal pin in the LEF. |
+| tests/pinaccess/test_check.sh | check.py passes the log of a clean run (tests/cases/pinaccess/clean.out), and a copy with 4 planar points beside its 43 via points, and fails the log of a run stopped by DRT-0073 (no_access_point.out). It also fails copies of the clean log with one violation left, one DRC marker, an unrouted net, DRT-0073 as a warning, another DRT error, a pin without access, an access point table under the greater count or over the sum of planar and via points, garbled or missing lines, a truncated, empty, missing or binary log, a bad exit status, a missing or garbled DRC report, the other orientation and an extra signal pin in the LEF. |
 | tests/pinaccess/test_blocked_pin.py | OpenROAD routes the committed LEF of prstk_aoi21_1 in R0. A copy with a met1 obstruction over the first signal input, grown by 0.1 um on each side, stops with DRT-0073 for that pin in R0 and in MX. |
 
 The blocked-pin test takes the committed LEF rather than build/lef, because ctest runs before the layout is built. The `rebuilt` check of the sign-off holds the committed LEF equal to the built one.

@@ -4,6 +4,17 @@ Double-height SKY130 (sky130A) standard cells whose stack carries a leakage-cont
 transistor, for sky130_fd_sc_hd blocks that idle most of the time. What the library is and
 what it is held to: the specification; how it is built: the architecture.
 
+## Cells
+
+| cell | function | sleep devices | standby vector | sites | area, um2 |
+|---|---|---|---|---|---|
+| prstk_aoi21_1 | Y = !((A1 & A2) \| B1) | nfet_01v8 W 0.65 um, one a branch, at the rail end | A1 A2 B1 = 000 | 8 | 20.02 |
+| prstk_aoi21t_1 | Y = !((A1 & A2) \| B1) | nfet_01v8 W 0.65 um, one a branch, at the output end | A1 A2 B1 = 000 | 8 | 20.02 |
+
+Each cell has the kit's pins and an active-high SLEEP pin. Asleep, the inputs must hold the
+standby vector. The cells that the specification names and that are not built yet stand in
+signoff/pending.
+
 ## Set-up on a fresh machine
 
     make         # builds the library: every cell's views under build/
@@ -82,10 +93,11 @@ project's Magic steps run without the warning.
 and runs `prstk-char junction` (tools/char), which sweeps both over their vectors at both corners
 with ngspice into build/studies/junction/. Its report is studies/junction/README.md.
 
-`make study-vectors` runs `prstk-char sweep` on prstk_aoi21_1, which chooses the cell's standby
+`make study-vectors` runs `prstk-char sweep` on every cell, which chooses the cell's standby
 vector in two passes: prstk-stack's schematic of every vector, then the leading sleep variant
 placed by prstk-place, confirmed on the built cell's extracted netlist, every vector at both
-corners, with sky130_fd_sc_hd__a21oi_1 beside. Its guide and its last run are in studies/vectors.
+corners, with the kit counterpart beside. It fails when the recipe holds another vector. Its
+guide and its last run are in studies/vectors.
 
 `make char` characterises every cell at tt_025C_1v80 and ss_100C_1v60 on the netlist of
 `signoff extract`. `prstk-char measure` runs one ngspice deck an arc in a pool of workers
@@ -95,9 +107,15 @@ at the middle of the grid and keeps the slowest. It also measures each input's c
 SLEEP's internal energy and the leakage of every state of the inputs and SLEEP, and writes
 every figure with the deck that made it to build/char/CORNER/CELL.json. `prstk-char liberty`
 only formats those files, so a change to the Liberty or Verilog writer rebuilds in seconds.
-The Verilog model gives x asleep unless the inputs hold the standby vector. The sign-off entry
-of prstk_aoi21_1 states the same protocol as `legal`, for the reason given in the design review
+The Verilog model gives x asleep unless the inputs hold the standby vector. Each cell's
+sign-off entry states the same protocol as `legal`, for the reason given in the design review
 table, row L1.
+
+The standby bench, benches/standby/standby.sh, runs inside `signoff run` once a cell and
+corner. It simulates the cell asleep and awake at its standby vector and the kit counterpart
+at every vector in one deck, on netlists from the same `signoff extract` run, and prints the
+figures and ratios that the spec rows of signoff/prstk.limits.toml judge. Its guide is the
+README in benches/standby.
 
 `make pinaccess` routes every cell with OpenROAD in R0 and in MX, among sky130_fd_sc_hd cells
 on hybrid rows, one run folder each under build/block/pinaccess/. A run fails on a pin that

@@ -1,6 +1,6 @@
 # The standby bench
 
-The standby bench measures the leakage of prstk_aoi21_1 asleep at its standby vector, and sets it against the cell awake and against sky130_fd_sc_hd__a21oi_1. `signoff` runs it as the command bench `standby` of signoff/prstk.toml, once at each corner, and judges its figures by the rows of signoff/prstk.limits.toml.
+The standby bench measures the leakage of a prstk cell asleep at its standby vector, and sets it against the cell awake and against its kit counterpart. It takes the two cell names as its arguments, `benches/standby/standby.sh CELL KIT_CELL`. `signoff` runs it as one command bench a cell, named standby_ and the cell's name without its prefix (standby_aoi21_1, standby_aoi21t_1 against sky130_fd_sc_hd__a21oi_1), once at each corner. The rows of signoff/prstk.limits.toml judge its figures, each row with the cell's name in front (aoi21_1_ratio_awake).
 
 ## What the bench simulates
 
@@ -8,11 +8,11 @@ Each corner is one ngspice deck with one `.op`. Every instance has its own sourc
 
 | instance | cell | A1 A2 B1 | SLEEP |
 |---|---|---|---|
-| sleep | prstk_aoi21_1 | the standby vector | VDD |
-| awake | prstk_aoi21_1 | the standby vector | 0 V |
-| kit000 to kit111 | sky130_fd_sc_hd__a21oi_1 | each of the eight vectors | the cell has none |
+| sleep | CELL | the standby vector | VDD |
+| awake | CELL | the standby vector | 0 V |
+| kit000 to kit111 | KIT_CELL | each of the eight vectors | the cell has none |
 
-The standby vector and the input order come from `[standby] vector` and `inputs` of cells/prstk_aoi21_1/recipe.toml. VPWR and VPB sit at the corner's VDD, and VGND and VNB at 0 V.
+The standby vector and the input order come from `[standby] vector` and `inputs` of cells/CELL/recipe.toml. VPWR and VPB sit at the corner's VDD, and VGND and VNB at 0 V.
 
 A figure is the power that the VPWR and VPB sources deliver, in pW. The deck prints each instance's supply currents and voltages, so that the figure uses the voltages that the deck applied.
 
@@ -45,7 +45,7 @@ The bench also prints a line `* kit least at VECTOR`, which `signoff` does not r
 
 From the repository root, after `make`, print every figure at both corners with this command.
 
-    signoff sim signoff/prstk.toml standby
+    signoff sim signoff/prstk.toml standby_aoi21_1
 
 To judge the rows and the faults that plant the footer short, run this command.
 
@@ -66,27 +66,36 @@ The bench exits with status 1, and `signoff` records no figure, when any of thes
 
 ## Rows and results
 
-The figures below come from `signoff run signoff/prstk.toml --only spec,faults` on the 8-site split-footer cell (commit a3a1ed9 with this bench), run on Sun Dec 20 2026.
+The figures below come from `signoff run signoff/prstk.toml` on commit a71eb74, with both cells at 8 sites and split sleep nfets of W 0.65 um.
 
-| row | limit | tt_025C_1v80 | ss_100C_1v60 | verdict |
+| row | limit | prstk_aoi21_1 tt | prstk_aoi21_1 ss | prstk_aoi21t_1 tt | prstk_aoi21t_1 ss | verdict |
+|---|---|---|---|---|---|---|
+| ratio_awake | at most 1 | 0.660 | 0.769 | 0.758 | 0.649 | met |
+| ratio_kit_same | at most 1 | 0.828 | 0.941 | 0.830 | 0.941 | met |
+| ratio_kit_mean | at most 1 | 0.125 | 1.083 | 0.125 | 1.083 | missed at ss, a row of signoff/pending for each cell |
+| ratio_kit_least | at most 1, stretch | 0.830 | 1.889 | 0.831 | 1.889 | missed at ss, gates nothing |
+| leak_sleep_tt | at most 0.27 pW, tt only | 0.1887 pW | | 0.1890 pW | | met |
+| leak_sleep_ss | at most 8.4 pW (prstk_aoi21_1) and 9.3 pW (prstk_aoi21t_1), ss only | | 6.972 pW | | 6.972 pW | met |
+
+| figure, pW | prstk_aoi21_1 tt | prstk_aoi21_1 ss | prstk_aoi21t_1 tt | prstk_aoi21t_1 ss |
 |---|---|---|---|---|
-| ratio_awake | at most 1 | 0.660 | 0.769 | met |
-| ratio_kit_same | at most 1 | 0.828 | 0.941 | met |
-| ratio_kit_mean | at most 1 | 0.125 | 1.083 | missed at ss, a row of signoff/pending |
-| ratio_kit_least | at most 1, stretch | 0.830 | 1.889 | missed at ss, gates nothing |
-| leak_sleep_tt | at most 0.27 pW, tt only | 0.1887 pW | | met |
-| leak_sleep_ss | at most 8.4 pW, ss only | | 6.972 pW | met |
+| leak_awake_pw | 0.2860 | 9.063 | 0.2494 | 10.74 |
+| leak_kit_pw | 0.2279 | 7.406 | 0.2279 | 7.406 |
+| leak_kit_mean_pw | 1.510 | 6.439 | 1.510 | 6.439 |
+| leak_kit_least_pw (vector) | 0.2274 (110) | 3.691 (111) | 0.2274 (110) | 3.691 (111) |
+| lib_kit_same_pw | 0.3427 | 654.8 | 0.3427 | 654.8 |
+| lib_kit_cell_leakage_pw | 1.652 | 2055 | 1.652 | 2055 |
 
-| figure, pW | tt_025C_1v80 | ss_100C_1v60 |
-|---|---|---|
-| leak_awake_pw | 0.2860 | 9.063 |
-| leak_kit_pw | 0.2279 | 7.406 |
-| leak_kit_mean_pw | 1.510 | 6.439 |
-| leak_kit_least_pw (vector) | 0.2274 (110) | 3.691 (111) |
-| lib_kit_same_pw | 0.3427 | 654.8 |
-| lib_kit_cell_leakage_pw | 1.652 | 2055 |
+Asleep at 000, each branch of either pull-down is two off nfets in series with their gates at 0 V, and the order of two such devices does not change the current through them. The two cells therefore leak alike asleep, and differ awake.
 
-Each sleep-leakage row holds one corner, because the cell leaks about 37 times more at ss_100C_1v60 than at tt_025C_1v80. Its max lies near the geometric mean of the built figure and the figure with the footer of B1's branch shorted (tests/faults/short_footer.patch). With the short, the same run gives 0.3758 pW at tt and 10.08 pW at ss, and the faults short_footer_leak_tt and short_footer_leak_ss fail leak_sleep_tt and leak_sleep_ss.
+Each sleep-leakage row holds one corner, because a cell leaks about 37 times more at ss_100C_1v60 than at tt_025C_1v80. Its max lies near the geometric mean of the built figure and the figure with the footer of B1's branch shorted.
+
+| cell | patch | shorted tt | shorted ss | faults |
+|---|---|---|---|---|
+| prstk_aoi21_1 | tests/faults/short_footer.patch, sleep_nb drawn on VGND | 0.3758 pW | 10.08 pW | short_footer_leak_tt, short_footer_leak_ss |
+| prstk_aoi21t_1 | tests/faults/short_footer_channel.patch, the footer's channel drawn as diffusion | 0.3773 pW | 12.34 pW | short_footer_t_leak_tt, short_footer_t_leak_ss |
+
+The shorted figures of prstk_aoi21_1 come from `signoff run signoff/prstk.toml --only spec,faults` on commit a3a1ed9, and those of prstk_aoi21t_1 from `signoff sim signoff/prstk.toml standby_aoi21t_1` on a copy of commit a71eb74 built with its patch.
 
 ## Hand checks
 

@@ -8,7 +8,13 @@ CHAR    := build/tools/prstk-char
 GEOMCHECK := build/tools/prstk-geomcheck
 JOBS    ?= $(shell nproc)
 
-.PHONY: all tools test ctest signoff clean study-junction study-vectors bench-place pinaccess char
+.PHONY: all tools test ctest signoff clean study-junction study-vectors bench-place pinaccess char standby datasheet
+
+define newline
+
+
+endef
+
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 .SECONDARY:
@@ -66,14 +72,53 @@ CHAR_JSON := $(foreach k,$(CORNERS),$(foreach c,$(CELLS),build/char/$(k)/$(c).js
 LIBS      := $(foreach k,$(CORNERS),build/lib/prstk_$(k).lib)
 VERILOG   := $(foreach c,$(CELLS),build/verilog/$(c).v)
 
-# one run a cell measures every corner, so that one pool of JOBS workers takes all its decks
-$(foreach k,$(CORNERS),build/char/$(k)/%.json): build/extracted/%.spice build/lef/%.lef cells/$$*/recipe.toml $(CHAR)
+# one run a cell measures every corner, so that one pool of JOBS workers takes all its decks.
+# The JSON depends on the sources that measure runs, not on the whole program, so that a change
+# to the Liberty or datasheet writer does not measure the cells again.
+MEASURE_SRC := tools/CMakeLists.txt $(wildcard tools/common/*.?pp tools/netlist/*.?pp) \
+  $(wildcard $(foreach f,measure spice logic extracted junction bsim4,tools/char/$(f).?pp))
+$(foreach k,$(CORNERS),build/char/$(k)/%.json): build/extracted/%.spice build/lef/%.lef cells/$$*/recipe.toml $(MEASURE_SRC) | $(CHAR)
 	$(CHAR) measure --cell $* $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
 
 $(LIBS) $(VERILOG) &: $(CHAR_JSON) $(CHAR)
 	$(CHAR) liberty $(addprefix --cell ,$(CELLS)) $(addprefix --corner ,$(CORNERS))
 
 char: $(LIBS) $(VERILOG)
+
+# the datasheets: one page a cell and the rail-end against output-end comparison, formatted by
+# prstk-char datasheet from the characterisation, the standby bench's runs of `signoff sim` and
+# the sizing study's points; it simulates only the kit cell at one point. `make standby` runs the
+# bench. doc/datasheets/ and studies/rail_output/ hold the committed copies.
+STANDBY_BENCH = standby_$(patsubst prstk_%,%,$(1))
+STANDBY_LOGS := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),build/signoff/prstk.sim.$(call STANDBY_BENCH,$(c))/spec/$(call STANDBY_BENCH,$(c))/$(k)/command.log))
+SIZING_POINTS ?= studies/sizing/points.csv
+DATASHEETS := $(foreach c,$(CELLS),build/datasheets/$(c).md build/datasheets/$(c).svg) build/studies/rail_output/README.md
+
+# signoff sim exits 1 when a row misses, and a miss stands in signoff/pending; it still writes
+# the figures, and make datasheet fails on a run folder that lacks them
+standby: all
+	$(foreach c,$(CELLS),signoff sim signoff/prstk.toml $(call STANDBY_BENCH,$(c)) || \
+	  echo "standby: signoff sim exited with status $$?; signoff run judges the rows"$(newline))
+
+$(DATASHEETS) &: $(CHAR_JSON) $(foreach c,$(CELLS),build/lef/$(c).lef cells/$(c)/recipe.toml) lef/prstk_site.lef \
+  $(KIT_NETLIST) signoff/prstk.limits.toml $(wildcard $(STANDBY_LOGS) $(SIZING_POINTS)) $(CHAR)
+	$(CHAR) datasheet $(addprefix --cell ,$(CELLS)) $(addprefix --corner ,$(CORNERS)) --sizing $(SIZING_POINTS) --jobs $(JOBS)
+
+# a bench run older than the cell's GDS is of another layout
+datasheet:
+	@for c in $(CELLS); do \
+	  bench=standby_$${c#prstk_}; \
+	  for k in $(CORNERS); do \
+	    log=build/signoff/prstk.sim.$$bench/spec/$$bench/$$k/command.log; \
+	    if [ ! -f $$log ]; then \
+	      echo "datasheet: $$log is missing: signoff's standby run folder of $$c is not there; run make standby"; exit 1; \
+	    fi; \
+	    if [ build/gds/$$c.gds -nt $$log ]; then \
+	      echo "datasheet: $$log is older than build/gds/$$c.gds; run make standby"; exit 1; \
+	    fi; \
+	  done; \
+	done
+	@$(MAKE) --no-print-directory $(DATASHEETS)
 
 # the placer's geometry netlist against the extracted cell, net by net (architecture, section 5)
 build/extracted/%.spice: build/gds/%.gds
@@ -162,7 +207,7 @@ signoff: all
 test:
 	scripts/stage "tools and ctest" $(MAKE) ctest
 	scripts/stage "layout, Magic and extract" $(MAKE) all
-	scripts/stage "characterisation" $(MAKE) study-vectors char
+	scripts/stage "characterisation" $(MAKE) study-vectors char standby datasheet
 	scripts/stage "blocks" $(MAKE) pinaccess
 	scripts/stage "signoff stage 1" signoff run signoff/prstk.toml
 

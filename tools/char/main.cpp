@@ -6,6 +6,7 @@
 #include <string>
 #include <thread>
 
+#include "char/datasheet.hpp"
 #include "char/junction.hpp"
 #include "char/liberty.hpp"
 #include "char/measure.hpp"
@@ -64,6 +65,23 @@ int main(int argc, char** argv) {
     l->add_option("--verilog", liberty.verilog_dir, "folder for CELL.v");
     l->add_option("--verilog-corner", liberty.verilog_corner, "the corner whose tables give the specify delays");
 
+    prstk::DatasheetOptions datasheet;
+    CLI::App* d = app.add_subcommand("datasheet", "one page a cell and the rail-end against output-end comparison, from other runs' figures");
+    d->add_option("--cell", datasheet.cells, "a cell; repeat for more (each needs its counterpart at the other end)")->required();
+    d->add_option("--corner", datasheet.corners, "a corner of the limits file; repeat for more")->required();
+    d->add_option("--char", datasheet.char_dir, "folder of the JSON of prstk-char measure (CORNER/CELL.json)");
+    d->add_option("--lef", datasheet.lef_dir, "folder of the cells' LEF files");
+    d->add_option("--site-lef", datasheet.site_lef, "the LEF that defines the cells' site");
+    d->add_option("--standby", datasheet.standby, "signoff's run folder of the standby bench, {bench} standing for its name");
+    d->add_option("--kit", datasheet.kit, "the kit cell set beside");
+    d->add_option("--kit-netlist", datasheet.kit_netlist, "the kit cell's extracted netlist (default build/extracted/KIT.spice)");
+    d->add_option("--sizing", datasheet.sizing, "the sizing study's points file");
+    d->add_option("--limits", datasheet.limits, "the limits file whose [[corner]] tables name the corners");
+    d->add_option("--out", datasheet.out, "folder for CELL.md, CELL.svg and the kit cell's run folders");
+    d->add_option("--rail-output", datasheet.rail_output, "the rail-end against output-end comparison to write");
+    d->add_option("--jobs", datasheet.jobs, "ngspice workers");
+    d->add_option("--ngspice", datasheet.ngspice, "the ngspice program");
+
     CLI11_PARSE(app, argc, argv);
     std::string command = "prstk-char";
     for (int i = 1; i < argc; ++i) command += std::string(" ") + argv[i];
@@ -83,6 +101,10 @@ int main(int argc, char** argv) {
         if (l->parsed()) {
             liberty.command = command;
             prstk::run_liberty(liberty, std::cout);
+        }
+        if (d->parsed()) {
+            datasheet.command = command;
+            prstk::run_datasheet(datasheet, std::cout);
         }
         return 0;
     } catch (const std::exception& e) {

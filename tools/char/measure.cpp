@@ -151,7 +151,7 @@ Window window_of(const Grid& grid) {
 
 std::vector<std::string> CellSpec::pins() const {
     std::vector<std::string> out = inputs;
-    out.push_back(sleep);
+    if (!sleep.empty()) out.push_back(sleep);
     return out;
 }
 
@@ -182,7 +182,7 @@ CellSpec cell_spec(const Recipe& recipe) {
 
 int output_level(const CellSpec& cell, const State& state) {
     const int f = cell.function.eval(state);
-    if (state.at(cell.sleep) == 0) return f;
+    if (cell.sleep.empty() || state.at(cell.sleep) == 0) return f;
     return f == 1 ? 1 : -1;
 }
 
@@ -198,7 +198,7 @@ std::vector<ArcPlan> plan_arcs(const CellSpec& cell) {
             arc.moved = {pin};
             std::set<int> senses;
             for (State s : all_states(cell.inputs)) {
-                s[cell.sleep] = 0;
+                if (!cell.sleep.empty()) s[cell.sleep] = 0;
                 const State after = flipped(s, {pin});
                 if (cell.function.eval(s) != 1 - edge || cell.function.eval(after) != edge) continue;
                 arc.starts.push_back(s);
@@ -210,6 +210,7 @@ std::vector<ArcPlan> plan_arcs(const CellSpec& cell) {
         }
 
     // the wake-up: SLEEP falls where the output floats asleep
+    if (cell.sleep.empty()) return arcs;
     for (int edge : {1, 0}) {
         ArcPlan arc;
         arc.related = cell.sleep;

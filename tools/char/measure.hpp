@@ -30,6 +30,7 @@ struct Window {
 Window window_of(const Grid& grid);
 
 // The cell as the characteriser drives it: inputs, the sleep pin, one output and its function.
+// A kit cell has no sleep pin: `sleep` is empty and the cell is always awake.
 struct CellSpec {
     std::string name;
     std::vector<std::string> inputs;
@@ -37,14 +38,15 @@ struct CellSpec {
     std::string output;
     Expression function;
     State standby;  // the inputs' levels at the standby vector
-    std::vector<std::string> pins() const;  // inputs, then the sleep pin
+    std::vector<std::string> pins() const;  // inputs, then the sleep pin where there is one
 };
 
 // From a recipe with one output, its function and its standby vector; anything else is an Error.
 CellSpec cell_spec(const Recipe& recipe);
 
 // The output's level in `state`, awake or asleep, or -1 where it floats: asleep, the
-// pull-down is cut, so the output is driven to 1 where the function gives 1.
+// pull-down is cut, so the output is driven to 1 where the function gives 1. A cell without a
+// sleep pin gives its function.
 int output_level(const CellSpec& cell, const State& state);
 
 // One timing arc and the start states that make it.
@@ -61,7 +63,8 @@ struct ArcPlan {
 
 // Awake: each input's edges in every side state where it switches the output. The wake-up:
 // SLEEP falls with the inputs held where the output floats asleep and is driven to the other
-// level awake; the output starts at the level it is left at.
+// level awake; the output starts at the level it is left at. A cell without a sleep pin has no
+// wake-up.
 std::vector<ArcPlan> plan_arcs(const CellSpec& cell);
 
 struct StateLeakage {

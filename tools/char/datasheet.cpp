@@ -1,0 +1,1626 @@
+// prstk-char datasheet: one page a cell, and the rail-end against output-end comparison
+#include "char/datasheet.hpp"
+
+#include "char/extracted.hpp"
+#include "char/liberty.hpp"
+#include "common/error.hpp"
+#include "netlist/recipe.hpp"
+
+#include <fmt/format.h>
+#include <nlohmann/json.hpp>
+
+#include <algorithm>
+#include <cctype>
+#include <charconv>
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <ostream>
+#include <regex>
+#include <set>
+#include <sstream>
+#include <system_error>
+
+namespace prstk {
+namespace {
+
+namespace fs = std::filesystem;
+using json = nlohmann::ordered_json;
+
+// a point of the JSON's index and the kit's middle entry agree within this share
+constexpr double kPointShare = 0.001;
+
+const std::string kKitLibrary = "sky130_fd_sc_hd";
+
+std::string trim(const std::string& s) {
+    const char* ws = " \t\r\f\v\n";
+    const auto b = s.find_first_not_of(ws);
+    if (b == std::string::npos) return {};
+    return s.substr(b, s.find_last_not_of(ws) - b + 1);
+}
+
+std::string lower(std::string s) {
+    std::transform(s.begin(), s.end(), s.begin(), [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
+    return s;
+}
+
+bool identifier(const std::string& s) {
+    if (s.empty() || !(std::isalpha(static_cast<unsigned char>(s[0])) || s[0] == '_')) return false;
+    return std::all_of(s.begin(), s.end(), [](unsigned char c) { return std::isalnum(c) || c == '_'; });
+}
+
+bool plain_number(const std::string& s, double& v) {
+    if (s.empty()) return false;
+    const char* b = s.data();
+    const char* e = s.data() + s.size();
+    if (*b == '+') ++b;
+    const auto r = std::from_chars(b, e, v);
+    return r.ec == std::errc() && r.ptr == e && std::isfinite(v);
+}
+
+std::string read_text(const std::string& path, const std::string& what) {
+    std::ifstream in(path, std::ios::binary);
+    if (!in) throw Error(path + ": no such " + what);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+std::vector<std::string> lines_of(const std::string& text) {
+    std::vector<std::string> out;
+    std::istringstream in(text);
+    std::string line;
+    while (std::getline(in, line)) {
+        if (!line.empty() && line.back() == '\r') line.pop_back();
+        out.push_back(line);
+    }
+    return out;
+}
+
+void write_text(const fs::path& path, const std::string& text) {
+    std::error_code ec;
+    if (path.has_parent_path()) fs::create_directories(path.parent_path(), ec);
+    if (ec) throw Error("cannot make " + path.parent_path().string() + ": " + ec.message());
+    const fs::path part = path.string() + ".part";
+    {
+        std::ofstream out(part, std::ios::binary);
+        out << text;
+        if (!out) throw Error(part.string() + ": cannot write");
+    }
+    fs::rename(part, path, ec);
+    if (ec) throw Error(path.string() + ": cannot write: " + ec.message());
+}
+
+// four significant digits, no exponent
+std::string sig(double v) {
+    if (!std::isfinite(v)) throw Error("a figure that is not a number");
+    if (v == 0) return "0";
+    const int places = std::max(0, 3 - static_cast<int>(std::floor(std::log10(std::fabs(v)))));
+    return fmt::format("{:.{}f}", v, places);
+}
+
+std::string ps(double ns) { return fmt::format("{:.1f}", ns * 1000); }
+std::string fj(double pj) { return sig(pj * 1000); }
+std::string ratio(double v) { return fmt::format("{:.3f}", v); }
+
+std::string xml_text(const std::string& text) {
+    std::string out;
+    for (char c : text) {
+        if (c == '&') out += "&amp;";
+        else if (c == '<') out += "&lt;";
+        else if (c == '>') out += "&gt;";
+        else if (c == '"') out += "&quot;";
+        else out += c;
+    }
+    return out;
+}
+
+void markdown(std::ostream& out, const std::vector<std::string>& head, const std::vector<std::vector<std::string>>& rows) {
+    out << "|";
+    for (const std::string& h : head) out << " " << h << " |";
+    out << "\n|";
+    for (std::size_t i = 0; i < head.size(); ++i) out << "---|";
+    out << "\n";
+    for (const auto& row : rows) {
+        if (row.size() != head.size()) throw Error("a table row with another count of entries than its head");
+        out << "|";
+        for (const std::string& c : row) out << " " << c << " |";
+        out << "\n";
+    }
+}
+
+// JSON fields, each failure naming the file and the field
+const json& field(const json& j, const std::string& key, const std::string& where) {
+    if (!j.is_object() || !j.contains(key)) throw Error(where + ": no field \"" + key + "\"");
+    return j.at(key);
+}
+
+std::string text_field(const json& j, const std::string& key, const std::string& where) {
+    const json& v = field(j, key, where);
+    if (!v.is_string()) throw Error(where + ": \"" + key + "\" is " + v.dump() + ", not a string");
+    return v.get<std::string>();
+}
+
+double number_field(const json& j, const std::string& key, const std::string& where) {
+    const json& v = field(j, key, where);
+    if (!v.is_number() || !std::isfinite(v.get<double>())) throw Error(where + ": \"" + key + "\" is " + v.dump() + ", not a number");
+    return v.get<double>();
+}
+
+std::vector<double> numbers_field(const json& j, const std::string& key, const std::string& where) {
+    const json& v = field(j, key, where);
+    if (!v.is_array() || v.empty()) throw Error(where + ": \"" + key + "\" is not a list of numbers");
+    std::vector<double> out;
+    for (const json& e : v) {
+        if (!e.is_number()) throw Error(where + ": \"" + key + "\" holds " + e.dump() + ", not a number");
+        out.push_back(e.get<double>());
+    }
+    return out;
+}
+
+std::vector<std::string> texts_field(const json& j, const std::string& key, const std::string& where) {
+    const json& v = field(j, key, where);
+    if (!v.is_array() || v.empty()) throw Error(where + ": \"" + key + "\" is not a list of names");
+    std::vector<std::string> out;
+    for (const json& e : v) {
+        if (!e.is_string()) throw Error(where + ": \"" + key + "\" holds " + e.dump() + ", not a name");
+        out.push_back(e.get<std::string>());
+    }
+    return out;
+}
+
+double table_entry(const json& j, const std::string& key, std::size_t rows, std::size_t columns, std::size_t row,
+                   std::size_t column, const std::string& where) {
+    const json& v = field(j, key, where);
+    if (!v.is_array() || v.size() != rows) throw Error(fmt::format("{}: \"{}\" has not {} rows, one a slew", where, key, rows));
+    for (const json& r : v) {
+        if (!r.is_array() || r.size() != columns)
+            throw Error(fmt::format("{}: a row of \"{}\" has not {} entries, one a load", where, key, columns));
+        for (const json& e : r)
+            if (!e.is_number()) throw Error(where + ": \"" + key + "\" holds " + e.dump() + ", not a number");
+    }
+    return v[row][column].get<double>();
+}
+
+std::size_t index_of(const std::vector<double>& index, double value, const std::string& what, const std::string& where) {
+    for (std::size_t i = 0; i < index.size(); ++i)
+        if (std::fabs(index[i] - value) <= kPointShare * std::fabs(value)) return i;
+    throw Error(fmt::format("{}: the index of {} holds no entry within 0.1% of {}", where, what, value));
+}
+
+std::string arc_label(const ArcFigure& a, const std::string& output) {
+    return a.related + " to " + output + " " + a.edge + (a.wakeup ? ", wake-up" : "");
+}
+
+}  // namespace
+
+// the characterisation
+
+const ArcFigure& CharFigures::arc(const std::string& name) const {
+    for (const ArcFigure& a : arcs)
+        if (a.name == name) return a;
+    throw Error(path + ": no arc " + name);
+}
+
+CharFigures read_char_figures(const std::string& path, double slew_ns, double load_pf) {
+    const json j = read_char(path);
+    CharFigures c;
+    c.path = path;
+    c.made_by = text_field(j, "made_by", path);
+    c.cell = text_field(j, "cell", path);
+    const json& corner = field(j, "corner", path);
+    c.corner = text_field(corner, "name", path + ": corner");
+    c.vdd = number_field(corner, "vdd", path + ": corner");
+    c.temp = number_field(corner, "temp", path + ": corner");
+
+    const json& pins = field(j, "pins", path);
+    c.inputs = texts_field(pins, "inputs", path + ": pins");
+    c.sleep = text_field(pins, "sleep", path + ": pins");
+    c.output = text_field(pins, "output", path + ": pins");
+    c.function = text_field(pins, "function", path + ": pins");
+    c.standby = text_field(pins, "standby", path + ": pins");
+    if (c.standby.size() != c.inputs.size() || c.standby.find_first_not_of("01") != std::string::npos)
+        throw Error(path + ": pins: the standby vector \"" + c.standby + "\" does not fit the inputs");
+    c.width_um = number_field(j, "width_um", path);
+    c.height_um = number_field(j, "height_um", path);
+    const json& window = field(j, "window_ns", path);
+    c.window = {number_field(window, "edge", path + ": window_ns"), number_field(window, "stop", path + ": window_ns"),
+                number_field(window, "step", path + ": window_ns")};
+
+    const json& caps = field(j, "capacitance", path);
+    std::vector<std::string> all = c.inputs;
+    all.push_back(c.sleep);
+    for (const std::string& pin : all) {
+        const json& p = field(caps, pin, path + ": capacitance");
+        c.capacitance_pf[pin] = {number_field(p, "rise_pf", path + ": capacitance: " + pin),
+                                 number_field(p, "fall_pf", path + ": capacitance: " + pin)};
+    }
+
+    const json& index = field(j, "index", path);
+    const std::vector<double> slews = numbers_field(index, "slew_ns", path + ": index");
+    const std::vector<double> loads = numbers_field(index, "load_pf", path + ": index");
+    const std::size_t s = index_of(slews, slew_ns, "slew_ns", path), l = index_of(loads, load_pf, "load_pf", path);
+    c.slew_ns = slews[s];
+    c.load_pf = loads[l];
+
+    const json& arcs = field(j, "arcs", path);
+    if (!arcs.is_array() || arcs.empty()) throw Error(path + ": \"arcs\" is not a list of arcs");
+    for (std::size_t k = 0; k < arcs.size(); ++k) {
+        const json& a = arcs[k];
+        const std::string where = fmt::format("{}: arcs[{}]", path, k);
+        ArcFigure f;
+        f.name = text_field(a, "name", where);
+        f.related = text_field(a, "related", where);
+        f.edge = text_field(a, "edge", where);
+        if (f.edge != "rise" && f.edge != "fall") throw Error(where + ": \"edge\" is \"" + f.edge + "\", not rise or fall");
+        const json& wakeup = field(a, "wakeup", where);
+        if (!wakeup.is_boolean()) throw Error(where + ": \"wakeup\" is " + wakeup.dump() + ", not true or false");
+        f.wakeup = wakeup.get<bool>();
+        f.start = text_field(a, "start", where);
+        f.when = text_field(a, "when", where);
+        f.deck = text_field(a, "deck", where);
+        f.delay_ns = table_entry(a, "delay_ns", slews.size(), loads.size(), s, l, where);
+        f.transition_ns = table_entry(a, "transition_ns", slews.size(), loads.size(), s, l, where);
+        f.energy_pj = table_entry(a, "supply_energy_pj", slews.size(), loads.size(), s, l, where);
+        if (!(f.delay_ns > 0)) throw Error(fmt::format("{}: a delay of {} ns at the point", where, f.delay_ns));
+        c.arcs.push_back(f);
+    }
+    return c;
+}
+
+const ArcFigure& slowest_awake(const std::vector<ArcFigure>& arcs) {
+    const ArcFigure* slowest = nullptr;
+    for (const ArcFigure& a : arcs)
+        if (!a.wakeup && (!slowest || a.delay_ns > slowest->delay_ns)) slowest = &a;
+    if (!slowest) throw Error("slowest awake arc: no awake arc");
+    return *slowest;
+}
+
+// the standby bench
+
+double StandbyFigures::at(const std::string& name) const {
+    const auto it = figures.find(name);
+    if (it == figures.end()) throw Error(folder + ": no figure " + name);
+    return it->second;
+}
+
+const std::vector<std::string>& standby_names() {
+    static const std::vector<std::string> names = {
+        "leak_sleep_pw",   "leak_awake_pw",  "leak_kit_pw",     "leak_kit_mean_pw", "leak_kit_least_pw",     "ratio_awake",
+        "ratio_kit_same",  "ratio_kit_mean", "ratio_kit_least", "lib_kit_same_pw",  "lib_kit_cell_leakage_pw"};
+    return names;
+}
+
+StandbyFigures parse_standby_log(const std::string& text, const std::string& source) {
+    static const std::regex head(R"(standby: (\S+) against (\S+) at (\S+) in .*)");
+    static const std::regex vector(R"(standby: vector [A-Za-z0-9_ ]+ = ([01]+))");
+    static const std::regex least(R"(\* kit least at ([01]+))");
+    StandbyFigures f;
+    std::map<std::string, int> first_line;
+    const std::vector<std::string> lines = lines_of(text);
+    for (std::size_t i = 0; i < lines.size(); ++i) {
+        const std::string line = trim(lines[i]);
+        const std::string at = fmt::format("{}: line {}: ", source, i + 1);
+        std::smatch m;
+        if (line.empty()) continue;
+        if (std::regex_match(line, m, head)) {
+            f.cell = m[1];
+            f.kit = m[2];
+            f.corner = m[3];
+            continue;
+        }
+        if (std::regex_match(line, m, vector)) {
+            f.vector = m[1];
+            continue;
+        }
+        if (line.rfind("standby: ", 0) == 0) continue;
+        if (std::regex_match(line, m, least)) {
+            f.kit_least_vector = m[1];
+            continue;
+        }
+        const std::size_t eq = line.find('=');
+        const std::string name = eq == std::string::npos ? "" : trim(line.substr(0, eq));
+        if (!identifier(name)) throw Error(at + "unparsed line \"" + line + "\"");
+        double value = 0;
+        if (!plain_number(trim(line.substr(eq + 1)), value)) throw Error(at + "garbled figure \"" + line + "\"");
+        if (first_line.count(name)) throw Error(fmt::format("{}{} given again (first at line {})", at, name, first_line[name]));
+        first_line[name] = static_cast<int>(i + 1);
+        f.figures[name] = value;
+    }
+    std::vector<std::string> missing;
+    for (const std::string& name : standby_names())
+        if (!f.figures.count(name)) missing.push_back(name);
+    if (!missing.empty()) {
+        std::string list;
+        for (const std::string& name : missing) list += (list.empty() ? "" : ", ") + name;
+        throw Error(source + ": no figure " + list);
+    }
+    if (f.cell.empty()) throw Error(source + ": no line \"standby: CELL against KIT at CORNER\"");
+    if (f.vector.empty()) throw Error(source + ": no line \"standby: vector ... = BITS\"");
+    if (f.kit_least_vector.empty()) throw Error(source + ": no line \"* kit least at VECTOR\"");
+    return f;
+}
+
+std::string signoff_command(const std::string& folder) {
+    static const std::regex sim(R"((^|/)build/signoff/([A-Za-z0-9_-]+)\.sim\.([A-Za-z0-9_]+)/spec/)");
+    static const std::regex run(R"((^|/)build/signoff/([A-Za-z0-9_-]+)/spec/)");
+    const std::string path = fs::path(folder).generic_string() + "/";
+    std::smatch m;
+    if (std::regex_search(path, m, sim)) return fmt::format("signoff sim signoff/{}.toml {}", m.str(2), m.str(3));
+    if (std::regex_search(path, m, run)) return fmt::format("signoff run signoff/{}.toml", m.str(2));
+    throw Error(folder + " is no run folder of signoff run (build/signoff/NAME/spec/...) or signoff sim "
+                "(build/signoff/NAME.sim.BENCH/spec/...)");
+}
+
+StandbyFigures read_standby(const std::string& folder) {
+    const std::string command = signoff_command(folder);
+    const std::string log = (fs::path(folder) / "command.log").string();
+    std::ifstream in(log, std::ios::binary);
+    if (!in) throw Error(log + ": no such file; `" + command + "` writes it");
+    std::ostringstream text;
+    text << in.rdbuf();
+    StandbyFigures f = parse_standby_log(text.str(), log);
+    f.folder = folder;
+    f.command = command;
+    const std::string corner = fs::path(folder).filename().string();
+    if (f.corner != corner) throw Error(log + ": the bench ran at " + f.corner + ", the folder is of " + corner);
+    return f;
+}
+
+std::string standby_bench(const std::string& cell) {
+    const std::string prefix = "prstk_";
+    if (cell.rfind(prefix, 0) != 0 || cell.size() == prefix.size())
+        throw Error(cell + " is no prstk cell, so it has no standby bench");
+    return "standby_" + cell.substr(prefix.size());
+}
+
+// the kit's Liberty
+
+namespace {
+
+struct LibGroup {
+    std::string type;
+    std::vector<std::string> args;
+    std::map<std::string, std::string> attributes;
+    std::map<std::string, std::vector<std::string>> complex;
+    std::vector<LibGroup> groups;
+};
+
+class LibParser {
+public:
+    LibParser(const std::string& text, const std::string& source) : text_(text), source_(source) {}
+
+    LibGroup group() {
+        LibGroup g;
+        g.type = word();
+        expect('(');
+        g.args = arguments();
+        expect('{');
+        body(g);
+        return g;
+    }
+
+private:
+    void body(LibGroup& g) {
+        for (;;) {
+            skip();
+            if (at_ >= text_.size()) fail("a group not closed");
+            if (text_[at_] == '}') {
+                ++at_;
+                return;
+            }
+            const std::string name = word();
+            skip();
+            if (peek() == ':') {
+                ++at_;
+                std::string value;
+                for (skip(); at_ < text_.size() && text_[at_] != ';'; skip()) value += value.empty() ? token() : " " + token();
+                expect(';');
+                g.attributes[name] = value;
+            } else if (peek() == '(') {
+                ++at_;
+                std::vector<std::string> args = arguments();
+                skip();
+                if (peek() == '{') {
+                    ++at_;
+                    LibGroup child;
+                    child.type = name;
+                    child.args = args;
+                    body(child);
+                    g.groups.push_back(std::move(child));
+                } else {
+                    if (peek() == ';') ++at_;
+                    g.complex[name] = args;
+                }
+            } else {
+                fail("unparsed statement after \"" + name + "\"");
+            }
+        }
+    }
+
+    std::vector<std::string> arguments() {
+        std::vector<std::string> out;
+        for (;;) {
+            skip();
+            if (at_ >= text_.size()) fail("an argument list not closed");
+            if (text_[at_] == ')') {
+                ++at_;
+                return out;
+            }
+            if (text_[at_] == ',') {
+                ++at_;
+                continue;
+            }
+            out.push_back(token());
+        }
+    }
+
+    // a quoted string without its quotes, or a word
+    std::string token() {
+        skip();
+        if (peek() == '"') {
+            const std::size_t end = text_.find('"', at_ + 1);
+            if (end == std::string::npos) fail("a string not closed");
+            std::string s = text_.substr(at_ + 1, end - at_ - 1);
+            at_ = end + 1;
+            return s;
+        }
+        return word();
+    }
+
+    std::string word() {
+        skip();
+        const std::size_t begin = at_;
+        while (at_ < text_.size() && !std::isspace(static_cast<unsigned char>(text_[at_])) &&
+               std::string("(){}:;,\"").find(text_[at_]) == std::string::npos)
+            ++at_;
+        if (at_ == begin) fail("a name expected");
+        return text_.substr(begin, at_ - begin);
+    }
+
+    void skip() {
+        for (;;) {
+            while (at_ < text_.size() && (std::isspace(static_cast<unsigned char>(text_[at_])) || text_[at_] == '\\')) ++at_;
+            if (at_ >= text_.size() || text_.compare(at_, 2, "/*") != 0) return;
+            const std::size_t end = text_.find("*/", at_ + 2);
+            if (end == std::string::npos) fail("a comment not closed");
+            at_ = end + 2;
+        }
+    }
+
+    char peek() const { return at_ < text_.size() ? text_[at_] : '\0'; }
+
+    void expect(char c) {
+        skip();
+        if (peek() != c) fail(std::string("'") + c + "' expected");
+        ++at_;
+    }
+
+    [[noreturn]] void fail(const std::string& what) const {
+        const std::size_t line = static_cast<std::size_t>(std::count(text_.begin(), text_.begin() + static_cast<long>(std::min(at_, text_.size())), '\n')) + 1;
+        throw Error(fmt::format("{}: line {} of the cell's group: {}", source_, line, what));
+    }
+
+    std::string text_;
+    std::string source_;
+    std::size_t at_ = 0;
+};
+
+std::vector<double> liberty_numbers(const std::vector<std::string>& strings, const std::string& where) {
+    std::vector<double> out;
+    for (const std::string& s : strings) {
+        std::istringstream items(s);
+        std::string item;
+        while (std::getline(items, item, ',')) {
+            double v = 0;
+            if (!plain_number(trim(item), v)) throw Error(where + ": \"" + trim(item) + "\" is not a number");
+            out.push_back(v);
+        }
+    }
+    if (out.empty()) throw Error(where + ": no numbers");
+    return out;
+}
+
+bool same_index(const std::vector<double>& a, const std::vector<double>& b) {
+    if (a.size() != b.size()) return false;
+    for (std::size_t i = 0; i < a.size(); ++i)
+        if (std::fabs(a[i] - b[i]) > kPointShare * std::max(std::fabs(a[i]), std::fabs(b[i]))) return false;
+    return true;
+}
+
+// the library's threshold attributes, from the text before its first cell
+void check_thresholds(const std::string& text, const std::string& source) {
+    const std::size_t end = text.find("cell (");
+    const std::string header = text.substr(0, end);
+    const std::map<std::string, double> wanted = {
+        {"input_threshold_pct_rise", 50},     {"input_threshold_pct_fall", 50},     {"output_threshold_pct_rise", 50},
+        {"output_threshold_pct_fall", 50},    {"slew_lower_threshold_pct_rise", 20}, {"slew_lower_threshold_pct_fall", 20},
+        {"slew_upper_threshold_pct_rise", 80}, {"slew_upper_threshold_pct_fall", 80}, {"slew_derate_from_library", 1}};
+    for (const auto& [name, value] : wanted) {
+        const std::regex attribute("\\b" + name + "\\s*:\\s*([-+0-9.eE]+)\\s*;");
+        std::smatch m;
+        if (!std::regex_search(header, m, attribute)) throw Error(source + ": no " + name);
+        double v = 0;
+        if (!plain_number(m.str(1), v)) throw Error(source + ": " + name + " is \"" + m.str(1) + "\"");
+        if (std::fabs(v - value) > 1e-9)
+            throw Error(fmt::format("{}: {} is {}; prstk-char measure's decks take {}", source, name, v, value));
+    }
+}
+
+}  // namespace
+
+KitTiming parse_kit_timing(const std::string& text, const std::string& cell, const std::string& output,
+                           const std::string& source) {
+    check_thresholds(text, source);
+    std::size_t at = std::string::npos;
+    for (const std::string& head : {"cell (\"" + cell + "\")", "cell (" + cell + ")", "cell(\"" + cell + "\")"})
+        if ((at = text.find(head)) != std::string::npos) break;
+    if (at == std::string::npos) throw Error(source + ": no cell " + cell);
+    LibParser parser(text.substr(at), source + ": cell " + cell);
+    const LibGroup group = parser.group();
+
+    KitTiming k;
+    k.cell = cell;
+    k.path = source;
+    bool first = true;
+    for (const LibGroup& pin : group.groups) {
+        if (pin.type != "pin" || pin.args.size() != 1 || pin.args[0] != output) continue;
+        for (const LibGroup& timing : pin.groups) {
+            if (timing.type != "timing") continue;
+            const auto related = timing.attributes.find("related_pin");
+            if (related == timing.attributes.end()) throw Error(source + ": a timing group of " + output + " without related_pin");
+            for (const LibGroup& table : timing.groups) {
+                if (table.type != "cell_rise" && table.type != "cell_fall") continue;
+                const std::string where = source + ": " + cell + " " + related->second + " to " + output + " " + table.type;
+                for (const char* key : {"index_1", "index_2", "values"})
+                    if (!table.complex.count(key)) throw Error(where + ": no " + key);
+                const std::vector<double> i1 = liberty_numbers(table.complex.at("index_1"), where + ": index_1");
+                const std::vector<double> i2 = liberty_numbers(table.complex.at("index_2"), where + ": index_2");
+                const std::vector<double> values = liberty_numbers(table.complex.at("values"), where + ": values");
+                if (values.size() != i1.size() * i2.size())
+                    throw Error(fmt::format("{}: {} values for a {} x {} table", where, values.size(), i1.size(), i2.size()));
+                if (first) {
+                    k.index_1 = i1;
+                    k.index_2 = i2;
+                    first = false;
+                } else if (!same_index(i1, k.index_1) || !same_index(i2, k.index_2)) {
+                    throw Error(where + ": its index differs from the cell's other delay tables");
+                }
+                if (i1.size() % 2 == 0 || i2.size() % 2 == 0)
+                    throw Error(fmt::format("{}: a {} x {} table has no middle entry", where, i1.size(), i2.size()));
+                const std::string name = lower(related->second) + (table.type == "cell_rise" ? "_rise" : "_fall");
+                if (k.middle_ns.count(name)) throw Error(where + ": given twice");
+                k.middle_ns[name] = values[(i1.size() / 2) * i2.size() + i2.size() / 2];
+            }
+        }
+    }
+    if (first) throw Error(source + ": " + cell + " has no cell_rise or cell_fall table to " + output);
+    k.slew_ns = k.index_1[k.index_1.size() / 2];
+    k.load_pf = k.index_2[k.index_2.size() / 2];
+    return k;
+}
+
+KitTiming read_kit_timing(const std::string& path, const std::string& cell, const std::string& output) {
+    return parse_kit_timing(read_text(path, "Liberty file"), cell, output, path);
+}
+
+// LEF
+
+namespace {
+
+std::vector<std::vector<std::string>> lef_statements(const std::string& path) {
+    const std::string text = read_text(path, "LEF file");
+    std::vector<std::vector<std::string>> out;
+    for (const std::string& raw : lines_of(text)) {
+        const std::string line = trim(raw.substr(0, raw.find('#')));
+        std::istringstream words(line);
+        std::vector<std::string> statement;
+        std::string w;
+        while (words >> w) statement.push_back(w);
+        if (!statement.empty()) out.push_back(statement);
+    }
+    return out;
+}
+
+double lef_number(const std::string& s, const std::string& where) {
+    double v = 0;
+    if (!plain_number(s, v)) throw Error(where + ": \"" + s + "\" is not a number");
+    return v;
+}
+
+}  // namespace
+
+LefMacro read_lef_macro(const std::string& path, const std::string& macro) {
+    const auto statements = lef_statements(path);
+    LefMacro m;
+    bool inside = false, found = false, size = false;
+    LefPin* pin = nullptr;
+    int port = 0;
+    for (const auto& s : statements) {
+        if (!inside) {
+            if (s[0] == "MACRO" && s.size() > 1 && s[1] == macro) inside = found = true;
+            continue;
+        }
+        const std::string where = path + ": MACRO " + macro;
+        if (s[0] == "END") {
+            if (s.size() > 1 && s[1] == macro) break;
+            if (pin && s.size() > 1 && s[1] == pin->name) pin = nullptr;
+            else if (port > 0) --port;
+            continue;
+        }
+        if (pin) {
+            if (s[0] == "PORT") ++port;
+            else if (s[0] == "DIRECTION" && s.size() > 1) pin->direction = s[1];
+            else if (s[0] == "USE" && s.size() > 1) pin->use = s[1];
+            else if (s[0] == "LAYER" && s.size() > 1 &&
+                     std::find(pin->layers.begin(), pin->layers.end(), s[1]) == pin->layers.end())
+                pin->layers.push_back(s[1]);
+            continue;
+        }
+        if (s[0] == "PIN" && s.size() > 1) {
+            m.pins.push_back({s[1], "", "", {}});
+            pin = &m.pins.back();
+        } else if (s[0] == "OBS") {
+            ++port;
+        } else if (s[0] == "SIZE") {
+            if (s.size() < 4 || s[2] != "BY") throw Error(where + ": garbled SIZE");
+            m.width_um = lef_number(s[1], where + ": SIZE");
+            m.height_um = lef_number(s[3], where + ": SIZE");
+            size = true;
+        } else if (s[0] == "SITE" && s.size() > 1) {
+            m.site = s[1];
+        }
+    }
+    if (!found) throw Error(path + ": no MACRO " + macro);
+    if (!size) throw Error(path + ": MACRO " + macro + " has no SIZE");
+    if (m.site.empty()) throw Error(path + ": MACRO " + macro + " has no SITE");
+    m.name = macro;
+    return m;
+}
+
+std::pair<double, double> read_lef_site(const std::string& path, const std::string& site) {
+    const auto statements = lef_statements(path);
+    bool inside = false;
+    for (const auto& s : statements) {
+        if (!inside) {
+            inside = s[0] == "SITE" && s.size() == 2 && s[1] == site;
+            continue;
+        }
+        if (s[0] == "END") break;
+        if (s[0] == "SIZE") {
+            if (s.size() < 4 || s[2] != "BY") throw Error(path + ": SITE " + site + ": garbled SIZE");
+            return {lef_number(s[1], path + ": SITE " + site), lef_number(s[3], path + ": SITE " + site)};
+        }
+    }
+    throw Error(path + ": no SITE " + site + " with a SIZE");
+}
+
+// the kit cell at the point
+
+std::string KitArc::id() const {
+    std::string bits;
+    for (const auto& [pin, level] : start) bits += level ? '1' : '0';
+    return name + " " + bits;
+}
+
+std::vector<KitArc> kit_arcs(const CharFigures& cell) {
+    std::vector<std::string> pins = cell.inputs;
+    pins.push_back(cell.sleep);
+    std::vector<KitArc> out;
+    for (const ArcFigure& a : cell.arcs) {
+        if (a.wakeup) continue;
+        KitArc k;
+        k.name = a.name;
+        k.related = a.related;
+        k.edge = a.edge == "rise" ? 1 : 0;
+        k.start = parse_when(a.start, pins);
+        if (k.start.at(cell.sleep) != 0) throw Error(cell.path + ": the awake arc " + a.name + " starts asleep");
+        k.start.erase(cell.sleep);
+        out.push_back(k);
+    }
+    return out;
+}
+
+Bench kit_bench(const std::string& kit, const std::string& netlist, const Corner& corner, const CharFigures& like) {
+    const ExtractedCell extracted = read_extracted(netlist, kit);
+    CellSpec spec;
+    spec.name = kit;
+    spec.inputs = like.inputs;
+    spec.sleep.clear();
+    spec.output = like.output;
+    spec.function = Expression(like.function, like.inputs);
+    std::vector<std::string> ports = like.inputs;
+    ports.push_back(like.output);
+    for (const char* supply : {"VGND", "VNB", "VPB", "VPWR"}) ports.push_back(supply);
+    require_ports(extracted, ports);
+    return {corner, netlist, extracted.ports, spec, window_of(kit_grid())};
+}
+
+void simulate_kit(std::vector<KitRun>& runs, const RunOptions& options, std::ostream& progress) {
+    std::vector<Deck> decks;
+    std::vector<std::vector<Transient>> transients(runs.size());
+    std::vector<std::vector<std::string>> expected(runs.size());
+    for (std::size_t r = 0; r < runs.size(); ++r) {
+        KitRun& run = runs[r];
+        std::set<std::string> ids;
+        for (const KitArc& a : run.arcs) {
+            if (!ids.insert(a.id()).second) throw Error("deck " + run.deck + ": the arc " + a.id() + " is given twice");
+            transients[r].push_back({a.start, {a.related}, a.related, a.edge, run.slew_ns, run.load_pf, {}, -1});
+        }
+        decks.push_back(transient_deck(run.deck, run.bench, transients[r], expected[r]));
+    }
+    const std::vector<Run> done = run_decks(decks, options, progress);
+    for (std::size_t r = 0; r < runs.size(); ++r) {
+        const std::vector<TransientResult> results = read_transients(done[r], runs[r].bench, transients[r], expected[r]);
+        for (std::size_t k = 0; k < results.size(); ++k) {
+            if (!(results[k].delay_ns > 0))
+                throw Error(fmt::format("deck {}: {}: a delay of {} ns", runs[r].deck, runs[r].arcs[k].id(), results[k].delay_ns));
+            runs[r].results[runs[r].arcs[k].id()] = results[k];
+        }
+    }
+}
+
+// the sizing study
+
+SizingPoints read_sizing_points(const std::string& path) {
+    const std::string text = read_text(path, "points file of the sizing study (prstk-char size writes it)");
+    const std::vector<std::string> lines = lines_of(text);
+    SizingPoints p;
+    p.path = path;
+    const std::string head = "# generated by ";
+    if (lines.empty() || lines[0].rfind(head, 0) != 0) throw Error(path + ": line 1 does not name the command that wrote it");
+    p.made_by = lines[0].substr(head.size());
+    const std::size_t tail = p.made_by.rfind("; do not edit");
+    if (tail != std::string::npos) p.made_by = p.made_by.substr(0, tail);
+
+    std::vector<std::string> columns;
+    std::map<std::string, std::size_t> column;
+    auto split = [](const std::string& line) {
+        std::vector<std::string> out;
+        std::string cell;
+        std::istringstream in(line);
+        while (std::getline(in, cell, ',')) out.push_back(trim(cell));
+        if (!line.empty() && line.back() == ',') out.push_back("");
+        return out;
+    };
+    for (std::size_t n = 1; n < lines.size(); ++n) {
+        const std::string line = trim(lines[n]);
+        if (line.empty() || line[0] == '#') continue;
+        const std::string at = fmt::format("{}: line {}", path, n + 1);
+        if (columns.empty()) {
+            columns = split(line);
+            for (std::size_t i = 0; i < columns.size(); ++i) column[columns[i]] = i;
+            for (const char* name : {"gate", "gate_w_um", "place", "split", "w_um", "corner", "leak_pw", "worst_ps", "product_pw_ps"})
+                if (!column.count(name)) throw Error(at + ": the header has no column " + name);
+            continue;
+        }
+        const std::vector<std::string> c = split(line);
+        if (c.size() != columns.size())
+            throw Error(fmt::format("{}: {} fields, the header has {}", at, c.size(), columns.size()));
+        auto get = [&](const std::string& name) { return c[column.at(name)]; };
+        auto num = [&](const std::string& name) {
+            double v = 0;
+            if (!plain_number(get(name), v)) throw Error(at + ": " + name + " \"" + get(name) + "\" is not a number");
+            return v;
+        };
+        SizingPoint s;
+        const double gate = num("gate");
+        if (gate < 1 || gate != std::floor(gate)) throw Error(at + ": gate \"" + get("gate") + "\" is no whole size");
+        s.gate = static_cast<int>(gate);
+        s.gate_w_um = num("gate_w_um");
+        s.place = get("place");
+        if (s.place != "rail" && s.place != "output") throw Error(at + ": place \"" + s.place + "\" is not rail or output");
+        if (get("split") != "split" && get("split") != "single")
+            throw Error(at + ": split \"" + get("split") + "\" is not split or single");
+        s.split = get("split") == "split";
+        s.w_um = num("w_um");
+        s.corner = get("corner");
+        if (s.corner.empty()) throw Error(at + ": no corner");
+        s.leak_pw = num("leak_pw");
+        s.worst_ps = num("worst_ps");
+        s.product = num("product_pw_ps");
+        s.line = static_cast<int>(n + 1);
+        p.points.push_back(s);
+    }
+    if (columns.empty()) throw Error(path + ": no header");
+    if (p.points.empty()) throw Error(path + ": no point");
+    return p;
+}
+
+const SizingPoint& sizing_optimum(const std::vector<SizingPoint>& group) {
+    if (group.empty()) throw Error("sizing optimum: no points");
+    const SizingPoint& first = group.front();
+    for (std::size_t i = 0; i < group.size(); ++i) {
+        const SizingPoint& p = group[i];
+        if (p.gate != first.gate || p.place != first.place || p.split != first.split || p.corner != first.corner)
+            throw Error(fmt::format("sizing optimum: the point of line {} is not of the group of line {}", p.line, first.line));
+        if (!(p.product > 0) || !(p.w_um > 0))
+            throw Error(fmt::format("sizing optimum: line {}: W {} um and leakage x delay {} pW x ps", p.line, p.w_um, p.product));
+        for (std::size_t j = 0; j < i; ++j)
+            if (std::fabs(group[j].w_um - p.w_um) < 1e-9)
+                throw Error(fmt::format("sizing optimum: W {} um given twice (lines {} and {})", p.w_um, group[j].line, p.line));
+    }
+    double least = first.product;
+    for (const SizingPoint& p : group) least = std::min(least, p.product);
+    const SizingPoint* best = nullptr;
+    for (const SizingPoint& p : group)
+        if (p.product <= least * (1 + kAlikeShare) && (!best || p.w_um < best->w_um)) best = &p;
+    return *best;
+}
+
+std::vector<SizingPoint> sizing_optima(const SizingPoints& points, bool split, const std::vector<std::string>& corners) {
+    std::set<int> gates;
+    for (const SizingPoint& p : points.points) gates.insert(p.gate);
+    std::vector<SizingPoint> out;
+    for (int gate : gates)
+        for (const char* place : {"rail", "output"})
+            for (const std::string& corner : corners) {
+                std::vector<SizingPoint> group;
+                for (const SizingPoint& p : points.points)
+                    if (p.gate == gate && p.place == place && p.split == split && p.corner == corner) group.push_back(p);
+                if (group.empty())
+                    throw Error(fmt::format("{}: no point of gate {}x, {} end, {}, at {}", points.path, gate, place,
+                                            split ? "split" : "single", corner));
+                for (const SizingPoint& p : group)
+                    if (std::fabs(p.gate_w_um - group.front().gate_w_um) > 1e-9)
+                        throw Error(fmt::format("{}: line {}: gate {}x has gate W {} um, line {} gives {} um", points.path,
+                                                p.line, gate, p.gate_w_um, group.front().line, group.front().gate_w_um));
+                out.push_back(sizing_optimum(group));
+            }
+    return out;
+}
+
+namespace {
+
+const SizingPoint& optimum_at(const std::vector<SizingPoint>& optima, int gate, const std::string& place,
+                              const std::string& corner) {
+    for (const SizingPoint& p : optima)
+        if (p.gate == gate && p.place == place && p.corner == corner) return p;
+    throw Error(fmt::format("no optimum of gate {}x, {} end, at {}", gate, place, corner));
+}
+
+std::vector<int> gates_of(const std::vector<SizingPoint>& optima) {
+    std::set<int> gates;
+    for (const SizingPoint& p : optima) gates.insert(p.gate);
+    return {gates.begin(), gates.end()};
+}
+
+std::string place_name(const std::string& place) { return place == "rail" ? "rail end" : "output end"; }
+
+}  // namespace
+
+std::string sizing_table(const std::vector<SizingPoint>& optima, const std::vector<std::string>& corners) {
+    std::vector<std::string> head = {"gate", "gate nfet W, um"};
+    for (const char* place : {"rail", "output"})
+        for (const std::string& c : corners) head.push_back(place_name(place) + ", " + c);
+    std::vector<std::vector<std::string>> rows;
+    for (int gate : gates_of(optima)) {
+        std::vector<std::string> row = {fmt::format("{}x", gate), ""};
+        for (const char* place : {"rail", "output"})
+            for (const std::string& c : corners) {
+                const SizingPoint& p = optimum_at(optima, gate, place, c);
+                row[1] = fmt::format("{:.3f}", p.gate_w_um);
+                row.push_back(fmt::format("{:.3f} ({})", p.w_um, sig(p.product)));
+            }
+        rows.push_back(row);
+    }
+    std::ostringstream out;
+    markdown(out, head, rows);
+    return out.str();
+}
+
+std::string sizing_svg(const std::vector<SizingPoint>& optima, const std::vector<std::string>& corners,
+                       const std::string& cell, double cell_gate_w_um, double cell_w_um, const std::string& command) {
+    if (optima.empty() || corners.empty()) throw Error("sizing plot: no optimum");
+    const std::vector<int> gates = gates_of(optima);
+    const double panel_w = 280, panel_h = 220, left = 70, top = 40, gap = 50;
+    const double width = left + static_cast<double>(corners.size()) * (panel_w + gap), height = top + panel_h + 90;
+    double x_max = cell_gate_w_um, y_max = cell_w_um;
+    for (const SizingPoint& p : optima) {
+        x_max = std::max(x_max, p.gate_w_um);
+        y_max = std::max(y_max, p.w_um);
+    }
+    x_max *= 1.15;
+    y_max = std::ceil(y_max * 1.1 * 2) / 2;
+    const struct {
+        const char* place;
+        const char* colour;
+    } series[] = {{"rail", "#1f4e9a"}, {"output", "#b8412c"}};
+
+    std::ostringstream s;
+    s << fmt::format(R"(<svg xmlns="http://www.w3.org/2000/svg" width="{:.0f}" height="{:.0f}" font-family="DejaVu Sans, sans-serif" font-size="12">)",
+                     width, height)
+      << "\n<desc>generated by " << xml_text(command) << "; do not edit</desc>\n"
+      << fmt::format(R"(<rect width="{:.0f}" height="{:.0f}" fill="white"/>)", width, height) << "\n";
+    for (std::size_t c = 0; c < corners.size(); ++c) {
+        const double x0 = left + static_cast<double>(c) * (panel_w + gap), y0 = top + panel_h;
+        auto px = [&](double x) { return x0 + x / x_max * panel_w; };
+        auto py = [&](double y) { return y0 - y / y_max * panel_h; };
+        s << fmt::format(R"(<text x="{:.1f}" y="{:.1f}" text-anchor="middle" font-weight="bold">{}</text>)", x0 + panel_w / 2,
+                         top - 15, xml_text(corners[c]))
+          << "\n";
+        s << fmt::format(R"(<rect x="{:.1f}" y="{:.1f}" width="{:.1f}" height="{:.1f}" fill="none" stroke="black"/>)", x0, top,
+                         panel_w, panel_h)
+          << "\n";
+        for (double y = 0; y <= y_max + 1e-9; y += 0.5)
+            s << fmt::format(R"(<line x1="{:.1f}" y1="{:.1f}" x2="{:.1f}" y2="{:.1f}" stroke="#ddd"/><text x="{:.1f}" y="{:.1f}" text-anchor="end">{:.1f}</text>)",
+                             x0, py(y), x0 + panel_w, py(y), x0 - 5, py(y) + 4, y)
+              << "\n";
+        for (int g : gates) {
+            const double w = optimum_at(optima, g, "rail", corners[c]).gate_w_um;
+            s << fmt::format(R"(<line x1="{:.1f}" y1="{:.1f}" x2="{:.1f}" y2="{:.1f}" stroke="#ddd"/><text x="{:.1f}" y="{:.1f}" text-anchor="middle">{:.2f}</text>)",
+                             px(w), top, px(w), y0, px(w), y0 + 16, w)
+              << "\n";
+        }
+        s << fmt::format(R"(<text x="{:.1f}" y="{:.1f}" text-anchor="middle">gate nfet W, um</text>)", x0 + panel_w / 2, y0 + 34)
+          << "\n";
+        if (c == 0)
+            s << fmt::format(R"svg(<text x="{:.1f}" y="{:.1f}" text-anchor="middle" transform="rotate(-90 {:.1f} {:.1f})">optimal sleep W, um</text>)svg",
+                             x0 - 45, top + panel_h / 2, x0 - 45, top + panel_h / 2)
+              << "\n";
+        for (std::size_t k = 0; k < 2; ++k) {
+            std::string points, marks;
+            for (int g : gates) {
+                const SizingPoint& p = optimum_at(optima, g, series[k].place, corners[c]);
+                // the two places stand side by side where they share a point
+                const double x = px(p.gate_w_um) + (k == 0 ? -3.0 : 3.0), y = py(p.w_um);
+                points += fmt::format("{:.1f},{:.1f} ", x, y);
+                marks += k == 0 ? fmt::format(R"(<circle class="{}" cx="{:.1f}" cy="{:.1f}" r="4" fill="{}"/>)", series[k].place, x, y,
+                                              series[k].colour)
+                                : fmt::format(R"(<rect class="{}" x="{:.1f}" y="{:.1f}" width="7" height="7" fill="{}"/>)",
+                                              series[k].place, x - 3.5, y - 3.5, series[k].colour);
+            }
+            s << fmt::format(R"(<polyline points="{}" fill="none" stroke="{}" stroke-width="2"/>)", trim(points), series[k].colour)
+              << marks << "\n";
+        }
+        const double cx = px(cell_gate_w_um), cy = py(cell_w_um);
+        s << fmt::format(R"(<path class="cell" d="M {:.1f} {:.1f} L {:.1f} {:.1f} L {:.1f} {:.1f} L {:.1f} {:.1f} Z" fill="none" stroke="black" stroke-width="1.5"/>)",
+                         cx, cy - 7, cx + 7, cy, cx, cy + 7, cx - 7, cy)
+          << "\n";
+    }
+    const double ly = top + panel_h + 62;
+    s << fmt::format(R"(<circle cx="{:.1f}" cy="{:.1f}" r="4" fill="{}"/><text x="{:.1f}" y="{:.1f}">rail end</text>)", left, ly,
+                     series[0].colour, left + 10, ly + 4)
+      << "\n";
+    s << fmt::format(R"(<rect x="{:.1f}" y="{:.1f}" width="7" height="7" fill="{}"/><text x="{:.1f}" y="{:.1f}">output end</text>)",
+                     left + 106.5, ly - 3.5, series[1].colour, left + 120, ly + 4)
+      << "\n";
+    s << fmt::format(R"(<path d="M {:.1f} {:.1f} L {:.1f} {:.1f} L {:.1f} {:.1f} L {:.1f} {:.1f} Z" fill="none" stroke="black" stroke-width="1.5"/><text x="{:.1f}" y="{:.1f}">{}, as built</text>)",
+                     left + 230, ly - 7, left + 237, ly, left + 230, ly + 7, left + 223, ly, left + 244, ly + 4, xml_text(cell))
+      << "\n";
+    s << "</svg>\n";
+    return s.str();
+}
+
+std::string lower_of(const std::string& a, double a_value, const std::string& b, double b_value) {
+    if (!std::isfinite(a_value) || !std::isfinite(b_value)) throw Error("lower of " + a + " and " + b + ": a figure that is not a number");
+    const double least = std::min(std::fabs(a_value), std::fabs(b_value));
+    if (std::fabs(a_value - b_value) <= kAlikeShare * least) return "alike";
+    return a_value < b_value ? a : b;
+}
+
+std::string without_jobs(const std::string& command) {
+    std::istringstream words(command);
+    std::vector<std::string> kept;
+    std::string w;
+    while (words >> w) {
+        const std::size_t eq = w.find('=');
+        const std::string option = w.substr(0, eq);
+        const bool jobs = option.size() > 2 && option.rfind("--", 0) == 0 && option.size() >= 6 &&
+                          option.compare(option.size() - 4, 4, "jobs") == 0;
+        if (!jobs) {
+            kept.push_back(w);
+            continue;
+        }
+        if (eq == std::string::npos) words >> w;
+    }
+    std::string out;
+    for (const std::string& k : kept) out += (out.empty() ? "" : " ") + k;
+    return out;
+}
+
+// the pages
+
+namespace {
+
+struct Sheet {
+    std::string cell;
+    Recipe recipe;
+    LefMacro lef;
+    std::string lef_path;
+    std::map<std::string, CharFigures> chars;       // by corner
+    std::map<std::string, StandbyFigures> standby;  // by corner
+    std::string standby_folder;                     // the bench's folder, less the corner
+    std::string bench;
+    std::string counterpart;
+    double area_um2() const { return lef.width_um * lef.height_um; }
+};
+
+struct Kit {
+    std::string cell;
+    LefMacro lef;
+    std::string lef_path;
+    std::pair<double, double> site;
+    std::string site_path;
+    KitTiming timing;  // the Liberty of the first corner, which gives the point
+    std::map<std::string, KitRun> runs;       // by corner
+    std::string netlist;
+    double area_um2() const { return lef.width_um * lef.height_um; }
+};
+
+std::string pdk_path(const std::string& tail) {
+    const char* root = std::getenv("PDK_ROOT");
+    if (!root || !*root) throw Error("PDK_ROOT is not set; the kit's Liberty and LEF lie under it");
+    return std::string(root) + "/sky130A/libs.ref/" + kKitLibrary + "/" + tail;
+}
+
+// a path under the kit as the page shows it, the same on every machine
+std::string pdk_shown(const std::string& path) {
+    const char* root = std::getenv("PDK_ROOT");
+    const std::string prefix = root ? std::string(root) + "/" : "";
+    if (!prefix.empty() && path.rfind(prefix, 0) == 0) return "$PDK_ROOT/" + path.substr(prefix.size());
+    return path;
+}
+
+std::string place_words(const SleepPlan& plan) {
+    return fmt::format("{} end", plan.place == "rail" ? "rail" : "output");
+}
+
+std::string vector_words(const Recipe& r, const std::string& bits) {
+    std::string pins;
+    for (const std::string& p : r.inputs) pins += (pins.empty() ? "" : " ") + p;
+    return pins + " = " + bits;
+}
+
+const TransientResult& kit_result(const Kit& kit, const std::string& corner, const KitArc& arc) {
+    const KitRun& run = kit.runs.at(corner);
+    const auto it = run.results.find(arc.id());
+    if (it == run.results.end()) throw Error("deck " + run.deck + " ran no arc " + arc.id());
+    return it->second;
+}
+
+KitArc kit_arc_of(const CharFigures& c, const ArcFigure& a) {
+    for (const KitArc& k : kit_arcs(c))
+        if (k.name == a.name) return k;
+    throw Error(c.path + ": no awake arc " + a.name);
+}
+
+double mean_awake_energy(const CharFigures& c) {
+    double sum = 0;
+    int n = 0;
+    for (const ArcFigure& a : c.arcs)
+        if (!a.wakeup) {
+            sum += a.energy_pj;
+            ++n;
+        }
+    if (n == 0) throw Error(c.path + ": no awake arc");
+    return sum / n;
+}
+
+const ArcFigure& wakeup_arc(const CharFigures& c) {
+    for (const ArcFigure& a : c.arcs)
+        if (a.wakeup) return a;
+    throw Error(c.path + ": no wake-up arc");
+}
+
+ArcFigure kit_slowest(const Kit& kit, const std::string& corner, const CharFigures& c) {
+    std::vector<ArcFigure> arcs;
+    for (const KitArc& k : kit_arcs(c)) {
+        ArcFigure a;
+        a.name = k.name;
+        a.related = k.related;
+        a.edge = k.edge ? "rise" : "fall";
+        a.delay_ns = kit_result(kit, corner, k).delay_ns;
+        arcs.push_back(a);
+    }
+    return slowest_awake(arcs);
+}
+
+std::string widths_words(const Sheet& a, const Sheet& b) {
+    const std::string kind = a.recipe.sleep.split && b.recipe.sleep.split ? "one sleep nfet a branch" : "sleep nfets";
+    if (std::fabs(a.recipe.sleep.w_um - b.recipe.sleep.w_um) < 1e-9) return fmt::format("{} of W {:.2f} um", kind, a.recipe.sleep.w_um);
+    return fmt::format("{} of W {:.2f} um in {} and {:.2f} um in {}", kind, a.recipe.sleep.w_um, a.cell, b.recipe.sleep.w_um, b.cell);
+}
+
+std::string standby_source(const Sheet& s, const std::vector<std::string>& corners) {
+    std::string folders;
+    for (const std::string& c : corners) folders += (folders.empty() ? "" : " and ") + s.standby.at(c).folder;
+    return fmt::format("`{}`, the command.log of run folders {}", s.standby.at(corners.front()).command, folders);
+}
+
+std::string char_source(const CharFigures& c) {
+    return fmt::format("{}, made by `{}`", c.path, without_jobs(c.made_by));
+}
+
+std::string sheet_text(const Sheet& s, const Sheet& other, const Kit& kit, const std::vector<std::string>& corners,
+                       const std::vector<SizingPoint>& optima, const SizingPoints& sizing, const std::string& command) {
+    const CharFigures& first = s.chars.at(corners.front());
+    const Recipe& r = s.recipe;
+    const std::string out_fn = r.function.at(first.output);
+    std::ostringstream md;
+    md << "<!-- generated by " << command << "; do not edit -->\n\n";
+    md << "# " << s.cell << "\n\n";
+    md << fmt::format("{} gives {} = {}. Its pull-down holds {} of W {:.2f} um at the {} of the stack, driven by SLEEP_B, "
+                      "which the cell makes from {}. You use it in place of {} in a block that idles most of the time. This page "
+                      "gives the cell as built, extracted and characterised.\n\n",
+                      s.cell, first.output, out_fn, r.sleep.split ? "one sleep nfet a branch" : "one sleep nfet", r.sleep.w_um,
+                      place_words(r.sleep), first.sleep, kit.cell);
+
+    // function
+    md << "## Function\n\n";
+    std::string inputs;
+    for (const std::string& p : r.inputs) inputs += (inputs.empty() ? "" : " ") + p;
+    markdown(md, {first.sleep, inputs, first.output},
+             {{"0", "any", out_fn},
+              {"1", first.standby + ", the standby vector", "1"},
+              {"1", "any other", fmt::format("1 where {} is 1, floating where it is 0", out_fn)}});
+    md << fmt::format("\nTo put the cell to sleep, set {} and then raise {}. To wake it, lower {} and then release the inputs. "
+                      "The Verilog model gives x asleep at any other vector. The function and the standby vector are those of "
+                      "cells/{}/recipe.toml.\n\n",
+                      vector_words(r, first.standby), first.sleep, first.sleep, s.cell);
+
+    // pins
+    md << "## Pins\n\n";
+    {
+        std::vector<std::string> head = {"pin", "direction", "use", "layers"};
+        for (const std::string& c : corners) head.push_back("capacitance at " + c + ", rise / fall, fF");
+        std::vector<std::vector<std::string>> rows;
+        for (const LefPin& p : s.lef.pins) {
+            std::string direction = "supply";
+            if (std::find(first.inputs.begin(), first.inputs.end(), p.name) != first.inputs.end() || p.name == first.sleep)
+                direction = "input";
+            else if (p.name == first.output)
+                direction = "output";
+            if (!p.direction.empty() && lower(p.direction) != direction && direction != "supply")
+                throw Error(fmt::format("{}: pin {} is {} in the LEF and {} in {}", s.lef_path, p.name, p.direction, direction, first.path));
+            std::string layers;
+            for (const std::string& l : p.layers) layers += (layers.empty() ? "" : ", ") + l;
+            std::vector<std::string> row = {p.name, direction, lower(p.use), layers};
+            for (const std::string& c : corners) {
+                const auto cap = s.chars.at(c).capacitance_pf.find(p.name);
+                row.push_back(cap == s.chars.at(c).capacitance_pf.end()
+                                  ? ""
+                                  : fmt::format("{} / {}", sig(cap->second.first * 1000), sig(cap->second.second * 1000)));
+            }
+            rows.push_back(row);
+        }
+        markdown(md, head, rows);
+        md << fmt::format("\nThe pins and layers are those of {}. Each capacitance is the charge that the pin's source delivers "
+                          "over its edge, over VDD ({}).\n\n",
+                          s.lef_path, char_source(first));
+    }
+
+    // size
+    md << "## Size\n\n";
+    const double cell_sites = s.lef.width_um / kit.site.first;
+    markdown(md, {"", s.cell, kit.cell},
+             {{"width x height, um", fmt::format("{:.2f} x {:.2f}", s.lef.width_um, s.lef.height_um),
+               fmt::format("{:.2f} x {:.2f}", kit.lef.width_um, kit.lef.height_um)},
+              {"sites", fmt::format("{:g} of {}", std::round(cell_sites), s.lef.site),
+               fmt::format("{:g} of {}", std::round(kit.lef.width_um / kit.site.first), kit.lef.site)},
+              {"area, um2", fmt::format("{:.2f}", s.area_um2()), fmt::format("{:.2f}", kit.area_um2())},
+              {"area against the kit cell", ratio(s.area_um2() / kit.area_um2()), "1"}});
+    md << fmt::format("\n{} spans two rows of the kit's height. The sizes come from {} and {}, the site of the kit cell from {}.\n\n",
+                      s.cell, s.lef_path, pdk_shown(kit.lef_path), pdk_shown(kit.site_path));
+
+    // standby leakage
+    md << "## Standby leakage\n\n";
+    md << fmt::format("The standby bench holds the inputs at {} and sets the cell asleep ({} at VDD) and awake ({} at 0 V) beside {} "
+                      "at every vector, each on its extracted netlist. Each figure is the power that VPWR and VPB deliver.\n\n",
+                      first.standby, first.sleep, first.sleep, kit.cell);
+    {
+        std::vector<std::string> head = {"figure"};
+        for (const std::string& c : corners) head.push_back(c);
+        std::vector<std::vector<std::string>> rows;
+        auto row = [&](const std::string& label, auto value) {
+            std::vector<std::string> line = {label};
+            for (const std::string& c : corners) line.push_back(value(s.standby.at(c)));
+            rows.push_back(line);
+        };
+        row("asleep, pW", [](const StandbyFigures& f) { return sig(f.at("leak_sleep_pw")); });
+        row("awake, pW", [](const StandbyFigures& f) { return sig(f.at("leak_awake_pw")); });
+        row(fmt::format("{} at {}, pW", kit.cell, first.standby), [](const StandbyFigures& f) { return sig(f.at("leak_kit_pw")); });
+        row("kit cell's mean over its vectors, pW", [](const StandbyFigures& f) { return sig(f.at("leak_kit_mean_pw")); });
+        row("kit cell's least, pW (its vector)",
+            [](const StandbyFigures& f) { return fmt::format("{} ({})", sig(f.at("leak_kit_least_pw")), f.kit_least_vector); });
+        row("asleep over awake", [](const StandbyFigures& f) { return ratio(f.at("ratio_awake")); });
+        row("asleep over the kit cell at the same vector", [](const StandbyFigures& f) { return ratio(f.at("ratio_kit_same")); });
+        row("asleep over the kit cell's mean", [](const StandbyFigures& f) { return ratio(f.at("ratio_kit_mean")); });
+        row("asleep over the kit cell's least", [](const StandbyFigures& f) { return ratio(f.at("ratio_kit_least")); });
+        row(fmt::format("the kit's Liberty at {}, pW (context)", first.standby),
+            [](const StandbyFigures& f) { return sig(f.at("lib_kit_same_pw")); });
+        row("the kit's Liberty cell_leakage_power, pW (context)", [](const StandbyFigures& f) { return sig(f.at("lib_kit_cell_leakage_pw")); });
+        markdown(md, head, rows);
+        md << fmt::format("\nFigures from {}. The kit's Liberty comes from another model version than the kit's models, so its "
+                          "two rows are context and no ratio uses them.\n\n",
+                          standby_source(s, corners));
+    }
+
+    // timing and energy
+    md << "## Timing and energy\n\n";
+    md << fmt::format("Each figure is at an input transition of {} ns and a load of {} pF at both corners, the middle entries of the "
+                      "delay tables of {} in {}. A delay runs from the input's 50% to {}'s 50%, a transition from 20% to 80%. The "
+                      "energy is what VPWR and VPB deliver over the edge, the load's share included. {} is simulated on its extracted "
+                      "netlist, {}, with the same decks, thresholds and start states, in the decks of this command. Its Liberty comes "
+                      "from another model version, so its delays are not set beside these.\n",
+                      first.slew_ns, first.load_pf, kit.cell, pdk_shown(kit.timing.path), first.output, kit.cell, kit.netlist);
+    for (const std::string& c : corners) {
+        const CharFigures& f = s.chars.at(c);
+        md << "\n### " << c << "\n\n";
+        std::vector<std::vector<std::string>> rows;
+        for (const ArcFigure& a : f.arcs) {
+            std::vector<std::string> row = {arc_label(a, f.output), a.when, ps(a.delay_ns)};
+            if (a.wakeup) {
+                row.insert(row.end(), {"", "", ps(a.transition_ns), fj(a.energy_pj), ""});
+            } else {
+                const TransientResult& k = kit_result(kit, c, kit_arc_of(f, a));
+                row.insert(row.end(), {ps(k.delay_ns), ratio(a.delay_ns / k.delay_ns), ps(a.transition_ns), fj(a.energy_pj),
+                                       fj(k.energy_pj)});
+            }
+            rows.push_back(row);
+        }
+        markdown(md, {"arc", "other pins", "delay, ps", "kit delay, ps", "against the kit", "transition, ps", "energy, fJ", "kit energy, fJ"},
+                 rows);
+        md << fmt::format("\nFigures from {}. The kit cell's come from deck {} of this command.\n", char_source(f), kit.runs.at(c).deck);
+    }
+    md << "\n";
+
+    // leakage x delay
+    md << "## Leakage x delay\n\n";
+    md << "The product of the leakage asleep and the slowest awake delay at the point above is the figure that the sizing study "
+          "minimises. The kit cell's product takes its leakage at the same vector.\n\n";
+    {
+        std::vector<std::string> head = {"figure"};
+        for (const std::string& c : corners) head.push_back(c);
+        std::vector<std::vector<std::string>> rows(5);
+        rows[0] = {"slowest awake arc, ps"};
+        rows[1] = {"asleep x slowest, pW x ps"};
+        rows[2] = {"kit cell's slowest arc, ps"};
+        rows[3] = {"kit cell at the same vector x its slowest, pW x ps"};
+        rows[4] = {"against the kit cell"};
+        for (const std::string& c : corners) {
+            const CharFigures& f = s.chars.at(c);
+            const ArcFigure& slow = slowest_awake(f.arcs);
+            const ArcFigure kit_slow = kit_slowest(kit, c, f);
+            const double kit_delay = kit_slow.delay_ns;
+            const double product = s.standby.at(c).at("leak_sleep_pw") * slow.delay_ns * 1000;
+            const double kit_product = s.standby.at(c).at("leak_kit_pw") * kit_delay * 1000;
+            rows[0].push_back(fmt::format("{}, {}", arc_label(slow, f.output), ps(slow.delay_ns)));
+            rows[1].push_back(sig(product));
+            rows[2].push_back(fmt::format("{}, {}", arc_label(kit_slow, f.output), ps(kit_delay)));
+            rows[3].push_back(sig(kit_product));
+            rows[4].push_back(ratio(product / kit_product));
+        }
+        markdown(md, head, rows);
+        md << "\nThe leakage comes from the standby bench and the delays from the tables above.\n\n";
+    }
+
+    // rail end against output end
+    md << "## Rail end against output end\n\n";
+    md << fmt::format("{} is the same gate with its sleep nfets at the {} of each branch. Both are built with {} and compared "
+                      "after extraction. The lower column names the cell of the lower figure, or alike within {:g}%.\n\n",
+                      other.cell, place_words(other.recipe.sleep), widths_words(s, other), kAlikeShare * 100);
+    {
+        const Sheet& rail = s.recipe.sleep.place == "rail" ? s : other;
+        const Sheet& output = s.recipe.sleep.place == "rail" ? other : s;
+        std::vector<std::vector<std::string>> rows;
+        auto add = [&](const std::string& label, const std::string& corner, double a, double b, bool delay) {
+            rows.push_back({label, corner, delay ? fmt::format("{:.1f}", a) : sig(a), delay ? fmt::format("{:.1f}", b) : sig(b),
+                            lower_of(rail.cell, a, output.cell, b)});
+        };
+        for (const std::string& c : corners) {
+            const CharFigures& fr = rail.chars.at(c);
+            const CharFigures& fo = output.chars.at(c);
+            add("asleep, pW", c, rail.standby.at(c).at("leak_sleep_pw"), output.standby.at(c).at("leak_sleep_pw"), false);
+            add("awake, pW", c, rail.standby.at(c).at("leak_awake_pw"), output.standby.at(c).at("leak_awake_pw"), false);
+            add("slowest awake delay, ps", c, slowest_awake(fr.arcs).delay_ns * 1000, slowest_awake(fo.arcs).delay_ns * 1000, true);
+            add("wake-up delay, ps", c, wakeup_arc(fr).delay_ns * 1000, wakeup_arc(fo).delay_ns * 1000, true);
+            add("mean energy of the awake arcs, fJ", c, mean_awake_energy(fr) * 1000, mean_awake_energy(fo) * 1000, false);
+            add("asleep x slowest, pW x ps", c, rail.standby.at(c).at("leak_sleep_pw") * slowest_awake(fr.arcs).delay_ns * 1000,
+                output.standby.at(c).at("leak_sleep_pw") * slowest_awake(fo.arcs).delay_ns * 1000, false);
+        }
+        add("area, um2", "", rail.area_um2(), output.area_um2(), false);
+        markdown(md, {"figure", "corner", rail.cell + ", rail end", output.cell + ", output end", "lower"}, rows);
+        md << "\nThe figures come from the runs named above for each cell. The rail-end against output-end comparison gives "
+              "every arc and says what the figures show.\n\n";
+    }
+
+    // sizing
+    md << "## Sleep W against gate size\n\n";
+    const double gate_w = optimum_at(optima, 1, r.sleep.place, corners.front()).gate_w_um;
+    md << fmt::format("![optimal sleep W against gate nfet W]({}.svg)\n\n", s.cell);
+    md << fmt::format("The sizing study places and simulates the cell at each gate size, every core device's W times the size, with "
+                      "{} sleep devices at the rail end and at the output end over a range of W. The optimum is the narrowest W whose "
+                      "leakage x slowest awake delay lies within {:g}% of the least. Each entry gives the optimal W in um and its "
+                      "product in pW x ps. {} is built at the 1x gate size, gate nfet W {:.3f} um, with a sleep W of {:.3f} um, the "
+                      "open diamond of the plot.\n\n",
+                      r.sleep.split ? "split" : "single", kAlikeShare * 100, s.cell, gate_w, r.sleep.w_um);
+    md << sizing_table(optima, corners);
+    md << fmt::format("\nFigures from {}, made by `{}`.\n", sizing.path, sizing.made_by);
+    return md.str();
+}
+
+std::string comparison_text(const Sheet& rail, const Sheet& output, const Kit& kit, const std::vector<std::string>& corners,
+                            const std::vector<SizingPoint>& optima, const SizingPoints& sizing, const std::string& command) {
+    std::ostringstream md;
+    md << "<!-- generated by " << command << "; do not edit -->\n\n";
+    md << "# Rail end against output end\n\n";
+    const CharFigures& first = rail.chars.at(corners.front());
+    md << fmt::format("You read here {}, whose sleep nfets sit at the rail end of each branch of the pull-down, against {}, whose "
+                      "sleep nfets sit at the output end. Both give {} = {} from the same core, with {}, and both are compared on "
+                      "the netlists of `signoff extract`. The delays and energies are at an input transition of {} ns and a load of "
+                      "{} pF, the middle of the delay tables of {}.\n\n",
+                      rail.cell, output.cell, first.output, rail.recipe.function.at(first.output), widths_words(rail, output),
+                      first.slew_ns, first.load_pf, kit.cell);
+    {
+        std::string optimum;
+        for (const std::string& c : corners)
+            optimum += fmt::format("{}{} um at the rail end and {} um at the output end at {}", optimum.empty() ? "" : ", and ",
+                                   fmt::format("{:.3f}", optimum_at(optima, 1, "rail", c).w_um),
+                                   fmt::format("{:.3f}", optimum_at(optima, 1, "output", c).w_um), c);
+        md << "The sizing study puts the optimal sleep W at the 1x gate size at " << optimum << ".\n\n";
+    }
+
+    md << "## Figures\n";
+    for (const std::string& c : corners) {
+        const CharFigures& fr = rail.chars.at(c);
+        const CharFigures& fo = output.chars.at(c);
+        md << "\n### " << c << "\n\n";
+        std::vector<std::vector<std::string>> rows;
+        auto add = [&](const std::string& label, double a, double b, bool delay) {
+            rows.push_back({label, delay ? fmt::format("{:.1f}", a) : sig(a), delay ? fmt::format("{:.1f}", b) : sig(b),
+                            lower_of(rail.cell, a, output.cell, b)});
+        };
+        add("asleep at " + fr.standby + ", pW", rail.standby.at(c).at("leak_sleep_pw"), output.standby.at(c).at("leak_sleep_pw"), false);
+        add("awake at " + fr.standby + ", pW", rail.standby.at(c).at("leak_awake_pw"), output.standby.at(c).at("leak_awake_pw"), false);
+        for (const ArcFigure& a : fr.arcs) add(arc_label(a, fr.output) + ", ps", a.delay_ns * 1000, fo.arc(a.name).delay_ns * 1000, true);
+        for (const ArcFigure& a : fr.arcs)
+            add(arc_label(a, fr.output) + " energy, fJ", a.energy_pj * 1000, fo.arc(a.name).energy_pj * 1000, false);
+        const ArcFigure& sr = slowest_awake(fr.arcs);
+        const ArcFigure& so = slowest_awake(fo.arcs);
+        add("asleep x slowest awake delay, pW x ps", rail.standby.at(c).at("leak_sleep_pw") * sr.delay_ns * 1000,
+            output.standby.at(c).at("leak_sleep_pw") * so.delay_ns * 1000, false);
+        add("area, um2", rail.area_um2(), output.area_um2(), false);
+        markdown(md, {"figure", rail.cell, output.cell, "lower"}, rows);
+        md << fmt::format("\nThe slowest awake arc is {} in {} and {} in {}. The lower column names the cell of the lower figure, or "
+                          "alike within {:g}%.\n",
+                          arc_label(sr, fr.output), rail.cell, arc_label(so, fo.output), output.cell, kAlikeShare * 100);
+    }
+
+    // what the figures show
+    md << "\n## What the figures show\n\n";
+    std::string asleep;
+    bool alike_asleep = true;
+    for (const std::string& c : corners)
+        if (lower_of(rail.cell, rail.standby.at(c).at("leak_sleep_pw"), output.cell, output.standby.at(c).at("leak_sleep_pw")) != "alike")
+            alike_asleep = false;
+    const std::string last = corners.back();
+    if (alike_asleep) {
+        md << fmt::format("Asleep at {} the two cells leak alike at every corner, {} against {} pW at {}. In both, every branch of "
+                          "the pull-down is then a stack of off nfets in series with their gates at 0 V, the branch's sleep nfet among "
+                          "them, so moving the sleep nfet along the stack changes little. ",
+                          first.standby, sig(rail.standby.at(last).at("leak_sleep_pw")),
+                          sig(output.standby.at(last).at("leak_sleep_pw")), last);
+    } else {
+        for (const std::string& c : corners) {
+            const double a = rail.standby.at(c).at("leak_sleep_pw"), b = output.standby.at(c).at("leak_sleep_pw");
+            const std::string l = lower_of(rail.cell, a, output.cell, b);
+            md << fmt::format("Asleep at {} and {}, {}. ", first.standby, c,
+                              l == "alike" ? fmt::format("the two cells leak alike, {} against {} pW", sig(a), sig(b))
+                                           : fmt::format("{} leaks less, {} against {} pW", l, sig(std::min(a, b)), sig(std::max(a, b))));
+        }
+    }
+    md << "Awake the sleep nfets conduct, and the node between a branch's sleep nfet and its gate nfets sits next to VGND in "
+       << rail.cell << " and next to " << first.output << " in " << output.cell << ". ";
+    for (const std::string& c : corners) {
+        const double a = rail.standby.at(c).at("leak_awake_pw"), b = output.standby.at(c).at("leak_awake_pw");
+        const std::string l = lower_of(rail.cell, a, output.cell, b);
+        md << (l == "alike" ? fmt::format("Awake at {} they leak alike, {} against {} pW. ", c, sig(a), sig(b))
+                            : fmt::format("Awake at {}, {} leaks less, {} against {} pW. ", c, l, sig(std::min(a, b)), sig(std::max(a, b))));
+    }
+    {
+        const CharFigures& fr = rail.chars.at(last);
+        const CharFigures& fo = output.chars.at(last);
+        int rail_faster = 0, output_faster = 0, alike = 0, output_dearer = 0, arcs = 0;
+        double least_share = 0, greatest_share = 0;
+        for (const ArcFigure& a : fr.arcs) {
+            if (a.wakeup) continue;
+            const double d = fo.arc(a.name).delay_ns;
+            const std::string l = lower_of(rail.cell, a.delay_ns, output.cell, d);
+            if (l == rail.cell) ++rail_faster;
+            else if (l == output.cell) ++output_faster;
+            else ++alike;
+            if (fo.arc(a.name).energy_pj > a.energy_pj) ++output_dearer;
+            const double share = std::fabs(d - a.delay_ns) / std::min(d, a.delay_ns);
+            least_share = arcs == 0 ? share : std::min(least_share, share);
+            greatest_share = std::max(greatest_share, share);
+            ++arcs;
+        }
+        const bool output_slower = rail_faster == arcs, rail_slower = output_faster == arcs;
+        if (output_slower || rail_slower) {
+            const Sheet& slower = output_slower ? output : rail;
+            md << fmt::format("Every awake arc at {} takes {:.0f}% to {:.0f}% longer in {}{}.", last, least_share * 100,
+                              greatest_share * 100, slower.cell,
+                              output_slower && output_dearer == arcs ? " and draws more energy" : "");
+            if (output_slower)
+                md << fmt::format(" There the conducting sleep nfets join the diffusion below them to {}, so each edge of {} moves "
+                                  "more charge.",
+                                  fr.output, fr.output);
+        } else {
+            md << fmt::format("Of the {} awake arcs at {}, {} is faster on {}, {} on {}, and {} are alike.", arcs, last, rail.cell,
+                              rail_faster, output.cell, output_faster, alike);
+        }
+        const double wr = wakeup_arc(fr).delay_ns * 1000, wo = wakeup_arc(fo).delay_ns * 1000;
+        const std::string wl = lower_of(rail.cell, wr, output.cell, wo);
+        md << fmt::format(" The wake-up {}, {:.1f} ps in {} and {:.1f} ps in {}.",
+                          wl == "alike" ? "is alike" : "is faster in " + wl, wr, rail.cell, wo, output.cell);
+        const double pr = rail.standby.at(last).at("leak_sleep_pw") * slowest_awake(fr.arcs).delay_ns;
+        const double po = output.standby.at(last).at("leak_sleep_pw") * slowest_awake(fo.arcs).delay_ns;
+        const std::string l = lower_of(rail.cell, pr, output.cell, po);
+        md << (l == "alike" ? fmt::format(" Their leakage x delay at {} is alike.\n", last)
+                            : fmt::format(" {} has the lower leakage x delay at {}.\n", l, last));
+    }
+
+    md << "\n## Runs\n\n";
+    std::vector<std::vector<std::string>> rows;
+    for (const Sheet* s : {&rail, &output}) {
+        for (const std::string& c : corners) {
+            const CharFigures& f = s->chars.at(c);
+            rows.push_back({s->cell + " timing and energy, " + c, f.path, "`" + without_jobs(f.made_by) + "`"});
+        }
+        for (const std::string& c : corners) {
+            const StandbyFigures& f = s->standby.at(c);
+            rows.push_back({s->cell + " leakage, " + c, f.folder + "/command.log", "`" + f.command + "`"});
+        }
+        rows.push_back({s->cell + " area", s->lef_path, "`make`"});
+    }
+    for (const std::string& c : corners)
+        rows.push_back({kit.cell + " at the same point, " + c, kit.runs.at(c).deck, "`" + command + "`"});
+    rows.push_back({"optimal sleep W", sizing.path, "`" + sizing.made_by + "`"});
+    markdown(md, {"figures", "file or folder", "made by"}, rows);
+    return md.str();
+}
+
+}  // namespace
+
+void run_datasheet(const DatasheetOptions& o, std::ostream& out) {
+    if (o.cells.empty()) throw Error("no --cell");
+    if (o.corners.empty()) throw Error("no --corner");
+    if (o.jobs < 1) throw Error(fmt::format("--jobs {}: at least one worker", o.jobs));
+    if (o.standby.find("{bench}") == std::string::npos) throw Error("--standby " + o.standby + " holds no {bench}");
+
+    std::vector<Corner> corners;
+    const std::vector<Corner> known = load_corners(o.limits);
+    for (const std::string& name : o.corners) {
+        const auto it = std::find_if(known.begin(), known.end(), [&](const Corner& c) { return c.name == name; });
+        if (it == known.end()) throw Error("corner " + name + " is not in " + o.limits);
+        corners.push_back(*it);
+    }
+
+    // the sizing study's points, read first so that a missing file stops the run at once
+    const SizingPoints sizing = read_sizing_points(o.sizing);
+    out << fmt::format("prstk-char datasheet: {} points of the sizing study from {}\n", sizing.points.size(), o.sizing);
+
+    // the recipes and the kit's Liberty, which gives the point
+    std::vector<Sheet> sheets;
+    for (const std::string& cell : o.cells) {
+        Sheet s;
+        s.cell = cell;
+        s.recipe = read_recipe("cells/" + cell + "/recipe.toml");
+        if (s.recipe.cell != cell) throw Error("cells/" + cell + "/recipe.toml is the recipe of " + s.recipe.cell);
+        if (s.recipe.outputs.size() != 1) throw Error(cell + ": the datasheet takes a cell with one output");
+        sheets.push_back(std::move(s));
+    }
+    Kit kit;
+    kit.cell = o.kit;
+    kit.netlist = o.kit_netlist.empty() ? "build/extracted/" + o.kit + ".spice" : o.kit_netlist;
+    kit.lef_path = pdk_path("lef/" + kKitLibrary + ".lef");
+    kit.lef = read_lef_macro(kit.lef_path, o.kit);
+    kit.site_path = pdk_path("techlef/" + kKitLibrary + "__nom.tlef");
+    kit.site = read_lef_site(kit.site_path, kit.lef.site);
+    const std::string output = sheets.front().recipe.outputs.front();
+    // prstk-char measure takes the grid of the kit's Liberty at tt_025C_1v80 at every corner, and
+    // the Liberty at ss_100C_1v60 has other indices, so the first corner's Liberty gives the point
+    kit.timing = read_kit_timing(pdk_path("lib/" + kKitLibrary + "__" + corners.front().name + ".lib"), o.kit, output);
+    out << fmt::format("prstk-char datasheet: the point: slew {} ns, load {} pF, the middle of the {} x {} delay tables of {} in {}\n",
+                       kit.timing.slew_ns, kit.timing.load_pf, kit.timing.index_1.size(), kit.timing.index_2.size(), o.kit,
+                       kit.timing.path);
+
+    // each cell's figures
+    for (Sheet& s : sheets) {
+        s.lef_path = (fs::path(o.lef_dir) / (s.cell + ".lef")).string();
+        s.lef = read_lef_macro(s.lef_path, s.cell);
+        const std::pair<double, double> site = read_lef_site(o.site_lef, s.lef.site);
+        const double sites = s.lef.width_um / site.first;
+        if (std::fabs(sites - std::round(sites)) > 1e-6 || std::fabs(s.lef.height_um - site.second) > 1e-6)
+            throw Error(fmt::format("{}: {} is {} x {} um, not a whole count of {} sites", s.lef_path, s.cell, s.lef.width_um,
+                                    s.lef.height_um, s.lef.site));
+        s.bench = standby_bench(s.cell);
+        s.standby_folder = std::regex_replace(o.standby, std::regex("\\{bench\\}"), s.bench);
+        std::string bits;
+        for (const std::string& p : s.recipe.inputs) bits += s.recipe.vector.at(p) ? '1' : '0';
+        for (const Corner& c : corners) {
+            const KitTiming& t = kit.timing;
+            const std::string path = (fs::path(o.char_dir) / c.name / (s.cell + ".json")).string();
+            CharFigures f = read_char_figures(path, t.slew_ns, t.load_pf);
+            if (f.cell != s.cell) throw Error(path + " characterises " + f.cell + ", not " + s.cell);
+            if (f.corner != c.name || std::fabs(f.vdd - c.vdd) > 1e-9 || std::fabs(f.temp - c.temp) > 1e-9)
+                throw Error(fmt::format("{} is of {} at {} V and {} C, not of {} in {}", path, f.corner, f.vdd, f.temp, c.name, o.limits));
+            if (f.inputs != s.recipe.inputs || f.output != output || f.standby != bits)
+                throw Error(path + ": its pins or standby vector differ from cells/" + s.cell + "/recipe.toml");
+            const Expression mine(s.recipe.function.at(output), s.recipe.inputs), theirs(f.function, f.inputs);
+            for (const State& st : all_states(f.inputs))
+                if (mine.eval(st) != theirs.eval(st))
+                    throw Error(path + ": its function " + f.function + " differs from the recipe's at " + bits_of(st, f.inputs));
+            if (std::fabs(f.width_um - s.lef.width_um) > 1e-6)
+                throw Error(fmt::format("{}: width {} um, {} gives {} um", path, f.width_um, s.lef_path, s.lef.width_um));
+            const Window w = window_of(kit_grid());
+            if (std::fabs(f.window.edge_ns - w.edge_ns) > 1e-9 || std::fabs(f.window.stop_ns - w.stop_ns) > 1e-9 ||
+                std::fabs(f.window.step_ns - w.step_ns) > 1e-9)
+                throw Error(path + ": its transient window is not that of this prstk-char measure");
+            s.chars[c.name] = f;
+
+            const std::string folder = s.standby_folder + "/" + c.name;
+            StandbyFigures b = read_standby(folder);
+            if (b.cell != s.cell || b.kit != o.kit || b.vector != bits)
+                throw Error(fmt::format("{}/command.log: the bench ran {} against {} at {}, the datasheet needs {} against {} at {}",
+                                        folder, b.cell, b.kit, b.vector, s.cell, o.kit, bits));
+            s.standby[c.name] = b;
+        }
+        out << fmt::format("prstk-char datasheet: {}: {} and {}\n", s.cell, o.char_dir, s.standby_folder);
+    }
+
+    // each cell's counterpart at the other end
+    for (Sheet& s : sheets) {
+        for (const Sheet& t : sheets)
+            if (t.cell != s.cell && t.recipe.sleep.place != s.recipe.sleep.place && t.recipe.inputs == s.recipe.inputs &&
+                t.recipe.function == s.recipe.function)
+                s.counterpart = t.cell;
+        if (s.counterpart.empty())
+            throw Error(s.cell + ": no --cell of the same function with its sleep devices at the other end, to compare with");
+    }
+
+    // the kit cell at the point, at each start state that a cell's arcs take
+    std::vector<KitRun> runs;
+    for (const Corner& c : corners) {
+        KitRun run;
+        run.bench = kit_bench(o.kit, kit.netlist, c, sheets.front().chars.at(c.name));
+        run.slew_ns = sheets.front().chars.at(c.name).slew_ns;
+        run.load_pf = sheets.front().chars.at(c.name).load_pf;
+        run.deck = "kit_" + c.name;
+        std::set<std::string> ids;
+        for (const Sheet& s : sheets)
+            for (const KitArc& a : kit_arcs(s.chars.at(c.name)))
+                if (ids.insert(a.id()).second) run.arcs.push_back(a);
+        runs.push_back(run);
+    }
+    const fs::path run_root = fs::path(o.out) / "runs";
+    simulate_kit(runs, {run_root.string(), o.jobs, o.ngspice}, out);
+    for (KitRun& run : runs) {
+        run.deck = (run_root / run.deck).string();
+        kit.runs[run.bench.corner.name] = run;
+    }
+
+    // the pages
+    const std::string command = without_jobs(o.command);
+    std::map<bool, std::vector<SizingPoint>> optima;
+    for (const Sheet& s : sheets)
+        if (!optima.count(s.recipe.sleep.split)) optima[s.recipe.sleep.split] = sizing_optima(sizing, s.recipe.sleep.split, o.corners);
+    for (const Sheet& s : sheets) {
+        const Sheet& other = *std::find_if(sheets.begin(), sheets.end(), [&](const Sheet& t) { return t.cell == s.counterpart; });
+        const std::vector<SizingPoint>& opt = optima.at(s.recipe.sleep.split);
+        const fs::path md = fs::path(o.out) / (s.cell + ".md");
+        const fs::path svg = fs::path(o.out) / (s.cell + ".svg");
+        write_text(md, sheet_text(s, other, kit, o.corners, opt, sizing, command));
+        const double gate_w = optimum_at(opt, 1, s.recipe.sleep.place, o.corners.front()).gate_w_um;
+        write_text(svg, sizing_svg(opt, o.corners, s.cell, gate_w, s.recipe.sleep.w_um, command));
+        out << "prstk-char datasheet: wrote " << md.string() << " and " << svg.string() << "\n";
+    }
+    const Sheet& rail = *std::find_if(sheets.begin(), sheets.end(), [](const Sheet& s) { return s.recipe.sleep.place == "rail"; });
+    const Sheet& other = *std::find_if(sheets.begin(), sheets.end(), [&](const Sheet& t) { return t.cell == rail.counterpart; });
+    write_text(o.rail_output, comparison_text(rail, other, kit, o.corners, optima.at(rail.recipe.sleep.split), sizing, command));
+    out << "prstk-char datasheet: wrote " << o.rail_output << "\n";
+}
+
+}  // namespace prstk

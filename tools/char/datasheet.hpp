@@ -1,0 +1,225 @@
+// prstk-char datasheet: one page a cell, and the rail-end against output-end comparison
+#pragma once
+#include <iosfwd>
+#include <map>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "char/logic.hpp"
+#include "char/measure.hpp"
+#include "char/spice.hpp"
+
+namespace prstk {
+
+// Two figures within this share of the lower one are alike.
+constexpr double kAlikeShare = 0.01;
+
+// One arc of a cell's characterisation at the datasheet's point.
+struct ArcFigure {
+    std::string name;     // a1_rise, sleep_fall
+    std::string related;  // A1
+    std::string edge;     // the output's edge: rise or fall
+    bool wakeup = false;
+    std::string start;    // every pin's level before the edge, as a when
+    std::string when;     // the other pins' levels after the edge
+    double delay_ns = 0;
+    double transition_ns = 0;
+    double energy_pj = 0;  // from the supplies
+    std::string deck;
+};
+
+// What the datasheet takes from build/char/CORNER/CELL.json.
+struct CharFigures {
+    std::string path;
+    std::string made_by;
+    std::string cell;
+    std::string corner;
+    double vdd = 0;
+    double temp = 0;
+    std::vector<std::string> inputs;
+    std::string sleep;
+    std::string output;
+    std::string function;
+    std::string standby;
+    double width_um = 0;
+    double height_um = 0;
+    Window window;
+    std::map<std::string, std::pair<double, double>> capacitance_pf;  // pin -> rise, fall
+    double slew_ns = 0;  // the point, as the JSON's index holds it
+    double load_pf = 0;
+    std::vector<ArcFigure> arcs;
+    const ArcFigure& arc(const std::string& name) const;
+};
+
+// Reads the JSON of prstk-char measure and its tables at the index entries within 0.1% of
+// `slew_ns` and `load_pf`. A missing file, a missing field, a value of the wrong kind or a
+// point that the index lacks is an Error naming the file and the field.
+CharFigures read_char_figures(const std::string& path, double slew_ns, double load_pf);
+
+// The awake arc of the greatest delay; an equal delay goes to the arc listed first.
+const ArcFigure& slowest_awake(const std::vector<ArcFigure>& arcs);
+
+// The standby bench's figures of one cell at one corner, from signoff's run folder.
+struct StandbyFigures {
+    std::string folder;   // build/signoff/.../spec/BENCH/CORNER
+    std::string command;  // the signoff command that wrote the folder
+    std::string cell;
+    std::string kit;
+    std::string corner;
+    std::string vector;
+    std::string kit_least_vector;
+    std::map<std::string, double> figures;
+    double at(const std::string& name) const;
+};
+
+// The names that every standby log prints.
+const std::vector<std::string>& standby_names();
+
+// The bench's lines in command.log: its own "standby: ..." lines, "name = number" for each
+// figure and "* kit least at VECTOR". Any other line, a name given twice, a value that is not a
+// number and a missing name are Errors naming the source and the line.
+StandbyFigures parse_standby_log(const std::string& text, const std::string& source);
+
+// Reads FOLDER/command.log; the folder's path gives the command.
+StandbyFigures read_standby(const std::string& folder);
+
+// The command that writes a run folder: build/signoff/NAME/spec/... comes from
+// `signoff run signoff/NAME.toml`, build/signoff/NAME.sim.BENCH/spec/... from
+// `signoff sim signoff/NAME.toml BENCH`. Any other path is an Error.
+std::string signoff_command(const std::string& folder);
+
+// The bench of a cell in signoff/prstk.toml: prstk_aoi21_1 -> standby_aoi21_1.
+std::string standby_bench(const std::string& cell);
+
+// The kit cell's delay tables in its Liberty: their middle index and each arc there.
+struct KitTiming {
+    std::string cell;
+    std::string path;
+    std::vector<double> index_1;  // input transition, ns
+    std::vector<double> index_2;  // output load, pF
+    double slew_ns = 0;           // the middle entries
+    double load_pf = 0;
+    std::map<std::string, double> middle_ns;  // a1_rise -> the cell_rise of A1 to the output there
+};
+
+// Reads the cell's cell_rise and cell_fall tables of `output`. A missing file or cell, a table
+// without index_1, index_2 or values, tables whose indices differ by more than 0.1%, an even
+// index count, and thresholds other than 50% and 20% to 80% are Errors.
+KitTiming parse_kit_timing(const std::string& text, const std::string& cell, const std::string& output,
+                           const std::string& source);
+KitTiming read_kit_timing(const std::string& path, const std::string& cell, const std::string& output);
+
+// A cell in a LEF file.
+struct LefPin {
+    std::string name;
+    std::string direction;  // empty where the LEF gives none
+    std::string use;
+    std::vector<std::string> layers;
+};
+struct LefMacro {
+    std::string name;
+    std::string site;
+    double width_um = 0;
+    double height_um = 0;
+    std::vector<LefPin> pins;
+};
+
+// A missing file or macro, and a macro without SIZE or SITE, are Errors.
+LefMacro read_lef_macro(const std::string& path, const std::string& macro);
+
+// The SIZE of a SITE definition, width and height in um.
+std::pair<double, double> read_lef_site(const std::string& path, const std::string& site);
+
+// One awake arc of a prstk cell as the kit cell takes it: the same pin, edge and start, less SLEEP.
+struct KitArc {
+    std::string name;
+    std::string related;
+    int edge = 0;
+    State start;
+    std::string id() const;  // a1_rise 110
+};
+std::vector<KitArc> kit_arcs(const CharFigures& cell);
+
+// The kit cell as prstk-char measure's decks drive it, with the prstk cell's inputs, output and
+// function and no sleep pin.
+Bench kit_bench(const std::string& kit, const std::string& netlist, const Corner& corner, const CharFigures& like);
+
+// One deck of the kit cell's arcs at one point, run with prstk-char measure's transient deck.
+struct KitRun {
+    Bench bench;
+    std::vector<KitArc> arcs;
+    double slew_ns = 0;
+    double load_pf = 0;
+    std::string deck;
+    std::map<std::string, TransientResult> results;  // by KitArc::id()
+};
+void simulate_kit(std::vector<KitRun>& runs, const RunOptions& options, std::ostream& progress);
+
+// One point of the sizing study: a gate size, the sleep device's place, split or single, its W
+// and one corner's figures.
+struct SizingPoint {
+    int gate = 1;
+    double gate_w_um = 0;
+    std::string place;  // rail or output
+    bool split = false;
+    double w_um = 0;
+    std::string corner;
+    double leak_pw = 0;
+    double worst_ps = 0;
+    double product = 0;  // pW x ps
+    int line = 0;
+};
+struct SizingPoints {
+    std::string path;
+    std::string made_by;  // the first line's command
+    std::vector<SizingPoint> points;
+};
+
+// Reads the study's points.csv by its header's names. A missing file, a missing column, a
+// garbled value and a file without rows are Errors naming the file, the line and the column.
+SizingPoints read_sizing_points(const std::string& path);
+
+// The optimum of one group (one gate size, place, split and corner): the narrowest W whose
+// leakage x delay lies within 1% of the least. No points, a W given twice, points of other
+// groups and a product that is not positive are Errors.
+const SizingPoint& sizing_optimum(const std::vector<SizingPoint>& group);
+
+// The optimum of every gate size at both places for `split` at each corner, by gate, then place
+// (rail first), then corner. A corner or place the points lack is an Error.
+std::vector<SizingPoint> sizing_optima(const SizingPoints& points, bool split, const std::vector<std::string>& corners);
+
+// The optima as a Markdown table, and as an SVG plot of optimal sleep W against gate W with the
+// cell's own point marked.
+std::string sizing_table(const std::vector<SizingPoint>& optima, const std::vector<std::string>& corners);
+std::string sizing_svg(const std::vector<SizingPoint>& optima, const std::vector<std::string>& corners,
+                       const std::string& cell, double cell_gate_w_um, double cell_w_um, const std::string& command);
+
+// The cell of the lower figure, or "alike" where the two lie within kAlikeShare of the lower.
+std::string lower_of(const std::string& a, double a_value, const std::string& b, double b_value);
+
+// A command with its worker counts (--jobs N) left out: they change no figure.
+std::string without_jobs(const std::string& command);
+
+struct DatasheetOptions {
+    std::vector<std::string> cells;
+    std::vector<std::string> corners;
+    std::string char_dir = "build/char";
+    std::string lef_dir = "build/lef";
+    std::string site_lef = "lef/prstk_site.lef";
+    std::string standby = "build/signoff/prstk.sim.{bench}/spec/{bench}";  // {bench} is the cell's bench
+    std::string kit = "sky130_fd_sc_hd__a21oi_1";
+    std::string kit_netlist;  // default build/extracted/KIT.spice
+    std::string sizing = "studies/sizing/points.csv";
+    std::string limits = "signoff/prstk.limits.toml";
+    std::string out = "build/datasheets";
+    std::string rail_output = "build/studies/rail_output/README.md";
+    std::string command;
+    int jobs = 1;
+    std::string ngspice = "ngspice";
+};
+
+// Writes OUT/CELL.md and OUT/CELL.svg for each cell, and the comparison to RAIL_OUTPUT.
+void run_datasheet(const DatasheetOptions& options, std::ostream& out);
+
+}  // namespace prstk

@@ -1,0 +1,388 @@
+// Tests of prstk-char datasheet
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+#include <fmt/format.h>
+#include <nlohmann/json.hpp>
+
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <regex>
+#include <sstream>
+#include <string>
+
+#include "char/datasheet.hpp"
+#include "char/spice.hpp"
+#include "common/error.hpp"
+
+using namespace prstk;
+using Catch::Matchers::ContainsSubstring;
+using json = nlohmann::ordered_json;
+
+namespace {
+
+namespace fs = std::filesystem;
+
+const std::string root = PRSTK_ROOT;
+
+std::string case_path(const std::string& file) { return root + "/tests/cases/datasheet/" + file; }
+
+std::string text_of(const std::string& path) {
+    std::ifstream in(path, std::ios::binary);
+    REQUIRE(in);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+std::string runs(const std::string& test) {
+    const std::string folder = std::string(PRSTK_TEST_RUNS) + "/datasheet/" + test;
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    return folder;
+}
+
+void write(const std::string& path, const std::string& text) {
+    fs::create_directories(fs::path(path).parent_path());
+    std::ofstream out(path, std::ios::binary);
+    out << text;
+    REQUIRE(out);
+}
+
+// the case JSON with one change, written to a run folder
+std::string changed_json(const std::string& test, void (*change)(json&)) {
+    json j = json::parse(text_of(case_path("aoi21.json")));
+    change(j);
+    const std::string path = runs(test) + "/aoi21.json";
+    write(path, j.dump(1));
+    return path;
+}
+
+constexpr double kSlew = 0.1224745, kLoad = 0.0060897;
+
+ArcFigure arc(const std::string& name, double delay_ns, bool wakeup = false) {
+    ArcFigure a;
+    a.name = name;
+    a.delay_ns = delay_ns;
+    a.wakeup = wakeup;
+    return a;
+}
+
+SizingPoint point(double w_um, double product, int line) {
+    SizingPoint p;
+    p.gate = 1;
+    p.gate_w_um = 0.65;
+    p.place = "rail";
+    p.split = true;
+    p.w_um = w_um;
+    p.corner = "tt_025C_1v80";
+    p.product = product;
+    p.line = line;
+    return p;
+}
+
+std::string replaced(std::string text, const std::string& from, const std::string& to) {
+    const std::size_t at = text.find(from);
+    REQUIRE(at != std::string::npos);
+    return text.replace(at, from.size(), to);
+}
+
+}  // namespace
+
+TEST_CASE("char reader: the case's figures at the point", "[datasheet]") {
+    const CharFigures c = read_char_figures(case_path("aoi21.json"), kSlew, kLoad);
+    CHECK(c.cell == "prstk_aoi21_1");
+    CHECK(c.corner == "tt_025C_1v80");
+    CHECK(c.standby == "000");
+    CHECK(c.slew_ns == kSlew);
+    CHECK(c.load_pf == kLoad);
+    CHECK(c.arc("a1_rise").delay_ns == 0.2101);
+    CHECK(c.arc("a1_fall").transition_ns == 0.0712);
+    CHECK(c.arc("b1_rise").energy_pj == 0.0123);
+    CHECK(c.arc("sleep_fall").wakeup);
+    CHECK(c.capacitance_pf.at("SLEEP").second == 0.0010);
+    CHECK_THROWS_WITH(c.arc("c1_rise"), ContainsSubstring("no arc c1_rise"));
+}
+
+TEST_CASE("char reader: a missing file, a missing field, a garbled value and a point off the index fail", "[datasheet]") {
+    CHECK_THROWS_WITH(read_char_figures(case_path("no_such.json"), kSlew, kLoad),
+                      ContainsSubstring("no_such.json: no such characterisation file"));
+    const std::string no_made_by = changed_json("no_made_by", [](json& j) { j.erase("made_by"); });
+    CHECK_THROWS_WITH(read_char_figures(no_made_by, kSlew, kLoad), ContainsSubstring("no field \"made_by\""));
+    const std::string no_energy = changed_json("no_energy", [](json& j) { j["arcs"][2].erase("supply_energy_pj"); });
+    CHECK_THROWS_WITH(read_char_figures(no_energy, kSlew, kLoad),
+                      ContainsSubstring("arcs[2]: no field \"supply_energy_pj\""));
+    const std::string garbled = changed_json("garbled", [](json& j) { j["arcs"][0]["delay_ns"][1][1] = "0.21O1"; });
+    CHECK_THROWS_WITH(read_char_figures(garbled, kSlew, kLoad),
+                      ContainsSubstring("\"delay_ns\" holds \"0.21O1\", not a number"));
+    const std::string edge = changed_json("edge", [](json& j) { j["arcs"][1]["edge"] = "down"; });
+    CHECK_THROWS_WITH(read_char_figures(edge, kSlew, kLoad), ContainsSubstring("\"edge\" is \"down\""));
+    CHECK_THROWS_WITH(read_char_figures(case_path("aoi21.json"), 0.2236068, kLoad),
+                      ContainsSubstring("the index of slew_ns holds no entry within 0.1% of 0.2236068"));
+}
+
+TEST_CASE("slowest awake arc: the greater of two unequal delays wins in either order, and the wake-up is left out", "[datasheet]") {
+    const std::vector<ArcFigure> up = {arc("a1_fall", 0.110), arc("b1_rise", 0.229), arc("sleep_fall", 0.352, true)};
+    const std::vector<ArcFigure> down = {arc("sleep_fall", 0.352, true), arc("b1_rise", 0.229), arc("a1_fall", 0.110)};
+    CHECK(slowest_awake(up).name == "b1_rise");
+    CHECK(slowest_awake(down).name == "b1_rise");
+    const std::vector<ArcFigure> equal = {arc("a2_rise", 0.201), arc("a1_rise", 0.201)};
+    CHECK(slowest_awake(equal).name == "a2_rise");
+    CHECK_THROWS_WITH(slowest_awake({arc("sleep_fall", 0.352, true)}), ContainsSubstring("no awake arc"));
+}
+
+TEST_CASE("standby reader: every figure of the bench's log, its cell, corner and vectors", "[datasheet]") {
+    const StandbyFigures f = parse_standby_log(text_of(case_path("standby_tt.txt")), "case");
+    CHECK(f.cell == "prstk_aoi21_1");
+    CHECK(f.kit == "sky130_fd_sc_hd__a21oi_1");
+    CHECK(f.corner == "tt_025C_1v80");
+    CHECK(f.vector == "000");
+    CHECK(f.kit_least_vector == "110");
+    CHECK(f.at("leak_sleep_pw") == 0.188743);
+    CHECK(f.at("ratio_kit_least") == 0.83012);
+    CHECK(f.at("leak_kit_111_pw") == 2.70535);
+    CHECK_THROWS_WITH(f.at("leak_nokit_pw"), ContainsSubstring("no figure leak_nokit_pw"));
+}
+
+TEST_CASE("standby reader: a garbled value, a missing figure, a figure given twice and an unparsed line fail", "[datasheet]") {
+    const std::string good = text_of(case_path("standby_tt.txt"));
+    CHECK_THROWS_WITH(parse_standby_log(replaced(good, "ratio_awake = 0.660017", "ratio_awake = 0.66OO17"), "case"),
+                      ContainsSubstring("case: line 9: garbled figure \"ratio_awake = 0.66OO17\""));
+    CHECK_THROWS_WITH(parse_standby_log(replaced(good, "ratio_kit_mean = 0.124983\n", ""), "case"),
+                      ContainsSubstring("case: no figure ratio_kit_mean"));
+    CHECK_THROWS_WITH(parse_standby_log(good + "leak_sleep_pw = 0.19\n", "case"),
+                      ContainsSubstring("leak_sleep_pw given again (first at line 4)"));
+    CHECK_THROWS_WITH(parse_standby_log(replaced(good, "* kit least at 110", "kit least at 110"), "case"),
+                      ContainsSubstring("line 21: unparsed line \"kit least at 110\""));
+    CHECK_THROWS_WITH(parse_standby_log(replaced(good, "standby: vector A1 A2 B1 = 000\n", ""), "case"),
+                      ContainsSubstring("no line \"standby: vector"));
+}
+
+TEST_CASE("standby reader: a run folder gives its command, and a missing folder or log fails", "[datasheet]") {
+    CHECK(signoff_command("build/signoff/prstk.sim.standby_aoi21_1/spec/standby_aoi21_1/tt_025C_1v80") ==
+          "signoff sim signoff/prstk.toml standby_aoi21_1");
+    CHECK(signoff_command("/x/build/signoff/prstk/spec/standby_aoi21t_1/ss_100C_1v60") == "signoff run signoff/prstk.toml");
+    CHECK_THROWS_WITH(signoff_command("tests/cases/datasheet"), ContainsSubstring("is no run folder of signoff run"));
+    CHECK(standby_bench("prstk_aoi21t_1") == "standby_aoi21t_1");
+    CHECK_THROWS_WITH(standby_bench("nokit_cell"), ContainsSubstring("nokit_cell is no prstk cell"));
+
+    const std::string base = runs("standby") + "/build/signoff/prstk.sim.standby_aoi21_1/spec/standby_aoi21_1";
+    CHECK_THROWS_WITH(read_standby(base + "/tt_025C_1v80"),
+                      ContainsSubstring("tt_025C_1v80/command.log: no such file; `signoff sim signoff/prstk.toml standby_aoi21_1` writes it"));
+    write(base + "/tt_025C_1v80/command.log", text_of(case_path("standby_tt.txt")));
+    const StandbyFigures f = read_standby(base + "/tt_025C_1v80");
+    CHECK(f.command == "signoff sim signoff/prstk.toml standby_aoi21_1");
+    CHECK(f.at("leak_awake_pw") == 0.285967);
+    write(base + "/ss_100C_1v60/command.log", text_of(case_path("standby_tt.txt")));
+    CHECK_THROWS_WITH(read_standby(base + "/ss_100C_1v60"), ContainsSubstring("the bench ran at tt_025C_1v80, the folder is of ss_100C_1v60"));
+}
+
+TEST_CASE("kit Liberty: the middle of the delay tables and each arc there", "[datasheet]") {
+    const KitTiming k = read_kit_timing(case_path("kit.lib"), "case_inv_1", "Y");
+    CHECK(k.slew_ns == 0.122474);
+    CHECK(k.load_pf == 0.00608965);
+    CHECK(k.middle_ns.at("a_rise") == 0.1953203);
+    CHECK(k.middle_ns.at("a_fall") == 0.0984017);
+    CHECK(k.index_1.size() == 3);
+}
+
+TEST_CASE("kit Liberty: a missing file or cell, missing values, an even index, differing indices and other thresholds fail", "[datasheet]") {
+    const std::string good = text_of(case_path("kit.lib"));
+    CHECK_THROWS_WITH(read_kit_timing(case_path("no_such.lib"), "case_inv_1", "Y"), ContainsSubstring("no such Liberty file"));
+    CHECK_THROWS_WITH(parse_kit_timing(good, "nokit_inv_1", "Y", "case"), ContainsSubstring("case: no cell nokit_inv_1"));
+    CHECK_THROWS_WITH(parse_kit_timing(good, "case_inv_1", "X", "case"), ContainsSubstring("no cell_rise or cell_fall table to X"));
+    const std::string no_values =
+        std::regex_replace(good, std::regex(R"(values\("0.0500000000[^;]*;)"), "");
+    CHECK_THROWS_WITH(parse_kit_timing(no_values, "case_inv_1", "Y", "case"), ContainsSubstring("A to Y cell_rise: no values"));
+    const std::string extra = std::regex_replace(good, std::regex(R"(0\.0060896500, 0\.0741677000)"), "0.0060896500, 0.0741677000, 0.1");
+    CHECK_THROWS_WITH(parse_kit_timing(extra, "case_inv_1", "Y", "case"), ContainsSubstring("9 values for a 3 x 4 table"));
+    CHECK_THROWS_WITH(read_kit_timing(case_path("kit_even.lib"), "case_inv_1", "Y"), ContainsSubstring("a 2 x 2 table has no middle entry"));
+    const std::string differ = replaced(good, "index_1(\"0.0100000000, 0.1224740000", "index_1(\"0.0100000000, 0.1300000000");
+    CHECK_THROWS_WITH(parse_kit_timing(differ, "case_inv_1", "Y", "case"), ContainsSubstring("its index differs"));
+    const std::string thresholds = replaced(good, "output_threshold_pct_rise : 50.000000000", "output_threshold_pct_rise : 40.0");
+    CHECK_THROWS_WITH(parse_kit_timing(thresholds, "case_inv_1", "Y", "case"),
+                      ContainsSubstring("output_threshold_pct_rise is 40; prstk-char measure's decks take 50"));
+}
+
+TEST_CASE("LEF: the cell's size, site and pins, and a missing file or macro fails", "[datasheet]") {
+    const LefMacro m = read_lef_macro(root + "/lef/prstk_aoi21_1.lef", "prstk_aoi21_1");
+    CHECK(m.width_um == 3.68);
+    CHECK(m.height_um == 5.44);
+    CHECK(m.site == "prstk_dbl");
+    REQUIRE(m.pins.size() == 9);
+    CHECK(m.pins[3].name == "SLEEP");
+    CHECK(m.pins[4].layers == std::vector<std::string>{"li1", "met1"});
+    CHECK(m.pins[8].use == "SIGNAL");
+    CHECK(read_lef_site(root + "/lef/prstk_site.lef", "prstk_dbl") == std::pair<double, double>{0.46, 5.44});
+    CHECK_THROWS_WITH(read_lef_macro(root + "/lef/prstk_aoi21_1.lef", "nokit_cell"), ContainsSubstring("no MACRO nokit_cell"));
+    CHECK_THROWS_WITH(read_lef_macro(case_path("no_such.lef"), "prstk_aoi21_1"), ContainsSubstring("no such LEF file"));
+    CHECK_THROWS_WITH(read_lef_site(root + "/lef/prstk_site.lef", "unithd"), ContainsSubstring("no SITE unithd"));
+}
+
+TEST_CASE("kit arcs: the awake arcs of a prstk cell with their starts less SLEEP, and no wake-up", "[datasheet]") {
+    const CharFigures c = read_char_figures(case_path("aoi21.json"), kSlew, kLoad);
+    const std::vector<KitArc> arcs = kit_arcs(c);
+    REQUIRE(arcs.size() == 3);
+    CHECK(arcs[0].id() == "a1_rise 110");
+    CHECK(arcs[1].id() == "a1_fall 010");
+    CHECK(arcs[2].id() == "b1_rise 101");
+    CHECK(arcs[2].edge == 1);
+    CHECK(arcs[1].edge == 0);
+    CHECK(arcs[0].start.count("SLEEP") == 0);
+}
+
+TEST_CASE("measure: a cell without a sleep pin drives its inputs alone and has no wake-up arc", "[datasheet][measure]") {
+    CellSpec kit;
+    kit.name = "nokit_aoi21";
+    kit.inputs = {"A1", "A2", "B1"};
+    kit.sleep.clear();
+    kit.output = "Y";
+    kit.function = Expression("!((A1&A2)|B1)", kit.inputs);
+    CHECK(kit.pins() == kit.inputs);
+    CHECK(output_level(kit, {{"A1", 1}, {"A2", 1}, {"B1", 0}}) == 0);
+    CHECK(output_level(kit, {{"A1", 1}, {"A2", 0}, {"B1", 0}}) == 1);
+    const std::vector<ArcPlan> arcs = plan_arcs(kit);
+    CHECK(arcs.size() == 6);
+    for (const ArcPlan& a : arcs) CHECK_FALSE(a.wakeup);
+}
+
+TEST_CASE("sizing reader: the case's points, and a missing file, a missing column and a garbled value fail", "[datasheet]") {
+    const SizingPoints p = read_sizing_points(case_path("points.csv"));
+    CHECK(p.points.size() == 27);
+    CHECK(p.made_by.rfind("hand for the tests", 0) == 0);
+    CHECK(p.points[1].w_um == 0.65);
+    CHECK(p.points[1].product == 30);
+    CHECK(p.points[1].line == 4);
+    CHECK_THROWS_WITH(read_sizing_points(case_path("no_such_points.csv")),
+                      ContainsSubstring("no_such_points.csv: no such points file of the sizing study"));
+    CHECK_THROWS_WITH(read_sizing_points(case_path("points_no_corner.csv")),
+                      ContainsSubstring("points_no_corner.csv: line 2: the header has no column corner"));
+    CHECK_THROWS_WITH(read_sizing_points(case_path("points_garbled.csv")),
+                      ContainsSubstring("points_garbled.csv: line 5: w_um \"1.0O0\" is not a number"));
+}
+
+TEST_CASE("sizing optimum: the least product wins in either order, and a product within 1% goes to the narrower W", "[datasheet]") {
+    const std::vector<SizingPoint> up = {point(0.42, 40, 1), point(0.65, 31, 2), point(1.0, 29, 3)};
+    const std::vector<SizingPoint> down = {point(1.0, 29, 3), point(0.65, 31, 2), point(0.42, 40, 1)};
+    CHECK(sizing_optimum(up).w_um == 1.0);
+    CHECK(sizing_optimum(down).w_um == 1.0);
+
+    // 29.28 lies within 1% of 29, 29.3 one step past it
+    const std::vector<SizingPoint> tie_up = {point(0.65, 29.28, 2), point(1.0, 29, 3)};
+    const std::vector<SizingPoint> tie_down = {point(1.0, 29, 3), point(0.65, 29.28, 2)};
+    CHECK(sizing_optimum(tie_up).w_um == 0.65);
+    CHECK(sizing_optimum(tie_down).w_um == 0.65);
+    const std::vector<SizingPoint> past = {point(0.65, 29.3, 2), point(1.0, 29, 3)};
+    CHECK(sizing_optimum(past).w_um == 1.0);
+
+    CHECK_THROWS_WITH(sizing_optimum({}), ContainsSubstring("no points"));
+    CHECK_THROWS_WITH(sizing_optimum({point(0.65, 30, 2), point(0.65, 31, 5)}), ContainsSubstring("W 0.65 um given twice"));
+    SizingPoint other = point(1.0, 29, 7);
+    other.corner = "ss_100C_1v60";
+    CHECK_THROWS_WITH(sizing_optimum({point(0.65, 30, 2), other}), ContainsSubstring("line 7 is not of the group of line 2"));
+    CHECK_THROWS_WITH(sizing_optimum({point(0.65, 0, 2)}), ContainsSubstring("line 2"));
+}
+
+TEST_CASE("sizing table and plot: the case's optima at both places and corners", "[datasheet]") {
+    const std::vector<std::string> corners = {"tt_025C_1v80", "ss_100C_1v60"};
+    const SizingPoints p = read_sizing_points(case_path("points.csv"));
+    const std::vector<SizingPoint> optima = sizing_optima(p, true, corners);
+    REQUIRE(optima.size() == 8);
+
+    const std::string table = sizing_table(optima, corners);
+    std::cout << table;
+    CHECK_THAT(table, ContainsSubstring("| 1x | 0.650 | 0.650 (30.00) | 1.000 (2820) | 0.420 (25.20) | 0.650 (3430) |"));
+    CHECK_THAT(table, ContainsSubstring("| 2x | 1.300 | 1.000 (52.50) | 1.000 (5160) | 0.650 (57.00) | 1.000 (5005) |"));
+
+    const std::string svg = sizing_svg(optima, corners, "prstk_aoi21_1", 0.65, 0.65, "made by the tests");
+    CHECK(svg.rfind("<svg ", 0) == 0);
+    CHECK_THAT(svg, ContainsSubstring("<desc>generated by made by the tests; do not edit</desc>"));
+    auto count = [&](const std::string& what) {
+        std::size_t n = 0;
+        for (std::size_t at = svg.find(what); at != std::string::npos; at = svg.find(what, at + 1)) ++n;
+        return n;
+    };
+    CHECK(count("<polyline") == 4);
+    CHECK(count("class=\"rail\"") == 4);
+    CHECK(count("class=\"output\"") == 4);
+    CHECK(count("class=\"cell\"") == 2);
+
+    // at 1x and tt the rail end's optimum (0.65 um) lies above the output end's (0.42 um), so its
+    // mark is higher on the page
+    const std::regex rail(R"re(<circle class="rail" cx="[0-9.]+" cy="([0-9.]+)")re");
+    const std::regex output(R"re(<rect class="output" x="[0-9.]+" y="([0-9.]+)")re");
+    std::smatch r, o;
+    REQUIRE(std::regex_search(svg, r, rail));
+    REQUIRE(std::regex_search(svg, o, output));
+    CHECK(std::stod(r.str(1)) < std::stod(o.str(1)) + 3.5);
+
+    CHECK_THROWS_WITH(sizing_optima(p, true, {"ss_n40C_1v60"}), ContainsSubstring("no point of gate 1x, rail end, split, at ss_n40C_1v60"));
+}
+
+TEST_CASE("comparison: the lower figure's cell in either order, and alike within 1%", "[datasheet]") {
+    CHECK(lower_of("prstk_aoi21_1", 228.7, "prstk_aoi21t_1", 279.6) == "prstk_aoi21_1");
+    CHECK(lower_of("prstk_aoi21t_1", 279.6, "prstk_aoi21_1", 228.7) == "prstk_aoi21_1");
+    CHECK(lower_of("prstk_aoi21_1", 0.2860, "prstk_aoi21t_1", 0.2494) == "prstk_aoi21t_1");
+    CHECK(lower_of("prstk_aoi21t_1", 0.2494, "prstk_aoi21_1", 0.2860) == "prstk_aoi21t_1");
+    CHECK(lower_of("prstk_aoi21_1", 100.0, "prstk_aoi21t_1", 100.99) == "alike");
+    CHECK(lower_of("prstk_aoi21_1", 100.0, "prstk_aoi21t_1", 101.01) == "prstk_aoi21_1");
+    CHECK(lower_of("prstk_aoi21_1", 101.01, "prstk_aoi21t_1", 100.0) == "prstk_aoi21t_1");
+}
+
+TEST_CASE("commands: the worker counts are left out", "[datasheet]") {
+    CHECK(without_jobs("prstk-char measure --cell prstk_aoi21_1 --corner tt_025C_1v80 --jobs 3") ==
+          "prstk-char measure --cell prstk_aoi21_1 --corner tt_025C_1v80");
+    CHECK(without_jobs("prstk-char size --jobs=8 --place-jobs 2 --out x") == "prstk-char size --out x");
+    CHECK(without_jobs("prstk-char liberty --cell prstk_aoi21_1") == "prstk-char liberty --cell prstk_aoi21_1");
+}
+
+// The hand check runs the datasheet's kit decks on the kit cell's extracted netlist at tt and sets
+// each delay beside the kit's Liberty at the same point. The Liberty comes from another model
+// version (design review, row L3) and its B1 arc from a side state that it does not state, so the
+// two are not held closer than 30%. At this point the Liberty's rise is twice its fall or more
+// (195 against 98 ps for A1), so a swapped edge or a factor of 2 lies outside the band.
+TEST_CASE("hand check: the kit cell's delays at the point within 30% of its Liberty, tt", "[datasheet][extracted][ngspice]") {
+    const std::string netlist = root + "/build/extracted/sky130_fd_sc_hd__a21oi_1.spice";
+    const char* pdk = std::getenv("PDK_ROOT");
+    REQUIRE(pdk);
+    const KitTiming liberty =
+        read_kit_timing(std::string(pdk) + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib",
+                        "sky130_fd_sc_hd__a21oi_1", "Y");
+    Corner tt;
+    for (const Corner& c : load_corners(root + "/signoff/prstk.limits.toml"))
+        if (c.name == "tt_025C_1v80") tt = c;
+    REQUIRE(tt.name == "tt_025C_1v80");
+
+    CharFigures like;
+    like.inputs = {"A1", "A2", "B1"};
+    like.output = "Y";
+    like.function = "!((A1&A2)|B1)";
+    KitRun run;
+    run.bench = kit_bench("sky130_fd_sc_hd__a21oi_1", netlist, tt, like);
+    run.slew_ns = liberty.slew_ns;
+    run.load_pf = liberty.load_pf;
+    run.deck = "kit_hand_check";
+    auto add = [&](const std::string& name, const std::string& related, int edge, int a1, int a2, int b1) {
+        run.arcs.push_back({name, related, edge, {{"A1", a1}, {"A2", a2}, {"B1", b1}}});
+    };
+    add("a1_rise", "A1", 1, 1, 1, 0);
+    add("a1_fall", "A1", 0, 0, 1, 0);
+    add("a2_rise", "A2", 1, 1, 1, 0);
+    add("a2_fall", "A2", 0, 1, 0, 0);
+    add("b1_rise", "B1", 1, 1, 0, 1);
+    add("b1_fall", "B1", 0, 1, 0, 0);
+    std::vector<KitRun> runs_ = {run};
+    simulate_kit(runs_, {runs("hand_check"), 1, "ngspice"}, std::cout);
+
+    for (const KitArc& a : run.arcs) {
+        const double simulated = runs_[0].results.at(a.id()).delay_ns;
+        const double table = liberty.middle_ns.at(a.name);
+        std::cout << fmt::format("{}: ngspice {:.1f} ps, Liberty {:.1f} ps, ratio {:.3f}\n", a.id(), simulated * 1000, table * 1000,
+                                 simulated / table);
+        INFO(a.id());
+        CHECK(simulated / table > 0.7);
+        CHECK(simulated / table < 1.3);
+    }
+}

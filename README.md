@@ -8,7 +8,8 @@ what it is held to: the specification; how it is built: the architecture.
 
     make         # builds the library: every cell's views under build/
     make test    # ctest (the project's own tests), the build, the characterisation
-                 # (make char), the pin-access run, then `signoff run signoff/prstk.toml`
+                 # (make char), the standby runs and the datasheets (make standby datasheet),
+                 # the pin-access run, then `signoff run signoff/prstk.toml`
 
 `.ci/run` does both after installing what they use (Debian packages and the project venv,
 .venv, with the pinned z3-solver wheel from requirements.txt).
@@ -40,6 +41,9 @@ what it is held to: the specification; how it is built: the architecture.
       | signoff extract   -> build/extracted/CELL.spice, the netlist that is characterised
       | prstk-char measure  -> build/char/CORNER/CELL.json
       | prstk-char liberty  -> build/lib/prstk_CORNER.lib, build/verilog/CELL.v
+      | prstk-char datasheet  the JSON, the standby bench's runs of signoff sim and the sizing
+      |                   study's points -> build/datasheets/CELL.md and CELL.svg,
+      |                   build/studies/rail_output/README.md
       v
     signoff run signoff/prstk.toml
 
@@ -99,13 +103,27 @@ The Verilog model gives x asleep unless the inputs hold the standby vector. The 
 of prstk_aoi21_1 states the same protocol as `legal`, for the reason given in the design review
 table, row L1.
 
+`make standby` runs the standby bench of every cell with `signoff sim signoff/prstk.toml
+standby_aoi21_1` (and standby_aoi21t_1), and `make datasheet` then runs `prstk-char datasheet`.
+It writes one page a cell, build/datasheets/CELL.md with its plot CELL.svg, and the comparison
+of the rail-end and output-end cells, build/studies/rail_output/README.md. The program formats
+figures that other runs made: the JSON of `prstk-char measure`, the bench's command.log in each
+of signoff's run folders, and the sizing study's points in studies/sizing/points.csv. The one
+simulation it runs is sky130_fd_sc_hd__a21oi_1 on its extracted netlist at one point, with the
+decks of `prstk-char measure`, so that each arc has the kit cell's figure beside it. The target
+fails with a plain message when a bench's run folder is missing or older than the cell's GDS,
+and the program fails naming any file that it lacks, the points file among them. Every figure
+on a page names the file or run folder and the command that made it. The guide to reading a
+page is the README in doc/datasheets.
+
 `make pinaccess` routes every cell with OpenROAD in R0 and in MX, among sky130_fd_sc_hd cells
 on hybrid rows, one run folder each under build/block/pinaccess/. A run fails on a pin that
 the router cannot reach and on any violation left. The guide to the run, what fails it and
 its tests is the README in block/pinaccess.
 
 Committed copies of build outputs: cells/CELL/CELL.cdl, layout/CELL.mag, lef/CELL.lef,
-lib/prstk_CORNER.lib and verilog/CELL.v;
+lib/prstk_CORNER.lib, verilog/CELL.v, doc/datasheets/CELL.md and CELL.svg, and
+studies/rail_output/README.md;
 signoff's rebuilt check holds them equal to build/. lef/prstk_site.lef (SITE prstk_dbl,
 0.46 x 5.44 um) and tech/sky130.toml (the generator's rule numbers, each with its rule name in
 the kit's design rule manual) are written directly, not generated.

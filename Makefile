@@ -101,7 +101,8 @@ standby: all
 	  echo "standby: signoff sim exited with status $$?; signoff run judges the rows"$(newline))
 
 $(DATASHEETS) &: $(CHAR_JSON) $(foreach c,$(CELLS),build/lef/$(c).lef cells/$(c)/recipe.toml) lef/prstk_site.lef \
-  $(KIT_NETLIST) signoff/prstk.limits.toml $(wildcard $(STANDBY_LOGS) $(SIZING_POINTS)) $(CHAR)
+  $(KIT_NETLIST) signoff/prstk.limits.toml $(wildcard $(STANDBY_LOGS) $(SIZING_POINTS)) $(CHAR) \
+  $(foreach c,$(CELLS),studies/vectors/$(c).csv)
 	$(CHAR) datasheet $(addprefix --cell ,$(CELLS)) $(addprefix --corner ,$(CORNERS)) --sizing $(SIZING_POINTS) --jobs $(JOBS)
 
 # a bench run older than the cell's GDS is of another layout

@@ -189,6 +189,27 @@ const SizingPoint& sizing_optimum(const std::vector<SizingPoint>& group);
 // (rail first), then corner. A corner or place the points lack is an Error.
 std::vector<SizingPoint> sizing_optima(const SizingPoints& points, bool split, const std::vector<std::string>& corners);
 
+// The vector sweep's schematic figures of one vector: the footer cell's own standby vector, or a
+// vector that rests the output at 0 and so belongs to a header-side cell of the next release.
+struct SweepVector {
+    std::string bits;
+    std::string variant;  // the sweep's variant, e.g. Y=1
+    bool header = false;  // the sweep may not take it: it rests the output at 0
+    std::map<std::string, double> asleep_pw;  // by corner
+    std::map<std::string, double> awake_pw;
+};
+struct SweepVectors {
+    std::string path;
+    std::string made_by;
+    std::vector<SweepVector> vectors;  // in the file's order
+};
+
+// Reads the schematic pass of prstk-char sweep's CELL.csv: every vector of `cell` with its asleep
+// and awake figure at each of `corners`. A missing file, a missing column or corner, a garbled
+// value, a vector given twice in one state, a vector without both states and a file without a
+// schematic row of the cell are Errors naming the file and the line.
+SweepVectors read_sweep_vectors(const std::string& path, const std::string& cell, const std::vector<std::string>& corners);
+
 // The optima as a Markdown table, and as an SVG plot of optimal sleep W against gate W with the
 // cell's own point marked.
 std::string sizing_table(const std::vector<SizingPoint>& optima, const std::vector<std::string>& corners);
@@ -211,6 +232,7 @@ struct DatasheetOptions {
     std::string kit = "sky130_fd_sc_hd__a21oi_1";
     std::string kit_netlist;  // default build/extracted/KIT.spice
     std::string sizing = "studies/sizing/points.csv";
+    std::string vectors = "studies/vectors";  // the sweep's CELL.csv files
     std::string limits = "signoff/prstk.limits.toml";
     std::string out = "build/datasheets";
     std::string rail_output = "build/studies/rail_output/README.md";

@@ -76,6 +76,7 @@ int main(int argc, char** argv) {
     d->add_option("--kit", datasheet.kit, "the kit cell set beside");
     d->add_option("--kit-netlist", datasheet.kit_netlist, "the kit cell's extracted netlist (default build/extracted/KIT.spice)");
     d->add_option("--sizing", datasheet.sizing, "the sizing study's points file");
+    d->add_option("--vectors", datasheet.vectors, "folder of the vector sweep's CELL.csv files");
     d->add_option("--limits", datasheet.limits, "the limits file whose [[corner]] tables name the corners");
     d->add_option("--out", datasheet.out, "folder for CELL.md, CELL.svg and the kit cell's run folders");
     d->add_option("--rail-output", datasheet.rail_output, "the rail-end against output-end comparison to write");

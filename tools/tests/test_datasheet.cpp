@@ -263,6 +263,35 @@ TEST_CASE("sizing reader: the case's points, and a missing file, a missing colum
                       ContainsSubstring("points_garbled.csv: line 5: w_um \"1.0O0\" is not a number"));
 }
 
+TEST_CASE("vector reader: the cell's schematic vectors, and a missing file, column or state, a garbled value and a repeat fail",
+          "[datasheet]") {
+    const std::vector<std::string> corners = {"tt_025C_1v80", "ss_100C_1v60"};
+    std::cout << "vector reader: tests/cases/datasheet/vectors.csv\n";
+    const SweepVectors f = read_sweep_vectors(case_path("vectors.csv"), "prstk_aoi21_1", corners);
+    REQUIRE(f.vectors.size() == 2);
+    CHECK(f.made_by.rfind("hand for the tests", 0) == 0);
+    CHECK(f.vectors[0].bits == "000");
+    CHECK_FALSE(f.vectors[0].header);
+    CHECK(f.vectors[0].asleep_pw.at("ss_100C_1v60") == 1.2);
+    CHECK(f.vectors[1].bits == "001");
+    CHECK(f.vectors[1].header);
+    CHECK(f.vectors[1].variant == "Y=0");
+    CHECK(f.vectors[1].awake_pw.at("tt_025C_1v80") == 0.25);
+
+    CHECK_THROWS_WITH(read_sweep_vectors(case_path("no_such_vectors.csv"), "prstk_aoi21_1", corners),
+                      ContainsSubstring("no_such_vectors.csv: no such figures file of the vector sweep"));
+    CHECK_THROWS_WITH(read_sweep_vectors(case_path("vectors_no_corner.csv"), "prstk_aoi21_1", corners),
+                      ContainsSubstring("vectors_no_corner.csv: line 2: the header has no column ss_100C_1v60_pw"));
+    CHECK_THROWS_WITH(read_sweep_vectors(case_path("vectors_garbled.csv"), "prstk_aoi21_1", corners),
+                      ContainsSubstring("vectors_garbled.csv: line 6: ss_100C_1v60_pw \"O.7\" is not a positive number"));
+    CHECK_THROWS_WITH(read_sweep_vectors(case_path("vectors_no_awake.csv"), "prstk_aoi21_1", corners),
+                      ContainsSubstring("vector 001 of prstk_aoi21_1 lacks its awake row"));
+    CHECK_THROWS_WITH(read_sweep_vectors(case_path("vectors_twice.csv"), "prstk_aoi21_1", corners),
+                      ContainsSubstring("vectors_twice.csv: line 5: vector 000 awake is given on line 4 too"));
+    CHECK_THROWS_WITH(read_sweep_vectors(case_path("vectors.csv"), "prstk_other_2", corners),
+                      ContainsSubstring("vectors.csv: no schematic row of prstk_other_2"));
+}
+
 TEST_CASE("sizing optimum: the least product wins in either order, and a product within 1% goes to the narrower W", "[datasheet]") {
     const std::vector<SizingPoint> up = {point(0.42, 40, 1), point(0.65, 31, 2), point(1.0, 29, 3)};
     const std::vector<SizingPoint> down = {point(1.0, 29, 3), point(0.65, 31, 2), point(0.42, 40, 1)};

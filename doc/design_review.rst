@@ -95,7 +95,7 @@ prstk-ivc and any routed block. The checks ``drc``, ``abutment``, ``lvs``, ``pex
        sign-off's ``lvs`` check holds the layout to it. The standby bench of the sign-off's
        ``spec`` check measures the cell asleep at 000 on its extracted netlist. ratio_awake
        is met at both corners (0.660 at tt, 0.769 at ss). ratio_kit_mean misses at ss:
-       ``prstk:spec:ratio_kit_mean``.
+       ``prstk:spec:aoi21_1_ratio_kit_mean``.
    * - O2
      - The routed block needed cells that CI built only after the block.
      - The block used prstk_slpbuf_4 and prstk_lod4_1 in stage 1, before they had a LEF or
@@ -187,7 +187,7 @@ prstk-ivc and any routed block. The checks ``drc``, ``abutment``, ``lvs``, ``pex
      - The standby bench names sky130_fd_sc_hd__a21oi_1 beside the cell, so signoff extracts
        both in one run and simulates both in one deck a corner. The kit's Liberty figure at
        000 and its cell_leakage_power are printed as context. ratio_kit_same is met (0.828
-       at tt, 0.941 at ss). ratio_kit_mean misses at ss (1.083): ``prstk:spec:ratio_kit_mean``.
+       at tt, 0.941 at ss). ratio_kit_mean misses at ss (1.083): ``prstk:spec:aoi21_1_ratio_kit_mean``.
        The stretch row ratio_kit_least misses at ss (1.889).
    * - L4
      - A cell's standby vector may be unreachable in the block, so outputs float into hd
@@ -276,7 +276,7 @@ prstk-ivc and any routed block. The checks ``drc``, ``abutment``, ``lvs``, ``pex
        ``tech/sky130.toml``) and its test ``junction objective: the reverse-biased net gets
        the shared region, in both orders``. The junction study (studies/junction) on the built
        cell: 6.972 pW at ss against the kit's 7.406 pW at 000 and 6.439 pW mean. Still missed:
-       ``prstk:spec:ratio_kit_mean``.
+       ``prstk:spec:aoi21_1_ratio_kit_mean``.
    * - J2
      - The first repair's figures could not be drawn, and the single-footer cell that can be
        drawn still misses the kit's average at ss.
@@ -289,7 +289,7 @@ prstk-ivc and any routed block. The checks ``drc``, ``abutment``, ``lvs``, ``pex
      - prstk_aoi21_1 has the split footer, W 0.65 um a branch (W 0.42 um footers cannot share
        diffusion with the W 0.65 um AOI21 nfets at the generator's gate pitch). Its figure:
        the junction study, 6.972 pW at ss (1.08 of the kit's mean), with its three attempts in
-       ``prstk:spec:ratio_kit_mean``. prstk-stack generates it; its test
+       ``prstk:spec:aoi21_1_ratio_kit_mean``. prstk-stack generates it; its test
        ``stack: the AOI21 core gives each of its four schematics`` holds each variant to a
        schematic written by hand.
    * - J3
@@ -340,8 +340,9 @@ prstk-ivc and any routed block. The checks ``drc``, ``abutment``, ``lvs``, ``pex
      - Chain-holdable vectors come first. prstk-ivc runs on the Yosys netlist before the
        flow. Gates go only where no valid vector exists, and their cost is counted.
        (Section 3.)
-     - The chain-holdable vector: prstk-char sweep has no chain rule yet, and it comes with
-       the first chained cell. The chaining check and its forcing gates: ``prstk-plan:review:R2-1``. prstk-ivc:
+     - The chain-holdable vector: prstk-char sweep keeps a chained cell's vector to those a
+       chain of itself holds (tests ``chain: ...`` in tools/tests/test_sweep.cpp); no chained
+       cell is built yet. The chaining check and its forcing gates: ``prstk-plan:review:R2-1``. prstk-ivc:
        ``prstk-plan:prstk-ivc``. The cell: ``prstk-plan:cell:prstk_pri2_1``.
    * - J7
      - L2's reason for a sleep-leakage row at ss only no longer holds after extraction.
@@ -464,8 +465,8 @@ Reasoning, not simulated:
   holds in every cell, with all requests at 0.
 
 Not simulated: the vectors other than REQ=1 BLKI=0, the pfet headers that the technique
-would put on RN and OB (they can only cut more nodes), extracted cells, and ss. The sweep is
-not built, so prstk_pri2_1's vector is not known yet. The case holds for the vector it
+would put on RN and OB (they can only cut more nodes), extracted cells, and ss. prstk_pri2_1
+is not built, so the sweep has not chosen its vector yet. The case holds for the vector it
 assumes.
 
 Rule
@@ -506,7 +507,7 @@ Status
 ------
 
 Not built yet. The case holds at REQ=1 BLKI=0 (the deck above: schematic, tt, 25 C).
-prstk_pri2_1, the sweep, prstk-ivc and block/central are not built. The pending row is
+prstk_pri2_1, prstk-ivc and block/central are not built. The pending row is
 ``prstk-plan:review:R2-1``.
 
 

@@ -34,7 +34,7 @@ The majority gate by hand: its nfets form one strip of six gates, the footer, B,
 
 ## Before: the first generator
 
-The design review's trial runs (its last table) placed four cells written in the same form with the generator of commit 28655b5, one core each, on a shared machine. Those CDL files were not kept, so the cells match the cases above in device count only.
+The design review's trial runs (its last table) placed four cells written in the same form with the generator of commit 28655b5, one core each, on a shared machine. Those CDL files were not kept. The NAND2 and the majority gate have the device counts of the cases above; the priority cell had 17 devices against the case's 19, and the half adder 19, 22 or 24 against the case's 21.
 
 | cell | devices | first placement offered | result |
 |---|---|---|---|

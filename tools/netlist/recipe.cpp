@@ -6,12 +6,15 @@
 #include <algorithm>
 #include <fstream>
 #include <functional>
+#include <optional>
 #include <set>
 #include <sstream>
 
 #include "common/error.hpp"
 
 namespace prstk {
+
+const std::vector<std::string> kDriverForms = {"always_on", "inverter", "two_switching"};
 
 namespace {
 
@@ -69,7 +72,7 @@ Recipe parse_recipe(const std::string& text, const std::string& source) {
         r.stages = name_list(*st, "outputs", source);
     }
     if (const toml::table* sl = tbl["sleep"].as_table()) {
-        only_keys(*sl, "sleep", {"place", "split", "w", "driver_w"});
+        only_keys(*sl, "sleep", {"place", "split", "w", "driver", "driver_w", "driver_pfet_w"});
         if (auto place = (*sl)["place"].value<std::string>()) {
             if (*place != "rail" && *place != "output")
                 throw Error("recipe " + source + ": sleep.place is \"" + *place + "\", not rail or output");
@@ -77,12 +80,22 @@ Recipe parse_recipe(const std::string& text, const std::string& source) {
         }
         if ((*sl)["split"] && !(*sl)["split"].is_boolean()) throw Error("recipe " + source + ": sleep.split is not true or false");
         if (auto split = (*sl)["split"].value<bool>()) r.sleep.split = *split;
-        for (auto [key, field] : {std::pair<const char*, double*>{"w", &r.sleep.w_um}, {"driver_w", &r.sleep.driver_w_um}}) {
-            if (!(*sl)[key]) continue;
+        if ((*sl)["driver"]) {
+            auto driver = (*sl)["driver"].value<std::string>();
+            if (!driver || std::find(kDriverForms.begin(), kDriverForms.end(), *driver) == kDriverForms.end())
+                throw Error("recipe " + source + ": sleep.driver is " + (driver ? "\"" + *driver + "\"" : "not a name") +
+                            ", not always_on, inverter or two_switching");
+            r.sleep.driver = *driver;
+        }
+        auto width = [&](const char* key) -> std::optional<double> {
+            if (!(*sl)[key]) return std::nullopt;
             auto w = (*sl)[key].value<double>();
             if (!w || *w < kMinW_um - 1e-9) throw Error("recipe " + source + ": sleep." + key + " is not a W of at least 0.42 um");
-            *field = *w;
-        }
+            return w;
+        };
+        if (auto w = width("w")) r.sleep.w_um = *w;
+        if (auto w = width("driver_w")) r.sleep.driver_w_um = *w;
+        r.sleep.driver_pfet_w_um = width("driver_pfet_w");
     }
     if (const toml::table* ch = tbl["chain"].as_table())
         for (auto&& [k, v] : *ch) {

@@ -1,6 +1,7 @@
 // prstk: a cell's recipe (cells/CELL/recipe.toml) and its resting node values.
 #pragma once
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -13,8 +14,15 @@ struct SleepPlan {
     std::string place = "rail";  // "rail": at the rail end of the stack; "output": at the output end
     bool split = false;          // one sleep device a parallel branch of the stack
     double w_um = 0.65;          // W of each sleep device
-    double driver_w_um = 0.42;   // W of the three devices of the SLEEP_B driver
+    std::string driver = "always_on";  // the SLEEP_B driver's form: always_on, inverter or two_switching
+    double driver_w_um = 0.42;         // W of the driver's nfet, and of its pfets without driver_pfet_w
+    std::optional<double> driver_pfet_w_um;  // W of the driver's pfets, where the recipe gives it
+
+    double driver_pfet_w() const { return driver_pfet_w_um.value_or(driver_w_um); }
 };
+
+// The forms of the SLEEP_B driver that [sleep] driver names.
+extern const std::vector<std::string> kDriverForms;
 
 struct Recipe {
     std::string cell;
@@ -29,9 +37,9 @@ struct Recipe {
 };
 
 // Reads a recipe. A missing file, a missing or garbled vector, an input named twice, an unknown
-// key, a sleep place other than rail or output, a W under 0.42 um or a chain naming a pin the
-// recipe lacks is an Error. [function], [stages], [sleep] and [chain] are optional; [standby]
-// vector is not.
+// key, a sleep place other than rail or output, a driver form not in kDriverForms, a W under
+// 0.42 um or a chain naming a pin the recipe lacks is an Error. [function], [stages], [sleep] and
+// [chain] are optional; [standby] vector is not.
 Recipe read_recipe(const std::string& path);
 Recipe parse_recipe(const std::string& text, const std::string& source);
 

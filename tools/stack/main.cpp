@@ -4,7 +4,6 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
-#include <sstream>
 
 #include "common/error.hpp"
 #include "netlist/cdl.hpp"
@@ -25,29 +24,18 @@ int main(int argc, char** argv) {
     try {
         prstk::Recipe recipe = prstk::read_recipe(recipe_path);
         if (recipe.cell != cellname) throw prstk::Error("recipe " + recipe_path + " is for " + recipe.cell + ", not " + cellname);
-        std::string from = "from the recipe";
         if (unsplit) recipe.sleep.split = false;
-        if (app.count("--vector")) {
-            recipe = prstk::with_vector(recipe, bits);
-            from = "given on the command line";
-        }
+        const bool vector_given = app.count("--vector") > 0;
+        if (vector_given) recipe = prstk::with_vector(recipe, bits);
         prstk::Subckt core = prstk::read_cdl(core_path, cellname);
         prstk::Stacked stacked = prstk::insert_sleep(core, recipe);
 
-        std::string inputs;
-        for (const std::string& in : recipe.inputs) inputs += in + " ";
-        std::vector<std::string> head = {
-            "* " + cellname + ": made by prstk-stack from " + core_path + " and " + recipe_path + "; do not edit.",
-            "* Standby vector " + inputs + "= " + prstk::vector_bits(recipe) + ", " + from + "."};
-        if (unsplit) head.push_back("* One sleep device a stage (--unsplit), whatever the recipe's split says.");
-        for (const std::string& line : stacked.summary) head.push_back("* " + line + ".");
-        std::ostringstream text;
-        prstk::write_cdl(text, stacked.cell, head);
+        const std::string text = prstk::stacked_cdl(stacked, recipe, core_path, recipe_path, vector_given, unsplit);
 
         std::filesystem::path p(out_path);
         if (p.has_parent_path()) std::filesystem::create_directories(p.parent_path());
         std::ofstream f(out_path);
-        f << text.str();
+        f << text;
         if (!f) throw prstk::Error("cannot write " + out_path);
         for (const std::string& line : stacked.summary) std::cerr << "prstk-stack: " << cellname << ": " << line << "\n";
         return 0;

@@ -8,6 +8,7 @@
 #include <map>
 #include <numeric>
 #include <set>
+#include <sstream>
 
 #include "common/error.hpp"
 
@@ -352,16 +353,39 @@ Stacked insert_sleep(const Subckt& core, const Recipe& recipe) {
     }
     added_nets.push_back("SLEEP");
     if (any_nfet) {
-        auto device = [&](const char* name, const char* model, const char* d, const char* g, const char* s, const char* b) {
-            cell.devices.push_back({name, model, d, g, s, b, recipe.sleep.driver_w_um, kL_um});
+        const SleepPlan& plan = recipe.sleep;
+        auto device = [&](const char* name, const char* d, const char* g, const char* s) {
+            const bool nfet = name[0] == 'N';
+            cell.devices.push_back({name, nfet ? "nfet_01v8" : "pfet_01v8_hvt", d, g, s, nfet ? "VNB" : "VPB",
+                                    nfet ? plan.driver_w_um : plan.driver_pfet_w(), kL_um});
             added_devices.push_back(name);
         };
-        device("PSW", "pfet_01v8_hvt", "sb_mid", "SLEEP", "VPWR", "VPB");
-        device("PON", "pfet_01v8_hvt", "SLEEP_B", "VGND", "sb_mid", "VPB");
-        device("NDRV", "nfet_01v8", "SLEEP_B", "SLEEP", "VGND", "VNB");
+        std::string names;
+        if (plan.driver == "inverter") {
+            device("PSW", "SLEEP_B", "SLEEP", "VPWR");
+            names = "MPSW MNDRV";
+        } else if (plan.driver == "always_on") {
+            device("PSW", "sb_mid", "SLEEP", "VPWR");
+            device("PON", "SLEEP_B", "VGND", "sb_mid");
+            names = "MPSW MPON MNDRV";
+        } else if (plan.driver == "two_switching") {
+            device("PSW", "sb_mid", "SLEEP", "VPWR");
+            device("PSW2", "SLEEP_B", "SLEEP", "sb_mid");
+            names = "MPSW MPSW2 MNDRV";
+        } else {
+            throw Error("sleep.driver \"" + plan.driver + "\" is no form of the SLEEP_B driver that prstk-stack draws");
+        }
+        device("NDRV", "SLEEP_B", "SLEEP", "VGND");
         added_nets.push_back("SLEEP_B");
-        added_nets.push_back("sb_mid");
-        out.summary.push_back("SLEEP_B driver MPSW MPON MNDRV, W " + format_w(recipe.sleep.driver_w_um) + " um");
+        if (plan.driver != "inverter") added_nets.push_back("sb_mid");
+        const std::string widths =
+            plan.driver_pfet_w() == plan.driver_w_um
+                ? "W " + format_w(plan.driver_w_um) + " um"
+                : "pfet W " + format_w(plan.driver_pfet_w()) + " um, nfet W " + format_w(plan.driver_w_um) + " um";
+        out.summary.push_back("SLEEP_B driver " + names + ", " + widths);
+    } else if (recipe.sleep.driver_pfet_w_um) {
+        throw Error("sleep.driver_pfet_w is given, but no stage of " + core.name + " gets an nfet sleep device at the vector " +
+                    vector_bits(recipe) + ", so the cell has no SLEEP_B driver");
     }
 
     // the added names against the core's
@@ -391,6 +415,22 @@ Stacked insert_sleep(const Subckt& core, const Recipe& recipe) {
     for (const std::string& p : core.ports)
         if (has(recipe.outputs, p)) cell.ports.push_back(p);
     return out;
+}
+
+std::string stacked_cdl(const Stacked& stacked, const Recipe& recipe, const std::string& core_path,
+                        const std::string& recipe_path, bool vector_given, bool unsplit) {
+    const std::string& cell = stacked.cell.name;
+    std::string inputs;
+    for (const std::string& in : recipe.inputs) inputs += in + " ";
+    std::vector<std::string> head = {
+        "* " + cell + ": made by prstk-stack from " + core_path + " and " + recipe_path + "; do not edit.",
+        "* Standby vector " + inputs + "= " + vector_bits(recipe) + ", " +
+            (vector_given ? "given on the command line" : "from the recipe") + "."};
+    if (unsplit) head.push_back("* One sleep device a stage (--unsplit), whatever the recipe's split says.");
+    for (const std::string& line : stacked.summary) head.push_back("* " + line + ".");
+    std::ostringstream text;
+    write_cdl(text, stacked.cell, head);
+    return text.str();
 }
 
 }  // namespace prstk

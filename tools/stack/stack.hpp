@@ -35,7 +35,15 @@ struct Stacked {
     std::vector<std::string> summary;  // one line a stage: its resting value and its sleep devices
 };
 
-// The core with its sleep devices and, where an nfet sleep device exists, the SLEEP_B driver.
+// The core with its sleep devices and, where an nfet sleep device exists, the SLEEP_B driver in
+// the recipe's [sleep] driver form. A recipe that sets driver_pfet_w for a cell without an nfet
+// sleep device is an Error.
 Stacked insert_sleep(const Subckt& core, const Recipe& recipe);
+
+// The CDL that prstk-stack writes: a header naming its sources, the vector and the summary, then
+// the cell. `vector_given` says the vector came from the command line, `unsplit` that --unsplit
+// overrode the recipe's split.
+std::string stacked_cdl(const Stacked& stacked, const Recipe& recipe, const std::string& core_path,
+                        const std::string& recipe_path, bool vector_given, bool unsplit);
 
 }  // namespace prstk

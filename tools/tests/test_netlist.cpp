@@ -2,10 +2,12 @@
 // Inputs: tests/cases/netlist/*.cdl, each with a first line saying what it is for.
 #include "common/error.hpp"
 #include "netlist/cdl.hpp"
+#include "netlist/recipe.hpp"
 
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <iostream>
 #include <sstream>
 #include <string>
 
@@ -188,4 +190,28 @@ TEST_CASE("write_cdl refuses what it cannot write back exactly", "[netlist][writ
     REQUIRE_THROWS_AS(prstk::write_cdl(out, bad_model, {}), prstk::Error);
 
     REQUIRE(out.str().empty());  // nothing is written when a check fails
+}
+
+TEST_CASE("resting values of SLEEP_B and sb_mid asleep in each driver form", "[recipe][driver]") {
+    // by hand, SLEEP = 1: MNDRV conducts and MPSW is off in every form, so SLEEP_B rests low.
+    // MPON (gate VGND) conducts and joins sb_mid to SLEEP_B. MPSW2 is off, which leaves sb_mid
+    // joined to neither rail.
+    const std::string stack = std::string(PRSTK_ROOT) + "/tests/cases/stack/";
+    const prstk::Recipe recipe = prstk::read_recipe(std::string(PRSTK_ROOT) + "/tests/cases/recipe/good.toml");
+    struct Form {
+        const char* name;
+        bool has_mid;
+        prstk::Rest mid;
+    };
+    for (const Form& form : {Form{"inverter", false, prstk::Rest::floating}, Form{"always_on", true, prstk::Rest::low},
+                             Form{"two_switching", true, prstk::Rest::floating}}) {
+        std::cout << "resting values: driver form " << form.name << "\n";
+        INFO("driver form " << form.name);
+        const prstk::Subckt c = prstk::read_cdl(stack + "prstk_aoi21_1_driver_" + form.name + ".cdl", "prstk_aoi21_1");
+        const auto rest = prstk::resting_values(c, recipe);
+        CHECK(rest.at("SLEEP_B") == prstk::Rest::low);
+        CHECK(rest.at("Y") == prstk::Rest::high);
+        CHECK(rest.count("sb_mid") == (form.has_mid ? 1u : 0u));
+        if (form.has_mid) CHECK(rest.at("sb_mid") == form.mid);
+    }
 }

@@ -3,7 +3,10 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <algorithm>
+#include <fstream>
 #include <iostream>
+#include <set>
+#include <sstream>
 #include <string>
 #include <tuple>
 
@@ -206,4 +209,94 @@ TEST_CASE("recipe: a wrong sleep place, a chain to a missing pin and an unknown 
     CHECK_THROWS_WITH(read_recipe(dir + "sleep_place_middle.toml"), ContainsSubstring("not rail or output"));
     CHECK_THROWS_WITH(read_recipe(dir + "chain_no_pin.toml"), ContainsSubstring("chain Y"));
     CHECK_THROWS_WITH(read_recipe(dir + "sleep_unknown_key.toml"), ContainsSubstring("unknown key sleep.length"));
+}
+
+TEST_CASE("stack: each SLEEP_B driver form gives its devices, nets and summary", "[stack][driver]") {
+    // by hand: the devices and nets each form adds to the split-footer AOI21
+    struct Form {
+        std::string name, recipe, expected, summary;
+        std::set<std::string> nets;
+    };
+    const std::vector<Form> forms = {
+        {"inverter", "aoi21_driver_inverter.toml", "prstk_aoi21_1_driver_inverter.cdl",
+         "SLEEP_B driver MPSW MNDRV, W 0.42 um", {"SLEEP", "SLEEP_B", "sleep_na", "sleep_nb"}},
+        {"always_on", "aoi21_driver_always_on.toml", "prstk_aoi21_1_driver_always_on.cdl",
+         "SLEEP_B driver MPSW MPON MNDRV, pfet W 0.84 um, nfet W 0.42 um", {"SLEEP", "SLEEP_B", "sb_mid", "sleep_na", "sleep_nb"}},
+        {"two_switching", "aoi21_driver_two_switching.toml", "prstk_aoi21_1_driver_two_switching.cdl",
+         "SLEEP_B driver MPSW MPSW2 MNDRV, W 0.42 um", {"SLEEP", "SLEEP_B", "sb_mid", "sleep_na", "sleep_nb"}},
+    };
+    const Subckt core = read_cdl(aoi21_core, "prstk_aoi21_1");
+    std::set<std::string> core_nets;
+    for (const Device& d : core.devices)
+        for (const std::string* n : {&d.d, &d.g, &d.s, &d.b}) core_nets.insert(*n);
+    for (const Form& form : forms) {
+        std::cout << "stack: driver form " << form.name << "\n";
+        const Recipe r = recipe(form.recipe);
+        CHECK(r.sleep.driver == form.name);
+        const Stacked s = insert_sleep(core, r);
+        require_same_devices(s.cell, form.expected);
+        std::set<std::string> added;
+        for (const Device& d : s.cell.devices)
+            for (const std::string* n : {&d.d, &d.g, &d.s, &d.b})
+                if (!core_nets.count(*n)) added.insert(*n);
+        CHECK(added == form.nets);
+        CHECK(s.summary.back() == form.summary);
+    }
+}
+
+TEST_CASE("stack: the default driver gives the committed prstk_aoi21_1.cdl byte for byte", "[stack][driver]") {
+    // the paths as the Makefile gives them, which the header names
+    const std::string core_path = "cells/prstk_aoi21_1/core.cdl", recipe_path = "cells/prstk_aoi21_1/recipe.toml";
+    const Recipe r = read_recipe(root + "/" + recipe_path);
+    CHECK(r.sleep.driver == "always_on");
+    CHECK_FALSE(r.sleep.driver_pfet_w_um);
+    std::ifstream in(root + "/cells/prstk_aoi21_1/prstk_aoi21_1.cdl", std::ios::binary);
+    REQUIRE(in);
+    std::ostringstream committed;
+    committed << in.rdbuf();
+    std::cout << "stack: prstk_aoi21_1 with the default driver against cells/prstk_aoi21_1/prstk_aoi21_1.cdl\n";
+    const Stacked s = insert_sleep(read_cdl(aoi21_core, "prstk_aoi21_1"), r);
+    CHECK(stacked_cdl(s, r, core_path, recipe_path, false, false) == committed.str());
+
+    // naming the form and a pfet W equal to driver_w changes nothing
+    Recipe named = r;
+    named.sleep.driver = "always_on";
+    named.sleep.driver_pfet_w_um = 0.42;
+    CHECK(stacked_cdl(insert_sleep(read_cdl(aoi21_core, "prstk_aoi21_1"), named), named, core_path, recipe_path, false,
+                      false) == committed.str());
+}
+
+TEST_CASE("stack: a driver form that prstk-stack does not draw is refused", "[stack][driver][refused]") {
+    Recipe r = recipe("aoi21_driver_inverter.toml");
+    r.sleep.driver = "three_switching";
+    CHECK_THROWS_WITH(stacked(aoi21_core, "prstk_aoi21_1", r), ContainsSubstring("sleep.driver \"three_switching\""));
+}
+
+TEST_CASE("stack: driver_pfet_w without an nfet sleep device is refused", "[stack][driver][refused]") {
+    // at 001 Y rests at 0: a pfet header and no SLEEP_B driver for driver_pfet_w to size
+    const Recipe r = with_vector(recipe("aoi21_driver_always_on.toml"), "001");
+    Recipe unsplit = r;
+    unsplit.sleep.split = false;
+    CHECK_THROWS_WITH(stacked(aoi21_core, "prstk_aoi21_1", unsplit), ContainsSubstring("sleep.driver_pfet_w is given"));
+    unsplit.sleep.driver_pfet_w_um.reset();
+    CHECK(stacked(aoi21_core, "prstk_aoi21_1", unsplit).devices.size() == 7);
+}
+
+TEST_CASE("recipe: an unknown driver form and a driver pfet W of 0.41 um are refused, 0.42 um taken", "[recipe][limit]") {
+    const std::string dir = root + "/tests/cases/recipe/";
+    CHECK_THROWS_WITH(read_recipe(dir + "driver_unknown.toml"), ContainsSubstring("sleep.driver is \"three_switching\""));
+    CHECK_THROWS_WITH(read_recipe(dir + "driver_not_a_name.toml"), ContainsSubstring("sleep.driver is not a name"));
+    CHECK_THROWS_WITH(read_recipe(dir + "driver_pfet_w_0p41.toml"), ContainsSubstring("sleep.driver_pfet_w"));
+    const Recipe r = read_recipe(dir + "driver_pfet_w_0p42.toml");
+    CHECK(r.sleep.driver == "inverter");
+    CHECK(r.sleep.driver_w_um == 0.5);
+    REQUIRE(r.sleep.driver_pfet_w_um);
+    CHECK(*r.sleep.driver_pfet_w_um == 0.42);
+    CHECK(r.sleep.driver_pfet_w() == 0.42);
+
+    // without driver_pfet_w the pfets take driver_w
+    const Recipe plain = read_recipe(dir + "full.toml");
+    CHECK(plain.sleep.driver == "always_on");
+    CHECK_FALSE(plain.sleep.driver_pfet_w_um);
+    CHECK(plain.sleep.driver_pfet_w() == 0.45);
 }

@@ -72,7 +72,20 @@ parallel branch its own. A cell with an nfet sleep device also gets the SLEEP_B 
 | MNSA, MNSB | one sleep device a branch, lettered after the branch's gate nets (A1 and A2 give A) |
 | sleep_n, sleep_na | the net between the sleep device and the rest of the stack |
 | MNS_Y, sleep_n_Y | in a cell of several stages, the stage output follows |
-| MPSW, MPON, MNDRV, sb_mid | the SLEEP_B driver |
+| MPSW, MPON, MPSW2, MNDRV, sb_mid | the SLEEP_B driver |
+
+The recipe's [sleep] driver chooses the SLEEP_B driver's form. Every form pulls SLEEP_B down
+through MNDRV, gated by SLEEP. [sleep] driver_w gives the W of MNDRV, and driver_pfet_w that of
+the driver's pfets, which take driver_w when it is absent. A recipe that gives driver_pfet_w for
+a cell without an nfet sleep device is refused.
+
+| driver | pull-up of SLEEP_B |
+|---|---|
+| always_on (default) | MPSW from VPWR to sb_mid, gated by SLEEP, over MPON from sb_mid to SLEEP_B, gated by VGND |
+| inverter | MPSW from VPWR to SLEEP_B, gated by SLEEP |
+| two_switching | MPSW from VPWR to sb_mid over MPSW2 from sb_mid to SLEEP_B, both gated by SLEEP |
+
+The driver bench in benches/driver simulates each form alone, asleep at tt.
 
 prstk-stack refuses a core with a floating gate, a stage with no path to its rail, stages that
 differ from the recipe's [stages] outputs, and a split where two branches share a device. The

@@ -8,7 +8,7 @@ CHAR    := build/tools/prstk-char
 GEOMCHECK := build/tools/prstk-geomcheck
 JOBS    ?= $(shell nproc)
 
-.PHONY: all tools test ctest signoff clean study-junction study-vectors bench-place pinaccess char standby datasheet
+.PHONY: all tools test ctest signoff clean study-junction study-vectors study-sizing bench-place pinaccess char standby datasheet
 
 define newline
 
@@ -161,6 +161,18 @@ define sweep_cell
 endef
 study-vectors: all tools
 	$(foreach c,$(SWEEP_CELLS),$(call sweep_cell,$(c)))
+
+# the sizing study: the sleep nfet's W against gate size at the rail end and the output end, split
+# and single, each variant placed by prstk-place and simulated at three corners ->
+# build/studies/sizing/. It takes about an hour on 4 cores, so make test does not run it;
+# studies/sizing/ holds the committed copy, which make datasheet reads.
+SIZING_WIDTHS := 0.42,0.55,0.65,0.84,1.0,1.26,1.68,2.0
+SIZING_GATES  := 1 2 3
+SIZING_NOTE   := Gate 4x is left out: prstk-place found no placement of its variant with the sleep nfets at the rail end, \
+  split, W 0.42 um, undecided from 27 to 31 sites with --min-sites 27 at its default rlimit (7.5e6 a width with rows free), \
+  and from 20 to 22 sites with --min-sites 20 and four times that rlimit (3e7 a width). Gate 3x stands in its place.
+study-sizing: $(CHAR) $(STACK) $(PLACE)
+	$(CHAR) size $(foreach g,$(SIZING_GATES),--gate $(g)=$(SIZING_WIDTHS)) --note "$(SIZING_NOTE)" --jobs $(JOBS)
 
 # the placement benchmark: the cases of tests/cases/place/bench_*.cdl, one after another on one
 # core each -> build/studies/placement/benchmark.md

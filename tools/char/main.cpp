@@ -10,6 +10,7 @@
 #include "char/junction.hpp"
 #include "char/liberty.hpp"
 #include "char/measure.hpp"
+#include "char/size.hpp"
 #include "char/sweep.hpp"
 #include "common/error.hpp"
 
@@ -82,6 +83,26 @@ int main(int argc, char** argv) {
     d->add_option("--jobs", datasheet.jobs, "ngspice workers");
     d->add_option("--ngspice", datasheet.ngspice, "the ngspice program");
 
+    prstk::SizeOptions size;
+    size.jobs = junction.jobs;
+    CLI::App* z = app.add_subcommand("size", "the sleep nfet's W against gate size, placed, at each place, split and corner");
+    z->add_option("--cell", size.cell, "the cell");
+    z->add_option("--recipe", size.recipe, "the cell's recipe (default cells/CELL/recipe.toml)");
+    z->add_option("--core", size.core, "the cell's core (default cells/CELL/core.cdl)");
+    z->add_option("--gate", size.gate_widths, "GATE=W,W,...: a gate size and its sleep widths in um; repeat for more")->required();
+    z->add_option("--corner", size.corners, "a corner, PROCESS_TEMPC_VvHH; repeat for more");
+    z->add_option("--min-sites", size.min_sites, "GATE=SITES: prstk-place's first width tried at that gate size");
+    z->add_option("--rlimit", size.rlimit, "prstk-place's z3 count for each variant");
+    z->add_option("--fine", size.fine_count, "widths of the fine check between the coarse optimum's neighbours");
+    z->add_option("--note", size.notes, "a paragraph for README.md on what was left out; repeat for more");
+    z->add_option("--stack", size.stack, "the prstk-stack program");
+    z->add_option("--place", size.place, "the prstk-place program");
+    z->add_option("--tech", size.tech, "prstk-place's rules");
+    z->add_option("--limits", size.limits, "the limits file, whose corners must agree with their names");
+    z->add_option("--out", size.out, "folder for points.csv, README.md, sizing.svg, the variants and the run folders");
+    z->add_option("--jobs", size.jobs, "workers, prstk-place or ngspice");
+    z->add_option("--ngspice", size.ngspice, "the ngspice program");
+
     CLI11_PARSE(app, argc, argv);
     std::string command = "prstk-char";
     for (int i = 1; i < argc; ++i) command += std::string(" ") + argv[i];
@@ -101,6 +122,10 @@ int main(int argc, char** argv) {
         if (l->parsed()) {
             liberty.command = command;
             prstk::run_liberty(liberty, std::cout);
+        }
+        if (z->parsed()) {
+            size.command = command;
+            prstk::run_size(size, std::cout);
         }
         if (d->parsed()) {
             datasheet.command = command;

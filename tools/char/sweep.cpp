@@ -99,41 +99,6 @@ std::string last_lines(const std::string& text, std::size_t count) {
     return out;
 }
 
-// Runs a program of the flow with its output in `log`; anything but exit status 0 is an Error.
-void run_program(const std::vector<std::string>& args, const fs::path& log, const std::string& what) {
-    std::error_code ec;
-    fs::create_directories(log.parent_path(), ec);
-    const std::string log_path = log.string();
-    std::vector<std::string> copy = args;
-    std::vector<char*> argv;
-    for (std::string& a : copy) argv.push_back(a.data());
-    argv.push_back(nullptr);
-
-    const pid_t pid = fork();
-    if (pid < 0) throw Error(what + ": cannot fork: " + std::strerror(errno));
-    if (pid == 0) {
-        const int o = open(log_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-        const int null = open("/dev/null", O_RDONLY);
-        if (o < 0 || null < 0) _exit(126);
-        dup2(null, 0);
-        dup2(o, 1);
-        dup2(o, 2);
-        execvp(argv[0], argv.data());
-        const char message[] = "prstk-char: cannot run the program\n";
-        (void)!write(2, message, sizeof message - 1);
-        _exit(127);
-    }
-    int status = 0;
-    while (waitpid(pid, &status, 0) < 0)
-        if (errno != EINTR) throw Error(what + ": waitpid: " + std::strerror(errno));
-    if (WIFSIGNALED(status)) throw Error(fmt::format("{}: {} ended by signal {} (see {})", what, args[0], WTERMSIG(status), log_path));
-    const int code = WEXITSTATUS(status);
-    if (code == 127) throw Error(fmt::format("{}: cannot run \"{}\"", what, args[0]));
-    if (code != 0)
-        throw Error(fmt::format("{}: {} exit status {} (see {}):{}", what, args[0], code, log_path,
-                                last_lines(read_text(log), 5)));
-}
-
 // four significant digits, trailing zeros kept (0.1846, 1.510, 10.23)
 std::string pw(double v) {
     if (v == 0 || !std::isfinite(v)) return fmt::format("{}", v);
@@ -250,6 +215,41 @@ std::vector<std::string> figure_row(const PassFigures& f, const std::string& v) 
 }
 
 }  // namespace
+
+void run_program(const std::vector<std::string>& args, const std::string& log_file, const std::string& what) {
+    const fs::path log(log_file);
+    std::error_code ec;
+    fs::create_directories(log.parent_path(), ec);
+    const std::string log_path = log.string();
+    std::vector<std::string> copy = args;
+    std::vector<char*> argv;
+    for (std::string& a : copy) argv.push_back(a.data());
+    argv.push_back(nullptr);
+
+    const pid_t pid = fork();
+    if (pid < 0) throw Error(what + ": cannot fork: " + std::strerror(errno));
+    if (pid == 0) {
+        const int o = open(log_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+        const int null = open("/dev/null", O_RDONLY);
+        if (o < 0 || null < 0) _exit(126);
+        dup2(null, 0);
+        dup2(o, 1);
+        dup2(o, 2);
+        execvp(argv[0], argv.data());
+        const char message[] = "prstk-char: cannot run the program\n";
+        (void)!write(2, message, sizeof message - 1);
+        _exit(127);
+    }
+    int status = 0;
+    while (waitpid(pid, &status, 0) < 0)
+        if (errno != EINTR) throw Error(what + ": waitpid: " + std::strerror(errno));
+    if (WIFSIGNALED(status)) throw Error(fmt::format("{}: {} ended by signal {} (see {})", what, args[0], WTERMSIG(status), log_path));
+    const int code = WEXITSTATUS(status);
+    if (code == 127) throw Error(fmt::format("{}: cannot run \"{}\"", what, args[0]));
+    if (code != 0)
+        throw Error(fmt::format("{}: {} exit status {} (see {}):{}", what, args[0], code, log_path,
+                                last_lines(read_text(log), 5)));
+}
 
 const char* sleep_name(Sleep s) {
     switch (s) {

@@ -91,6 +91,10 @@ std::vector<SweepFigure> read_sweep(const SweepDeck& deck, const Prints& prints)
 std::vector<RankRow> rank_rows(const std::vector<std::string>& vectors, Sleep sleep,
                                const std::vector<SweepFigure>& tt, const std::vector<SweepFigure>& ss);
 
+// Runs a program of the flow with its output in `log_file`; anything but exit status 0 is an
+// Error naming `what` and the log's last lines.
+void run_program(const std::vector<std::string>& args, const std::string& log_file, const std::string& what);
+
 // Runs both passes, the confirmation and the kit cell beside, prints every figure and writes
 // Fails when a recipe's vector is not the one the sweep chose.
 void require_recipe_vector(const std::string& recipe, const std::string& held, const std::string& chosen);

@@ -1,0 +1,1126 @@
+// prstk-char size: the sleep device's W against gate size, on placed netlists
+#include "char/size.hpp"
+
+#include "char/extracted.hpp"
+#include "char/logic.hpp"
+#include "char/measure.hpp"
+#include "char/sweep.hpp"
+#include "char/vector_rule.hpp"
+#include "common/error.hpp"
+#include "netlist/recipe.hpp"
+
+#include <fmt/format.h>
+
+#include <algorithm>
+#include <atomic>
+#include <cctype>
+#include <charconv>
+#include <chrono>
+#include <cmath>
+#include <exception>
+#include <filesystem>
+#include <fstream>
+#include <mutex>
+#include <ostream>
+#include <regex>
+#include <set>
+#include <sstream>
+#include <thread>
+
+namespace prstk {
+namespace {
+
+namespace fs = std::filesystem;
+using Clock = std::chrono::steady_clock;
+
+const std::string kKit = "sky130_fd_sc_hd__a21oi_1";
+const std::vector<std::string> kProcesses = {"tt", "ss", "ff", "sf", "fs"};
+
+// SLEEP_B's rise, shares of the supply
+constexpr double kSlewLower = 0.2;
+constexpr double kSlewUpper = 0.8;
+
+std::string lower(std::string s) {
+    std::transform(s.begin(), s.end(), s.begin(), [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
+    return s;
+}
+
+std::string trim(const std::string& s) {
+    const char* ws = " \t\r\f\v";
+    const auto b = s.find_first_not_of(ws);
+    if (b == std::string::npos) return {};
+    return s.substr(b, s.find_last_not_of(ws) - b + 1);
+}
+
+bool plain_number(const std::string& s, double& v) {
+    if (s.empty()) return false;
+    const char* b = s.data();
+    const char* e = s.data() + s.size();
+    if (*b == '+') ++b;
+    const auto r = std::from_chars(b, e, v);
+    return r.ec == std::errc() && r.ptr == e && std::isfinite(v);
+}
+
+std::string read_text(const fs::path& path, const std::string& what) {
+    std::ifstream in(path, std::ios::binary);
+    if (!in) throw Error(path.string() + ": no such " + what);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+void write_text(const fs::path& path, const std::string& text) {
+    std::error_code ec;
+    if (path.has_parent_path()) fs::create_directories(path.parent_path(), ec);
+    std::ofstream out(path, std::ios::binary);
+    out << text;
+    out.close();
+    if (!out) throw Error(path.string() + ": cannot write");
+}
+
+std::vector<std::string> lines_of(const std::string& text) {
+    std::vector<std::string> lines;
+    std::istringstream in(text);
+    std::string line;
+    while (std::getline(in, line)) lines.push_back(line);
+    return lines;
+}
+
+bool same_w(double a, double b) { return std::fabs(a - b) < 1e-9; }
+
+// 0.65 -> "0p650", for folder and deck names
+std::string w_id(double w_um) {
+    std::string s = fmt::format("{:.3f}", w_um);
+    std::replace(s.begin(), s.end(), '.', 'p');
+    return s;
+}
+
+std::string split_name(bool split) { return split ? "split" : "single"; }
+
+std::string place_title(const std::string& place) { return place == "rail" ? "rail end" : "output end"; }
+
+// four significant digits
+std::string sig(double v) {
+    if (v == 0 || !std::isfinite(v)) return fmt::format("{}", v);
+    const int places = std::max(0, 3 - static_cast<int>(std::floor(std::log10(std::fabs(v)))));
+    return fmt::format("{:.{}f}", v, places);
+}
+
+void markdown(std::ostream& out, const std::vector<std::string>& head, const std::vector<std::vector<std::string>>& rows) {
+    out << "|";
+    for (const std::string& h : head) out << " " << h << " |";
+    out << "\n|";
+    for (std::size_t i = 0; i < head.size(); ++i) out << "---|";
+    out << "\n";
+    for (const auto& row : rows) {
+        out << "|";
+        for (const std::string& c : row) out << " " << c << " |";
+        out << "\n";
+    }
+}
+
+std::string kit_path(const std::string& tail) {
+    const char* root = std::getenv("PDK_ROOT");
+    if (!root || !*root) throw Error("PDK_ROOT is not set; the kit's Liberty and models lie under it");
+    return std::string(root) + "/sky130A/" + tail;
+}
+
+}  // namespace
+
+// corners
+
+Corner parse_corner_name(const std::string& name) {
+    static const std::regex pattern(R"(([a-z]{2})_(n?)([0-9]{2,3})C_([0-9])v([0-9]{2}))");
+    std::smatch m;
+    if (!std::regex_match(name, m, pattern))
+        throw Error("corner \"" + name + "\" is not of the form PROCESS_TEMPC_VvHH (tt_025C_1v80, ss_n40C_1v60)");
+    Corner c;
+    c.name = name;
+    c.process = m[1];
+    if (std::find(kProcesses.begin(), kProcesses.end(), c.process) == kProcesses.end())
+        throw Error("corner \"" + name + "\": " + c.process + " is no section of the kit's combined models");
+    const std::string digits = m[3];
+    if (m[2].length() > 0 && digits.size() != 2)
+        throw Error("corner \"" + name + "\": a temperature below 0 C is n and two digits");
+    if (m[2].length() == 0 && digits.size() != 3)
+        throw Error("corner \"" + name + "\": a temperature of 0 C or more is three digits");
+    c.temp = std::stod(digits) * (m[2].length() > 0 ? -1 : 1);
+    c.vdd = std::stod(std::string(m[4])) + std::stod(std::string(m[5])) / 100;
+    if (!(c.vdd > 0)) throw Error("corner \"" + name + "\": a supply of 0 V");
+    return c;
+}
+
+std::vector<Corner> study_corners(const std::vector<std::string>& names, const std::string& limits) {
+    if (names.empty()) throw Error("no corner");
+    const std::vector<Corner> known = load_corners(limits);
+    std::vector<Corner> out;
+    std::set<std::string> seen;
+    for (const std::string& name : names) {
+        if (!seen.insert(name).second) throw Error("corner " + name + " given twice");
+        Corner c = parse_corner_name(name);
+        for (const Corner& k : known)
+            if (k.name == name &&
+                (k.process != c.process || std::fabs(k.temp - c.temp) > 1e-9 || std::fabs(k.vdd - c.vdd) > 1e-9))
+                throw Error(fmt::format("corner {}: {} gives {} at {} C, {} V; the name says {} at {} C, {} V", name,
+                                        limits, k.process, k.temp, k.vdd, c.process, c.temp, c.vdd));
+        out.push_back(c);
+    }
+    return out;
+}
+
+// recipes and cores
+
+SleepVariant recipe_driver(const std::string& recipe_text, const std::string& source) {
+    const Recipe r = parse_recipe(recipe_text, source);
+    SleepVariant v;
+    v.place = r.sleep.place;
+    v.split = r.sleep.split;
+    v.w_um = r.sleep.w_um;
+    v.driver = "always_on";
+    v.driver_pfet_um = r.sleep.driver_w_um;
+    return v;
+}
+
+std::string variant_recipe(const std::string& recipe_text, const std::string& source, const SleepVariant& v,
+                           const std::string& title) {
+    if (v.place != "rail" && v.place != "output")
+        throw Error(fmt::format("a variant's sleep place \"{}\" is not rail or output", v.place));
+    if (v.w_um < kMinW_um - 1e-9)
+        throw Error(fmt::format("a sleep W of {} um is under {} um, the least W the kit's models simulate", v.w_um, kMinW_um));
+    if (title.find('\n') != std::string::npos) throw Error("recipe title \"" + title + "\" holds a line break");
+    const SleepVariant held = recipe_driver(recipe_text, source);
+    const bool other_driver = v.driver != held.driver || !same_w(v.driver_pfet_um, held.driver_pfet_um);
+
+    // the [sleep] lines of the variant
+    std::vector<std::string> sleep_lines = {fmt::format("place = \"{}\"", v.place),
+                                            fmt::format("split = {}", v.split ? "true" : "false"),
+                                            fmt::format("w = {}", v.w_um)};
+    if (other_driver) {
+        sleep_lines.push_back(fmt::format("driver = \"{}\"", v.driver));
+        sleep_lines.push_back(fmt::format("driver_pfet_w = {}", v.driver_pfet_um));
+    }
+
+    // the recipe's comments speak of the cell as built, so the variant keeps none of them
+    std::vector<std::string> out = {"# " + title};
+    std::string table;
+    bool sleep_seen = false;
+    for (const std::string& raw : lines_of(recipe_text)) {
+        const std::string line = trim(raw);
+        if (!line.empty() && line[0] == '#') continue;
+        if (!line.empty() && line[0] == '[') {
+            table = trim(line.substr(1, line.find(']') - 1));
+            if (table == "layout") continue;
+            out.push_back(raw);
+            if (table == "sleep") {
+                sleep_seen = true;
+                out.insert(out.end(), sleep_lines.begin(), sleep_lines.end());
+            }
+            continue;
+        }
+        if (table == "layout") continue;
+        if (table == "sleep" && line.find('=') != std::string::npos) {
+            const std::string key = trim(line.substr(0, line.find('=')));
+            if (key == "place" || key == "split" || key == "w") continue;
+            if (other_driver && (key == "driver" || key == "driver_pfet_w")) continue;
+        }
+        if (line.empty() && !out.empty() && trim(out.back()).empty()) continue;
+        out.push_back(raw);
+    }
+    if (!sleep_seen) {
+        out.push_back("");
+        out.push_back("[sleep]");
+        out.insert(out.end(), sleep_lines.begin(), sleep_lines.end());
+    }
+    while (!out.empty() && trim(out.back()).empty()) out.pop_back();
+    std::string text;
+    for (const std::string& l : out) text += l + "\n";
+
+    // the text must read back as the variant
+    const Recipe r = parse_recipe(text, source + " as " + title);
+    if (r.sleep.place != v.place || r.sleep.split != v.split || !same_w(r.sleep.w_um, v.w_um) || r.min_sites != 0)
+        throw Error("the variant recipe of " + source + " (" + title + ") does not read back as the variant");
+    return text;
+}
+
+Subckt scaled_core(const Subckt& core, int gate) {
+    if (gate < 1) throw Error(fmt::format("gate size {}: a size of 1 or more", gate));
+    Subckt c = core;
+    for (Device& d : c.devices) d.w_um = std::round(d.w_um * gate * 1000) / 1000;
+    return c;
+}
+
+// width bins
+
+std::vector<WidthBin> parse_width_bins(const std::string& text, const std::string& source, const std::string& model,
+                                       double l_um) {
+    const std::vector<std::string> lines = lines_of(text);
+    std::vector<WidthBin> bins;
+    const std::string head = ".model " + lower(model) + ".";
+    for (std::size_t i = 0; i < lines.size(); ++i) {
+        if (lower(trim(lines[i])).rfind(head, 0) != 0) continue;
+        // the card's continuation lines
+        std::map<std::string, double> values;
+        for (std::size_t j = i + 1; j < lines.size(); ++j) {
+            const std::string line = trim(lines[j]);
+            if (line.empty() || line[0] != '+') break;
+            std::istringstream words(line.substr(1));
+            std::vector<std::string> w;
+            for (std::string word; words >> word;) w.push_back(word);
+            for (std::size_t k = 0; k + 2 < w.size(); ++k) {
+                if (w[k + 1] != "=") continue;
+                const std::string key = lower(w[k]);
+                if (key != "lmin" && key != "lmax" && key != "wmin" && key != "wmax") continue;
+                double v = 0;
+                std::string number = w[k + 2];
+                std::transform(number.begin(), number.end(), number.begin(), [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
+                if (!plain_number(number, v))
+                    throw Error(fmt::format("{}: line {}: {} \"{}\" is not a number", source, j + 1, key, w[k + 2]));
+                values[key] = v * 1e6;
+            }
+            if (values.size() == 4) break;
+        }
+        for (const char* key : {"lmin", "lmax", "wmin", "wmax"})
+            if (!values.count(key))
+                throw Error(fmt::format("{}: line {}: the card {} gives no {}", source, i + 1, trim(lines[i]), key));
+        if (l_um >= values["lmin"] - 1e-9 && l_um < values["lmax"] - 1e-9) bins.push_back({values["wmin"], values["wmax"]});
+    }
+    if (bins.empty()) throw Error(fmt::format("{}: no bin of {} at L {} um", source, model, l_um));
+    std::sort(bins.begin(), bins.end(), [](const WidthBin& a, const WidthBin& b) { return a.min_um < b.min_um; });
+    for (std::size_t i = 1; i < bins.size(); ++i)
+        if (bins[i].min_um < bins[i - 1].max_um - 1e-9)
+            throw Error(fmt::format("{}: bins {}-{} and {}-{} um of {} overlap", source, bins[i - 1].min_um,
+                                    bins[i - 1].max_um, bins[i].min_um, bins[i].max_um, model));
+    return bins;
+}
+
+std::vector<WidthBin> read_nfet_bins() {
+    const std::string path = kit_path("libs.tech/combined/continuous/models_fet.spice");
+    return parse_width_bins(read_text(path, "models file"), path, "nshort_model", kL_um);
+}
+
+std::string bin_name(const std::vector<WidthBin>& bins, double w_um) {
+    for (const WidthBin& b : bins)
+        if (w_um >= b.min_um - 1e-9 && w_um < b.max_um - 1e-9) return fmt::format("{:g}-{:g}", b.min_um, b.max_um);
+    throw Error(fmt::format("W {} um lies in no bin of nfet_01v8", w_um));
+}
+
+// arcs and rows
+
+const ArcDelay& worst_arc(const std::vector<ArcDelay>& arcs) {
+    if (arcs.empty()) throw Error("worst arc: no arcs");
+    const ArcDelay* worst = &arcs.front();
+    for (const ArcDelay& a : arcs) {
+        if (!(a.ps > 0)) throw Error(fmt::format("worst arc: {} has a delay of {} ps", a.column, a.ps));
+        if (a.ps > worst->ps) worst = &a;
+    }
+    return *worst;
+}
+
+std::string arc_title(const std::string& column) {
+    std::string t = column;
+    std::replace(t.begin(), t.end(), '_', ' ');
+    return t;
+}
+
+const std::vector<std::string>& arc_columns() {
+    static const std::vector<std::string> columns = {"a1_fall",    "a1_rise",    "a2_fall",    "a2_rise",
+                                                     "b1_00_fall", "b1_00_rise", "b1_01_fall", "b1_01_rise",
+                                                     "b1_10_fall", "b1_10_rise"};
+    return columns;
+}
+
+std::string points_csv(const std::vector<SizeRow>& rows, const std::string& command) {
+    std::ostringstream csv;
+    csv << "# generated by " << without_jobs(command) << "; do not edit\n";
+    csv << "gate,gate_w_um,place,split,w_um,driver,driver_pfet_um,corner,sites,sleep_fingers,finger_bins,leak_pw,awake_pw";
+    for (const std::string& c : arc_columns()) csv << "," << c << "_ps";
+    csv << ",worst_ps,worst_arc,product_pw_ps,wake_ps,sleep_b_ps\n";
+    for (const SizeRow& r : rows) {
+        if (r.arcs.size() != arc_columns().size())
+            throw Error(fmt::format("points.csv: the row of gate {}x, W {} um at {} has {} arcs, not {}", r.gate,
+                                    r.variant.w_um, r.corner, r.arcs.size(), arc_columns().size()));
+        csv << fmt::format("{},{:.3f},{},{},{:.3f},{},{:.3f},{},{},{},{},{:.6g},{:.6g}", r.gate, r.gate_w_um, r.variant.place,
+                           split_name(r.variant.split), r.variant.w_um, r.variant.driver, r.variant.driver_pfet_um, r.corner,
+                           r.sites, r.sleep_fingers, r.finger_bins, r.leak_pw, r.awake_pw);
+        for (std::size_t i = 0; i < r.arcs.size(); ++i) {
+            if (r.arcs[i].column != arc_columns()[i])
+                throw Error(fmt::format("points.csv: arc {} where the column is {}", r.arcs[i].column, arc_columns()[i]));
+            csv << fmt::format(",{:.6g}", r.arcs[i].ps);
+        }
+        csv << fmt::format(",{:.6g},{},{:.6g},{:.6g},{:.6g}\n", r.worst_ps, r.worst_arc, r.product, r.wake_ps, r.sleep_b_ps);
+    }
+    return csv.str();
+}
+
+void require_complete(const std::vector<SizeRow>& rows, const SizePlan& plan) {
+    std::map<std::string, int> count;
+    auto key = [](int gate, const std::string& place, bool split, double w, const std::string& corner) {
+        return fmt::format("gate {}x, {}, {}, W {:.3f} um, {}", gate, place_title(place), split_name(split), w, corner);
+    };
+    std::set<std::string> planned;
+    for (int gate : plan.gates) {
+        const auto widths = plan.widths.find(gate);
+        if (widths == plan.widths.end() || widths->second.empty()) throw Error(fmt::format("the plan gives gate {}x no width", gate));
+        for (const std::string& place : plan.places)
+            for (bool split : plan.splits)
+                for (double w : widths->second)
+                    for (const std::string& corner : plan.corners) planned.insert(key(gate, place, split, w, corner));
+    }
+    for (const SizeRow& r : rows) {
+        const std::string k = key(r.gate, r.variant.place, r.variant.split, r.variant.w_um, r.corner);
+        if (!planned.count(k)) throw Error("the sweep holds a point the plan lacks: " + k);
+        if (++count[k] > 1) throw Error("the sweep holds a point twice: " + k);
+    }
+    std::vector<std::string> missing;
+    for (const std::string& k : planned)
+        if (!count.count(k)) missing.push_back(k);
+    if (!missing.empty()) {
+        std::string list;
+        for (std::size_t i = 0; i < missing.size() && i < 5; ++i) list += (i ? "; " : "") + missing[i];
+        if (missing.size() > 5) list += fmt::format(" and {} more", missing.size() - 5);
+        throw Error(fmt::format("the sweep lacks {} point{}: {}", missing.size(), missing.size() == 1 ? "" : "s", list));
+    }
+}
+
+std::pair<int, std::vector<double>> parse_gate_widths(const std::string& text) {
+    const std::size_t eq = text.find('=');
+    if (eq == std::string::npos) throw Error("\"" + text + "\" is not GATE=W,W,...");
+    double gate = 0;
+    if (!plain_number(trim(text.substr(0, eq)), gate) || gate < 1 || gate != std::floor(gate))
+        throw Error("\"" + text + "\": the gate size is no whole number of 1 or more");
+    std::vector<double> widths;
+    std::istringstream in(text.substr(eq + 1));
+    for (std::string word; std::getline(in, word, ',');) {
+        double w = 0;
+        if (!plain_number(trim(word), w)) throw Error("\"" + text + "\": width \"" + word + "\" is not a number");
+        if (w < kMinW_um - 1e-9) throw Error(fmt::format("\"{}\": a width of {} um is under {} um", text, w, kMinW_um));
+        for (double seen : widths)
+            if (same_w(seen, w)) throw Error(fmt::format("\"{}\": width {} um given twice", text, w));
+        widths.push_back(w);
+    }
+    if (widths.empty()) throw Error("\"" + text + "\" gives no width");
+    std::sort(widths.begin(), widths.end());
+    return {static_cast<int>(gate), widths};
+}
+
+namespace {
+
+std::size_t index_of(const std::vector<double>& coarse, double optimum_um) {
+    for (std::size_t i = 0; i < coarse.size(); ++i)
+        if (same_w(coarse[i], optimum_um)) return i;
+    throw Error(fmt::format("the optimum W {} um is not a width of the coarse sweep", optimum_um));
+}
+
+}  // namespace
+
+std::vector<double> fine_widths(const std::vector<double>& coarse, double optimum_um, int count) {
+    if (coarse.size() < 2) throw Error("a fine sweep needs a coarse sweep of two widths or more");
+    if (count < 1) throw Error("a fine sweep of no width");
+    const std::size_t i = index_of(coarse, optimum_um);
+    const double lo = i == 0 ? coarse[i] : coarse[i - 1];
+    const double hi = i + 1 == coarse.size() ? coarse[i] : coarse[i + 1];
+    std::vector<double> out;
+    for (int k = 1; k <= count; ++k) {
+        const double w = std::round((lo + (hi - lo) * k / (count + 1)) * 100) / 100;
+        if (w < kMinW_um - 1e-9) continue;
+        if (std::none_of(out.begin(), out.end(), [&](double x) { return same_w(x, w); })) out.push_back(w);
+    }
+    if (static_cast<int>(out.size()) != count)
+        throw Error(fmt::format("the fine sweep between {} and {} um holds {} distinct widths on the 0.01 um grid, not {}", lo,
+                                hi, out.size(), count));
+    return out;
+}
+
+double coarse_step(const std::vector<double>& coarse, double optimum_um) {
+    if (coarse.size() < 2) throw Error("a coarse step needs two widths or more");
+    const std::size_t i = index_of(coarse, optimum_um);
+    if (i == 0) return coarse[1] - coarse[0];
+    if (i + 1 == coarse.size()) return coarse[i] - coarse[i - 1];
+    return std::min(coarse[i] - coarse[i - 1], coarse[i + 1] - coarse[i]);
+}
+
+bool fine_within(const std::vector<double>& coarse, double coarse_um, double fine_um) {
+    return std::fabs(fine_um - coarse_um) <= coarse_step(coarse, coarse_um) + 1e-9;
+}
+
+std::vector<double> read_sleep_b(const Run& run, const std::vector<std::string>& expected, std::size_t count) {
+    const fs::path file = fs::path(run.folder) / "meas.txt";
+    std::error_code ec;
+    if (!fs::is_regular_file(file, ec)) throw Error("deck " + run.deck + ": ngspice wrote no meas.txt in " + run.folder);
+    const Measures m = parse_measures(run.deck, read_text(file, "meas file"), expected);
+    std::vector<double> out;
+    for (std::size_t k = 0; k < count; ++k) {
+        const auto it = m.find(fmt::format("sb_{}", k));
+        if (it == m.end()) throw Error(fmt::format("deck {}: no SLEEP_B rise sb_{}", run.deck, k));
+        const double ps = it->second * 1e12;
+        if (!(ps > 0)) throw Error(fmt::format("deck {}: SLEEP_B rises in {} ps", run.deck, ps));
+        out.push_back(ps);
+    }
+    return out;
+}
+
+// the run
+
+namespace {
+
+struct Variant {
+    std::string id;
+    int gate = 1;
+    SleepVariant sleep;
+    std::string fine_corner;  // a fine check's variant runs at its group's corner alone
+    fs::path folder;
+    std::string recipe_path;
+    std::string core_path;
+    std::string stack_path;
+    std::string placed_path;
+    int sites = 0;
+    double seconds = 0;
+    std::string sleep_fingers;
+    std::string finger_bins;
+};
+
+struct PointWork {
+    const Variant* variant = nullptr;
+    Corner corner;
+    Bench bench;
+    SweepDeck leakage;
+    std::vector<Transient> awake;
+    std::vector<std::string> awake_columns;
+    std::vector<std::string> awake_expected;
+    std::vector<Transient> wake;
+    std::vector<std::string> wake_expected;
+    std::string awake_deck, wake_deck;
+};
+
+// the placed width from prstk-place's log: "prstk-place: CELL: N sites (...): placed, not routed"
+int placed_sites(const std::string& log_text, const std::string& log_path) {
+    static const std::regex line(R"(: ([0-9]+) sites \([^)]*\): placed)");
+    int sites = 0;
+    for (const std::string& l : lines_of(log_text)) {
+        std::smatch m;
+        if (std::regex_search(l, m, line)) sites = std::stoi(m[1]);
+    }
+    if (sites == 0) throw Error(log_path + ": prstk-place reports no placed width");
+    return sites;
+}
+
+// each sleep device's fingers in the placed netlist, and their bins
+void sleep_fingers(Variant& v, const std::string& cell, const std::vector<WidthBin>& bins) {
+    const Subckt schematic = read_cdl(v.stack_path, cell);
+    std::size_t devices = 0;
+    for (const Device& d : schematic.devices)
+        if (d.nfet() && lower(d.g) == "sleep_b") ++devices;
+    if (devices == 0) throw Error(v.stack_path + ": no sleep nfet gated by SLEEP_B");
+    const ExtractedCell placed = read_extracted(v.placed_path, cell);
+    std::map<std::string, std::size_t> widths;
+    std::set<std::string> bin_set;
+    for (const ExtractedDevice& d : placed.devices) {
+        if (d.pmos() || lower(d.g) != "sleep_b") continue;
+        const double w = d.params.at("w");
+        ++widths[fmt::format("{:.3f}", w)];
+        bin_set.insert(bin_name(bins, w));
+    }
+    std::string text;
+    for (const auto& [w, n] : widths) {
+        if (n % devices != 0)
+            throw Error(fmt::format("{}: {} fingers of W {} um among {} sleep devices", v.placed_path, n, w, devices));
+        text += fmt::format("{}{} x {}", text.empty() ? "" : " + ", n / devices, w);
+    }
+    std::string joined;
+    for (const std::string& b : bin_set) joined += (joined.empty() ? "" : " ") + b;
+    v.sleep_fingers = text;
+    v.finger_bins = joined;
+}
+
+// Places every variant, `jobs` at a time: prstk-stack, then prstk-place without routing.
+void place_variants(std::vector<Variant>& variants, const SizeOptions& o, const std::string& cell,
+                    const std::map<int, int>& min_sites, const std::vector<WidthBin>& bins, std::ostream& out) {
+    std::atomic<std::size_t> next{0};
+    std::mutex print;
+    std::vector<std::exception_ptr> failures(variants.size());
+    auto worker = [&] {
+        for (std::size_t i = next++; i < variants.size(); i = next++) {
+            Variant& v = variants[i];
+            try {
+                const auto start = Clock::now();
+                run_program({o.stack, "--core", v.core_path, "--recipe", v.recipe_path, "--cell", cell, "--out", v.stack_path},
+                            (v.folder / "stack.log").string(), "prstk-stack of " + v.id);
+                std::vector<std::string> args = {o.place, "--cdl", v.stack_path, "--cell", cell, "--recipe", v.recipe_path,
+                                                 "--tech", o.tech, "--no-route", "--spice", v.placed_path,
+                                                 "--rlimit", std::to_string(o.rlimit)};
+                const auto hint = min_sites.find(v.gate);
+                if (hint != min_sites.end()) {
+                    args.push_back("--min-sites");
+                    args.push_back(std::to_string(hint->second));
+                }
+                const std::string log = (v.folder / "place.log").string();
+                run_program(args, log, "prstk-place of " + v.id);
+                require_same_devices(read_cdl(v.stack_path, cell), v.stack_path, v.placed_path, cell);
+                v.sites = placed_sites(read_text(log, "placement log"), log);
+                sleep_fingers(v, cell, bins);
+                v.seconds = std::chrono::duration<double>(Clock::now() - start).count();
+                std::lock_guard<std::mutex> lock(print);
+                out << fmt::format("placed {}: {} sites, sleep fingers {}, {:.1f} s\n", v.id, v.sites, v.sleep_fingers,
+                                   v.seconds)
+                    << std::flush;
+            } catch (...) {
+                failures[i] = std::current_exception();
+                std::lock_guard<std::mutex> lock(print);
+                out << "placement of " << v.id << " failed\n" << std::flush;
+            }
+        }
+    };
+    const std::size_t count = std::min<std::size_t>(static_cast<std::size_t>(o.jobs), variants.size());
+    std::vector<std::thread> workers;
+    for (std::size_t w = 0; w < count; ++w) workers.emplace_back(worker);
+    for (std::thread& t : workers) t.join();
+    for (const std::exception_ptr& f : failures)
+        if (f) std::rethrow_exception(f);
+}
+
+Variant make_variant(const std::string& prefix, int gate, const SleepVariant& sleep, const fs::path& root,
+                     const std::string& recipe_text, const std::string& recipe_path, const Subckt& core, const std::string& cell) {
+    Variant v;
+    v.gate = gate;
+    v.sleep = sleep;
+    v.id = fmt::format("{}g{}_{}_{}_w{}", prefix, gate, sleep.place, split_name(sleep.split), w_id(sleep.w_um));
+    v.folder = fs::absolute(root / v.id);
+    std::error_code ec;
+    fs::remove_all(v.folder, ec);
+    fs::create_directories(v.folder, ec);
+    if (ec) throw Error("cannot make " + v.folder.string() + ": " + ec.message());
+    v.recipe_path = (v.folder / "recipe.toml").string();
+    v.core_path = (v.folder / "core.cdl").string();
+    v.stack_path = (v.folder / (cell + ".cdl")).string();
+    v.placed_path = (v.folder / (cell + ".spice")).string();
+    write_text(v.recipe_path,
+               variant_recipe(recipe_text, recipe_path, sleep,
+                              fmt::format("{}: gate {}x, sleep nfets at the {}, {}, W {} um; written by prstk-char size from {}",
+                                          cell, gate, place_title(sleep.place), split_name(sleep.split), sleep.w_um, recipe_path)));
+    std::ostringstream cdl;
+    write_cdl(cdl, scaled_core(core, gate),
+              {fmt::format("* {} core at gate {}x, every W times {}; written by prstk-char size", cell, gate, gate)});
+    write_text(v.core_path, cdl.str());
+    return v;
+}
+
+}  // namespace
+
+Deck with_leakage(Deck deck, const SweepDeck& leakage) {
+    const std::string& s = leakage.deck.text;
+    const std::size_t include = s.find(".include ");
+    const std::size_t control = s.find("\n.control\nop\n");
+    const std::size_t end = s.find(".endc\n");
+    if (include == std::string::npos || control == std::string::npos || end == std::string::npos)
+        throw Error("deck " + leakage.deck.name + ": not of sweep_deck's form");
+    const std::size_t body = s.find('\n', include) + 1;
+    const std::string instances = s.substr(body, control - body);
+    const std::size_t prints = control + std::string("\n.control\nop\n").size();
+    const std::string op = "op\n" + s.substr(prints, end - prints);
+    const std::size_t at = deck.text.find("\n.control\n");
+    if (at == std::string::npos) throw Error("deck " + deck.name + ": no control section");
+    deck.text.insert(at + std::string("\n.control\n").size(), op);
+    deck.text.insert(at, "\n* the leakage instances" + instances);
+    deck.expected = leakage.deck.expected;
+    return deck;
+}
+
+Deck with_sleep_b(Deck deck, std::size_t count, double vdd, std::vector<std::string>& expected) {
+    std::vector<std::string> lines = lines_of(deck.text);
+    std::string text;
+    std::size_t k = 0;
+    bool control = false;
+    for (const std::string& l : lines) {
+        text += l + "\n";
+        if (l == ".control") control = true;
+        if (control && l.rfind("tran ", 0) == 0) {
+            const std::string name = fmt::format("sb_{}", k++);
+            text += fmt::format("meas tran {} trig v(xcell.sleep_b) val={:.6g} rise=1 targ v(xcell.sleep_b) val={:.6g} rise=1 >> meas.txt\n",
+                                name, kSlewLower * vdd, kSlewUpper * vdd);
+            expected.push_back(name);
+        }
+    }
+    if (k != count) throw Error(fmt::format("deck {}: {} transients, {} tran lines", deck.name, count, k));
+    deck.text = text;
+    return deck;
+}
+
+namespace {
+
+std::string bits_without(const State& s, const std::vector<std::string>& inputs, const std::string& pin) {
+    std::string bits;
+    for (const std::string& p : inputs)
+        if (p != pin) bits += static_cast<char>('0' + s.at(p));
+    return bits;
+}
+
+PointWork point_work(const Variant& v, const Corner& corner, const std::string& cell_name, const KitTiming& kit,
+                     const std::string& prefix) {
+    PointWork w;
+    w.variant = &v;
+    w.corner = corner;
+    const Recipe recipe = read_recipe(v.recipe_path);
+    const Subckt core = read_cdl(v.core_path, cell_name);
+    const CellSpec cell = cell_spec(recipe);
+    const std::vector<VectorCall> calls = vector_calls(recipe, &core);
+    const SweepNetlist netlist = read_geometry_netlist(v.placed_path, cell_name);
+    std::string bits;
+    for (const std::string& in : recipe.inputs) bits += static_cast<char>('0' + recipe.vector.at(in));
+    const std::string id = prefix + v.id + "_" + corner.name;
+    w.leakage = sweep_deck(id + "_leakage", corner, netlist, recipe, calls, {{bits, Sleep::asleep}, {bits, Sleep::awake}});
+    w.bench = {corner, v.placed_path, netlist.ports, cell, window_of(kit_grid())};
+
+    for (const ArcPlan& p : plan_arcs(cell)) {
+        for (const State& s : p.starts) {
+            if (p.wakeup) {
+                if (p.edge != 0) throw Error(cell_name + ": a wake-up that raises the output; prstk-char size takes footer cells");
+                w.wake.push_back({s, p.moved, p.related, p.edge, kit.slew_ns, kit.load_pf, {}, p.initial_output});
+                continue;
+            }
+            w.awake.push_back({s, p.moved, p.related, p.edge, kit.slew_ns, kit.load_pf, {}, -1});
+            const std::string side = p.starts.size() > 1 ? "_" + bits_without(s, cell.inputs, p.related) : "";
+            w.awake_columns.push_back(lower(p.related) + side + (p.edge ? "_rise" : "_fall"));
+        }
+    }
+    std::vector<std::string> sorted = w.awake_columns, wanted = arc_columns();
+    std::sort(sorted.begin(), sorted.end());
+    std::sort(wanted.begin(), wanted.end());
+    if (sorted != wanted) throw Error(cell_name + ": the awake arcs are not the AOI21's ten columns of points.csv");
+    if (w.wake.empty()) throw Error(cell_name + ": no wake-up arc");
+    w.awake_deck = id + "_awake";
+    w.wake_deck = id + "_wake";
+    return w;
+}
+
+SizeRow read_point(PointWork& w, const Run& awake, const Run& wake) {
+    const Variant& v = *w.variant;
+    SizeRow r;
+    r.gate = v.gate;
+    r.variant = v.sleep;
+    r.corner = w.corner.name;
+    r.sites = v.sites;
+    r.sleep_fingers = v.sleep_fingers;
+    r.finger_bins = v.finger_bins;
+
+    const std::vector<SweepFigure> leak = read_sweep(w.leakage, awake.prints);
+    for (const SweepFigure& f : leak) (f.sleep == Sleep::asleep ? r.leak_pw : r.awake_pw) = f.pw;
+    if (!(r.leak_pw > 0) || !(r.awake_pw > 0)) throw Error("deck " + awake.deck + ": a leakage of 0 pW");
+
+    const std::vector<TransientResult> a = read_transients(awake, w.bench, w.awake, w.awake_expected);
+    std::map<std::string, double> by_column;
+    for (std::size_t k = 0; k < a.size(); ++k) by_column[w.awake_columns[k]] = a[k].delay_ns * 1000;
+    for (const std::string& c : arc_columns()) r.arcs.push_back({c, by_column.at(c)});
+    const ArcDelay& worst = worst_arc(r.arcs);
+    r.worst_ps = worst.ps;
+    r.worst_arc = arc_title(worst.column);
+    r.product = r.leak_pw * r.worst_ps;
+
+    const std::vector<TransientResult> k = read_transients(wake, w.bench, w.wake, w.wake_expected);
+    const std::vector<double> sb = read_sleep_b(wake, w.wake_expected, w.wake.size());
+    std::size_t slowest = 0;
+    for (std::size_t i = 0; i < k.size(); ++i) {
+        if (!(k[i].delay_ns > 0)) throw Error(fmt::format("deck {}: a wake-up delay of {} ns", wake.deck, k[i].delay_ns));
+        if (k[i].delay_ns > k[slowest].delay_ns) slowest = i;
+    }
+    r.wake_ps = k[slowest].delay_ns * 1000;
+    r.sleep_b_ps = sb[slowest];
+    return r;
+}
+
+// Builds the decks of every point, runs them and reads the rows.
+std::vector<SizeRow> simulate(const std::vector<std::pair<const Variant*, Corner>>& points, const std::string& cell,
+                              const KitTiming& kit, const std::string& prefix, const SizeOptions& o, std::ostream& out,
+                              double& seconds, std::size_t& deck_count) {
+    const auto start = Clock::now();
+    std::vector<PointWork> work;
+    std::vector<Deck> decks;
+    for (const auto& [variant, corner] : points) {
+        PointWork w = point_work(*variant, corner, cell, kit, prefix);
+        Deck awake = transient_deck(w.awake_deck, w.bench, w.awake, w.awake_expected);
+        decks.push_back(with_leakage(awake, w.leakage));
+        std::vector<std::string> expected;
+        Deck wake = transient_deck(w.wake_deck, w.bench, w.wake, expected);
+        wake = with_sleep_b(wake, w.wake.size(), corner.vdd, expected);
+        w.wake_expected = expected;
+        decks.push_back(wake);
+        work.push_back(std::move(w));
+    }
+    out << fmt::format("prstk-char size: {} decks of {} points, {} worker{}\n", decks.size(), work.size(), o.jobs,
+                       o.jobs == 1 ? "" : "s")
+        << std::flush;
+    const std::vector<Run> runs = run_decks(decks, {(fs::path(o.out) / "runs").string(), o.jobs, o.ngspice}, out);
+    std::vector<SizeRow> rows;
+    for (std::size_t i = 0; i < work.size(); ++i) {
+        SizeRow r = read_point(work[i], runs[2 * i], runs[2 * i + 1]);
+        out << fmt::format("  {} {}: asleep {} pW, awake {} pW, worst {} ps ({}), product {} pW x ps, wake-up {} ps, SLEEP_B {} ps\n",
+                           work[i].variant->id, r.corner, sig(r.leak_pw), sig(r.awake_pw), sig(r.worst_ps), r.worst_arc,
+                           sig(r.product), sig(r.wake_ps), sig(r.sleep_b_ps));
+        rows.push_back(std::move(r));
+    }
+    seconds = std::chrono::duration<double>(Clock::now() - start).count();
+    deck_count = decks.size();
+    return rows;
+}
+
+SizingPoint as_point(const SizeRow& r, int line) {
+    SizingPoint p;
+    p.gate = r.gate;
+    p.gate_w_um = r.gate_w_um;
+    p.place = r.variant.place;
+    p.split = r.variant.split;
+    p.w_um = r.variant.w_um;
+    p.corner = r.corner;
+    p.leak_pw = r.leak_pw;
+    p.worst_ps = r.worst_ps;
+    p.product = r.product;
+    p.line = line;
+    return p;
+}
+
+const SizeRow& row_at(const std::vector<SizeRow>& rows, const SizingPoint& p) {
+    for (const SizeRow& r : rows)
+        if (r.gate == p.gate && r.variant.place == p.place && r.variant.split == p.split && same_w(r.variant.w_um, p.w_um) &&
+            r.corner == p.corner)
+            return r;
+    throw Error(fmt::format("no row of gate {}x, W {} um at {}", p.gate, p.w_um, p.corner));
+}
+
+struct FineResult {
+    std::string place;
+    bool split = true;
+    std::string corner;
+    double coarse_um = 0;
+    double coarse_product = 0;
+    std::vector<double> widths;
+    double fine_um = 0;
+    double fine_product = 0;
+    double step_um = 0;
+    bool within = false;
+};
+
+}  // namespace
+
+void run_size(const SizeOptions& o, std::ostream& out) {
+    const auto start = Clock::now();
+    if (o.jobs < 1) throw Error(fmt::format("--jobs {}: at least one worker", o.jobs));
+    if (o.fine_count < 1) throw Error("--fine 0: the fine check needs a width");
+    const std::string recipe_path = o.recipe.empty() ? "cells/" + o.cell + "/recipe.toml" : o.recipe;
+    const std::string core_path = o.core.empty() ? "cells/" + o.cell + "/core.cdl" : o.core;
+    const std::string recipe_text = read_text(recipe_path, "recipe");
+    const Recipe recipe = parse_recipe(recipe_text, recipe_path);
+    if (recipe.cell != o.cell) throw Error(recipe_path + " is the recipe of " + recipe.cell + ", not " + o.cell);
+    const Subckt core = read_cdl(core_path, o.cell);
+    const SleepVariant held = recipe_driver(recipe_text, recipe_path);
+    double gate_nfet_um = 0;
+    for (const Device& d : core.devices)
+        if (d.nfet()) gate_nfet_um = std::max(gate_nfet_um, d.w_um);
+    if (gate_nfet_um == 0) throw Error(core_path + ": the core has no nfet");
+
+    // the plan
+    SizePlan plan;
+    for (const std::string& text : o.gate_widths) {
+        const auto [gate, widths] = parse_gate_widths(text);
+        if (plan.widths.count(gate)) throw Error(fmt::format("gate {}x given twice", gate));
+        plan.gates.push_back(gate);
+        plan.widths[gate] = widths;
+    }
+    if (plan.gates.empty()) throw Error("no gate size: give --gate GATE=W,W,...");
+    std::sort(plan.gates.begin(), plan.gates.end());
+    std::map<int, int> min_sites;
+    for (const std::string& text : o.min_sites) {
+        const std::size_t eq = text.find('=');
+        double gate = 0, sites = 0;
+        if (eq == std::string::npos || !plain_number(trim(text.substr(0, eq)), gate) || !plain_number(trim(text.substr(eq + 1)), sites) ||
+            gate != std::floor(gate) || sites != std::floor(sites) || sites < 1)
+            throw Error("--min-sites \"" + text + "\" is not GATE=SITES");
+        min_sites[static_cast<int>(gate)] = static_cast<int>(sites);
+    }
+    const std::vector<Corner> corners = study_corners(o.corners, o.limits);
+    for (const Corner& c : corners) plan.corners.push_back(c.name);
+    const std::string kit_lib = kit_path("libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
+    const KitTiming kit = read_kit_timing(kit_lib, kKit, recipe.outputs.front());
+    const std::vector<WidthBin> bins = read_nfet_bins();
+
+    const fs::path dir(o.out);
+    std::error_code ec;
+    for (const char* old : {"variants", "runs"}) fs::remove_all(dir / old, ec);
+    for (const char* old : {"points.csv", "README.md", "sizing.svg", "fine_check.md"}) fs::remove(dir / old, ec);
+    fs::create_directories(dir, ec);
+    if (ec) throw Error("cannot make " + dir.string() + ": " + ec.message());
+
+    std::size_t point_count = 0;
+    for (int g : plan.gates) point_count += plan.widths.at(g).size() * plan.places.size() * plan.splits.size() * corners.size();
+    out << fmt::format("prstk-char size: {}, gates", o.cell);
+    for (int g : plan.gates) out << fmt::format(" {}x ({} widths)", g, plan.widths.at(g).size());
+    out << fmt::format(", rail and output end, split and single, {} corners: {} points; the point slew {} ns, load {} pF from {}\n",
+                       corners.size(), point_count, kit.slew_ns, kit.load_pf, kit.path);
+
+    // place every variant, the widest gates first
+    std::vector<Variant> variants;
+    for (auto g = plan.gates.rbegin(); g != plan.gates.rend(); ++g)
+        for (const std::string& place : plan.places)
+            for (bool split : plan.splits)
+                for (double w : plan.widths.at(*g)) {
+                    SleepVariant s = held;
+                    s.place = place;
+                    s.split = split;
+                    s.w_um = w;
+                    variants.push_back(make_variant("", *g, s, dir / "variants", recipe_text, recipe_path, core, o.cell));
+                }
+    const auto place_start = Clock::now();
+    out << fmt::format("prstk-char size: placing {} variants, {} at a time, rlimit {} each\n", variants.size(), o.jobs, o.rlimit)
+        << std::flush;
+    place_variants(variants, o, o.cell, min_sites, bins, out);
+    const double place_seconds = std::chrono::duration<double>(Clock::now() - place_start).count();
+
+    // simulate every point
+    std::vector<std::pair<const Variant*, Corner>> points;
+    for (const Variant& v : variants)
+        for (const Corner& c : corners) points.push_back({&v, c});
+    double sim_seconds = 0;
+    std::size_t sim_decks = 0;
+    std::vector<SizeRow> rows = simulate(points, o.cell, kit, "", o, out, sim_seconds, sim_decks);
+    for (SizeRow& r : rows) r.gate_w_um = gate_nfet_um * r.gate;
+
+    // sort: gate, place (rail first), split first, corner as given, W
+    auto corner_rank = [&](const std::string& name) {
+        return std::find(plan.corners.begin(), plan.corners.end(), name) - plan.corners.begin();
+    };
+    std::sort(rows.begin(), rows.end(), [&](const SizeRow& a, const SizeRow& b) {
+        const auto ka = std::make_tuple(a.gate, a.variant.place != "rail", !a.variant.split, corner_rank(a.corner), a.variant.w_um);
+        const auto kb = std::make_tuple(b.gate, b.variant.place != "rail", !b.variant.split, corner_rank(b.corner), b.variant.w_um);
+        return ka < kb;
+    });
+    require_complete(rows, plan);
+
+    // the optimum of each group
+    struct Group {
+        int gate;
+        std::string place;
+        bool split;
+        std::string corner;
+        SizingPoint optimum;
+    };
+    std::vector<Group> groups;
+    for (int g : plan.gates)
+        for (bool split : plan.splits)
+            for (const std::string& place : plan.places)
+                for (const std::string& corner : plan.corners) {
+                    std::vector<SizingPoint> group;
+                    for (std::size_t i = 0; i < rows.size(); ++i)
+                        if (rows[i].gate == g && rows[i].variant.place == place && rows[i].variant.split == split &&
+                            rows[i].corner == corner)
+                            group.push_back(as_point(rows[i], static_cast<int>(i) + 3));
+                    groups.push_back({g, place, split, corner, sizing_optimum(group)});
+                }
+    out << "optima (least leakage asleep x worst awake delay; the narrowest W within 1% of the least):\n";
+    for (const Group& g : groups) {
+        const SizeRow& r = row_at(rows, g.optimum);
+        out << fmt::format("  gate {}x {:<10} {:<6} {:<13} W {:.3f} um: {} pW x {} ps = {} pW x ps\n", g.gate, place_title(g.place),
+                           split_name(g.split), g.corner, g.optimum.w_um, sig(r.leak_pw), sig(r.worst_ps), sig(r.product));
+    }
+
+    // the fine check at the smallest gate
+    const int fine_gate = plan.gates.front();
+    std::vector<FineResult> fine;
+    std::vector<Variant> fine_variants;
+    std::vector<std::pair<std::size_t, std::string>> fine_points;  // variant index, corner
+    std::map<std::string, std::size_t> fine_index;
+    for (const Group& g : groups) {
+        if (g.gate != fine_gate) continue;
+        FineResult f;
+        f.place = g.place;
+        f.split = g.split;
+        f.corner = g.corner;
+        f.coarse_um = g.optimum.w_um;
+        f.coarse_product = g.optimum.product;
+        f.widths = fine_widths(plan.widths.at(fine_gate), g.optimum.w_um, o.fine_count);
+        f.step_um = coarse_step(plan.widths.at(fine_gate), g.optimum.w_um);
+        for (double w : f.widths) {
+            SleepVariant s = held;
+            s.place = g.place;
+            s.split = g.split;
+            s.w_um = w;
+            const std::string key = fmt::format("{}_{}_{}", g.place, g.split, w_id(w));
+            if (!fine_index.count(key)) {
+                fine_index[key] = fine_variants.size();
+                fine_variants.push_back(make_variant("fine_", fine_gate, s, dir / "variants", recipe_text, recipe_path, core, o.cell));
+            }
+            fine_points.push_back({fine_index.at(key), g.corner});
+        }
+        fine.push_back(f);
+    }
+    out << fmt::format("fine check: placing {} variants\n", fine_variants.size()) << std::flush;
+    place_variants(fine_variants, o, o.cell, min_sites, bins, out);
+    std::vector<std::pair<const Variant*, Corner>> fine_work;
+    for (const auto& [index, corner] : fine_points)
+        fine_work.push_back({&fine_variants[index], *std::find_if(corners.begin(), corners.end(),
+                                                                  [&](const Corner& c) { return c.name == corner; })});
+    double fine_seconds = 0;
+    std::size_t fine_decks = 0;
+    std::vector<SizeRow> fine_rows = simulate(fine_work, o.cell, kit, "", o, out, fine_seconds, fine_decks);
+    for (SizeRow& r : fine_rows) r.gate_w_um = gate_nfet_um * r.gate;
+    bool fine_ok = true;
+    for (FineResult& f : fine) {
+        std::vector<SizingPoint> group;
+        for (std::size_t i = 0; i < fine_rows.size(); ++i)
+            if (fine_rows[i].variant.place == f.place && fine_rows[i].variant.split == f.split && fine_rows[i].corner == f.corner)
+                group.push_back(as_point(fine_rows[i], static_cast<int>(i) + 1));
+        if (group.size() != f.widths.size())
+            throw Error(fmt::format("fine check, {} {} at {}: {} points, not {}", place_title(f.place), split_name(f.split), f.corner,
+                                    group.size(), f.widths.size()));
+        const SizingPoint& best = sizing_optimum(group);
+        f.fine_um = best.w_um;
+        f.fine_product = best.product;
+        f.within = fine_within(plan.widths.at(fine_gate), f.coarse_um, f.fine_um);
+        fine_ok = fine_ok && f.within;
+        out << fmt::format("fine check, gate {}x {} {} at {}: coarse optimum W {:.3f} um ({} pW x ps), fine optimum W {:.3f} um ({} pW x ps) "
+                           "of {:.2f} to {:.2f} um, coarse step {:.3f} um: {}\n",
+                           fine_gate, place_title(f.place), split_name(f.split), f.corner, f.coarse_um, sig(f.coarse_product),
+                           f.fine_um, sig(f.fine_product), f.widths.front(), f.widths.back(), f.step_um,
+                           f.within ? "within one step" : "NOT within one step");
+    }
+
+    // the fine check's table, for README.md or, on a failure, alone
+    std::ostringstream fine_md;
+    {
+        std::vector<std::vector<std::string>> table;
+        for (const FineResult& f : fine) {
+            std::string widths;
+            for (double w : f.widths) widths += (widths.empty() ? "" : " ") + fmt::format("{:.2f}", w);
+            table.push_back({place_title(f.place), split_name(f.split), f.corner, fmt::format("{:.3f} ({})", f.coarse_um, sig(f.coarse_product)),
+                             widths, fmt::format("{:.3f} ({})", f.fine_um, sig(f.fine_product)), fmt::format("{:.3f}", f.step_um),
+                             f.within ? "yes" : "no"});
+        }
+        markdown(fine_md, {"place", "sleep devices", "corner", "coarse optimum W, um (pW x ps)", "fine widths, um",
+                           "fine optimum W, um (pW x ps)", "coarse step, um", "within one step"},
+                 table);
+    }
+    const std::string command = without_jobs(o.command);
+    if (!fine_ok) {
+        write_text(dir / "fine_check.md", "<!-- generated by " + command + "; do not edit -->\n\n# Fine check of the sizing study\n\n" +
+                                               fine_md.str());
+        throw Error("the fine check fails: a fine optimum lies more than one coarse step from the coarse one (see " +
+                    (dir / "fine_check.md").string() + ")");
+    }
+
+    // points.csv
+    write_text(dir / "points.csv", points_csv(rows, o.command));
+    const SizingPoints read_back = read_sizing_points((dir / "points.csv").string());
+    if (read_back.points.size() != rows.size()) throw Error("points.csv does not read back with every row");
+
+    // sizing.svg: the split optima, with the cell as built
+    const std::vector<SizingPoint> split_optima = sizing_optima(read_back, true, plan.corners);
+    write_text(dir / "sizing.svg", sizing_svg(split_optima, plan.corners, o.cell, gate_nfet_um, recipe.sleep.w_um, command));
+
+    // README.md
+    const double total = std::chrono::duration<double>(Clock::now() - start).count();
+    std::ostringstream md;
+    md << "<!-- generated by " << command << "; do not edit -->\n\n";
+    md << "# Sizing study of " << o.cell << "\n\n";
+    md << "This page is generated by `prstk-char size`. It gives the sleep nfet's W that minimises the leakage asleep times the "
+          "slowest awake delay, at each gate size, at the rail end and the output end of the pull-down, with one sleep nfet "
+          "a branch (split) and one for the whole pull-down (single).\n\n";
+    md << "## What was swept\n\n";
+    {
+        std::vector<std::vector<std::string>> table;
+        for (int g : plan.gates) {
+            std::string widths;
+            for (double w : plan.widths.at(g)) widths += (widths.empty() ? "" : " ") + fmt::format("{:g}", w);
+            table.push_back({fmt::format("{}x", g), fmt::format("{:.3f}", gate_nfet_um * g), widths});
+        }
+        markdown(md, {"gate", "gate nfet W, um", "sleep W, um"}, table);
+    }
+    md << fmt::format("\nEvery core device's W of {} is multiplied by the gate size. Each variant's recipe is {} with [sleep] place, "
+                      "split and w changed and [layout] dropped, and the SLEEP_B driver kept ({}, pfet W {} um). prstk-stack "
+                      "inserts the sleep devices and prstk-place places the variant without routing (rlimit {} a variant). "
+                      "ngspice simulates the placed netlist, which carries each device's ad, as, pd and ps.\n\n",
+                      core_path, recipe_path, held.driver, held.driver_pfet_um, o.rlimit);
+    md << "At each point you get these figures:\n\n";
+    markdown(md, {"figure", "how"},
+             {{"leakage asleep and awake", "an operating point at the recipe's vector, the current from VPWR and VPB"},
+              {"awake delay", fmt::format("each arc of A1, A2 and B1 (B1 at A1 A2 = 00, 01 and 10) at a slew of {} ns and a load of "
+                                          "{} pF, the middle of the delay tables of {}",
+                                          kit.slew_ns, kit.load_pf, kKit)},
+              {"worst delay", "the greatest of the awake delays"},
+              {"wake-up delay", "SLEEP falling to Y, the slowest side state where Y floats asleep, as prstk-char measure takes it"},
+              {"SLEEP_B rise", "20% to 80% of the supply, in the wake-up transient of the slowest side state"},
+              {"product", "leakage asleep x worst delay, pW x ps"}});
+    md << "\nThe optimum of a group is the narrowest W whose product lies within 1% of the group's least.\n\n";
+    md << "Corners:\n\n";
+    {
+        std::vector<std::vector<std::string>> table;
+        for (const Corner& c : corners) table.push_back({c.name, c.process, fmt::format("{:g}", c.temp), fmt::format("{:.2f}", c.vdd)});
+        markdown(md, {"corner", "models", "temperature, C", "supply, V"}, table);
+    }
+    if (!o.notes.empty()) {
+        md << "\n## What was left out\n\n";
+        for (const std::string& n : o.notes) md << n << "\n\n";
+    }
+    md << "\n## Optima\n\n";
+    md << "Each cell gives the optimal sleep W in um, with the leakage asleep in pW, the worst delay in ps and their product "
+          "in pW x ps.\n\n";
+    for (bool split : plan.splits) {
+        md << "### " << (split ? "One sleep nfet a branch (split)" : "One sleep nfet (single)") << "\n\n";
+        std::vector<std::string> head = {"gate", "gate nfet W, um"};
+        for (const std::string& place : plan.places)
+            for (const std::string& c : plan.corners) head.push_back(place_title(place) + ", " + c);
+        std::vector<std::vector<std::string>> table;
+        for (int g : plan.gates) {
+            std::vector<std::string> row = {fmt::format("{}x", g), fmt::format("{:.3f}", gate_nfet_um * g)};
+            for (const std::string& place : plan.places)
+                for (const std::string& c : plan.corners)
+                    for (const Group& gr : groups)
+                        if (gr.gate == g && gr.place == place && gr.split == split && gr.corner == c) {
+                            const SizeRow& r = row_at(rows, gr.optimum);
+                            row.push_back(fmt::format("{:.3f} ({} pW, {} ps, {})", gr.optimum.w_um, sig(r.leak_pw), sig(r.worst_ps),
+                                                      sig(r.product)));
+                        }
+            table.push_back(row);
+        }
+        markdown(md, head, table);
+        md << "\n";
+    }
+    md << "## Optimal sleep W against gate W\n\n";
+    md << "sizing.svg plots the split optima against the gate's nfet W at each corner, with " << o.cell << " as built (W "
+       << recipe.sleep.w_um << " um). The ratio below is the optimal sleep W over the gate's nfet W.\n\n";
+    for (bool split : plan.splits) {
+        std::vector<std::string> head = {"gate nfet W, um"};
+        for (const std::string& place : plan.places)
+            for (const std::string& c : plan.corners) head.push_back(place_title(place) + ", " + c);
+        std::vector<std::vector<std::string>> table;
+        for (int g : plan.gates) {
+            std::vector<std::string> row = {fmt::format("{:.3f}", gate_nfet_um * g)};
+            for (const std::string& place : plan.places)
+                for (const std::string& c : plan.corners)
+                    for (const Group& gr : groups)
+                        if (gr.gate == g && gr.place == place && gr.split == split && gr.corner == c)
+                            row.push_back(fmt::format("{:.3f} ({:.2f})", gr.optimum.w_um, gr.optimum.w_um / (gate_nfet_um * g)));
+            table.push_back(row);
+        }
+        md << "### " << (split ? "Split" : "Single") << "\n\n";
+        markdown(md, head, table);
+        md << "\n";
+    }
+    md << "## Fine check\n\n";
+    md << fmt::format("For each group of the {}x gate the study places and simulates {} more widths evenly between the coarse "
+                      "optimum's neighbours and picks the fine optimum the same way. The run fails unless the fine optimum lies "
+                      "within one coarse step of the coarse one, the step being the smaller distance from the coarse optimum to "
+                      "a neighbour.\n\n",
+                      fine_gate, o.fine_count);
+    md << fine_md.str();
+    md << "\n## The run\n\n";
+    markdown(md, {"item", "value"},
+             {{"command", "`" + command + "`"},
+              {"points", fmt::format("{} in points.csv", rows.size())},
+              {"placement", fmt::format("{} variants, {:.0f} s", variants.size(), place_seconds)},
+              {"simulation", fmt::format("{} decks, {:.0f} s", sim_decks, sim_seconds)},
+              {"fine check", fmt::format("{} variants, {} decks, {:.0f} s", fine_variants.size(), fine_decks, fine_seconds)},
+              {"in all", fmt::format("{:.0f} s ({:.1f} minutes) on {} worker{}", total, total / 60, o.jobs, o.jobs == 1 ? "" : "s")}});
+    md << "\nThe placement widths, each sleep device's fingers and their nfet_01v8 model bins stand in points.csv.\n";
+    write_text(dir / "README.md", md.str());
+    out << fmt::format("prstk-char size: wrote {}, {} and {} in {:.1f} minutes\n", (dir / "points.csv").string(),
+                       (dir / "README.md").string(), (dir / "sizing.svg").string(), total / 60);
+}
+
+}  // namespace prstk

@@ -1,0 +1,165 @@
+// prstk-char size: the sleep device's W against gate size, on placed netlists
+#pragma once
+#include <iosfwd>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "char/datasheet.hpp"
+#include "char/spice.hpp"
+#include "char/sweep.hpp"
+#include "netlist/cdl.hpp"
+
+namespace prstk {
+
+// A corner from its name, in the pattern of the limits file's names: PROCESS_TEMPC_VvHH, the
+// process a section of the kit's combined models, TEMP three digits or n and two for below 0 C,
+// and the supply in volts and hundredths (tt_025C_1v80, ss_n40C_1v60). Any other name is an Error.
+Corner parse_corner_name(const std::string& name);
+
+// The corners of `names`: a name the limits file holds must agree with its table there.
+std::vector<Corner> study_corners(const std::vector<std::string>& names, const std::string& limits);
+
+// The sleep devices of one variant and the SLEEP_B driver's form.
+struct SleepVariant {
+    std::string place = "rail";  // rail or output
+    bool split = true;
+    double w_um = 0.65;
+    std::string driver = "always_on";
+    double driver_pfet_um = 0.42;
+};
+
+// The form and pfet W of the driver the recipe's [sleep] gives (prstk-stack's always-on driver
+// with driver_w).
+SleepVariant recipe_driver(const std::string& recipe_text, const std::string& source);
+
+// The recipe of a variant: the cell's recipe text with [sleep] place, split and w set, the
+// driver's keys only where the variant's driver differs from the recipe's, and [layout] dropped
+// with the comment above it. A W under 0.42 um, a place other than rail or output, and text
+// that does not read back as the variant are Errors.
+std::string variant_recipe(const std::string& recipe_text, const std::string& source, const SleepVariant& variant,
+                           const std::string& title);
+
+// The core with every device's W times `gate`.
+Subckt scaled_core(const Subckt& core, int gate);
+
+// The width bins of a model at one L, from the kit's model cards.
+struct WidthBin {
+    double min_um = 0;
+    double max_um = 0;
+};
+
+// The bins of `model` (nshort_model for nfet_01v8) whose L range holds `l_um`, from the text of
+// the kit's models_fet.spice, narrowest first. No bin, a card without its lmin, lmax, wmin or
+// wmax, a garbled number and bins that overlap are Errors.
+std::vector<WidthBin> parse_width_bins(const std::string& text, const std::string& source, const std::string& model,
+                                       double l_um);
+std::vector<WidthBin> read_nfet_bins();
+
+// "0.42-0.55", the bin that holds `w_um` (a W on a bin's upper edge belongs to the next bin).
+std::string bin_name(const std::vector<WidthBin>& bins, double w_um);
+
+// An awake arc's delay at the study's point.
+struct ArcDelay {
+    std::string column;  // a1_fall, b1_01_rise
+    double ps = 0;
+};
+
+// The greatest delay; an equal delay goes to the arc listed first. No arcs, or a delay that is
+// not positive, is an Error.
+const ArcDelay& worst_arc(const std::vector<ArcDelay>& arcs);
+
+// "b1_01_rise" -> "b1 01 rise"
+std::string arc_title(const std::string& column);
+
+// Every figure of one point.
+struct SizeRow {
+    int gate = 1;
+    double gate_w_um = 0;
+    SleepVariant variant;
+    std::string corner;
+    int sites = 0;
+    std::string sleep_fingers;  // "2 x 0.500": each sleep device's fingers
+    std::string finger_bins;    // the nfet_01v8 bins of those fingers
+    double leak_pw = 0;         // asleep at the recipe's vector
+    double awake_pw = 0;        // awake at the same vector
+    std::vector<ArcDelay> arcs;
+    double worst_ps = 0;
+    std::string worst_arc;      // "a1 fall"
+    double product = 0;         // leak_pw x worst_ps
+    double wake_ps = 0;         // SLEEP falling to the output, the slowest side state
+    double sleep_b_ps = 0;      // SLEEP_B's 20% to 80% rise in that transient
+};
+
+// The arc columns of points.csv, in order.
+const std::vector<std::string>& arc_columns();
+
+// points.csv: the first line names the command (its --jobs counts left out), then the header
+// and one line a row. A row whose arcs are not the arc columns is an Error.
+std::string points_csv(const std::vector<SizeRow>& rows, const std::string& command);
+
+// The sweep's plan: for each gate, its widths; every width at each place, split and corner.
+struct SizePlan {
+    std::vector<int> gates;
+    std::map<int, std::vector<double>> widths;
+    std::vector<std::string> places = {"rail", "output"};
+    std::vector<bool> splits = {true, false};
+    std::vector<std::string> corners;
+};
+
+// Fails unless `rows` hold each point of the plan exactly once and no other.
+void require_complete(const std::vector<SizeRow>& rows, const SizePlan& plan);
+
+// "2=0.42,0.55,0.65" -> gate 2 and its widths, rising. A garbled gate or width, a width given
+// twice and a width under 0.42 um are Errors.
+std::pair<int, std::vector<double>> parse_gate_widths(const std::string& text);
+
+// The fine check's widths: `count` widths evenly inside the coarse optimum's neighbours (the
+// optimum itself where it is the first or last width), on a 0.01 um grid.
+std::vector<double> fine_widths(const std::vector<double>& coarse, double optimum_um, int count);
+
+// The coarse step the fine optimum must lie within: the smaller distance from the coarse optimum
+// to a neighbour (the one neighbour's at either end).
+double coarse_step(const std::vector<double>& coarse, double optimum_um);
+
+// The fine check: the fine optimum lies within one coarse step of the coarse optimum.
+bool fine_within(const std::vector<double>& coarse, double coarse_um, double fine_um);
+
+// The transient deck with the leakage instances of a sweep_deck and their operating point put
+// in, so that one ngspice load serves both; the deck prints the leakage deck's names. A deck not
+// of the two builders' form is an Error.
+Deck with_leakage(Deck deck, const SweepDeck& leakage);
+
+// The wake-up deck with SLEEP_B's 20% to 80% rise measured after each of its `count`
+// transients as sb_K; the names go to `expected` after the deck's own.
+Deck with_sleep_b(Deck deck, std::size_t count, double vdd, std::vector<std::string>& expected);
+
+// Reads the sb_K lines of the wake-up deck's meas.txt beside the transients' own lines
+// (`expected` holds both). A missing or garbled line and a rise that is not positive are Errors.
+std::vector<double> read_sleep_b(const Run& run, const std::vector<std::string>& expected, std::size_t count);
+
+struct SizeOptions {
+    std::string cell = "prstk_aoi21_1";
+    std::string recipe;  // default cells/CELL/recipe.toml
+    std::string core;    // default cells/CELL/core.cdl
+    std::string stack = "build/tools/prstk-stack";
+    std::string place = "build/tools/prstk-place";
+    std::string tech = "tech/sky130.toml";
+    std::string limits = "signoff/prstk.limits.toml";
+    std::vector<std::string> corners = {"tt_025C_1v80", "ss_100C_1v60", "ss_n40C_1v60"};
+    std::vector<std::string> gate_widths;  // GATE=W,W,...
+    std::vector<std::string> min_sites;    // GATE=N, prstk-place's first width tried
+    unsigned long rlimit = 600000000UL;    // prstk-place's count a variant
+    int fine_count = 4;
+    std::vector<std::string> notes;        // lines for README.md's section on what was left out
+    std::string out = "build/studies/sizing";
+    std::string command;
+    int jobs = 1;
+    std::string ngspice = "ngspice";
+};
+
+// Places and simulates every point, runs the fine check and writes points.csv, README.md and
+// sizing.svg under options.out.
+void run_size(const SizeOptions& options, std::ostream& out);
+
+}  // namespace prstk

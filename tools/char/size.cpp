@@ -10,6 +10,7 @@
 #include "netlist/recipe.hpp"
 
 #include <fmt/format.h>
+#include <toml++/toml.hpp>
 
 #include <algorithm>
 #include <atomic>
@@ -413,21 +414,61 @@ std::size_t index_of(const std::vector<double>& coarse, double optimum_um) {
 
 }  // namespace
 
-std::vector<double> fine_widths(const std::vector<double>& coarse, double optimum_um, int count) {
+long max_nfet_finger_nm(const std::string& tech) {
+    toml::table t;
+    try {
+        t = toml::parse_file(tech);
+    } catch (const toml::parse_error& e) {
+        throw Error("cannot read " + tech + ": " + std::string(e.description()));
+    }
+    const auto nwell = t["template"]["nwell_from_vgnd_nm"].value<long>();
+    const auto rail = t["template"]["ndiff_from_rail_nm"].value<long>();
+    const auto spacing = t["rule"]["difftap.9"]["nm"].value<long>();
+    if (!nwell || !rail || !spacing)
+        throw Error(tech + ": template.nwell_from_vgnd_nm, template.ndiff_from_rail_nm or rule \"difftap.9\" is missing");
+    return *nwell - *spacing - *rail;
+}
+
+bool folds_exactly(double w_um, long max_finger_nm) {
+    if (max_finger_nm < 420) throw Error(fmt::format("a widest finger of {} nm", max_finger_nm));
+    const long w = std::lround(w_um * 1000);
+    if (w % 5 != 0 || w < 420) return false;
+    const long least = (w + max_finger_nm - 1) / max_finger_nm;
+    int options = 0;
+    for (long k = least; k <= least + 1; ++k) {
+        const long finger = std::lround(static_cast<double>(w) / k / 5.0) * 5;
+        if (finger < 420) break;
+        if (finger * k == w) ++options;
+    }
+    return options > 0;
+}
+
+std::vector<double> fine_widths(const std::vector<double>& coarse, double optimum_um, int count, long max_finger_nm) {
     if (coarse.size() < 2) throw Error("a fine sweep needs a coarse sweep of two widths or more");
     if (count < 1) throw Error("a fine sweep of no width");
     const std::size_t i = index_of(coarse, optimum_um);
     const double lo = i == 0 ? coarse[i] : coarse[i - 1];
     const double hi = i + 1 == coarse.size() ? coarse[i] : coarse[i + 1];
+
+    // the widths strictly inside that prstk-place draws as they are
+    std::vector<double> grid;
+    for (long n = std::lround(lo * 100) + 1; n < std::lround(hi * 100); ++n)
+        if (folds_exactly(n / 100.0, max_finger_nm)) grid.push_back(n / 100.0);
     std::vector<double> out;
     for (int k = 1; k <= count; ++k) {
-        const double w = std::round((lo + (hi - lo) * k / (count + 1)) * 100) / 100;
-        if (w < kMinW_um - 1e-9) continue;
-        if (std::none_of(out.begin(), out.end(), [&](double x) { return same_w(x, w); })) out.push_back(w);
+        const double target = lo + (hi - lo) * k / (count + 1);
+        const double* best = nullptr;
+        for (const double& w : grid)
+            if (std::none_of(out.begin(), out.end(), [&](double x) { return same_w(x, w); }) &&
+                (!best || std::fabs(w - target) < std::fabs(*best - target) - 1e-12))
+                best = &w;
+        if (!best)
+            throw Error(fmt::format("the fine sweep between {} and {} um has {} widths on the 0.01 um grid that prstk-place can fold, "
+                                    "fewer than {}",
+                                    lo, hi, grid.size(), count));
+        out.push_back(*best);
     }
-    if (static_cast<int>(out.size()) != count)
-        throw Error(fmt::format("the fine sweep between {} and {} um holds {} distinct widths on the 0.01 um grid, not {}", lo,
-                                hi, out.size(), count));
+    std::sort(out.begin(), out.end());
     return out;
 }
 
@@ -837,6 +878,13 @@ void run_size(const SizeOptions& o, std::ostream& out) {
     }
     const std::vector<Corner> corners = study_corners(o.corners, o.limits);
     for (const Corner& c : corners) plan.corners.push_back(c.name);
+    const long max_finger = max_nfet_finger_nm(o.tech);
+    for (int g : plan.gates)
+        for (double w : plan.widths.at(g))
+            if (!folds_exactly(w, max_finger))
+                throw Error(fmt::format("sleep W {} um: prstk-place cannot fold it into fingers of 5 nm steps, {} to {} nm "
+                                        "wide, that add up to it",
+                                        w, 420, max_finger));
     const std::string kit_lib = kit_path("libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
     const KitTiming kit = read_kit_timing(kit_lib, kKit, recipe.outputs.front());
     const std::vector<WidthBin> bins = read_nfet_bins();
@@ -934,7 +982,7 @@ void run_size(const SizeOptions& o, std::ostream& out) {
         f.corner = g.corner;
         f.coarse_um = g.optimum.w_um;
         f.coarse_product = g.optimum.product;
-        f.widths = fine_widths(plan.widths.at(fine_gate), g.optimum.w_um, o.fine_count);
+        f.widths = fine_widths(plan.widths.at(fine_gate), g.optimum.w_um, o.fine_count, max_finger);
         f.step_um = coarse_step(plan.widths.at(fine_gate), g.optimum.w_um);
         for (double w : f.widths) {
             SleepVariant s = held;

@@ -114,9 +114,19 @@ void require_complete(const std::vector<SizeRow>& rows, const SizePlan& plan);
 // twice and a width under 0.42 um are Errors.
 std::pair<int, std::vector<double>> parse_gate_widths(const std::string& text);
 
+// The widest nfet finger prstk-place draws, from its rules file (the nwell edge less the n+
+// diffusion's spacing to it and the diffusion's distance from the rail), in nm.
+long max_nfet_finger_nm(const std::string& tech);
+
+// Whether prstk-place can draw an nfet of `w_um`: it folds W into k fingers of W / k on Magic's
+// 5 nm grid, k the least count of fingers no wider than `max_finger_nm` or one more, each finger
+// 420 nm or wider, and offers only the counts whose fingers add up to W again.
+bool folds_exactly(double w_um, long max_finger_nm);
+
 // The fine check's widths: `count` widths evenly inside the coarse optimum's neighbours (the
-// optimum itself where it is the first or last width), on a 0.01 um grid.
-std::vector<double> fine_widths(const std::vector<double>& coarse, double optimum_um, int count);
+// optimum itself where it is the first or last width), each the nearest on a 0.01 um grid that
+// prstk-place can fold. Fewer such widths than `count` is an Error.
+std::vector<double> fine_widths(const std::vector<double>& coarse, double optimum_um, int count, long max_finger_nm);
 
 // The coarse step the fine optimum must lie within: the smaller distance from the coarse optimum
 // to a neighbour (the one neighbour's at either end).

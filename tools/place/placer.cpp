@@ -101,11 +101,14 @@ std::vector<FoldOption> fold_options(const Device& d, const Tech& t) {
     for (int k = fmin; k <= fmin + 1; ++k) {
         long w = round5(static_cast<double>(W) / k);
         if (w < wmin) break;
+        // fingers on the 5 nm grid that do not add up to W would change the device (2000 nm
+        // in three fingers of 665 nm is 1995 nm), so that count is not offered
+        if (w * k != W) continue;
         v.push_back({k, w});
     }
     if (v.empty())
         throw Error("place: device M" + d.name + " of W " + std::to_string(W) +
-                    " nm cannot be folded into fingers of at least 420 nm that fit the row");
+                    " nm cannot be folded into fingers of at least 420 nm that fit the row and add up to it on the 5 nm grid");
     return v;
 }
 

@@ -1,8 +1,10 @@
 // Tests of prstk-place: the z3 placement, the generator's run and the drawn cell.
 #include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <algorithm>
 #include <cmath>
+#include <map>
 #include <string>
 
 #include "char/extracted.hpp"
@@ -67,6 +69,26 @@ TEST_CASE("NAND2 core: the generator's width is the hand count, 3 sites", "[plac
     CHECK(g.placement.sites == 3);
     CHECK(g.placement.breaks == 0);
     for (const std::string pin : {"A", "B", "Y"}) CHECK(g.layout.access_points.at(pin) >= 2);
+}
+
+TEST_CASE("folding: each device's fingers add up to its W; a W that no fold gives back fails", "[place]") {
+    // 2000 nm folds into three fingers of 666.7 nm, 665 nm on the grid, or four of 500 nm: only
+    // the four give 2000 nm back. 780 nm needs two fingers of 390 nm, under 420 nm.
+    Subckt c = parse_cdl(".SUBCKT fold A VGND VNB VPB VPWR Y\n"
+                         "MN1 Y A VGND VNB nfet_01v8 w=2 l=0.15\n"
+                         "MP1 Y A VPWR VPB pfet_01v8_hvt w=2 l=0.15\n"
+                         ".ENDS\n",
+                         "fold", "a test");
+    GenerateOptions opt;
+    opt.route = false;
+    Generated g = generate(c, tech(), opt);
+    std::map<int, long> total;
+    for (const PlacedFinger& f : g.placement.fingers) total[f.device] += f.w_nm;
+    CHECK(total.at(0) == 2000);
+    CHECK(total.at(1) == 2000);
+
+    c.devices[0].w_um = 0.78;
+    CHECK_THROWS_WITH(generate(c, tech(), opt), Catch::Matchers::ContainsSubstring("add up to it"));
 }
 
 TEST_CASE("junction objective: the reverse-biased net gets the shared region, in both orders", "[place]") {

@@ -275,11 +275,26 @@ TEST_CASE("gate widths: GATE=W,W read and sorted; a garbled, repeated or too nar
     CHECK_THROWS(parse_gate_widths("2="));
 }
 
+TEST_CASE("folding: the widths that prstk-place can draw, and those it cannot", "[size]") {
+    const long max = max_nfet_finger_nm(root + "/tech/sky130.toml");
+    CHECK(max == 730);
+    // 2.0 um in four fingers of 500 nm; three of 665 nm would not give it back
+    for (double w : {0.42, 0.55, 0.65, 0.73, 0.84, 1.0, 1.26, 1.68, 2.0, 2.1}) {
+        INFO(w);
+        CHECK(folds_exactly(w, max));
+    }
+    for (double w : {0.41, 0.74, 0.78, 0.83, 0.652}) {
+        INFO(w);
+        CHECK(!folds_exactly(w, max));
+    }
+}
+
 TEST_CASE("fine check: four widths between the neighbours, the step, and a fine optimum just past one step fails", "[size]") {
     const std::vector<double> coarse = {0.42, 0.55, 0.65, 0.84, 1.0};
-    CHECK(fine_widths(coarse, 0.65, 4) == std::vector<double>{0.61, 0.67, 0.72, 0.78});
-    CHECK(fine_widths(coarse, 0.42, 4) == std::vector<double>{0.45, 0.47, 0.5, 0.52});
-    CHECK(fine_widths(coarse, 1.0, 4) == std::vector<double>{0.87, 0.9, 0.94, 0.97});
+    // 0.73 um is the widest single finger and 0.84 um the narrowest pair
+    CHECK(fine_widths(coarse, 0.65, 4, 730) == std::vector<double>{0.61, 0.67, 0.72, 0.73});
+    CHECK(fine_widths(coarse, 0.42, 4, 730) == std::vector<double>{0.45, 0.47, 0.5, 0.52});
+    CHECK(fine_widths(coarse, 1.0, 4, 730) == std::vector<double>{0.87, 0.9, 0.94, 0.97});
     CHECK(std::fabs(coarse_step(coarse, 0.65) - 0.10) < 1e-9);
     CHECK(std::fabs(coarse_step(coarse, 0.42) - 0.13) < 1e-9);
     CHECK(std::fabs(coarse_step(coarse, 1.0) - 0.16) < 1e-9);
@@ -287,8 +302,8 @@ TEST_CASE("fine check: four widths between the neighbours, the step, and a fine 
     CHECK(fine_within(coarse, 0.65, 0.55));
     CHECK(!fine_within(coarse, 0.65, 0.76));
     CHECK(!fine_within(coarse, 0.65, 0.54));
-    CHECK_THROWS_WITH(fine_widths(coarse, 0.7, 4), ContainsSubstring("not a width of the coarse sweep"));
-    CHECK_THROWS_WITH(fine_widths({0.42, 0.44}, 0.42, 4), ContainsSubstring("distinct widths"));
+    CHECK_THROWS_WITH(fine_widths(coarse, 0.7, 4, 730), ContainsSubstring("not a width of the coarse sweep"));
+    CHECK_THROWS_WITH(fine_widths({0.42, 0.45}, 0.42, 4, 730), ContainsSubstring("fewer than 4"));
 }
 
 TEST_CASE("width bins: the cards at L 0.15 um, a W on an edge in the upper bin; a garbled or missing figure fails", "[size]") {

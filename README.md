@@ -78,7 +78,10 @@ prstk-stack refuses a core with a floating gate, a stage with no path to its rai
 differ from the recipe's [stages] outputs, and a split where two branches share a device. The
 message names the fault.
 
-prstk-place tries widths upward from a bound it counts before z3 starts. At each width it
+prstk-place folds a device into the least count of fingers that fit its row, or one more, each
+at least 420 nm wide on Magic's 5 nm grid, and offers only a count whose fingers add up to the
+device's W (2.0 um takes four fingers of 500 nm, never three of 665 nm). prstk-place tries
+widths upward from a bound it counts before z3 starts. At each width it
 first tries the cell's diffusion groups in their most even row assignments, then lets z3 choose
 the rows. A placement that the router refuses goes back to z3 as the local configuration that
 caused it. Every z3 call of a run draws on one rlimit (a count), of which one width may use a
@@ -102,6 +105,21 @@ vector in two passes: prstk-stack's schematic of every vector, then the leading 
 placed by prstk-place, confirmed on the built cell's extracted netlist, every vector at both
 corners, with the kit counterpart beside. It fails when the recipe holds another vector. Its
 guide and its last run are in studies/vectors.
+
+`make study-sizing` runs `prstk-char size`, the sleep nfet's W against gate size. For each gate
+size of prstk_aoi21_1's core (every W times the size) it writes a recipe a sleep W, at the rail
+end and the output end, split and single, and has prstk-stack build and prstk-place place each
+variant without routing, `JOBS` at a time. ngspice then simulates every placed netlist at
+tt_025C_1v80, ss_100C_1v60 and ss_n40C_1v60: leakage asleep and awake at the standby vector,
+every awake arc at the middle point of the kit cell's delay tables, the wake-up arc and SLEEP_B's
+rise. The optimum of each group is the narrowest W within 1% of the least leakage x worst delay.
+At the smallest gate it sweeps again between each optimum's neighbours and fails unless the
+fine optimum lies within one coarse step. A sleep W that prstk-place cannot fold into fingers
+that add up to it is refused before anything runs, and a point that does not place or simulate
+fails the run.
+It takes about an hour on 4 cores, so `make test` does not run it. The committed copy of
+build/studies/sizing/ (points.csv, README.md and sizing.svg) is in studies/sizing, and `make
+datasheet` reads its points.csv.
 
 `make char` characterises every cell at tt_025C_1v80 and ss_100C_1v60 on the netlist of
 `signoff extract`. `prstk-char measure` runs one ngspice deck an arc in a pool of workers

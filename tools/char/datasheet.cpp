@@ -1436,7 +1436,23 @@ std::string sheet_text(const Sheet& s, const Sheet& other, const Kit& kit, const
                       "open diamond of the plot.\n\n",
                       r.sleep.split ? "split" : "single", kAlikeShare * 100, s.cell, gate_w, r.sleep.w_um);
     md << sizing_table(optima, corners);
-    md << fmt::format("\nFigures from {}, made by `{}`.\n", sizing.path, sizing.made_by);
+    md << fmt::format("\nFigures from {}, made by `{}`.\n\n", sizing.path, sizing.made_by);
+    md << "The study places each variant at its least width, without the recipe's [layout] width, and simulates the placed "
+          "netlist without wiring. The built cell below is extracted with its wiring, at its own width, so the two products "
+          "differ in more than the sleep W.\n\n";
+    {
+        std::vector<std::vector<std::string>> rows;
+        for (const std::string& c : corners) {
+            const CharFigures& f = s.chars.at(c);
+            const double product = s.standby.at(c).at("leak_sleep_pw") * slowest_awake(f.arcs).delay_ns * 1000;
+            const SizingPoint& opt = optimum_at(optima, 1, r.sleep.place, c);
+            rows.push_back({c, fmt::format("{:.3f}", r.sleep.w_um), sig(product), fmt::format("{:.3f}", opt.w_um), sig(opt.product),
+                            lower_of(s.cell, product, "the study's optimum", opt.product)});
+        }
+        markdown(md, {"corner", s.cell + " sleep W, um", "its asleep x slowest, pW x ps", "study optimum W, um",
+                      "its product, pW x ps", "lower"},
+                 rows);
+    }
     return md.str();
 }
 

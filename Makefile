@@ -8,7 +8,7 @@ CHAR    := build/tools/prstk-char
 GEOMCHECK := build/tools/prstk-geomcheck
 JOBS    ?= $(shell nproc)
 
-.PHONY: all tools test ctest signoff clean study-junction study-vectors study-sizing bench-place pinaccess char standby datasheet
+.PHONY: all tools test ctest signoff clean study-junction study-vectors study-sizing study-drivers bench-place pinaccess char standby datasheet
 
 define newline
 
@@ -174,6 +174,14 @@ SIZING_NOTE   := Gate 4x is left out: prstk-place found no placement of its vari
   and from 20 to 22 sites with --min-sites 20 and four times that rlimit (3e7 a width). Gate 3x stands in its place.
 study-sizing: $(CHAR) $(STACK) $(PLACE)
 	$(CHAR) size $(foreach g,$(SIZING_GATES),--gate $(g)=$(SIZING_WIDTHS)) --note "$(SIZING_NOTE)" --jobs $(JOBS)
+
+# the SLEEP_B driver study: each driver form at four pfet widths on prstk_aoi21_1's sleep nfets,
+# placed from the narrowest width as the sizing study places, and again from the recipe's 8 sites
+# -> build/studies/sizing/drivers.md and build/studies/sizing/min_sites_8/drivers.md. Each run
+# takes about 6 minutes on 2 cores; studies/sizing/ holds the committed copies.
+study-drivers: $(CHAR) $(STACK) $(PLACE)
+	$(CHAR) size --drivers --jobs $(JOBS)
+	$(CHAR) size --drivers --min-sites 1=8 --out build/studies/sizing/min_sites_8 --jobs $(JOBS)
 
 # the placement benchmark: the cases of tests/cases/place/bench_*.cdl, one after another on one
 # core each -> build/studies/placement/benchmark.md

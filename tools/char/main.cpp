@@ -90,17 +90,19 @@ int main(int argc, char** argv) {
     z->add_option("--cell", size.cell, "the cell");
     z->add_option("--recipe", size.recipe, "the cell's recipe (default cells/CELL/recipe.toml)");
     z->add_option("--core", size.core, "the cell's core (default cells/CELL/core.cdl)");
-    z->add_option("--gate", size.gate_widths, "GATE=W,W,...: a gate size and its sleep widths in um; repeat for more")->required();
+    z->add_option("--gate", size.gate_widths, "GATE=W,W,...: a gate size and its sleep widths in um; repeat for more");
+    z->add_flag("--drivers", size.drivers, "sweep the SLEEP_B driver's form and pfet W at gate 1x and the recipe's sleep nfets");
+    z->add_option("--driver-pfet", size.driver_pfet_widths, "W,W,...: the driver's pfet widths in um for --drivers");
     z->add_option("--corner", size.corners, "a corner, PROCESS_TEMPC_VvHH; repeat for more");
     z->add_option("--min-sites", size.min_sites, "GATE=SITES: prstk-place's first width tried at that gate size");
     z->add_option("--rlimit", size.rlimit, "prstk-place's z3 count for each variant");
     z->add_option("--fine", size.fine_count, "widths of the fine check between the coarse optimum's neighbours");
-    z->add_option("--note", size.notes, "a paragraph for README.md on what was left out; repeat for more");
+    z->add_option("--note", size.notes, "a paragraph for README.md on what was left out, or for drivers.md; repeat for more");
     z->add_option("--stack", size.stack, "the prstk-stack program");
     z->add_option("--place", size.place, "the prstk-place program");
     z->add_option("--tech", size.tech, "prstk-place's rules");
     z->add_option("--limits", size.limits, "the limits file, whose corners must agree with their names");
-    z->add_option("--out", size.out, "folder for points.csv, README.md, sizing.svg, the variants and the run folders");
+    z->add_option("--out", size.out, "folder for points.csv, README.md, sizing.svg (or drivers.csv and drivers.md), the variants and the run folders");
     z->add_option("--jobs", size.jobs, "workers, prstk-place or ngspice");
     z->add_option("--ngspice", size.ngspice, "the ngspice program");
 

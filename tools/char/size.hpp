@@ -29,14 +29,13 @@ struct SleepVariant {
     double driver_pfet_um = 0.42;
 };
 
-// The form and pfet W of the driver the recipe's [sleep] gives (prstk-stack's always-on driver
-// with driver_w).
+// The sleep devices and the SLEEP_B driver that the recipe's [sleep] gives.
 SleepVariant recipe_driver(const std::string& recipe_text, const std::string& source);
 
 // The recipe of a variant: the cell's recipe text with [sleep] place, split and w set, the
 // driver's keys only where the variant's driver differs from the recipe's, and [layout] dropped
-// with the comment above it. A W under 0.42 um, a place other than rail or output, and text
-// that does not read back as the variant are Errors.
+// with the comment above it. A W under 0.42 um, a place other than rail or output, a driver form
+// prstk-stack does not draw, and text that does not read back as the variant are Errors.
 std::string variant_recipe(const std::string& recipe_text, const std::string& source, const SleepVariant& variant,
                            const std::string& title);
 
@@ -110,6 +109,38 @@ struct SizePlan {
 // Fails unless `rows` hold each point of the plan exactly once and no other.
 void require_complete(const std::vector<SizeRow>& rows, const SizePlan& plan);
 
+// The driver sweep's plan: each form at each pfet W and corner, with one gate size and one
+// place, split and W of the sleep nfets.
+struct DriverPlan {
+    int gate = 1;
+    SleepVariant sleep;
+    std::vector<std::string> forms;
+    std::vector<double> pfet_widths;
+    std::vector<std::string> corners;
+};
+
+// Fails unless `rows` hold each form, pfet W and corner of the plan exactly once and no other.
+void require_drivers_complete(const std::vector<SizeRow>& rows, const DriverPlan& plan);
+
+// The row of least leakage asleep at `corner`; an equal leakage goes to the row listed first. No
+// row at the corner, or a leakage that is not positive, is an Error.
+const SizeRow& least_leakage(const std::vector<SizeRow>& rows, const std::string& corner);
+
+// points.csv or drivers.csv read back whole, with the command of its first line.
+struct SizeRows {
+    std::string made_by;
+    std::vector<SizeRow> rows;
+};
+
+// A first line that names no command, a header other than points_csv's, a field that does not
+// parse, and a file without rows are Errors.
+SizeRows parse_size_rows(const std::string& text, const std::string& source);
+SizeRows read_size_rows(const std::string& path);
+
+// "0.42,0.55,0.84" -> the driver's pfet widths, rising. A garbled width, a width given twice and
+// a width under 0.42 um are Errors.
+std::vector<double> parse_pfet_widths(const std::string& text);
+
 // "2=0.42,0.55,0.65" -> gate 2 and its widths, rising. A garbled gate or width, a width given
 // twice and a width under 0.42 um are Errors.
 std::pair<int, std::vector<double>> parse_gate_widths(const std::string& text);
@@ -158,6 +189,8 @@ struct SizeOptions {
     std::string limits = "signoff/prstk.limits.toml";
     std::vector<std::string> corners = {"tt_025C_1v80", "ss_100C_1v60", "ss_n40C_1v60"};
     std::vector<std::string> gate_widths;  // GATE=W,W,...
+    bool drivers = false;                  // the driver sweep in place of the sleep W sweep
+    std::string driver_pfet_widths = "0.42,0.55,0.84,1.0";
     std::vector<std::string> min_sites;    // GATE=N, prstk-place's first width tried
     unsigned long rlimit = 600000000UL;    // prstk-place's count a variant
     int fine_count = 4;
@@ -169,7 +202,8 @@ struct SizeOptions {
 };
 
 // Places and simulates every point, runs the fine check and writes points.csv, README.md and
-// sizing.svg under options.out.
+// sizing.svg under options.out. With options.drivers it sweeps the SLEEP_B driver's form and
+// pfet W at the recipe's sleep nfets, gate 1x, and writes drivers.csv and drivers.md there.
 void run_size(const SizeOptions& options, std::ostream& out);
 
 }  // namespace prstk

@@ -3,6 +3,7 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 #include <fmt/format.h>
 
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <fstream>
@@ -424,4 +425,231 @@ TEST_CASE("hand check: the joined decks give the leakage of sweep_deck alone and
     std::cout << fmt::format("  SLEEP_B rise {:.4g} ps, wake-up {:.4g} ps\n", sb, wake_ps);
     CHECK(sb > 10);
     CHECK(sb < wake_ps);
+}
+
+namespace {
+
+SizeRow driver_row(const std::string& form, double pfet_um, const std::string& corner, double leak_pw) {
+    SizeRow r = row(1, "rail", true, 0.65, corner);
+    r.variant.driver = form;
+    r.variant.driver_pfet_um = pfet_um;
+    r.leak_pw = leak_pw;
+    r.product = r.leak_pw * r.worst_ps;
+    return r;
+}
+
+DriverPlan driver_plan() {
+    DriverPlan plan;
+    plan.sleep.place = "rail";
+    plan.sleep.split = true;
+    plan.sleep.w_um = 0.65;
+    plan.forms = kDriverForms;
+    plan.pfet_widths = {0.42, 0.55, 0.84, 1.0};
+    plan.corners = {"tt_025C_1v80", "ss_100C_1v60", "ss_n40C_1v60"};
+    return plan;
+}
+
+std::vector<SizeRow> driver_rows(const DriverPlan& plan) {
+    std::vector<SizeRow> rows;
+    for (const std::string& form : plan.forms)
+        for (double w : plan.pfet_widths)
+            for (const std::string& c : plan.corners) rows.push_back(driver_row(form, w, c, 0.2 + w));
+    return rows;
+}
+
+// the figure of one vector and state of the vector sweep's file, in the named corner's column
+double vector_figure(const std::string& path, const std::string& pass, const std::string& vector, const std::string& state,
+                     const std::string& column) {
+    std::istringstream in(text_of(path));
+    std::string line;
+    std::getline(in, line);
+    std::getline(in, line);
+    std::vector<std::string> head;
+    std::istringstream h(line);
+    for (std::string cell; std::getline(h, cell, ',');) head.push_back(cell);
+    const auto at = std::find(head.begin(), head.end(), column) - head.begin();
+    REQUIRE(at < static_cast<long>(head.size()));
+    while (std::getline(in, line)) {
+        std::vector<std::string> c;
+        std::istringstream f(line);
+        for (std::string cell; std::getline(f, cell, ',');) c.push_back(cell);
+        if (c.size() == head.size() && c[0] == pass && c[2] == vector && c[5] == state) return std::stod(c[at]);
+    }
+    FAIL("no " + pass + " row of " + vector + " " + state + " in " + path);
+    return 0;
+}
+
+const SizeRow& driver_at(const std::vector<SizeRow>& rows, const std::string& form, double pfet_um, const std::string& corner) {
+    for (const SizeRow& r : rows)
+        if (r.variant.driver == form && std::fabs(r.variant.driver_pfet_um - pfet_um) < 1e-9 && r.corner == corner) return r;
+    FAIL("no row of " + form + " at " + corner);
+    return rows.front();
+}
+
+}  // namespace
+
+TEST_CASE("driver plan: each form and pfet W once at each corner; a missing, doubled or unplanned point fails", "[size]") {
+    const DriverPlan plan = driver_plan();
+    const std::vector<SizeRow> rows = driver_rows(plan);
+    CHECK(rows.size() == 3 * 4 * 3);
+    CHECK_NOTHROW(require_drivers_complete(rows, plan));
+
+    for (const std::string& form : plan.forms) {
+        INFO(form);
+        std::vector<SizeRow> missing;
+        for (const SizeRow& r : rows)
+            if (!(r.variant.driver == form && r.variant.driver_pfet_um == 0.84 && r.corner == "ss_100C_1v60")) missing.push_back(r);
+        REQUIRE(missing.size() == rows.size() - 1);
+        CHECK_THROWS_WITH(require_drivers_complete(missing, plan),
+                          ContainsSubstring("lacks 1 point: " + form + ", pfet W 0.840 um, ss_100C_1v60"));
+    }
+
+    std::vector<SizeRow> twice = rows;
+    twice.push_back(rows[5]);
+    CHECK_THROWS_WITH(require_drivers_complete(twice, plan), ContainsSubstring("twice"));
+
+    std::vector<SizeRow> other_w = rows;
+    other_w.back().variant.driver_pfet_um = 0.65;
+    CHECK_THROWS_WITH(require_drivers_complete(other_w, plan), ContainsSubstring("the plan lacks: two_switching, pfet W 0.650 um"));
+
+    std::vector<SizeRow> other_sleep = rows;
+    other_sleep.front().variant.w_um = 0.84;
+    CHECK_THROWS_WITH(require_drivers_complete(other_sleep, plan), ContainsSubstring("the plan holds gate 1x"));
+    other_sleep = rows;
+    other_sleep.front().variant.place = "output";
+    CHECK_THROWS(require_drivers_complete(other_sleep, plan));
+
+    DriverPlan empty = plan;
+    empty.pfet_widths.clear();
+    CHECK_THROWS_WITH(require_drivers_complete(rows, empty), ContainsSubstring("no pfet W"));
+}
+
+TEST_CASE("least leakage: the lesser of two unequal leakages wins in either order; an equal one goes to the first", "[size]") {
+    const SizeRow on = driver_row("always_on", 0.42, "ss_100C_1v60", 7.769);
+    const SizeRow inv = driver_row("inverter", 0.55, "ss_100C_1v60", 7.412);
+    const SizeRow tt = driver_row("inverter", 0.42, "tt_025C_1v80", 0.1);
+    CHECK(least_leakage({on, inv, tt}, "ss_100C_1v60").variant.driver == "inverter");
+    CHECK(least_leakage({tt, inv, on}, "ss_100C_1v60").variant.driver == "inverter");
+    CHECK(least_leakage({on, inv, tt}, "tt_025C_1v80").variant.driver_pfet_um == 0.42);
+
+    SizeRow equal = inv;
+    equal.leak_pw = on.leak_pw;
+    CHECK(least_leakage({on, equal}, "ss_100C_1v60").variant.driver == "always_on");
+    CHECK(least_leakage({equal, on}, "ss_100C_1v60").variant.driver == "inverter");
+
+    CHECK_THROWS_WITH(least_leakage({on, inv}, "ss_n40C_1v60"), ContainsSubstring("no row at ss_n40C_1v60"));
+    SizeRow zero = inv;
+    zero.leak_pw = 0;
+    CHECK_THROWS_WITH(least_leakage({on, zero}, "ss_100C_1v60"), ContainsSubstring("leaks 0 pW"));
+}
+
+TEST_CASE("variant recipe: another driver form and pfet W are written and read back; an unknown form fails", "[size]") {
+    const std::string path = root + "/cells/prstk_aoi21_1/recipe.toml";
+    const std::string text = text_of(path);
+    SleepVariant v = recipe_driver(text, path);
+    v.driver = "two_switching";
+    v.driver_pfet_um = 0.84;
+    const std::string out = variant_recipe(text, path, v, "two switching");
+    CHECK_THAT(out, ContainsSubstring("driver = \"two_switching\"\ndriver_pfet_w = 0.84\n"));
+    const Recipe r = parse_recipe(out, "the variant");
+    CHECK(r.sleep.driver == "two_switching");
+    CHECK(r.sleep.driver_pfet_w() == 0.84);
+    CHECK(r.sleep.driver_w_um == 0.42);
+
+    // a recipe that gives its own driver reads back as that driver
+    const SleepVariant back = recipe_driver(out, "the variant");
+    CHECK(back.driver == "two_switching");
+    CHECK(back.driver_pfet_um == 0.84);
+
+    v.driver = "tristate";
+    CHECK_THROWS_WITH(variant_recipe(text, path, v, "unknown"), ContainsSubstring("\"tristate\" is not always_on"));
+}
+
+TEST_CASE("pfet widths: read and sorted; a garbled, repeated, too narrow or empty list fails", "[size]") {
+    CHECK(parse_pfet_widths("1.0,0.42,0.84,0.55") == std::vector<double>{0.42, 0.55, 0.84, 1.0});
+    CHECK(parse_pfet_widths("0.42") == std::vector<double>{0.42});
+    CHECK_THROWS_WITH(parse_pfet_widths("0.42,0.41"), ContainsSubstring("under 0.42 um"));
+    CHECK_THROWS_WITH(parse_pfet_widths("0.42,0.42"), ContainsSubstring("given twice"));
+    CHECK_THROWS_WITH(parse_pfet_widths("0.42,wide"), ContainsSubstring("not a number"));
+    CHECK_THROWS(parse_pfet_widths(""));
+}
+
+TEST_CASE("drivers.csv: the writer's rows read back whole; a garbled field, another header or no row fails", "[size]") {
+    const std::string folder = runs("drivers_csv");
+    std::vector<SizeRow> rows = {driver_row("always_on", 0.42, "tt_025C_1v80", 0.189736),
+                                 driver_row("two_switching", 1.0, "ss_n40C_1v60", 0.0120412)};
+    rows[1].sites = 9;
+    rows[1].sleep_fingers = "2 x 0.500";
+    rows[1].wake_ps = 412.25;
+    rows[1].sleep_b_ps = 61.5;
+    write(folder + "/drivers.csv", points_csv(rows, "prstk-char size --drivers --jobs 2"));
+
+    const SizeRows read = read_size_rows(folder + "/drivers.csv");
+    CHECK(read.made_by == "prstk-char size --drivers");
+    REQUIRE(read.rows.size() == 2);
+    for (std::size_t i = 0; i < 2; ++i) {
+        INFO(i);
+        const SizeRow& a = rows[i];
+        const SizeRow& b = read.rows[i];
+        CHECK(b.gate == a.gate);
+        CHECK(b.variant.place == a.variant.place);
+        CHECK(b.variant.split == a.variant.split);
+        CHECK(std::fabs(b.variant.w_um - a.variant.w_um) < 1e-9);
+        CHECK(b.variant.driver == a.variant.driver);
+        CHECK(std::fabs(b.variant.driver_pfet_um - a.variant.driver_pfet_um) < 1e-9);
+        CHECK(b.corner == a.corner);
+        CHECK(b.sites == a.sites);
+        CHECK(b.sleep_fingers == a.sleep_fingers);
+        CHECK(b.finger_bins == a.finger_bins);
+        CHECK(std::fabs(b.leak_pw / a.leak_pw - 1) < 1e-5);
+        CHECK(std::fabs(b.awake_pw / a.awake_pw - 1) < 1e-5);
+        REQUIRE(b.arcs.size() == a.arcs.size());
+        for (std::size_t k = 0; k < a.arcs.size(); ++k) CHECK(std::fabs(b.arcs[k].ps / a.arcs[k].ps - 1) < 1e-5);
+        CHECK(b.worst_arc == a.worst_arc);
+        CHECK(std::fabs(b.wake_ps / a.wake_ps - 1) < 1e-5);
+        CHECK(std::fabs(b.sleep_b_ps / a.sleep_b_ps - 1) < 1e-5);
+    }
+
+    const std::string text = text_of(folder + "/drivers.csv");
+    auto with = [&](const std::string& from, const std::string& to) {
+        std::string t = text;
+        const std::size_t at = t.find(from);
+        REQUIRE(at != std::string::npos);
+        return t.replace(at, from.size(), to);
+    };
+    CHECK_THROWS_WITH(parse_size_rows(with("always_on", "nokit_driver"), "case"), ContainsSubstring("driver \"nokit_driver\""));
+    CHECK_THROWS_WITH(parse_size_rows(with(",0.189736,", ",0.18x,"), "case"), ContainsSubstring("leak_pw \"0.18x\" is not a number"));
+    CHECK_THROWS_WITH(parse_size_rows(with(",tt_025C_1v80,", ",,"), "case"), ContainsSubstring("corner is empty"));
+    CHECK_THROWS_WITH(parse_size_rows(with(",sleep_b_ps", ""), "case"), ContainsSubstring("line 2: the header"));
+    CHECK_THROWS_WITH(parse_size_rows(with("# generated by", "# made by"), "case"), ContainsSubstring("line 1"));
+    CHECK_THROWS_WITH(parse_size_rows(text.substr(0, text.find("\n1,") + 1), "case"), ContainsSubstring("no row"));
+    const std::string short_row = text.substr(0, text.rfind(',')) + "\n";
+    CHECK_THROWS_WITH(parse_size_rows(short_row, "case"), ContainsSubstring("fields, the header has"));
+    fs::remove(folder + "/drivers.csv");
+    CHECK_THROWS_WITH(read_size_rows(folder + "/drivers.csv"), ContainsSubstring("no such figures file"));
+}
+
+TEST_CASE("hand check: the driver study's figures at tt against the cell's own and the driver bench's", "[size]") {
+    const SizeRows study = read_size_rows(root + "/studies/sizing/drivers.csv");
+    const std::string tt = "tt_025C_1v80";
+
+    // the recipe's driver is the cell as the vector sweep placed it, asleep at 000
+    const SizeRow& held = driver_at(study.rows, "always_on", 0.42, tt);
+    const double own = vector_figure(root + "/studies/vectors/prstk_aoi21_1.csv", "placed", "000", "asleep", tt + "_pw");
+    std::cout << fmt::format("drivers hand check: always_on 0.42 um asleep at tt {:.6g} pW; the vector sweep's placed 000 asleep "
+                             "{:.6g} pW\n",
+                             held.leak_pw, own);
+    CHECK(std::fabs(held.leak_pw / own - 1) < 0.05);
+
+    // MPSW alone pulls up SLEEP_B in the inverter form, and MPSW2 sees the inverter's bias in
+    // the two_switching form, so each adds the driver bench's difference from always_on at tt
+    // (benches/driver: inverter 4.073 pW, two_switching 4.072 pW, always_on 0.2018 pW, all 0.42 um)
+    for (const auto& [form, bench_pw] : {std::pair<std::string, double>{"inverter", 4.073}, {"two_switching", 4.072}}) {
+        const double cell_step = driver_at(study.rows, form, 0.42, tt).leak_pw - held.leak_pw;
+        const double bench_step = bench_pw - 0.2018;
+        std::cout << fmt::format("drivers hand check: {} over always_on at tt, 0.42 um: {:.4g} pW in the study, {:.4g} pW by the "
+                                 "driver bench\n",
+                                 form, cell_step, bench_step);
+        CHECK(std::fabs(cell_step / bench_step - 1) < 0.25);
+    }
 }

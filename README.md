@@ -134,6 +134,14 @@ It takes about an hour on 4 cores, so `make test` does not run it. The committed
 build/studies/sizing/ (points.csv, README.md and sizing.svg) is in studies/sizing, and `make
 datasheet` reads its points.csv.
 
+`make study-drivers` runs `prstk-char size --drivers`, which holds prstk_aoi21_1's sleep nfets as
+the recipe gives them at gate 1x and sweeps the SLEEP_B driver instead: each form of [sleep]
+driver at pfet W 0.42, 0.55, 0.84 and 1.0 um, with MNDRV at driver_w. It takes the same figures
+at the same three corners and writes drivers.csv and drivers.md, whose tables give each point
+and the form of least leakage asleep at each corner against the recipe's driver. The target runs
+it twice, once placed from the narrowest width as the sizing study places, and once from the
+recipe's 8 sites into min_sites_8/. Both committed copies are in studies/sizing.
+
 `make char` characterises every cell at tt_025C_1v80 and ss_100C_1v60 on the netlist of
 `signoff extract`. `prstk-char measure` runs one ngspice deck an arc in a pool of workers
 (JOBS, one thread each), over a 5 x 5 grid of input slew and output load taken from the kit's

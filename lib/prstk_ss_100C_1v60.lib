@@ -381,85 +381,85 @@ library ("prstk_ss_100C_1v60") {
         }
     }
     cell ("prstk_aoi21t_1") {
-        area : 20.0192;
-        cell_leakage_power : 10.0298;
+        area : 17.5168;
+        cell_leakage_power : 6.45939;
         leakage_power () {
-            value : 10.7364;
+            value : 10.4656;
             when : "!A1&!A2&!B1&!SLEEP";
             related_pg_pin : "VPWR";
         }
         leakage_power () {
-            value : 6.97204;
+            value : 4.48144;
             when : "!A1&!A2&!B1&SLEEP";
             related_pg_pin : "VPWR";
         }
         leakage_power () {
-            value : 11.4474;
+            value : 7.01545;
             when : "!A1&!A2&B1&!SLEEP";
             related_pg_pin : "VPWR";
         }
         leakage_power () {
-            value : 9.83502;
+            value : 4.48634;
             when : "!A1&!A2&B1&SLEEP";
             related_pg_pin : "VPWR";
         }
         leakage_power () {
-            value : 12.8519;
+            value : 12.2616;
             when : "!A1&A2&!B1&!SLEEP";
             related_pg_pin : "VPWR";
         }
         leakage_power () {
-            value : 7.0587;
+            value : 4.48171;
             when : "!A1&A2&!B1&SLEEP";
             related_pg_pin : "VPWR";
         }
         leakage_power () {
-            value : 11.8413;
+            value : 7.40946;
             when : "!A1&A2&B1&!SLEEP";
             related_pg_pin : "VPWR";
         }
         leakage_power () {
-            value : 9.91301;
+            value : 4.4864;
             when : "!A1&A2&B1&SLEEP";
             related_pg_pin : "VPWR";
         }
         leakage_power () {
-            value : 14.1877;
+            value : 13.6935;
             when : "A1&!A2&!B1&!SLEEP";
             related_pg_pin : "VPWR";
         }
         leakage_power () {
-            value : 7.57444;
+            value : 4.48332;
             when : "A1&!A2&!B1&SLEEP";
             related_pg_pin : "VPWR";
         }
         leakage_power () {
-            value : 11.8414;
+            value : 7.40947;
             when : "A1&!A2&B1&!SLEEP";
             related_pg_pin : "VPWR";
         }
         leakage_power () {
-            value : 10.3648;
+            value : 4.4864;
             when : "A1&!A2&B1&SLEEP";
             related_pg_pin : "VPWR";
         }
         leakage_power () {
-            value : 9.30781;
+            value : 4.87562;
             when : "A1&A2&!B1&!SLEEP";
             related_pg_pin : "VPWR";
         }
         leakage_power () {
-            value : 8.79913;
+            value : 4.43727;
             when : "A1&A2&!B1&SLEEP";
             related_pg_pin : "VPWR";
         }
         leakage_power () {
-            value : 8.89203;
+            value : 4.46016;
             when : "A1&A2&B1&!SLEEP";
             related_pg_pin : "VPWR";
         }
         leakage_power () {
-            value : 8.85315;
+            value : 4.41645;
             when : "A1&A2&B1&SLEEP";
             related_pg_pin : "VPWR";
         }
@@ -485,45 +485,45 @@ library ("prstk_ss_100C_1v60") {
         }
         pin ("A1") {
             direction : "input";
-            capacitance : 0.002586025;
-            rise_capacitance : 0.00259696;
-            fall_capacitance : 0.00257509;
+            capacitance : 0.00258023;
+            rise_capacitance : 0.00259229;
+            fall_capacitance : 0.00256817;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             max_transition : 1.5;
         }
         pin ("A2") {
             direction : "input";
-            capacitance : 0.00231676;
-            rise_capacitance : 0.00232884;
-            fall_capacitance : 0.00230468;
+            capacitance : 0.002385065;
+            rise_capacitance : 0.00240125;
+            fall_capacitance : 0.00236888;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             max_transition : 1.5;
         }
         pin ("B1") {
             direction : "input";
-            capacitance : 0.00245032;
-            rise_capacitance : 0.00245418;
-            fall_capacitance : 0.00244646;
+            capacitance : 0.002331505;
+            rise_capacitance : 0.0023403;
+            fall_capacitance : 0.00232271;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             max_transition : 1.5;
         }
         pin ("SLEEP") {
             direction : "input";
-            capacitance : 0.00146522;
-            rise_capacitance : 0.00146273;
-            fall_capacitance : 0.00146771;
+            capacitance : 0.00153205;
+            rise_capacitance : 0.00152883;
+            fall_capacitance : 0.00153527;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             max_transition : 1.5;
             internal_power () {
                 rise_power ("energy_slew") {
-                    values("0.00321869, 0.00317494, 0.00313795, 0.00310306, 0.00306294");
+                    values("0.00192567, 0.00187833, 0.00184666, 0.00177366, 0.0017401");
                 }
                 fall_power ("energy_slew") {
-                    values("0.00861888, 0.00845847, 0.00838578, 0.00832799, 0.00825268");
+                    values("0.00781194, 0.00760483, 0.00753339, 0.00747977, 0.00740732");
                 }
             }
         }
@@ -531,24 +531,24 @@ library ("prstk_ss_100C_1v60") {
             direction : "output";
             function : "!((A1&A2)|B1)";
             max_capacitance : 0.0741677;
-            max_transition : 2.36031;
+            max_transition : 2.30971;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 related_pin : "A1";
                 rise_power ("energy_slew_load") {
-                    values("0.0101194, 0.0128608, 0.0172608, 0.0273909, 0.104148", \
-                            "0.00989022, 0.0126913, 0.0171445, 0.0273272, 0.104139", \
-                            "0.00971061, 0.0125293, 0.0170122, 0.027241, 0.104123", \
-                            "0.00956441, 0.0123633, 0.0168402, 0.0270898, 0.104055", \
-                            "0.00981461, 0.0125236, 0.0168922, 0.0269934, 0.103668");
+                    values("0.0087016, 0.0114463, 0.0158536, 0.0259954, 0.102879", \
+                            "0.00841198, 0.0112278, 0.0156831, 0.0258635, 0.102779", \
+                            "0.00821642, 0.0110549, 0.0155475, 0.0257762, 0.102748", \
+                            "0.00808219, 0.0108918, 0.0153792, 0.0256365, 0.102688", \
+                            "0.00840209, 0.0110953, 0.0154536, 0.0255546, 0.102375");
                 }
                 fall_power ("energy_slew_load") {
-                    values("0.00397822, 0.00124522, -0.00314922, -0.0132791, -0.0902719", \
-                            "0.0037853, 0.00115997, -0.00316326, -0.0132332, -0.0901688", \
-                            "0.00363107, 0.00103154, -0.00325094, -0.0132752, -0.0901523", \
-                            "0.00341941, 0.000812656, -0.00344718, -0.0134106, -0.0901782", \
-                            "0.00336728, 0.000637248, -0.00373128, -0.0137753, -0.0903971");
+                    values("0.00112861, -0.00157077, -0.00594741, -0.0160686, -0.093056", \
+                            "0.000968417, -0.00162854, -0.00594331, -0.0160126, -0.0929518", \
+                            "0.000783529, -0.00177462, -0.0060313, -0.0160404, -0.0929109", \
+                            "0.000601209, -0.00199677, -0.0062387, -0.0161831, -0.0929397", \
+                            "0.000597476, -0.00214904, -0.00652639, -0.0165723, -0.0931762");
                 }
             }
             timing () {
@@ -556,49 +556,49 @@ library ("prstk_ss_100C_1v60") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_slew_load") {
-                    values("0.150243, 0.199449, 0.277268, 0.454126, 1.78053", \
-                            "0.165842, 0.215901, 0.294536, 0.472238, 1.79961", \
-                            "0.194296, 0.244541, 0.323588, 0.501986, 1.83055", \
-                            "0.264897, 0.31436, 0.393012, 0.571543, 1.90155", \
-                            "0.663911, 0.758842, 0.885068, 1.11243, 2.44569");
+                    values("0.110292, 0.160404, 0.23823, 0.414411, 1.74009", \
+                            "0.12468, 0.175841, 0.254411, 0.431239, 1.75753", \
+                            "0.152718, 0.204197, 0.283313, 0.460878, 1.78815", \
+                            "0.223486, 0.273676, 0.352647, 0.530542, 1.85917", \
+                            "0.562899, 0.676558, 0.818935, 1.06348, 2.40391");
                 }
                 rise_transition ("delay_slew_load") {
-                    values("0.155748, 0.219787, 0.321998, 0.556498, 2.33759", \
-                            "0.156055, 0.22006, 0.322155, 0.556589, 2.33759", \
-                            "0.155766, 0.220089, 0.322256, 0.556642, 2.33759", \
-                            "0.162069, 0.221065, 0.321419, 0.556572, 2.33759", \
-                            "0.349877, 0.418037, 0.507998, 0.679931, 2.33746");
+                    values("0.106673, 0.170048, 0.271791, 0.506386, 2.28929", \
+                            "0.106829, 0.170079, 0.271823, 0.506378, 2.28929", \
+                            "0.105447, 0.169997, 0.271813, 0.506388, 2.28929", \
+                            "0.119056, 0.17453, 0.271481, 0.506344, 2.28929", \
+                            "0.283987, 0.367122, 0.467718, 0.645633, 2.28928");
                 }
                 cell_fall ("delay_slew_load") {
-                    values("0.0799673, 0.110567, 0.158375, 0.26555, 1.05487", \
-                            "0.0960693, 0.127485, 0.175866, 0.283556, 1.07328", \
-                            "0.117656, 0.149496, 0.198399, 0.306587, 1.0969", \
-                            "0.156188, 0.194521, 0.247257, 0.356494, 1.14856", \
-                            "0.28343, 0.371316, 0.479734, 0.664865, 1.54842");
+                    values("0.0886822, 0.127502, 0.187551, 0.321923, 1.3253", \
+                            "0.104237, 0.144509, 0.20543, 0.340444, 1.34439", \
+                            "0.12617, 0.167029, 0.228646, 0.364359, 1.3691", \
+                            "0.161774, 0.207519, 0.271645, 0.408459, 1.41492", \
+                            "0.273144, 0.367828, 0.482919, 0.681772, 1.75302");
                 }
                 fall_transition ("delay_slew_load") {
-                    values("0.0898148, 0.132534, 0.196523, 0.338894, 1.39067", \
-                            "0.0899382, 0.132831, 0.196781, 0.339113, 1.39068", \
-                            "0.092517, 0.133376, 0.196719, 0.339042, 1.39067", \
-                            "0.111901, 0.146695, 0.203859, 0.339697, 1.39063", \
-                            "0.262013, 0.305338, 0.366831, 0.491917, 1.41447");
+                    values("0.0587782, 0.108837, 0.186906, 0.363154, 1.69916", \
+                            "0.0588747, 0.108858, 0.186935, 0.36311, 1.69915", \
+                            "0.0600628, 0.109022, 0.186812, 0.36303, 1.69916", \
+                            "0.0703647, 0.117257, 0.19082, 0.363065, 1.69915", \
+                            "0.164594, 0.230295, 0.312689, 0.475582, 1.7115");
                 }
             }
             internal_power () {
                 related_pin : "A2";
                 rise_power ("energy_slew_load") {
-                    values("0.0115755, 0.0143084, 0.018702, 0.028823, 0.10552", \
-                            "0.0113767, 0.0141392, 0.018557, 0.0287008, 0.105419", \
-                            "0.0112624, 0.0140401, 0.018477, 0.0286466, 0.105397", \
-                            "0.0111538, 0.0139279, 0.0183687, 0.0285558, 0.105345", \
-                            "0.011365, 0.0140778, 0.0184462, 0.0285358, 0.105048");
+                    values("0.0104007, 0.0131341, 0.0175337, 0.0276656, 0.104487", \
+                            "0.0101691, 0.0129455, 0.0173715, 0.0275238, 0.104361", \
+                            "0.0100224, 0.0128209, 0.0172733, 0.0274566, 0.104326", \
+                            "0.00990312, 0.0126909, 0.0171475, 0.0273549, 0.104272", \
+                            "0.0101653, 0.0128663, 0.0172271, 0.0273182, 0.104006");
                 }
                 fall_power ("energy_slew_load") {
-                    values("0.00463038, 0.00190414, -0.00248539, -0.0126124, -0.0896024", \
-                            "0.00444486, 0.0018064, -0.00252466, -0.0126011, -0.0895428", \
-                            "0.00427864, 0.00167802, -0.00260616, -0.012631, -0.0895096", \
-                            "0.00405654, 0.00145208, -0.00280627, -0.0127696, -0.0895389", \
-                            "0.0039168, 0.00120182, -0.00315037, -0.0131768, -0.0897691");
+                    values("0.00154833, -0.00115479, -0.00553342, -0.015656, -0.0926446", \
+                            "0.00127086, -0.00131776, -0.00562868, -0.0156953, -0.0926323", \
+                            "0.00108521, -0.00145933, -0.00570721, -0.0157104, -0.0925758", \
+                            "0.000887234, -0.0016962, -0.005924, -0.0158592, -0.0926057", \
+                            "0.000803193, -0.00192033, -0.00627594, -0.016297, -0.0928578");
                 }
             }
             timing () {
@@ -606,49 +606,49 @@ library ("prstk_ss_100C_1v60") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_slew_load") {
-                    values("0.177714, 0.227278, 0.305474, 0.482756, 1.81025", \
-                            "0.193881, 0.243816, 0.322322, 0.499942, 1.82783", \
-                            "0.223354, 0.273463, 0.352237, 0.530225, 1.85872", \
-                            "0.294102, 0.343973, 0.422628, 0.600769, 1.93005", \
-                            "0.725121, 0.811489, 0.92922, 1.14643, 2.47602");
+                    values("0.130599, 0.182609, 0.262105, 0.440083, 1.76887", \
+                            "0.145994, 0.198503, 0.278353, 0.456645, 1.78574", \
+                            "0.174732, 0.227587, 0.307855, 0.486609, 1.8163", \
+                            "0.245248, 0.297445, 0.377796, 0.556892, 1.88747", \
+                            "0.625274, 0.728635, 0.861704, 1.09599, 2.4333");
                 }
                 rise_transition ("delay_slew_load") {
-                    values("0.178986, 0.242781, 0.344634, 0.578797, 2.3603", \
-                            "0.179088, 0.242831, 0.344706, 0.578795, 2.36031", \
-                            "0.17893, 0.242757, 0.344679, 0.578811, 2.3603", \
-                            "0.180728, 0.242073, 0.344213, 0.578671, 2.3603", \
-                            "0.360563, 0.426926, 0.515703, 0.689763, 2.36023");
+                    values("0.127658, 0.190757, 0.292037, 0.526236, 2.30971", \
+                            "0.128021, 0.190832, 0.292077, 0.526233, 2.30971", \
+                            "0.127271, 0.190892, 0.292085, 0.526243, 2.30971", \
+                            "0.132751, 0.191608, 0.291307, 0.526211, 2.30971", \
+                            "0.294603, 0.374475, 0.473467, 0.652115, 2.30971");
                 }
                 cell_fall ("delay_slew_load") {
-                    values("0.0890052, 0.120236, 0.168724, 0.276695, 1.06639", \
-                            "0.105368, 0.137379, 0.186419, 0.29478, 1.08483", \
-                            "0.12557, 0.157918, 0.207408, 0.31622, 1.10681", \
-                            "0.160941, 0.196816, 0.248423, 0.357889, 1.14973", \
-                            "0.286432, 0.356458, 0.445208, 0.604827, 1.46886");
+                    values("0.0964261, 0.135172, 0.195138, 0.329439, 1.3328", \
+                            "0.111665, 0.151961, 0.212855, 0.347832, 1.35178", \
+                            "0.131576, 0.172445, 0.234104, 0.369843, 1.37462", \
+                            "0.167397, 0.21128, 0.274401, 0.411052, 1.41742", \
+                            "0.285768, 0.361072, 0.456863, 0.635993, 1.69477");
                 }
                 fall_transition ("delay_slew_load") {
-                    values("0.0908374, 0.13461, 0.198788, 0.340781, 1.39081", \
-                            "0.0908998, 0.134695, 0.198818, 0.34072, 1.3908", \
-                            "0.0918339, 0.134729, 0.198715, 0.340644, 1.39079", \
-                            "0.104574, 0.142997, 0.20312, 0.341055, 1.39076", \
-                            "0.216954, 0.258095, 0.318675, 0.449085, 1.41495");
+                    values("0.0586187, 0.108674, 0.186737, 0.363043, 1.69915", \
+                            "0.0587033, 0.108716, 0.186795, 0.363016, 1.69915", \
+                            "0.0594174, 0.108861, 0.186775, 0.362991, 1.69915", \
+                            "0.0672566, 0.114509, 0.189317, 0.362925, 1.69915", \
+                            "0.135, 0.192784, 0.27402, 0.445623, 1.71178");
                 }
             }
             internal_power () {
                 related_pin : "B1";
                 rise_power ("energy_slew_load") {
-                    values("0.0138679, 0.0166109, 0.0210112, 0.031137, 0.107829", \
-                            "0.0137014, 0.0164742, 0.0209031, 0.0310598, 0.107787", \
-                            "0.0136083, 0.0163829, 0.0208194, 0.0309935, 0.10775", \
-                            "0.0135293, 0.0162987, 0.0207335, 0.0309155, 0.107703", \
-                            "0.013464, 0.0162128, 0.0206224, 0.0307672, 0.107371");
+                    values("0.0122656, 0.0150124, 0.0194175, 0.0295522, 0.106369", \
+                            "0.0120396, 0.0148193, 0.0192478, 0.0294024, 0.106235", \
+                            "0.011908, 0.0146916, 0.0191331, 0.0293084, 0.106166", \
+                            "0.0118106, 0.0145884, 0.0190315, 0.0292226, 0.106115", \
+                            "0.0117314, 0.0144841, 0.0188998, 0.0290582, 0.105833");
                 }
                 fall_power ("energy_slew_load") {
-                    values("0.00692995, 0.00416149, -0.000263207, -0.010422, -0.0874514", \
-                            "0.0067463, 0.00402459, -0.000358268, -0.0104726, -0.0874489", \
-                            "0.00665485, 0.00394274, -0.000431567, -0.0105352, -0.0874931", \
-                            "0.00649849, 0.00380166, -0.000556996, -0.010632, -0.0875328", \
-                            "0.00639299, 0.00365431, -0.00073512, -0.0108347, -0.0876694");
+                    values("0.00399285, 0.00124558, -0.00316289, -0.0133061, -0.090324", \
+                            "0.0039264, 0.00120205, -0.00318607, -0.0133087, -0.0903038", \
+                            "0.00381579, 0.0011064, -0.0032641, -0.013365, -0.0903298", \
+                            "0.00366319, 0.000960928, -0.00339354, -0.0134617, -0.0903665", \
+                            "0.00356141, 0.000818846, -0.00357405, -0.0136745, -0.0905072");
                 }
             }
             timing () {
@@ -656,32 +656,32 @@ library ("prstk_ss_100C_1v60") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_slew_load") {
-                    values("0.21113, 0.260778, 0.339009, 0.516329, 1.84386", \
-                            "0.231306, 0.281309, 0.359909, 0.537658, 1.86575", \
-                            "0.264569, 0.314638, 0.393403, 0.571466, 1.9002", \
-                            "0.334612, 0.384572, 0.463312, 0.641505, 1.97106", \
-                            "0.744614, 0.817284, 0.9208, 1.12683, 2.46482");
+                    values("0.161389, 0.213295, 0.292724, 0.470665, 1.79945", \
+                            "0.180578, 0.232919, 0.312675, 0.490892, 1.81994", \
+                            "0.212744, 0.265264, 0.345302, 0.523891, 1.85347", \
+                            "0.281225, 0.33361, 0.413733, 0.592626, 1.92303", \
+                            "0.656084, 0.740671, 0.854341, 1.07122, 2.41601");
                 }
                 rise_transition ("delay_slew_load") {
-                    values("0.179016, 0.242767, 0.344659, 0.578767, 2.36031", \
-                            "0.179115, 0.242855, 0.344724, 0.578806, 2.36031", \
-                            "0.179161, 0.242924, 0.344764, 0.578844, 2.36031", \
-                            "0.179167, 0.242732, 0.344643, 0.57882, 2.36031", \
-                            "0.290802, 0.353592, 0.44627, 0.64575, 2.36023");
+                    values("0.127872, 0.190921, 0.292141, 0.526271, 2.30971", \
+                            "0.12788, 0.190904, 0.292125, 0.526275, 2.30971", \
+                            "0.127787, 0.190864, 0.292145, 0.526277, 2.30971", \
+                            "0.129165, 0.190697, 0.29196, 0.526256, 2.30971", \
+                            "0.237694, 0.305876, 0.40275, 0.603664, 2.30971");
                 }
                 cell_fall ("delay_slew_load") {
-                    values("0.0862135, 0.109088, 0.143956, 0.220422, 0.765439", \
-                            "0.102896, 0.12588, 0.160858, 0.237412, 0.782493", \
-                            "0.125079, 0.148163, 0.183274, 0.259966, 0.805246", \
-                            "0.169941, 0.195944, 0.232978, 0.31013, 0.856473", \
-                            "0.349729, 0.404159, 0.476825, 0.609355, 1.25814");
+                    values("0.10471, 0.136039, 0.183322, 0.287045, 1.04511", \
+                            "0.122286, 0.153758, 0.201115, 0.30494, 1.0631", \
+                            "0.144859, 0.176513, 0.224089, 0.328115, 1.08658", \
+                            "0.185078, 0.218623, 0.266912, 0.371466, 1.13086", \
+                            "0.349051, 0.408243, 0.487065, 0.635049, 1.46079");
                 }
                 fall_transition ("delay_slew_load") {
-                    values("0.0827686, 0.114617, 0.161223, 0.260994, 0.983687", \
-                            "0.0827242, 0.114787, 0.161392, 0.261138, 0.983718", \
-                            "0.0835494, 0.114796, 0.161112, 0.260945, 0.98368", \
-                            "0.0974487, 0.125369, 0.167717, 0.262519, 0.983535", \
-                            "0.221624, 0.257248, 0.306329, 0.402835, 1.03228");
+                    values("0.0734205, 0.1121, 0.171594, 0.304943, 1.31072", \
+                            "0.0732217, 0.112043, 0.171584, 0.304923, 1.31072", \
+                            "0.0731552, 0.111817, 0.171381, 0.304769, 1.31071", \
+                            "0.0800385, 0.11686, 0.174178, 0.304992, 1.3107", \
+                            "0.159579, 0.208624, 0.274275, 0.406174, 1.33601");
                 }
             }
             timing () {
@@ -689,18 +689,18 @@ library ("prstk_ss_100C_1v60") {
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
                 cell_fall ("delay_slew_load") {
-                    values("0.457297, 0.48705, 0.529073, 0.613602, 1.16236", \
-                            "0.474582, 0.504321, 0.54632, 0.630871, 1.17964", \
-                            "0.505, 0.534748, 0.57675, 0.661297, 1.21006", \
-                            "0.572317, 0.602069, 0.644101, 0.728623, 1.27739", \
-                            "1.03466, 1.06644, 1.11074, 1.19827, 1.7494");
+                    values("0.377131, 0.413397, 0.465062, 0.572629, 1.33165", \
+                            "0.392269, 0.428486, 0.480142, 0.587716, 1.34673", \
+                            "0.422758, 0.459037, 0.510686, 0.618232, 1.37725", \
+                            "0.49032, 0.5266, 0.578264, 0.685823, 1.44484", \
+                            "0.924791, 0.964266, 1.01927, 1.13071, 1.89221");
                 }
                 fall_transition ("delay_slew_load") {
-                    values("0.111703, 0.143312, 0.18834, 0.28167, 0.979373", \
-                            "0.111491, 0.143283, 0.188309, 0.281685, 0.979382", \
-                            "0.111661, 0.143336, 0.188347, 0.281678, 0.979377", \
-                            "0.111705, 0.143287, 0.188331, 0.281662, 0.979376", \
-                            "0.123155, 0.154977, 0.200049, 0.291961, 0.98095");
+                    values("0.0952152, 0.133434, 0.190127, 0.316825, 1.31113", \
+                            "0.095199, 0.133436, 0.190084, 0.316829, 1.31113", \
+                            "0.0950846, 0.133519, 0.190126, 0.316793, 1.31113", \
+                            "0.0951622, 0.133477, 0.190142, 0.316808, 1.31113", \
+                            "0.107941, 0.14713, 0.203554, 0.328079, 1.31207");
                 }
             }
         }

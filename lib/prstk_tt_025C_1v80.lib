@@ -381,85 +381,85 @@ library ("prstk_tt_025C_1v80") {
         }
     }
     cell ("prstk_aoi21t_1") {
-        area : 20.0192;
-        cell_leakage_power : 1.24079;
+        area : 17.5168;
+        cell_leakage_power : 1.21861;
         leakage_power () {
-            value : 0.249359;
+            value : 0.236311;
             when : "!A1&!A2&!B1&!SLEEP";
             related_pg_pin : "VPWR";
         }
         leakage_power () {
-            value : 0.189025;
+            value : 0.177255;
             when : "!A1&!A2&!B1&SLEEP";
             related_pg_pin : "VPWR";
         }
         leakage_power () {
-            value : 0.217453;
+            value : 0.215445;
             when : "!A1&!A2&B1&!SLEEP";
             related_pg_pin : "VPWR";
         }
         leakage_power () {
-            value : 0.209738;
+            value : 0.173614;
             when : "!A1&!A2&B1&SLEEP";
             related_pg_pin : "VPWR";
         }
         leakage_power () {
-            value : 0.388327;
+            value : 0.36422;
             when : "!A1&A2&!B1&!SLEEP";
             related_pg_pin : "VPWR";
         }
         leakage_power () {
-            value : 0.196691;
+            value : 0.180517;
             when : "!A1&A2&!B1&SLEEP";
             related_pg_pin : "VPWR";
         }
         leakage_power () {
-            value : 2.9836;
+            value : 2.98182;
             when : "!A1&A2&B1&!SLEEP";
             related_pg_pin : "VPWR";
         }
         leakage_power () {
-            value : 0.220132;
+            value : 0.174627;
             when : "!A1&A2&B1&SLEEP";
             related_pg_pin : "VPWR";
         }
         leakage_power () {
-            value : 0.388919;
+            value : 0.368747;
             when : "A1&!A2&!B1&!SLEEP";
             related_pg_pin : "VPWR";
         }
         leakage_power () {
-            value : 0.197542;
+            value : 0.180849;
             when : "A1&!A2&!B1&SLEEP";
             related_pg_pin : "VPWR";
         }
         leakage_power () {
-            value : 2.98371;
+            value : 2.98165;
             when : "A1&!A2&B1&!SLEEP";
             related_pg_pin : "VPWR";
         }
         leakage_power () {
-            value : 0.220385;
+            value : 0.174593;
             when : "A1&!A2&B1&SLEEP";
             related_pg_pin : "VPWR";
         }
         leakage_power () {
-            value : 5.48021;
+            value : 5.47852;
             when : "A1&A2&!B1&!SLEEP";
             related_pg_pin : "VPWR";
         }
         leakage_power () {
-            value : 0.217098;
+            value : 0.173155;
             when : "A1&A2&!B1&SLEEP";
             related_pg_pin : "VPWR";
         }
         leakage_power () {
-            value : 5.46642;
+            value : 5.46438;
             when : "A1&A2&B1&!SLEEP";
             related_pg_pin : "VPWR";
         }
         leakage_power () {
-            value : 0.244063;
+            value : 0.172033;
             when : "A1&A2&B1&SLEEP";
             related_pg_pin : "VPWR";
         }
@@ -485,45 +485,45 @@ library ("prstk_tt_025C_1v80") {
         }
         pin ("A1") {
             direction : "input";
-            capacitance : 0.002637005;
-            rise_capacitance : 0.00264691;
-            fall_capacitance : 0.0026271;
+            capacitance : 0.0026372;
+            rise_capacitance : 0.00264949;
+            fall_capacitance : 0.00262491;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             max_transition : 1.5;
         }
         pin ("A2") {
             direction : "input";
-            capacitance : 0.002370285;
-            rise_capacitance : 0.00238323;
-            fall_capacitance : 0.00235734;
+            capacitance : 0.00244158;
+            rise_capacitance : 0.00245684;
+            fall_capacitance : 0.00242632;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             max_transition : 1.5;
         }
         pin ("B1") {
             direction : "input";
-            capacitance : 0.00250085;
-            rise_capacitance : 0.00250225;
-            fall_capacitance : 0.00249945;
+            capacitance : 0.002396915;
+            rise_capacitance : 0.00241072;
+            fall_capacitance : 0.00238311;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             max_transition : 1.5;
         }
         pin ("SLEEP") {
             direction : "input";
-            capacitance : 0.001509915;
-            rise_capacitance : 0.00150771;
-            fall_capacitance : 0.00151212;
+            capacitance : 0.001570855;
+            rise_capacitance : 0.00156249;
+            fall_capacitance : 0.00157922;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             max_transition : 1.5;
             internal_power () {
                 rise_power ("energy_slew") {
-                    values("0.00393498, 0.00384188, 0.00389826, 0.00380896, 0.00436138");
+                    values("0.00227421, 0.0021856, 0.00217953, 0.00211303, 0.00274136");
                 }
                 fall_power ("energy_slew") {
-                    values("0.0106224, 0.0103218, 0.0102603, 0.0102067, 0.0103392");
+                    values("0.0097473, 0.0094101, 0.00935949, 0.00930902, 0.00949673");
                 }
             }
         }
@@ -531,24 +531,24 @@ library ("prstk_tt_025C_1v80") {
             direction : "output";
             function : "!((A1&A2)|B1)";
             max_capacitance : 0.0741677;
-            max_transition : 1.66083;
+            max_transition : 1.6301;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 related_pin : "A1";
                 rise_power ("energy_slew_load") {
-                    values("0.0123679, 0.0158584, 0.0214419, 0.0342757, 0.131692", \
-                            "0.0119184, 0.0154966, 0.0211752, 0.0341198, 0.131676", \
-                            "0.0117096, 0.0152725, 0.0209603, 0.0339524, 0.131643", \
-                            "0.0116508, 0.0151608, 0.0207943, 0.0337481, 0.131531", \
-                            "0.0129226, 0.0162617, 0.0216823, 0.034298, 0.131407");
+                    values("0.0108967, 0.0143856, 0.0199705, 0.0328104, 0.13029", \
+                            "0.0103603, 0.013962, 0.019645, 0.0325782, 0.130154", \
+                            "0.0101607, 0.0137379, 0.019436, 0.032426, 0.130121", \
+                            "0.0101373, 0.0136377, 0.019277, 0.0322361, 0.130031", \
+                            "0.0115354, 0.0148299, 0.020214, 0.0328005, 0.129955");
                 }
                 fall_power ("energy_slew_load") {
-                    values("0.00491564, 0.00145887, -0.00409669, -0.0169191, -0.114365", \
-                            "0.00460106, 0.00130778, -0.00413315, -0.0168532, -0.114194", \
-                            "0.00437678, 0.00105752, -0.00432228, -0.0169624, -0.114197", \
-                            "0.00412606, 0.000795984, -0.00460209, -0.0171876, -0.114257", \
-                            "0.00472459, 0.00114135, -0.00450775, -0.0173638, -0.114526");
+                    values("0.00139054, -0.00201965, -0.00755292, -0.0203583, -0.117792", \
+                            "0.00109463, -0.00211964, -0.00752915, -0.02023, -0.117563", \
+                            "0.000869061, -0.00237239, -0.0077312, -0.0203493, -0.117575", \
+                            "0.000690508, -0.0026368, -0.00802471, -0.020592, -0.117644", \
+                            "0.00123074, -0.00237105, -0.00802176, -0.0208645, -0.117968");
                 }
             }
             timing () {
@@ -556,49 +556,49 @@ library ("prstk_tt_025C_1v80") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_slew_load") {
-                    values("0.0997582, 0.133877, 0.187689, 0.309696, 1.22257", \
-                            "0.114444, 0.149235, 0.203807, 0.326731, 1.24081", \
-                            "0.14261, 0.17708, 0.231601, 0.354849, 1.27003", \
-                            "0.211049, 0.245649, 0.298981, 0.421465, 1.33717", \
-                            "0.525073, 0.602904, 0.707882, 0.899367, 1.85647");
+                    values("0.0763091, 0.110734, 0.16421, 0.285333, 1.19688", \
+                            "0.0901148, 0.125375, 0.179665, 0.301593, 1.21401", \
+                            "0.118184, 0.15312, 0.207435, 0.32978, 1.24318", \
+                            "0.181143, 0.220893, 0.274662, 0.396465, 1.31047", \
+                            "0.453269, 0.542565, 0.658131, 0.861668, 1.83015");
                 }
                 rise_transition ("delay_slew_load") {
-                    values("0.108715, 0.153382, 0.224882, 0.389045, 1.63727", \
-                            "0.108738, 0.153574, 0.224997, 0.389093, 1.63728", \
-                            "0.10858, 0.152943, 0.224918, 0.389109, 1.63728", \
-                            "0.128927, 0.165387, 0.228904, 0.388653, 1.63727", \
-                            "0.291762, 0.3522, 0.430978, 0.574068, 1.64532");
+                    values("0.0763583, 0.120592, 0.191719, 0.356031, 1.60588", \
+                            "0.0761243, 0.120579, 0.191734, 0.356057, 1.60587", \
+                            "0.0778561, 0.120118, 0.191645, 0.356049, 1.60588", \
+                            "0.102958, 0.137845, 0.198897, 0.355816, 1.60588", \
+                            "0.237397, 0.310309, 0.398565, 0.550105, 1.61573");
                 }
                 cell_fall ("delay_slew_load") {
-                    values("0.0465014, 0.0643643, 0.0924314, 0.155211, 0.616339", \
-                            "0.0598354, 0.0782641, 0.106749, 0.169927, 0.631379", \
-                            "0.0750452, 0.0964044, 0.125878, 0.189566, 0.65173", \
-                            "0.0965618, 0.125503, 0.162955, 0.233649, 0.698427", \
-                            "0.104437, 0.176132, 0.264597, 0.414753, 1.0478");
+                    values("0.0511531, 0.0730251, 0.106862, 0.182331, 0.743055", \
+                            "0.0643454, 0.0872864, 0.121756, 0.197712, 0.758896", \
+                            "0.0787473, 0.103871, 0.139029, 0.215526, 0.777393", \
+                            "0.0975064, 0.128738, 0.17015, 0.251701, 0.815612", \
+                            "0.0888793, 0.167352, 0.261348, 0.417971, 1.11081");
                 }
                 fall_transition ("delay_slew_load") {
-                    values("0.0506685, 0.075755, 0.113558, 0.197792, 0.815953", \
-                            "0.0514657, 0.0760111, 0.113643, 0.197888, 0.815967", \
-                            "0.0597574, 0.080835, 0.11575, 0.197678, 0.815947", \
-                            "0.0810654, 0.102324, 0.134092, 0.206922, 0.815885", \
-                            "0.219835, 0.252156, 0.297421, 0.384149, 0.902494");
+                    values("0.0327113, 0.0607945, 0.104925, 0.204255, 0.955377", \
+                            "0.0332372, 0.0609337, 0.104907, 0.204166, 0.955384", \
+                            "0.0379398, 0.0635985, 0.105771, 0.204105, 0.955376", \
+                            "0.0497414, 0.077237, 0.118181, 0.209922, 0.955388", \
+                            "0.148543, 0.1968, 0.254778, 0.357392, 1.01099");
                 }
             }
             internal_power () {
                 related_pin : "A2";
                 rise_power ("energy_slew_load") {
-                    values("0.0141854, 0.0176502, 0.0232173, 0.0360369, 0.133417", \
-                            "0.0138654, 0.0173822, 0.0229979, 0.0358698, 0.133314", \
-                            "0.0137272, 0.0172478, 0.022878, 0.035782, 0.133297", \
-                            "0.0136779, 0.0171727, 0.0227784, 0.0356695, 0.133239", \
-                            "0.0148636, 0.0182196, 0.0236518, 0.0362719, 0.133283");
+                    values("0.0131163, 0.0165799, 0.0221507, 0.0349781, 0.132411", \
+                            "0.0127188, 0.0162612, 0.0218915, 0.0347717, 0.132258", \
+                            "0.0125582, 0.0160985, 0.0217481, 0.0346699, 0.132233", \
+                            "0.0125239, 0.016017, 0.0216326, 0.0345416, 0.132172", \
+                            "0.0138198, 0.017141, 0.0225424, 0.0351356, 0.132202");
                 }
                 fall_power ("energy_slew_load") {
-                    values("0.00579493, 0.00233189, -0.00323245, -0.0160553, -0.113501", \
-                            "0.00537376, 0.00210971, -0.00332193, -0.0160311, -0.113363", \
-                            "0.00518491, 0.00187807, -0.00350206, -0.01614, -0.113376", \
-                            "0.00491348, 0.00159355, -0.00379817, -0.0163763, -0.113444", \
-                            "0.00525671, 0.00172406, -0.00387795, -0.0166809, -0.113754");
+                    values("0.00190265, -0.00150484, -0.00703769, -0.0198436, -0.117277", \
+                            "0.00150779, -0.00168998, -0.00709337, -0.0197907, -0.117121", \
+                            "0.00123196, -0.00198608, -0.00733116, -0.0199388, -0.117154", \
+                            "0.00103359, -0.00227246, -0.00764018, -0.0201829, -0.117216", \
+                            "0.00139403, -0.00216404, -0.00777553, -0.0205708, -0.117583");
                 }
             }
             timing () {
@@ -606,49 +606,49 @@ library ("prstk_tt_025C_1v80") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_slew_load") {
-                    values("0.118652, 0.152818, 0.20671, 0.328826, 1.2421", \
-                            "0.134499, 0.169016, 0.223261, 0.34579, 1.25961", \
-                            "0.163145, 0.197582, 0.25187, 0.374608, 1.28899", \
-                            "0.232462, 0.265945, 0.319659, 0.441988, 1.35661", \
-                            "0.576432, 0.647512, 0.7456, 0.928626, 1.87745");
+                    values("0.0917169, 0.127054, 0.181402, 0.303496, 1.2167", \
+                            "0.106754, 0.142586, 0.197403, 0.319928, 1.23361", \
+                            "0.134949, 0.170787, 0.225724, 0.348557, 1.26285", \
+                            "0.202168, 0.238949, 0.293192, 0.415757, 1.3304", \
+                            "0.506568, 0.588001, 0.696005, 0.890734, 1.85109");
                 }
                 rise_transition ("delay_slew_load") {
-                    values("0.125667, 0.170164, 0.241472, 0.405387, 1.65377", \
-                            "0.125652, 0.170239, 0.241472, 0.405378, 1.65377", \
-                            "0.124732, 0.169901, 0.241357, 0.405358, 1.65377", \
-                            "0.139156, 0.177633, 0.24336, 0.405053, 1.65377", \
-                            "0.304867, 0.362937, 0.439687, 0.581186, 1.66083");
+                    values("0.0925259, 0.136408, 0.207237, 0.371259, 1.62144", \
+                            "0.0926247, 0.136483, 0.207225, 0.371291, 1.62144", \
+                            "0.0919214, 0.135806, 0.207247, 0.371287, 1.62144", \
+                            "0.111649, 0.14807, 0.211577, 0.371153, 1.62144", \
+                            "0.252309, 0.321293, 0.40679, 0.556476, 1.6301");
                 }
                 cell_fall ("delay_slew_load") {
-                    values("0.0519069, 0.0701939, 0.0986685, 0.161972, 0.623435", \
-                            "0.0646737, 0.0835358, 0.112412, 0.176044, 0.637797", \
-                            "0.0782643, 0.0985299, 0.127842, 0.191841, 0.654054", \
-                            "0.0973739, 0.121949, 0.156087, 0.224709, 0.688743", \
-                            "0.104162, 0.164212, 0.238783, 0.366047, 0.949211");
+                    values("0.0558746, 0.0777471, 0.111532, 0.186956, 0.747659", \
+                            "0.0680072, 0.0909807, 0.125474, 0.201426, 0.762606", \
+                            "0.0821266, 0.106345, 0.141295, 0.217746, 0.779581", \
+                            "0.100891, 0.128591, 0.167455, 0.247365, 0.810635", \
+                            "0.0991928, 0.162953, 0.241191, 0.374055, 1.03141");
                 }
                 fall_transition ("delay_slew_load") {
-                    values("0.0514354, 0.0770386, 0.115031, 0.19906, 0.816091", \
-                            "0.0517214, 0.0771081, 0.11499, 0.199011, 0.81608", \
-                            "0.0567498, 0.0797119, 0.11605, 0.198822, 0.816074", \
-                            "0.0713741, 0.0937013, 0.12796, 0.205308, 0.816048", \
-                            "0.190468, 0.218231, 0.2577, 0.337558, 0.882593");
+                    values("0.0325402, 0.06066, 0.104785, 0.204172, 0.955382", \
+                            "0.0327867, 0.0607623, 0.104746, 0.204143, 0.955375", \
+                            "0.0363088, 0.0625738, 0.105322, 0.204059, 0.955381", \
+                            "0.0447487, 0.0716328, 0.113804, 0.208193, 0.955377", \
+                            "0.126696, 0.167246, 0.21837, 0.315429, 1.00178");
                 }
             }
             internal_power () {
                 related_pin : "B1";
                 rise_power ("energy_slew_load") {
-                    values("0.0171941, 0.0206804, 0.0262626, 0.0390945, 0.136484", \
-                            "0.0169021, 0.0204273, 0.0260544, 0.038944, 0.136418", \
-                            "0.0168014, 0.0203152, 0.0259399, 0.0388428, 0.13638", \
-                            "0.0167344, 0.0202333, 0.0258414, 0.0387307, 0.136313", \
-                            "0.0168976, 0.020354, 0.0259091, 0.038714, 0.136115");
+                    values("0.0155847, 0.0190737, 0.024657, 0.0374914, 0.134929", \
+                            "0.0151679, 0.0187027, 0.0243306, 0.037211, 0.1347", \
+                            "0.0150479, 0.0185721, 0.0242041, 0.0371088, 0.134658", \
+                            "0.0149621, 0.0184716, 0.0240875, 0.0369862, 0.134596", \
+                            "0.0151454, 0.0185949, 0.0241469, 0.0369551, 0.134423");
                 }
                 fall_power ("energy_slew_load") {
-                    values("0.00831063, 0.00484585, -0.000733145, -0.0135729, -0.111051", \
-                            "0.0081561, 0.00470961, -0.000842459, -0.0136448, -0.111066", \
-                            "0.00800612, 0.00454238, -0.000976189, -0.0137375, -0.111103", \
-                            "0.00779595, 0.00437058, -0.00114367, -0.0138792, -0.111164", \
-                            "0.0081847, 0.00465974, -0.000965388, -0.0138451, -0.111259");
+                    values("0.00473865, 0.0012526, -0.00433112, -0.0171742, -0.11465", \
+                            "0.00464138, 0.00121134, -0.00432078, -0.0171097, -0.114522", \
+                            "0.00445427, 0.00104568, -0.00446563, -0.0172263, -0.114594", \
+                            "0.00429036, 0.000869126, -0.00464053, -0.0173685, -0.11465", \
+                            "0.0046048, 0.00108181, -0.00453771, -0.0174052, -0.114779");
                 }
             }
             timing () {
@@ -656,32 +656,32 @@ library ("prstk_tt_025C_1v80") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_slew_load") {
-                    values("0.141739, 0.175986, 0.229932, 0.352096, 1.26542", \
-                            "0.160946, 0.195445, 0.249727, 0.37234, 1.28635", \
-                            "0.190834, 0.225283, 0.279569, 0.402337, 1.31694", \
-                            "0.254317, 0.288566, 0.342698, 0.465379, 1.38048", \
-                            "0.58702, 0.648366, 0.73365, 0.898025, 1.84846");
+                    values("0.112858, 0.148171, 0.202483, 0.324561, 1.23776", \
+                            "0.130949, 0.166609, 0.221312, 0.343772, 1.25741", \
+                            "0.159988, 0.195667, 0.250426, 0.373138, 1.28733", \
+                            "0.221507, 0.258011, 0.312728, 0.435523, 1.35036", \
+                            "0.521556, 0.592297, 0.686018, 0.859287, 1.8182");
                 }
                 rise_transition ("delay_slew_load") {
-                    values("0.125655, 0.170178, 0.241471, 0.405378, 1.65377", \
-                            "0.125683, 0.170187, 0.24152, 0.405413, 1.65377", \
-                            "0.125679, 0.170208, 0.241503, 0.405402, 1.65377", \
-                            "0.131465, 0.173468, 0.24231, 0.405271, 1.65377", \
-                            "0.254857, 0.302401, 0.371288, 0.515322, 1.66044");
+                    values("0.092703, 0.136534, 0.207334, 0.371308, 1.62144", \
+                            "0.092539, 0.136495, 0.207322, 0.37132, 1.62144", \
+                            "0.0923167, 0.136355, 0.207309, 0.371305, 1.62144", \
+                            "0.101136, 0.141928, 0.209399, 0.371265, 1.62144", \
+                            "0.217227, 0.269694, 0.342344, 0.489355, 1.62947");
                 }
                 cell_fall ("delay_slew_load") {
-                    values("0.0514209, 0.0653909, 0.086569, 0.132941, 0.462799", \
-                            "0.0651176, 0.0791493, 0.100413, 0.146854, 0.476781", \
-                            "0.0828483, 0.0977769, 0.119322, 0.165998, 0.496353", \
-                            "0.111559, 0.130668, 0.157091, 0.209049, 0.542153", \
-                            "0.166802, 0.212248, 0.273034, 0.383099, 0.872422");
+                    values("0.0611846, 0.0795836, 0.106886, 0.166659, 0.601102", \
+                            "0.0750782, 0.0936047, 0.121051, 0.180927, 0.615488", \
+                            "0.0910167, 0.109929, 0.13755, 0.197649, 0.632557", \
+                            "0.11539, 0.137424, 0.168506, 0.231906, 0.668349", \
+                            "0.16067, 0.209757, 0.274158, 0.389746, 0.939571");
                 }
                 fall_transition ("delay_slew_load") {
-                    values("0.0505421, 0.0689094, 0.0964953, 0.156787, 0.593004", \
-                            "0.0503377, 0.068761, 0.0964493, 0.156788, 0.593008", \
-                            "0.055305, 0.0719236, 0.0980504, 0.156736, 0.592942", \
-                            "0.0728427, 0.0896157, 0.114003, 0.166812, 0.592843", \
-                            "0.190046, 0.217952, 0.255246, 0.324602, 0.706325");
+                    values("0.0423533, 0.0644739, 0.0983977, 0.174567, 0.748994", \
+                            "0.0421338, 0.0643123, 0.0982788, 0.174525, 0.748987", \
+                            "0.0441373, 0.0657509, 0.0988746, 0.174343, 0.748985", \
+                            "0.0537082, 0.0760085, 0.108412, 0.180085, 0.749013", \
+                            "0.142102, 0.178515, 0.224284, 0.306982, 0.818487");
                 }
             }
             timing () {
@@ -689,18 +689,18 @@ library ("prstk_tt_025C_1v80") {
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
                 cell_fall ("delay_slew_load") {
-                    values("0.263968, 0.282583, 0.308573, 0.36067, 0.69405", \
-                            "0.279475, 0.297986, 0.324036, 0.376123, 0.709506", \
-                            "0.305886, 0.32447, 0.350476, 0.40257, 0.735949", \
-                            "0.365025, 0.383559, 0.409593, 0.461679, 0.795058", \
-                            "0.710492, 0.732181, 0.761922, 0.819233, 1.16");
+                    values("0.212, 0.233677, 0.264205, 0.326986, 0.76254", \
+                            "0.226655, 0.24829, 0.278815, 0.341581, 0.77714", \
+                            "0.253339, 0.275011, 0.305537, 0.368318, 0.80387", \
+                            "0.311968, 0.333669, 0.364229, 0.427031, 0.862592", \
+                            "0.619759, 0.645748, 0.68098, 0.749551, 1.19115");
                 }
                 fall_transition ("delay_slew_load") {
-                    values("0.0693632, 0.0886451, 0.115932, 0.172359, 0.591469", \
-                            "0.0694154, 0.0886867, 0.11588, 0.172326, 0.591467", \
-                            "0.0694082, 0.0886725, 0.115923, 0.172334, 0.59147", \
-                            "0.0694204, 0.0886834, 0.115893, 0.172303, 0.591468", \
-                            "0.0871582, 0.107332, 0.135263, 0.190875, 0.598182");
+                    values("0.0567773, 0.0788251, 0.111327, 0.18338, 0.749445", \
+                            "0.0567444, 0.0787533, 0.111357, 0.183348, 0.749448", \
+                            "0.0567729, 0.0788189, 0.111331, 0.183378, 0.749445", \
+                            "0.057006, 0.0789992, 0.111516, 0.183466, 0.749452", \
+                            "0.0737962, 0.0975509, 0.130266, 0.199994, 0.753752");
                 }
             }
         }

@@ -32,10 +32,10 @@ module prstk_aoi21t_1 (
 
     // from the tables at slew 0.0531329 ns and load 0.0026468 pF
     specify
-        (A1 => Y) = (0.149, 0.078);
-        (A2 => Y) = (0.169, 0.084);
-        (B1 => Y) = (0.195, 0.079);
-        (SLEEP => Y) = (0.298, 0.298);
+        (A1 => Y) = (0.125, 0.087);
+        (A2 => Y) = (0.143, 0.091);
+        (B1 => Y) = (0.167, 0.094);
+        (SLEEP => Y) = (0.248, 0.248);
     endspecify
 endmodule
 `endcelldefine

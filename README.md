@@ -9,7 +9,7 @@ what it is held to: the specification; how it is built: the architecture.
 | cell | function | sleep devices | standby vector | sites | area, um2 |
 |---|---|---|---|---|---|
 | prstk_aoi21_1 | Y = !((A1 & A2) \| B1) | nfet_01v8 W 0.65 um, one a branch, at the rail end | A1 A2 B1 = 000 | 8 | 20.02 |
-| prstk_aoi21t_1 | Y = !((A1 & A2) \| B1) | nfet_01v8 W 0.65 um, one a branch, at the output end | A1 A2 B1 = 000 | 8 | 20.02 |
+| prstk_aoi21t_1 | Y = !((A1 & A2) \| B1) | nfet_01v8 W 0.42 um, one between Y and the pull-down | A1 A2 B1 = 000 | 7 | 17.52 |
 
 Each cell has the kit's pins and an active-high SLEEP pin. Asleep, the inputs must hold the
 standby vector. The cells that the specification names and that are not built yet stand in

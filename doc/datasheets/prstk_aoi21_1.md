@@ -2,7 +2,7 @@
 
 # prstk_aoi21_1
 
-prstk_aoi21_1 gives Y = !((A1&A2)|B1). Its pull-down holds one sleep nfet a branch of W 0.65 um at the rail end of the stack, driven by SLEEP_B, which the cell makes from SLEEP. You use it in place of sky130_fd_sc_hd__a21oi_1 in a block that idles most of the time. This page gives the cell as built, extracted and characterised.
+prstk_aoi21_1 gives Y = !((A1&A2)|B1). Its pull-down holds one sleep nfet of W 0.65 um at the rail end of each branch, driven by SLEEP_B, which the cell makes from SLEEP. You use it in place of sky130_fd_sc_hd__a21oi_1 in a block that idles most of the time. This page gives the cell as built, extracted and characterised.
 
 ## Function
 
@@ -124,23 +124,23 @@ The leakage comes from the standby bench and the delays from the tables above.
 
 ## Rail end against output end
 
-prstk_aoi21t_1 is the same gate with its sleep nfets at the output end of each branch. Both are built with one sleep nfet a branch of W 0.65 um and compared after extraction. The lower column names the cell of the lower figure, or alike within 1%.
+prstk_aoi21t_1 is the same gate with one sleep nfet of W 0.42 um between Y and the whole pull-down, where prstk_aoi21_1 has one sleep nfet of W 0.65 um at the rail end of each branch. Both are compared after extraction. The lower column names the cell of the lower figure, or alike within 1%.
 
 | figure | corner | prstk_aoi21_1, rail end | prstk_aoi21t_1, output end | lower |
 |---|---|---|---|---|
-| asleep, pW | tt_025C_1v80 | 0.1887 | 0.1890 | alike |
-| awake, pW | tt_025C_1v80 | 0.2860 | 0.2494 | prstk_aoi21t_1 |
-| slowest awake delay, ps | tt_025C_1v80 | 228.7 | 279.6 | prstk_aoi21_1 |
-| wake-up delay, ps | tt_025C_1v80 | 352.1 | 350.5 | alike |
-| mean energy of the awake arcs, fJ | tt_025C_1v80 | 15.57 | 20.03 | prstk_aoi21_1 |
-| asleep x slowest, pW x ps | tt_025C_1v80 | 43.17 | 52.85 | prstk_aoi21_1 |
-| asleep, pW | ss_100C_1v60 | 6.972 | 6.972 | alike |
-| awake, pW | ss_100C_1v60 | 9.063 | 10.74 | prstk_aoi21_1 |
-| slowest awake delay, ps | ss_100C_1v60 | 318.5 | 393.4 | prstk_aoi21_1 |
-| wake-up delay, ps | ss_100C_1v60 | 578.2 | 576.8 | alike |
-| mean energy of the awake arcs, fJ | ss_100C_1v60 | 12.58 | 16.13 | prstk_aoi21_1 |
-| asleep x slowest, pW x ps | ss_100C_1v60 | 2221 | 2743 | prstk_aoi21_1 |
-| area, um2 |  | 20.02 | 20.02 | alike |
+| asleep, pW | tt_025C_1v80 | 0.1887 | 0.1772 | prstk_aoi21t_1 |
+| awake, pW | tt_025C_1v80 | 0.2860 | 0.2363 | prstk_aoi21t_1 |
+| slowest awake delay, ps | tt_025C_1v80 | 228.7 | 250.4 | prstk_aoi21_1 |
+| wake-up delay, ps | tt_025C_1v80 | 352.1 | 305.5 | prstk_aoi21t_1 |
+| mean energy of the awake arcs, fJ | tt_025C_1v80 | 15.57 | 17.51 | prstk_aoi21_1 |
+| asleep x slowest, pW x ps | tt_025C_1v80 | 43.17 | 44.39 | prstk_aoi21_1 |
+| asleep, pW | ss_100C_1v60 | 6.972 | 4.481 | prstk_aoi21t_1 |
+| awake, pW | ss_100C_1v60 | 9.063 | 10.47 | prstk_aoi21_1 |
+| slowest awake delay, ps | ss_100C_1v60 | 318.5 | 345.3 | prstk_aoi21_1 |
+| wake-up delay, ps | ss_100C_1v60 | 578.2 | 510.7 | prstk_aoi21t_1 |
+| mean energy of the awake arcs, fJ | ss_100C_1v60 | 12.58 | 13.95 | prstk_aoi21_1 |
+| asleep x slowest, pW x ps | ss_100C_1v60 | 2221 | 1547 | prstk_aoi21t_1 |
+| area, um2 |  | 20.02 | 17.52 | prstk_aoi21t_1 |
 
 The figures come from the runs named above for each cell. The rail-end against output-end comparison gives every arc and says what the figures show.
 

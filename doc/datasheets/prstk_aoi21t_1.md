@@ -2,7 +2,7 @@
 
 # prstk_aoi21t_1
 
-prstk_aoi21t_1 gives Y = !((A1&A2)|B1). Its pull-down holds one sleep nfet a branch of W 0.65 um at the output end of the stack, driven by SLEEP_B, which the cell makes from SLEEP. You use it in place of sky130_fd_sc_hd__a21oi_1 in a block that idles most of the time. This page gives the cell as built, extracted and characterised.
+prstk_aoi21t_1 gives Y = !((A1&A2)|B1). Its pull-down holds one sleep nfet of W 0.42 um between Y and the whole pull-down, driven by SLEEP_B, which the cell makes from SLEEP. You use it in place of sky130_fd_sc_hd__a21oi_1 in a block that idles most of the time. This page gives the cell as built, extracted and characterised.
 
 ## Function
 
@@ -18,10 +18,10 @@ To put the cell to sleep, set A1 A2 B1 = 000 and then raise SLEEP. To wake it, l
 
 | pin | direction | use | layers | capacitance at tt_025C_1v80, rise / fall, fF | capacitance at ss_100C_1v60, rise / fall, fF |
 |---|---|---|---|---|---|
-| A1 | input | signal | li1 | 2.647 / 2.627 | 2.597 / 2.575 |
-| A2 | input | signal | li1 | 2.383 / 2.357 | 2.329 / 2.305 |
-| B1 | input | signal | li1 | 2.502 / 2.499 | 2.454 / 2.446 |
-| SLEEP | input | signal | li1 | 1.508 / 1.512 | 1.463 / 1.468 |
+| A1 | input | signal | li1 | 2.649 / 2.625 | 2.592 / 2.568 |
+| A2 | input | signal | li1 | 2.457 / 2.426 | 2.401 / 2.369 |
+| B1 | input | signal | li1 | 2.411 / 2.383 | 2.340 / 2.323 |
+| SLEEP | input | signal | li1 | 1.562 / 1.579 | 1.529 / 1.535 |
 | VGND | supply | ground | li1, met1 |  |  |
 | VNB | supply | ground | pwell |  |  |
 | VPB | supply | power | nwell |  |  |
@@ -34,10 +34,10 @@ The pins and layers are those of build/lef/prstk_aoi21t_1.lef. Each capacitance 
 
 |  | prstk_aoi21t_1 | sky130_fd_sc_hd__a21oi_1 |
 |---|---|---|
-| width x height, um | 3.68 x 5.44 | 1.84 x 2.72 |
-| sites | 8 of prstk_dbl | 4 of unithd |
-| area, um2 | 20.02 | 5.00 |
-| area against the kit cell | 4.000 | 1 |
+| width x height, um | 3.22 x 5.44 | 1.84 x 2.72 |
+| sites | 7 of prstk_dbl | 4 of unithd |
+| area, um2 | 17.52 | 5.00 |
+| area against the kit cell | 3.500 | 1 |
 
 prstk_aoi21t_1 spans two rows of the kit's height. The sizes come from build/lef/prstk_aoi21t_1.lef and $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef, the site of the kit cell from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef.
 
@@ -47,15 +47,15 @@ The standby bench holds the inputs at 000 and sets the cell asleep (SLEEP at VDD
 
 | figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| asleep, pW | 0.1890 | 6.972 |
-| awake, pW | 0.2494 | 10.74 |
+| asleep, pW | 0.1772 | 4.481 |
+| awake, pW | 0.2363 | 10.47 |
 | sky130_fd_sc_hd__a21oi_1 at 000, pW | 0.2279 | 7.406 |
 | kit cell's mean over its vectors, pW | 1.510 | 6.439 |
 | kit cell's least, pW (its vector) | 0.2274 (110) | 3.691 (111) |
-| asleep over awake | 0.758 | 0.649 |
-| asleep over the kit cell at the same vector | 0.830 | 0.941 |
-| asleep over the kit cell's mean | 0.125 | 1.083 |
-| asleep over the kit cell's least | 0.831 | 1.889 |
+| asleep over awake | 0.750 | 0.428 |
+| asleep over the kit cell at the same vector | 0.778 | 0.605 |
+| asleep over the kit cell's mean | 0.117 | 0.696 |
+| asleep over the kit cell's least | 0.780 | 1.214 |
 | the kit's Liberty at 000, pW (context) | 0.3427 | 654.8 |
 | the kit's Liberty cell_leakage_power, pW (context) | 1.652 | 2055 |
 
@@ -67,12 +67,12 @@ A vector that rests Y at 0 calls for a pfet header over the pull-up in place of 
 
 | vector | sleep device | asleep at tt_025C_1v80, pW | asleep at ss_100C_1v60, pW | awake at tt_025C_1v80, pW | awake at ss_100C_1v60, pW |
 |---|---|---|---|---|---|
-| 000, this cell's | nfet footer | 0.3232 | 1.183 | 0.3934 | 4.285 |
-| 001 | pfet header | 2.605 | 0.7680 | 0.2427 | 0.7283 |
-| 011 | pfet header | 2.605 | 0.7681 | 0.3986 | 0.7591 |
-| 101 | pfet header | 2.605 | 0.7679 | 0.3985 | 0.7592 |
-| 110 | pfet header | 2.604 | 0.8366 | 0.3131 | 1.274 |
-| 111 | pfet header | 2.604 | 0.7159 | 0.3110 | 0.3507 |
+| 000, this cell's | nfet footer | 0.2544 | 0.3391 | 0.3431 | 3.918 |
+| 001 | pfet header | 4.073 | 1.047 | 0.2283 | 0.7022 |
+| 011 | pfet header | 4.073 | 1.047 | 0.3552 | 0.7193 |
+| 101 | pfet header | 4.073 | 1.047 | 0.3552 | 0.7191 |
+| 110 | pfet header | 4.073 | 1.056 | 0.2618 | 1.210 |
+| 111 | pfet header | 4.073 | 1.038 | 0.2597 | 0.3179 |
 
 Figures from the schematic pass of studies/vectors/prstk_aoi21t_1.csv, made by `prstk-char sweep --cell prstk_aoi21t_1 --recipe cells/prstk_aoi21t_1/recipe.toml --core cells/prstk_aoi21t_1/core.cdl --stack build/tools/prstk-stack --place build/tools/prstk-place --kit sky130_fd_sc_hd__a21oi_1 --out build/studies/vectors --check-recipe`.
 
@@ -84,13 +84,13 @@ Each figure is at an input transition of 0.1224745 ns and a load of 0.0060897 pF
 
 | arc | other pins | delay, ps | kit delay, ps | against the kit | transition, ps | energy, fJ | kit energy, fJ |
 |---|---|---|---|---|---|---|---|
-| A1 to Y rise | A2&!B1&!SLEEP | 231.6 | 208.1 | 1.113 | 224.9 | 30.83 | 30.33 |
-| A1 to Y fall | A2&!B1&!SLEEP | 125.9 | 102.5 | 1.228 | 115.8 | 5.543 | 1.998 |
-| A2 to Y rise | A1&!B1&!SLEEP | 251.9 | 227.6 | 1.106 | 241.4 | 32.74 | 33.07 |
-| A2 to Y fall | A1&!B1&!SLEEP | 127.8 | 100.9 | 1.267 | 116.0 | 6.363 | 2.056 |
-| B1 to Y rise | A1&!A2&!SLEEP | 279.6 | 201.4 | 1.388 | 241.5 | 35.81 | 30.44 |
-| B1 to Y fall | !A1&!A2&!SLEEP | 119.3 | 71.3 | 1.673 | 98.1 | 8.889 | -0.5468 |
-| SLEEP to Y fall, wake-up | !A1&!A2&B1 | 350.5 |  |  | 115.9 | 21.76 |  |
+| A1 to Y rise | A2&!B1&!SLEEP | 207.4 | 208.1 | 0.997 | 191.6 | 29.30 | 30.33 |
+| A1 to Y fall | A2&!B1&!SLEEP | 139.0 | 102.5 | 1.357 | 105.8 | 2.134 | 1.998 |
+| A2 to Y rise | A1&!B1&!SLEEP | 225.7 | 227.6 | 0.992 | 207.2 | 31.61 | 33.07 |
+| A2 to Y fall | A1&!B1&!SLEEP | 141.3 | 100.9 | 1.400 | 105.3 | 2.534 | 2.056 |
+| B1 to Y rise | A1&!A2&!SLEEP | 250.4 | 201.4 | 1.243 | 207.3 | 34.07 | 30.44 |
+| B1 to Y fall | !A1&!A2&!SLEEP | 137.6 | 71.3 | 1.928 | 98.9 | 5.400 | -0.5468 |
+| SLEEP to Y fall, wake-up | !A1&!A2&B1 | 305.5 |  |  | 111.3 | 14.49 |  |
 
 Figures from build/char/tt_025C_1v80/prstk_aoi21t_1.json, made by `prstk-char measure --cell prstk_aoi21t_1 --corner tt_025C_1v80 --corner ss_100C_1v60`. The kit cell's come from deck build/datasheets/runs/kit_tt_025C_1v80 of this command.
 
@@ -98,13 +98,13 @@ Figures from build/char/tt_025C_1v80/prstk_aoi21t_1.json, made by `prstk-char me
 
 | arc | other pins | delay, ps | kit delay, ps | against the kit | transition, ps | energy, fJ | kit energy, fJ |
 |---|---|---|---|---|---|---|---|
-| A1 to Y rise | A2&!B1&!SLEEP | 323.6 | 287.9 | 1.124 | 322.3 | 24.81 | 24.17 |
-| A1 to Y fall | A2&!B1&!SLEEP | 198.4 | 146.8 | 1.351 | 196.7 | 4.544 | 1.950 |
-| A2 to Y rise | A1&!B1&!SLEEP | 352.2 | 315.3 | 1.117 | 344.7 | 26.27 | 26.28 |
-| A2 to Y fall | A1&!B1&!SLEEP | 207.4 | 149.6 | 1.386 | 198.7 | 5.189 | 1.980 |
-| B1 to Y rise | A1&!A2&!SLEEP | 393.4 | 276.7 | 1.422 | 344.8 | 28.61 | 24.33 |
-| B1 to Y fall | !A1&!A2&!SLEEP | 183.3 | 97.6 | 1.878 | 161.1 | 7.363 | -0.2168 |
-| SLEEP to Y fall, wake-up | !A1&!A2&B1 | 576.8 |  |  | 188.3 | 17.45 |  |
+| A1 to Y rise | A2&!B1&!SLEEP | 283.3 | 287.9 | 0.984 | 271.8 | 23.34 | 24.17 |
+| A1 to Y fall | A2&!B1&!SLEEP | 228.6 | 146.8 | 1.558 | 186.8 | 1.764 | 1.950 |
+| A2 to Y rise | A1&!B1&!SLEEP | 307.9 | 315.3 | 0.976 | 292.1 | 25.07 | 26.28 |
+| A2 to Y fall | A1&!B1&!SLEEP | 234.1 | 149.6 | 1.565 | 186.8 | 2.088 | 1.980 |
+| B1 to Y rise | A1&!A2&!SLEEP | 345.3 | 276.7 | 1.248 | 292.1 | 26.93 | 24.33 |
+| B1 to Y fall | !A1&!A2&!SLEEP | 224.1 | 97.6 | 2.296 | 171.4 | 4.531 | -0.2168 |
+| SLEEP to Y fall, wake-up | !A1&!A2&B1 | 510.7 |  |  | 190.1 | 11.76 |  |
 
 Figures from build/char/ss_100C_1v60/prstk_aoi21t_1.json, made by `prstk-char measure --cell prstk_aoi21t_1 --corner tt_025C_1v80 --corner ss_100C_1v60`. The kit cell's come from deck build/datasheets/runs/kit_ss_100C_1v60 of this command.
 
@@ -114,33 +114,33 @@ The product of the leakage asleep and the slowest awake delay at the point above
 
 | figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| slowest awake arc, ps | B1 to Y rise, 279.6 | B1 to Y rise, 393.4 |
-| asleep x slowest, pW x ps | 52.85 | 2743 |
+| slowest awake arc, ps | B1 to Y rise, 250.4 | B1 to Y rise, 345.3 |
+| asleep x slowest, pW x ps | 44.39 | 1547 |
 | kit cell's slowest arc, ps | A2 to Y rise, 227.6 | A2 to Y rise, 315.3 |
 | kit cell at the same vector x its slowest, pW x ps | 51.87 | 2335 |
-| against the kit cell | 1.019 | 1.175 |
+| against the kit cell | 0.856 | 0.663 |
 
 The leakage comes from the standby bench and the delays from the tables above.
 
 ## Rail end against output end
 
-prstk_aoi21_1 is the same gate with its sleep nfets at the rail end of each branch. Both are built with one sleep nfet a branch of W 0.65 um and compared after extraction. The lower column names the cell of the lower figure, or alike within 1%.
+prstk_aoi21_1 is the same gate with one sleep nfet of W 0.65 um at the rail end of each branch, where prstk_aoi21t_1 has one sleep nfet of W 0.42 um between Y and the whole pull-down. Both are compared after extraction. The lower column names the cell of the lower figure, or alike within 1%.
 
 | figure | corner | prstk_aoi21_1, rail end | prstk_aoi21t_1, output end | lower |
 |---|---|---|---|---|
-| asleep, pW | tt_025C_1v80 | 0.1887 | 0.1890 | alike |
-| awake, pW | tt_025C_1v80 | 0.2860 | 0.2494 | prstk_aoi21t_1 |
-| slowest awake delay, ps | tt_025C_1v80 | 228.7 | 279.6 | prstk_aoi21_1 |
-| wake-up delay, ps | tt_025C_1v80 | 352.1 | 350.5 | alike |
-| mean energy of the awake arcs, fJ | tt_025C_1v80 | 15.57 | 20.03 | prstk_aoi21_1 |
-| asleep x slowest, pW x ps | tt_025C_1v80 | 43.17 | 52.85 | prstk_aoi21_1 |
-| asleep, pW | ss_100C_1v60 | 6.972 | 6.972 | alike |
-| awake, pW | ss_100C_1v60 | 9.063 | 10.74 | prstk_aoi21_1 |
-| slowest awake delay, ps | ss_100C_1v60 | 318.5 | 393.4 | prstk_aoi21_1 |
-| wake-up delay, ps | ss_100C_1v60 | 578.2 | 576.8 | alike |
-| mean energy of the awake arcs, fJ | ss_100C_1v60 | 12.58 | 16.13 | prstk_aoi21_1 |
-| asleep x slowest, pW x ps | ss_100C_1v60 | 2221 | 2743 | prstk_aoi21_1 |
-| area, um2 |  | 20.02 | 20.02 | alike |
+| asleep, pW | tt_025C_1v80 | 0.1887 | 0.1772 | prstk_aoi21t_1 |
+| awake, pW | tt_025C_1v80 | 0.2860 | 0.2363 | prstk_aoi21t_1 |
+| slowest awake delay, ps | tt_025C_1v80 | 228.7 | 250.4 | prstk_aoi21_1 |
+| wake-up delay, ps | tt_025C_1v80 | 352.1 | 305.5 | prstk_aoi21t_1 |
+| mean energy of the awake arcs, fJ | tt_025C_1v80 | 15.57 | 17.51 | prstk_aoi21_1 |
+| asleep x slowest, pW x ps | tt_025C_1v80 | 43.17 | 44.39 | prstk_aoi21_1 |
+| asleep, pW | ss_100C_1v60 | 6.972 | 4.481 | prstk_aoi21t_1 |
+| awake, pW | ss_100C_1v60 | 9.063 | 10.47 | prstk_aoi21_1 |
+| slowest awake delay, ps | ss_100C_1v60 | 318.5 | 345.3 | prstk_aoi21_1 |
+| wake-up delay, ps | ss_100C_1v60 | 578.2 | 510.7 | prstk_aoi21t_1 |
+| mean energy of the awake arcs, fJ | ss_100C_1v60 | 12.58 | 13.95 | prstk_aoi21_1 |
+| asleep x slowest, pW x ps | ss_100C_1v60 | 2221 | 1547 | prstk_aoi21t_1 |
+| area, um2 |  | 20.02 | 17.52 | prstk_aoi21t_1 |
 
 The figures come from the runs named above for each cell. The rail-end against output-end comparison gives every arc and says what the figures show.
 
@@ -148,12 +148,12 @@ The figures come from the runs named above for each cell. The rail-end against o
 
 ![optimal sleep W against gate nfet W](prstk_aoi21t_1.svg)
 
-The sizing study places and simulates the cell at each gate size, every core device's W times the size, with split sleep devices at the rail end and at the output end over a range of W. The optimum is the narrowest W whose leakage x slowest awake delay lies within 1% of the least. Each entry gives the optimal W in um and its product in pW x ps. prstk_aoi21t_1 is built at the 1x gate size, gate nfet W 0.650 um, with a sleep W of 0.650 um, the open diamond of the plot.
+The sizing study places and simulates the cell at each gate size, every core device's W times the size, with single sleep devices at the rail end and at the output end over a range of W. The optimum is the narrowest W whose leakage x slowest awake delay lies within 1% of the least. Each entry gives the optimal W in um and its product in pW x ps. prstk_aoi21t_1 is built at the 1x gate size, gate nfet W 0.650 um, with a sleep W of 0.420 um, the open diamond of the plot.
 
 | gate | gate nfet W, um | rail end, tt_025C_1v80 | rail end, ss_100C_1v60 | output end, tt_025C_1v80 | output end, ss_100C_1v60 |
 |---|---|---|---|---|---|
-| 1x | 0.650 | 0.550 (40.59) | 0.550 (2391) | 0.420 (47.79) | 0.420 (2216) |
-| 2x | 1.300 | 0.420 (34.07) | 0.420 (3346) | 0.420 (36.98) | 0.420 (1576) |
+| 1x | 0.650 | 0.420 (38.14) | 0.420 (2391) | 0.420 (42.43) | 0.420 (1487) |
+| 2x | 1.300 | 0.420 (33.82) | 0.420 (3453) | 0.420 (33.64) | 0.420 (1101) |
 
 Figures from studies/sizing/points.csv, made by `prstk-char size --gate 1=0.42,0.55,0.65,0.84,1.0,1.26,1.68,1.95 --gate 2=0.42,0.55,0.65,0.84,1.0,1.26,1.68,1.95`.
 
@@ -161,5 +161,5 @@ The study places each variant at its least width, without the recipe's [layout] 
 
 | corner | prstk_aoi21t_1 sleep W, um | its asleep x slowest, pW x ps | study optimum W, um | its product, pW x ps | lower |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 0.650 | 52.85 | 0.420 | 47.79 | the study's optimum |
-| ss_100C_1v60 | 0.650 | 2743 | 0.420 | 2216 | the study's optimum |
+| tt_025C_1v80 | 0.420 | 44.39 | 0.420 | 42.43 | the study's optimum |
+| ss_100C_1v60 | 0.420 | 1547 | 0.420 | 1487 | the study's optimum |

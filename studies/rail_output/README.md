@@ -2,7 +2,7 @@
 
 # Rail end against output end
 
-You read here prstk_aoi21_1, whose sleep nfets sit at the rail end of each branch of the pull-down, against prstk_aoi21t_1, whose sleep nfets sit at the output end. Both give Y = !((A1&A2)|B1) from the same core, with one sleep nfet a branch of W 0.65 um, and both are compared on the netlists of `signoff extract`. The delays and energies are at an input transition of 0.1224745 ns and a load of 0.0060897 pF, the middle of the delay tables of sky130_fd_sc_hd__a21oi_1.
+You read here prstk_aoi21_1, with one sleep nfet of W 0.65 um at the rail end of each branch, against prstk_aoi21t_1, with one sleep nfet of W 0.42 um between Y and the whole pull-down. Both give Y = !((A1&A2)|B1) from the same core, and both are compared on the netlists of `signoff extract`. The delays and energies are at an input transition of 0.1224745 ns and a load of 0.0060897 pF, the middle of the delay tables of sky130_fd_sc_hd__a21oi_1.
 
 The sizing study puts the optimal sleep W at the 1x gate size at 0.550 um at the rail end and 0.420 um at the output end at tt_025C_1v80, and 0.550 um at the rail end and 0.420 um at the output end at ss_100C_1v60.
 
@@ -12,24 +12,24 @@ The sizing study puts the optimal sleep W at the 1x gate size at 0.550 um at the
 
 | figure | prstk_aoi21_1 | prstk_aoi21t_1 | lower |
 |---|---|---|---|
-| asleep at 000, pW | 0.1887 | 0.1890 | alike |
-| awake at 000, pW | 0.2860 | 0.2494 | prstk_aoi21t_1 |
-| A1 to Y rise, ps | 180.7 | 231.6 | prstk_aoi21_1 |
-| A1 to Y fall, ps | 108.1 | 125.9 | prstk_aoi21_1 |
-| A2 to Y rise, ps | 201.4 | 251.9 | prstk_aoi21_1 |
-| A2 to Y fall, ps | 113.7 | 127.8 | prstk_aoi21_1 |
-| B1 to Y rise, ps | 228.7 | 279.6 | prstk_aoi21_1 |
-| B1 to Y fall, ps | 108.6 | 119.3 | prstk_aoi21_1 |
-| SLEEP to Y fall, wake-up, ps | 352.1 | 350.5 | alike |
-| A1 to Y rise energy, fJ | 27.79 | 30.83 | prstk_aoi21_1 |
-| A1 to Y fall energy, fJ | -0.4823 | 5.543 | prstk_aoi21_1 |
-| A2 to Y rise energy, fJ | 30.80 | 32.74 | prstk_aoi21_1 |
-| A2 to Y fall energy, fJ | -0.5807 | 6.363 | prstk_aoi21_1 |
-| B1 to Y rise energy, fJ | 33.15 | 35.81 | prstk_aoi21_1 |
-| B1 to Y fall energy, fJ | 2.746 | 8.889 | prstk_aoi21_1 |
-| SLEEP to Y fall, wake-up energy, fJ | 19.17 | 21.76 | prstk_aoi21_1 |
-| asleep x slowest awake delay, pW x ps | 43.17 | 52.85 | prstk_aoi21_1 |
-| area, um2 | 20.02 | 20.02 | alike |
+| asleep at 000, pW | 0.1887 | 0.1772 | prstk_aoi21t_1 |
+| awake at 000, pW | 0.2860 | 0.2363 | prstk_aoi21t_1 |
+| A1 to Y rise, ps | 180.7 | 207.4 | prstk_aoi21_1 |
+| A1 to Y fall, ps | 108.1 | 139.0 | prstk_aoi21_1 |
+| A2 to Y rise, ps | 201.4 | 225.7 | prstk_aoi21_1 |
+| A2 to Y fall, ps | 113.7 | 141.3 | prstk_aoi21_1 |
+| B1 to Y rise, ps | 228.7 | 250.4 | prstk_aoi21_1 |
+| B1 to Y fall, ps | 108.6 | 137.6 | prstk_aoi21_1 |
+| SLEEP to Y fall, wake-up, ps | 352.1 | 305.5 | prstk_aoi21t_1 |
+| A1 to Y rise energy, fJ | 27.79 | 29.30 | prstk_aoi21_1 |
+| A1 to Y fall energy, fJ | -0.4823 | 2.134 | prstk_aoi21_1 |
+| A2 to Y rise energy, fJ | 30.80 | 31.61 | prstk_aoi21_1 |
+| A2 to Y fall energy, fJ | -0.5807 | 2.534 | prstk_aoi21_1 |
+| B1 to Y rise energy, fJ | 33.15 | 34.07 | prstk_aoi21_1 |
+| B1 to Y fall energy, fJ | 2.746 | 5.400 | prstk_aoi21_1 |
+| SLEEP to Y fall, wake-up energy, fJ | 19.17 | 14.49 | prstk_aoi21t_1 |
+| asleep x slowest awake delay, pW x ps | 43.17 | 44.39 | prstk_aoi21_1 |
+| area, um2 | 20.02 | 17.52 | prstk_aoi21t_1 |
 
 The slowest awake arc is B1 to Y rise in prstk_aoi21_1 and B1 to Y rise in prstk_aoi21t_1. The lower column names the cell of the lower figure, or alike within 1%.
 
@@ -37,30 +37,30 @@ The slowest awake arc is B1 to Y rise in prstk_aoi21_1 and B1 to Y rise in prstk
 
 | figure | prstk_aoi21_1 | prstk_aoi21t_1 | lower |
 |---|---|---|---|
-| asleep at 000, pW | 6.972 | 6.972 | alike |
-| awake at 000, pW | 9.063 | 10.74 | prstk_aoi21_1 |
-| A1 to Y rise, ps | 246.8 | 323.6 | prstk_aoi21_1 |
-| A1 to Y fall, ps | 161.3 | 198.4 | prstk_aoi21_1 |
-| A2 to Y rise, ps | 276.7 | 352.2 | prstk_aoi21_1 |
-| A2 to Y fall, ps | 174.9 | 207.4 | prstk_aoi21_1 |
-| B1 to Y rise, ps | 318.5 | 393.4 | prstk_aoi21_1 |
-| B1 to Y fall, ps | 156.6 | 183.3 | prstk_aoi21_1 |
-| SLEEP to Y fall, wake-up, ps | 578.2 | 576.8 | alike |
-| A1 to Y rise energy, fJ | 22.24 | 24.81 | prstk_aoi21_1 |
-| A1 to Y fall energy, fJ | -0.1443 | 4.544 | prstk_aoi21_1 |
-| A2 to Y rise energy, fJ | 24.60 | 26.27 | prstk_aoi21_1 |
-| A2 to Y fall energy, fJ | -0.2206 | 5.189 | prstk_aoi21_1 |
-| B1 to Y rise energy, fJ | 26.41 | 28.61 | prstk_aoi21_1 |
-| B1 to Y fall energy, fJ | 2.599 | 7.363 | prstk_aoi21_1 |
-| SLEEP to Y fall, wake-up energy, fJ | 15.34 | 17.45 | prstk_aoi21_1 |
-| asleep x slowest awake delay, pW x ps | 2221 | 2743 | prstk_aoi21_1 |
-| area, um2 | 20.02 | 20.02 | alike |
+| asleep at 000, pW | 6.972 | 4.481 | prstk_aoi21t_1 |
+| awake at 000, pW | 9.063 | 10.47 | prstk_aoi21_1 |
+| A1 to Y rise, ps | 246.8 | 283.3 | prstk_aoi21_1 |
+| A1 to Y fall, ps | 161.3 | 228.6 | prstk_aoi21_1 |
+| A2 to Y rise, ps | 276.7 | 307.9 | prstk_aoi21_1 |
+| A2 to Y fall, ps | 174.9 | 234.1 | prstk_aoi21_1 |
+| B1 to Y rise, ps | 318.5 | 345.3 | prstk_aoi21_1 |
+| B1 to Y fall, ps | 156.6 | 224.1 | prstk_aoi21_1 |
+| SLEEP to Y fall, wake-up, ps | 578.2 | 510.7 | prstk_aoi21t_1 |
+| A1 to Y rise energy, fJ | 22.24 | 23.34 | prstk_aoi21_1 |
+| A1 to Y fall energy, fJ | -0.1443 | 1.764 | prstk_aoi21_1 |
+| A2 to Y rise energy, fJ | 24.60 | 25.07 | prstk_aoi21_1 |
+| A2 to Y fall energy, fJ | -0.2206 | 2.088 | prstk_aoi21_1 |
+| B1 to Y rise energy, fJ | 26.41 | 26.93 | prstk_aoi21_1 |
+| B1 to Y fall energy, fJ | 2.599 | 4.531 | prstk_aoi21_1 |
+| SLEEP to Y fall, wake-up energy, fJ | 15.34 | 11.76 | prstk_aoi21t_1 |
+| asleep x slowest awake delay, pW x ps | 2221 | 1547 | prstk_aoi21t_1 |
+| area, um2 | 20.02 | 17.52 | prstk_aoi21t_1 |
 
 The slowest awake arc is B1 to Y rise in prstk_aoi21_1 and B1 to Y rise in prstk_aoi21t_1. The lower column names the cell of the lower figure, or alike within 1%.
 
 ## What the figures show
 
-Asleep at 000 the two cells leak alike at every corner, 6.972 against 6.972 pW at ss_100C_1v60. In both, every branch of the pull-down is then a stack of off nfets in series with their gates at 0 V, the branch's sleep nfet among them, so moving the sleep nfet along the stack changes little. Awake the sleep nfets conduct, and the node between a branch's sleep nfet and its gate nfets sits next to VGND in prstk_aoi21_1 and next to Y in prstk_aoi21t_1. Awake at tt_025C_1v80, prstk_aoi21t_1 leaks less, 0.2494 against 0.2860 pW. Awake at ss_100C_1v60, prstk_aoi21_1 leaks less, 9.063 against 10.74 pW. Every awake arc at ss_100C_1v60 takes 17% to 31% longer in prstk_aoi21t_1 and draws more energy. There the conducting sleep nfets join the diffusion below them to Y, so each edge of Y moves more charge. The wake-up is alike, 578.2 ps in prstk_aoi21_1 and 576.8 ps in prstk_aoi21t_1. prstk_aoi21_1 has the lower leakage x delay at ss_100C_1v60.
+Asleep at 000 and tt_025C_1v80, prstk_aoi21t_1 leaks less, 0.1772 against 0.1887 pW. Asleep at 000 and ss_100C_1v60, prstk_aoi21t_1 leaks less, 4.481 against 6.972 pW. Awake the sleep nfets conduct, and the node between a branch's sleep nfet and its gate nfets sits next to VGND in prstk_aoi21_1 and next to Y in prstk_aoi21t_1. Awake at tt_025C_1v80, prstk_aoi21t_1 leaks less, 0.2363 against 0.2860 pW. Awake at ss_100C_1v60, prstk_aoi21_1 leaks less, 9.063 against 10.47 pW. Every awake arc at ss_100C_1v60 takes 8% to 43% longer in prstk_aoi21t_1 and draws more energy. There the conducting sleep nfets join the diffusion below them to Y, so each edge of Y moves more charge. The wake-up is faster in prstk_aoi21t_1, 578.2 ps in prstk_aoi21_1 and 510.7 ps in prstk_aoi21t_1. prstk_aoi21t_1 has the lower leakage x delay at ss_100C_1v60.
 
 ## Runs
 

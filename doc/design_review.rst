@@ -44,16 +44,20 @@ The fix column cites the sections of the architecture that carry each fix. The l
 - "no pending row yet", where a finding is still open and no row of ``signoff/pending``
   names it.
 
-What this version of the table stands on: prstk_aoi21_1 is built. prstk-stack makes its
-schematic from the core written by hand, with the footer split per branch (one sleep nfet of
-W 0.65 um at the rail end of each branch) and the SLEEP_B driver of the architecture,
-section 1. prstk-place lays it out in 8 sites, after least width by the junction current of
-diffusion that rests reverse-biased, and Magic writes its GDS and LEF. prstk-char's junction
-study, the pin-access run, the placement benchmark, and its Liberty and Verilog model from
-prstk-char measure and liberty exist. Not built yet: the other cells, prstk-char's sweep,
-prstk-ivc and any routed block. The checks ``drc``, ``abutment``, ``lvs``, ``pex``, ``lef``,
-``original``, ``rebuilt``, ``faults``, ``logic``, ``liberty`` and ``arcs`` pass, and
-``routed``, which needs a block not built yet, is a row of ``signoff/pending``.
+What this version of the table stands on: prstk_aoi21_1 and prstk_aoi21t_1 are built.
+prstk-stack makes each schematic from a core written by hand and the cell's recipe.
+prstk_aoi21_1 has one sleep nfet of W 0.65 um at the rail end of each branch, in 8 sites.
+prstk_aoi21t_1 has one sleep nfet of W 0.42 um between Y and the pull-down, the sizing
+study's choice, in 7 sites. Both carry the SLEEP_B driver of the architecture, section 1.
+prstk-place lays them out, after least width by the junction current of diffusion that rests
+reverse-biased, and Magic writes their GDS and LEF. prstk-char's junction study, vector sweep,
+sizing study with its driver sweep, characterisation, Liberty, Verilog and datasheets exist,
+with the standby bench, the pin-access run and the placement benchmark. Not built yet: the
+other cells, prstk-ivc and any routed block. In ``signoff run signoff/prstk.toml`` on commit
+aa78b7e the checks ``drc``, ``abutment``, ``lvs``, ``pex``, ``lef``, ``original``,
+``rebuilt``, ``faults``, ``logic``, ``liberty`` and ``arcs`` pass. ``spec`` is open on one
+row, ``prstk:spec:aoi21_1_ratio_kit_mean``, and ``routed``, which needs a block not built yet,
+is a row of ``signoff/pending``.
 
 .. list-table:: Findings of the design review
    :header-rows: 1

@@ -66,36 +66,36 @@ The bench exits with status 1, and `signoff` records no figure, when any of thes
 
 ## Rows and results
 
-The figures below come from `signoff run signoff/prstk.toml` on commit a71eb74, with both cells at 8 sites and split sleep nfets of W 0.65 um.
+The figures of prstk_aoi21_1 come from `signoff run signoff/prstk.toml` on commit a71eb74 (8 sites, one sleep nfet of W 0.65 um a branch at the rail end). Those of prstk_aoi21t_1 come from `signoff run signoff/prstk.toml` on commit aa78b7e (7 sites, one sleep nfet of W 0.42 um between Y and the pull-down).
 
 | row | limit | prstk_aoi21_1 tt | prstk_aoi21_1 ss | prstk_aoi21t_1 tt | prstk_aoi21t_1 ss | verdict |
 |---|---|---|---|---|---|---|
-| ratio_awake | at most 1 | 0.660 | 0.769 | 0.758 | 0.649 | met |
-| ratio_kit_same | at most 1 | 0.828 | 0.941 | 0.830 | 0.941 | met |
-| ratio_kit_mean | at most 1 | 0.125 | 1.083 | 0.125 | 1.083 | missed at ss, a row of signoff/pending for each cell |
-| ratio_kit_least | at most 1, stretch | 0.830 | 1.889 | 0.831 | 1.889 | missed at ss, gates nothing |
-| leak_sleep_tt | at most 0.27 pW, tt only | 0.1887 pW | | 0.1890 pW | | met |
-| leak_sleep_ss | at most 8.4 pW (prstk_aoi21_1) and 9.3 pW (prstk_aoi21t_1), ss only | | 6.972 pW | | 6.972 pW | met |
+| ratio_awake | at most 1 | 0.660 | 0.769 | 0.750 | 0.428 | met |
+| ratio_kit_same | at most 1 | 0.828 | 0.941 | 0.778 | 0.605 | met |
+| ratio_kit_mean | at most 1 | 0.125 | 1.083 | 0.117 | 0.696 | prstk_aoi21_1 misses at ss, a row of signoff/pending |
+| ratio_kit_least | at most 1, stretch | 0.830 | 1.889 | 0.780 | 1.214 | missed at ss, gates nothing |
+| leak_sleep_tt | at most 0.27 pW (prstk_aoi21_1) and 0.26 pW (prstk_aoi21t_1), tt only | 0.1887 pW | | 0.1772 pW | | met |
+| leak_sleep_ss | at most 8.4 pW (prstk_aoi21_1) and 6.8 pW (prstk_aoi21t_1), ss only | | 6.972 pW | | 4.481 pW | met |
 
 | figure, pW | prstk_aoi21_1 tt | prstk_aoi21_1 ss | prstk_aoi21t_1 tt | prstk_aoi21t_1 ss |
 |---|---|---|---|---|
-| leak_awake_pw | 0.2860 | 9.063 | 0.2494 | 10.74 |
+| leak_awake_pw | 0.2860 | 9.063 | 0.2363 | 10.47 |
 | leak_kit_pw | 0.2279 | 7.406 | 0.2279 | 7.406 |
 | leak_kit_mean_pw | 1.510 | 6.439 | 1.510 | 6.439 |
 | leak_kit_least_pw (vector) | 0.2274 (110) | 3.691 (111) | 0.2274 (110) | 3.691 (111) |
 | lib_kit_same_pw | 0.3427 | 654.8 | 0.3427 | 654.8 |
 | lib_kit_cell_leakage_pw | 1.652 | 2055 | 1.652 | 2055 |
 
-Asleep at 000, each branch of either pull-down is two off nfets in series with their gates at 0 V, and the order of two such devices does not change the current through them. The two cells therefore leak alike asleep, and differ awake.
+Asleep at 000, both cells cut the pull-down with off nfets whose gates sit at 0 V, so what sets the difference at ss_100C_1v60 is the reverse-biased junction area on Y and the inner nodes. prstk_aoi21t_1's single footer leaves Y with one nfet drain, where prstk_aoi21_1's Y faces the A1 and B1 nfets.
 
-Each sleep-leakage row holds one corner, because a cell leaks about 37 times more at ss_100C_1v60 than at tt_025C_1v80. Its max lies near the geometric mean of the built figure and the figure with the footer of B1's branch shorted.
+Each sleep-leakage row holds one corner, because a cell leaks 25 to 37 times more at ss_100C_1v60 than at tt_025C_1v80. Its max lies near the geometric mean of the built figure and the figure with a footer shorted.
 
 | cell | patch | shorted tt | shorted ss | faults |
 |---|---|---|---|---|
 | prstk_aoi21_1 | tests/faults/short_footer.patch, sleep_nb drawn on VGND | 0.3758 pW | 10.08 pW | short_footer_leak_tt, short_footer_leak_ss |
-| prstk_aoi21t_1 | tests/faults/short_footer_channel.patch, the footer's channel drawn as diffusion | 0.3773 pW | 12.34 pW | short_footer_t_leak_tt, short_footer_t_leak_ss |
+| prstk_aoi21t_1 | tests/faults/short_footer_channel.patch, the footer's channel drawn as diffusion | 0.3836 pW | 10.17 pW | short_footer_t_leak_tt, short_footer_t_leak_ss |
 
-The shorted figures of prstk_aoi21_1 come from `signoff run signoff/prstk.toml --only spec,faults` on commit a3a1ed9, and those of prstk_aoi21t_1 from `signoff sim signoff/prstk.toml standby_aoi21t_1` on a copy of commit a71eb74 built with its patch.
+The shorted figures of prstk_aoi21_1 come from `signoff run signoff/prstk.toml --only spec,faults` on commit a3a1ed9, and those of prstk_aoi21t_1 from `signoff sim signoff/prstk.toml standby_aoi21t_1` on a copy of commit aa78b7e built with its patch.
 
 ## Hand checks
 

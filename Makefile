@@ -166,13 +166,17 @@ study-vectors: all tools
 # and single, each variant placed by prstk-place and simulated at three corners ->
 # build/studies/sizing/. It takes about an hour on 4 cores, so make test does not run it;
 # studies/sizing/ holds the committed copy, which make datasheet reads.
-SIZING_WIDTHS := 0.42,0.55,0.65,0.84,1.0,1.26,1.68,2.0
+SIZING_WIDTHS := 0.42,0.55,0.65,0.84,1.0,1.26,1.68,1.95
 SIZING_GATES  := 1 2 3
-SIZING_NOTE   := Gate 4x is left out: prstk-place found no placement of its variant with the sleep nfets at the rail end, \
-  split, W 0.42 um, undecided from 27 to 31 sites with --min-sites 27 at its default rlimit (7.5e6 a width with rows free), \
-  and from 20 to 22 sites with --min-sites 20 and four times that rlimit (3e7 a width). Gate 3x stands in its place.
+SIZING_NOTE_4X := Gate 4x is left out: prstk-place could not place its variant with the sleep nfets at the rail end, \
+  split, W 0.42 um (no placement in fixed rows, undecided with rows free) from 27 to 31 sites with --min-sites 27 at its \
+  default rlimit (7.5e6 a width with rows free), nor from 20 to 22 sites with --min-sites 20 and four times that rlimit \
+  (3e7 a width). Gate 3x stands in its place.
+SIZING_NOTE_W  := The widest sleep W is 1.95 um, three fingers of 650 nm, in place of 2.0 um: prstk-place folds 2.0 um into \
+  four fingers of 500 nm, and could not place gate 2x with those at the output end, split, at any width from 12 to 40 \
+  sites within its default rlimit (no placement in fixed rows, undecided with rows free).
 study-sizing: $(CHAR) $(STACK) $(PLACE)
-	$(CHAR) size $(foreach g,$(SIZING_GATES),--gate $(g)=$(SIZING_WIDTHS)) --note "$(SIZING_NOTE)" --jobs $(JOBS)
+	$(CHAR) size $(foreach g,$(SIZING_GATES),--gate $(g)=$(SIZING_WIDTHS)) --note "$(SIZING_NOTE_4X)" --note "$(SIZING_NOTE_W)" --jobs $(JOBS)
 
 # the placement benchmark: the cases of tests/cases/place/bench_*.cdl, one after another on one
 # core each -> build/studies/placement/benchmark.md

@@ -1037,11 +1037,12 @@ void run_size(const SizeOptions& o, std::ostream& out) {
             std::string widths;
             for (double w : f.widths) widths += (widths.empty() ? "" : " ") + fmt::format("{:.2f}", w);
             table.push_back({place_title(f.place), split_name(f.split), f.corner, fmt::format("{:.3f} ({})", f.coarse_um, sig(f.coarse_product)),
-                             widths, fmt::format("{:.3f} ({})", f.fine_um, sig(f.fine_product)), fmt::format("{:.3f}", f.step_um),
+                             widths, fmt::format("{:.3f} ({})", f.fine_um, sig(f.fine_product)),
+                             fmt::format("{:.2f}", f.fine_product / f.coarse_product), fmt::format("{:.3f}", f.step_um),
                              f.within ? "yes" : "no"});
         }
         markdown(fine_md, {"place", "sleep devices", "corner", "coarse optimum W, um (pW x ps)", "fine widths, um",
-                           "fine optimum W, um (pW x ps)", "coarse step, um", "within one step"},
+                           "fine optimum W, um (pW x ps)", "fine / coarse product", "coarse step, um", "within one step"},
                  table);
     }
     const std::string command = without_jobs(o.command);
@@ -1106,8 +1107,8 @@ void run_size(const SizeOptions& o, std::ostream& out) {
         for (const std::string& n : o.notes) md << n << "\n\n";
     }
     md << "\n## Optima\n\n";
-    md << "Each cell gives the optimal sleep W in um, with the leakage asleep in pW, the worst delay in ps and their product "
-          "in pW x ps.\n\n";
+    md << "Each cell gives the optimal sleep W in um, with the leakage asleep in pW, the worst delay in ps, their product "
+          "in pW x ps and the width prstk-place placed that variant at.\n\n";
     for (bool split : plan.splits) {
         md << "### " << (split ? "One sleep nfet a branch (split)" : "One sleep nfet (single)") << "\n\n";
         std::vector<std::string> head = {"gate", "gate nfet W, um"};
@@ -1121,8 +1122,8 @@ void run_size(const SizeOptions& o, std::ostream& out) {
                     for (const Group& gr : groups)
                         if (gr.gate == g && gr.place == place && gr.split == split && gr.corner == c) {
                             const SizeRow& r = row_at(rows, gr.optimum);
-                            row.push_back(fmt::format("{:.3f} ({} pW, {} ps, {})", gr.optimum.w_um, sig(r.leak_pw), sig(r.worst_ps),
-                                                      sig(r.product)));
+                            row.push_back(fmt::format("{:.3f} ({} pW, {} ps, {}; {} sites)", gr.optimum.w_um, sig(r.leak_pw),
+                                                      sig(r.worst_ps), sig(r.product), r.sites));
                         }
             table.push_back(row);
         }
@@ -1156,6 +1157,9 @@ void run_size(const SizeOptions& o, std::ostream& out) {
                       "within one coarse step of the coarse one, the step being the smaller distance from the coarse optimum to "
                       "a neighbour.\n\n",
                       fine_gate, o.fine_count);
+    md << "Each variant is placed on its own at its least width, so two widths 0.01 um apart can differ in sites and in the "
+          "diffusion their nets share. The column fine / coarse product shows how far the fine sweep's least product lies from "
+          "the coarse optimum's.\n\n";
     md << fine_md.str();
     md << "\n## The run\n\n";
     markdown(md, {"item", "value"},

@@ -175,8 +175,12 @@ SIZING_NOTE_4X := Gate 4x is left out: prstk-place could not place its variant w
 SIZING_NOTE_W  := The widest sleep W is 1.95 um, three fingers of 650 nm, in place of 2.0 um: prstk-place folds 2.0 um into \
   four fingers of 500 nm, and could not place gate 2x with those at the output end, split, at any width from 12 to 40 \
   sites within its default rlimit (no placement in fixed rows, undecided with rows free).
+SIZING_NOTE_3X := Gate 3x: prstk-place starts at 17 sites with four times its default rlimit, since at the default it \
+  could not place the single sleep nfet at the rail end, W 0.42 um, at any width from 9 to 40 sites.
+SIZING_PLACE  := --min-sites 3=17 --rlimit 3=2400000000 --width-rlimit 3=240000000
 study-sizing: $(CHAR) $(STACK) $(PLACE)
-	$(CHAR) size $(foreach g,$(SIZING_GATES),--gate $(g)=$(SIZING_WIDTHS)) --note "$(SIZING_NOTE_4X)" --note "$(SIZING_NOTE_W)" --jobs $(JOBS)
+	$(CHAR) size $(foreach g,$(SIZING_GATES),--gate $(g)=$(SIZING_WIDTHS)) $(SIZING_PLACE) \
+	  --note "$(SIZING_NOTE_4X)" --note "$(SIZING_NOTE_3X)" --note "$(SIZING_NOTE_W)" --jobs $(JOBS)
 
 # the placement benchmark: the cases of tests/cases/place/bench_*.cdl, one after another on one
 # core each -> build/studies/placement/benchmark.md

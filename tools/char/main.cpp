@@ -92,7 +92,8 @@ int main(int argc, char** argv) {
     z->add_option("--gate", size.gate_widths, "GATE=W,W,...: a gate size and its sleep widths in um; repeat for more")->required();
     z->add_option("--corner", size.corners, "a corner, PROCESS_TEMPC_VvHH; repeat for more");
     z->add_option("--min-sites", size.min_sites, "GATE=SITES: prstk-place's first width tried at that gate size");
-    z->add_option("--rlimit", size.rlimit, "prstk-place's z3 count for each variant");
+    z->add_option("--rlimit", size.rlimits, "GATE=COUNT: prstk-place's z3 count for each variant of that gate size");
+    z->add_option("--width-rlimit", size.width_rlimits, "GATE=COUNT: of it, the most one width may use");
     z->add_option("--fine", size.fine_count, "widths of the fine check between the coarse optimum's neighbours");
     z->add_option("--note", size.notes, "a paragraph for README.md on what was left out; repeat for more");
     z->add_option("--stack", size.stack, "the prstk-stack program");

@@ -27,6 +27,7 @@
 #include <set>
 #include <sstream>
 #include <thread>
+#include <tuple>
 
 namespace prstk {
 namespace {
@@ -480,6 +481,15 @@ double coarse_step(const std::vector<double>& coarse, double optimum_um) {
     return std::min(coarse[i] - coarse[i - 1], coarse[i + 1] - coarse[i]);
 }
 
+std::pair<int, unsigned long> parse_gate_count(const std::string& text, const std::string& what) {
+    const std::size_t eq = text.find('=');
+    double gate = 0, count = 0;
+    if (eq == std::string::npos || !plain_number(trim(text.substr(0, eq)), gate) || !plain_number(trim(text.substr(eq + 1)), count) ||
+        gate < 1 || gate != std::floor(gate) || count < 1 || count != std::floor(count) || count > 1e18)
+        throw Error(what + " \"" + text + "\" is not GATE=COUNT, each a whole number of 1 or more");
+    return {static_cast<int>(gate), static_cast<unsigned long>(count)};
+}
+
 bool fine_within(const std::vector<double>& coarse, double coarse_um, double fine_um) {
     return std::fabs(fine_um - coarse_um) <= coarse_step(coarse, coarse_um) + 1e-9;
 }
@@ -573,9 +583,20 @@ void sleep_fingers(Variant& v, const std::string& cell, const std::vector<WidthB
     v.finger_bins = joined;
 }
 
+// prstk-place's settings by gate size
+struct PlaceSettings {
+    std::map<int, unsigned long> min_sites;
+    std::map<int, unsigned long> rlimit;
+    std::map<int, unsigned long> width_rlimit;
+    unsigned long rlimit_of(int gate) const {
+        const auto it = rlimit.find(gate);
+        return it == rlimit.end() ? kPlaceRlimit : it->second;
+    }
+};
+
 // Places every variant, `jobs` at a time: prstk-stack, then prstk-place without routing.
 void place_variants(std::vector<Variant>& variants, const SizeOptions& o, const std::string& cell,
-                    const std::map<int, int>& min_sites, const std::vector<WidthBin>& bins, std::ostream& out) {
+                    const PlaceSettings& settings, const std::vector<WidthBin>& bins, std::ostream& out) {
     std::atomic<std::size_t> next{0};
     std::mutex print;
     std::vector<std::exception_ptr> failures(variants.size());
@@ -588,11 +609,14 @@ void place_variants(std::vector<Variant>& variants, const SizeOptions& o, const 
                             (v.folder / "stack.log").string(), "prstk-stack of " + v.id);
                 std::vector<std::string> args = {o.place, "--cdl", v.stack_path, "--cell", cell, "--recipe", v.recipe_path,
                                                  "--tech", o.tech, "--no-route", "--spice", v.placed_path,
-                                                 "--rlimit", std::to_string(o.rlimit)};
-                const auto hint = min_sites.find(v.gate);
-                if (hint != min_sites.end()) {
+                                                 "--rlimit", std::to_string(settings.rlimit_of(v.gate))};
+                if (const auto it = settings.width_rlimit.find(v.gate); it != settings.width_rlimit.end()) {
+                    args.push_back("--width-rlimit");
+                    args.push_back(std::to_string(it->second));
+                }
+                if (const auto it = settings.min_sites.find(v.gate); it != settings.min_sites.end()) {
                     args.push_back("--min-sites");
-                    args.push_back(std::to_string(hint->second));
+                    args.push_back(std::to_string(it->second));
                 }
                 const std::string log = (v.folder / "place.log").string();
                 run_program(args, log, "prstk-place of " + v.id);
@@ -867,15 +891,15 @@ void run_size(const SizeOptions& o, std::ostream& out) {
     }
     if (plan.gates.empty()) throw Error("no gate size: give --gate GATE=W,W,...");
     std::sort(plan.gates.begin(), plan.gates.end());
-    std::map<int, int> min_sites;
-    for (const std::string& text : o.min_sites) {
-        const std::size_t eq = text.find('=');
-        double gate = 0, sites = 0;
-        if (eq == std::string::npos || !plain_number(trim(text.substr(0, eq)), gate) || !plain_number(trim(text.substr(eq + 1)), sites) ||
-            gate != std::floor(gate) || sites != std::floor(sites) || sites < 1)
-            throw Error("--min-sites \"" + text + "\" is not GATE=SITES");
-        min_sites[static_cast<int>(gate)] = static_cast<int>(sites);
-    }
+    PlaceSettings settings;
+    for (const auto& [list, into, what] : {std::make_tuple(&o.min_sites, &settings.min_sites, "--min-sites"),
+                                           std::make_tuple(&o.rlimits, &settings.rlimit, "--rlimit"),
+                                           std::make_tuple(&o.width_rlimits, &settings.width_rlimit, "--width-rlimit")})
+        for (const std::string& text : *list) {
+            const auto [gate, count] = parse_gate_count(text, what);
+            if (!plan.widths.count(gate)) throw Error(fmt::format("{} {}: gate {}x is not swept", what, text, gate));
+            if (!into->emplace(gate, count).second) throw Error(fmt::format("{} gives gate {}x twice", what, gate));
+        }
     const std::vector<Corner> corners = study_corners(o.corners, o.limits);
     for (const Corner& c : corners) plan.corners.push_back(c.name);
     const long max_finger = max_nfet_finger_nm(o.tech);
@@ -916,9 +940,8 @@ void run_size(const SizeOptions& o, std::ostream& out) {
                     variants.push_back(make_variant("", *g, s, dir / "variants", recipe_text, recipe_path, core, o.cell));
                 }
     const auto place_start = Clock::now();
-    out << fmt::format("prstk-char size: placing {} variants, {} at a time, rlimit {} each\n", variants.size(), o.jobs, o.rlimit)
-        << std::flush;
-    place_variants(variants, o, o.cell, min_sites, bins, out);
+    out << fmt::format("prstk-char size: placing {} variants, {} at a time\n", variants.size(), o.jobs) << std::flush;
+    place_variants(variants, o, o.cell, settings, bins, out);
     const double place_seconds = std::chrono::duration<double>(Clock::now() - place_start).count();
 
     // simulate every point
@@ -999,7 +1022,7 @@ void run_size(const SizeOptions& o, std::ostream& out) {
         fine.push_back(f);
     }
     out << fmt::format("fine check: placing {} variants\n", fine_variants.size()) << std::flush;
-    place_variants(fine_variants, o, o.cell, min_sites, bins, out);
+    place_variants(fine_variants, o, o.cell, settings, bins, out);
     std::vector<std::pair<const Variant*, Corner>> fine_work;
     for (const auto& [index, corner] : fine_points)
         fine_work.push_back({&fine_variants[index], *std::find_if(corners.begin(), corners.end(),
@@ -1082,9 +1105,21 @@ void run_size(const SizeOptions& o, std::ostream& out) {
     }
     md << fmt::format("\nEvery core device's W of {} is multiplied by the gate size. Each variant's recipe is {} with [sleep] place, "
                       "split and w changed and [layout] dropped, and the SLEEP_B driver kept ({}, pfet W {} um). prstk-stack "
-                      "inserts the sleep devices and prstk-place places the variant without routing (rlimit {} a variant). "
+                      "inserts the sleep devices and prstk-place places the variant without routing, with the settings below. "
                       "ngspice simulates the placed netlist, which carries each device's ad, as, pd and ps.\n\n",
-                      core_path, recipe_path, held.driver, held.driver_pfet_um, o.rlimit);
+                      core_path, recipe_path, held.driver, held.driver_pfet_um);
+    {
+        std::vector<std::vector<std::string>> table;
+        for (int g : plan.gates) {
+            const auto min = settings.min_sites.find(g);
+            const auto width = settings.width_rlimit.find(g);
+            table.push_back({fmt::format("{}x", g), min == settings.min_sites.end() ? "prstk-place's bound" : fmt::format("{}", min->second),
+                             fmt::format("{}", settings.rlimit_of(g)),
+                             width == settings.width_rlimit.end() ? "prstk-place's share" : fmt::format("{}", width->second)});
+        }
+        markdown(md, {"gate", "first width tried, sites", "rlimit a variant", "rlimit a width"}, table);
+        md << "\n";
+    }
     md << "At each point you get these figures:\n\n";
     markdown(md, {"figure", "how"},
              {{"leakage asleep and awake", "an operating point at the recipe's vector, the current from VPWR and VPB"},

@@ -132,6 +132,14 @@ std::vector<double> fine_widths(const std::vector<double>& coarse, double optimu
 // to a neighbour (the one neighbour's at either end).
 double coarse_step(const std::vector<double>& coarse, double optimum_um);
 
+// prstk-place's own rlimit, which a variant gets unless its gate size is given another.
+constexpr unsigned long kPlaceRlimit = 600000000UL;
+
+// "3=18" -> gate 3 and the count 18, for the placement settings of one gate size. A gate that is
+// no whole number of 1 or more, a count that is no whole number of 1 or more and a garbled text
+// are Errors naming `what`.
+std::pair<int, unsigned long> parse_gate_count(const std::string& text, const std::string& what);
+
 // The fine check: the fine optimum lies within one coarse step of the coarse optimum.
 bool fine_within(const std::vector<double>& coarse, double coarse_um, double fine_um);
 
@@ -159,7 +167,8 @@ struct SizeOptions {
     std::vector<std::string> corners = {"tt_025C_1v80", "ss_100C_1v60", "ss_n40C_1v60"};
     std::vector<std::string> gate_widths;  // GATE=W,W,...
     std::vector<std::string> min_sites;    // GATE=N, prstk-place's first width tried
-    unsigned long rlimit = 600000000UL;    // prstk-place's count a variant
+    std::vector<std::string> rlimits;      // GATE=N, prstk-place's count a variant (default kPlaceRlimit)
+    std::vector<std::string> width_rlimits;  // GATE=N, of it the most one width may use
     int fine_count = 4;
     std::vector<std::string> notes;        // lines for README.md's section on what was left out
     std::string out = "build/studies/sizing";

@@ -289,6 +289,16 @@ TEST_CASE("folding: the widths that prstk-place can draw, and those it cannot", 
     }
 }
 
+TEST_CASE("placement settings: GATE=COUNT read; a garbled gate or count fails", "[size]") {
+    CHECK(parse_gate_count("3=2400000000", "--rlimit") == std::pair<int, unsigned long>{3, 2400000000UL});
+    CHECK(parse_gate_count("3=1", "--min-sites").second == 1);
+    CHECK_THROWS_WITH(parse_gate_count("3=0", "--min-sites"), ContainsSubstring("--min-sites \"3=0\""));
+    CHECK_THROWS(parse_gate_count("3=1.5", "--rlimit"));
+    CHECK_THROWS(parse_gate_count("0=18", "--rlimit"));
+    CHECK_THROWS(parse_gate_count("3", "--rlimit"));
+    CHECK_THROWS(parse_gate_count("x=18", "--rlimit"));
+}
+
 TEST_CASE("fine check: four widths between the neighbours, the step, and a fine optimum just past one step fails", "[size]") {
     const std::vector<double> coarse = {0.42, 0.55, 0.65, 0.84, 1.0};
     // 0.73 um is the widest single finger and 0.84 um the narrowest pair

@@ -106,7 +106,16 @@ int main(int argc, char** argv) {
 
     CLI11_PARSE(app, argc, argv);
     std::string command = "prstk-char";
-    for (int i = 1; i < argc; ++i) command += std::string(" ") + argv[i];
+    // an argument with a space or a quote is quoted as a shell reads it back
+    for (int i = 1; i < argc; ++i) {
+        std::string arg = argv[i];
+        if (arg.find_first_of(" \t'\"$`\\;&|<>()*?") != std::string::npos) {
+            std::string quoted = "'";
+            for (char c : arg) quoted += c == '\'' ? std::string("'\\''") : std::string(1, c);
+            arg = quoted + "'";
+        }
+        command += " " + arg;
+    }
     try {
         if (s->parsed()) {
             sweep.command = command;

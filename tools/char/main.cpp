@@ -95,7 +95,8 @@ int main(int argc, char** argv) {
     z->add_option("--driver-pfet", size.driver_pfet_widths, "W,W,...: the driver's pfet widths in um for --drivers");
     z->add_option("--corner", size.corners, "a corner, PROCESS_TEMPC_VvHH; repeat for more");
     z->add_option("--min-sites", size.min_sites, "GATE=SITES: prstk-place's first width tried at that gate size");
-    z->add_option("--rlimit", size.rlimit, "prstk-place's z3 count for each variant");
+    z->add_option("--rlimit", size.rlimits, "GATE=COUNT: prstk-place's z3 count for each variant of that gate size");
+    z->add_option("--width-rlimit", size.width_rlimits, "GATE=COUNT: of it, the most one width may use");
     z->add_option("--fine", size.fine_count, "widths of the fine check between the coarse optimum's neighbours");
     z->add_option("--note", size.notes, "a paragraph for README.md on what was left out, or for drivers.md; repeat for more");
     z->add_option("--stack", size.stack, "the prstk-stack program");
@@ -108,7 +109,16 @@ int main(int argc, char** argv) {
 
     CLI11_PARSE(app, argc, argv);
     std::string command = "prstk-char";
-    for (int i = 1; i < argc; ++i) command += std::string(" ") + argv[i];
+    // an argument with a space or a quote is quoted as a shell reads it back
+    for (int i = 1; i < argc; ++i) {
+        std::string arg = argv[i];
+        if (arg.find_first_of(" \t'\"$`\\;&|<>()*?") != std::string::npos) {
+            std::string quoted = "'";
+            for (char c : arg) quoted += c == '\'' ? std::string("'\\''") : std::string(1, c);
+            arg = quoted + "'";
+        }
+        command += " " + arg;
+    }
     try {
         if (s->parsed()) {
             sweep.command = command;

@@ -27,6 +27,7 @@
 #include <set>
 #include <sstream>
 #include <thread>
+#include <tuple>
 
 namespace prstk {
 namespace {
@@ -636,6 +637,15 @@ double coarse_step(const std::vector<double>& coarse, double optimum_um) {
     return std::min(coarse[i] - coarse[i - 1], coarse[i + 1] - coarse[i]);
 }
 
+std::pair<int, unsigned long> parse_gate_count(const std::string& text, const std::string& what) {
+    const std::size_t eq = text.find('=');
+    double gate = 0, count = 0;
+    if (eq == std::string::npos || !plain_number(trim(text.substr(0, eq)), gate) || !plain_number(trim(text.substr(eq + 1)), count) ||
+        gate < 1 || gate != std::floor(gate) || count < 1 || count != std::floor(count) || count > 1e18)
+        throw Error(what + " \"" + text + "\" is not GATE=COUNT, each a whole number of 1 or more");
+    return {static_cast<int>(gate), static_cast<unsigned long>(count)};
+}
+
 bool fine_within(const std::vector<double>& coarse, double coarse_um, double fine_um) {
     return std::fabs(fine_um - coarse_um) <= coarse_step(coarse, coarse_um) + 1e-9;
 }
@@ -729,9 +739,20 @@ void sleep_fingers(Variant& v, const std::string& cell, const std::vector<WidthB
     v.finger_bins = joined;
 }
 
+// prstk-place's settings by gate size
+struct PlaceSettings {
+    std::map<int, unsigned long> min_sites;
+    std::map<int, unsigned long> rlimit;
+    std::map<int, unsigned long> width_rlimit;
+    unsigned long rlimit_of(int gate) const {
+        const auto it = rlimit.find(gate);
+        return it == rlimit.end() ? kPlaceRlimit : it->second;
+    }
+};
+
 // Places every variant, `jobs` at a time: prstk-stack, then prstk-place without routing.
 void place_variants(std::vector<Variant>& variants, const SizeOptions& o, const std::string& cell,
-                    const std::map<int, int>& min_sites, const std::vector<WidthBin>& bins, std::ostream& out) {
+                    const PlaceSettings& settings, const std::vector<WidthBin>& bins, std::ostream& out) {
     std::atomic<std::size_t> next{0};
     std::mutex print;
     std::vector<std::exception_ptr> failures(variants.size());
@@ -744,11 +765,14 @@ void place_variants(std::vector<Variant>& variants, const SizeOptions& o, const 
                             (v.folder / "stack.log").string(), "prstk-stack of " + v.id);
                 std::vector<std::string> args = {o.place, "--cdl", v.stack_path, "--cell", cell, "--recipe", v.recipe_path,
                                                  "--tech", o.tech, "--no-route", "--spice", v.placed_path,
-                                                 "--rlimit", std::to_string(o.rlimit)};
-                const auto hint = min_sites.find(v.gate);
-                if (hint != min_sites.end()) {
+                                                 "--rlimit", std::to_string(settings.rlimit_of(v.gate))};
+                if (const auto it = settings.width_rlimit.find(v.gate); it != settings.width_rlimit.end()) {
+                    args.push_back("--width-rlimit");
+                    args.push_back(std::to_string(it->second));
+                }
+                if (const auto it = settings.min_sites.find(v.gate); it != settings.min_sites.end()) {
                     args.push_back("--min-sites");
-                    args.push_back(std::to_string(hint->second));
+                    args.push_back(std::to_string(it->second));
                 }
                 const std::string log = (v.folder / "place.log").string();
                 run_program(args, log, "prstk-place of " + v.id);
@@ -998,17 +1022,18 @@ struct FineResult {
 };
 
 
-std::map<int, int> min_sites_of(const SizeOptions& o) {
-    std::map<int, int> min_sites;
-    for (const std::string& text : o.min_sites) {
-        const std::size_t eq = text.find('=');
-        double gate = 0, sites = 0;
-        if (eq == std::string::npos || !plain_number(trim(text.substr(0, eq)), gate) || !plain_number(trim(text.substr(eq + 1)), sites) ||
-            gate != std::floor(gate) || sites != std::floor(sites) || sites < 1)
-            throw Error("--min-sites \"" + text + "\" is not GATE=SITES");
-        min_sites[static_cast<int>(gate)] = static_cast<int>(sites);
-    }
-    return min_sites;
+// prstk-place's settings of the options, for the gates swept
+PlaceSettings place_settings(const SizeOptions& o, const std::set<int>& gates) {
+    PlaceSettings settings;
+    for (const auto& [list, into, what] : {std::make_tuple(&o.min_sites, &settings.min_sites, "--min-sites"),
+                                           std::make_tuple(&o.rlimits, &settings.rlimit, "--rlimit"),
+                                           std::make_tuple(&o.width_rlimits, &settings.width_rlimit, "--width-rlimit")})
+        for (const std::string& text : *list) {
+            const auto [gate, count] = parse_gate_count(text, what);
+            if (!gates.count(gate)) throw Error(fmt::format("{} {}: gate {}x is not swept", what, text, gate));
+            if (!into->emplace(gate, count).second) throw Error(fmt::format("{} gives gate {}x twice", what, gate));
+        }
+    return settings;
 }
 
 // the cell as run_size reads it
@@ -1045,7 +1070,7 @@ void run_drivers(const SizeOptions& o, const CellInputs& cell, Clock::time_point
     if (std::none_of(plan.pfet_widths.begin(), plan.pfet_widths.end(), [&](double w) { return same_w(w, cell.held.driver_pfet_um); }))
         throw Error(fmt::format("the driver's pfet widths {} lack the recipe's {} um, against which the wake-up cost is taken",
                                 o.driver_pfet_widths, cell.held.driver_pfet_um));
-    const std::map<int, int> min_sites = min_sites_of(o);
+    const PlaceSettings settings = place_settings(o, {plan.gate});
     const std::vector<Corner> corners = study_corners(o.corners, o.limits);
     for (const Corner& c : corners) plan.corners.push_back(c.name);
     if (!folds_exactly(cell.held.w_um, max_nfet_finger_nm(o.tech)))
@@ -1077,9 +1102,9 @@ void run_drivers(const SizeOptions& o, const CellInputs& cell, Clock::time_point
                                             cell.recipe_path, cell.core, o.cell));
         }
     const auto place_start = Clock::now();
-    out << fmt::format("prstk-char size --drivers: placing {} variants, {} at a time, rlimit {} each\n", variants.size(), o.jobs, o.rlimit)
+    out << fmt::format("prstk-char size --drivers: placing {} variants, {} at a time, rlimit {} each\n", variants.size(), o.jobs, settings.rlimit_of(plan.gate))
         << std::flush;
-    place_variants(variants, o, o.cell, min_sites, bins, out);
+    place_variants(variants, o, o.cell, settings, bins, out);
     const double place_seconds = std::chrono::duration<double>(Clock::now() - place_start).count();
 
     // simulate every point
@@ -1142,9 +1167,9 @@ void run_drivers(const SizeOptions& o, const CellInputs& cell, Clock::time_point
     const std::string held_name = fmt::format("{} with pfet W {:.2f} um", cell.held.driver, cell.held.driver_pfet_um);
     std::ostringstream md;
     md << "<!-- generated by " << command << "; do not edit -->\n\n";
-    const auto start_sites = min_sites.find(plan.gate);
+    const auto start_sites = settings.min_sites.find(plan.gate);
     md << "# SLEEP_B driver study of " << o.cell;
-    if (start_sites != min_sites.end()) md << ", placed from " << start_sites->second << " sites";
+    if (start_sites != settings.min_sites.end()) md << ", placed from " << start_sites->second << " sites";
     md << "\n\n";
     md << fmt::format("This page is generated by `prstk-char size --drivers`. It compares the forms of the SLEEP_B driver at "
                       "several pfet widths on {} with its sleep nfets as the recipe gives them, and finds the form and W that "
@@ -1168,8 +1193,8 @@ void run_drivers(const SizeOptions& o, const CellInputs& cell, Clock::time_point
                       "prstk-place places the variant without routing (rlimit {} a variant), {}. ngspice simulates the placed "
                       "netlist, which carries each device's ad, as, pd and ps.\n\n",
                       cell.recipe.sleep.driver_w_um, place_title(plan.sleep.place), split_name(plan.sleep.split), plan.sleep.w_um,
-                      cell.core_path, cell.recipe_path, o.rlimit,
-                      start_sites != min_sites.end()
+                      cell.core_path, cell.recipe_path, settings.rlimit_of(plan.gate),
+                      start_sites != settings.min_sites.end()
                           ? fmt::format("from {} sites up (--min-sites {}={}), where the recipe's [layout] min_sites is {}",
                                         start_sites->second, plan.gate, start_sites->second, cell.recipe.min_sites)
                           : fmt::format("from the narrowest width up as in the sizing study, and not from the recipe's [layout] "
@@ -1301,7 +1326,8 @@ void run_size(const SizeOptions& o, std::ostream& out) {
     }
     if (plan.gates.empty()) throw Error("no gate size: give --gate GATE=W,W,...");
     std::sort(plan.gates.begin(), plan.gates.end());
-    const std::map<int, int> min_sites = min_sites_of(o);
+    std::set<int> gates(plan.gates.begin(), plan.gates.end());
+    const PlaceSettings settings = place_settings(o, gates);
     const std::vector<Corner> corners = study_corners(o.corners, o.limits);
     for (const Corner& c : corners) plan.corners.push_back(c.name);
     const long max_finger = max_nfet_finger_nm(o.tech);
@@ -1342,9 +1368,8 @@ void run_size(const SizeOptions& o, std::ostream& out) {
                     variants.push_back(make_variant("", *g, s, dir / "variants", recipe_text, recipe_path, core, o.cell));
                 }
     const auto place_start = Clock::now();
-    out << fmt::format("prstk-char size: placing {} variants, {} at a time, rlimit {} each\n", variants.size(), o.jobs, o.rlimit)
-        << std::flush;
-    place_variants(variants, o, o.cell, min_sites, bins, out);
+    out << fmt::format("prstk-char size: placing {} variants, {} at a time\n", variants.size(), o.jobs) << std::flush;
+    place_variants(variants, o, o.cell, settings, bins, out);
     const double place_seconds = std::chrono::duration<double>(Clock::now() - place_start).count();
 
     // simulate every point
@@ -1425,7 +1450,7 @@ void run_size(const SizeOptions& o, std::ostream& out) {
         fine.push_back(f);
     }
     out << fmt::format("fine check: placing {} variants\n", fine_variants.size()) << std::flush;
-    place_variants(fine_variants, o, o.cell, min_sites, bins, out);
+    place_variants(fine_variants, o, o.cell, settings, bins, out);
     std::vector<std::pair<const Variant*, Corner>> fine_work;
     for (const auto& [index, corner] : fine_points)
         fine_work.push_back({&fine_variants[index], *std::find_if(corners.begin(), corners.end(),
@@ -1463,11 +1488,12 @@ void run_size(const SizeOptions& o, std::ostream& out) {
             std::string widths;
             for (double w : f.widths) widths += (widths.empty() ? "" : " ") + fmt::format("{:.2f}", w);
             table.push_back({place_title(f.place), split_name(f.split), f.corner, fmt::format("{:.3f} ({})", f.coarse_um, sig(f.coarse_product)),
-                             widths, fmt::format("{:.3f} ({})", f.fine_um, sig(f.fine_product)), fmt::format("{:.3f}", f.step_um),
+                             widths, fmt::format("{:.3f} ({})", f.fine_um, sig(f.fine_product)),
+                             fmt::format("{:.2f}", f.fine_product / f.coarse_product), fmt::format("{:.3f}", f.step_um),
                              f.within ? "yes" : "no"});
         }
         markdown(fine_md, {"place", "sleep devices", "corner", "coarse optimum W, um (pW x ps)", "fine widths, um",
-                           "fine optimum W, um (pW x ps)", "coarse step, um", "within one step"},
+                           "fine optimum W, um (pW x ps)", "fine / coarse product", "coarse step, um", "within one step"},
                  table);
     }
     const std::string command = without_jobs(o.command);
@@ -1507,9 +1533,21 @@ void run_size(const SizeOptions& o, std::ostream& out) {
     }
     md << fmt::format("\nEvery core device's W of {} is multiplied by the gate size. Each variant's recipe is {} with [sleep] place, "
                       "split and w changed and [layout] dropped, and the SLEEP_B driver kept ({}, pfet W {} um). prstk-stack "
-                      "inserts the sleep devices and prstk-place places the variant without routing (rlimit {} a variant). "
+                      "inserts the sleep devices and prstk-place places the variant without routing, with the settings below. "
                       "ngspice simulates the placed netlist, which carries each device's ad, as, pd and ps.\n\n",
-                      core_path, recipe_path, held.driver, held.driver_pfet_um, o.rlimit);
+                      core_path, recipe_path, held.driver, held.driver_pfet_um);
+    {
+        std::vector<std::vector<std::string>> table;
+        for (int g : plan.gates) {
+            const auto min = settings.min_sites.find(g);
+            const auto width = settings.width_rlimit.find(g);
+            table.push_back({fmt::format("{}x", g), min == settings.min_sites.end() ? "prstk-place's bound" : fmt::format("{}", min->second),
+                             fmt::format("{}", settings.rlimit_of(g)),
+                             width == settings.width_rlimit.end() ? "prstk-place's share" : fmt::format("{}", width->second)});
+        }
+        markdown(md, {"gate", "first width tried, sites", "rlimit a variant", "rlimit a width"}, table);
+        md << "\n";
+    }
     md << "At each point you get these figures:\n\n";
     markdown(md, {"figure", "how"},
              {{"leakage asleep and awake", "an operating point at the recipe's vector, the current from VPWR and VPB"},
@@ -1532,8 +1570,8 @@ void run_size(const SizeOptions& o, std::ostream& out) {
         for (const std::string& n : o.notes) md << n << "\n\n";
     }
     md << "\n## Optima\n\n";
-    md << "Each cell gives the optimal sleep W in um, with the leakage asleep in pW, the worst delay in ps and their product "
-          "in pW x ps.\n\n";
+    md << "Each cell gives the optimal sleep W in um, with the leakage asleep in pW, the worst delay in ps, their product "
+          "in pW x ps and the width prstk-place placed that variant at.\n\n";
     for (bool split : plan.splits) {
         md << "### " << (split ? "One sleep nfet a branch (split)" : "One sleep nfet (single)") << "\n\n";
         std::vector<std::string> head = {"gate", "gate nfet W, um"};
@@ -1547,8 +1585,8 @@ void run_size(const SizeOptions& o, std::ostream& out) {
                     for (const Group& gr : groups)
                         if (gr.gate == g && gr.place == place && gr.split == split && gr.corner == c) {
                             const SizeRow& r = row_at(rows, gr.optimum);
-                            row.push_back(fmt::format("{:.3f} ({} pW, {} ps, {})", gr.optimum.w_um, sig(r.leak_pw), sig(r.worst_ps),
-                                                      sig(r.product)));
+                            row.push_back(fmt::format("{:.3f} ({} pW, {} ps, {}; {} sites)", gr.optimum.w_um, sig(r.leak_pw),
+                                                      sig(r.worst_ps), sig(r.product), r.sites));
                         }
             table.push_back(row);
         }
@@ -1582,6 +1620,9 @@ void run_size(const SizeOptions& o, std::ostream& out) {
                       "within one coarse step of the coarse one, the step being the smaller distance from the coarse optimum to "
                       "a neighbour.\n\n",
                       fine_gate, o.fine_count);
+    md << "Each variant is placed on its own at its least width, so two widths 0.01 um apart can differ in sites and in the "
+          "diffusion their nets share. The column fine / coarse product shows how far the fine sweep's least product lies from "
+          "the coarse optimum's.\n\n";
     md << fine_md.str();
     md << "\n## The run\n\n";
     markdown(md, {"item", "value"},

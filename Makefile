@@ -105,8 +105,9 @@ $(DATASHEETS) &: $(CHAR_JSON) $(foreach c,$(CELLS),build/lef/$(c).lef cells/$(c)
   $(foreach c,$(CELLS),studies/vectors/$(c).csv)
 	$(CHAR) datasheet $(addprefix --cell ,$(CELLS)) $(addprefix --corner ,$(CORNERS)) --sizing $(SIZING_POINTS) --jobs $(JOBS)
 
-# a bench run older than the cell's GDS is of another layout
-datasheet:
+# a bench run older than the cell's GDS is of another layout; the GDS is made first, so that
+# a layout changed since the bench ran is caught here
+datasheet: all
 	@for c in $(CELLS); do \
 	  bench=standby_$${c#prstk_}; \
 	  for k in $(CORNERS); do \

@@ -321,6 +321,17 @@ const ArcDelay& worst_arc(const std::vector<ArcDelay>& arcs) {
     return *worst;
 }
 
+const ArcDelay& slowest_fall(const std::vector<ArcDelay>& arcs) {
+    std::vector<ArcDelay> falls;
+    for (const ArcDelay& a : arcs)
+        if (a.column.size() > 5 && a.column.compare(a.column.size() - 5, 5, "_fall") == 0) falls.push_back(a);
+    if (falls.empty()) throw Error("slowest fall: no falling arc");
+    const ArcDelay& worst = worst_arc(falls);
+    for (const ArcDelay& a : arcs)
+        if (a.column == worst.column) return a;
+    throw Error("slowest fall: " + worst.column + " lost");
+}
+
 std::string arc_title(const std::string& column) {
     std::string t = column;
     std::replace(t.begin(), t.end(), '_', ' ');
@@ -1608,6 +1619,41 @@ void run_size(const SizeOptions& o, std::ostream& out) {
                     for (const Group& gr : groups)
                         if (gr.gate == g && gr.place == place && gr.split == split && gr.corner == c)
                             row.push_back(fmt::format("{:.3f} ({:.2f})", gr.optimum.w_um, gr.optimum.w_um / (gate_nfet_um * g)));
+            table.push_back(row);
+        }
+        md << "### " << (split ? "Split" : "Single") << "\n\n";
+        markdown(md, head, table);
+        md << "\n";
+    }
+    md << "## Optima by the slowest fall\n\n";
+    md << "A footer sits in the pull-down, so it slows the falling arcs only. In this gate the worst awake arc is a rise "
+          "through the pull-up, which the footer leaves alone, so the product above follows the leakage. The table below "
+          "takes the slowest falling arc in place of the worst arc, the delay that the trade of the reference paper "
+          "\"Design Guidelines for Leakage Control Transistor\" (section V) weighs, and picks the optimum the same way. Each "
+          "cell gives the optimal W in um and the ratio to the gate's nfet W, then the leakage asleep in pW, the slowest "
+          "fall in ps and their product in pW x ps.\n\n";
+    for (bool split : plan.splits) {
+        std::vector<std::string> head = {"gate nfet W, um"};
+        for (const std::string& place : plan.places)
+            for (const std::string& c : plan.corners) head.push_back(place_title(place) + ", " + c);
+        std::vector<std::vector<std::string>> table;
+        for (int g : plan.gates) {
+            std::vector<std::string> row = {fmt::format("{:.3f}", gate_nfet_um * g)};
+            for (const std::string& place : plan.places)
+                for (const std::string& c : plan.corners) {
+                    std::vector<SizingPoint> group;
+                    for (std::size_t i = 0; i < rows.size(); ++i) {
+                        const SizeRow& r = rows[i];
+                        if (r.gate != g || r.variant.place != place || r.variant.split != split || r.corner != c) continue;
+                        SizingPoint p = as_point(r, static_cast<int>(i) + 3);
+                        p.worst_ps = slowest_fall(r.arcs).ps;
+                        p.product = r.leak_pw * p.worst_ps;
+                        group.push_back(p);
+                    }
+                    const SizingPoint& best = sizing_optimum(group);
+                    row.push_back(fmt::format("{:.3f} ({:.2f}; {} pW, {} ps, {})", best.w_um, best.w_um / (gate_nfet_um * g),
+                                              sig(best.leak_pw), sig(best.worst_ps), sig(best.product)));
+                }
             table.push_back(row);
         }
         md << "### " << (split ? "Split" : "Single") << "\n\n";

@@ -68,6 +68,10 @@ struct ArcDelay {
 // not positive, is an Error.
 const ArcDelay& worst_arc(const std::vector<ArcDelay>& arcs);
 
+// The greatest delay among the falling arcs (column ending in _fall), the arcs that pass through a
+// footer; an equal delay goes to the arc listed first. No falling arc is an Error.
+const ArcDelay& slowest_fall(const std::vector<ArcDelay>& arcs);
+
 // "b1_01_rise" -> "b1 01 rise"
 std::string arc_title(const std::string& column);
 

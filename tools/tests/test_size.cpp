@@ -264,6 +264,18 @@ TEST_CASE("worst arc: the greater of two unequal delays wins in either order; an
     CHECK_THROWS_WITH(worst_arc({{"a1_fall", 120.5}, {"a1_rise", 0}}), ContainsSubstring("a1_rise has a delay of 0 ps"));
 }
 
+TEST_CASE("slowest fall: the greater of two unequal falls wins in either order, a slower rise is passed over", "[size]") {
+    const std::vector<ArcDelay> ab = {{"a1_fall", 120.5}, {"b1_10_rise", 237.1}, {"b1_01_fall", 140.2}};
+    const std::vector<ArcDelay> ba = {{"b1_01_fall", 140.2}, {"b1_10_rise", 237.1}, {"a1_fall", 120.5}};
+    CHECK(slowest_fall(ab).column == "b1_01_fall");
+    CHECK(slowest_fall(ba).column == "b1_01_fall");
+    CHECK(slowest_fall(ab).ps == 140.2);
+    const std::vector<ArcDelay> tie = {{"a2_fall", 150}, {"a1_fall", 150}};
+    CHECK(slowest_fall(tie).column == "a2_fall");
+    CHECK_THROWS_WITH(slowest_fall({{"a1_rise", 200}}), ContainsSubstring("no falling arc"));
+    CHECK_THROWS_WITH(slowest_fall({{"a1_fall", 0}, {"a2_fall", 100}}), ContainsSubstring("a1_fall has a delay of 0 ps"));
+}
+
 TEST_CASE("gate widths: GATE=W,W read and sorted; a garbled, repeated or too narrow width fails", "[size]") {
     const auto [gate, widths] = parse_gate_widths("2=0.65,0.42,1.0");
     CHECK(gate == 2);

@@ -1,6 +1,17 @@
 # prstk library build and tests
 
-CELLS   := prstk_aoi21_1 prstk_aoi21t_1
+CELLS   := prstk_aoi21_1 prstk_aoi21t_1 prstk_maj3b_1
+
+# each cell's counterpart in the kit, which the vector sweep, the standby bench and the datasheet
+# set beside it
+KIT_prstk_aoi21_1  := sky130_fd_sc_hd__a21oi_1
+KIT_prstk_aoi21t_1 := sky130_fd_sc_hd__a21oi_1
+KIT_prstk_maj3b_1  := sky130_fd_sc_hd__maj3_1
+
+# Their netlists come from signoff extract, for the standby bench's hand checks and the
+# datasheets. signoff's own runs extract them again, since each bench names its kit cell.
+KIT_NETLIST := $(sort $(foreach c,$(CELLS),build/extracted/$(KIT_$(c)).spice))
+
 PYTHON  ?= python3
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PLACE   := build/tools/prstk-place
@@ -87,7 +98,7 @@ char: $(LIBS) $(VERILOG)
 
 # the datasheets: one page a cell and the rail-end against output-end comparison, formatted by
 # prstk-char datasheet from the characterisation, the standby bench's runs of `signoff sim` and
-# the sizing study's points; it simulates only the kit cell at one point. `make standby` runs the
+# the sizing study's points; it simulates only each cell's kit cell at one point. `make standby` runs the
 # bench. doc/datasheets/ and studies/rail_output/ hold the committed copies.
 STANDBY_BENCH = standby_$(patsubst prstk_%,%,$(1))
 STANDBY_LOGS := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),build/signoff/prstk.sim.$(call STANDBY_BENCH,$(c))/spec/$(call STANDBY_BENCH,$(c))/$(k)/command.log))
@@ -103,7 +114,8 @@ standby: all
 $(DATASHEETS) &: $(CHAR_JSON) $(foreach c,$(CELLS),build/lef/$(c).lef cells/$(c)/recipe.toml) lef/prstk_site.lef \
   $(KIT_NETLIST) signoff/prstk.limits.toml $(wildcard $(STANDBY_LOGS) $(SIZING_POINTS)) $(CHAR) \
   $(foreach c,$(CELLS),studies/vectors/$(c).csv)
-	$(CHAR) datasheet $(addprefix --cell ,$(CELLS)) $(addprefix --corner ,$(CORNERS)) --sizing $(SIZING_POINTS) --jobs $(JOBS)
+	$(CHAR) datasheet $(addprefix --cell ,$(CELLS)) $(foreach c,$(CELLS),--kit $(c)=$(KIT_$(c))) $(addprefix --corner ,$(CORNERS)) \
+	  --sizing $(SIZING_POINTS) --jobs $(JOBS)
 
 # a bench run older than the cell's GDS is of another layout
 datasheet:
@@ -130,12 +142,10 @@ build/studies/geometry/%.txt: build/place/%.spice build/extracted/%.spice $(GEOM
 	$(GEOMCHECK) --placed build/place/$*.spice --extracted build/extracted/$*.spice --cell $* > $@.part
 	mv $@.part $@
 
-# the kit cell's netlist from signoff extract, for the standby bench's hand checks. signoff's
-# own runs extract it again, since the bench names the kit cell.
-KIT_NETLIST := build/extracted/sky130_fd_sc_hd__a21oi_1.spice
+# the kit cells' netlists
 all: $(KIT_NETLIST)
 $(KIT_NETLIST):
-	signoff extract signoff/prstk.toml sky130_fd_sc_hd__a21oi_1
+	signoff extract signoff/prstk.toml $(basename $(notdir $@))
 
 # the junction study (architecture, section 1): prstk_aoi21_1 and the kit's a21oi_1, extracted,
 # every vector at both corners -> build/studies/junction/
@@ -147,8 +157,6 @@ study-junction: all $(CHAR)
 # variant placed, and the built cell extracted, every vector at both corners -> build/studies/vectors/.
 # SWEEP_CELLS, SWEEP_STACK and SWEEP_PLACE name other cells or programs in their place, and
 # SWEEP_CORE another core for a single cell. KIT_CELL gives each cell the kit cell swept beside it.
-KIT_prstk_aoi21_1  := sky130_fd_sc_hd__a21oi_1
-KIT_prstk_aoi21t_1 := sky130_fd_sc_hd__a21oi_1
 SWEEP_CELLS ?= $(CELLS)
 SWEEP_STACK ?= build/tools/prstk-stack
 SWEEP_PLACE ?= $(PLACE)

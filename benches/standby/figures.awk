@@ -1,10 +1,9 @@
 # figures.awk: the standby figures and ratios from the ngspice log of the standby deck
 function fail(message) { print "figures.awk: " FILENAME ": " message > "/dev/stderr"; failed = 1; exit 1 }
 function number(s) { return s ~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/ }
-function aoi21(bits) { return !((substr(bits, 1, 1) == "1" && substr(bits, 2, 1) == "1") || substr(bits, 3, 1) == "1") }
 
 # compute an instance's leakage
-function leakage(name, bits,    p, supply, y) {
+function leakage(name, pin, level,    p, supply, y) {
     for (supply in supplies) {
         v = value[name "_v" supply]
         if (v - vdd > 1e-6 * vdd || vdd - v > 1e-6 * vdd)
@@ -13,28 +12,38 @@ function leakage(name, bits,    p, supply, y) {
     p = -(value[name "_vvpwr"] * value[name "_ivpwr"] + value[name "_vvpb"] * value[name "_ivpb"]) * 1e12
     if (!(p > 0)) fail(name ": the supplies deliver " p " pW; leakage is drawn, so the run is wrong")
 
-    # check Y's resting level
-    y = aoi21(bits) * vdd
-    if (value[name "_vy"] - y > 0.1 * vdd || y - value[name "_vy"] > 0.1 * vdd)
-        fail(name ": Y rests at " value[name "_vy"] " V, the vector " bits " calls for " y " V")
+    # check the output's resting level
+    y = level * vdd
+    v = value[name "_v" tolower(pin)]
+    if (v - y > 0.1 * vdd || y - v > 0.1 * vdd)
+        fail(name ": " pin " rests at " v " V, the vector " bits[name] " calls for " y " V")
     return p
 }
 
 BEGIN {
     if (vdd == "" || !number(vdd) || vdd <= 0) fail("vdd \"" vdd "\" is not a voltage")
-    if (vector !~ /^[01][01][01]$/) fail("vector \"" vector "\" is not three bits of A1 A2 B1")
+    if (vector !~ /^[01]+$/) fail("vector \"" vector "\" is not a string of bits")
+    if (cell_output !~ /^[A-Za-z_][A-Za-z0-9_]*$/ || kit_output !~ /^[A-Za-z_][A-Za-z0-9_]*$/)
+        fail("cell_output \"" cell_output "\" and kit_output \"" kit_output "\" must be pin names")
+    if (cell_level !~ /^[01]$/) fail("cell_level \"" cell_level "\" is not 0 or 1")
     count = split(vectors, kit, " ")
-    if (count != 8) fail("the kit cell needs all 8 vectors, " count " given")
+    if (count != 2 ^ length(vector)) fail("the kit cell needs all " 2 ^ length(vector) " vectors, " count " given")
+    if (split(kit_levels, level, " ") != count) fail("kit_levels gives " split(kit_levels, level, " ") " levels for " count " vectors")
     instances["sleep"]; instances["awake"]
+    bits["sleep"] = vector; bits["awake"] = vector
     for (k = 1; k <= count; k++) {
-        if (kit[k] !~ /^[01][01][01]$/ || ("kit" kit[k]) in instances) fail("kit vector \"" kit[k] "\" is garbled or given twice")
+        if (kit[k] !~ /^[01]+$/ || length(kit[k]) != length(vector) || ("kit" kit[k]) in instances)
+            fail("kit vector \"" kit[k] "\" is garbled or given twice")
+        if (level[k] !~ /^[01]$/) fail("kit level \"" level[k] "\" is not 0 or 1")
         instances["kit" kit[k]]
+        bits["kit" kit[k]] = kit[k]
     }
     if (!(("kit" vector) in instances)) fail("the standby vector " vector " is not among the kit's vectors")
     supplies["vpwr"]; supplies["vpb"]
     for (name in instances) {
-        split("ivpwr vvpwr ivpb vvpb vy", quantities, " ")
+        split("ivpwr vvpwr ivpb vvpb", quantities, " ")
         for (q in quantities) expected[name "_" quantities[q]]
+        expected[name "_v" tolower(name ~ /^kit/ ? kit_output : cell_output)]
     }
 }
 
@@ -56,11 +65,11 @@ END {
     for (name in expected) if (!(name in value)) missing = missing " " name
     if (missing != "") { print "figures.awk: " FILENAME ": not printed:" missing > "/dev/stderr"; exit 1 }
 
-    sleep = leakage("sleep", vector)
-    awake = leakage("awake", vector)
+    sleep = leakage("sleep", cell_output, cell_level)
+    awake = leakage("awake", cell_output, cell_level)
     sum = 0
     for (k = 1; k <= count; k++) {
-        p[kit[k]] = leakage("kit" kit[k], kit[k])
+        p[kit[k]] = leakage("kit" kit[k], kit_output, level[k])
         sum += p[kit[k]]
         if (k == 1 || p[kit[k]] < least) { least = p[kit[k]]; least_vector = kit[k] }
     }

@@ -25,6 +25,23 @@ read -r -a pins <<<"$inputs"
 [ "${#pins[@]}" -eq "${#vector}" ] || fail "$recipe: vector $vector has ${#vector} bits for ${#pins[@]} inputs"
 echo "standby: vector $inputs = $vector" >&2
 
+# read the cell's output and function
+cell_output=$(awk -f "$here/recipe.awk" -v want=outputs "$recipe") || fail "$recipe: no outputs"
+[ "$(echo $cell_output | wc -w)" -eq 1 ] || fail "$recipe: outputs $cell_output; the bench takes a cell with one output"
+cell_function=$(awk -f "$here/recipe.awk" -v want=function -v output="$cell_output" "$recipe") \
+    || fail "$recipe: no function of $cell_output"
+
+# read the kit cell's output and function from its Liberty
+liberty=${STANDBY_LIBERTY:-$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$SIGNOFF_CORNER.lib}
+[ -f "$liberty" ] || fail "$liberty: no such file; the kit has no Liberty of corner $SIGNOFF_CORNER"
+kit_pins=$(awk -f "$here/pins.awk" -v cell="$kit" "$liberty") || fail "$liberty: the pins of $kit cannot be read"
+kit_inputs=$(sed -n 's/^inputs //p' <<<"$kit_pins")
+kit_output=$(sed -n 's/^output //p' <<<"$kit_pins")
+kit_function=$(sed -n 's/^function //p' <<<"$kit_pins")
+[ "$(tr ' ' '\n' <<<"$kit_inputs" | sort | tr '\n' ' ')" = "$(tr ' ' '\n' <<<"$inputs" | sort | tr '\n' ' ')" ] \
+    || fail "$kit has inputs $kit_inputs and $cell has $inputs; the bench sets the same vector on both"
+echo "standby: $cell $cell_output = $cell_function, $kit $kit_output = $kit_function" >&2
+
 # read both cells' ports
 ports_of() {
     awk -v cell="$1" '
@@ -41,7 +58,8 @@ kit_ports=$(ports_of "$kit") || fail "$SIGNOFF_NETLIST holds no .subckt $kit; th
 
 # give a port its level
 level() {
-    local port=$1 bits=$2 sleep=$3 i
+    local port=$1 bits=$2 sleep=$3 output=$4 i
+    [ "$port" != "$output" ] || { echo free; return; }
     for i in "${!pins[@]}"; do
         if [ "${pins[$i]}" = "$port" ]; then
             [ "${bits:$i:1}" = 1 ] && echo "{vdd}" || echo 0
@@ -52,35 +70,35 @@ level() {
         SLEEP) echo "$sleep" ;;
         VPWR | VPB) echo "{vdd}" ;;
         VGND | VNB) echo 0 ;;
-        Y) echo free ;;
         *) fail "port $port has no level in this bench" ;;
     esac
 }
 
 # write one instance
 instance() {
-    local name=$1 subckt=$2 ports=$3 bits=$4 sleep=$5 port nets="" value
+    local name=$1 subckt=$2 ports=$3 bits=$4 sleep=$5 output=$6 port nets="" value
     echo ""
     echo "* $subckt at $inputs = $bits${sleep:+, SLEEP $sleep}"
     for port in $ports; do
-        value=$(level "$port" "$bits" "${sleep:-none}")
+        value=$(level "$port" "$bits" "${sleep:-none}" "$output")
         nets="$nets ${name}_$port"
         [ "$value" = free ] || echo "v${name}_$port ${name}_$port 0 $value"
     done
     echo "x$name$nets $subckt"
 }
 
-# print supplies and Y
+# print supplies and the output
 prints() {
-    local name=$1 supply
+    local name=$1 output supply
+    output=$(tr '[:upper:]' '[:lower:]' <<<"$2")
     for supply in vpwr vpb; do
         echo "let ${name}_i$supply = i(v${name}_$supply)"
         echo "print ${name}_i$supply"
         echo "let ${name}_v$supply = v(${name}_$supply)"
         echo "print ${name}_v$supply"
     done
-    echo "let ${name}_vy = v(${name}_y)"
-    echo "print ${name}_vy"
+    echo "let ${name}_v$output = v(${name}_$output)"
+    echo "print ${name}_v$output"
 }
 
 # write the deck
@@ -92,19 +110,23 @@ for ((n = 0; n < 1 << ${#pins[@]}; n++)); do
     for ((i = ${#pins[@]} - 1; i >= 0; i--)); do bits="$bits$(((n >> i) & 1))"; done
     vectors+=("$bits")
 done
+cell_level=$(awk -f "$here/function.awk" -v pins="$inputs" -v expression="$cell_function" -v vectors="$vector") \
+    || fail "$recipe: the function of $cell_output cannot be evaluated"
+kit_levels=$(awk -f "$here/function.awk" -v pins="$inputs" -v expression="$kit_function" -v vectors="${vectors[*]}") \
+    || fail "$liberty: the function of $kit's $kit_output cannot be evaluated"
 {
     echo "* standby leakage at $SIGNOFF_CORNER"
     echo ".include \"$SIGNOFF_HEADER\""
     echo ".include \"$SIGNOFF_NETLIST\""
-    instance sleep "$cell" "$cell_ports" "$vector" "{vdd}"
-    instance awake "$cell" "$cell_ports" "$vector" 0
-    for bits in "${vectors[@]}"; do instance "kit$bits" "$kit" "$kit_ports" "$bits" ""; done
+    instance sleep "$cell" "$cell_ports" "$vector" "{vdd}" "$cell_output"
+    instance awake "$cell" "$cell_ports" "$vector" 0 "$cell_output"
+    for bits in "${vectors[@]}"; do instance "kit$bits" "$kit" "$kit_ports" "$bits" "" "$kit_output"; done
     echo ""
     echo ".control"
     echo "op"
-    prints sleep
-    prints awake
-    for bits in "${vectors[@]}"; do prints "kit$bits"; done
+    prints sleep "$cell_output"
+    prints awake "$cell_output"
+    for bits in "${vectors[@]}"; do prints "kit$bits" "$kit_output"; done
     echo ".endc"
     echo ".end"
 } >"$deck"
@@ -117,10 +139,9 @@ status=0
 awk -f "$here/log.awk" -v temp="$SIGNOFF_TEMP" "$log" || fail "ngspice's log is not clean (see $log)"
 
 # print figures and Liberty context
-figures=$(awk -f "$here/figures.awk" -v vdd="$SIGNOFF_VDD" -v vector="$vector" -v vectors="${vectors[*]}" "$log") \
+figures=$(awk -f "$here/figures.awk" -v vdd="$SIGNOFF_VDD" -v vector="$vector" -v vectors="${vectors[*]}" \
+    -v cell_output="$cell_output" -v cell_level="$cell_level" -v kit_output="$kit_output" -v kit_levels="$kit_levels" "$log") \
     || fail "the figures of $log cannot be read"
-liberty=${STANDBY_LIBERTY:-$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$SIGNOFF_CORNER.lib}
-[ -f "$liberty" ] || fail "$liberty: no such file; the kit has no Liberty of corner $SIGNOFF_CORNER"
 context=$(awk -f "$here/liberty.awk" -v cell="$kit" -v pins="$inputs" -v vector="$vector" "$liberty") \
     || fail "$liberty: the leakage of $kit cannot be read"
 printf '%s\n%s\n' "$figures" "$context"

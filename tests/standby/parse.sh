@@ -50,8 +50,11 @@ variant() {
     grep -qF -- "$made" "$work/$name.log" || fail "$name.log was not made"
 }
 
+# the AOI21's levels of Y, 000 to 111
+aoi21_levels="1 0 1 0 1 0 0 0"
 figures() {
-    awk -f "$bench/figures.awk" -v vdd=1.8 -v vector=000 -v vectors="000 001 010 011 100 101 110 111" "$1"
+    awk -f "$bench/figures.awk" -v vdd=1.8 -v vector=000 -v vectors="000 001 010 011 100 101 110 111" \
+        -v cell_output=Y -v cell_level=1 -v kit_output=Y -v kit_levels="$aoi21_levels" "$1"
 }
 
 echo "=== figures.awk"
@@ -92,10 +95,25 @@ variant delivered 's/^sleep_ivpwr = -/sleep_ivpwr = /; s/^sleep_ivpb = -/sleep_i
 refuse "supplies that take power in fail" "leakage is drawn" figures "$work/delivered.log"
 variant supply 's/^awake_vvpb = .*/awake_vvpb = 1.6000000000e+00/' "awake_vvpb = 1.6"
 refuse "a supply off the corner's VDD fails" "awake: vpb at 1.6" figures "$work/supply.log"
-refuse "a vector of two bits fails" "is not three bits" \
-    awk -f "$bench/figures.awk" -v vdd=1.8 -v vector=00 -v vectors="000 001 010 011 100 101 110 111" "$log"
+refuse "a vector of two bits against eight kit vectors fails" "needs all 4 vectors, 8 given" \
+    awk -f "$bench/figures.awk" -v vdd=1.8 -v vector=00 -v vectors="000 001 010 011 100 101 110 111" \
+    -v cell_output=Y -v cell_level=1 -v kit_output=Y -v kit_levels="$aoi21_levels" "$log"
 refuse "seven kit vectors fail" "needs all 8 vectors" \
-    awk -f "$bench/figures.awk" -v vdd=1.8 -v vector=000 -v vectors="000 001 010 011 100 101 110" "$log"
+    awk -f "$bench/figures.awk" -v vdd=1.8 -v vector=000 -v vectors="000 001 010 011 100 101 110" \
+    -v cell_output=Y -v cell_level=1 -v kit_output=Y -v kit_levels="1 0 1 0 1 0 0" "$log"
+refuse "seven kit levels for eight vectors fail" "gives 7 levels for 8" \
+    awk -f "$bench/figures.awk" -v vdd=1.8 -v vector=000 -v vectors="000 001 010 011 100 101 110 111" \
+    -v cell_output=Y -v cell_level=1 -v kit_output=Y -v kit_levels="1 0 1 0 1 0 0" "$log"
+refuse "a kit output that the log does not print fails" "not printed: kit" \
+    awk -f "$bench/figures.awk" -v vdd=1.8 -v vector=000 -v vectors="000 001 010 011 100 101 110 111" \
+    -v cell_output=Y -v cell_level=1 -v kit_output=X -v kit_levels="$aoi21_levels" "$log"
+# the kit's levels, not the cell's, judge the kit's output
+refuse "a kit level the kit's output does not hold fails" "kit000: Y rests at" \
+    awk -f "$bench/figures.awk" -v vdd=1.8 -v vector=000 -v vectors="000 001 010 011 100 101 110 111" \
+    -v cell_output=Y -v cell_level=1 -v kit_output=Y -v kit_levels="0 0 1 0 1 0 0 0" "$log"
+refuse "a cell level the cell's output does not hold fails" "sleep: Y rests at" \
+    awk -f "$bench/figures.awk" -v vdd=1.8 -v vector=000 -v vectors="000 001 010 011 100 101 110 111" \
+    -v cell_output=Y -v cell_level=0 -v kit_output=Y -v kit_levels="$aoi21_levels" "$log"
 
 echo "=== log.awk"
 pass "the case log is clean" "" awk -f "$bench/log.awk" -v temp=25 "$log"
@@ -148,6 +166,44 @@ refuse "a recipe without a standby vector fails" "no vector in [standby]" \
     awk -f "$bench/recipe.awk" -v want=vector "$cases/recipe_no_vector.toml"
 refuse "a garbled vector fails" "not a quoted string of 0 and 1" \
     awk -f "$bench/recipe.awk" -v want=vector "$cases/recipe_garbled.toml"
+
+pass "the outputs are read" "Y" awk -f "$bench/recipe.awk" -v want=outputs "$cases/recipe_100.toml"
+pass "an output's function is read" "!((A1&A2)|B1)" awk -f "$bench/recipe.awk" -v want=function -v output=Y "$cases/recipe_100.toml"
+refuse "an output without a function fails" "no function of X in [function]" \
+    awk -f "$bench/recipe.awk" -v want=function -v output=X "$cases/recipe_100.toml"
+
+echo "=== function.awk"
+levels() { awk -f "$bench/function.awk" -v pins="$1" -v expression="$2" -v vectors="$3"; }
+all3="000 001 010 011 100 101 110 111"
+pass "the AOI21 of the recipe" "1 0 1 0 1 0 0 0" levels "A1 A2 B1" '!((A1&A2)|B1)' "$all3"
+pass "the kit's a21oi_1 in its Liberty's form" "1 0 1 0 1 0 0 0" levels "A1 A2 B1" '(!A1&!B1) | (!A2&!B1)' "$all3"
+pass "the inverted majority" "1 1 1 0 1 0 0 0" levels "A B C" '!((A&B)|(A&C)|(B&C))' "$all3"
+pass "the kit's maj3_1" "0 0 0 1 0 1 1 1" levels "A B C" '(A&B) | (A&C) | (B&C)' "$all3"
+pass "& binds before |" "0 1 0 1 0 1 1 1" levels "A B C" 'A&B|C' "$all3"
+pass "exclusive or" "0 1 1 0" levels "A B" 'A^B' "00 01 10 11"
+pass "names differing in a digit stay apart" "0 1 0 0" levels "A A1" 'A1&!A' "00 01 10 11"
+refuse "a stray character fails" "stray \"+\"" levels "A B" 'A+B' "00"
+refuse "an open parenthesis fails" "parenthesis not closed" levels "A B" '(A&B' "00"
+refuse "a name not among the pins fails" "names C, which is not among A B" levels "A B" 'A&C' "00"
+refuse "a vector of the wrong width fails" "is not 2 bits" levels "A B" 'A&B' "00 1"
+refuse "a trailing token fails" "after the end" levels "A B" 'A B' "00"
+refuse "an empty function fails" "an empty function" levels "A B" '' "00"
+
+echo "=== pins.awk"
+kitlib=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+[ -f "$kitlib" ] || fail "$kitlib: no such file"
+pass "maj3_1's pins and function" "inputs A B C
+output X
+function (A&B) | (A&C) | (B&C)" awk -f "$bench/pins.awk" -v cell=sky130_fd_sc_hd__maj3_1 "$kitlib"
+pass "a21oi_1's pins and function" "inputs A1 A2 B1
+output Y
+function (!A1&!B1) | (!A2&!B1)" awk -f "$bench/pins.awk" -v cell=sky130_fd_sc_hd__a21oi_1 "$kitlib"
+refuse "a cell of two outputs fails" "has outputs COUT and SUM" awk -f "$bench/pins.awk" -v cell=sky130_fd_sc_hd__ha_1 "$kitlib"
+refuse "a cell without inputs fails" "case_a21 has no input pin" awk -f "$bench/pins.awk" -v cell=case_a21 "$lib"
+libvariant no_function '/function : /d' "direction"
+refuse "an output without a function fails" "output Y of case_a21 has no function" \
+    awk -f "$bench/pins.awk" -v cell=case_a21 "$work/no_function.lib"
+refuse "a missing kit cell fails" "no whole cell nokit_cell" awk -f "$bench/pins.awk" -v cell=nokit_cell "$lib"
 
 echo "=== agree.awk"
 agree() { awk -f "$here/agree.awk" -v what=case -v measured="$1" -v reference="$2" -v "$3"; }

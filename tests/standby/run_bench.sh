@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
 # run the standby bench at one corner outside signoff, on netlists from build/extracted
+# (BENCH_CELL and BENCH_KIT name the cells; prstk_aoi21_1 and sky130_fd_sc_hd__a21oi_1 unless set)
 set -euo pipefail
 fail() { echo "run_bench.sh: $*" >&2; exit 1; }
 [ $# -ge 2 ] || fail "usage: run_bench.sh CORNER FOLDER [NETLIST ...]"
@@ -8,8 +9,10 @@ shift 2
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 limits=$root/signoff/prstk.limits.toml
+cell=${BENCH_CELL:-prstk_aoi21_1}
+kit=${BENCH_KIT:-sky130_fd_sc_hd__a21oi_1}
 netlists=("$@")
-[ ${#netlists[@]} -gt 0 ] || netlists=("$root/build/extracted/prstk_aoi21_1.spice" "$root/build/extracted/sky130_fd_sc_hd__a21oi_1.spice")
+[ ${#netlists[@]} -gt 0 ] || netlists=("$root/build/extracted/$cell.spice" "$root/build/extracted/$kit.spice")
 for file in "${netlists[@]}"; do
     [ -f "$file" ] || fail "$file: no such file; make builds it (signoff extract)"
 done
@@ -39,4 +42,4 @@ echo "run_bench.sh: the standby bench at $corner in $folder" >&2
 cd "$root"
 SPICE_USERINIT_DIR=$folder/init SIGNOFF_CORNER=$corner SIGNOFF_PROCESS=$process SIGNOFF_VDD=$vdd \
     SIGNOFF_TEMP=$temp SIGNOFF_DIR=$folder SIGNOFF_HEADER=$folder/header.spice SIGNOFF_NETLIST=$folder/cells.spice \
-    benches/standby/standby.sh prstk_aoi21_1 sky130_fd_sc_hd__a21oi_1
+    benches/standby/standby.sh "$cell" "$kit"

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# the standby bench fails on a missing kit netlist, a failed simulation and missing inputs
+# the standby bench fails on a missing kit netlist, a failed simulation, missing inputs and a kit cell of other inputs
 set -u
 fail() { echo "test_bench.sh: $*" >&2; exit 1; }
 [ $# -eq 1 ] || fail "usage: test_bench.sh WORKDIR"
@@ -48,6 +48,14 @@ out=$(cd "$root" && SIGNOFF_CORNER=tt_025C_1v80 SIGNOFF_VDD=1.8 SIGNOFF_TEMP=25 
 rc=$?
 if [ "$rc" -eq 1 ] && [[ "$out" == *"usage: standby.sh CELL KIT_CELL"* ]]; then echo "ok   a bench without the kit cell's name fails"
 else echo "FAIL a bench without the kit cell's name: exit status $rc: $out"; wrong=1; fi
+
+# run against a kit cell of other inputs
+out=$(cd "$root" && SIGNOFF_CORNER=tt_025C_1v80 SIGNOFF_VDD=1.8 SIGNOFF_TEMP=25 SIGNOFF_DIR="$work" \
+    SIGNOFF_HEADER="$cases/case.lib" SIGNOFF_NETLIST="$cell" benches/standby/standby.sh prstk_aoi21_1 sky130_fd_sc_hd__maj3_1 2>&1)
+rc=$?
+if [ "$rc" -eq 1 ] && [[ "$out" == *"sky130_fd_sc_hd__maj3_1 has inputs A B C and prstk_aoi21_1 has A1 A2 B1"* ]]; then
+    echo "ok   a kit cell of other inputs fails"
+else echo "FAIL a kit cell of other inputs: exit status $rc: $out"; wrong=1; fi
 
 [ "$wrong" -eq 0 ] || fail "some cases failed"
 echo "test_bench.sh: every case passed"

@@ -7,6 +7,7 @@
 #include "netlist/recipe.hpp"
 
 #include <fmt/format.h>
+#include <fmt/ranges.h>
 #include <nlohmann/json.hpp>
 
 #include <algorithm>
@@ -32,6 +33,8 @@ using json = nlohmann::ordered_json;
 constexpr double kPointShare = 0.001;
 
 const std::string kKitLibrary = "sky130_fd_sc_hd";
+// the kit cell whose delay tables give prstk-char measure's grid
+const std::string kGridCell = "sky130_fd_sc_hd__a21oi_1";
 
 std::string trim(const std::string& s) {
     const char* ws = " \t\r\f\v\n";
@@ -605,6 +608,45 @@ KitTiming read_kit_timing(const std::string& path, const std::string& cell, cons
     return parse_kit_timing(read_text(path, "Liberty file"), cell, output, path);
 }
 
+KitPins parse_kit_pins(const std::string& text, const std::string& cell, const std::string& source) {
+    std::size_t at = std::string::npos;
+    for (const std::string& head : {"cell (\"" + cell + "\")", "cell (" + cell + ")", "cell(\"" + cell + "\")"})
+        if ((at = text.find(head)) != std::string::npos) break;
+    if (at == std::string::npos) throw Error(source + ": no cell " + cell);
+    LibParser parser(text.substr(at), source + ": cell " + cell);
+    const LibGroup group = parser.group();
+
+    KitPins k;
+    k.cell = cell;
+    k.path = source;
+    for (const LibGroup& pin : group.groups) {
+        if (pin.type != "pin") continue;
+        if (pin.args.size() != 1) throw Error(source + ": " + cell + " has a pin group without one name");
+        const std::string& name = pin.args[0];
+        const auto direction = pin.attributes.find("direction");
+        if (direction == pin.attributes.end()) throw Error(source + ": pin " + name + " of " + cell + " has no direction");
+        if (direction->second == "input") {
+            k.inputs.push_back(name);
+        } else if (direction->second == "output") {
+            if (!k.output.empty()) throw Error(source + ": " + cell + " has outputs " + k.output + " and " + name + "; one is taken");
+            const auto function = pin.attributes.find("function");
+            if (function == pin.attributes.end()) throw Error(source + ": output " + name + " of " + cell + " has no function");
+            k.output = name;
+            k.function = function->second;
+        } else {
+            throw Error(source + ": pin " + name + " of " + cell + " is of direction " + direction->second);
+        }
+    }
+    if (k.output.empty()) throw Error(source + ": " + cell + " has no output pin");
+    if (k.inputs.empty()) throw Error(source + ": " + cell + " has no input pin");
+    Expression(k.function, k.inputs);
+    return k;
+}
+
+KitPins read_kit_pins(const std::string& path, const std::string& cell) {
+    return parse_kit_pins(read_text(path, "Liberty file"), cell, path);
+}
+
 // LEF
 
 namespace {
@@ -704,7 +746,7 @@ std::string KitArc::id() const {
     return name + " " + bits;
 }
 
-std::vector<KitArc> kit_arcs(const CharFigures& cell) {
+std::vector<KitArc> kit_arcs(const CharFigures& cell, const Expression& kit_function) {
     std::vector<std::string> pins = cell.inputs;
     pins.push_back(cell.sleep);
     std::vector<KitArc> out;
@@ -713,28 +755,86 @@ std::vector<KitArc> kit_arcs(const CharFigures& cell) {
         KitArc k;
         k.name = a.name;
         k.related = a.related;
-        k.edge = a.edge == "rise" ? 1 : 0;
         k.start = parse_when(a.start, pins);
         if (k.start.at(cell.sleep) != 0) throw Error(cell.path + ": the awake arc " + a.name + " starts asleep");
         k.start.erase(cell.sleep);
+        if (!k.start.count(a.related)) throw Error(cell.path + ": the awake arc " + a.name + " moves " + a.related + ", not an input");
+
+        // take the kit cell's own edge
+        State end = k.start;
+        end[a.related] = !end[a.related];
+        const int before = kit_function.eval(k.start);
+        k.edge = kit_function.eval(end);
+        if (k.edge == before)
+            throw Error(fmt::format("{}: the arc {} from {} does not move the kit cell's output ({})", cell.path, a.name,
+                                    bits_of(k.start, cell.inputs), kit_function.text()));
         out.push_back(k);
     }
     return out;
 }
 
-Bench kit_bench(const std::string& kit, const std::string& netlist, const Corner& corner, const CharFigures& like) {
-    const ExtractedCell extracted = read_extracted(netlist, kit);
+Bench kit_bench(const KitPins& kit, const std::string& netlist, const Corner& corner, const CharFigures& like) {
+    std::vector<std::string> mine = like.inputs, theirs = kit.inputs;
+    std::sort(mine.begin(), mine.end());
+    std::sort(theirs.begin(), theirs.end());
+    if (mine != theirs)
+        throw Error(fmt::format("{} has inputs {}, {} has {}", kit.cell, fmt::join(kit.inputs, " "), like.cell,
+                                fmt::join(like.inputs, " ")));
+    const ExtractedCell extracted = read_extracted(netlist, kit.cell);
     CellSpec spec;
-    spec.name = kit;
+    spec.name = kit.cell;
     spec.inputs = like.inputs;
     spec.sleep.clear();
-    spec.output = like.output;
-    spec.function = Expression(like.function, like.inputs);
+    spec.output = kit.output;
+    spec.function = Expression(kit.function, like.inputs);
     std::vector<std::string> ports = like.inputs;
-    ports.push_back(like.output);
+    ports.push_back(kit.output);
     for (const char* supply : {"VGND", "VNB", "VPB", "VPWR"}) ports.push_back(supply);
     require_ports(extracted, ports);
     return {corner, netlist, extracted.ports, spec, window_of(kit_grid())};
+}
+
+std::map<std::string, std::string> counterparts(const std::vector<Recipe>& recipes) {
+    std::map<std::string, std::string> out;
+    for (const Recipe& r : recipes) {
+        if (out.count(r.cell)) throw Error(r.cell + " is given twice");
+        std::string found;
+        for (const Recipe& t : recipes)
+            if (t.cell != r.cell && t.sleep.place != r.sleep.place && t.inputs == r.inputs && t.function == r.function) {
+                if (!found.empty()) throw Error(r.cell + ": " + found + " and " + t.cell + " are both its counterpart at the other end");
+                found = t.cell;
+            }
+        out[r.cell] = found;
+    }
+    return out;
+}
+
+std::map<std::string, std::string> kits_of(const std::vector<std::string>& cells, const std::vector<std::string>& kits) {
+    static const std::regex name(R"([A-Za-z_][A-Za-z0-9_]*)");
+    std::map<std::string, std::string> named;
+    std::string bare;
+    for (const std::string& k : kits) {
+        const std::size_t eq = k.find('=');
+        const std::string cell = eq == std::string::npos ? "" : k.substr(0, eq);
+        const std::string kit = eq == std::string::npos ? k : k.substr(eq + 1);
+        if (!std::regex_match(kit, name) || (eq != std::string::npos && !std::regex_match(cell, name)))
+            throw Error("--kit " + k + ": not KIT or CELL=KIT");
+        if (eq == std::string::npos) {
+            if (!bare.empty()) throw Error("--kit " + bare + " and --kit " + k + ": one bare kit cell serves the cells not named");
+            bare = kit;
+            continue;
+        }
+        if (std::find(cells.begin(), cells.end(), cell) == cells.end()) throw Error("--kit " + k + ": " + cell + " is not a --cell");
+        if (!named.emplace(cell, kit).second) throw Error("--kit names " + cell + " twice");
+    }
+    std::map<std::string, std::string> out;
+    for (const std::string& c : cells) {
+        const auto it = named.find(c);
+        if (it != named.end()) out[c] = it->second;
+        else if (!bare.empty()) out[c] = bare;
+        else throw Error("no --kit for " + c);
+    }
+    return out;
 }
 
 void simulate_kit(std::vector<KitRun>& runs, const RunOptions& options, std::ostream& progress) {
@@ -762,6 +862,18 @@ void simulate_kit(std::vector<KitRun>& runs, const RunOptions& options, std::ost
 }
 
 // the sizing study
+
+std::string sizing_cell(const SizingPoints& points) {
+    std::istringstream words(points.made_by);
+    std::string word;
+    while (words >> word) {
+        if (word.rfind("--cell=", 0) == 0) word = word.substr(7);
+        else if (word != "--cell") continue;
+        else if (!(words >> word) || word.rfind("--", 0) == 0) throw Error(points.path + ": its command gives --cell without a name");
+        return word;
+    }
+    return "prstk_aoi21_1";
+}
 
 SizingPoints read_sizing_points(const std::string& path) {
     const std::string text = read_text(path, "points file of the sizing study (prstk-char size writes it)");
@@ -1105,7 +1217,9 @@ struct Sheet {
     std::map<std::string, StandbyFigures> standby;  // by corner
     std::string standby_folder;                     // the bench's folder, less the corner
     std::string bench;
-    std::string counterpart;
+    std::string kit;          // its kit cell
+    std::string counterpart;  // the same gate with its sleep devices at the other end; none when empty
+    bool in_study = false;    // the sizing study's core has this cell's function
     SweepVectors vectors;  // the sweep's schematic pass
     double area_um2() const { return lef.width_um * lef.height_um; }
 };
@@ -1116,7 +1230,7 @@ struct Kit {
     std::string lef_path;
     std::pair<double, double> site;
     std::string site_path;
-    KitTiming timing;  // the Liberty of the first corner, which gives the point
+    KitPins pins;
     std::map<std::string, KitRun> runs;       // by corner
     std::string netlist;
     double area_um2() const { return lef.width_um * lef.height_um; }
@@ -1149,8 +1263,18 @@ const TransientResult& kit_result(const Kit& kit, const std::string& corner, con
     return it->second;
 }
 
-KitArc kit_arc_of(const CharFigures& c, const ArcFigure& a) {
-    for (const KitArc& k : kit_arcs(c))
+Expression kit_function(const Kit& kit, const CharFigures& c) { return Expression(kit.pins.function, c.inputs); }
+
+// whether the kit cell's output gives the cell's function at every state
+bool same_function(const Kit& kit, const CharFigures& c) {
+    const Expression theirs = kit_function(kit, c), mine(c.function, c.inputs);
+    for (const State& st : all_states(c.inputs))
+        if (theirs.eval(st) != mine.eval(st)) return false;
+    return true;
+}
+
+KitArc kit_arc_of(const Kit& kit, const CharFigures& c, const ArcFigure& a) {
+    for (const KitArc& k : kit_arcs(c, kit_function(kit, c)))
         if (k.name == a.name) return k;
     throw Error(c.path + ": no awake arc " + a.name);
 }
@@ -1175,7 +1299,7 @@ const ArcFigure& wakeup_arc(const CharFigures& c) {
 
 ArcFigure kit_slowest(const Kit& kit, const std::string& corner, const CharFigures& c) {
     std::vector<ArcFigure> arcs;
-    for (const KitArc& k : kit_arcs(c)) {
+    for (const KitArc& k : kit_arcs(c, kit_function(kit, c))) {
         ArcFigure a;
         a.name = k.name;
         a.related = k.related;
@@ -1203,8 +1327,9 @@ std::string char_source(const CharFigures& c) {
     return fmt::format("{}, made by `{}`", c.path, without_jobs(c.made_by));
 }
 
-std::string sheet_text(const Sheet& s, const Sheet& other, const Kit& kit, const std::vector<std::string>& corners,
-                       const std::vector<SizingPoint>& optima, const SizingPoints& sizing, const std::string& command) {
+std::string sheet_text(const Sheet& s, const Sheet* other, const Kit& kit, const KitTiming& point,
+                       const std::vector<std::string>& corners, const std::vector<SizingPoint>& optima, const SizingPoints& sizing,
+                       const std::string& command) {
     const CharFigures& first = s.chars.at(corners.front());
     const Recipe& r = s.recipe;
     const std::string out_fn = r.function.at(first.output);
@@ -1335,11 +1460,17 @@ std::string sheet_text(const Sheet& s, const Sheet& other, const Kit& kit, const
     // timing and energy
     md << "## Timing and energy\n\n";
     md << fmt::format("Each figure is at an input transition of {} ns and a load of {} pF at both corners, the middle entries of the "
-                      "delay tables of {} in {}. A delay runs from the input's 50% to {}'s 50%, a transition from 20% to 80%. The "
-                      "energy is what VPWR and VPB deliver over the edge, the load's share included. {} is simulated on its extracted "
-                      "netlist, {}, with the same decks, thresholds and start states, in the decks of this command. Its Liberty comes "
-                      "from another model version, so its delays are not set beside these.\n",
-                      first.slew_ns, first.load_pf, kit.cell, pdk_shown(kit.timing.path), first.output, kit.cell, kit.netlist);
+                      "delay tables of {} in {}, whose grid prstk-char measure takes. A delay runs from the input's 50% to the "
+                      "output's 50%, a transition from 20% to 80%. The energy is what VPWR and VPB deliver over the edge, the load's "
+                      "share included. {} is simulated on its extracted netlist, {}, with the same decks, thresholds and start states, "
+                      "in the decks of this command. Its Liberty comes from another model version, so its delays are not set beside "
+                      "these.{}\n",
+                      first.slew_ns, first.load_pf, point.cell, pdk_shown(point.path), kit.cell, kit.netlist,
+                      same_function(kit, first)
+                          ? ""
+                          : fmt::format(" {} gives {} = {}, so it takes the same input edge from the same start and its output "
+                                        "moves by its own function.",
+                                        kit.cell, kit.pins.output, kit.pins.function));
     for (const std::string& c : corners) {
         const CharFigures& f = s.chars.at(c);
         md << "\n### " << c << "\n\n";
@@ -1349,7 +1480,7 @@ std::string sheet_text(const Sheet& s, const Sheet& other, const Kit& kit, const
             if (a.wakeup) {
                 row.insert(row.end(), {"", "", ps(a.transition_ns), fj(a.energy_pj), ""});
             } else {
-                const TransientResult& k = kit_result(kit, c, kit_arc_of(f, a));
+                const TransientResult& k = kit_result(kit, c, kit_arc_of(kit, f, a));
                 row.insert(row.end(), {ps(k.delay_ns), ratio(a.delay_ns / k.delay_ns), ps(a.transition_ns), fj(a.energy_pj),
                                        fj(k.energy_pj)});
             }
@@ -1393,13 +1524,17 @@ std::string sheet_text(const Sheet& s, const Sheet& other, const Kit& kit, const
 
     // rail end against output end
     md << "## Rail end against output end\n\n";
-    md << fmt::format("{} is the same gate with {}, where {} has {}. Both are compared after extraction. The lower column "
-                      "names the cell of the lower figure, or alike within {:g}%.\n\n",
-                      other.cell, sleep_words(other.recipe, first.output), s.cell, sleep_words(r, first.output),
-                      kAlikeShare * 100);
-    {
-        const Sheet& rail = s.recipe.sleep.place == "rail" ? s : other;
-        const Sheet& output = s.recipe.sleep.place == "rail" ? other : s;
+    if (!other) {
+        md << fmt::format("The library has no cell of this function with its sleep devices at the {} end, so this page sets no "
+                          "other cell beside {}.\n\n",
+                          r.sleep.place == "rail" ? "output" : "rail", s.cell);
+    } else {
+        md << fmt::format("{} is the same gate with {}, where {} has {}. Both are compared after extraction. The lower column "
+                          "names the cell of the lower figure, or alike within {:g}%.\n\n",
+                          other->cell, sleep_words(other->recipe, first.output), s.cell, sleep_words(r, first.output),
+                          kAlikeShare * 100);
+        const Sheet& rail = s.recipe.sleep.place == "rail" ? s : *other;
+        const Sheet& output = s.recipe.sleep.place == "rail" ? *other : s;
         std::vector<std::vector<std::string>> rows;
         auto add = [&](const std::string& label, const std::string& corner, double a, double b, bool delay) {
             rows.push_back({label, corner, delay ? fmt::format("{:.1f}", a) : sig(a), delay ? fmt::format("{:.1f}", b) : sig(b),
@@ -1426,12 +1561,20 @@ std::string sheet_text(const Sheet& s, const Sheet& other, const Kit& kit, const
     md << "## Sleep W against gate size\n\n";
     const double gate_w = optimum_at(optima, 1, r.sleep.place, corners.front()).gate_w_um;
     md << fmt::format("![optimal sleep W against gate nfet W]({}.svg)\n\n", s.cell);
-    md << fmt::format("The sizing study places and simulates the cell at each gate size, every core device's W times the size, with "
+    const std::string study_cell = sizing_cell(sizing);
+    if (!s.in_study)
+        md << fmt::format("The sizing study places the core of {}, whose function is not this cell's, and prstk-char size takes "
+                          "only that gate's awake arcs. So {} is not in the study, and its sleep place and W come from the "
+                          "comparison of built variants that cells/{}/recipe.toml names. The plot and the tables below set the "
+                          "cell's W beside the study's optima of {} for the same place and split.\n\n",
+                          study_cell, s.cell, s.cell, study_cell);
+    md << fmt::format("The sizing study places and simulates {} at each gate size, every core device's W times the size, with "
                       "{} sleep devices at the rail end and at the output end over a range of W. The optimum is the narrowest W whose "
                       "leakage x slowest awake delay lies within {:g}% of the least. Each entry gives the optimal W in um and its "
                       "product in pW x ps. {} is built at the 1x gate size, gate nfet W {:.3f} um, with a sleep W of {:.3f} um, the "
                       "open diamond of the plot.\n\n",
-                      r.sleep.split ? "split" : "single", kAlikeShare * 100, s.cell, gate_w, r.sleep.w_um);
+                      s.in_study ? std::string("the cell") : study_cell, r.sleep.split ? "split" : "single", kAlikeShare * 100,
+                      s.cell, gate_w, r.sleep.w_um);
     md << sizing_table(optima, corners);
     md << fmt::format("\nFigures from {}, made by `{}`.\n\n", sizing.path, sizing.made_by);
     md << "The study places each variant at its least width, without the recipe's [layout] width, and simulates the placed "
@@ -1613,7 +1756,8 @@ void run_datasheet(const DatasheetOptions& o, std::ostream& out) {
     const SizingPoints sizing = read_sizing_points(o.sizing);
     out << fmt::format("prstk-char datasheet: {} points of the sizing study from {}\n", sizing.points.size(), o.sizing);
 
-    // the recipes and the kit's Liberty, which gives the point
+    // the recipes, each cell's kit cell, and the Liberty that gives the point
+    const std::map<std::string, std::string> kit_of = kits_of(o.cells, o.kits);
     std::vector<Sheet> sheets;
     for (const std::string& cell : o.cells) {
         Sheet s;
@@ -1621,22 +1765,30 @@ void run_datasheet(const DatasheetOptions& o, std::ostream& out) {
         s.recipe = read_recipe("cells/" + cell + "/recipe.toml");
         if (s.recipe.cell != cell) throw Error("cells/" + cell + "/recipe.toml is the recipe of " + s.recipe.cell);
         if (s.recipe.outputs.size() != 1) throw Error(cell + ": the datasheet takes a cell with one output");
+        s.kit = kit_of.at(cell);
         sheets.push_back(std::move(s));
     }
-    Kit kit;
-    kit.cell = o.kit;
-    kit.netlist = o.kit_netlist.empty() ? "build/extracted/" + o.kit + ".spice" : o.kit_netlist;
-    kit.lef_path = pdk_path("lef/" + kKitLibrary + ".lef");
-    kit.lef = read_lef_macro(kit.lef_path, o.kit);
-    kit.site_path = pdk_path("techlef/" + kKitLibrary + "__nom.tlef");
-    kit.site = read_lef_site(kit.site_path, kit.lef.site);
-    const std::string output = sheets.front().recipe.outputs.front();
-    // prstk-char measure takes the grid of the kit's Liberty at tt_025C_1v80 at every corner, and
-    // the Liberty at ss_100C_1v60 has other indices, so the first corner's Liberty gives the point
-    kit.timing = read_kit_timing(pdk_path("lib/" + kKitLibrary + "__" + corners.front().name + ".lib"), o.kit, output);
+    const std::string kit_liberty = pdk_path("lib/" + kKitLibrary + "__" + corners.front().name + ".lib");
+    std::map<std::string, Kit> kits;
+    for (const auto& [cell, name] : kit_of) {
+        if (kits.count(name)) continue;
+        Kit kit;
+        kit.cell = name;
+        kit.netlist = (fs::path(o.kit_netlists) / (name + ".spice")).string();
+        kit.lef_path = pdk_path("lef/" + kKitLibrary + ".lef");
+        kit.lef = read_lef_macro(kit.lef_path, name);
+        kit.site_path = pdk_path("techlef/" + kKitLibrary + "__nom.tlef");
+        kit.site = read_lef_site(kit.site_path, kit.lef.site);
+        kit.pins = read_kit_pins(kit_liberty, name);
+        out << fmt::format("prstk-char datasheet: {}: {} = {}, from {}\n", name, kit.pins.output, kit.pins.function, kit_liberty);
+        kits[name] = kit;
+    }
+    // prstk-char measure takes the grid of sky130_fd_sc_hd__a21oi_1's Liberty at tt_025C_1v80 at every
+    // corner, and the Liberty at ss_100C_1v60 has other indices, so the first corner's tables of that
+    // cell give the point, whichever kit cell a sheet sets beside
+    const KitTiming point = read_kit_timing(kit_liberty, kGridCell, "Y");
     out << fmt::format("prstk-char datasheet: the point: slew {} ns, load {} pF, the middle of the {} x {} delay tables of {} in {}\n",
-                       kit.timing.slew_ns, kit.timing.load_pf, kit.timing.index_1.size(), kit.timing.index_2.size(), o.kit,
-                       kit.timing.path);
+                       point.slew_ns, point.load_pf, point.index_1.size(), point.index_2.size(), kGridCell, point.path);
 
     // each cell's figures
     for (Sheet& s : sheets) {
@@ -1649,12 +1801,12 @@ void run_datasheet(const DatasheetOptions& o, std::ostream& out) {
                                     s.lef.height_um, s.lef.site));
         s.bench = standby_bench(s.cell);
         s.standby_folder = std::regex_replace(o.standby, std::regex("\\{bench\\}"), s.bench);
+        const std::string output = s.recipe.outputs.front();
         std::string bits;
         for (const std::string& p : s.recipe.inputs) bits += s.recipe.vector.at(p) ? '1' : '0';
         for (const Corner& c : corners) {
-            const KitTiming& t = kit.timing;
             const std::string path = (fs::path(o.char_dir) / c.name / (s.cell + ".json")).string();
-            CharFigures f = read_char_figures(path, t.slew_ns, t.load_pf);
+            CharFigures f = read_char_figures(path, point.slew_ns, point.load_pf);
             if (f.cell != s.cell) throw Error(path + " characterises " + f.cell + ", not " + s.cell);
             if (f.corner != c.name || std::fabs(f.vdd - c.vdd) > 1e-9 || std::fabs(f.temp - c.temp) > 1e-9)
                 throw Error(fmt::format("{} is of {} at {} V and {} C, not of {} in {}", path, f.corner, f.vdd, f.temp, c.name, o.limits));
@@ -1674,9 +1826,9 @@ void run_datasheet(const DatasheetOptions& o, std::ostream& out) {
 
             const std::string folder = s.standby_folder + "/" + c.name;
             StandbyFigures b = read_standby(folder);
-            if (b.cell != s.cell || b.kit != o.kit || b.vector != bits)
+            if (b.cell != s.cell || b.kit != s.kit || b.vector != bits)
                 throw Error(fmt::format("{}/command.log: the bench ran {} against {} at {}, the datasheet needs {} against {} at {}",
-                                        folder, b.cell, b.kit, b.vector, s.cell, o.kit, bits));
+                                        folder, b.cell, b.kit, b.vector, s.cell, s.kit, bits));
             s.standby[c.name] = b;
         }
         const std::string sweep = (fs::path(o.vectors) / (s.cell + ".csv")).string();
@@ -1688,35 +1840,48 @@ void run_datasheet(const DatasheetOptions& o, std::ostream& out) {
         out << fmt::format("prstk-char datasheet: {}: {}, {} and {}\n", s.cell, o.char_dir, s.standby_folder, sweep);
     }
 
-    // each cell's counterpart at the other end
+    // each cell's counterpart at the other end, where the library has one
+    std::vector<Recipe> recipes;
+    for (const Sheet& s : sheets) recipes.push_back(s.recipe);
+    const std::map<std::string, std::string> other_end = counterparts(recipes);
     for (Sheet& s : sheets) {
-        for (const Sheet& t : sheets)
-            if (t.cell != s.cell && t.recipe.sleep.place != s.recipe.sleep.place && t.recipe.inputs == s.recipe.inputs &&
-                t.recipe.function == s.recipe.function)
-                s.counterpart = t.cell;
-        if (s.counterpart.empty())
-            throw Error(s.cell + ": no --cell of the same function with its sleep devices at the other end, to compare with");
+        s.counterpart = other_end.at(s.cell);
+        out << fmt::format("prstk-char datasheet: {}: {}\n", s.cell,
+                           s.counterpart.empty() ? std::string("no counterpart at the other end") : "counterpart " + s.counterpart);
     }
 
-    // the kit cell at the point, at each start state that a cell's arcs take
+    // the cells whose function the sizing study's core has
+    {
+        const std::string study = sizing_cell(sizing);
+        const Recipe studied = read_recipe("cells/" + study + "/recipe.toml");
+        for (Sheet& s : sheets) s.in_study = s.recipe.inputs == studied.inputs && s.recipe.function == studied.function;
+    }
+
+    // each kit cell at the point, at each start state that its cells' arcs take
     std::vector<KitRun> runs;
-    for (const Corner& c : corners) {
-        KitRun run;
-        run.bench = kit_bench(o.kit, kit.netlist, c, sheets.front().chars.at(c.name));
-        run.slew_ns = sheets.front().chars.at(c.name).slew_ns;
-        run.load_pf = sheets.front().chars.at(c.name).load_pf;
-        run.deck = "kit_" + c.name;
-        std::set<std::string> ids;
-        for (const Sheet& s : sheets)
-            for (const KitArc& a : kit_arcs(s.chars.at(c.name)))
-                if (ids.insert(a.id()).second) run.arcs.push_back(a);
-        runs.push_back(run);
+    for (auto& [name, kit] : kits) {
+        for (const Corner& c : corners) {
+            const Sheet* like = nullptr;
+            KitRun run;
+            run.deck = fmt::format("kit_{}_{}", name, c.name);
+            std::set<std::string> ids;
+            for (const Sheet& s : sheets) {
+                if (s.kit != name) continue;
+                if (!like) like = &s;
+                for (const KitArc& a : kit_arcs(s.chars.at(c.name), kit_function(kit, s.chars.at(c.name))))
+                    if (ids.insert(a.id()).second) run.arcs.push_back(a);
+            }
+            run.bench = kit_bench(kit.pins, kit.netlist, c, like->chars.at(c.name));
+            run.slew_ns = like->chars.at(c.name).slew_ns;
+            run.load_pf = like->chars.at(c.name).load_pf;
+            runs.push_back(run);
+        }
     }
     const fs::path run_root = fs::path(o.out) / "runs";
     simulate_kit(runs, {run_root.string(), o.jobs, o.ngspice}, out);
     for (KitRun& run : runs) {
         run.deck = (run_root / run.deck).string();
-        kit.runs[run.bench.corner.name] = run;
+        kits.at(run.bench.cell.name).runs[run.bench.corner.name] = run;
     }
 
     // the pages
@@ -1724,19 +1889,33 @@ void run_datasheet(const DatasheetOptions& o, std::ostream& out) {
     std::map<bool, std::vector<SizingPoint>> optima;
     for (const Sheet& s : sheets)
         if (!optima.count(s.recipe.sleep.split)) optima[s.recipe.sleep.split] = sizing_optima(sizing, s.recipe.sleep.split, o.corners);
+    auto sheet_of = [&](const std::string& cell) -> const Sheet* {
+        const auto it = std::find_if(sheets.begin(), sheets.end(), [&](const Sheet& t) { return t.cell == cell; });
+        return it == sheets.end() ? nullptr : &*it;
+    };
     for (const Sheet& s : sheets) {
-        const Sheet& other = *std::find_if(sheets.begin(), sheets.end(), [&](const Sheet& t) { return t.cell == s.counterpart; });
         const std::vector<SizingPoint>& opt = optima.at(s.recipe.sleep.split);
         const fs::path md = fs::path(o.out) / (s.cell + ".md");
         const fs::path svg = fs::path(o.out) / (s.cell + ".svg");
-        write_text(md, sheet_text(s, other, kit, o.corners, opt, sizing, command));
+        write_text(md, sheet_text(s, sheet_of(s.counterpart), kits.at(s.kit), point, o.corners, opt, sizing, command));
         const double gate_w = optimum_at(opt, 1, s.recipe.sleep.place, o.corners.front()).gate_w_um;
         write_text(svg, sizing_svg(opt, o.corners, s.cell, gate_w, s.recipe.sleep.w_um, command));
         out << "prstk-char datasheet: wrote " << md.string() << " and " << svg.string() << "\n";
     }
-    const Sheet& rail = *std::find_if(sheets.begin(), sheets.end(), [](const Sheet& s) { return s.recipe.sleep.place == "rail"; });
-    const Sheet& other = *std::find_if(sheets.begin(), sheets.end(), [&](const Sheet& t) { return t.cell == rail.counterpart; });
-    write_text(o.rail_output, comparison_text(rail, other, kit, o.corners, optima.at(rail.recipe.sleep.split), sizing, command));
+
+    // the rail-end against output-end comparison, of the first rail-end cell with a counterpart
+    const auto rail = std::find_if(sheets.begin(), sheets.end(),
+                                   [](const Sheet& s) { return s.recipe.sleep.place == "rail" && !s.counterpart.empty(); });
+    if (rail == sheets.end()) {
+        write_text(o.rail_output,
+                   fmt::format("<!-- generated by {}; do not edit -->\n\n# Rail end against output end\n\nNo cell of this run "
+                               "has a counterpart of the same function with its sleep devices at the other end, so there is "
+                               "nothing to compare.\n",
+                               command));
+    } else {
+        write_text(o.rail_output, comparison_text(*rail, *sheet_of(rail->counterpart), kits.at(rail->kit), o.corners,
+                                                  optima.at(rail->recipe.sleep.split), sizing, command));
+    }
     out << "prstk-char datasheet: wrote " << o.rail_output << "\n";
 }
 

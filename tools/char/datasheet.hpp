@@ -9,6 +9,7 @@
 #include "char/logic.hpp"
 #include "char/measure.hpp"
 #include "char/spice.hpp"
+#include "netlist/recipe.hpp"
 
 namespace prstk {
 
@@ -110,6 +111,21 @@ KitTiming parse_kit_timing(const std::string& text, const std::string& cell, con
                            const std::string& source);
 KitTiming read_kit_timing(const std::string& path, const std::string& cell, const std::string& output);
 
+// A kit cell's signal pins in its Liberty: the inputs in the Liberty's order, and its one output
+// with that output's function.
+struct KitPins {
+    std::string cell;
+    std::string path;
+    std::vector<std::string> inputs;
+    std::string output;
+    std::string function;
+};
+
+// A missing cell, no output or more than one, an output without a function, a pin without a
+// direction or of another direction, and a function naming a pin that is not an input are Errors.
+KitPins parse_kit_pins(const std::string& text, const std::string& cell, const std::string& source);
+KitPins read_kit_pins(const std::string& path, const std::string& cell);
+
 // A cell in a LEF file.
 struct LefPin {
     std::string name;
@@ -139,11 +155,25 @@ struct KitArc {
     State start;
     std::string id() const;  // a1_rise 110
 };
-std::vector<KitArc> kit_arcs(const CharFigures& cell);
+// The output's edge is the kit cell's own, from `kit_function` at the start and with the
+// related pin moved, so that a kit cell of the other sense takes the other edge. An arc that does
+// not move the kit cell's output is an Error.
+std::vector<KitArc> kit_arcs(const CharFigures& cell, const Expression& kit_function);
 
-// The kit cell as prstk-char measure's decks drive it, with the prstk cell's inputs, output and
-// function and no sleep pin.
-Bench kit_bench(const std::string& kit, const std::string& netlist, const Corner& corner, const CharFigures& like);
+// The kit cell as prstk-char measure's decks drive it: the prstk cell's inputs, in its order,
+// the kit cell's own output and function, and no sleep pin. Inputs other than the cell's are an
+// Error.
+Bench kit_bench(const KitPins& kit, const std::string& netlist, const Corner& corner, const CharFigures& like);
+
+// Each cell's counterpart: the cell of the same inputs and function with its sleep devices at
+// the other end, or an empty name where none is given. Two such cells and a cell given twice are
+// Errors.
+std::map<std::string, std::string> counterparts(const std::vector<Recipe>& recipes);
+
+// Each cell's kit cell from the --kit values: CELL=KIT names one cell's, a bare KIT serves every
+// cell that no CELL=KIT names. Two bare names, a cell named twice, a CELL=KIT of a cell that is
+// not among `cells`, a garbled value and a cell left without a kit cell are Errors.
+std::map<std::string, std::string> kits_of(const std::vector<std::string>& cells, const std::vector<std::string>& kits);
 
 // One deck of the kit cell's arcs at one point, run with prstk-char measure's transient deck.
 struct KitRun {
@@ -179,6 +209,10 @@ struct SizingPoints {
 // Reads the study's points.csv by its header's names. A missing file, a missing column, a
 // garbled value and a file without rows are Errors naming the file, the line and the column.
 SizingPoints read_sizing_points(const std::string& path);
+
+// The cell whose core the study placed: the --cell of its command, or prstk-char size's
+// default, prstk_aoi21_1. A --cell without a name is an Error.
+std::string sizing_cell(const SizingPoints& points);
 
 // The optimum of one group (one gate size, place, split and corner): the narrowest W whose
 // leakage x delay lies within 1% of the least. No points, a W given twice, points of other
@@ -229,8 +263,8 @@ struct DatasheetOptions {
     std::string lef_dir = "build/lef";
     std::string site_lef = "lef/prstk_site.lef";
     std::string standby = "build/signoff/prstk.sim.{bench}/spec/{bench}";  // {bench} is the cell's bench
-    std::string kit = "sky130_fd_sc_hd__a21oi_1";
-    std::string kit_netlist;  // default build/extracted/KIT.spice
+    std::vector<std::string> kits;               // CELL=KIT or KIT (kits_of)
+    std::string kit_netlists = "build/extracted";  // folder of the kit cells' KIT.spice
     std::string sizing = "studies/sizing/points.csv";
     std::string vectors = "studies/vectors";  // the sweep's CELL.csv files
     std::string limits = "signoff/prstk.limits.toml";

@@ -38,6 +38,7 @@ int main(int argc, char** argv) {
     s->add_option("--place", sweep.place, "the prstk-place program");
     s->add_option("--extracted", sweep.extracted, "folder of the extracted netlists (signoff extract)");
     s->add_option("--kit", sweep.kit, "a kit cell swept beside, from its extracted netlist");
+    s->add_option("--kit-liberty", sweep.kit_liberty, "the Liberty that gives the kit cell's pins and function");
     s->add_option("--limits", sweep.limits, "the limits file whose [[corner]] tables name the corners");
     s->add_option("--out", sweep.out, "folder for CELL.csv, CELL.md and the run folders");
     s->add_flag("--write-recipe", sweep.write_recipe, "write the chosen vector into the recipe's [standby] table");
@@ -68,14 +69,14 @@ int main(int argc, char** argv) {
 
     prstk::DatasheetOptions datasheet;
     CLI::App* d = app.add_subcommand("datasheet", "one page a cell and the rail-end against output-end comparison, from other runs' figures");
-    d->add_option("--cell", datasheet.cells, "a cell; repeat for more (each needs its counterpart at the other end)")->required();
+    d->add_option("--cell", datasheet.cells, "a cell; repeat for more")->required();
     d->add_option("--corner", datasheet.corners, "a corner of the limits file; repeat for more")->required();
     d->add_option("--char", datasheet.char_dir, "folder of the JSON of prstk-char measure (CORNER/CELL.json)");
     d->add_option("--lef", datasheet.lef_dir, "folder of the cells' LEF files");
     d->add_option("--site-lef", datasheet.site_lef, "the LEF that defines the cells' site");
     d->add_option("--standby", datasheet.standby, "signoff's run folder of the standby bench, {bench} standing for its name");
-    d->add_option("--kit", datasheet.kit, "the kit cell set beside");
-    d->add_option("--kit-netlist", datasheet.kit_netlist, "the kit cell's extracted netlist (default build/extracted/KIT.spice)");
+    d->add_option("--kit", datasheet.kits, "CELL=KIT, the kit cell set beside a cell, or KIT for every cell not named; repeat for more");
+    d->add_option("--kit-netlists", datasheet.kit_netlists, "folder of the kit cells' extracted netlists, KIT.spice");
     d->add_option("--sizing", datasheet.sizing, "the sizing study's points file");
     d->add_option("--vectors", datasheet.vectors, "folder of the vector sweep's CELL.csv files");
     d->add_option("--limits", datasheet.limits, "the limits file whose [[corner]] tables name the corners");

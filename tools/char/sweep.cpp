@@ -1,6 +1,7 @@
 // prstk-char sweep: a cell's standby vector in two passes
 #include "char/sweep.hpp"
 
+#include "char/datasheet.hpp"
 #include "char/extracted.hpp"
 #include "char/junction.hpp"
 #include "common/error.hpp"
@@ -17,6 +18,7 @@
 #include <cerrno>
 #include <chrono>
 #include <cmath>
+#include <cstdlib>
 #include <cstring>
 #include <filesystem>
 #include <fstream>
@@ -294,6 +296,24 @@ void require_same_devices(const Subckt& schematic, const std::string& schematic_
             differences += fmt::format("; {}: {} um in the schematic, {} um here", key, w.first, w.second);
     if (!differences.empty())
         throw Error(netlist_path + ": not the variant of " + schematic_path + differences);
+}
+
+Recipe kit_recipe(const Recipe& recipe, const std::string& kit, const std::vector<std::string>& kit_inputs,
+                  const std::string& output, const std::string& function) {
+    std::vector<std::string> mine = recipe.inputs, theirs = kit_inputs;
+    std::sort(mine.begin(), mine.end());
+    std::sort(theirs.begin(), theirs.end());
+    if (mine != theirs)
+        throw Error(fmt::format("{} has inputs {}, {} has {}; the sweep sets the same vector on both", kit,
+                                fmt::join(kit_inputs, " "), recipe.cell, fmt::join(recipe.inputs, " ")));
+    Recipe k;
+    k.cell = kit;
+    k.inputs = recipe.inputs;
+    k.outputs = {output};
+    k.function = {{output, function}};
+    k.stages = {output};
+    k.vector = recipe.vector;
+    return k;
 }
 
 SweepDeck sweep_deck(const std::string& name, const Corner& corner, const SweepNetlist& netlist, const Recipe& recipe,
@@ -595,10 +615,20 @@ void run_sweep(const SweepOptions& o, std::ostream& out) {
         const fs::path kit_path = fs::path(o.extracted) / (o.kit + ".spice");
         const SweepNetlist kit_netlist = read_geometry_netlist(kit_path.string(), o.kit);
         if (contains(kit_netlist.ports, "SLEEP")) throw Error(kit_path.string() + ": the kit cell has a SLEEP port");
+        std::string liberty = o.kit_liberty;
+        if (liberty.empty()) {
+            const char* root = std::getenv("PDK_ROOT");
+            if (!root || !*root) throw Error("PDK_ROOT is not set; the kit's Liberty gives the kit cell's pins");
+            liberty = std::string(root) + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__" + kSweepTt + ".lib";
+        }
+        const KitPins pins = read_kit_pins(liberty, o.kit);
+        const Recipe kit_cell = kit_recipe(recipe, o.kit, pins.inputs, pins.output, pins.function);
+        const std::vector<VectorCall> kit_calls = vector_calls(kit_cell, nullptr);
+        out << fmt::format("{} beside: output {} = {}, from {}\n", o.kit, pins.output, pins.function, liberty);
         std::vector<SweepPoint> points;
         for (const std::string& bits : all) points.push_back({bits, Sleep::none});
         for (const Corner* c : {&tt, &ss})
-            kit_decks.push_back(sweep_deck("kit_" + c->name, *c, kit_netlist, recipe, calls, points));
+            kit_decks.push_back(sweep_deck("kit_" + c->name, *c, kit_netlist, kit_cell, kit_calls, points));
     }
     {
         std::vector<SweepDeck> both = decks;

@@ -20,6 +20,7 @@ struct SweepOptions {
     std::string place = "build/tools/prstk-place";
     std::string extracted = "build/extracted";
     std::string kit;  // a kit cell swept beside, from its extracted netlist; none when empty
+    std::string kit_liberty;  // the Liberty that gives the kit cell's pins (default the kit's at tt_025C_1v80)
     std::string limits = "signoff/prstk.limits.toml";
     std::string out = "build/studies/vectors";
     bool write_recipe = false;
@@ -28,6 +29,12 @@ struct SweepOptions {
     int jobs = 1;
     std::string ngspice = "ngspice";
 };
+
+// The kit cell's recipe for its sweep deck: the cell's inputs in the cell's order, so that a
+// vector means the same levels to both, and the kit's one output with its Liberty function.
+// Inputs other than the cell's are an Error.
+Recipe kit_recipe(const Recipe& recipe, const std::string& kit, const std::vector<std::string>& kit_inputs,
+                  const std::string& output, const std::string& function);
 
 // The two corners of the vector rule.
 extern const std::string kSweepTt;

@@ -223,7 +223,7 @@ TEST_CASE("LEF: the cell's size, site and pins, and a missing file or macro fail
 
 TEST_CASE("kit arcs: the awake arcs of a prstk cell with their starts less SLEEP, and no wake-up", "[datasheet]") {
     const CharFigures c = read_char_figures(case_path("aoi21.json"), kSlew, kLoad);
-    const std::vector<KitArc> arcs = kit_arcs(c);
+    const std::vector<KitArc> arcs = kit_arcs(c, Expression("(!A1&!B1) | (!A2&!B1)", c.inputs));
     REQUIRE(arcs.size() == 3);
     CHECK(arcs[0].id() == "a1_rise 110");
     CHECK(arcs[1].id() == "a1_fall 010");
@@ -231,6 +231,100 @@ TEST_CASE("kit arcs: the awake arcs of a prstk cell with their starts less SLEEP
     CHECK(arcs[2].edge == 1);
     CHECK(arcs[1].edge == 0);
     CHECK(arcs[0].start.count("SLEEP") == 0);
+}
+
+TEST_CASE("kit arcs: a kit cell of the other sense takes the other edge, and one whose output stays is refused", "[datasheet]") {
+    const CharFigures c = read_char_figures(case_path("aoi21.json"), kSlew, kLoad);
+    const std::vector<KitArc> arcs = kit_arcs(c, Expression("(A1&A2)|B1", c.inputs));
+    REQUIRE(arcs.size() == 3);
+    CHECK(arcs[0].id() == "a1_rise 110");
+    CHECK(arcs[0].edge == 0);
+    CHECK(arcs[1].edge == 1);
+    CHECK(arcs[2].edge == 0);
+    CHECK_THROWS_WITH(kit_arcs(c, Expression("B1", c.inputs)), ContainsSubstring("does not move the kit cell's output"));
+}
+
+TEST_CASE("kit pins: the inputs, the one output and its function from a Liberty cell", "[datasheet]") {
+    const std::string head = "library (case) {\n  cell (\"case_maj3\") {\n    area : 10;\n";
+    const std::string inputs = "    pin (\"A\") { direction : \"input\"; }\n    pin (\"B\") { direction : \"input\"; }\n"
+                               "    pin (\"C\") { direction : \"input\"; }\n";
+    const std::string x = "    pin (\"X\") { direction : \"output\"; function : \"(A&B) | (A&C) | (B&C)\"; }\n";
+    const std::string tail = "  }\n}\n";
+    const KitPins k = parse_kit_pins(head + inputs + x + tail, "case_maj3", "case.lib");
+    CHECK(k.inputs == std::vector<std::string>{"A", "B", "C"});
+    CHECK(k.output == "X");
+    CHECK(k.function == "(A&B) | (A&C) | (B&C)");
+
+    const std::string y = "    pin (\"Y\") { direction : \"output\"; function : \"!A\"; }\n";
+    CHECK_THROWS_WITH(parse_kit_pins(head + inputs + x + y + tail, "case_maj3", "case.lib"), ContainsSubstring("has outputs X and Y"));
+    CHECK_THROWS_WITH(parse_kit_pins(head + inputs + tail, "case_maj3", "case.lib"), ContainsSubstring("has no output pin"));
+    const std::string bare = "    pin (\"X\") { direction : \"output\"; }\n";
+    CHECK_THROWS_WITH(parse_kit_pins(head + inputs + bare + tail, "case_maj3", "case.lib"), ContainsSubstring("has no function"));
+    const std::string other = "    pin (\"X\") { direction : \"output\"; function : \"A&D\"; }\n";
+    CHECK_THROWS(parse_kit_pins(head + inputs + other + tail, "case_maj3", "case.lib"));
+    CHECK_THROWS_WITH(parse_kit_pins(head + inputs + x + tail, "nokit_cell", "case.lib"), ContainsSubstring("no cell nokit_cell"));
+    CHECK_THROWS(parse_kit_pins(head + inputs + "    pin (\"X\") { direction : \"output\"; ", "case_maj3", "case.lib"));
+}
+
+TEST_CASE("kits: CELL=KIT names a cell's kit cell and a bare KIT serves the others, in either order", "[datasheet]") {
+    const std::vector<std::string> cells = {"prstk_aoi21_1", "prstk_maj3b_1"};
+    const std::map<std::string, std::string> want = {{"prstk_aoi21_1", "sky130_fd_sc_hd__a21oi_1"},
+                                                     {"prstk_maj3b_1", "sky130_fd_sc_hd__maj3_1"}};
+    CHECK(kits_of(cells, {"sky130_fd_sc_hd__a21oi_1", "prstk_maj3b_1=sky130_fd_sc_hd__maj3_1"}) == want);
+    CHECK(kits_of(cells, {"prstk_maj3b_1=sky130_fd_sc_hd__maj3_1", "sky130_fd_sc_hd__a21oi_1"}) == want);
+    CHECK(kits_of(cells, {"prstk_aoi21_1=sky130_fd_sc_hd__a21oi_1", "prstk_maj3b_1=sky130_fd_sc_hd__maj3_1"}) == want);
+    CHECK(kits_of(cells, {"sky130_fd_sc_hd__a21oi_1"}).at("prstk_maj3b_1") == "sky130_fd_sc_hd__a21oi_1");
+
+    CHECK_THROWS_WITH(kits_of(cells, {"prstk_aoi21_1=sky130_fd_sc_hd__a21oi_1"}), ContainsSubstring("no --kit for prstk_maj3b_1"));
+    CHECK_THROWS_WITH(kits_of(cells, {}), ContainsSubstring("no --kit for prstk_aoi21_1"));
+    CHECK_THROWS_WITH(kits_of(cells, {"sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__maj3_1"}), ContainsSubstring("one bare kit cell"));
+    CHECK_THROWS_WITH(kits_of(cells, {"prstk_maj3b_1=sky130_fd_sc_hd__maj3_1", "prstk_maj3b_1=sky130_fd_sc_hd__a21oi_1"}),
+                      ContainsSubstring("names prstk_maj3b_1 twice"));
+    CHECK_THROWS_WITH(kits_of(cells, {"nokit_cell=sky130_fd_sc_hd__maj3_1", "sky130_fd_sc_hd__a21oi_1"}),
+                      ContainsSubstring("nokit_cell is not a --cell"));
+    CHECK_THROWS_WITH(kits_of(cells, {"prstk_maj3b_1=", "sky130_fd_sc_hd__a21oi_1"}), ContainsSubstring("not KIT or CELL=KIT"));
+}
+
+TEST_CASE("counterparts: the same function at the other end, or none, in either order", "[datasheet]") {
+    auto recipe = [](const std::string& cell, const std::string& place, const std::vector<std::string>& inputs,
+                     const std::string& function) {
+        Recipe r;
+        r.cell = cell;
+        r.inputs = inputs;
+        r.outputs = {"Y"};
+        r.function = {{"Y", function}};
+        r.sleep.place = place;
+        return r;
+    };
+    const Recipe rail = recipe("prstk_aoi21_1", "rail", {"A1", "A2", "B1"}, "!((A1&A2)|B1)");
+    const Recipe output = recipe("prstk_aoi21t_1", "output", {"A1", "A2", "B1"}, "!((A1&A2)|B1)");
+    const Recipe maj = recipe("prstk_maj3b_1", "rail", {"A", "B", "C"}, "!((A&B)|(A&C)|(B&C))");
+    for (const std::vector<Recipe>& given : {std::vector<Recipe>{rail, output, maj}, std::vector<Recipe>{maj, output, rail}}) {
+        const std::map<std::string, std::string> c = counterparts(given);
+        CHECK(c.at("prstk_aoi21_1") == "prstk_aoi21t_1");
+        CHECK(c.at("prstk_aoi21t_1") == "prstk_aoi21_1");
+        CHECK(c.at("prstk_maj3b_1").empty());
+    }
+    CHECK(counterparts({maj}).at("prstk_maj3b_1").empty());
+    CHECK(counterparts({rail}).at("prstk_aoi21_1").empty());
+    const Recipe other_rail = recipe("nokit_aoi21", "rail", {"A1", "A2", "B1"}, "!((A1&A2)|B1)");
+    CHECK_THROWS_WITH(counterparts({output, rail, other_rail}), ContainsSubstring("are both its counterpart"));
+    CHECK_THROWS_WITH(counterparts({rail, rail}), ContainsSubstring("given twice"));
+}
+
+TEST_CASE("sizing cell: the --cell of the study's command, or prstk-char size's default", "[datasheet]") {
+    SizingPoints p;
+    p.path = "points.csv";
+    p.made_by = "prstk-char size --gate 1=0.42,0.65";
+    CHECK(sizing_cell(p) == "prstk_aoi21_1");
+    p.made_by = "prstk-char size --cell prstk_maj3b_1 --gate 1=0.42,0.65";
+    CHECK(sizing_cell(p) == "prstk_maj3b_1");
+    p.made_by = "prstk-char size --gate 1=0.42 --cell=prstk_aoi21t_1";
+    CHECK(sizing_cell(p) == "prstk_aoi21t_1");
+    p.made_by = "prstk-char size --gate 1=0.42 --cell";
+    CHECK_THROWS_WITH(sizing_cell(p), ContainsSubstring("--cell without a name"));
+    p.made_by = "prstk-char size --cell --gate 1=0.42";
+    CHECK_THROWS_WITH(sizing_cell(p), ContainsSubstring("--cell without a name"));
 }
 
 TEST_CASE("measure: a cell without a sleep pin drives its inputs alone and has no wake-up arc", "[datasheet][measure]") {
@@ -389,7 +483,12 @@ TEST_CASE("hand check: the kit cell's delays at the point within 30% of its Libe
     like.output = "Y";
     like.function = "!((A1&A2)|B1)";
     KitRun run;
-    run.bench = kit_bench("sky130_fd_sc_hd__a21oi_1", netlist, tt, like);
+    KitPins pins;
+    pins.cell = "sky130_fd_sc_hd__a21oi_1";
+    pins.inputs = {"A1", "A2", "B1"};
+    pins.output = "Y";
+    pins.function = "(!A1&!B1) | (!A2&!B1)";
+    run.bench = kit_bench(pins, netlist, tt, like);
     run.slew_ns = liberty.slew_ns;
     run.load_pf = liberty.load_pf;
     run.deck = "kit_hand_check";

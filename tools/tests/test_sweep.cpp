@@ -428,3 +428,24 @@ TEST_CASE("sweep: a recipe that holds another vector than the chosen one fails t
     CHECK_THROWS_AS(require_recipe_vector("recipe.toml", "000", "010"), Error);
     CHECK_THROWS_AS(require_recipe_vector("recipe.toml", "010", "000"), Error);
 }
+
+TEST_CASE("kit recipe: the kit cell's own output and function on the cell's inputs in the cell's order", "[sweep]") {
+    Recipe cell;
+    cell.cell = "prstk_maj3b_1";
+    cell.inputs = {"A", "B", "C"};
+    cell.outputs = {"Y"};
+    cell.function = {{"Y", "!((A&B)|(A&C)|(B&C))"}};
+    cell.vector = {{"A", 0}, {"B", 0}, {"C", 0}};
+    const Recipe kit = kit_recipe(cell, "sky130_fd_sc_hd__maj3_1", {"C", "B", "A"}, "X", "(A&B) | (A&C) | (B&C)");
+    CHECK(kit.cell == "sky130_fd_sc_hd__maj3_1");
+    CHECK(kit.inputs == cell.inputs);
+    CHECK(kit.outputs == std::vector<std::string>{"X"});
+    CHECK(kit.function.at("X") == "(A&B) | (A&C) | (B&C)");
+    const std::vector<VectorCall> calls = vector_calls(kit, nullptr);
+    REQUIRE(calls.size() == 8);
+    CHECK(calls[0].outputs.at("X") == 0);
+    CHECK(calls[3].outputs.at("X") == 1);
+    CHECK_THROWS_WITH(kit_recipe(cell, "sky130_fd_sc_hd__a21oi_1", {"A1", "A2", "B1"}, "Y", "(!A1&!B1) | (!A2&!B1)"),
+                      ContainsSubstring("sets the same vector on both"));
+    CHECK_THROWS_WITH(kit_recipe(cell, "nokit_cell", {"A", "B"}, "X", "A&B"), ContainsSubstring("sets the same vector on both"));
+}

@@ -10,6 +10,7 @@ what it is held to: the specification; how it is built: the architecture.
 |---|---|---|---|---|---|
 | prstk_aoi21_1 | Y = !((A1 & A2) \| B1) | nfet_01v8 W 0.65 um, one a branch, at the rail end | A1 A2 B1 = 000 | 8 | 20.02 |
 | prstk_aoi21t_1 | Y = !((A1 & A2) \| B1) | nfet_01v8 W 0.42 um, one between Y and the pull-down | A1 A2 B1 = 000 | 7 | 17.52 |
+| prstk_maj3b_1 | Y = !((A & B) \| (A & C) \| (B & C)) | nfet_01v8 W 0.42 um, one between Y and the pull-down | A B C = 000 | 10 | 25.02 |
 
 Each cell has the kit's pins and an active-high SLEEP pin. Asleep, the inputs must hold the
 standby vector. The cells that the specification names and that are not built yet stand in
@@ -161,13 +162,15 @@ figures and ratios that the spec rows of signoff/prstk.limits.toml judge. Its gu
 README in benches/standby.
 
 `make standby` runs the standby bench of every cell with `signoff sim signoff/prstk.toml
-standby_aoi21_1` (and standby_aoi21t_1), and `make datasheet` then runs `prstk-char datasheet`.
+standby_aoi21_1` (standby_aoi21t_1 and standby_maj3b_1 for the others), and `make datasheet`
+then runs `prstk-char datasheet`.
 It writes one page a cell, build/datasheets/CELL.md with its plot CELL.svg, and the comparison
 of the rail-end and output-end cells, build/studies/rail_output/README.md. The program formats
 figures that other runs made: the JSON of `prstk-char measure`, the bench's command.log in each
 of signoff's run folders, and the sizing study's points in studies/sizing/points.csv. The one
-simulation it runs is sky130_fd_sc_hd__a21oi_1 on its extracted netlist at one point, with the
-decks of `prstk-char measure`, so that each arc has the kit cell's figure beside it. The target
+simulation it runs is each cell's kit cell (KIT_CELL in the Makefile) on its extracted netlist
+at one point, with the decks of `prstk-char measure`, so that each arc has the kit cell's figure
+beside it. The target
 fails with a plain message when a bench's run folder is missing or older than the cell's GDS,
 and the program fails naming any file that it lacks, the points file among them. Every figure
 on a page names the file or run folder and the command that made it. The guide to reading a

@@ -1,18 +1,27 @@
 # The standby bench
 
-The standby bench measures the leakage of a prstk cell asleep at its standby vector, and sets it against the cell awake and against its kit counterpart. It takes the two cell names as its arguments, `benches/standby/standby.sh CELL KIT_CELL`. `signoff` runs it as one command bench a cell, named standby_ and the cell's name without its prefix (standby_aoi21_1, standby_aoi21t_1 against sky130_fd_sc_hd__a21oi_1), once at each corner. The rows of signoff/prstk.limits.toml judge its figures, each row with the cell's name in front (aoi21_1_ratio_awake).
+The standby bench measures the leakage of a prstk cell asleep at its standby vector, and sets it against the cell awake and against its kit counterpart. It takes the two cell names as its arguments, `benches/standby/standby.sh CELL KIT_CELL`. `signoff` runs it as one command bench a cell, named standby_ and the cell's name without its prefix, once at each corner.
+
+| bench | cell | kit cell |
+|---|---|---|
+| standby_aoi21_1 | prstk_aoi21_1 | sky130_fd_sc_hd__a21oi_1 |
+| standby_aoi21t_1 | prstk_aoi21t_1 | sky130_fd_sc_hd__a21oi_1 |
+| standby_maj3b_1 | prstk_maj3b_1 | sky130_fd_sc_hd__maj3_1 |
+ The rows of signoff/prstk.limits.toml judge its figures, each row with the cell's name in front (aoi21_1_ratio_awake).
 
 ## What the bench simulates
 
-Each corner is one ngspice deck with one `.op`. Every instance has its own sources on every port except Y, so the supply currents of one instance are its own.
+Each corner is one ngspice deck with one `.op`. Every instance has its own sources on every port except its output, so the supply currents of one instance are its own.
 
-| instance | cell | A1 A2 B1 | SLEEP |
+| instance | cell | inputs | SLEEP |
 |---|---|---|---|
 | sleep | CELL | the standby vector | VDD |
 | awake | CELL | the standby vector | 0 V |
 | kit000 to kit111 | KIT_CELL | each of the eight vectors | the cell has none |
 
-The standby vector and the input order come from `[standby] vector` and `inputs` of cells/CELL/recipe.toml. VPWR and VPB sit at the corner's VDD, and VGND and VNB at 0 V.
+The standby vector and the input order come from `[standby] vector` and `inputs` of cells/CELL/recipe.toml. The kit cell must have the same input names, and each instance takes the vector's level by name. VPWR and VPB sit at the corner's VDD, and VGND and VNB at 0 V.
+
+The cell's output and its function come from `outputs` and [function] of the recipe. The kit cell's output and function come from the kit's Liberty of the corner, so that sky130_fd_sc_hd__maj3_1 is read with its output X, which gives the majority itself where prstk_maj3b_1 gives its inverse. The bench evaluates each function at each vector and checks that the output rests there.
 
 A figure is the power that the VPWR and VPB sources deliver, in pW. The deck prints each instance's supply currents and voltages, so that the figure uses the voltages that the deck applied.
 
@@ -29,8 +38,8 @@ The bench entry names both cells in its `cell` list. `signoff` then extracts bot
 | leak_sleep_pw | the cell asleep at the standby vector |
 | leak_awake_pw | the cell awake at the same vector |
 | leak_kit_pw | the kit cell at the same vector |
-| leak_kit_mean_pw | the kit cell's mean over its eight vectors |
-| leak_kit_least_pw | the kit cell's least over its eight vectors |
+| leak_kit_mean_pw | the kit cell's mean over its vectors |
+| leak_kit_least_pw | the kit cell's least over its vectors |
 | ratio_awake | leak_sleep_pw / leak_awake_pw |
 | ratio_kit_same | leak_sleep_pw / leak_kit_pw |
 | ratio_kit_mean | leak_sleep_pw / leak_kit_mean_pw |
@@ -59,9 +68,10 @@ The bench exits with status 1, and `signoff` records no figure, when any of thes
 
 - `$SIGNOFF_NETLIST` holds no `.subckt` of either cell, or a signoff variable is not set.
 - The recipe has no standby vector, or its vector does not fit its inputs.
+- The recipe has more than one output or no function of it, the kit's Liberty gives the kit cell no output, more than one or one without a function, or the kit cell's inputs are not the cell's.
 - ngspice exits with an error, its log reports an error or a warning, it ran at another temperature than the corner's, or it ran without the kit's compatibility mode (`ngbehavior=hsa`).
 - A printed name is missing, printed twice or garbled.
-- An instance's supplies sit off the corner's VDD, deliver no power, or Y rests more than a tenth of VDD away from the level that the vector calls for.
+- An instance's supplies sit off the corner's VDD, deliver no power, or its output rests more than a tenth of VDD away from the level that its function gives at the vector.
 - The kit's Liberty of the corner is missing, or it lacks the cell, its unit, its cell_leakage_power or one of the eight states.
 
 ## Rows and results
@@ -97,15 +107,42 @@ Each sleep-leakage row holds one corner, because a cell leaks 25 to 37 times mor
 
 The shorted figures of prstk_aoi21_1 come from `signoff run signoff/prstk.toml --only spec,faults` on commit a3a1ed9, and those of prstk_aoi21t_1 from `signoff sim signoff/prstk.toml standby_aoi21t_1` on a copy of commit aa78b7e built with its patch.
 
+### prstk_maj3b_1
+
+The figures of prstk_maj3b_1 (10 sites, one sleep nfet of W 0.42 um between Y and the pull-down) come from `BENCH_CELL=prstk_maj3b_1 BENCH_KIT=sky130_fd_sc_hd__maj3_1 tests/standby/run_bench.sh CORNER FOLDER` on the build of commit a3a5a37, whose extracted netlists `signoff run` extracts again from the same layout.
+
+| row | limit | tt | ss | verdict |
+|---|---|---|---|---|
+| ratio_awake | at most 1 | 1.497 | 0.485 | missed at tt, a row of signoff/pending |
+| ratio_kit_same | at most 1 | 0.0637 | 0.625 | met |
+| ratio_kit_mean | at most 1 | 0.0285 | 0.435 | met |
+| ratio_kit_least | at most 1, stretch | 0.0637 | 0.625 | met |
+| leak_sleep_tt | at most 0.191 pW, tt only | 0.1743 pW | | met |
+| leak_sleep_ss | at most 5.96 pW, ss only | | 4.482 pW | met |
+
+| figure, pW | tt | ss |
+|---|---|---|
+| leak_awake_pw | 0.1164 | 9.231 |
+| leak_kit_pw | 2.736 | 7.176 |
+| leak_kit_mean_pw | 6.125 | 10.29 |
+| leak_kit_least_pw (vector) | 2.736 (000) | 7.176 (000) |
+| lib_kit_same_pw | 2.625 | 3104 |
+| lib_kit_cell_leakage_pw | 2.090 | 3674 |
+
+Awake at 000, every path of the mirror pull-down from Y to VGND already holds two off nfets, so the footer adds little to the stack at tt, while the SLEEP_B driver asleep adds its own leakage. So the cell asleep leaks more than awake at tt. At ss_100C_1v60 the junctions on Y decide, and the footer leaves Y one nfet drain of W 0.42 um where the core has the A and C nfets.
+
+The sleep-leakage rows use tests/faults/short_footer_channel.patch, which draws the channel of every sleep nfet as diffusion. A copy of commit a3a5a37 built with it leaks 0.2100 pW at tt and 7.914 pW at ss (`signoff sim signoff/prstk.toml standby_maj3b_1` in that copy), and the faults short_footer_maj3b_leak_tt and short_footer_maj3b_leak_ss hold the rows to it.
+
 ## Hand checks
 
 ctest runs these checks on the netlists in build/extracted, outside `signoff`, with tests/standby/run_bench.sh. That script gives the bench a header and a start-up file of its own, with the corners and options of signoff/prstk.limits.toml.
 
 | check | bound | result of the run above |
 |---|---|---|
-| leak_sleep_pw against the mean supply power of a transient that puts the cell to sleep and holds it 100 ms, averaged over the last 50 ms (tests/cases/standby/transient.sp) | within 3% | -0.25% at tt, -0.03% at ss |
-| leak_kit_pw against lib_kit_same_pw at tt | inside a factor of 2, a factor of exactly 2 fails | ratio 0.665 |
+| leak_sleep_pw of prstk_aoi21_1 against the mean supply power of a transient that puts the cell to sleep and holds it 100 ms, averaged over the last 50 ms (tests/cases/standby/transient.sp) | within 3% | -0.25% at tt, -0.03% at ss |
+| leak_kit_pw against lib_kit_same_pw at tt, sky130_fd_sc_hd__a21oi_1 beside prstk_aoi21_1 | inside a factor of 2, a factor of exactly 2 fails | ratio 0.665 |
+| the same, sky130_fd_sc_hd__maj3_1 beside prstk_maj3b_1 | inside a factor of 2, a factor of exactly 2 fails | ratio 1.042 (build of commit a3a5a37) |
 
 The check against the kit's Liberty is made at the standby vector and not at the kit's least state. At tt the least state by ngspice is 110, 0.2% under 000, and there the Liberty gives 2.709 pW against 0.2274 pW simulated. The Liberty's figures for 110 and 111 match the simulated figures for 111 and 110, on the extracted netlist and on the kit's schematic netlist alike.
 
-tests/standby/parse.sh tries every reader of the bench on cases in tests/cases/standby, with a case just past each bound and the least vector in both orders. tests/standby/test_bench.sh runs the bench on a netlist without the kit cell, on a kit netlist that ngspice cannot simulate, and without its inputs, and each run must fail.
+tests/standby/parse.sh tries every reader of the bench on cases in tests/cases/standby and on the kit's Liberty, with a case just past each bound and the least vector in both orders. tests/standby/test_bench.sh runs the bench on a netlist without the kit cell, on a kit netlist that ngspice cannot simulate, without its inputs and against a kit cell of other inputs, and each run must fail.

@@ -9,7 +9,7 @@ You need the library built and characterised (`make` and `make char`), the sizin
     make standby
     make datasheet
 
-`make standby` runs the standby bench of each cell with `signoff sim signoff/prstk.toml standby_aoi21_1` (and standby_aoi21t_1 for prstk_aoi21t_1). `make datasheet` writes build/datasheets/CELL.md and CELL.svg for every cell, and the rail-end against output-end comparison, build/studies/rail_output/README.md. To take the bench's figures from a whole `signoff run signoff/prstk.toml` instead, run `prstk-char datasheet` with `--standby 'build/signoff/prstk/spec/{bench}'`. Copy the pages to this folder and the comparison to studies/rail_output/ when you mean to change the committed copies. `signoff run signoff/prstk.toml` then holds each copy equal to its build by the rebuilt check.
+`make standby` runs the standby bench of each cell with `signoff sim signoff/prstk.toml standby_aoi21_1` (standby_aoi21t_1 and standby_maj3b_1 for the others). `make datasheet` passes each cell's kit cell, KIT_CELL in the Makefile, as `--kit CELL=KIT`; a bare `--kit KIT` serves every cell that no `--kit CELL=KIT` names. `make datasheet` writes build/datasheets/CELL.md and CELL.svg for every cell, and the rail-end against output-end comparison, build/studies/rail_output/README.md. To take the bench's figures from a whole `signoff run signoff/prstk.toml` instead, run `prstk-char datasheet` with `--standby 'build/signoff/prstk/spec/{bench}'`. Copy the pages to this folder and the comparison to studies/rail_output/ when you mean to change the committed copies. `signoff run signoff/prstk.toml` then holds each copy equal to its build by the rebuilt check.
 
 ## What a page holds
 
@@ -17,11 +17,11 @@ You need the library built and characterised (`make` and `make char`), the sizin
 |---|---|---|
 | Function | Y awake and asleep, and the order in which a block puts the cell to sleep | the cell's recipe.toml, [function] and [standby] |
 | Pins | each pin's direction, use and layers, and its capacitance at each corner | the cell's LEF in build/lef, and the JSON of `prstk-char measure` |
-| Size | width, height, sites and area beside sky130_fd_sc_hd__a21oi_1 | the cell's LEF, the kit's LEF and its technology LEF |
+| Size | width, height, sites and area beside the kit cell | the cell's LEF, the kit's LEF and its technology LEF |
 | Standby leakage | the cell asleep and awake at its standby vector, the kit cell at the same vector, its mean and least over its vectors, every ratio | the standby bench's command.log in signoff's run folder of each corner |
 | Timing and energy | each arc's delay, output transition and supply energy at one point, with the kit cell's | build/char/CORNER/CELL.json, and the kit cell's decks of this command |
 | Leakage x delay | the leakage asleep times the slowest awake delay, against the kit cell | the two sections above |
-| Rail end against output end | the cell beside its counterpart with the sleep nfets at the other end of the stack | the same runs of both cells |
+| Rail end against output end | the cell beside its counterpart with the sleep nfets at the other end of the stack, or a sentence that the library has none | the same runs of both cells |
 | Sleep W against gate size | the sizing study's optimal sleep W at each gate size, at the rail end and at the output end | studies/sizing/points.csv |
 
 Under each table the page names the file or run folder that holds its figures and the command that made it. A command is given without its worker count (`--jobs`), which changes no figure.
@@ -34,11 +34,11 @@ A figure is the power that VPWR and VPB deliver, in pW. Asleep is SLEEP at VDD w
 
 ### Timing and energy
 
-Every figure is at one point, an input transition of 0.1224745 ns and a load of 0.0060897 pF. These are the middle entries of the delay tables of sky130_fd_sc_hd__a21oi_1 in the kit's Liberty at tt_025C_1v80, and the same entries of the cell's own tables at both corners. A delay runs from the input's 50% to the output's 50%, and a transition from 20% to 80%. The other pins column gives the levels that the arc holds, where `prstk-char measure` chose the slowest of several.
+Every figure is at one point, an input transition of 0.1224745 ns and a load of 0.0060897 pF. These are the middle entries of the delay tables of sky130_fd_sc_hd__a21oi_1 in the kit's Liberty at tt_025C_1v80, whose grid `prstk-char measure` takes for every cell, and the same entries of the cell's own tables at both corners, whichever kit cell the page sets beside. A delay runs from the input's 50% to the output's 50%, and a transition from 20% to 80%. The other pins column gives the levels that the arc holds, where `prstk-char measure` chose the slowest of several.
 
 The energy is what the supplies deliver over the edge, less their standing current, with the load's share included. A rising output draws the load's charge from VPWR. A falling one draws almost nothing, since the load discharges into VGND, and its figure can be slightly negative.
 
-The kit delay column comes from sky130_fd_sc_hd__a21oi_1's extracted netlist, build/extracted/sky130_fd_sc_hd__a21oi_1.spice, driven by the same transient deck, thresholds, window and corner header that `prstk-char measure` uses for the prstk cells. Each arc starts from the same pin levels less SLEEP. Against the kit is the cell's delay over the kit cell's. The kit's Liberty delays are not set beside these, because they come from another model version.
+The kit delay column comes from the kit cell's extracted netlist, build/extracted/KIT.spice, driven by the same transient deck, thresholds, window and corner header that `prstk-char measure` uses for the prstk cells. Each arc starts from the same pin levels less SLEEP and moves the same input. The kit cell's output and function come from the kit's Liberty, so a kit cell of the other sense, sky130_fd_sc_hd__maj3_1 beside prstk_maj3b_1, takes the other output edge. Against the kit is the cell's delay over the kit cell's. The kit's Liberty delays are not set beside these, because they come from another model version.
 
 ### Leakage x delay
 
@@ -50,7 +50,7 @@ The lower column names the cell of the lower figure, or says alike where the two
 
 ### Sleep W against gate size
 
-The plot has one panel a corner. Each mark is the optimal W of the sleep devices at one gate size, circles at the rail end and squares at the output end. The open diamond is the cell as built. The optimum is the narrowest W whose leakage x slowest awake delay lies within 1% of the least, and each table entry gives that W in um with its product in pW x ps. The page reads the study's points of the cell's own configuration, split or single.
+The plot has one panel a corner. Each mark is the optimal W of the sleep devices at one gate size, circles at the rail end and squares at the output end. The open diamond is the cell as built. The optimum is the narrowest W whose leakage x slowest awake delay lies within 1% of the least, and each table entry gives that W in um with its product in pW x ps. The page reads the study's points of the cell's own configuration, split or single. The study places one core, prstk_aoi21_1's unless its command names another. A page of a cell of another function says so, and sets the cell's W beside that core's optima.
 
 ## What fails a run
 
@@ -61,11 +61,12 @@ The plot has one panel a corner. Each mark is the optimal W of the sleep devices
 - A command.log holds a line that is neither the bench's own nor "name = number", a figure twice or garbled, or lacks one. It names another cell, kit cell, corner or vector than the page needs.
 - The points file lacks a column, holds a garbled value or a W twice in one group, or lacks a gate size, place or corner that the page shows.
 - The kit's Liberty has delay tables of differing or even indices, or other thresholds than 50% and 20% to 80%.
-- A cell has no counterpart of the same function with its sleep devices at the other end.
+- A cell has two counterparts of its function at the other end, or no `--kit` gives it a kit cell.
+- A kit cell's inputs are not the cell's, its Liberty gives it no output or more than one, or an arc does not move its output.
 - ngspice fails on the kit cell's decks, or a meas line is missing or garbled.
 
 ## Tests
 
-ctest runs the Catch2 tests tagged [datasheet] in tools/tests/test_datasheet.cpp on the cases in tests/cases/datasheet. Each reader fails on a missing file, a missing field and a garbled value. The slowest arc, the sizing optimum and the comparison are each tried with unequal values in both orders, and the optimum with a product just inside and just past 1%. The plot and the table are checked on a points file written for the tests.
+ctest runs the Catch2 tests tagged [datasheet] in tools/tests/test_datasheet.cpp on the cases in tests/cases/datasheet. Each reader fails on a missing file, a missing field and a garbled value. The slowest arc, the sizing optimum, the comparison, each cell's kit cell and its counterpart are each tried with values in both orders, and the optimum with a product just inside and just past 1%. The plot and the table are checked on a points file written for the tests.
 
 A hand check runs the kit cell's decks at tt_025C_1v80 on its extracted netlist and sets each delay beside the kit's Liberty at the point, within 30%. The Liberty comes from another model version and does not state B1's side pins, so the two are not held closer. At this point the Liberty's rise is about twice its fall or more (195 against 98 ps for A1 to Y), so a swapped edge or a factor of 2 lies outside the band.

@@ -42,7 +42,7 @@ You need the sky130A kit under $PDK_ROOT, ngspice 45, `signoff`, the project's b
 
     make study-vectors JOBS=2
 
-For each cell of the build, the target extracts the cell and its kit counterpart (sky130_fd_sc_hd__a21oi_1 for both AOI21 cells) with `signoff extract`, then runs the sweep. It writes build/studies/vectors/CELL.csv and CELL.md, and keeps each step's files under build/studies/vectors/CELL/. SWEEP_CELLS on the make line names fewer cells. SWEEP_CORE, SWEEP_STACK and SWEEP_PLACE put another core or program in place of cells/CELL/core.cdl, prstk-stack and prstk-place.
+For each cell of the build, the target extracts the cell and its kit counterpart (KIT_CELL in the Makefile: sky130_fd_sc_hd__a21oi_1 for both AOI21 cells, sky130_fd_sc_hd__maj3_1 for prstk_maj3b_1) with `signoff extract`, then runs the sweep. It writes build/studies/vectors/CELL.csv and CELL.md, and keeps each step's files under build/studies/vectors/CELL/. SWEEP_CELLS on the make line names fewer cells. SWEEP_CORE, SWEEP_STACK and SWEEP_PLACE put another core or program in place of cells/CELL/core.cdl, prstk-stack and prstk-place.
 
 | option of `prstk-char sweep` | what it gives |
 |---|---|
@@ -50,6 +50,7 @@ For each cell of the build, the target extracts the cell and its kit counterpart
 | `--stack`, `--place` | the prstk-stack and prstk-place programs |
 | `--extracted` | the folder of the extracted netlists, build/extracted by default |
 | `--kit` | a kit cell to sweep beside, from its extracted netlist |
+| `--kit-liberty` | the Liberty that gives the kit cell's output and function, the kit's at tt_025C_1v80 by default |
 | `--write-recipe` | writes the chosen vector into the `vector = "..."` line of the recipe's [standby] table and changes no other byte |
 | `--jobs` | the number of ngspice workers |
 
@@ -93,6 +94,19 @@ Every vector, awake and asleep at each pass, is in prstk_aoi21_1.md. On the sche
 | pass 1, 8 prstk-stack runs and 4 decks | 12.1 |
 | pass 2, 1 placement and 2 decks | 7.8 |
 | extracted netlist and kit cell, 4 decks | 12.3 |
+
+### prstk_maj3b_1
+
+prstk_maj3b_1.csv and prstk_maj3b_1.md come from `make study-vectors SWEEP_CELLS=prstk_maj3b_1 JOBS=2` on the work tree of commit a3a5a37, with one output-end footer of W 0.42 um. The kit cell's inputs are the cell's, A B C, and its output X gives the majority itself, so the sweep reads X and its function from the kit's Liberty and checks X at each vector.
+
+The sweep chose 000, as the recipe holds. The four footer vectors lie within 0.3% of each other on the placed netlist, a tie that goes to the lowest tt figure, 000's. The footer vectors asleep, and the kit cell at the same vectors, in pW:
+
+| A B C | schematic tt | schematic ss | placed tt | placed ss | extracted tt | extracted ss | kit tt | kit ss |
+|---|---|---|---|---|---|---|---|---|
+| 000 | 0.2542 | 0.3342 | 0.1746 | 4.482 | 0.1744 | 4.482 | 2.736 | 7.176 |
+| 001 | 0.2621 | 0.3474 | 0.1838 | 4.485 | 0.1836 | 4.485 | 2.827 | 8.063 |
+| 010 | 0.2554 | 0.3439 | 0.1806 | 4.482 | 0.1804 | 4.482 | 2.820 | 8.893 |
+| 100 | 0.2590 | 0.3446 | 0.1805 | 4.484 | 0.1802 | 4.484 | 2.835 | 7.232 |
 
 ### gmin at tt
 

@@ -1,4 +1,4 @@
-/* prstk_ss_100C_1v60: made by prstk-char liberty --cell prstk_aoi21_1 --cell prstk_aoi21t_1 --corner tt_025C_1v80 --corner ss_100C_1v60 */
+/* prstk_ss_100C_1v60: made by prstk-char liberty --cell prstk_aoi21_1 --cell prstk_aoi21t_1 --cell prstk_maj3b_1 --corner tt_025C_1v80 --corner ss_100C_1v60 */
 /* formatted from the JSON of prstk-char measure under build/char; do not edit */
 library ("prstk_ss_100C_1v60") {
     technology ("cmos");
@@ -701,6 +701,331 @@ library ("prstk_ss_100C_1v60") {
                             "0.0950846, 0.133519, 0.190126, 0.316793, 1.31113", \
                             "0.0951622, 0.133477, 0.190142, 0.316808, 1.31113", \
                             "0.107941, 0.14713, 0.203554, 0.328079, 1.31207");
+                }
+            }
+        }
+    }
+    cell ("prstk_maj3b_1") {
+        area : 25.024;
+        cell_leakage_power : 6.93506;
+        leakage_power () {
+            value : 9.23115;
+            when : "!A&!B&!C&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 4.48172;
+            when : "!A&!B&!C&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 16.8792;
+            when : "!A&!B&C&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 4.48526;
+            when : "!A&!B&C&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 12.2618;
+            when : "!A&B&!C&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 4.48195;
+            when : "!A&B&!C&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 5.38962;
+            when : "!A&B&C&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 4.48297;
+            when : "!A&B&C&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 13.6937;
+            when : "A&!B&!C&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 4.48355;
+            when : "A&!B&!C&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 4.8761;
+            when : "A&!B&C&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 4.43738;
+            when : "A&!B&C&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 8.39103;
+            when : "A&B&!C&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 4.48672;
+            when : "A&B&!C&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 4.48135;
+            when : "A&B&C&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 4.41748;
+            when : "A&B&C&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("A") {
+            direction : "input";
+            capacitance : 0.00499185;
+            rise_capacitance : 0.00504228;
+            fall_capacitance : 0.00494142;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            max_transition : 1.5;
+        }
+        pin ("B") {
+            direction : "input";
+            capacitance : 0.00445038;
+            rise_capacitance : 0.00447923;
+            fall_capacitance : 0.00442153;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            max_transition : 1.5;
+        }
+        pin ("C") {
+            direction : "input";
+            capacitance : 0.00234251;
+            rise_capacitance : 0.00235296;
+            fall_capacitance : 0.00233206;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            max_transition : 1.5;
+        }
+        pin ("SLEEP") {
+            direction : "input";
+            capacitance : 0.001500095;
+            rise_capacitance : 0.00149719;
+            fall_capacitance : 0.001503;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            max_transition : 1.5;
+            internal_power () {
+                rise_power ("energy_slew") {
+                    values("0.00148411, 0.00143314, 0.00140813, 0.00133196, 0.00130779");
+                }
+                fall_power ("energy_slew") {
+                    values("0.00795346, 0.00775268, 0.00768603, 0.00763613, 0.00756423");
+                }
+            }
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "!((A&B)|(A&C)|(B&C))";
+            max_capacitance : 0.0741677;
+            max_transition : 2.32392;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                related_pin : "A";
+                rise_power ("energy_slew_load") {
+                    values("0.0163435, 0.0190796, 0.0234788, 0.0336051, 0.110346", \
+                            "0.0160016, 0.0188131, 0.0232652, 0.0334356, 0.110219", \
+                            "0.0156805, 0.0185312, 0.0230361, 0.0332727, 0.110136", \
+                            "0.0153851, 0.0182202, 0.0227377, 0.0330313, 0.110027", \
+                            "0.0154747, 0.018194, 0.0225785, 0.0327127, 0.109538");
+                }
+                fall_power ("energy_slew_load") {
+                    values("0.00135481, -0.00137842, -0.00578027, -0.0159216, -0.0929675", \
+                            "0.00117219, -0.00148632, -0.00582296, -0.0158981, -0.0928619", \
+                            "0.000863928, -0.00173592, -0.00600294, -0.0159967, -0.0928557", \
+                            "0.000446551, -0.00212578, -0.00633612, -0.0162266, -0.0928983", \
+                            "-3.84626e-05, -0.00272613, -0.00703711, -0.0169755, -0.0932939");
+                }
+            }
+            timing () {
+                related_pin : "A";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+                cell_rise ("delay_slew_load") {
+                    values("0.160791, 0.21483, 0.29622, 0.476448, 1.80945", \
+                            "0.174789, 0.229762, 0.311898, 0.492716, 1.82594", \
+                            "0.200514, 0.256143, 0.339096, 0.520958, 1.85553", \
+                            "0.267457, 0.322786, 0.405996, 0.588784, 1.9257", \
+                            "0.671849, 0.770188, 0.898224, 1.12664, 2.46798");
+                }
+                rise_transition ("delay_slew_load") {
+                    values("0.140143, 0.203511, 0.304967, 0.539276, 2.32392", \
+                            "0.140077, 0.203422, 0.304805, 0.538997, 2.32326", \
+                            "0.140098, 0.203369, 0.304789, 0.538987, 2.32322", \
+                            "0.140669, 0.20231, 0.304576, 0.538974, 2.32321", \
+                            "0.293619, 0.372493, 0.471005, 0.651314, 2.3232");
+                }
+                cell_fall ("delay_slew_load") {
+                    values("0.138162, 0.179428, 0.241328, 0.377895, 1.38657", \
+                            "0.154567, 0.196863, 0.259585, 0.396844, 1.4059", \
+                            "0.174914, 0.217769, 0.281222, 0.419388, 1.42963", \
+                            "0.213685, 0.258175, 0.322286, 0.46181, 1.47449", \
+                            "0.385097, 0.461742, 0.561804, 0.74772, 1.81262");
+                }
+                fall_transition ("delay_slew_load") {
+                    values("0.0869383, 0.136753, 0.214599, 0.391643, 1.73174", \
+                            "0.0868524, 0.136601, 0.214356, 0.391248, 1.73098", \
+                            "0.0866584, 0.136498, 0.214284, 0.391176, 1.73093", \
+                            "0.093344, 0.140509, 0.215686, 0.391121, 1.73092", \
+                            "0.184511, 0.244002, 0.324662, 0.490089, 1.74099");
+                }
+            }
+            internal_power () {
+                related_pin : "B";
+                rise_power ("energy_slew_load") {
+                    values("0.0161572, 0.0189076, 0.0233123, 0.0334417, 0.110185", \
+                            "0.0159115, 0.0186711, 0.0230844, 0.0332217, 0.109973", \
+                            "0.0158166, 0.0185869, 0.0230117, 0.0331624, 0.109923", \
+                            "0.0157107, 0.0184818, 0.0229145, 0.0330829, 0.109867", \
+                            "0.0155853, 0.0183396, 0.0227553, 0.0329088, 0.109592");
+                }
+                fall_power ("energy_slew_load") {
+                    values("0.000824322, -0.00192929, -0.006342, -0.0164902, -0.0935419", \
+                            "0.000540483, -0.00219904, -0.00660101, -0.0167387, -0.093769", \
+                            "0.000365217, -0.00234602, -0.00672326, -0.0168365, -0.0938396", \
+                            "0.000196464, -0.00250257, -0.00685951, -0.0169421, -0.0938989", \
+                            "1.0259e-05, -0.00271977, -0.00709989, -0.0171867, -0.094047");
+                }
+            }
+            timing () {
+                related_pin : "B";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+                cell_rise ("delay_slew_load") {
+                    values("0.164545, 0.218397, 0.299684, 0.479789, 1.81245", \
+                            "0.184053, 0.23806, 0.319466, 0.499645, 1.83221", \
+                            "0.214343, 0.268617, 0.350256, 0.530694, 1.86356", \
+                            "0.279469, 0.333676, 0.415531, 0.596322, 1.92981", \
+                            "0.658006, 0.742761, 0.856668, 1.07391, 2.4211");
+                }
+                rise_transition ("delay_slew_load") {
+                    values("0.140039, 0.203453, 0.304846, 0.539087, 2.32355", \
+                            "0.140068, 0.203403, 0.304781, 0.538979, 2.32322", \
+                            "0.139761, 0.203335, 0.304759, 0.538979, 2.32321", \
+                            "0.140666, 0.202901, 0.304411, 0.538966, 2.3232", \
+                            "0.253936, 0.321518, 0.417518, 0.61737, 2.3232");
+                }
+                cell_fall ("delay_slew_load") {
+                    values("0.128106, 0.169182, 0.230969, 0.367438, 1.37594", \
+                            "0.143684, 0.184872, 0.246726, 0.383185, 1.3913", \
+                            "0.164229, 0.205669, 0.267762, 0.404452, 1.4128", \
+                            "0.203039, 0.245692, 0.308084, 0.445207, 1.45422", \
+                            "0.357867, 0.422574, 0.510122, 0.681884, 1.73278");
+                }
+                fall_transition ("delay_slew_load") {
+                    values("0.0871626, 0.137182, 0.215056, 0.391911, 1.73174", \
+                            "0.0870477, 0.136996, 0.214803, 0.391543, 1.73098", \
+                            "0.0868646, 0.136903, 0.214734, 0.391498, 1.73092", \
+                            "0.0919982, 0.14018, 0.216204, 0.391467, 1.73092", \
+                            "0.160028, 0.216161, 0.297071, 0.469731, 1.74255");
+                }
+            }
+            internal_power () {
+                related_pin : "C";
+                rise_power ("energy_slew_load") {
+                    values("0.0107052, 0.013437, 0.0178343, 0.0279616, 0.104733", \
+                            "0.0105071, 0.0133015, 0.0177401, 0.0279003, 0.104698", \
+                            "0.0103119, 0.0131337, 0.0176095, 0.0278159, 0.104666", \
+                            "0.0101429, 0.0129471, 0.0174263, 0.0276672, 0.104599", \
+                            "0.0103746, 0.0130765, 0.0174394, 0.0275365, 0.104241");
+                }
+                fall_power ("energy_slew_load") {
+                    values("0.00218488, -0.000527553, -0.00491498, -0.0150432, -0.0920502", \
+                            "0.0020841, -0.00058651, -0.00493261, -0.0150168, -0.0919764", \
+                            "0.00195155, -0.000691358, -0.00500256, -0.0150449, -0.0919469", \
+                            "0.00174589, -0.00089294, -0.00517944, -0.0151686, -0.09197", \
+                            "0.00158074, -0.00114869, -0.00551603, -0.0155604, -0.0921994");
+                }
+            }
+            timing () {
+                related_pin : "C";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+                cell_rise ("delay_slew_load") {
+                    values("0.126127, 0.177801, 0.256945, 0.434554, 1.76272", \
+                            "0.142392, 0.194838, 0.274579, 0.452684, 1.78134", \
+                            "0.170334, 0.223241, 0.303558, 0.482393, 1.812", \
+                            "0.240283, 0.292134, 0.372568, 0.551921, 1.883", \
+                            "0.613094, 0.718168, 0.852755, 1.08873, 2.42743");
+                }
+                rise_transition ("delay_slew_load") {
+                    values("0.124513, 0.187575, 0.289013, 0.523413, 2.30704", \
+                            "0.124798, 0.187576, 0.289005, 0.523432, 2.30704", \
+                            "0.123726, 0.187663, 0.289017, 0.523423, 2.30704", \
+                            "0.129615, 0.188235, 0.288048, 0.523422, 2.30704", \
+                            "0.290459, 0.371486, 0.471214, 0.6504, 2.30704");
+                }
+                cell_fall ("delay_slew_load") {
+                    values("0.111382, 0.150971, 0.211426, 0.346275, 1.35136", \
+                            "0.128059, 0.168283, 0.229235, 0.364571, 1.37018", \
+                            "0.149548, 0.190083, 0.251462, 0.387298, 1.39361", \
+                            "0.18801, 0.231616, 0.293869, 0.43058, 1.43837", \
+                            "0.338795, 0.420235, 0.52457, 0.713951, 1.77788");
+                }
+                fall_transition ("delay_slew_load") {
+                    values("0.0753774, 0.125244, 0.20311, 0.379753, 1.71802", \
+                            "0.0756151, 0.125266, 0.20302, 0.37972, 1.71802", \
+                            "0.0757716, 0.125253, 0.202988, 0.379661, 1.71802", \
+                            "0.0849948, 0.131555, 0.205945, 0.379676, 1.71802", \
+                            "0.181925, 0.243198, 0.324006, 0.487632, 1.72954");
+                }
+            }
+            timing () {
+                related_pin : "SLEEP";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                cell_fall ("delay_slew_load") {
+                    values("0.361231, 0.407041, 0.472442, 0.611185, 1.61913", \
+                            "0.376541, 0.422346, 0.487729, 0.626472, 1.63442", \
+                            "0.407299, 0.453083, 0.518491, 0.657221, 1.66517", \
+                            "0.475017, 0.520822, 0.586226, 0.724966, 1.73291", \
+                            "0.903982, 0.953442, 1.02224, 1.1643, 2.17339");
+                }
+                fall_transition ("delay_slew_load") {
+                    values("0.105525, 0.154508, 0.22885, 0.398991, 1.73098", \
+                            "0.105553, 0.154531, 0.228886, 0.399009, 1.73098", \
+                            "0.10537, 0.154546, 0.228886, 0.399021, 1.73098", \
+                            "0.105488, 0.154526, 0.228861, 0.399002, 1.73098", \
+                            "0.117905, 0.167433, 0.240944, 0.407901, 1.7312");
                 }
             }
         }

@@ -1,4 +1,4 @@
-/* prstk_tt_025C_1v80: made by prstk-char liberty --cell prstk_aoi21_1 --cell prstk_aoi21t_1 --corner tt_025C_1v80 --corner ss_100C_1v60 */
+/* prstk_tt_025C_1v80: made by prstk-char liberty --cell prstk_aoi21_1 --cell prstk_aoi21t_1 --cell prstk_maj3b_1 --corner tt_025C_1v80 --corner ss_100C_1v60 */
 /* formatted from the JSON of prstk-char measure under build/char; do not edit */
 library ("prstk_tt_025C_1v80") {
     technology ("cmos");
@@ -701,6 +701,331 @@ library ("prstk_tt_025C_1v80") {
                             "0.0567729, 0.0788189, 0.111331, 0.183378, 0.749445", \
                             "0.057006, 0.0789992, 0.111516, 0.183466, 0.749452", \
                             "0.0737962, 0.0975509, 0.130266, 0.199994, 0.753752");
+                }
+            }
+        }
+    }
+    cell ("prstk_maj3b_1") {
+        area : 25.024;
+        cell_leakage_power : 1.21755;
+        leakage_power () {
+            value : 0.116519;
+            when : "!A&!B&!C&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 0.174495;
+            when : "!A&!B&!C&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 0.384764;
+            when : "!A&!B&C&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 0.18362;
+            when : "!A&!B&C&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 0.364129;
+            when : "!A&B&!C&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 0.180273;
+            when : "!A&B&!C&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 2.90034;
+            when : "!A&B&C&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 0.174425;
+            when : "!A&B&C&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 0.368558;
+            when : "A&!B&!C&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 0.180668;
+            when : "A&!B&!C&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 5.47812;
+            when : "A&!B&C&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 0.173097;
+            when : "A&!B&C&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 2.98764;
+            when : "A&B&!C&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 0.176421;
+            when : "A&B&!C&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 5.46556;
+            when : "A&B&C&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 0.172162;
+            when : "A&B&C&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("A") {
+            direction : "input";
+            capacitance : 0.00509916;
+            rise_capacitance : 0.00514039;
+            fall_capacitance : 0.00505793;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            max_transition : 1.5;
+        }
+        pin ("B") {
+            direction : "input";
+            capacitance : 0.00455681;
+            rise_capacitance : 0.0045878;
+            fall_capacitance : 0.00452582;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            max_transition : 1.5;
+        }
+        pin ("C") {
+            direction : "input";
+            capacitance : 0.002401815;
+            rise_capacitance : 0.0024148;
+            fall_capacitance : 0.00238883;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            max_transition : 1.5;
+        }
+        pin ("SLEEP") {
+            direction : "input";
+            capacitance : 0.00153837;
+            rise_capacitance : 0.00152975;
+            fall_capacitance : 0.00154699;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            max_transition : 1.5;
+            internal_power () {
+                rise_power ("energy_slew") {
+                    values("0.00169986, 0.00164054, 0.00161313, 0.00154876, 0.00219781");
+                }
+                fall_power ("energy_slew") {
+                    values("0.00990698, 0.0095827, 0.00953708, 0.00948548, 0.00968023");
+                }
+            }
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "!((A&B)|(A&C)|(B&C))";
+            max_capacitance : 0.0741677;
+            max_transition : 1.63978;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                related_pin : "A";
+                rise_power ("energy_slew_load") {
+                    values("0.0208866, 0.0243609, 0.0299371, 0.0427646, 0.140151", \
+                            "0.0201119, 0.0237275, 0.0294243, 0.0423673, 0.139882", \
+                            "0.0196867, 0.0233026, 0.0290423, 0.0420817, 0.139779", \
+                            "0.019466, 0.0230109, 0.0286943, 0.0417259, 0.139614", \
+                            "0.0205764, 0.0239295, 0.0293655, 0.0420106, 0.139275");
+                }
+                fall_power ("energy_slew_load") {
+                    values("0.00151916, -0.00195431, -0.00753673, -0.0203796, -0.117874", \
+                            "0.000995891, -0.00231078, -0.00774145, -0.0204322, -0.117752", \
+                            "0.000544055, -0.00270374, -0.00805068, -0.0206287, -0.117784", \
+                            "2.53322e-05, -0.00324028, -0.00855893, -0.0210248, -0.11789", \
+                            "-8.203e-06, -0.00348719, -0.00903413, -0.0217442, -0.118465");
+                }
+            }
+            timing () {
+                related_pin : "A";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+                cell_rise ("delay_slew_load") {
+                    values("0.11515, 0.151767, 0.207308, 0.330731, 1.24631", \
+                            "0.12706, 0.164668, 0.221135, 0.345476, 1.26188", \
+                            "0.152766, 0.190375, 0.247187, 0.372341, 1.29032", \
+                            "0.219641, 0.256185, 0.312412, 0.437399, 1.35688", \
+                            "0.545837, 0.623339, 0.727157, 0.916615, 1.87423");
+                }
+                rise_transition ("delay_slew_load") {
+                    values("0.101901, 0.146066, 0.217046, 0.381134, 1.63204", \
+                            "0.101909, 0.145985, 0.216933, 0.380962, 1.63164", \
+                            "0.101028, 0.145985, 0.216919, 0.380955, 1.63164", \
+                            "0.114736, 0.153357, 0.219032, 0.380955, 1.63164", \
+                            "0.256016, 0.32329, 0.407489, 0.556391, 1.63888");
+                }
+                cell_fall ("delay_slew_load") {
+                    values("0.0776585, 0.101393, 0.136414, 0.213083, 0.776466", \
+                            "0.0908762, 0.115302, 0.150942, 0.228175, 0.792045", \
+                            "0.106435, 0.130944, 0.167032, 0.244937, 0.809774", \
+                            "0.131477, 0.160342, 0.200353, 0.281047, 0.848154", \
+                            "0.184216, 0.245926, 0.325615, 0.467234, 1.14436");
+                }
+                fall_transition ("delay_slew_load") {
+                    values("0.0498072, 0.0774737, 0.121054, 0.22017, 0.972926", \
+                            "0.0495989, 0.077359, 0.12088, 0.22002, 0.972576", \
+                            "0.0515359, 0.0782629, 0.120891, 0.219956, 0.972573", \
+                            "0.0623234, 0.089586, 0.130115, 0.224033, 0.972578", \
+                            "0.159707, 0.20328, 0.258792, 0.361075, 1.02372");
+                }
+            }
+            internal_power () {
+                related_pin : "B";
+                rise_power ("energy_slew_load") {
+                    values("0.0205739, 0.0240626, 0.0296453, 0.0424767, 0.139868", \
+                            "0.0201854, 0.0236875, 0.0292851, 0.0421328, 0.139547", \
+                            "0.0200866, 0.0236025, 0.0292191, 0.0420953, 0.139553", \
+                            "0.0199814, 0.023489, 0.0291008, 0.0419854, 0.139499", \
+                            "0.0201887, 0.0236264, 0.0291667, 0.0419597, 0.139356");
+                }
+                fall_power ("energy_slew_load") {
+                    values("-0.000228516, -0.00370545, -0.00928376, -0.0221185, -0.119583", \
+                            "-0.000292891, -0.00372172, -0.00926537, -0.0220717, -0.11951", \
+                            "-0.000474647, -0.0038709, -0.00937909, -0.0221467, -0.119536", \
+                            "-0.000611147, -0.00402245, -0.00952739, -0.0222626, -0.119581", \
+                            "-0.000479535, -0.0039795, -0.00956947, -0.0223927, -0.119704");
+                }
+            }
+            timing () {
+                related_pin : "B";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+                cell_rise ("delay_slew_load") {
+                    values("0.116971, 0.153269, 0.208612, 0.331891, 1.24717", \
+                            "0.134576, 0.171211, 0.226796, 0.350272, 1.26572", \
+                            "0.161819, 0.198565, 0.254302, 0.378018, 1.29385", \
+                            "0.222471, 0.259632, 0.315368, 0.439321, 1.35577", \
+                            "0.531931, 0.600912, 0.69309, 0.864915, 1.82347");
+                }
+                rise_transition ("delay_slew_load") {
+                    values("0.102077, 0.146071, 0.216936, 0.380981, 1.63172", \
+                            "0.101938, 0.146043, 0.216923, 0.380976, 1.63164", \
+                            "0.101148, 0.145798, 0.216897, 0.380973, 1.63164", \
+                            "0.110005, 0.151219, 0.21902, 0.380893, 1.63164", \
+                            "0.228997, 0.281007, 0.353069, 0.499451, 1.63978");
+                }
+                cell_fall ("delay_slew_load") {
+                    values("0.0718501, 0.0941475, 0.12812, 0.203699, 0.765116", \
+                            "0.0861265, 0.108667, 0.142809, 0.218527, 0.780078", \
+                            "0.104346, 0.127124, 0.161436, 0.237353, 0.799153", \
+                            "0.130251, 0.155594, 0.192408, 0.270054, 0.832544", \
+                            "0.170705, 0.222689, 0.290487, 0.412355, 1.05716");
+                }
+                fall_transition ("delay_slew_load") {
+                    values("0.0428696, 0.0707281, 0.114444, 0.213643, 0.965662", \
+                            "0.0428789, 0.0706861, 0.114437, 0.213613, 0.965666", \
+                            "0.0443616, 0.0714354, 0.114511, 0.213592, 0.965662", \
+                            "0.0515557, 0.0787776, 0.120654, 0.216474, 0.965662", \
+                            "0.128521, 0.166936, 0.217327, 0.315821, 1.00904");
+                }
+            }
+            internal_power () {
+                related_pin : "C";
+                rise_power ("energy_slew_load") {
+                    values("0.0135759, 0.0170441, 0.0226154, 0.0354409, 0.132841", \
+                            "0.0131314, 0.0167095, 0.0223722, 0.0352823, 0.132773", \
+                            "0.0128935, 0.0164642, 0.0221516, 0.0351242, 0.132736", \
+                            "0.0128192, 0.0163224, 0.0219603, 0.0349141, 0.132637", \
+                            "0.0140769, 0.0174016, 0.0228079, 0.0354102, 0.132516");
+                }
+                fall_power ("energy_slew_load") {
+                    values("0.00257394, -0.00086115, -0.00641474, -0.0192319, -0.116683", \
+                            "0.00231374, -0.00102417, -0.0064871, -0.019213, -0.116562", \
+                            "0.00211822, -0.00120001, -0.00662291, -0.0192919, -0.116552", \
+                            "0.00187571, -0.0014752, -0.00689527, -0.0195093, -0.116613", \
+                            "0.00218434, -0.00136102, -0.00697686, -0.0197973, -0.116917");
+                }
+            }
+            timing () {
+                related_pin : "C";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+                cell_rise ("delay_slew_load") {
+                    values("0.0888338, 0.124021, 0.178175, 0.300045, 1.21287", \
+                            "0.103614, 0.139574, 0.194447, 0.317029, 1.23062", \
+                            "0.131061, 0.167032, 0.222081, 0.345167, 1.25979", \
+                            "0.197572, 0.234815, 0.288859, 0.411635, 1.32703", \
+                            "0.495557, 0.578485, 0.68789, 0.884226, 1.84638");
+                }
+                rise_transition ("delay_slew_load") {
+                    values("0.0898858, 0.13385, 0.204861, 0.369089, 1.61936", \
+                            "0.0900043, 0.133952, 0.204884, 0.369062, 1.61936", \
+                            "0.0891799, 0.132958, 0.204867, 0.369058, 1.61935", \
+                            "0.10951, 0.145784, 0.209108, 0.368813, 1.61935", \
+                            "0.248183, 0.318114, 0.404399, 0.554747, 1.62796");
+                }
+                cell_fall ("delay_slew_load") {
+                    values("0.0631148, 0.0856737, 0.119785, 0.19545, 0.756979", \
+                            "0.0768122, 0.0997721, 0.134241, 0.21027, 0.772213", \
+                            "0.0922586, 0.11613, 0.150901, 0.227335, 0.789879", \
+                            "0.115873, 0.144542, 0.184119, 0.264088, 0.828342", \
+                            "0.145783, 0.212113, 0.29632, 0.443097, 1.12517");
+                }
+                fall_transition ("delay_slew_load") {
+                    values("0.0428547, 0.070608, 0.114271, 0.213534, 0.965657", \
+                            "0.0429055, 0.070604, 0.11425, 0.213483, 0.965662", \
+                            "0.0456269, 0.0723632, 0.11476, 0.213422, 0.965653", \
+                            "0.0581506, 0.0854306, 0.12597, 0.21865, 0.965668", \
+                            "0.159255, 0.204361, 0.260673, 0.362877, 1.01973");
+                }
+            }
+            timing () {
+                related_pin : "SLEEP";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                cell_fall ("delay_slew_load") {
+                    values("0.201683, 0.228576, 0.266297, 0.344982, 0.908344", \
+                            "0.216523, 0.243458, 0.281164, 0.359845, 0.923207", \
+                            "0.243376, 0.27029, 0.308004, 0.386683, 0.950044", \
+                            "0.301754, 0.328739, 0.366494, 0.445197, 1.00856", \
+                            "0.603089, 0.635056, 0.677733, 0.761724, 1.32927");
+                }
+                fall_transition ("delay_slew_load") {
+                    values("0.0619658, 0.0897249, 0.131461, 0.226312, 0.972691", \
+                            "0.0618354, 0.0897777, 0.131455, 0.226278, 0.97269", \
+                            "0.061931, 0.0897498, 0.131464, 0.226303, 0.972691", \
+                            "0.0622195, 0.0900203, 0.131661, 0.226398, 0.972692", \
+                            "0.07863, 0.107507, 0.148718, 0.239886, 0.975259");
                 }
             }
         }

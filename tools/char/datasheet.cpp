@@ -119,16 +119,26 @@ std::string xml_text(const std::string& text) {
     return out;
 }
 
+// a table entry with its | escaped, so that a function such as !((A1&A2)|B1) stays one entry
+std::string entry(const std::string& text) {
+    std::string out;
+    for (char c : text) {
+        if (c == '|') out += '\\';
+        out += c;
+    }
+    return out;
+}
+
 void markdown(std::ostream& out, const std::vector<std::string>& head, const std::vector<std::vector<std::string>>& rows) {
     out << "|";
-    for (const std::string& h : head) out << " " << h << " |";
+    for (const std::string& h : head) out << " " << entry(h) << " |";
     out << "\n|";
     for (std::size_t i = 0; i < head.size(); ++i) out << "---|";
     out << "\n";
     for (const auto& row : rows) {
         if (row.size() != head.size()) throw Error("a table row with another count of entries than its head");
         out << "|";
-        for (const std::string& c : row) out << " " << c << " |";
+        for (const std::string& c : row) out << " " << entry(c) << " |";
         out << "\n";
     }
 }

@@ -8,9 +8,9 @@ prstk_aoi21_1 gives Y = !((A1&A2)|B1). Its pull-down holds one sleep nfet of W 0
 
 | SLEEP | A1 A2 B1 | Y |
 |---|---|---|
-| 0 | any | !((A1&A2)|B1) |
+| 0 | any | !((A1&A2)\|B1) |
 | 1 | 000, the standby vector | 1 |
-| 1 | any other | 1 where !((A1&A2)|B1) is 1, floating where it is 0 |
+| 1 | any other | 1 where !((A1&A2)\|B1) is 1, floating where it is 0 |
 
 To put the cell to sleep, set A1 A2 B1 = 000 and then raise SLEEP. To wake it, lower SLEEP and then release the inputs. The Verilog model gives x asleep at any other vector. The function and the standby vector are those of cells/prstk_aoi21_1/recipe.toml.
 
@@ -156,7 +156,7 @@ The sizing study places and simulates the cell at each gate size, every core dev
 | 2x | 1.300 | 0.420 (34.07) | 0.420 (3346) | 0.420 (36.98) | 0.420 (1576) |
 | 3x | 1.950 | 0.420 (34.10) | 0.650 (3923) | 0.420 (32.82) | 0.420 (1124) |
 
-Figures from studies/sizing/points.csv, made by `prstk-char size --gate 1=0.42,0.55,0.65,0.84,1.0,1.26,1.68,1.95 --gate 2=0.42,0.55,0.65,0.84,1.0,1.26,1.68,1.95 --gate 3=0.42,0.55,0.65,0.84,1.0,1.26,1.68,1.95 --min-sites 3=17 --rlimit 3=2400000000 --width-rlimit 3=240000000 --note Gate 4x is left out: prstk-place could not place its variant with the sleep nfets at the rail end, split, W 0.42 um (no placement in fixed rows, undecided with rows free) from 27 to 31 sites with --min-sites 27 at its default rlimit (7.5e6 a width with rows free), nor from 20 to 22 sites with --min-sites 20 and four times that rlimit (3e7 a width). Gate 3x stands in its place. --note Gate 3x: prstk-place starts at 17 sites with four times its default rlimit, since at the default it could not place the single sleep nfet at the rail end, W 0.42 um, at any width from 9 to 40 sites. --note The widest sleep W is 1.95 um, three fingers of 650 nm, in place of 2.0 um: prstk-place folds 2.0 um into four fingers of 500 nm, and could not place gate 2x with those at the output end, split, at any width from 12 to 40 sites within its default rlimit (no placement in fixed rows, undecided with rows free).`.
+Figures from studies/sizing/points.csv, made by `prstk-char size --gate 1=0.42,0.55,0.65,0.84,1.0,1.26,1.68,1.95 --gate 2=0.42,0.55,0.65,0.84,1.0,1.26,1.68,1.95 --gate 3=0.42,0.55,0.65,0.84,1.0,1.26,1.68,1.95 --min-sites 3=17 --rlimit 3=2400000000 --width-rlimit 3=240000000 --note 'Gate 4x is left out: prstk-place could not place its variant with the sleep nfets at the rail end, split, W 0.42 um (no placement in fixed rows, undecided with rows free) from 27 to 31 sites with --min-sites 27 at its default rlimit (7.5e6 a width with rows free), nor from 20 to 22 sites with --min-sites 20 and four times that rlimit (3e7 a width). Gate 3x stands in its place.' --note 'Gate 3x: prstk-place starts at 17 sites with four times its default rlimit, since at the default it could not place the single sleep nfet at the rail end, W 0.42 um, at any width from 9 to 40 sites.' --note 'The widest sleep W is 1.95 um, three fingers of 650 nm, in place of 2.0 um: prstk-place folds 2.0 um into four fingers of 500 nm, and could not place gate 2x with those at the output end, split, at any width from 12 to 40 sites within its default rlimit (no placement in fixed rows, undecided with rows free).'`.
 
 The study places each variant at its least width, without the recipe's [layout] width, and simulates the placed netlist without wiring. The built cell below is extracted with its wiring, at its own width, so the two products differ in more than the sleep W.
 

@@ -78,4 +78,4 @@ Asleep at 000 and tt_025C_1v80, prstk_aoi21t_1 leaks less, 0.1772 against 0.1887
 | prstk_aoi21t_1 area | build/lef/prstk_aoi21t_1.lef | `make` |
 | sky130_fd_sc_hd__a21oi_1 at the same point, tt_025C_1v80 | build/datasheets/runs/kit_sky130_fd_sc_hd__a21oi_1_tt_025C_1v80 | `prstk-char datasheet --cell prstk_aoi21_1 --cell prstk_aoi21t_1 --cell prstk_maj3b_1 --kit prstk_aoi21_1=sky130_fd_sc_hd__a21oi_1 --kit prstk_aoi21t_1=sky130_fd_sc_hd__a21oi_1 --kit prstk_maj3b_1=sky130_fd_sc_hd__maj3_1 --corner tt_025C_1v80 --corner ss_100C_1v60 --sizing studies/sizing/points.csv` |
 | sky130_fd_sc_hd__a21oi_1 at the same point, ss_100C_1v60 | build/datasheets/runs/kit_sky130_fd_sc_hd__a21oi_1_ss_100C_1v60 | `prstk-char datasheet --cell prstk_aoi21_1 --cell prstk_aoi21t_1 --cell prstk_maj3b_1 --kit prstk_aoi21_1=sky130_fd_sc_hd__a21oi_1 --kit prstk_aoi21t_1=sky130_fd_sc_hd__a21oi_1 --kit prstk_maj3b_1=sky130_fd_sc_hd__maj3_1 --corner tt_025C_1v80 --corner ss_100C_1v60 --sizing studies/sizing/points.csv` |
-| optimal sleep W | studies/sizing/points.csv | `prstk-char size --gate 1=0.42,0.55,0.65,0.84,1.0,1.26,1.68,1.95 --gate 2=0.42,0.55,0.65,0.84,1.0,1.26,1.68,1.95` |
+| optimal sleep W | studies/sizing/points.csv | `prstk-char size --gate 1=0.42,0.55,0.65,0.84,1.0,1.26,1.68,1.95 --gate 2=0.42,0.55,0.65,0.84,1.0,1.26,1.68,1.95 --gate 3=0.42,0.55,0.65,0.84,1.0,1.26,1.68,1.95 --min-sites 3=17 --rlimit 3=2400000000 --width-rlimit 3=240000000 --note 'Gate 4x is left out: prstk-place could not place its variant with the sleep nfets at the rail end, split, W 0.42 um (no placement in fixed rows, undecided with rows free) from 27 to 31 sites with --min-sites 27 at its default rlimit (7.5e6 a width with rows free), nor from 20 to 22 sites with --min-sites 20 and four times that rlimit (3e7 a width). Gate 3x stands in its place.' --note 'Gate 3x: prstk-place starts at 17 sites with four times its default rlimit, since at the default it could not place the single sleep nfet at the rail end, W 0.42 um, at any width from 9 to 40 sites.' --note 'The widest sleep W is 1.95 um, three fingers of 650 nm, in place of 2.0 um: prstk-place folds 2.0 um into four fingers of 500 nm, and could not place gate 2x with those at the output end, split, at any width from 12 to 40 sites within its default rlimit (no placement in fixed rows, undecided with rows free).'` |

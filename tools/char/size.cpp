@@ -5,6 +5,7 @@
 #include "char/logic.hpp"
 #include "char/measure.hpp"
 #include "char/sweep.hpp"
+#include "char/text.hpp"
 #include "char/vector_rule.hpp"
 #include "common/error.hpp"
 #include "netlist/recipe.hpp"
@@ -42,52 +43,6 @@ const std::vector<std::string> kProcesses = {"tt", "ss", "ff", "sf", "fs"};
 constexpr double kSlewLower = 0.2;
 constexpr double kSlewUpper = 0.8;
 
-std::string lower(std::string s) {
-    std::transform(s.begin(), s.end(), s.begin(), [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-    return s;
-}
-
-std::string trim(const std::string& s) {
-    const char* ws = " \t\r\f\v";
-    const auto b = s.find_first_not_of(ws);
-    if (b == std::string::npos) return {};
-    return s.substr(b, s.find_last_not_of(ws) - b + 1);
-}
-
-bool plain_number(const std::string& s, double& v) {
-    if (s.empty()) return false;
-    const char* b = s.data();
-    const char* e = s.data() + s.size();
-    if (*b == '+') ++b;
-    const auto r = std::from_chars(b, e, v);
-    return r.ec == std::errc() && r.ptr == e && std::isfinite(v);
-}
-
-std::string read_text(const fs::path& path, const std::string& what) {
-    std::ifstream in(path, std::ios::binary);
-    if (!in) throw Error(path.string() + ": no such " + what);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
-void write_text(const fs::path& path, const std::string& text) {
-    std::error_code ec;
-    if (path.has_parent_path()) fs::create_directories(path.parent_path(), ec);
-    std::ofstream out(path, std::ios::binary);
-    out << text;
-    out.close();
-    if (!out) throw Error(path.string() + ": cannot write");
-}
-
-std::vector<std::string> lines_of(const std::string& text) {
-    std::vector<std::string> lines;
-    std::istringstream in(text);
-    std::string line;
-    while (std::getline(in, line)) lines.push_back(line);
-    return lines;
-}
-
 bool same_w(double a, double b) { return std::fabs(a - b) < 1e-9; }
 
 // 0.65 -> "0p650", for folder and deck names
@@ -100,26 +55,6 @@ std::string w_id(double w_um) {
 std::string split_name(bool split) { return split ? "split" : "single"; }
 
 std::string place_title(const std::string& place) { return place == "rail" ? "rail end" : "output end"; }
-
-// four significant digits
-std::string sig(double v) {
-    if (v == 0 || !std::isfinite(v)) return fmt::format("{}", v);
-    const int places = std::max(0, 3 - static_cast<int>(std::floor(std::log10(std::fabs(v)))));
-    return fmt::format("{:.{}f}", v, places);
-}
-
-void markdown(std::ostream& out, const std::vector<std::string>& head, const std::vector<std::vector<std::string>>& rows) {
-    out << "|";
-    for (const std::string& h : head) out << " " << h << " |";
-    out << "\n|";
-    for (std::size_t i = 0; i < head.size(); ++i) out << "---|";
-    out << "\n";
-    for (const auto& row : rows) {
-        out << "|";
-        for (const std::string& c : row) out << " " << c << " |";
-        out << "\n";
-    }
-}
 
 std::string kit_path(const std::string& tail) {
     const char* root = std::getenv("PDK_ROOT");

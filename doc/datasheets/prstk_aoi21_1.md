@@ -74,7 +74,7 @@ A vector that rests Y at 0 calls for a pfet header over the pull-up in place of 
 | 110 | pfet header | 5.453 | 1.066 | 5.456 | 2.215 |
 | 111 | pfet header | 5.451 | 0.9709 | 5.451 | 1.052 |
 
-Figures from the schematic pass of studies/vectors/prstk_aoi21_1.csv, made by `prstk-char sweep --cell prstk_aoi21_1 --recipe cells/prstk_aoi21_1/recipe.toml --core cells/prstk_aoi21_1/core.cdl --stack build/tools/prstk-stack --place build/tools/prstk-place --kit sky130_fd_sc_hd__a21oi_1 --out build/studies/vectors`.
+Figures from the schematic pass of studies/vectors/prstk_aoi21_1.csv, made by `prstk-char sweep --cell prstk_aoi21_1 --recipe cells/prstk_aoi21_1/recipe.toml --core cells/prstk_aoi21_1/core.cdl --stack build/tools/prstk-stack --place build/tools/prstk-place --kit sky130_fd_sc_hd__a21oi_1 --out build/studies/vectors --check-recipe`.
 
 ## Timing and energy
 

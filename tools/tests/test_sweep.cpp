@@ -151,6 +151,33 @@ TEST_CASE("footer side: a multi-stage cell may take every vector", "[sweep]") {
     CHECK(calls[2].variant == "GNT=1 BLKO=1");
 }
 
+TEST_CASE("vector rule: a two-output cell ranks all its vectors, the least sum in either order", "[sweep]") {
+    Recipe recipe = read_recipe(case_path("chain.toml"));
+    recipe.chain.clear();
+    const std::vector<VectorCall> calls = vector_calls(recipe, nullptr);
+    std::vector<RankRow> rows;
+    for (const VectorCall& c : calls) {
+        REQUIRE(c.candidate());
+        rows.push_back({c.bits, 0.3, 8.0});
+    }
+    REQUIRE(rows.size() == 4);
+
+    // 10 rests GNT and BLKO at 1, a footer on each stage; 01 rests GNT at 0 and BLKO at 1
+    rows[2].ss_pw = 5.0;
+    rows[1].ss_pw = 6.0;
+    std::cout << "vector rule, two outputs: 10 at 5.3 pW and 01 at 6.3 pW, in both orders\n";
+    CHECK(rows[choose_vector(rows).index].bits == "10");
+    std::vector<RankRow> reversed(rows.rbegin(), rows.rend());
+    CHECK(reversed[choose_vector(reversed).index].bits == "10");
+
+    // swapped leakages move the choice
+    rows[2].ss_pw = 6.0;
+    rows[1].ss_pw = 5.0;
+    CHECK(rows[choose_vector(rows).index].bits == "01");
+    reversed.assign(rows.rbegin(), rows.rend());
+    CHECK(reversed[choose_vector(reversed).index].bits == "01");
+}
+
 TEST_CASE("chain: a vector holds where the chained output rests at the chained input's value", "[sweep]") {
     const std::vector<VectorCall> calls = vector_calls(read_recipe(case_path("chain.toml")), nullptr);
     REQUIRE(calls.size() == 4);

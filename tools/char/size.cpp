@@ -332,8 +332,29 @@ std::string points_csv(const std::vector<SizeRow>& rows, const std::string& comm
     return csv.str();
 }
 
-void require_complete(const std::vector<SizeRow>& rows, const SizePlan& plan) {
+namespace {
+
+// Fails unless `keys` hold each point of `planned` once and no other; `sweep` names the sweep.
+void require_each_once(const std::set<std::string>& planned, const std::vector<std::string>& keys, const std::string& sweep) {
     std::map<std::string, int> count;
+    for (const std::string& k : keys) {
+        if (!planned.count(k)) throw Error(sweep + " holds a point the plan lacks: " + k);
+        if (++count[k] > 1) throw Error(sweep + " holds a point twice: " + k);
+    }
+    std::vector<std::string> missing;
+    for (const std::string& k : planned)
+        if (!count.count(k)) missing.push_back(k);
+    if (!missing.empty()) {
+        std::string list;
+        for (std::size_t i = 0; i < missing.size() && i < 5; ++i) list += (i ? "; " : "") + missing[i];
+        if (missing.size() > 5) list += fmt::format(" and {} more", missing.size() - 5);
+        throw Error(fmt::format("{} lacks {} point{}: {}", sweep, missing.size(), missing.size() == 1 ? "" : "s", list));
+    }
+}
+
+}  // namespace
+
+void require_complete(const std::vector<SizeRow>& rows, const SizePlan& plan) {
     auto key = [](int gate, const std::string& place, bool split, double w, const std::string& corner) {
         return fmt::format("gate {}x, {}, {}, W {:.3f} um, {}", gate, place_title(place), split_name(split), w, corner);
     };
@@ -346,20 +367,9 @@ void require_complete(const std::vector<SizeRow>& rows, const SizePlan& plan) {
                 for (double w : widths->second)
                     for (const std::string& corner : plan.corners) planned.insert(key(gate, place, split, w, corner));
     }
-    for (const SizeRow& r : rows) {
-        const std::string k = key(r.gate, r.variant.place, r.variant.split, r.variant.w_um, r.corner);
-        if (!planned.count(k)) throw Error("the sweep holds a point the plan lacks: " + k);
-        if (++count[k] > 1) throw Error("the sweep holds a point twice: " + k);
-    }
-    std::vector<std::string> missing;
-    for (const std::string& k : planned)
-        if (!count.count(k)) missing.push_back(k);
-    if (!missing.empty()) {
-        std::string list;
-        for (std::size_t i = 0; i < missing.size() && i < 5; ++i) list += (i ? "; " : "") + missing[i];
-        if (missing.size() > 5) list += fmt::format(" and {} more", missing.size() - 5);
-        throw Error(fmt::format("the sweep lacks {} point{}: {}", missing.size(), missing.size() == 1 ? "" : "s", list));
-    }
+    std::vector<std::string> keys;
+    for (const SizeRow& r : rows) keys.push_back(key(r.gate, r.variant.place, r.variant.split, r.variant.w_um, r.corner));
+    require_each_once(planned, keys, "the sweep");
 }
 
 std::pair<int, std::vector<double>> parse_gate_widths(const std::string& text) {
@@ -388,7 +398,7 @@ void require_drivers_complete(const std::vector<SizeRow>& rows, const DriverPlan
     for (const std::string& form : plan.forms)
         for (double w : plan.pfet_widths)
             for (const std::string& corner : plan.corners) planned.insert(key(form, w, corner));
-    std::map<std::string, int> count;
+    std::vector<std::string> keys;
     for (const SizeRow& r : rows) {
         const std::string k = key(r.variant.driver, r.variant.driver_pfet_um, r.corner);
         if (r.gate != plan.gate || r.variant.place != plan.sleep.place || r.variant.split != plan.sleep.split ||
@@ -397,18 +407,9 @@ void require_drivers_complete(const std::vector<SizeRow>& rows, const DriverPlan
                                     "{}, {}, W {:.3f} um",
                                     r.gate, place_title(r.variant.place), split_name(r.variant.split), r.variant.w_um, k, plan.gate,
                                     place_title(plan.sleep.place), split_name(plan.sleep.split), plan.sleep.w_um));
-        if (!planned.count(k)) throw Error("the driver sweep holds a point the plan lacks: " + k);
-        if (++count[k] > 1) throw Error("the driver sweep holds a point twice: " + k);
+        keys.push_back(k);
     }
-    std::vector<std::string> missing;
-    for (const std::string& k : planned)
-        if (!count.count(k)) missing.push_back(k);
-    if (!missing.empty()) {
-        std::string list;
-        for (std::size_t i = 0; i < missing.size() && i < 5; ++i) list += (i ? "; " : "") + missing[i];
-        if (missing.size() > 5) list += fmt::format(" and {} more", missing.size() - 5);
-        throw Error(fmt::format("the driver sweep lacks {} point{}: {}", missing.size(), missing.size() == 1 ? "" : "s", list));
-    }
+    require_each_once(planned, keys, "the driver sweep");
 }
 
 const SizeRow& least_leakage(const std::vector<SizeRow>& rows, const std::string& corner) {

@@ -72,7 +72,7 @@ Recipe parse_recipe(const std::string& text, const std::string& source) {
         r.stages = name_list(*st, "outputs", source);
     }
     if (const toml::table* sl = tbl["sleep"].as_table()) {
-        only_keys(*sl, "sleep", {"place", "split", "w", "driver", "driver_w", "driver_pfet_w"});
+        only_keys(*sl, "sleep", {"place", "split", "w", "pfet_w", "driver", "driver_w", "driver_pfet_w"});
         if (auto place = (*sl)["place"].value<std::string>()) {
             if (*place != "rail" && *place != "output")
                 throw Error("recipe " + source + ": sleep.place is \"" + *place + "\", not rail or output");
@@ -94,6 +94,7 @@ Recipe parse_recipe(const std::string& text, const std::string& source) {
             return w;
         };
         if (auto w = width("w")) r.sleep.w_um = *w;
+        r.sleep.pfet_w_um = width("pfet_w");
         if (auto w = width("driver_w")) r.sleep.driver_w_um = *w;
         r.sleep.driver_pfet_w_um = width("driver_pfet_w");
     }

@@ -14,11 +14,13 @@ struct SleepPlan {
     std::string place = "rail";  // "rail": at the rail end of the stack; "output": at the output end
     bool split = false;          // one sleep device a parallel branch of the stack
     double w_um = 0.65;          // W of each sleep device
+    std::optional<double> pfet_w_um;  // W of each pfet sleep device, where the recipe gives it
     std::string driver = "always_on";  // the SLEEP_B driver's form: always_on, inverter or two_switching
     double driver_w_um = 0.42;         // W of the driver's nfet, and of its pfets without driver_pfet_w
     std::optional<double> driver_pfet_w_um;  // W of the driver's pfets, where the recipe gives it
 
     double driver_pfet_w() const { return driver_pfet_w_um.value_or(driver_w_um); }
+    double w_of(bool nfet) const { return nfet ? w_um : pfet_w_um.value_or(w_um); }
 };
 
 // The forms of the SLEEP_B driver that [sleep] driver names.

@@ -323,7 +323,7 @@ Stacked insert_sleep(const Subckt& core, const Recipe& recipe) {
             sleep.model = nfet ? "nfet_01v8" : "pfet_01v8_hvt";
             sleep.g = nfet ? "SLEEP_B" : "SLEEP";
             sleep.b = nfet ? "VNB" : "VPB";
-            sleep.w_um = recipe.sleep.w_um;
+            sleep.w_um = recipe.sleep.w_of(nfet);
             sleep.l_um = kL_um;
             // the drain faces the output, as on every device of the stack
             const std::string& cut = at_rail ? rail : stage.output;
@@ -341,7 +341,7 @@ Stacked insert_sleep(const Subckt& core, const Recipe& recipe) {
         line += (parts.size() > 1 ? "s" : "") + names + fmt::format(" at the {} end of its {}", at_rail ? "rail" : "output",
                                                                      nfet ? "pull-down" : "pull-up");
         line += parts.size() > 1 ? ", one a branch" : "";
-        line += ", W " + format_w(recipe.sleep.w_um) + " um";
+        line += ", W " + format_w(recipe.sleep.w_of(nfet)) + " um";
         out.summary.push_back(line);
     }
 

@@ -115,6 +115,24 @@ TEST_CASE("stack: a two-stage core gets a footer on one stage and a header on th
     }
 }
 
+TEST_CASE("stack: pfet_w sizes the header and w the footer", "[stack]") {
+    const std::string core = cases + "inv_nand2.cdl";
+    const Recipe r = recipe("inv_nand2_pfet_w.toml");
+    SECTION("at 11 the NAND2's footer takes w and the inverter's header pfet_w") {
+        const Subckt c = stacked(core, "inv_nand2", r);
+        CHECK(device(c, "NS_Y").w_um == 0.65);
+        CHECK(device(c, "PS_an").w_um == 1.0);
+    }
+    SECTION("at 01 the inverter's footer takes w and the NAND2's header pfet_w") {
+        const Subckt c = stacked(core, "inv_nand2", with_vector(r, "01"));
+        CHECK(device(c, "NS_an").w_um == 0.65);
+        CHECK(device(c, "PS_Y").w_um == 1.0);
+    }
+    SECTION("without pfet_w the header takes w") {
+        CHECK(device(stacked(core, "inv_nand2", recipe("inv_nand2.toml")), "PS_an").w_um == 0.65);
+    }
+}
+
 TEST_CASE("stack: the result's ports are the inputs, SLEEP, the supplies and the outputs", "[stack]") {
     Subckt c = stacked(cases + "inv_nand2.cdl", "inv_nand2", recipe("inv_nand2.toml"));
     CHECK(c.ports == std::vector<std::string>{"A", "B", "SLEEP", "VGND", "VNB", "VPB", "VPWR", "Y"});
@@ -202,6 +220,7 @@ TEST_CASE("recipe: a sleep W of 0.42 um is taken and 0.41 um refused", "[recipe]
     CHECK(r.sleep.driver_w_um == 0.42);
     CHECK_THROWS_WITH(read_recipe(root + "/tests/cases/recipe/sleep_w_0p41.toml"), ContainsSubstring("sleep.w"));
     CHECK_THROWS_WITH(read_recipe(root + "/tests/cases/recipe/driver_w_0p41.toml"), ContainsSubstring("sleep.driver_w"));
+    CHECK_THROWS_WITH(read_recipe(root + "/tests/cases/recipe/pfet_w_0p41.toml"), ContainsSubstring("sleep.pfet_w"));
 }
 
 TEST_CASE("recipe: a wrong sleep place, a chain to a missing pin and an unknown [sleep] key are refused", "[recipe]") {

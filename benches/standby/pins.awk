@@ -1,4 +1,4 @@
-# pins.awk: a kit cell's inputs, its one output and that output's function, from its Liberty
+# pins.awk: a kit cell's inputs, its outputs and their functions, from its Liberty
 function fail(message) { print "pins.awk: " FILENAME ": line " FNR ": " message > "/dev/stderr"; failed = 1; exit 1 }
 
 # strip an attribute's value
@@ -42,9 +42,8 @@ pin != "" && before == 2 && /^[ \t]*function[ \t]*:/ { function_text = attribute
 pin != "" && depth == 1 {
     if (direction == "input") inputs = inputs (inputs == "" ? "" : " ") pin
     else if (direction == "output") {
-        if (output != "") fail(cell " has outputs " output " and " pin "; the bench takes one")
         if (function_text == "") fail("output " pin " of " cell " has no function")
-        output = pin; output_function = function_text
+        outputs[++count] = pin " " function_text
     } else fail("pin " pin " of " cell " has direction \"" direction "\"")
     pin = ""
     next
@@ -55,8 +54,7 @@ END {
     if (failed) exit 1
     if (!done) { print "pins.awk: " FILENAME ": no whole cell " cell > "/dev/stderr"; exit 1 }
     if (inputs == "") { print "pins.awk: " FILENAME ": " cell " has no input pin" > "/dev/stderr"; exit 1 }
-    if (output == "") { print "pins.awk: " FILENAME ": " cell " has no output pin" > "/dev/stderr"; exit 1 }
+    if (!count) { print "pins.awk: " FILENAME ": " cell " has no output pin" > "/dev/stderr"; exit 1 }
     print "inputs " inputs
-    print "output " output
-    print "function " output_function
+    for (k = 1; k <= count; k++) print "output " outputs[k]
 }

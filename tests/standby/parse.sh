@@ -54,7 +54,7 @@ variant() {
 aoi21_levels="1 0 1 0 1 0 0 0"
 figures() {
     awk -f "$bench/figures.awk" -v vdd=1.8 -v vector=000 -v vectors="000 001 010 011 100 101 110 111" \
-        -v cell_output=Y -v cell_level=1 -v kit_output=Y -v kit_levels="$aoi21_levels" "$1"
+        -v cell_outputs=Y -v cell_levels=1 -v kit_outputs=Y -v kit_names=a21oi_1 -v kit_levels="$aoi21_levels" "$1"
 }
 
 echo "=== figures.awk"
@@ -97,23 +97,23 @@ variant supply 's/^awake_vvpb = .*/awake_vvpb = 1.6000000000e+00/' "awake_vvpb =
 refuse "a supply off the corner's VDD fails" "awake: vpb at 1.6" figures "$work/supply.log"
 refuse "a vector of two bits against eight kit vectors fails" "needs all 4 vectors, 8 given" \
     awk -f "$bench/figures.awk" -v vdd=1.8 -v vector=00 -v vectors="000 001 010 011 100 101 110 111" \
-    -v cell_output=Y -v cell_level=1 -v kit_output=Y -v kit_levels="$aoi21_levels" "$log"
+    -v cell_outputs=Y -v cell_levels=1 -v kit_outputs=Y -v kit_names=a21oi_1 -v kit_levels="$aoi21_levels" "$log"
 refuse "seven kit vectors fail" "needs all 8 vectors" \
     awk -f "$bench/figures.awk" -v vdd=1.8 -v vector=000 -v vectors="000 001 010 011 100 101 110" \
-    -v cell_output=Y -v cell_level=1 -v kit_output=Y -v kit_levels="1 0 1 0 1 0 0" "$log"
+    -v cell_outputs=Y -v cell_levels=1 -v kit_outputs=Y -v kit_names=a21oi_1 -v kit_levels="1 0 1 0 1 0 0" "$log"
 refuse "seven kit levels for eight vectors fail" "gives 7 levels for 8" \
     awk -f "$bench/figures.awk" -v vdd=1.8 -v vector=000 -v vectors="000 001 010 011 100 101 110 111" \
-    -v cell_output=Y -v cell_level=1 -v kit_output=Y -v kit_levels="1 0 1 0 1 0 0" "$log"
+    -v cell_outputs=Y -v cell_levels=1 -v kit_outputs=Y -v kit_names=a21oi_1 -v kit_levels="1 0 1 0 1 0 0" "$log"
 refuse "a kit output that the log does not print fails" "not printed: kit" \
     awk -f "$bench/figures.awk" -v vdd=1.8 -v vector=000 -v vectors="000 001 010 011 100 101 110 111" \
-    -v cell_output=Y -v cell_level=1 -v kit_output=X -v kit_levels="$aoi21_levels" "$log"
+    -v cell_outputs=Y -v cell_levels=1 -v kit_outputs=X -v kit_names=a21oi_1 -v kit_levels="$aoi21_levels" "$log"
 # the kit's levels, not the cell's, judge the kit's output
 refuse "a kit level the kit's output does not hold fails" "kit000: Y rests at" \
     awk -f "$bench/figures.awk" -v vdd=1.8 -v vector=000 -v vectors="000 001 010 011 100 101 110 111" \
-    -v cell_output=Y -v cell_level=1 -v kit_output=Y -v kit_levels="0 0 1 0 1 0 0 0" "$log"
+    -v cell_outputs=Y -v cell_levels=1 -v kit_outputs=Y -v kit_names=a21oi_1 -v kit_levels="0 0 1 0 1 0 0 0" "$log"
 refuse "a cell level the cell's output does not hold fails" "sleep: Y rests at" \
     awk -f "$bench/figures.awk" -v vdd=1.8 -v vector=000 -v vectors="000 001 010 011 100 101 110 111" \
-    -v cell_output=Y -v cell_level=0 -v kit_output=Y -v kit_levels="$aoi21_levels" "$log"
+    -v cell_outputs=Y -v cell_levels=0 -v kit_outputs=Y -v kit_names=a21oi_1 -v kit_levels="$aoi21_levels" "$log"
 
 echo "=== log.awk"
 pass "the case log is clean" "" awk -f "$bench/log.awk" -v temp=25 "$log"
@@ -193,12 +193,14 @@ echo "=== pins.awk"
 kitlib=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 [ -f "$kitlib" ] || fail "$kitlib: no such file"
 pass "maj3_1's pins and function" "inputs A B C
-output X
-function (A&B) | (A&C) | (B&C)" awk -f "$bench/pins.awk" -v cell=sky130_fd_sc_hd__maj3_1 "$kitlib"
+output X (A&B) | (A&C) | (B&C)" awk -f "$bench/pins.awk" -v cell=sky130_fd_sc_hd__maj3_1 "$kitlib"
 pass "a21oi_1's pins and function" "inputs A1 A2 B1
-output Y
-function (!A1&!B1) | (!A2&!B1)" awk -f "$bench/pins.awk" -v cell=sky130_fd_sc_hd__a21oi_1 "$kitlib"
-refuse "a cell of two outputs fails" "has outputs COUT and SUM" awk -f "$bench/pins.awk" -v cell=sky130_fd_sc_hd__ha_1 "$kitlib"
+output Y (!A1&!B1) | (!A2&!B1)" awk -f "$bench/pins.awk" -v cell=sky130_fd_sc_hd__a21oi_1 "$kitlib"
+pass "ha_1's two outputs in the Liberty's order" "inputs A B
+output COUT (A&B)
+output SUM (A&!B) | (!A&B)" awk -f "$bench/pins.awk" -v cell=sky130_fd_sc_hd__ha_1 "$kitlib"
+pass "and2b_1's inverted input by its own name" "inputs A_N B
+output X (!A_N&B)" awk -f "$bench/pins.awk" -v cell=sky130_fd_sc_hd__and2b_1 "$kitlib"
 refuse "a cell without inputs fails" "case_a21 has no input pin" awk -f "$bench/pins.awk" -v cell=case_a21 "$lib"
 libvariant no_function '/function : /d' "direction"
 refuse "an output without a function fails" "output Y of case_a21 has no function" \

@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # run the standby bench at one corner outside signoff, on netlists from build/extracted
-# (BENCH_CELL and BENCH_KIT name the cells; prstk_aoi21_1 and sky130_fd_sc_hd__a21oi_1 unless set)
+# (BENCH_CELL names the cell and BENCH_KIT its kit side, the bench's arguments after the cell;
+# prstk_aoi21_1 and sky130_fd_sc_hd__a21oi_1 unless set)
 set -euo pipefail
 fail() { echo "run_bench.sh: $*" >&2; exit 1; }
 [ $# -ge 2 ] || fail "usage: run_bench.sh CORNER FOLDER [NETLIST ...]"
@@ -10,9 +11,12 @@ here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 limits=$root/signoff/prstk.limits.toml
 cell=${BENCH_CELL:-prstk_aoi21_1}
-kit=${BENCH_KIT:-sky130_fd_sc_hd__a21oi_1}
+read -r -a kits <<<"${BENCH_KIT:-sky130_fd_sc_hd__a21oi_1}"
 netlists=("$@")
-[ ${#netlists[@]} -gt 0 ] || netlists=("$root/build/extracted/$cell.spice" "$root/build/extracted/$kit.spice")
+if [ ${#netlists[@]} -eq 0 ]; then
+    netlists=("$root/build/extracted/$cell.spice")
+    for kit in "${kits[@]}"; do netlists+=("$root/build/extracted/${kit%%:*}.spice"); done
+fi
 for file in "${netlists[@]}"; do
     [ -f "$file" ] || fail "$file: no such file; make builds it (signoff extract)"
 done
@@ -42,4 +46,4 @@ echo "run_bench.sh: the standby bench at $corner in $folder" >&2
 cd "$root"
 SPICE_USERINIT_DIR=$folder/init SIGNOFF_CORNER=$corner SIGNOFF_PROCESS=$process SIGNOFF_VDD=$vdd \
     SIGNOFF_TEMP=$temp SIGNOFF_DIR=$folder SIGNOFF_HEADER=$folder/header.spice SIGNOFF_NETLIST=$folder/cells.spice \
-    benches/standby/standby.sh "$cell" "$kit"
+    benches/standby/standby.sh "$cell" "${kits[@]}"

@@ -533,7 +533,7 @@ KitTiming read_kit_timing(const std::string& path, const std::string& cell, cons
     return parse_kit_timing(read_text(path, "Liberty file"), cell, output, path);
 }
 
-KitPins parse_kit_pins(const std::string& text, const std::string& cell, const std::string& source) {
+KitPins parse_kit_outputs(const std::string& text, const std::string& cell, const std::string& source) {
     std::size_t at = std::string::npos;
     for (const std::string& head : {"cell (\"" + cell + "\")", "cell (" + cell + ")", "cell(\"" + cell + "\")"})
         if ((at = text.find(head)) != std::string::npos) break;
@@ -553,23 +553,34 @@ KitPins parse_kit_pins(const std::string& text, const std::string& cell, const s
         if (direction->second == "input") {
             k.inputs.push_back(name);
         } else if (direction->second == "output") {
-            if (!k.output.empty()) throw Error(source + ": " + cell + " has outputs " + k.output + " and " + name + "; one is taken");
             const auto function = pin.attributes.find("function");
             if (function == pin.attributes.end()) throw Error(source + ": output " + name + " of " + cell + " has no function");
-            k.output = name;
-            k.function = function->second;
+            k.outputs.emplace_back(name, function->second);
         } else {
             throw Error(source + ": pin " + name + " of " + cell + " is of direction " + direction->second);
         }
     }
-    if (k.output.empty()) throw Error(source + ": " + cell + " has no output pin");
+    if (k.outputs.empty()) throw Error(source + ": " + cell + " has no output pin");
     if (k.inputs.empty()) throw Error(source + ": " + cell + " has no input pin");
-    Expression(k.function, k.inputs);
+    for (const auto& [name, function] : k.outputs) Expression(function, k.inputs);
+    k.output = k.outputs.front().first;
+    k.function = k.outputs.front().second;
+    return k;
+}
+
+KitPins parse_kit_pins(const std::string& text, const std::string& cell, const std::string& source) {
+    KitPins k = parse_kit_outputs(text, cell, source);
+    if (k.outputs.size() > 1)
+        throw Error(source + ": " + cell + " has outputs " + k.outputs[0].first + " and " + k.outputs[1].first + "; one is taken");
     return k;
 }
 
 KitPins read_kit_pins(const std::string& path, const std::string& cell) {
     return parse_kit_pins(read_text(path, "Liberty file"), cell, path);
+}
+
+KitPins read_kit_outputs(const std::string& path, const std::string& cell) {
+    return parse_kit_outputs(read_text(path, "Liberty file"), cell, path);
 }
 
 // LEF

@@ -111,20 +111,25 @@ KitTiming parse_kit_timing(const std::string& text, const std::string& cell, con
                            const std::string& source);
 KitTiming read_kit_timing(const std::string& path, const std::string& cell, const std::string& output);
 
-// A kit cell's signal pins in its Liberty: the inputs in the Liberty's order, and its one output
-// with that output's function.
+// A kit cell's signal pins in its Liberty: the inputs in the Liberty's order, and its outputs
+// with their functions in the same order. `output` and `function` repeat the first output.
 struct KitPins {
     std::string cell;
     std::string path;
     std::vector<std::string> inputs;
     std::string output;
     std::string function;
+    std::vector<std::pair<std::string, std::string>> outputs;
 };
 
 // A missing cell, no output or more than one, an output without a function, a pin without a
 // direction or of another direction, and a function naming a pin that is not an input are Errors.
 KitPins parse_kit_pins(const std::string& text, const std::string& cell, const std::string& source);
 KitPins read_kit_pins(const std::string& path, const std::string& cell);
+
+// The same for a kit cell of one output or more (sky130_fd_sc_hd__ha_1's COUT and SUM).
+KitPins parse_kit_outputs(const std::string& text, const std::string& cell, const std::string& source);
+KitPins read_kit_outputs(const std::string& path, const std::string& cell);
 
 // A cell in a LEF file.
 struct LefPin {

@@ -299,7 +299,7 @@ void require_same_devices(const Subckt& schematic, const std::string& schematic_
 }
 
 Recipe kit_recipe(const Recipe& recipe, const std::string& kit, const std::vector<std::string>& kit_inputs,
-                  const std::string& output, const std::string& function) {
+                  const std::vector<std::pair<std::string, std::string>>& outputs) {
     std::vector<std::string> mine = recipe.inputs, theirs = kit_inputs;
     std::sort(mine.begin(), mine.end());
     std::sort(theirs.begin(), theirs.end());
@@ -309,9 +309,13 @@ Recipe kit_recipe(const Recipe& recipe, const std::string& kit, const std::vecto
     Recipe k;
     k.cell = kit;
     k.inputs = recipe.inputs;
-    k.outputs = {output};
-    k.function = {{output, function}};
-    k.stages = {output};
+    if (outputs.empty()) throw Error(kit + ": no output");
+    for (const auto& [output, function] : outputs) {
+        if (k.function.count(output)) throw Error(fmt::format("{}: output {} given twice", kit, output));
+        k.outputs.push_back(output);
+        k.function[output] = function;
+    }
+    k.stages = k.outputs;
     k.vector = recipe.vector;
     return k;
 }
@@ -621,10 +625,11 @@ void run_sweep(const SweepOptions& o, std::ostream& out) {
             if (!root || !*root) throw Error("PDK_ROOT is not set; the kit's Liberty gives the kit cell's pins");
             liberty = std::string(root) + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__" + kSweepTt + ".lib";
         }
-        const KitPins pins = read_kit_pins(liberty, o.kit);
-        const Recipe kit_cell = kit_recipe(recipe, o.kit, pins.inputs, pins.output, pins.function);
+        const KitPins pins = read_kit_outputs(liberty, o.kit);
+        const Recipe kit_cell = kit_recipe(recipe, o.kit, pins.inputs, pins.outputs);
         const std::vector<VectorCall> kit_calls = vector_calls(kit_cell, nullptr);
-        out << fmt::format("{} beside: output {} = {}, from {}\n", o.kit, pins.output, pins.function, liberty);
+        for (const auto& [output, function] : pins.outputs)
+            out << fmt::format("{} beside: output {} = {}, from {}\n", o.kit, output, function, liberty);
         std::vector<SweepPoint> points;
         for (const std::string& bits : all) points.push_back({bits, Sleep::none});
         for (const Corner* c : {&tt, &ss})

@@ -31,10 +31,10 @@ struct SweepOptions {
 };
 
 // The kit cell's recipe for its sweep deck: the cell's inputs in the cell's order, so that a
-// vector means the same levels to both, and the kit's one output with its Liberty function.
-// Inputs other than the cell's are an Error.
+// vector means the same levels to both, and the kit's outputs with their Liberty functions.
+// Inputs other than the cell's, no output and an output given twice are Errors.
 Recipe kit_recipe(const Recipe& recipe, const std::string& kit, const std::vector<std::string>& kit_inputs,
-                  const std::string& output, const std::string& function);
+                  const std::vector<std::pair<std::string, std::string>>& outputs);
 
 // The two corners of the vector rule.
 extern const std::string kSweepTt;

@@ -244,7 +244,7 @@ TEST_CASE("kit arcs: a kit cell of the other sense takes the other edge, and one
     CHECK_THROWS_WITH(kit_arcs(c, Expression("B1", c.inputs)), ContainsSubstring("does not move the kit cell's output"));
 }
 
-TEST_CASE("kit pins: the inputs, the one output and its function from a Liberty cell", "[datasheet]") {
+TEST_CASE("kit pins: the inputs, the one output and its function from a Liberty cell, or every output of a cell of two", "[datasheet]") {
     const std::string head = "library (case) {\n  cell (\"case_maj3\") {\n    area : 10;\n";
     const std::string inputs = "    pin (\"A\") { direction : \"input\"; }\n    pin (\"B\") { direction : \"input\"; }\n"
                                "    pin (\"C\") { direction : \"input\"; }\n";
@@ -264,6 +264,17 @@ TEST_CASE("kit pins: the inputs, the one output and its function from a Liberty 
     CHECK_THROWS(parse_kit_pins(head + inputs + other + tail, "case_maj3", "case.lib"));
     CHECK_THROWS_WITH(parse_kit_pins(head + inputs + x + tail, "nokit_cell", "case.lib"), ContainsSubstring("no cell nokit_cell"));
     CHECK_THROWS(parse_kit_pins(head + inputs + "    pin (\"X\") { direction : \"output\"; ", "case_maj3", "case.lib"));
+
+    // a cell of two outputs, each with its function in the Liberty's order
+    const KitPins both = parse_kit_outputs(head + inputs + x + y + tail, "case_maj3", "case.lib");
+    REQUIRE(both.outputs.size() == 2);
+    CHECK(both.outputs[0] == std::pair<std::string, std::string>{"X", "(A&B) | (A&C) | (B&C)"});
+    CHECK(both.outputs[1] == std::pair<std::string, std::string>{"Y", "!A"});
+    CHECK(both.output == "X");
+    CHECK(parse_kit_outputs(head + inputs + y + x + tail, "case_maj3", "case.lib").outputs[0].first == "Y");
+    CHECK_THROWS_WITH(parse_kit_outputs(head + inputs + tail, "case_maj3", "case.lib"), ContainsSubstring("has no output pin"));
+    CHECK_THROWS_WITH(parse_kit_outputs(head + inputs + x + bare + tail, "case_maj3", "case.lib"), ContainsSubstring("has no function"));
+    CHECK_THROWS(parse_kit_outputs(head + inputs + x + other + tail, "case_maj3", "case.lib"));
 }
 
 TEST_CASE("kits: CELL=KIT names a cell's kit cell and a bare KIT serves the others, in either order", "[datasheet]") {

@@ -463,7 +463,7 @@ TEST_CASE("kit recipe: the kit cell's own output and function on the cell's inpu
     cell.outputs = {"Y"};
     cell.function = {{"Y", "!((A&B)|(A&C)|(B&C))"}};
     cell.vector = {{"A", 0}, {"B", 0}, {"C", 0}};
-    const Recipe kit = kit_recipe(cell, "sky130_fd_sc_hd__maj3_1", {"C", "B", "A"}, "X", "(A&B) | (A&C) | (B&C)");
+    const Recipe kit = kit_recipe(cell, "sky130_fd_sc_hd__maj3_1", {"C", "B", "A"}, {{"X", "(A&B) | (A&C) | (B&C)"}});
     CHECK(kit.cell == "sky130_fd_sc_hd__maj3_1");
     CHECK(kit.inputs == cell.inputs);
     CHECK(kit.outputs == std::vector<std::string>{"X"});
@@ -472,7 +472,30 @@ TEST_CASE("kit recipe: the kit cell's own output and function on the cell's inpu
     REQUIRE(calls.size() == 8);
     CHECK(calls[0].outputs.at("X") == 0);
     CHECK(calls[3].outputs.at("X") == 1);
-    CHECK_THROWS_WITH(kit_recipe(cell, "sky130_fd_sc_hd__a21oi_1", {"A1", "A2", "B1"}, "Y", "(!A1&!B1) | (!A2&!B1)"),
+    CHECK_THROWS_WITH(kit_recipe(cell, "sky130_fd_sc_hd__a21oi_1", {"A1", "A2", "B1"}, {{"Y", "(!A1&!B1) | (!A2&!B1)"}}),
                       ContainsSubstring("sets the same vector on both"));
-    CHECK_THROWS_WITH(kit_recipe(cell, "nokit_cell", {"A", "B"}, "X", "A&B"), ContainsSubstring("sets the same vector on both"));
+    CHECK_THROWS_WITH(kit_recipe(cell, "nokit_cell", {"A", "B"}, {{"X", "A&B"}}), ContainsSubstring("sets the same vector on both"));
+    CHECK_THROWS_WITH(kit_recipe(cell, "nokit_cell", {"A", "B", "C"}, {}), ContainsSubstring("no output"));
+}
+
+TEST_CASE("kit recipe: a kit cell of two outputs rests each at its own function", "[sweep]") {
+    Recipe cell;
+    cell.cell = "prstk_ha_1";
+    cell.inputs = {"A", "B"};
+    cell.outputs = {"COUT", "SUM"};
+    cell.function = {{"COUT", "A&B"}, {"SUM", "A^B"}};
+    cell.vector = {{"A", 0}, {"B", 0}};
+    const Recipe kit = kit_recipe(cell, "sky130_fd_sc_hd__ha_1", {"A", "B"}, {{"COUT", "(A&B)"}, {"SUM", "(A&!B) | (!A&B)"}});
+    CHECK(kit.outputs == std::vector<std::string>{"COUT", "SUM"});
+    CHECK(kit.stages == kit.outputs);
+    const std::vector<VectorCall> calls = vector_calls(kit, nullptr);
+    REQUIRE(calls.size() == 4);
+    CHECK(calls[0].outputs.at("COUT") == 0);
+    CHECK(calls[0].outputs.at("SUM") == 0);
+    CHECK(calls[1].outputs.at("SUM") == 1);
+    CHECK(calls[2].outputs.at("SUM") == 1);
+    CHECK(calls[3].outputs.at("COUT") == 1);
+    CHECK(calls[3].outputs.at("SUM") == 0);
+    CHECK_THROWS_WITH(kit_recipe(cell, "nokit_cell", {"A", "B"}, {{"X", "A&B"}, {"X", "A|B"}}),
+                      ContainsSubstring("output X given twice"));
 }

@@ -1,16 +1,18 @@
 # prstk library build and tests
 
-CELLS   := prstk_aoi21_1 prstk_aoi21t_1 prstk_maj3b_1
+CELLS   := prstk_aoi21_1 prstk_aoi21t_1 prstk_maj3b_1 prstk_ha_1 prstk_pri2_1
 
-# each cell's counterpart in the kit, which the vector sweep, the standby bench and the datasheet
+# each cell's counterpart in the kit, one cell or several, which the vector sweep, the standby bench and the datasheet
 # set beside it
 KIT_prstk_aoi21_1  := sky130_fd_sc_hd__a21oi_1
 KIT_prstk_aoi21t_1 := sky130_fd_sc_hd__a21oi_1
 KIT_prstk_maj3b_1  := sky130_fd_sc_hd__maj3_1
+KIT_prstk_ha_1     := sky130_fd_sc_hd__ha_1
+KIT_prstk_pri2_1   := sky130_fd_sc_hd__and2b_1 sky130_fd_sc_hd__or2_1
 
 # Their netlists come from signoff extract, for the standby bench's hand checks and the
 # datasheets. signoff's own runs extract them again, since each bench names its kit cell.
-KIT_NETLIST := $(sort $(foreach c,$(CELLS),build/extracted/$(KIT_$(c)).spice))
+KIT_NETLIST := $(sort $(foreach c,$(CELLS),$(foreach k,$(KIT_$(c)),build/extracted/$(k).spice)))
 
 PYTHON  ?= python3
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -13,13 +13,15 @@ KIT_prstk_maj3b_1  := sky130_fd_sc_hd__maj3_1
 KIT_NETLIST := $(sort $(foreach c,$(CELLS),build/extracted/$(KIT_$(c)).spice))
 
 PYTHON  ?= python3
+# a Python with the klayout module
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PLACE   := build/tools/prstk-place
 CHAR    := build/tools/prstk-char
 GEOMCHECK := build/tools/prstk-geomcheck
 JOBS    ?= $(shell nproc)
 
-.PHONY: all tools test ctest signoff clean study-junction study-vectors study-sizing study-drivers bench-place pinaccess char standby datasheet
+.PHONY: all tools test ctest signoff clean study-junction study-vectors study-sizing study-drivers bench-place pinaccess char standby datasheet block block-prove
 
 define newline
 
@@ -231,6 +233,86 @@ pinaccess:
 	done; \
 	exit $$status
 
+# block/central (architecture, section 7): the netlist by Yosys, its proof against block/ref,
+# prstk-ivc's standby vector, the OpenROAD flow, the merged GDS, the odd row pair trial, the
+# asleep run in Icarus and the kit-only block's standby leakage -> build/block/central/
+BLOCK       := build/block/central
+IVC         := build/tools/prstk-ivc
+KIT_REF     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+KIT_LIB_TT  := $(KIT_REF)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+BLOCK_CELLS := prstk_ha_1 prstk_pri2_1 prstk_aoi21_1 prstk_aoi21t_1 prstk_maj3b_1
+BLOCK_KIT   := $(addprefix sky130_fd_sc_hd__,conb_1 inv_1 buf_2 buf_4 ha_1 and2b_1 or2_1 a21oi_1 maj3_1)
+BLOCK_LEFS  := $(foreach c,$(BLOCK_CELLS),build/lef/$(c).lef)
+BLOCK_GDS   := $(foreach c,$(BLOCK_CELLS),build/gds/$(c).gds)
+BLOCK_TABLES := $(foreach k,$(CORNERS),$(foreach c,$(BLOCK_CELLS),build/char/$(k)/$(c).json) \
+  $(foreach c,$(BLOCK_KIT),build/char/kit/$(k)/$(c).json))
+IVC_FLAGS    = --recipes cells --tables build/char --tables build/char/kit --liberty $(KIT_LIB_TT) \
+  $(addprefix --corner ,$(CORNERS))
+
+$(IVC): build/tools/CMakeCache.txt $(CHAR_SRC) $(wildcard tools/ivc/*.?pp)
+	cmake --build build/tools -j $(JOBS) --target prstk-ivc
+
+$(filter-out $(KIT_NETLIST),$(foreach c,$(BLOCK_KIT),build/extracted/$(c).spice)):
+	signoff extract signoff/prstk.toml $(basename $(notdir $@))
+
+# each kit cell's leakage at every input state, by ngspice on its extracted netlist
+$(foreach k,$(CORNERS),build/char/kit/$(k)/%.json): build/extracted/%.spice $(IVC)
+	$(IVC) leakage --cell $* --netlist $< --liberty $(KIT_LIB_TT) $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
+
+# the netlists: the prstk block and the kit-only one
+$(BLOCK)/central.v $(BLOCK)/central.json &: block/central/central.v block/central/netlist.tcl lib/prstk_tt_025C_1v80.lib
+	mkdir -p $(BLOCK)
+	NETLIST_LIBERTY="$(KIT_LIB_TT) lib/prstk_tt_025C_1v80.lib" NETLIST_SOURCE=$< NETLIST_OUT=$(BLOCK)/central \
+	  yosys -q -l $(BLOCK)/netlist.log -c block/central/netlist.tcl
+$(BLOCK)/kit/central.v $(BLOCK)/kit/central.json &: block/central/central_kit.v block/central/netlist.tcl
+	mkdir -p $(BLOCK)/kit
+	NETLIST_LIBERTY="$(KIT_LIB_TT)" NETLIST_SOURCE=$< NETLIST_OUT=$(BLOCK)/kit/central \
+	  yosys -q -l $(BLOCK)/kit/netlist.log -c block/central/netlist.tcl
+
+# both against block/ref, each prstk cell and each kit counterpart needed
+block-prove:
+	block/central/prove.sh block/central/central.v block/ref/central.v $(BLOCK)/prove
+	block/central/prove.sh block/central/central_kit.v block/ref/central.v $(BLOCK)/prove_kit \
+	  $(filter-out %conb_1 %inv_1 %buf_2 %buf_4,$(BLOCK_KIT))
+
+# the standby vector, and the kit-only block at the same vector and at its own least
+$(BLOCK)/vector.json: $(BLOCK)/central.json $(BLOCK_TABLES) $(IVC) $(foreach c,$(BLOCK_CELLS),cells/$(c)/recipe.toml)
+	$(IVC) vector --netlist $< $(IVC_FLAGS) --report $@ | tee $(BLOCK)/vector.txt
+$(BLOCK)/kit_vector.json $(BLOCK)/kit_least.json &: $(BLOCK)/kit/central.json $(BLOCK)/vector.json $(BLOCK_TABLES) $(IVC)
+	$(IVC) vector --netlist $< $(IVC_FLAGS) --at $$($(PYTHON) -c 'import json,sys; print(json.load(open(sys.argv[1]))["vector"])' \
+	  $(BLOCK)/vector.json) --report $(BLOCK)/kit_vector.json | tee $(BLOCK)/kit_vector.txt
+	$(IVC) vector --netlist $< $(IVC_FLAGS) --report $(BLOCK)/kit_least.json | tee $(BLOCK)/kit_least.txt
+
+# place and route, one run folder; the odd row pair in a run of its own
+FLOW = FLOW_NETLIST=$(BLOCK)/central.v FLOW_LEFS="$(abspath $(BLOCK_LEFS))" FLOW_THREADS=$(JOBS) \
+  openroad -no_init -no_splash -exit block/central/flow.tcl </dev/null
+$(BLOCK)/6_final.odb $(BLOCK)/6_final.def $(BLOCK)/6_final.v &: $(BLOCK)/central.v $(BLOCK_LEFS) block/central/flow.tcl lef/prstk_site.lef
+	FLOW_RUN=$(BLOCK) $(FLOW) > $(BLOCK)/flow.log 2>&1 || { tail -n 20 $(BLOCK)/flow.log; exit 1; }
+	grep "^flow:" $(BLOCK)/flow.log
+$(BLOCK)/odd_pair/result.txt: $(BLOCK)/central.v $(BLOCK_LEFS) block/central/flow.tcl lef/prstk_site.lef
+	mkdir -p $(@D)
+	FLOW_RUN=$(@D) FLOW_ODD_PAIR=arb.any_nor $(FLOW) > $(@D)/flow.log 2>&1 || { tail -n 20 $(@D)/flow.log; exit 1; }
+	grep -A1 "DPL-0004" $(@D)/flow.log | grep -qx " arb.any_nor" || { echo "odd pair: no DPL-0004 for arb.any_nor"; exit 1; }
+	grep -E "^flow: arb.any_nor|DPL-0004|^ arb.any_nor|^flow: check_placement" $(@D)/flow.log > $@.part
+	mv $@.part $@
+
+$(BLOCK)/6_final.gds: $(BLOCK)/6_final.def $(BLOCK_GDS) block/central/merge.py
+	$(PYTHON_KLAYOUT) block/central/merge.py --def $< --lef $(KIT_REF)/techlef/sky130_fd_sc_hd__nom.tlef \
+	  --lef $(KIT_REF)/lef/sky130_fd_sc_hd.lef --lef lef/prstk_site.lef $(addprefix --lef ,$(BLOCK_LEFS)) \
+	  $(addprefix --gds ,$(BLOCK_GDS)) --gds $(KIT_REF)/gds/sky130_fd_sc_hd.gds \
+	  --map $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.map --top central --out $@
+
+# asleep at the vector, then awake against the reference
+$(BLOCK)/asleep/passed: $(BLOCK)/6_final.v $(BLOCK)/vector.json block/central/asleep_tb.v block/central/asleep.py \
+  block/ref/central.v $(foreach c,$(BLOCK_CELLS),build/verilog/$(c).v)
+	$(PYTHON_KLAYOUT) block/central/asleep.py --netlist $< --report $(BLOCK)/vector.json --testbench block/central/asleep_tb.v \
+	  --model block/ref/central.v $(addprefix --model ,$(foreach c,$(BLOCK_CELLS),build/verilog/$(c).v)) \
+	  --model $(KIT_REF)/verilog/primitives.v --model $(KIT_REF)/verilog/sky130_fd_sc_hd.v --run $(@D)
+	touch $@
+
+block: block-prove $(BLOCK)/6_final.odb $(BLOCK)/6_final.gds $(BLOCK)/odd_pair/result.txt $(BLOCK)/vector.json \
+  $(BLOCK)/kit_vector.json $(BLOCK)/asleep/passed
+
 # the tests tagged [miss] fail today; they run after the others and are printed, not counted
 # (signoff/pending lists each)
 ctest: tools
@@ -246,7 +328,7 @@ test:
 	scripts/stage "tools and ctest" $(MAKE) ctest
 	scripts/stage "layout, Magic and extract" $(MAKE) all
 	scripts/stage "characterisation" $(MAKE) study-vectors char standby datasheet
-	scripts/stage "blocks" $(MAKE) pinaccess
+	scripts/stage "blocks" $(MAKE) pinaccess block
 	scripts/stage "signoff stage 1" signoff run signoff/prstk.toml
 
 clean:

@@ -24,6 +24,10 @@ yosys hierarchy -check -top central
 # back for one below
 yosys flatten
 yosys opt_clean -purge
+
+# split the inner buses into single nets, since OpenROAD writes a bus whole, from bit 0, and a bit
+# that no cell uses would stand undriven in the routed netlist
+yosys splitnets
 yosys check -assert
 yosys write_verilog -noattr -noexpr -nohex -nodec $out.v
 yosys write_json $out.json

@@ -1,10 +1,13 @@
 #!/usr/bin/env bash
-# block/central/prove.sh BLOCK RUN: prove BLOCK/central/central.v equal to BLOCK/ref/central.v
+# block/central/prove.sh NETLIST REFERENCE RUN [TYPE ...]: prove a netlist of block/central equal to its reference
 set -u
 fail() { echo "prove.sh: $*" >&2; exit 1; }
-[ $# -eq 2 ] || fail "usage: prove.sh BLOCK RUN"
-block=$1
-run=$2
+[ $# -ge 3 ] || fail "usage: prove.sh NETLIST REFERENCE RUN [TYPE ...]"
+netlist=$1
+reference=$2
+run=$3
+shift 3
+needed=${*:-prstk_*}
 root=$(cd "$(dirname "$0")/../.." && pwd)
 [ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
 command -v yosys >/dev/null || fail "yosys is not on PATH"
@@ -13,6 +16,6 @@ command -v yosys >/dev/null || fail "yosys is not on PATH"
 liberty="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $root/lib/prstk_tt_025C_1v80.lib"
 rm -rf "$run"
 mkdir -p "$run"
-echo "prove.sh: $block/central/central.v against $block/ref/central.v, log in $run/yosys.log"
-PROVE_LIBERTY=$liberty PROVE_NETLIST=$block/central/central.v PROVE_REFERENCE=$block/ref/central.v PROVE_RUN=$run \
+echo "prove.sh: $netlist against $reference, each cell of $needed needed; log in $run/yosys.log"
+PROVE_LIBERTY=$liberty PROVE_NETLIST=$netlist PROVE_REFERENCE=$reference PROVE_NEEDED=$needed PROVE_RUN=$run \
     yosys -q -l "$run/yosys.log" -c "$root/block/central/prove.tcl" </dev/null

@@ -1,6 +1,6 @@
 # block/central: the structural netlist against its behavioural reference (yosys -c)
 
-foreach name {PROVE_LIBERTY PROVE_NETLIST PROVE_REFERENCE PROVE_RUN} {
+foreach name {PROVE_LIBERTY PROVE_NETLIST PROVE_REFERENCE PROVE_NEEDED PROVE_RUN} {
   if {![info exists ::env($name)] || $::env($name) eq ""} {
     error "prove: $name is not set"
   }
@@ -52,14 +52,19 @@ foreach pair {{inc8 inc8_ref} {arb8 arb8_ref} {central central_ref}} {
   }
 }
 
-# hold each prstk cell needed: its outputs stuck at 0 or at 1 must change the function
+# hold each cell of the types PROVE_NEEDED names needed: its outputs stuck at 0 or at 1 must
+# change the function
 yosys design -load base
-yosys tee -q -o $run/cells.txt select -list inc8/t:prstk_* arb8/t:prstk_*
+set selection {}
+foreach type $::env(PROVE_NEEDED) {
+  lappend selection inc8/t:$type arb8/t:$type
+}
+yosys tee -q -o $run/cells.txt select -list {*}$selection
 set file [open $run/cells.txt]
 set cells [split [string trim [read $file]] "\n"]
 close $file
-if {[llength $cells] == 0} {
-  error "prove: the netlist holds no prstk cell in inc8 or arb8"
+if {[llength $cells] == 0 || [lindex $cells 0] eq ""} {
+  error "prove: the netlist holds no cell of the types $::env(PROVE_NEEDED) in inc8 or arb8"
 }
 foreach cell $cells {
   lassign [split $cell /] module instance

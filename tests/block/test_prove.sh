@@ -6,10 +6,10 @@ rm -rf "$run"
 mkdir -p "$run"
 status=0
 
-# expect the proof of a folder to pass, or to fail printing a text
+# expect the proof of a copy of block/ to pass, or to fail printing a text
 check() {
     local name=$1 folder=$2 want=$3 output rc
-    output=$(block/central/prove.sh "$folder" "$run/$name" 2>&1)
+    output=$(block/central/prove.sh "$folder/central/central.v" "$folder/ref/central.v" "$run/${name//[^A-Za-z0-9]/_}" 2>&1)
     rc=$?
     if [ "$want" = pass ]; then
         if [ $rc -eq 0 ] && grep -q "prove: passed" <<<"$output"; then
@@ -40,4 +40,13 @@ check "a prstk cell that drives nothing" "$(copy spare tests/faults/block_spare_
 mkdir -p "$run/copies/no_reference/block"
 cp -r block/central "$run/copies/no_reference/block/"
 check "a missing reference" "$run/copies/no_reference/block" "ref/central.v is not readable"
+
+# the kit-only block, each kit counterpart needed
+output=$(block/central/prove.sh block/central/central_kit.v block/ref/central.v "$run/kit" \
+    sky130_fd_sc_hd__ha_1 sky130_fd_sc_hd__and2b_1 sky130_fd_sc_hd__or2_1 sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__maj3_1 2>&1)
+if [ $? -eq 0 ] && grep -q "prove: passed" <<<"$output"; then
+    echo "test_prove: the kit-only block passes, as it must"
+else
+    echo "test_prove: the kit-only block fails and must pass:"; echo "$output"; status=1
+fi
 exit $status

@@ -509,24 +509,29 @@ VectorResult Ivc::least() const {
     if (rows.empty()) {
         // name each cell off its vector at the vector that holds the most, and its inputs there
         const VectorResult r = judge(most_bits);
-        const std::vector<int> level = levels(most_bits);
-        std::vector<std::string> cells, pins;
+        std::vector<std::string> held, off, pins;
         for (std::size_t i = 0; i < r.cells.size(); ++i) {
             const CellState& s = r.cells[i];
-            if (s.holds) continue;
-            cells.push_back(s.cell);
+            if (!s.sleep_device) continue;
+            if (s.holds) {
+                held.push_back(s.cell);
+                continue;
+            }
+            off.push_back(s.cell);
             const CellModel& m = *model_of_[i];
             for (std::size_t k = 0; k < m.inputs.size(); ++k) {
                 if (s.bits[k] == m.standby[k]) continue;
                 const int n = block_.cells[i].inputs.at(m.inputs[k]);
-                pins.push_back(fmt::format("{}.{} (net {}) to {}", s.cell, m.inputs[k],
-                                           n >= 0 ? block_.nets[n] : std::string(n == kNetLow ? "tied low" : "tied high"),
+                pins.push_back(fmt::format("{}.{} on {} to {}", s.cell, m.inputs[k],
+                                           n >= 0 ? block_.nets[n] : std::string(n == kNetLow ? "a tie low" : "a tie high"),
                                            m.standby[k]));
             }
         }
-        throw Error(fmt::format("no valid standby vector: the cells in conflict are {}; at {} = {}, which holds the most cells "
-                                "with a sleep device at their vectors, a forcing gate would have to set {}",
-                                join(cells, ", "), join(block_.inputs, " "), most_bits, join(pins, ", ")));
+        throw Error(fmt::format("no valid standby vector: the cells in conflict are {}, off their vectors at {} = {}, "
+                                "which holds the most cells with a sleep device at theirs ({}); a forcing gate would "
+                                "have to set {}",
+                                join(off, ", "), join(block_.inputs, " "), most_bits, held.empty() ? "none" : join(held, ", "),
+                                join(pins, ", ")));
     }
     const RuleChoice choice = choose_vector(rows);
     return judge(rows[choice.index].bits);

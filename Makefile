@@ -278,10 +278,11 @@ block-prove:
 # the standby vector, and the kit-only block at the same vector and at its own least
 $(BLOCK)/vector.json: $(BLOCK)/central.json $(BLOCK_TABLES) $(IVC) $(foreach c,$(BLOCK_CELLS),cells/$(c)/recipe.toml)
 	$(IVC) vector --netlist $< $(IVC_FLAGS) --report $@ | tee $(BLOCK)/vector.txt
-$(BLOCK)/kit_vector.json $(BLOCK)/kit_least.json &: $(BLOCK)/kit/central.json $(BLOCK)/vector.json $(BLOCK_TABLES) $(IVC)
+$(BLOCK)/kit_vector.json: $(BLOCK)/kit/central.json $(BLOCK)/vector.json $(BLOCK_TABLES) $(IVC)
 	$(IVC) vector --netlist $< $(IVC_FLAGS) --at $$($(PYTHON) -c 'import json,sys; print(json.load(open(sys.argv[1]))["vector"])' \
-	  $(BLOCK)/vector.json) --report $(BLOCK)/kit_vector.json | tee $(BLOCK)/kit_vector.txt
-	$(IVC) vector --netlist $< $(IVC_FLAGS) --report $(BLOCK)/kit_least.json | tee $(BLOCK)/kit_least.txt
+	  $(BLOCK)/vector.json) --report $@ | tee $(BLOCK)/kit_vector.txt
+$(BLOCK)/kit_least.json: $(BLOCK)/kit/central.json $(foreach k,$(CORNERS),$(foreach c,$(BLOCK_KIT),build/char/kit/$(k)/$(c).json)) $(IVC)
+	$(IVC) vector --netlist $< $(IVC_FLAGS) --report $@ | tee $(BLOCK)/kit_least.txt
 
 # place and route, one run folder; the odd row pair in a run of its own
 FLOW = FLOW_NETLIST=$(BLOCK)/central.v FLOW_LEFS="$(abspath $(BLOCK_LEFS))" FLOW_THREADS=$(JOBS) \
@@ -311,7 +312,7 @@ $(BLOCK)/asleep/passed: $(BLOCK)/6_final.v $(BLOCK)/vector.json block/central/as
 	touch $@
 
 block: block-prove $(BLOCK)/6_final.odb $(BLOCK)/6_final.gds $(BLOCK)/odd_pair/result.txt $(BLOCK)/vector.json \
-  $(BLOCK)/kit_vector.json $(BLOCK)/asleep/passed
+  $(BLOCK)/kit_vector.json $(BLOCK)/kit_least.json $(BLOCK)/asleep/passed
 
 # the tests tagged [miss] fail today; they run after the others and are printed, not counted
 # (signoff/pending lists each)

@@ -52,8 +52,9 @@ study's choice, in 7 sites. Both carry the SLEEP_B driver of the architecture, s
 prstk-place lays them out, after least width by the junction current of diffusion that rests
 reverse-biased, and Magic writes their GDS and LEF. prstk-char's junction study, vector sweep,
 sizing study with its driver sweep, characterisation, Liberty, Verilog and datasheets exist,
-with the standby bench, the pin-access run and the placement benchmark. Not built yet: the
-other cells, prstk-ivc and any routed block. In ``signoff run signoff/prstk.toml`` on commit
+with the standby bench, the pin-access run and the placement benchmark. prstk-ivc and the
+sources of block/central exist. Not built yet: the other cells and any routed block. In
+``signoff run signoff/prstk.toml`` on commit
 aa78b7e the checks ``drc``, ``abutment``, ``lvs``, ``pex``, ``lef``, ``original``,
 ``rebuilt``, ``faults``, ``logic``, ``liberty`` and ``arcs`` pass. ``spec`` is open on one
 row, ``prstk:spec:aoi21_1_ratio_kit_mean``, and ``routed``, which needs a block not built yet,
@@ -203,8 +204,11 @@ is a row of ``signoff/pending``.
        output, and fails naming the cells in conflict (since S2: each cell with a sleep
        device holds its own vector exactly). An asleep gate-level run fails on any X or Z
        net. (Sections 5, 7.)
-     - ``prstk-plan:prstk-ivc`` and ``prstk-plan:test:block_vector``. The asleep gate-level
-       run: ``prstk-plan:block:central``. The chain case: ``prstk-plan:review:R2-1``.
+     - prstk-ivc and its tests in tools/tests/test_ivc.cpp: the least vector in both orders of
+       the figures, a block with no valid vector, 25 inputs refused. The asleep gate-level run
+       (block/central/asleep.py) and its check's test ``block: the asleep check passes a clean
+       run and fails x, z, ...``; it has not run on block/central yet:
+       ``prstk-plan:block:central``. The chain case: ``prstk-plan:review:R2-1``.
    * - L5
      - The cells' own site gets no hd neighbours in the abutment check and no tap in the
        cell DRC.
@@ -216,7 +220,8 @@ is a row of ``signoff/pending``.
        block flow. (Sections 6, 7.)
      - ``library.tap`` and ``library.abuts`` in ``signoff/prstk.toml``. The sign-off's
        ``drc`` check (the cell between sky130_fd_sc_hd__tapvpwrvgnd_1 taps) and
-       ``abutment`` check (hd neighbours) on prstk_aoi21_1. The odd row pair:
+       ``abutment`` check (hd neighbours) on prstk_aoi21_1. The odd row pair: the run in
+       `The odd row pair in OpenROAD`_, on a stand-in of block/central; on block/central itself,
        ``prstk-plan:block:central``.
    * - B2
      - Characterisation alone took about 55 of the 60 minutes on 2 cores.
@@ -264,8 +269,10 @@ is a row of ``signoff/pending``.
      - blocks sign-off
      - A block vector is valid only when every prstk cell with a sleep device holds its own
        vector exactly. (Sections 3, 5.)
-     - The rule stands in the architecture, sections 3 and 5, but nothing that applies it is
-       built yet: ``prstk-plan:review:R2-2`` and ``prstk-plan:prstk-ivc``.
+     - prstk-ivc (tools/ivc) accepts a block vector only where every prstk cell with a sleep
+       device holds its own vector. The test ``ivc: prstk_aoi21_1 held at 010 asleep is
+       refused, and at 000 accepted``. The asleep run of a block in Icarus
+       (block/central/asleep.py) has not run on block/central yet: ``prstk-plan:block:central``.
    * - J1
      - At ss_100C_1v60 the landed cell leaks more than the kit cell. The cause is junction
        leakage of diffusion that rests reverse-biased, which schematic netlists do not
@@ -400,8 +407,10 @@ is a row of ``signoff/pending``.
      - blocks sign-off
      - Remove the prstk_dbl rows around pdngen and create them again. The sign-off's routed
        LVS judges the rails. (Section 7.)
-     - No block flow yet: ``prstk-plan:block:central``. The routed check:
-       ``prstk:routed``.
+     - block/central/flow.tcl takes the prstk_dbl rows out around pdngen and makes them again.
+       On a stand-in of block/central it passed the sign-off's routed check, LVS and DRC of the
+       merged GDS (``prstk:routed``). block/central itself waits for prstk_ha_1 and
+       prstk_pri2_1: ``prstk-plan:block:central``.
 
 The ctest tests that exist hold the architecture, not a finding. The CDL reader's
 ``W 0.41 um is refused, naming the device`` and prstk-place's
@@ -511,8 +520,9 @@ Status
 ------
 
 Not built yet. The case holds at REQ=1 BLKI=0 (the deck above: schematic, tt, 25 C).
-prstk_pri2_1, prstk-ivc and block/central are not built. The pending row is
-``prstk-plan:review:R2-1``.
+prstk_pri2_1 and the routed block/central are not built. prstk-ivc fails a block with no
+valid vector, naming the cells and the cell inputs to force, but adds no forcing gate. The
+pending row is ``prstk-plan:review:R2-1``.
 
 
 S2 (R2-2): prstk-ivc against the Verilog model
@@ -561,6 +571,37 @@ Tests
 Status
 ------
 
-Not built yet. The case holds by reading the architecture, sections 3, 5 and 7, and no
-simulation serves. prstk-ivc is not built. The pending rows are ``prstk-plan:review:R2-2``
-and ``prstk-plan:prstk-ivc``.
+prstk-ivc applies the rule, and its test holds prstk_aoi21_1 at 010 refused and at 000
+accepted. The asleep run of block/central waits for prstk_ha_1 and prstk_pri2_1
+(``prstk-plan:block:central``).
+
+
+The odd row pair in OpenROAD
+============================
+
+Design review L5 asks that one prstk cell be tried on an odd row pair, to see detailed
+placement refuse it. block/central/flow.tcl does this when FLOW_ODD_PAIR names an instance. It
+places the block as usual, then moves that instance to the first place on an odd row pair
+where it overlaps no other cell, and runs ``check_placement -verbose``.
+
+The run
+-------
+
+- OpenROAD 26Q2, flow.tcl with FLOW_ODD_PAIR=arb.any_nor, two threads, on cores 6 and 7.
+- The netlist is a stand-in of block/central, kept outside the repository. prstk_ha_1 and
+  prstk_pri2_1 had no layout, so sky130_fd_sc_hd__ha_1 stood in for both. The three built
+  prstk cells stood as drawn (build/lef of branch h-block).
+- arb.any_nor is the prstk_aoi21_1 that makes ANY.
+
+The result
+----------
+
+- The core: 26.68 x 32.64 um, six row pairs, for 301.54 um2 of cells.
+- Placed: arb.any_nor at (20.70, 19.04) um, on an even row pair. check_placement passed.
+- Moved: to (1.38, 5.44) um, the lowest odd row pair, where no other cell lies.
+- check_placement: ``[WARNING DPL-0004] Placed in rows check failed (1).`` naming arb.any_nor,
+  then ``[ERROR DPL-0033] detailed placement checks failed.`` No other check failed.
+
+``make block`` repeats the run on block/central itself into
+build/block/central/odd_pair/result.txt, and fails unless DPL-0004 names arb.any_nor. That
+waits for prstk_ha_1 and prstk_pri2_1 (``prstk-plan:block:central``).

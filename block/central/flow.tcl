@@ -90,7 +90,7 @@ optimize_mirroring
 check_placement -verbose
 puts "flow: placement checked"
 
-# move one prstk cell to a free place on an odd row pair, for the trial of design review L5
+# move one prstk cell to the first free place on an odd row pair, for the trial of design review L5
 # check_placement must refuse it, and the run stops there
 if {$odd_pair ne ""} {
   set instance [$block findInst $odd_pair]
@@ -99,28 +99,30 @@ if {$odd_pair ne ""} {
   }
   set master [$instance getMaster]
   lassign [$instance getLocation] x y
-  set odd_y [expr {$y + round($row * $dbu)}]
-  set top_y [expr {$odd_y + [$master getHeight]}]
   set free_x ""
   set step [expr {round($site * $dbu)}]
   set left [expr {round($core_x * $dbu)}]
-  for {set try $left} {$try + [$master getWidth] <= $left + round($core_width * $dbu)} {incr try $step} {
-    set clear 1
-    foreach other [$block getInsts] {
-      if {$other eq $instance} continue
-      set box [$other getBBox]
-      if {[$box xMin] < $try + [$master getWidth] && [$box xMax] > $try && [$box yMin] < $top_y && [$box yMax] > $odd_y} {
-        set clear 0
+  for {set pair 0} {$pair < $pairs - 1 && $free_x eq ""} {incr pair} {
+    set odd_y [expr {round(($core_y + (2 * $pair + 1) * $row) * $dbu)}]
+    set top_y [expr {$odd_y + [$master getHeight]}]
+    for {set try $left} {$try + [$master getWidth] <= $left + round($core_width * $dbu)} {incr try $step} {
+      set clear 1
+      foreach other [$block getInsts] {
+        if {$other eq $instance} continue
+        set box [$other getBBox]
+        if {[$box xMin] < $try + [$master getWidth] && [$box xMax] > $try && [$box yMin] < $top_y && [$box yMax] > $odd_y} {
+          set clear 0
+          break
+        }
+      }
+      if {$clear} {
+        set free_x $try
         break
       }
     }
-    if {$clear} {
-      set free_x $try
-      break
-    }
   }
-  if {$free_x eq "" || $top_y > round(($core_y + $core_height) * $dbu)} {
-    error "flow: no free place for $odd_pair on the row pair at y [expr {$odd_y / double($dbu)}] um"
+  if {$free_x eq ""} {
+    error "flow: no free place for $odd_pair on any odd row pair"
   }
   $instance setLocation $free_x $odd_y
   puts "flow: $odd_pair moved from ([expr {$x / double($dbu)}], [expr {$y / double($dbu)}]) to\

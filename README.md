@@ -192,3 +192,71 @@ What is not built yet, and every unmet figure, stands in signoff/pending.
 doc/design_review.rst is the design review table: a row for each finding of the design
 review, with the test, check or run that covers it, or the pending row that says it is not
 covered yet.
+
+## Using the cells in a block
+
+### The standby protocol
+
+A prstk cell sleeps only at its standby vector. Asleep anywhere else, an output whose stack is
+cut floats, and the Verilog model gives x. A block therefore sleeps and wakes in this order.
+
+1. Set the block's inputs to its standby vector, and let them settle.
+2. Raise SLEEP.
+3. To wake, lower SLEEP first, and let the wake-up arc settle.
+4. Release the inputs.
+
+The block's standby vector is the one at which every prstk cell with a sleep device holds its
+own vector exactly. A cell whose output happens to be driven off that vector does not count.
+hd cells and cells without a sleep device take any value. `prstk-ivc vector` finds the vector
+of least standby leakage on the block's Yosys netlist, before place and route.
+
+    build/tools/prstk-ivc vector --netlist build/block/central/central.json --recipes cells \
+      --tables build/char --tables build/char/kit \
+      --liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
+      --report build/block/central/vector.json
+
+It tries every vector of the block's primary inputs and refuses a block of more than 24. The
+block's SLEEP pin is held high. Each cell's leakage comes from its table in the first folder
+that holds it. A prstk cell's table is the one `prstk-char measure` writes, and an hd cell's is
+the one `prstk-ivc leakage` writes by ngspice on its `signoff extract` netlist. The least sum
+of the tt_025C_1v80 and ss_100C_1v60 figures wins, and sums within 1% are ties, decided as for a
+cell's vector. With `--at BITS` it judges one vector instead. Where no vector is valid, it fails
+and names the cells off their vectors and each cell input that a SLEEP-controlled forcing gate
+would have to set.
+
+Fan SLEEP out through hd buffers. Feed a chained cell from its own kind, COUT of prstk_ha_1 to B
+of the next bit and BLKO of prstk_pri2_1 to BLKI of the next, so that the chain holds the
+vector of each cell.
+
+### Rows and power in OpenROAD
+
+A prstk cell stands on two unithd rows. Make the rows with the cells' own site as an extra site.
+
+    initialize_floorplan -site unithd -additional_sites prstk_dbl ...
+
+Each prstk_dbl row starts on an even unithd row, with VGND below and VPWR in the middle, as
+the cells need. Leave out `-row_parity`, which drops or misplaces a prstk_dbl row.
+
+pdngen has a trap here. It lays the followpin rails of a prstk_dbl row as if the row were a
+single one, and puts some met1 rails on the wrong net. Neither detailed routing nor
+check_power_grid reports it. Take the prstk_dbl rows out before pdngen and make them again
+after it, before placement.
+
+    foreach row [$block getRows] {
+      if {[[$row getSite] getName] ne "prstk_dbl"} continue
+      lappend saved [list [$row getName] [$row getSite] [$row getOrigin] [$row getOrient] \
+                       [$row getDirection] [$row getSiteCount] [$row getSpacing]]
+      odb::dbRow_destroy $row
+    }
+    pdngen
+    foreach entry $saved {
+      lassign $entry name site origin orient direction count spacing
+      odb::dbRow_create $block $name $site [lindex $origin 0] [lindex $origin 1] $orient $direction $count $spacing
+    }
+
+Tap the rows with sky130_fd_sc_hd__tapvpwrvgnd_1, since the cells have no taps. Detailed
+placement keeps prstk cells on even row pairs, and check_placement reports DPL-0004 for one
+moved to an odd pair. `signoff`'s routed check, LVS of the merged GDS, judges the rails.
+
+block/central/flow.tcl does all of this for block/central, and block/central/README.md
+describes the block.

@@ -81,7 +81,7 @@ steps.
 
 The kit-only block at its least vector, all zeros, from the leakage tables of `prstk-ivc
 leakage` (ngspice on each kit cell's `signoff extract` netlist, gmin 1e-15). Run:
-`make build/block/central/kit_least.json` on cores 6 and 7, on the commit that adds this page.
+`make build/block/central/kit_least.json` on cores 6 and 7, on the sources of commit c7e2f63.
 The search tried all 131,072 vectors.
 
 | kit cell | count | tt_025C_1v80, pW | ss_100C_1v60, pW |

@@ -162,6 +162,8 @@ study-junction: all $(CHAR)
 # variant placed, and the built cell extracted, every vector at both corners -> build/studies/vectors/.
 # SWEEP_CELLS, SWEEP_STACK and SWEEP_PLACE name other cells or programs in their place, and
 # SWEEP_CORE another core for a single cell. KIT_CELL gives each cell the kit cell swept beside it.
+# A cell whose kit side is several cells (prstk_pri2_1) is swept without one, and the standby
+# bench sums its kit cells.
 SWEEP_CELLS ?= $(CELLS)
 SWEEP_STACK ?= build/tools/prstk-stack
 SWEEP_PLACE ?= $(PLACE)
@@ -169,7 +171,7 @@ SWEEP_FLAGS ?= --check-recipe
 define sweep_cell
 	signoff extract signoff/prstk.toml $(1) $(KIT_$(1))
 	$(CHAR) sweep --cell $(1) --recipe cells/$(1)/recipe.toml --core $(or $(SWEEP_CORE),cells/$(1)/core.cdl) \
-	  --stack $(SWEEP_STACK) --place $(SWEEP_PLACE) --kit $(KIT_$(1)) \
+	  --stack $(SWEEP_STACK) --place $(SWEEP_PLACE) $(if $(filter 1,$(words $(KIT_$(1)))),--kit $(KIT_$(1))) \
 	  --out build/studies/vectors --jobs $(JOBS) $(SWEEP_FLAGS)
 
 endef

@@ -115,6 +115,52 @@ refuse "a cell level the cell's output does not hold fails" "sleep: Y rests at" 
     awk -f "$bench/figures.awk" -v vdd=1.8 -v vector=000 -v vectors="000 001 010 011 100 101 110 111" \
     -v cell_outputs=Y -v cell_levels=0 -v kit_outputs=Y -v kit_names=a21oi_1 -v kit_levels="$aoi21_levels" "$log"
 
+# a cell of two outputs beside a kit pair, prstk_pri2_1's figures at 01 at tt
+pri2_log=$cases/pri2_tt_025C_1v80.ngspice.txt
+pri2_figures() {
+    awk -f "$bench/figures.awk" -v vdd=1.8 -v vector=01 -v vectors="00 01 10 11" -v cell_outputs="BLKO GNT" \
+        -v cell_levels=10 -v kit_outputs="X;X" -v kit_levels="0 0 1 0;0 1 1 1" -v kit_names="and2b_1 or2_1" "$1"
+}
+pri2_variant() {
+    local name=$1 edit=$2 made=$3
+    sed "$edit" "$pri2_log" >"$work/$name.log"
+    grep -qF -- "$made" "$work/$name.log" || fail "$name.log was not made"
+}
+[ -f "$pri2_log" ] || fail "$pri2_log: no such file"
+out=$(pri2_figures "$pri2_log" 2>&1) && [ "$out" = "$(cat "$cases/pri2_tt_025C_1v80.figures")" ] \
+    && echo "ok   the two-output case log gives the expected figures" \
+    || { echo "FAIL the two-output case log: $out"; wrong=1; }
+pass "each kit cell's figure is printed" "leak_kit_and2b_1_10_pw = 8.37715" pri2_figures "$pri2_log"
+pass "a vector's figure is the pair's sum" "leak_kit_10_pw = 8.74098" pri2_figures "$pri2_log"
+
+# hold each of two outputs within 0.18 V
+pri2_variant gnt_inside 's/^sleep_vgnt = .*/sleep_vgnt = 0.1799/' "sleep_vgnt = 0.1799"
+pri2_variant gnt_past 's/^sleep_vgnt = .*/sleep_vgnt = 0.1801/' "sleep_vgnt = 0.1801"
+pass "the second output 0.1799 V off its rail passes" "leak_sleep_pw" pri2_figures "$work/gnt_inside.log"
+refuse "the second output 0.1801 V off its rail fails" "sleep: GNT rests at 0.1801 V" pri2_figures "$work/gnt_past.log"
+pri2_variant blko_past 's/^awake_vblko = .*/awake_vblko = 1.6199/' "awake_vblko = 1.6199"
+refuse "the first output 0.1801 V off its rail fails" "awake: BLKO rests at 1.6199 V" pri2_figures "$work/blko_past.log"
+pri2_variant kit_x_past 's/^kit10_2_vx = .*/kit10_2_vx = 1.6199/' "kit10_2_vx = 1.6199"
+refuse "the second kit cell's X 0.1801 V off its rail fails" "kit10_2: X rests at 1.6199 V" pri2_figures "$work/kit_x_past.log"
+pri2_variant kit_missing '/^kit11_2_vx = /d' "kit11_2_vvpb"
+refuse "a missing print of the second kit cell fails" "not printed: kit11_2_vx" pri2_figures "$work/kit_missing.log"
+
+# pick the least sum in both orders
+pri2_variant pri2_exchanged 's/^kit00_1_ivpb = .*/kit00_1_ivpb = -4.501156392e-12/; s/^kit10_1_ivpb = .*/kit10_1_ivpb = -1.501625213e-12/; s/^kit00_1_ivpwr = .*/kit00_1_ivpwr = -1.528143931e-13/; s/^kit10_1_ivpwr = .*/kit10_1_ivpwr = -6.517052523e-14/' \
+    "kit10_1_ivpb = -1.501625213e-12"
+pass "the least sum is 00 when 00 leaks less" "* kit least at 00" pri2_figures "$pri2_log"
+pass "the least sum is 10 when 10 leaks less" "* kit least at 10" pri2_figures "$work/pri2_exchanged.log"
+
+refuse "kit names fewer than the kit cells fail" "must each give 2 kit cells" \
+    awk -f "$bench/figures.awk" -v vdd=1.8 -v vector=01 -v vectors="00 01 10 11" -v cell_outputs="BLKO GNT" \
+    -v cell_levels=10 -v kit_outputs="X;X" -v kit_levels="0 0 1 0;0 1 1 1" -v kit_names="and2b_1" "$pri2_log"
+refuse "one level for two outputs fails" "is not one bit for each of BLKO GNT" \
+    awk -f "$bench/figures.awk" -v vdd=1.8 -v vector=01 -v vectors="00 01 10 11" -v cell_outputs="BLKO GNT" \
+    -v cell_levels=1 -v kit_outputs="X;X" -v kit_levels="0 0 1 0;0 1 1 1" -v kit_names="and2b_1 or2_1" "$pri2_log"
+refuse "the cell's level the second output does not hold fails" "sleep: GNT rests at" \
+    awk -f "$bench/figures.awk" -v vdd=1.8 -v vector=01 -v vectors="00 01 10 11" -v cell_outputs="BLKO GNT" \
+    -v cell_levels=11 -v kit_outputs="X;X" -v kit_levels="0 0 1 0;0 1 1 1" -v kit_names="and2b_1 or2_1" "$pri2_log"
+
 echo "=== log.awk"
 pass "the case log is clean" "" awk -f "$bench/log.awk" -v temp=25 "$log"
 variant error 's/^Using SPARSE 1.3 as Direct Linear Solver$/Error: no such vector kit000_vy/' "Error: no such"

@@ -1,13 +1,30 @@
 # The standby bench
 
-The standby bench measures the leakage of a prstk cell asleep at its standby vector, and sets it against the cell awake and against its kit counterpart. It takes the two cell names as its arguments, `benches/standby/standby.sh CELL KIT_CELL`. `signoff` runs it as one command bench a cell, named standby_ and the cell's name without its prefix, once at each corner.
+The standby bench measures the leakage of a prstk cell asleep at its standby vector, and sets it against the cell awake and against its kit counterpart. It takes the cell's name and its kit side as its arguments, `benches/standby/standby.sh CELL KIT_SIDE`. `signoff` runs it as one command bench a cell, named standby_ and the cell's name without its prefix, once at each corner.
 
-| bench | cell | kit cell |
+| bench | cell | kit side |
 |---|---|---|
 | standby_aoi21_1 | prstk_aoi21_1 | sky130_fd_sc_hd__a21oi_1 |
 | standby_aoi21t_1 | prstk_aoi21t_1 | sky130_fd_sc_hd__a21oi_1 |
 | standby_maj3b_1 | prstk_maj3b_1 | sky130_fd_sc_hd__maj3_1 |
- The rows of signoff/prstk.limits.toml judge its figures, each row with the cell's name in front (aoi21_1_ratio_awake).
+| standby_ha_1 | prstk_ha_1 | sky130_fd_sc_hd__ha_1 |
+| standby_pri2_1 | prstk_pri2_1 | sky130_fd_sc_hd__and2b_1 with A_N on BLKI, B on REQ and X as GNT, beside sky130_fd_sc_hd__or2_1 with A on REQ, B on BLKI and X as BLKO |
+
+The rows of signoff/prstk.limits.toml judge its figures, each row with the cell's name in front (aoi21_1_ratio_awake).
+
+## The kit side
+
+The kit side is one kit cell of the same input names, or one or more kit cells with a pin map each.
+
+A bare kit cell name, such as `sky130_fd_sc_hd__ha_1`, takes the cell's inputs by name. Its inputs must be the cell's inputs. Its outputs keep their own names and functions, so sky130_fd_sc_hd__maj3_1's X is held to the majority, which prstk_maj3b_1's Y inverts.
+
+A mapped kit cell is written as the kit cell's name, a colon and one PIN=NET entry for each of its pins, separated by commas.
+
+    benches/standby/standby.sh prstk_pri2_1 sky130_fd_sc_hd__and2b_1:A_N=BLKI,B=REQ,X=GNT sky130_fd_sc_hd__or2_1:A=REQ,B=BLKI,X=BLKO
+
+Each kit input takes the level of the cell input that it is mapped onto. Each kit output stands for the cell output that it is mapped onto, and its Liberty function under the map must give that output's levels at every vector. Together the kit cells' outputs must stand for every output of the cell, each once. A bare kit cell stands alone, so with more than one kit cell each needs its map.
+
+The kit figures at a vector are the sum over the kit cells at that vector. The mean and the least are taken over those sums.
 
 ## What the bench simulates
 
@@ -17,11 +34,12 @@ Each corner is one ngspice deck with one `.op`. Every instance has its own sourc
 |---|---|---|---|
 | sleep | CELL | the standby vector | VDD |
 | awake | CELL | the standby vector | 0 V |
-| kit000 to kit111 | KIT_CELL | each of the eight vectors | the cell has none |
+| kit000 to kit111 | the one kit cell | each vector | the cell has none |
+| kit00_1 to kit11_2 | each of several kit cells, numbered in the order given | each vector, through the map | the cell has none |
 
-The standby vector and the input order come from `[standby] vector` and `inputs` of cells/CELL/recipe.toml. The kit cell must have the same input names, and each instance takes the vector's level by name. VPWR and VPB sit at the corner's VDD, and VGND and VNB at 0 V.
+The standby vector and the input order come from `[standby] vector` and `inputs` of cells/CELL/recipe.toml. VPWR and VPB sit at the corner's VDD, and VGND and VNB at 0 V.
 
-The cell's output and its function come from `outputs` and [function] of the recipe. The kit cell's output and function come from the kit's Liberty of the corner, so that sky130_fd_sc_hd__maj3_1 is read with its output X, which gives the majority itself where prstk_maj3b_1 gives its inverse. The bench evaluates each function at each vector and checks that the output rests there.
+The cell's outputs and their functions come from `outputs` and [function] of the recipe. Each kit cell's outputs and functions come from the kit's Liberty of the corner. The bench evaluates every function at each vector and checks that every output of every instance rests there.
 
 A figure is the power that the VPWR and VPB sources deliver, in pW. The deck prints each instance's supply currents and voltages, so that the figure uses the voltages that the deck applied.
 
@@ -37,16 +55,17 @@ The bench entry names both cells in its `cell` list. `signoff` then extracts bot
 |---|---|
 | leak_sleep_pw | the cell asleep at the standby vector |
 | leak_awake_pw | the cell awake at the same vector |
-| leak_kit_pw | the kit cell at the same vector |
-| leak_kit_mean_pw | the kit cell's mean over its vectors |
-| leak_kit_least_pw | the kit cell's least over its vectors |
+| leak_kit_pw | the kit side at the same vector |
+| leak_kit_mean_pw | the kit side's mean over the vectors |
+| leak_kit_least_pw | the kit side's least over the vectors |
 | ratio_awake | leak_sleep_pw / leak_awake_pw |
 | ratio_kit_same | leak_sleep_pw / leak_kit_pw |
 | ratio_kit_mean | leak_sleep_pw / leak_kit_mean_pw |
 | ratio_kit_least | leak_sleep_pw / leak_kit_least_pw |
-| leak_kit_VECTOR_pw | the kit cell at each vector |
-| lib_kit_same_pw | the kit's Liberty at the standby vector, for context |
-| lib_kit_cell_leakage_pw | the kit's Liberty cell_leakage_power, for context |
+| leak_kit_VECTOR_pw | the kit side at each vector |
+| leak_kit_KIT_VECTOR_pw | with several kit cells, each one at each vector, KIT being its name without sky130_fd_sc_hd__ |
+| lib_kit_same_pw | the kit's Liberty at the standby vector, summed over the kit cells, for context |
+| lib_kit_cell_leakage_pw | the kit's Liberty cell_leakage_power, summed over the kit cells, for context |
 
 The bench also prints a line `* kit least at VECTOR`, which `signoff` does not read as a figure. No row binds the per-vector and Liberty figures. The kit's Liberty comes from an older model version (at ss_100C_1v60 its cell_leakage_power is 2055 pW), so it serves as context only.
 
@@ -68,7 +87,9 @@ The bench exits with status 1, and `signoff` records no figure, when any of thes
 
 - `$SIGNOFF_NETLIST` holds no `.subckt` of either cell, or a signoff variable is not set.
 - The recipe has no standby vector, or its vector does not fit its inputs.
-- The recipe has more than one output or no function of it, the kit's Liberty gives the kit cell no output, more than one or one without a function, or the kit cell's inputs are not the cell's.
+- The recipe lacks the function of an output, or the kit's Liberty gives a kit cell no output or an output without a function.
+- A bare kit cell's inputs are not the cell's, or a bare kit cell stands beside another.
+- A map entry is not PIN=NET, names a pin that the kit cell lacks or names a pin twice, a kit pin has no entry, an input is mapped onto a net that is not an input of the cell or an output onto one that is not an output, a kit output's function differs from the output it stands for, or an output of the cell has no kit output or two.
 - ngspice exits with an error, its log reports an error or a warning, it ran at another temperature than the corner's, or it ran without the kit's compatibility mode (`ngbehavior=hsa`).
 - A printed name is missing, printed twice or garbled.
 - An instance's supplies sit off the corner's VDD, deliver no power, or its output rests more than a tenth of VDD away from the level that its function gives at the vector.

@@ -11,6 +11,8 @@ what it is held to: the specification; how it is built: the architecture.
 | prstk_aoi21_1 | Y = !((A1 & A2) \| B1) | nfet_01v8 W 0.65 um, one a branch, at the rail end | A1 A2 B1 = 000 | 8 | 20.02 |
 | prstk_aoi21t_1 | Y = !((A1 & A2) \| B1) | nfet_01v8 W 0.42 um, one between Y and the pull-down | A1 A2 B1 = 000 | 7 | 17.52 |
 | prstk_maj3b_1 | Y = !((A & B) \| (A & C) \| (B & C)) | nfet_01v8 W 0.42 um, one between Y and the pull-down | A B C = 000 | 10 | 25.02 |
+| prstk_ha_1 | COUT = A & B, SUM = A ^ B | at the rail end, nfet_01v8 W 0.65 um under n1 and n2, pfet_01v8_hvt W 1 um over COUT and SUM | A B = 00 | 12 | 30.03 |
+| prstk_pri2_1 | GNT = REQ & !BLKI, BLKO = REQ \| BLKI | at the rail end, nfet_01v8 W 0.65 um under rn and BLKO, pfet_01v8_hvt W 1 um over GNT and ob | REQ BLKI = 01 | 14 | 35.03 |
 
 Each cell has the kit's pins and an active-high SLEEP pin. Asleep, the inputs must hold the
 standby vector. The cells that the specification names and that are not built yet stand in

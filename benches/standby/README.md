@@ -45,9 +45,9 @@ A figure is the power that the VPWR and VPB sources deliver, in pW. The deck pri
 
 ## Where the netlists come from
 
-The bench entry names both cells in its `cell` list. `signoff` then extracts both layouts in the same run, the cell's from build/gds and the kit cell's from the kit, and writes both netlists into the file that `$SIGNOFF_NETLIST` names. The deck includes that file and `$SIGNOFF_HEADER`, which holds the corner's models, temperature, `vdd` and `gmin=1e-15`. Under a fault, the cell's netlist is extracted from the patched layout.
+The bench entry names the cell and its kit cells in its `cell` list. `signoff` then extracts every layout in the same run, the cell's from build/gds and the kit cells' from the kit, and writes the netlists into the file that `$SIGNOFF_NETLIST` names. The deck includes that file and `$SIGNOFF_HEADER`, which holds the corner's models, temperature, `vdd` and `gmin=1e-15`. Under a fault, the cell's netlist is extracted from the patched layout.
 
-`make` also writes the kit cell's netlist to build/extracted/sky130_fd_sc_hd__a21oi_1.spice with `signoff extract`, for the hand checks below.
+`make` also writes each kit cell's netlist to build/extracted, such as build/extracted/sky130_fd_sc_hd__a21oi_1.spice, with `signoff extract`, for the hand checks below.
 
 ## Figures
 
@@ -154,6 +154,48 @@ Awake at 000, every path of the mirror pull-down from Y to VGND already holds tw
 
 The sleep-leakage rows use tests/faults/short_footer_channel.patch, which draws the channel of every sleep nfet as diffusion. A copy of commit a3a5a37 built with it leaks 0.2100 pW at tt and 7.914 pW at ss (`signoff sim signoff/prstk.toml standby_maj3b_1` in that copy), and the faults short_footer_maj3b_leak_tt and short_footer_maj3b_leak_ss hold the rows to it.
 
+### prstk_ha_1 and prstk_pri2_1
+
+The figures of prstk_ha_1 (12 sites, at 00) and prstk_pri2_1 (14 sites, at 01) come from `tests/standby/run_bench.sh CORNER FOLDER` on the build of commit 3ff6787, with BENCH_CELL and BENCH_KIT set as the bench entries set them. `signoff run signoff/prstk.toml --only spec,faults,drc,lvs` on the same commit gives the same ratios. Each cell has a footer of W 0.65 um under each stage that rests at 1 and a header of W 1 um over each stage that rests at 0, all at the rail end.
+
+| row | limit | prstk_ha_1 tt | prstk_ha_1 ss | prstk_pri2_1 tt | prstk_pri2_1 ss | verdict |
+|---|---|---|---|---|---|---|
+| ratio_awake | at most 1 | 0.948 | 0.800 | 0.915 | 0.765 | met |
+| ratio_kit_same | at most 1 for prstk_ha_1, context for prstk_pri2_1 | 1.015 | 1.370 | 0.275 | 0.996 | prstk_ha_1 misses at both corners, a row of signoff/pending |
+| ratio_kit_mean | at most 1 for prstk_ha_1, context for prstk_pri2_1 | 0.643 | 1.236 | 0.332 | 1.008 | prstk_ha_1 misses at ss, a row of signoff/pending |
+| ratio_kit_least | at most 1, stretch, for prstk_ha_1; context for prstk_pri2_1 | 1.015 | 1.370 | 0.537 | 1.279 | gates nothing |
+| leak_sleep_tt | at most 5.80 pW (prstk_ha_1) and 3.12 pW (prstk_pri2_1), tt only | 5.606 pW | | 3.031 pW | | met |
+| leak_sleep_ss | at most 21.1 pW (prstk_ha_1) and 18.9 pW (prstk_pri2_1), ss only | | 18.62 pW | | 17.38 pW | met |
+
+| figure, pW | prstk_ha_1 tt | prstk_ha_1 ss | prstk_pri2_1 tt | prstk_pri2_1 ss |
+|---|---|---|---|---|
+| leak_awake_pw | 5.916 | 23.26 | 3.311 | 22.71 |
+| leak_kit_pw | 5.524 | 13.59 | 11.04 | 17.45 |
+| leak_kit_mean_pw | 8.720 | 15.06 | 9.128 | 17.24 |
+| leak_kit_least_pw (vector) | 5.524 (00) | 13.59 (00) | 5.647 (00) | 13.58 (00) |
+| lib_kit_same_pw | 11.57 | 10938 | 7.791 | 12251 |
+| lib_kit_cell_leakage_pw | 7.815 | 9259 | 7.149 | 10073 |
+
+The kit side of prstk_pri2_1 is sky130_fd_sc_hd__and2b_1 for GNT beside sky130_fd_sc_hd__or2_1 for BLKO, so its kit ratios are context and its rows without a bar. Each kit cell's own figures are printed too.
+
+| figure, pW | 00 tt | 01 tt | 10 tt | 11 tt | 00 ss | 01 ss | 10 ss | 11 ss |
+|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__and2b_1 | 2.820 | 6.775 | 8.377 | 6.825 | 8.083 | 8.163 | 11.38 | 8.189 |
+| sky130_fd_sc_hd__or2_1 | 2.827 | 4.264 | 0.3639 | 4.261 | 5.501 | 9.282 | 9.089 | 9.267 |
+
+At 00 both outputs of prstk_ha_1 rest at 0, each under a pfet whose gate rests at 1. At 01 only GNT of prstk_pri2_1 does, and BLKO rests at 1 over an off nfet with its footer.
+
+The sleep-leakage rows use tests/faults/short_footer_one.patch, which draws the channel of one footer as diffusion. In prstk_ha_1 it is the footer under n2, whose pull-down is two parallel nfets, and which guards more leakage than the footer under n1's two series nfets. In prstk_pri2_1 at 01 the footers under rn and under BLKO each guard one off nfet of W 0.65 um, and shorting either gives the same figure to five digits, so the patch takes rn's. Each shorted figure below is the bench on the cell's extracted netlist with the footer's inner net joined to VGND, which is what the patch draws. The faults short_footer_ha_leak_tt, short_footer_ha_leak_ss, short_footer_pri2_leak_tt and short_footer_pri2_leak_ss hold the rows to it.
+
+| cell | footer shorted | built tt | shorted tt | built ss | shorted ss |
+|---|---|---|---|---|---|
+| prstk_ha_1 | under n2 (sleep_n_n2) | 5.606 pW | 5.993 pW | 18.62 pW | 23.93 pW |
+| prstk_ha_1 | under n1 (sleep_n_n1), not used | 5.606 pW | 5.613 pW | 18.62 pW | 18.70 pW |
+| prstk_pri2_1 | under rn (sleep_n_rn) | 3.031 pW | 3.218 pW | 17.38 pW | 20.49 pW |
+| prstk_pri2_1 | under BLKO (sleep_n_blko), not used | 3.031 pW | 3.218 pW | 17.38 pW | 20.49 pW |
+
+A short of a header moves neither cell by more than 1.5% at either corner.
+
 ## Hand checks
 
 ctest runs these checks on the netlists in build/extracted, outside `signoff`, with tests/standby/run_bench.sh. That script gives the bench a header and a start-up file of its own, with the corners and options of signoff/prstk.limits.toml.
@@ -163,7 +205,8 @@ ctest runs these checks on the netlists in build/extracted, outside `signoff`, w
 | leak_sleep_pw of prstk_aoi21_1 against the mean supply power of a transient that puts the cell to sleep and holds it 100 ms, averaged over the last 50 ms (tests/cases/standby/transient.sp) | within 3% | -0.25% at tt, -0.03% at ss |
 | leak_kit_pw against lib_kit_same_pw at tt, sky130_fd_sc_hd__a21oi_1 beside prstk_aoi21_1 | inside a factor of 2, a factor of exactly 2 fails | ratio 0.665 |
 | the same, sky130_fd_sc_hd__maj3_1 beside prstk_maj3b_1 | inside a factor of 2, a factor of exactly 2 fails | ratio 1.042 (build of commit a3a5a37) |
+| each vector's kit figure of prstk_pri2_1, the pair's sum, against sky130_fd_sc_hd__and2b_1 and sky130_fd_sc_hd__or2_1 each simulated alone in a deck of tests/standby/kit_sum.sh, with the pins mapped there by hand | within 0.1% | under 0.01% at every vector at tt and ss (build of commit 3ff6787) |
 
 The check against the kit's Liberty is made at the standby vector and not at the kit's least state. At tt the least state by ngspice is 110, 0.2% under 000, and there the Liberty gives 2.709 pW against 0.2274 pW simulated. The Liberty's figures for 110 and 111 match the simulated figures for 111 and 110, on the extracted netlist and on the kit's schematic netlist alike.
 
-tests/standby/parse.sh tries every reader of the bench on cases in tests/cases/standby and on the kit's Liberty, with a case just past each bound and the least vector in both orders. tests/standby/test_bench.sh runs the bench on a netlist without the kit cell, on a kit netlist that ngspice cannot simulate, without its inputs and against a kit cell of other inputs, and each run must fail.
+tests/standby/parse.sh tries every reader of the bench on cases in tests/cases/standby and on the kit's Liberty, with a case just past each bound and the least vector in both orders. tests/standby/test_bench.sh runs the bench on a netlist without the kit cell, on a kit netlist that ngspice cannot simulate, without its inputs, against a kit cell of other inputs, on prstk_ha_1 with a recipe whose SUM rests off its function, and on prstk_pri2_1 with each kind of pin map that does not fit, and each run must fail. parse.sh also reads a log of prstk_pri2_1 beside its kit pair, with each output just inside and just past its bound and the least sum in both orders.

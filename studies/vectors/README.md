@@ -42,7 +42,7 @@ You need the sky130A kit under $PDK_ROOT, ngspice 45, `signoff`, the project's b
 
     make study-vectors JOBS=2
 
-For each cell of the build, the target extracts the cell and its kit counterpart (KIT_CELL in the Makefile: sky130_fd_sc_hd__a21oi_1 for both AOI21 cells, sky130_fd_sc_hd__maj3_1 for prstk_maj3b_1) with `signoff extract`, then runs the sweep. It writes build/studies/vectors/CELL.csv and CELL.md, and keeps each step's files under build/studies/vectors/CELL/. SWEEP_CELLS on the make line names fewer cells. SWEEP_CORE, SWEEP_STACK and SWEEP_PLACE put another core or program in place of cells/CELL/core.cdl, prstk-stack and prstk-place.
+For each cell of the build, the target extracts the cell and its kit counterpart (KIT_CELL in the Makefile: sky130_fd_sc_hd__a21oi_1 for both AOI21 cells, sky130_fd_sc_hd__maj3_1 for prstk_maj3b_1, sky130_fd_sc_hd__ha_1 for prstk_ha_1) with `signoff extract`, then runs the sweep. A cell whose counterpart is several kit cells, prstk_pri2_1, is swept without a kit cell. It writes build/studies/vectors/CELL.csv and CELL.md, and keeps each step's files under build/studies/vectors/CELL/. SWEEP_CELLS on the make line names fewer cells. SWEEP_CORE, SWEEP_STACK and SWEEP_PLACE put another core or program in place of cells/CELL/core.cdl, prstk-stack and prstk-place.
 
 | option of `prstk-char sweep` | what it gives |
 |---|---|
@@ -50,7 +50,7 @@ For each cell of the build, the target extracts the cell and its kit counterpart
 | `--stack`, `--place` | the prstk-stack and prstk-place programs |
 | `--extracted` | the folder of the extracted netlists, build/extracted by default |
 | `--kit` | a kit cell to sweep beside, from its extracted netlist |
-| `--kit-liberty` | the Liberty that gives the kit cell's output and function, the kit's at tt_025C_1v80 by default |
+| `--kit-liberty` | the Liberty that gives the kit cell's outputs and functions, the kit's at tt_025C_1v80 by default |
 | `--write-recipe` | writes the chosen vector into the `vector = "..."` line of the recipe's [standby] table and changes no other byte |
 | `--jobs` | the number of ngspice workers |
 
@@ -107,6 +107,25 @@ The sweep chose 000, as the recipe holds. The four footer vectors lie within 0.3
 | 001 | 0.2621 | 0.3474 | 0.1838 | 4.485 | 0.1836 | 4.485 | 2.827 | 8.063 |
 | 010 | 0.2554 | 0.3439 | 0.1806 | 4.482 | 0.1804 | 4.482 | 2.820 | 8.893 |
 | 100 | 0.2590 | 0.3446 | 0.1805 | 4.484 | 0.1802 | 4.484 | 2.835 | 7.232 |
+
+### prstk_ha_1 and prstk_pri2_1
+
+prstk_ha_1.csv, prstk_ha_1.md, prstk_pri2_1.csv and prstk_pri2_1.md come from `make study-vectors SWEEP_CELLS="prstk_ha_1 prstk_pri2_1" JOBS=2` on the work tree of commit 3ff6787, with footers of W 0.65 um and headers of W 1 um at the rail end of every stage. Both cells have two stages an output, so every vector may be taken, and [chain] leaves out the vectors that a chain of the cell cannot hold (01 of prstk_ha_1, 10 of prstk_pri2_1).
+
+prstk_ha_1 is swept beside sky130_fd_sc_hd__ha_1, which has the same inputs and both outputs, COUT and SUM. prstk_pri2_1 has no one kit counterpart, so it is swept without a kit cell. The standby bench sets sky130_fd_sc_hd__and2b_1 and sky130_fd_sc_hd__or2_1 beside it and sums the two.
+
+The sweep chose 00 for prstk_ha_1, as the recipe holds, and 01 for prstk_pri2_1, where the recipe held 00. The recipe of prstk_pri2_1 now holds 01, and its layout was placed again for that variant. The vectors a chain can hold, asleep, in pW, with "-" where the step did not simulate the vector:
+
+| cell | vector | schematic tt | schematic ss | placed tt | placed ss | extracted tt | extracted ss |
+|---|---|---|---|---|---|---|---|
+| prstk_ha_1 | 00 | 5.816 | 2.481 | 5.607 | 18.62 | 5.606 | 18.62 |
+| prstk_ha_1 | 10 | 5.856 | 2.766 | 5.619 | 20.04 | - | - |
+| prstk_ha_1 | 11 | 8.619 | 2.673 | - | - | - | - |
+| prstk_pri2_1 | 00 | 5.818 | 2.753 | - | - | - | - |
+| prstk_pri2_1 | 01 | 3.230 | 2.253 | 3.031 | 17.38 | 3.031 | 17.38 |
+| prstk_pri2_1 | 11 | 5.894 | 2.220 | - | - | - | - |
+
+At 01 prstk_pri2_1 rests BLKO at 1 and only GNT at 0, so one output fewer sits under a pfet whose gate rests at 1, and the cell leaks about half as much at tt. The 00 cell of commit d2e879d, extracted and run through the standby bench, leaks 5.613 pW at tt and 18.59 pW at ss, a sum of 24.20 pW against 20.41 pW at 01. The 01 variant routes at 14 sites, three more than the 00 variant.
 
 ### gmin at tt
 

@@ -28,7 +28,7 @@ The kit figures at a vector are the sum over the kit cells at that vector. The m
 
 ## What the bench simulates
 
-Each corner is one ngspice deck with one `.op`. Every instance has its own sources on every port except its output, so the supply currents of one instance are its own.
+Each corner is one ngspice deck with one `.op`. Every instance has its own sources on every port except its outputs, so the supply currents of one instance are its own.
 
 | instance | cell | inputs | SLEEP |
 |---|---|---|---|

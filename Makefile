@@ -87,8 +87,9 @@ VERILOG   := $(foreach c,$(CELLS),build/verilog/$(c).v)
 # The JSON depends on the sources that measure runs, not on the whole program, so that a change
 # to the Liberty or datasheet writer does not measure the cells again.
 MEASURE_SRC := tools/CMakeLists.txt $(wildcard tools/common/*.?pp tools/netlist/*.?pp) \
-  $(wildcard $(foreach f,measure spice logic extracted junction bsim4,tools/char/$(f).?pp))
-$(foreach k,$(CORNERS),build/char/$(k)/%.json): build/extracted/%.spice build/lef/%.lef cells/$$*/recipe.toml $(MEASURE_SRC) | $(CHAR)
+  $(wildcard $(foreach f,measure spice logic switches extracted junction bsim4,tools/char/$(f).?pp))
+$(foreach k,$(CORNERS),build/char/$(k)/%.json): build/extracted/%.spice build/cdl/%.cdl build/lef/%.lef cells/$$*/recipe.toml \
+  $(MEASURE_SRC) | $(CHAR)
 	$(CHAR) measure --cell $* $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
 
 $(LIBS) $(VERILOG) &: $(CHAR_JSON) $(CHAR)

@@ -170,6 +170,18 @@ is a row of ``signoff/pending``.
        forbids those states. The arc (SLEEP falling while Y floats, at the slowest of the five
        states where Y falls on waking) is in the Liberty, and
        ``prstk-plan:tool:arcs_wakeup`` says what stands in for its second simulation.
+
+       Under (b), a cell of several stages asleep off its standby vector is never held there
+       by the block, and you cannot rely on it. Its inner stages float where their cut side
+       would drive them, and the gates they drive settle wherever leakage takes them. So
+       prstk-char measure gives the leakage of every state awake, and asleep only of the
+       states where no gate inside the cell floats. For prstk_ha_1 and prstk_pri2_1 that is
+       the standby vector alone. The JSON lists each state left out with the nets that float
+       in it. Such a cell gets no wake-up arc, since at its standby vector every output
+       already rests at its awake level. A single-stage cell keeps every state, since asleep
+       only its output floats. The tests ``leakage states: every state awake, and asleep only
+       where no gate floats`` and ``switch levels: a header-side output asleep is driven 0
+       where its pull-down conducts, and floats elsewhere`` cover it.
    * - L2
      - The footer-short fault barely moves leakage at tt.
      - At 000 and tt, under the old gmin: 14.04 pW built against 14.13 pW shorted, a window of

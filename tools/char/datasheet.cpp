@@ -710,8 +710,7 @@ Bench kit_bench(const KitPins& kit, const std::string& netlist, const Corner& co
     spec.name = kit.cell;
     spec.inputs = like.inputs;
     spec.sleep.clear();
-    spec.output = kit.output;
-    spec.function = Expression(kit.function, like.inputs);
+    spec.outputs = {{kit.output, Expression(kit.function, like.inputs)}};
     std::vector<std::string> ports = like.inputs;
     ports.push_back(kit.output);
     for (const char* supply : {"VGND", "VNB", "VPB", "VPWR"}) ports.push_back(supply);

@@ -6,8 +6,10 @@
 
 #include <fmt/format.h>
 
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
+#include <map>
 #include <fstream>
 #include <ostream>
 #include <sstream>
@@ -85,6 +87,45 @@ std::string where_of(const json& cell) {
     return cell.contains("source") ? cell["source"].get<std::string>() : std::string("the characterisation");
 }
 
+struct OutputPin {
+    std::string name;
+    std::string function;
+};
+
+std::vector<std::string> input_names(const json& pins, const std::string& where) {
+    const json& list = need(pins, "inputs", where);
+    if (!list.is_array() || list.empty()) throw Error(where + ": \"inputs\" is not a list of pins");
+    std::vector<std::string> out;
+    for (const json& p : list) {
+        if (!p.is_string()) throw Error(where + ": \"inputs\" is not a list of pins");
+        out.push_back(p.get<std::string>());
+    }
+    return out;
+}
+
+std::vector<OutputPin> output_pins(const json& pins, const std::string& where) {
+    const json& list = need(pins, "outputs", where);
+    if (!list.is_array() || list.empty()) throw Error(where + ": \"outputs\" is not a list of outputs");
+    std::vector<OutputPin> out;
+    for (const json& o : list) out.push_back({need_string(o, "name", where), need_string(o, "function", where)});
+    return out;
+}
+
+// the inputs that switch the function in some state
+std::vector<std::string> support(const Expression& function, const std::vector<std::string>& inputs) {
+    std::vector<std::string> out;
+    for (const std::string& pin : inputs)
+        for (State s : all_states(inputs)) {
+            const int before = function.eval(s);
+            s[pin] = 1 - s[pin];
+            if (function.eval(s) != before) {
+                out.push_back(pin);
+                break;
+            }
+        }
+    return out;
+}
+
 class Writer {
 public:
     explicit Writer(int indent = 0) : indent_(indent) {}
@@ -139,29 +180,48 @@ void cell_group(Writer& w, const json& cell) {
     const json& pins = need(cell, "pins", where);
     const json& index = need(cell, "index", where);
     const std::vector<double> slews = need_list(index, "slew_ns", where), loads = need_list(index, "load_pf", where);
-    const std::string sleep = need_string(pins, "sleep", where), output = need_string(pins, "output", where);
-    std::vector<std::string> inputs;
-    for (const json& p : need(pins, "inputs", where)) inputs.push_back(p.get<std::string>());
+    const std::string sleep = need_string(pins, "sleep", where);
+    const std::vector<std::string> inputs = input_names(pins, where);
+    const std::vector<OutputPin> outputs = output_pins(pins, where);
     std::vector<std::string> all = inputs;
     all.push_back(sleep);
 
     w.open(fmt::format("cell (\"{}\")", name));
     w.attribute("area", number(need_number(cell, "width_um", where) * need_number(cell, "height_um", where)));
 
-    // leakage of every state, each `when` read back to the state it names
+    // leakage of each state measured, each `when` read back to the state it names; with the
+    // states left out, every state once, and every state awake and the standby vector asleep measured
     const json& leakage = need(cell, "leakage", where);
     w.attribute("cell_leakage_power", number(need_number(leakage, "mean_pw", where)));
     const json& states = need(leakage, "states", where);
-    if (!states.is_array() || states.size() != (std::size_t{1} << all.size()))
-        throw Error(fmt::format("{}: {} leakage states, not {}", where, states.size(), std::size_t{1} << all.size()));
+    const json& left_out = need(leakage, "left_out", where);
+    if (!states.is_array() || !left_out.is_array()) throw Error(where + ": the leakage states are not lists");
+    std::map<std::string, bool> seen;
+    for (const json& s : left_out) {
+        const std::string bits = need_string(s, "bits", where);
+        if (!seen.emplace(bits, false).second) throw Error(where + ": the leakage state " + bits + " is given twice");
+    }
     for (const json& s : states) {
         const std::string when = need_string(s, "when", where);
         const std::string bits = need_string(s, "bits", where);
         if (bits_of(parse_when(when, all), all) != bits)
             throw Error(where + ": the leakage state " + bits + " has the when \"" + when + "\"");
+        if (!seen.emplace(bits, true).second) throw Error(where + ": the leakage state " + bits + " is given twice");
+    }
+    const std::string standby = need_string(pins, "standby", where) + "1";
+    for (const State& s : all_states(all)) {
+        const std::string bits = bits_of(s, all);
+        const auto it = seen.find(bits);
+        if (it == seen.end()) throw Error(where + ": the leakage state " + bits + " is neither measured nor left out");
+        if (!it->second && (s.at(sleep) == 0 || bits == standby))
+            throw Error(where + ": the leakage state " + bits + " is left out");
+    }
+    if (seen.size() != (std::size_t{1} << all.size()))
+        throw Error(fmt::format("{}: {} leakage states, not {}", where, seen.size(), std::size_t{1} << all.size()));
+    for (const json& s : states) {
         w.open("leakage_power ()");
         w.attribute("value", number(need_number(s, "pw", where)));
-        w.quoted("when", when);
+        w.quoted("when", need_string(s, "when", where));
         w.quoted("related_pg_pin", "VPWR");
         w.close();
     }
@@ -191,59 +251,72 @@ void cell_group(Writer& w, const json& cell) {
         w.close();
     }
 
-    // the output
+    // the outputs, each with its own arcs
     const json& arcs = need(cell, "arcs", where);
-    double slowest_edge = 0;
-    for (const json& a : arcs)
-        for (const auto& row : need_table(a, "transition_ns", slews.size(), loads.size(), where))
-            for (double v : row) slowest_edge = std::max(slowest_edge, v);
-    w.open(fmt::format("pin (\"{}\")", output));
-    w.quoted("direction", "output");
-    w.quoted("function", need_string(pins, "function", where));
-    w.attribute("max_capacitance", number(loads.back()));
-    w.attribute("max_transition", number(slowest_edge));
-    w.quoted("related_power_pin", "VPWR");
-    w.quoted("related_ground_pin", "VGND");
-
-    auto find_arc = [&](const std::string& related, const std::string& edge) -> const json* {
+    if (!arcs.is_array()) throw Error(where + ": \"arcs\" is not a list");
+    for (const json& a : arcs) {
+        const std::string output = need_string(a, "output", where);
+        if (std::none_of(outputs.begin(), outputs.end(), [&](const OutputPin& o) { return o.name == output; }))
+            throw Error(where + ": an arc ends at " + output + ", which is no output");
+    }
+    for (const OutputPin& output : outputs) {
+        double slowest_edge = 0;
         for (const json& a : arcs)
-            if (need_string(a, "related", where) == related && need_string(a, "edge", where) == edge) return &a;
-        return nullptr;
-    };
-    for (const std::string& pin : all) {
-        const json* rise = find_arc(pin, "rise");
-        const json* fall = find_arc(pin, "fall");
-        if (!rise && !fall) {
-            if (pin != sleep) throw Error(where + ": no arc from " + pin);
-            continue;
-        }
-        // internal energy of the output's edges, where both edges come from this pin
-        if (rise && fall) {
-            w.open("internal_power ()");
+            if (need_string(a, "output", where) == output.name)
+                for (const auto& row : need_table(a, "transition_ns", slews.size(), loads.size(), where))
+                    for (double v : row) slowest_edge = std::max(slowest_edge, v);
+        w.open(fmt::format("pin (\"{}\")", output.name));
+        w.quoted("direction", "output");
+        w.quoted("function", output.function);
+        w.attribute("max_capacitance", number(loads.back()));
+        w.attribute("max_transition", number(slowest_edge));
+        w.quoted("related_power_pin", "VPWR");
+        w.quoted("related_ground_pin", "VGND");
+
+        auto find_arc = [&](const std::string& related, const std::string& edge) -> const json* {
+            for (const json& a : arcs)
+                if (need_string(a, "output", where) == output.name && need_string(a, "related", where) == related &&
+                    need_string(a, "edge", where) == edge)
+                    return &a;
+            return nullptr;
+        };
+        const std::vector<std::string> switching = support(Expression(output.function, inputs), inputs);
+        for (const std::string& pin : all) {
+            const json* rise = find_arc(pin, "rise");
+            const json* fall = find_arc(pin, "fall");
+            if (!rise && !fall) {
+                if (std::find(switching.begin(), switching.end(), pin) != switching.end())
+                    throw Error(where + ": no arc from " + pin + " to " + output.name);
+                continue;
+            }
+            // internal energy of the output's edges, where both edges come from this pin
+            if (rise && fall) {
+                w.open("internal_power ()");
+                w.quoted("related_pin", pin);
+                w.table("rise_power", "energy_slew_load", need_table(*rise, "internal_energy_pj", slews.size(), loads.size(), where));
+                w.table("fall_power", "energy_slew_load", need_table(*fall, "internal_energy_pj", slews.size(), loads.size(), where));
+                w.close();
+            }
+            const json& any = rise ? *rise : *fall;
+            const std::string sense = need_string(any, "sense", where);
+            if (rise && fall && need_string(*fall, "sense", where) != sense)
+                throw Error(where + ": the arcs from " + pin + " to " + output.name + " have two senses");
+            w.open("timing ()");
             w.quoted("related_pin", pin);
-            w.table("rise_power", "energy_slew_load", need_table(*rise, "internal_energy_pj", slews.size(), loads.size(), where));
-            w.table("fall_power", "energy_slew_load", need_table(*fall, "internal_energy_pj", slews.size(), loads.size(), where));
+            w.quoted("timing_sense", sense);
+            w.quoted("timing_type", "combinational");
+            if (rise) {
+                w.table("cell_rise", "delay_slew_load", need_table(*rise, "delay_ns", slews.size(), loads.size(), where));
+                w.table("rise_transition", "delay_slew_load", need_table(*rise, "transition_ns", slews.size(), loads.size(), where));
+            }
+            if (fall) {
+                w.table("cell_fall", "delay_slew_load", need_table(*fall, "delay_ns", slews.size(), loads.size(), where));
+                w.table("fall_transition", "delay_slew_load", need_table(*fall, "transition_ns", slews.size(), loads.size(), where));
+            }
             w.close();
-        }
-        const json& any = rise ? *rise : *fall;
-        const std::string sense = need_string(any, "sense", where);
-        if (rise && fall && need_string(*fall, "sense", where) != sense)
-            throw Error(where + ": the arcs from " + pin + " have two senses");
-        w.open("timing ()");
-        w.quoted("related_pin", pin);
-        w.quoted("timing_sense", sense);
-        w.quoted("timing_type", "combinational");
-        if (rise) {
-            w.table("cell_rise", "delay_slew_load", need_table(*rise, "delay_ns", slews.size(), loads.size(), where));
-            w.table("rise_transition", "delay_slew_load", need_table(*rise, "transition_ns", slews.size(), loads.size(), where));
-        }
-        if (fall) {
-            w.table("cell_fall", "delay_slew_load", need_table(*fall, "delay_ns", slews.size(), loads.size(), where));
-            w.table("fall_transition", "delay_slew_load", need_table(*fall, "transition_ns", slews.size(), loads.size(), where));
         }
         w.close();
     }
-    w.close();
     w.close();
 }
 
@@ -362,10 +435,9 @@ std::string verilog_text(const json& cell, const std::vector<std::string>& head)
     const std::string where = where_of(cell);
     const std::string name = need_string(cell, "cell", where);
     const json& pins = need(cell, "pins", where);
-    const std::string sleep = need_string(pins, "sleep", where), output = need_string(pins, "output", where);
-    std::vector<std::string> inputs;
-    for (const json& p : need(pins, "inputs", where)) inputs.push_back(p.get<std::string>());
-    const Expression function(need_string(pins, "function", where), inputs);
+    const std::string sleep = need_string(pins, "sleep", where);
+    const std::vector<std::string> inputs = input_names(pins, where);
+    const std::vector<OutputPin> outputs = output_pins(pins, where);
     const std::string standby = need_string(pins, "standby", where);
     if (standby.size() != inputs.size()) throw Error(where + ": the standby vector \"" + standby + "\" is not one bit an input");
     State at_rest;
@@ -375,11 +447,14 @@ std::string verilog_text(const json& cell, const std::vector<std::string>& head)
         at_rest[inputs[i]] = standby[i] - '0';
         standby_term += (i ? " & " : "") + std::string(standby[i] == '0' ? "!" : "") + inputs[i];
     }
-    const int resting = function.eval(at_rest);
 
     const json& index = need(cell, "index", where);
     const std::vector<double> slews = need_list(index, "slew_ns", where), loads = need_list(index, "load_pf", where);
     if (slews.size() <= kSpecifySlew || loads.size() <= kSpecifyLoad) throw Error(where + ": the index is too short");
+
+    // a cell of one output keeps the plain names awake and model
+    const bool several = outputs.size() > 1;
+    auto suffix = [&](const OutputPin& o) { return several ? "_" + o.name : std::string(); };
 
     std::ostringstream v;
     for (const std::string& h : head) v << "// " << h << "\n";
@@ -389,34 +464,42 @@ std::string verilog_text(const json& cell, const std::vector<std::string>& head)
     v << "`ifdef USE_POWER_PINS\n";
     for (const char* p : {"VGND", "VNB", "VPB", "VPWR"}) v << "    inout  " << p << ",\n";
     v << "`endif\n";
-    v << "    output " << output << "\n);\n\n";
-    v << "    wire awake = " << function.verilog() << ";\n";
+    for (std::size_t i = 0; i < outputs.size(); ++i)
+        v << "    output " << outputs[i].name << (i + 1 < outputs.size() ? "," : "") << "\n";
+    v << ");\n\n";
+    for (const OutputPin& o : outputs) v << "    wire awake" << suffix(o) << " = " << Expression(o.function, inputs).verilog() << ";\n";
     v << "    wire standby = " << standby_term << ";\n";
-    v << "    reg model;\n\n";
-    v << "    // asleep, the output is x unless the inputs hold the standby vector\n";
-    v << "    always @* begin\n";
-    v << "        if (" << sleep << " === 1'b0) model = awake;\n";
-    v << "        else if (" << sleep << " === 1'b1 && standby === 1'b1) model = 1'b" << resting << ";\n";
-    v << "        else model = 1'bx;\n";
-    v << "    end\n\n";
-    v << "    buf (" << output << ", model);\n\n";
+    for (const OutputPin& o : outputs) v << "    reg model" << suffix(o) << ";\n";
+    v << "\n    // asleep, " << (several ? "each output" : "the output") << " is x unless the inputs hold the standby vector\n";
+    for (const OutputPin& o : outputs) {
+        const std::string model = "model" + suffix(o);
+        v << "    always @* begin\n";
+        v << "        if (" << sleep << " === 1'b0) " << model << " = awake" << suffix(o) << ";\n";
+        v << "        else if (" << sleep << " === 1'b1 && standby === 1'b1) " << model << " = 1'b"
+          << Expression(o.function, inputs).eval(at_rest) << ";\n";
+        v << "        else " << model << " = 1'bx;\n";
+        v << "    end\n\n";
+    }
+    for (const OutputPin& o : outputs) v << "    buf (" << o.name << ", model" << suffix(o) << ");\n";
+    v << "\n";
     v << fmt::format("    // from the tables at slew {} ns and load {} pF\n", number(slews[kSpecifySlew]), number(loads[kSpecifyLoad]));
     v << "    specify\n";
     const json& arcs = need(cell, "arcs", where);
     std::vector<std::string> related = inputs;
     related.push_back(sleep);
-    for (const std::string& pin : related) {
-        double rise = -1, fall = -1;
-        for (const json& a : arcs) {
-            if (need_string(a, "related", where) != pin) continue;
-            const double d = need_table(a, "delay_ns", slews.size(), loads.size(), where)[kSpecifySlew][kSpecifyLoad];
-            (need_string(a, "edge", where) == "rise" ? rise : fall) = d;
+    for (const OutputPin& o : outputs)
+        for (const std::string& pin : related) {
+            double rise = -1, fall = -1;
+            for (const json& a : arcs) {
+                if (need_string(a, "related", where) != pin || need_string(a, "output", where) != o.name) continue;
+                const double d = need_table(a, "delay_ns", slews.size(), loads.size(), where)[kSpecifySlew][kSpecifyLoad];
+                (need_string(a, "edge", where) == "rise" ? rise : fall) = d;
+            }
+            if (rise < 0 && fall < 0) continue;
+            if (rise < 0) rise = fall;
+            if (fall < 0) fall = rise;
+            v << fmt::format("        ({} => {}) = ({:.3f}, {:.3f});\n", pin, o.name, rise, fall);
         }
-        if (rise < 0 && fall < 0) continue;
-        if (rise < 0) rise = fall;
-        if (fall < 0) fall = rise;
-        v << fmt::format("        ({} => {}) = ({:.3f}, {:.3f});\n", pin, output, rise, fall);
-    }
     v << "    endspecify\nendmodule\n`endcelldefine\n";
     return v.str();
 }

@@ -51,6 +51,7 @@ int main(int argc, char** argv) {
     m->add_option("--cell", measure.cell, "the cell")->required();
     m->add_option("--corner", measure.corners, "a corner of the limits file; repeat for more")->required();
     m->add_option("--recipe", measure.recipe, "the cell's recipe (default cells/CELL/recipe.toml)");
+    m->add_option("--schematic", measure.schematic, "the cell's schematic with its sleep devices (default build/cdl/CELL.cdl)");
     m->add_option("--netlist", measure.netlist, "the netlist of signoff extract (default build/extracted/CELL.spice)");
     m->add_option("--lef", measure.lef, "the cell's LEF, for its width (default build/lef/CELL.lef)");
     m->add_option("--limits", measure.limits, "the limits file whose [[corner]] tables name the corners");

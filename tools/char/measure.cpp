@@ -7,6 +7,7 @@
 #include "netlist/recipe.hpp"
 
 #include <fmt/format.h>
+#include <fmt/ranges.h>
 #include <nlohmann/json.hpp>
 
 #include <algorithm>
@@ -130,6 +131,19 @@ void check_transient(const Bench& bench, const Transient& t) {
     if (!(t.slew_ns > 0) || !(t.load_pf >= 0)) throw Error("a transient needs a slew above 0 and a load of 0 or more");
     if (ramp_ns(t.slew_ns) / 2 > bench.window.edge_ns)
         throw Error(fmt::format("a slew of {} ns starts before the transient does", t.slew_ns));
+    // an output that the cell lacks is an Error
+    if (!t.output.empty()) bench.cell.output(t.output);
+    if (t.output.empty() && bench.cell.outputs.size() != 1 && (t.edge >= 0 || t.initial_output >= 0))
+        throw Error("a transient of " + bench.cell.name + " measures a delay and names no output");
+}
+
+// the output a transient measures: the one it names, or the cell's only one
+const std::string& measured_output(const CellSpec& cell, const Transient& t) {
+    return t.output.empty() ? cell.outputs.front().name : t.output;
+}
+
+double load_of(const Bench& bench, const Transient& t, const std::string& output) {
+    return t.output.empty() || t.output == output ? t.load_pf : bench.other_load_pf;
 }
 
 }  // namespace
@@ -155,17 +169,28 @@ std::vector<std::string> CellSpec::pins() const {
     return out;
 }
 
+std::vector<std::string> CellSpec::output_names() const {
+    std::vector<std::string> out;
+    for (const OutputSpec& o : outputs) out.push_back(o.name);
+    return out;
+}
+
+const OutputSpec& CellSpec::output(const std::string& name) const {
+    for (const OutputSpec& o : outputs)
+        if (o.name == name) return o;
+    throw Error(this->name + " has no output " + name);
+}
+
 CellSpec cell_spec(const Recipe& recipe) {
     CellSpec c;
     c.name = recipe.cell;
     c.inputs = recipe.inputs;
-    if (recipe.outputs.size() != 1)
-        throw Error(fmt::format("{}: prstk-char measure takes a cell with one output; the recipe has {}", recipe.cell,
-                                recipe.outputs.size()));
-    c.output = recipe.outputs.front();
-    const auto fn = recipe.function.find(c.output);
-    if (fn == recipe.function.end()) throw Error(recipe.cell + ": the recipe gives no function of " + c.output);
-    c.function = Expression(fn->second, c.inputs);
+    if (recipe.outputs.empty()) throw Error(recipe.cell + ": the recipe names no output");
+    for (const std::string& name : recipe.outputs) {
+        const auto fn = recipe.function.find(name);
+        if (fn == recipe.function.end()) throw Error(recipe.cell + ": the recipe gives no function of " + name);
+        c.outputs.push_back({name, Expression(fn->second, c.inputs)});
+    }
     for (const std::string& p : c.inputs) {
         const auto v = recipe.vector.find(p);
         if (v == recipe.vector.end()) throw Error(recipe.cell + ": the standby vector gives no level for " + p);
@@ -173,59 +198,134 @@ CellSpec cell_spec(const Recipe& recipe) {
     }
     if (std::find(c.inputs.begin(), c.inputs.end(), c.sleep) != c.inputs.end())
         throw Error(recipe.cell + ": " + c.sleep + " is listed among the inputs");
-    State asleep = c.standby;
-    asleep[c.sleep] = 1;
-    if (c.function.eval(asleep) != 1)
-        throw Error(recipe.cell + ": the standby vector rests " + c.output + " at 0; prstk-char measures footer cells");
+    c.one_stage = recipe.stages.size() <= 1 && c.outputs.size() == 1;
     return c;
 }
 
-int output_level(const CellSpec& cell, const State& state) {
-    const int f = cell.function.eval(state);
-    if (cell.sleep.empty() || state.at(cell.sleep) == 0) return f;
-    return f == 1 ? 1 : -1;
+CellSpec cell_spec(const Recipe& recipe, const Subckt& schematic) {
+    CellSpec c = cell_spec(recipe);
+    if (schematic.name != c.name) throw Error("the schematic " + schematic.name + " is not of " + c.name);
+    for (const std::string& port : c.pins())
+        if (std::find(schematic.ports.begin(), schematic.ports.end(), port) == schematic.ports.end())
+            throw Error("the schematic of " + c.name + " has no port " + port);
+    for (const OutputSpec& o : c.outputs)
+        if (std::find(schematic.ports.begin(), schematic.ports.end(), o.name) == schematic.ports.end())
+            throw Error("the schematic of " + c.name + " has no port " + o.name);
+    c.schematic = schematic;
+
+    // the schematic against the functions, awake and asleep at the standby vector
+    const std::vector<std::string> pins = c.pins();
+    for (State s : all_states(c.inputs)) {
+        s[c.sleep] = 0;
+        const std::map<std::string, int> levels = switch_levels(schematic, s);
+        for (const OutputSpec& o : c.outputs)
+            if (levels.at(o.name) != o.function.eval(s))
+                throw Error(fmt::format("the schematic of {} at {} puts {} at {}, and its function gives {}", c.name,
+                                        when_of(s, pins), o.name, levels.at(o.name), o.function.eval(s)));
+    }
+    State asleep = c.standby;
+    asleep[c.sleep] = 1;
+    const Levels rest = cell_levels(c, asleep);
+    if (!rest.defined())
+        throw Error(fmt::format("the schematic of {} at its standby vector asleep leaves {} floating at a gate", c.name,
+                                fmt::join(rest.floating_gates, ", ")));
+    for (const OutputSpec& o : c.outputs)
+        if (rest.outputs.at(o.name) != o.function.eval(asleep))
+            throw Error(fmt::format("the schematic of {} at its standby vector asleep does not drive {} to {}", c.name, o.name,
+                                    o.function.eval(asleep)));
+    return c;
 }
 
-std::string ArcPlan::name() const { return lower(related) + "_" + edge_name(edge); }
+Levels cell_levels(const CellSpec& cell, const State& state) {
+    Levels out;
+    const bool asleep = !cell.sleep.empty() && state.at(cell.sleep) == 1;
+    if (!asleep) {
+        for (const OutputSpec& o : cell.outputs) out.outputs[o.name] = o.function.eval(state);
+        return out;
+    }
+    if (cell.schematic) {
+        State held;
+        for (const std::string& p : cell.pins()) held[p] = state.at(p);
+        const std::map<std::string, int> levels = switch_levels(*cell.schematic, held);
+        for (const OutputSpec& o : cell.outputs) out.outputs[o.name] = levels.at(o.name);
+        std::set<std::string> floating;
+        for (const Device& d : cell.schematic->devices)
+            if (levels.at(d.g) == kFloats) floating.insert(d.g);
+        out.floating_gates.assign(floating.begin(), floating.end());
+        return out;
+    }
+    if (!cell.one_stage) throw Error(cell.name + ": a cell of several stages needs its schematic for its levels asleep");
+    for (const OutputSpec& o : cell.outputs) {
+        const int rest = o.function.eval(cell.standby);
+        out.outputs[o.name] = o.function.eval(state) == rest ? rest : kFloats;
+    }
+    return out;
+}
+
+int output_level(const CellSpec& cell, const State& state) {
+    if (cell.outputs.size() != 1)
+        throw Error(fmt::format("{} has {} outputs; output_level takes a cell of one", cell.name, cell.outputs.size()));
+    return cell_levels(cell, state).outputs.at(cell.outputs.front().name);
+}
+
+std::string ArcPlan::name() const {
+    return lower(related) + "_" + (output_in_name ? lower(output) + "_" : std::string()) + edge_name(edge);
+}
 
 std::vector<ArcPlan> plan_arcs(const CellSpec& cell) {
     std::vector<ArcPlan> arcs;
-    for (const std::string& pin : cell.inputs)
+    const bool several = cell.outputs.size() > 1;
+    for (const OutputSpec& output : cell.outputs)
+        for (const std::string& pin : cell.inputs)
+            for (int edge : {1, 0}) {
+                ArcPlan arc;
+                arc.related = pin;
+                arc.output = output.name;
+                arc.output_in_name = several;
+                arc.edge = edge;
+                arc.moved = {pin};
+                std::set<int> senses;
+                for (State s : all_states(cell.inputs)) {
+                    if (!cell.sleep.empty()) s[cell.sleep] = 0;
+                    const State after = flipped(s, {pin});
+                    if (output.function.eval(s) != 1 - edge || output.function.eval(after) != edge) continue;
+                    arc.starts.push_back(s);
+                    senses.insert(after.at(pin) == edge);
+                }
+                if (arc.starts.empty()) continue;
+                arc.sense = senses.size() == 2 ? "non_unate" : *senses.begin() ? "positive_unate" : "negative_unate";
+                arcs.push_back(arc);
+            }
+
+    // the wake-up: SLEEP falls where the output floats asleep and nothing inside floats
+    if (cell.sleep.empty()) return arcs;
+    for (const OutputSpec& output : cell.outputs)
         for (int edge : {1, 0}) {
             ArcPlan arc;
-            arc.related = pin;
+            arc.related = cell.sleep;
+            arc.output = output.name;
+            arc.output_in_name = several;
             arc.edge = edge;
-            arc.moved = {pin};
-            std::set<int> senses;
+            arc.wakeup = true;
+            arc.moved = {cell.sleep};
+            arc.initial_output = 1 - edge;
+            arc.sense = edge == 0 ? "positive_unate" : "negative_unate";
             for (State s : all_states(cell.inputs)) {
-                if (!cell.sleep.empty()) s[cell.sleep] = 0;
-                const State after = flipped(s, {pin});
-                if (cell.function.eval(s) != 1 - edge || cell.function.eval(after) != edge) continue;
-                arc.starts.push_back(s);
-                senses.insert(after.at(pin) == edge);
+                s[cell.sleep] = 1;
+                const Levels asleep = cell_levels(cell, s);
+                if (asleep.defined() && asleep.outputs.at(output.name) == kFloats && output.function.eval(s) == edge)
+                    arc.starts.push_back(s);
             }
-            if (arc.starts.empty()) continue;
-            arc.sense = senses.size() == 2 ? "non_unate" : *senses.begin() ? "positive_unate" : "negative_unate";
-            arcs.push_back(arc);
+            if (!arc.starts.empty()) arcs.push_back(arc);
         }
-
-    // the wake-up: SLEEP falls where the output floats asleep
-    if (cell.sleep.empty()) return arcs;
-    for (int edge : {1, 0}) {
-        ArcPlan arc;
-        arc.related = cell.sleep;
-        arc.edge = edge;
-        arc.wakeup = true;
-        arc.moved = {cell.sleep};
-        arc.initial_output = 1 - edge;
-        arc.sense = edge == 0 ? "positive_unate" : "negative_unate";
-        for (State s : all_states(cell.inputs)) {
-            s[cell.sleep] = 1;
-            if (output_level(cell, s) == -1 && output_level(cell, flipped(s, {cell.sleep})) == edge) arc.starts.push_back(s);
-        }
-        if (!arc.starts.empty()) arcs.push_back(arc);
-    }
     return arcs;
+}
+
+std::vector<State> leakage_states(const CellSpec& cell) {
+    std::vector<State> out;
+    for (const State& s : all_states(cell.pins()))
+        if (cell.sleep.empty() || s.at(cell.sleep) == 0 || cell_levels(cell, s).defined()) out.push_back(s);
+    return out;
 }
 
 const StateLeakage& worst_leakage(const std::vector<StateLeakage>& states, const std::vector<std::string>& pins) {
@@ -264,11 +364,15 @@ std::vector<StateLeakage> read_leakage(const CellSpec& cell, const Corner& corne
         const double i_vpwr = print(id + "_ivpwr", l.when);
         const double i_vpb = print(id + "_ivpb", l.when);
         l.pw = leakage_pw("deck " + run.deck + ": " + l.when, corner.vdd, i_vpwr, i_vpb);
-        l.vy = print(id + "_vy", l.when);
-        const int level = output_level(cell, s);
-        if (level >= 0 && std::fabs(l.vy - level * corner.vdd) > kRailSlack * corner.vdd)
-            throw Error(fmt::format("deck {}: at {} {} rests at {:.4f} V, the state calls for {} V", run.deck, l.when,
-                                    cell.output, l.vy, level * corner.vdd));
+        const Levels levels = cell_levels(cell, s);
+        for (const OutputSpec& o : cell.outputs) {
+            const double v = print(id + "_v" + o.name, l.when);
+            l.outputs_v[o.name] = v;
+            const int level = levels.outputs.at(o.name);
+            if (level != kFloats && std::fabs(v - level * corner.vdd) > kRailSlack * corner.vdd)
+                throw Error(fmt::format("deck {}: at {} {} rests at {:.4f} V, the state calls for {} V", run.deck, l.when,
+                                        o.name, v, level * corner.vdd));
+        }
         out.push_back(l);
     }
     return out;
@@ -334,7 +438,7 @@ Deck transient_deck(const std::string& name, const Bench& bench, const std::vect
 
     std::set<std::string> known;
     for (const std::string& p : cell.pins()) known.insert(p);
-    known.insert(cell.output);
+    for (const OutputSpec& o : cell.outputs) known.insert(o.name);
     for (const std::string& port : bench.ports)
         if (!known.count(port) && !is_supply(port)) throw Error(bench.netlist + ": port " + port + " is no pin or supply of " + cell.name);
 
@@ -352,16 +456,16 @@ Deck transient_deck(const std::string& name, const Bench& bench, const std::vect
     const Transient& first = transients.front();
     for (const std::string& pin : cell.pins())
         text << fmt::format("{} {} 0 pwl({})\n", source_of(pin), lower(pin), pwl(first, pin, vdd, w));
-    text << fmt::format("cload {} 0 {:.6g}\n", lower(cell.output), first.load_pf * 1e-12);
+    for (const OutputSpec& o : cell.outputs)
+        text << fmt::format("cload_{} {} 0 {:.6g}\n", lower(o.name), lower(o.name), load_of(bench, first, o.name) * 1e-12);
     // a floating output starts where it was left: held there for the operating point only
+    const std::string& held = measured_output(cell, first);
     for (const Transient& t : transients)
-        if (t.initial_output != first.initial_output)
-            throw Error("deck " + name + ": its transients start the output at different levels");
-    if (first.initial_output >= 0)
-        text << fmt::format(".ic v({})={}\n", lower(cell.output), first.initial_output * vdd);
+        if (t.initial_output != first.initial_output || (t.initial_output >= 0 && measured_output(cell, t) != held))
+            throw Error("deck " + name + ": its transients start the outputs at different levels");
+    if (first.initial_output >= 0) text << fmt::format(".ic v({})={}\n", lower(held), first.initial_output * vdd);
     text << ".option method=gear\n";
 
-    const std::string y = "v(" + lower(cell.output) + ")";
     const double stop = w.stop_ns * 1e-9;
     text << "\n.control\n";
     expected.clear();
@@ -370,7 +474,8 @@ Deck transient_deck(const std::string& name, const Bench& bench, const std::vect
         if (k > 0) {
             for (const std::string& pin : cell.pins())
                 text << fmt::format("alter @{}[pwl] = [ {} ]\n", source_of(pin), pwl(t, pin, vdd, w));
-            text << fmt::format("alter cload = {:.6g}\n", t.load_pf * 1e-12);
+            for (const OutputSpec& o : cell.outputs)
+                text << fmt::format("alter cload_{} = {:.6g}\n", lower(o.name), load_of(bench, t, o.name) * 1e-12);
         }
         text << fmt::format("tran {:.6g} {:.6g} 0 {:.6g}\n", w.step_ns * 1e-10, stop, w.step_ns * 1e-9);
         auto meas = [&](const std::string& stem, const std::string& what) {
@@ -379,6 +484,7 @@ Deck transient_deck(const std::string& name, const Bench& bench, const std::vect
             expected.push_back(m);
         };
         if (t.edge >= 0) {
+            const std::string y = "v(" + lower(measured_output(cell, t)) + ")";
             const char* in = t.start.at(t.trigger) ? "fall" : "rise";
             const char* out = edge_name(t.edge);
             meas("d", fmt::format("trig v({}) val={:.6g} {}=1 targ {} val={:.6g} {}=1", lower(t.trigger), kInputMid * vdd, in,
@@ -387,7 +493,7 @@ Deck transient_deck(const std::string& name, const Bench& bench, const std::vect
             const double to = (t.edge ? kSlewUpper : kSlewLower) * vdd;
             meas("t", fmt::format("trig {} val={:.6g} {}=1 targ {} val={:.6g} {}=1", y, from, out, y, to, out));
         }
-        meas("vy", fmt::format("find {} at={:.6g}", y, stop));
+        for (const OutputSpec& o : cell.outputs) meas("v" + lower(o.name), fmt::format("find v({}) at={:.6g}", lower(o.name), stop));
         for (const std::string& port : kPowerPorts) {
             meas("q" + lower(port), fmt::format("integ i(v{}) from=0 to={:.6g}", lower(port), stop));
             meas("i" + lower(port), fmt::format("find i(v{}) at={:.6g}", lower(port), stop));
@@ -416,13 +522,18 @@ std::vector<TransientResult> read_transients(const Run& run, const Bench& bench,
         const Transient& t = transients[k];
         auto get = [&](const std::string& stem) { return m.at(lower(meas_name(stem, k))); };
         TransientResult r;
-        r.vy_end = get("vy");
-        State end = flipped(t.start, t.moved);
-        const int level = t.edge >= 0 ? t.edge : output_level(bench.cell, end);
-        if (level >= 0 && std::fabs(r.vy_end - level * vdd) > kRailSlack * vdd)
-            throw Error(fmt::format("deck {}: transient {}: {} ends at {:.4f} V, not at {} V; the window is too short or "
-                                    "the cell does not switch",
-                                    run.deck, k, bench.cell.output, r.vy_end, level * vdd));
+        const std::string& measured = measured_output(bench.cell, t);
+        const Levels end = cell_levels(bench.cell, flipped(t.start, t.moved));
+        for (const OutputSpec& o : bench.cell.outputs) {
+            const double v = get("v" + lower(o.name));
+            r.outputs_v[o.name] = v;
+            const int level = t.edge >= 0 && o.name == measured ? t.edge : end.outputs.at(o.name);
+            if (level != kFloats && std::fabs(v - level * vdd) > kRailSlack * vdd)
+                throw Error(fmt::format("deck {}: transient {}: {} ends at {:.4f} V, not at {} V; the window is too short or "
+                                        "the cell does not switch",
+                                        run.deck, k, o.name, v, level * vdd));
+        }
+        r.vy_end = r.outputs_v.at(measured);
         if (t.edge >= 0) {
             r.delay_ns = get("d") * 1e9;
             r.transition_ns = get("t") * 1e9;
@@ -509,6 +620,7 @@ struct CornerWork {
 Deck leakage_deck(const CornerWork& w, std::vector<std::string>& expected) {
     const Bench& b = w.bench;
     const std::vector<std::string> pins = b.cell.pins();
+    const std::vector<std::string> outputs = b.cell.output_names();
     Deck deck;
     deck.name = b.corner.name + "_leakage";
     deck.temp = b.corner.temp;
@@ -527,13 +639,13 @@ Deck leakage_deck(const CornerWork& w, std::vector<std::string>& expected) {
         for (const std::string& port : b.ports) {
             const std::string net = lower(id + "_" + port);
             nets += " " + net;
-            if (port == b.cell.output) continue;
+            if (std::find(outputs.begin(), outputs.end(), port) != outputs.end()) continue;
             const double volts = is_supply(port) ? supply_volts(port, b.corner.vdd) : s.at(port) * b.corner.vdd;
             text << fmt::format("v{} {} 0 {}\n", net, net, volts);
         }
         text << "x" << id << nets << " " << b.cell.name << "\n";
         for (const std::string& port : kPowerPorts) print(lower(id + "_i" + port), lower("i(v" + id + "_" + port + ")"));
-        print(id + "_vy", lower("v(" + id + "_" + b.cell.output + ")"));
+        for (const std::string& o : outputs) print(lower(id + "_v" + o), lower("v(" + id + "_" + o + ")"));
     }
     control << ".endc\n.end\n";
     deck.text = text.str() + control.str();
@@ -563,14 +675,15 @@ void run_measure(const MeasureOptions& o, std::ostream& out) {
     if (o.corners.empty()) throw Error("no --corner");
     const auto start = std::chrono::steady_clock::now();
     const std::string recipe_path = o.recipe.empty() ? "cells/" + o.cell + "/recipe.toml" : o.recipe;
+    const std::string schematic = o.schematic.empty() ? "build/cdl/" + o.cell + ".cdl" : o.schematic;
     const std::string netlist = o.netlist.empty() ? "build/extracted/" + o.cell + ".spice" : o.netlist;
     const std::string lef = o.lef.empty() ? "build/lef/" + o.cell + ".lef" : o.lef;
     const Recipe recipe = read_recipe(recipe_path);
     if (recipe.cell != o.cell) throw Error(recipe_path + " is the recipe of " + recipe.cell + ", not " + o.cell);
-    const CellSpec cell = cell_spec(recipe);
+    const CellSpec cell = cell_spec(recipe, read_cdl(schematic, o.cell));
     const ExtractedCell extracted = read_extracted(netlist, o.cell);
     std::vector<std::string> ports = cell.pins();
-    ports.push_back(cell.output);
+    for (const OutputSpec& output : cell.outputs) ports.push_back(output.name);
     for (const std::string& s : kGroundPorts) ports.push_back(s);
     for (const std::string& s : kPowerPorts) ports.push_back(s);
     require_ports(extracted, ports);
@@ -596,16 +709,16 @@ void run_measure(const MeasureOptions& o, std::ostream& out) {
     std::vector<CornerWork> work;
     for (const Corner& c : corners) {
         CornerWork w;
-        w.bench = {c, netlist, extracted.ports, cell, window};
+        w.bench = {c, netlist, extracted.ports, cell, window, grid.loads_pf.front()};
         w.grid = grid;
         for (const ArcPlan& p : plans) w.arcs.push_back({p, p.starts.front(), json(), 0, "", {}, {}});
-        w.leakage_states = all_states(pins);
+        w.leakage_states = leakage_states(cell);
 
         // pins: each input's edges in its first arc's side state, and SLEEP at the standby
         // vector at every slew, for its internal power
         for (const std::string& pin : cell.inputs) {
             const auto arc = std::find_if(plans.begin(), plans.end(), [&](const ArcPlan& p) { return p.related == pin && !p.wakeup; });
-            if (arc == plans.end()) throw Error(cell.name + ": " + pin + " switches " + cell.output + " in no state");
+            if (arc == plans.end()) throw Error(cell.name + ": " + pin + " switches no output in any state");
             State s = arc->starts.front();
             for (int level : {0, 1}) {
                 s[pin] = level;
@@ -627,7 +740,7 @@ void run_measure(const MeasureOptions& o, std::ostream& out) {
             std::vector<Transient> ts;
             for (const State& s : p.starts)
                 ts.push_back({s, p.moved, p.related, p.edge, grid.slews_ns[search_slew], grid.loads_pf[search_load], {},
-                              p.initial_output});
+                              p.initial_output, p.output});
             w.search_of.push_back(a);
             w.search_transients.push_back(ts);
             w.search_expected.emplace_back();
@@ -672,28 +785,49 @@ void run_measure(const MeasureOptions& o, std::ostream& out) {
         doc["lef"] = lef;
         doc["width_um"] = width;
         doc["height_um"] = kHeight_um;
-        doc["pins"] = {{"inputs", cell.inputs},
-                       {"sleep", cell.sleep},
-                       {"output", cell.output},
-                       {"function", cell.function.text()},
-                       {"standby", bits_of(cell.standby, cell.inputs)}};
+        json outputs = json::array();
+        for (const OutputSpec& output : cell.outputs) {
+            const int rest = output.function.eval(cell.standby);
+            outputs.push_back({{"name", output.name},
+                               {"function", output.function.text()},
+                               {"rest", rest},
+                               {"cut", rest ? "pull-down" : "pull-up"}});
+        }
+        doc["pins"] = {{"inputs", cell.inputs}, {"sleep", cell.sleep}, {"outputs", outputs}};
+        if (cell.outputs.size() == 1) {
+            doc["pins"]["output"] = cell.outputs.front().name;
+            doc["pins"]["function"] = cell.outputs.front().function.text();
+        }
+        doc["pins"]["standby"] = bits_of(cell.standby, cell.inputs);
+        doc["other_outputs_load_pf"] = w.bench.other_load_pf;
         doc["thresholds_pct"] = {{"input", kInputMid * 100}, {"output", kOutputMid * 100},
                                  {"slew_lower", kSlewLower * 100}, {"slew_upper", kSlewUpper * 100}};
         doc["window_ns"] = {{"edge", window.edge_ns}, {"stop", window.stop_ns}, {"step", window.step_ns}};
         doc["index"] = {{"slew_ns", grid.slews_ns}, {"load_pf", grid.loads_pf}};
 
-        // leakage of every state
+        // leakage of every state awake and of the states asleep where nothing inside floats
         const std::vector<StateLeakage> leaks = read_leakage(cell, c, first_runs[at++], w.leakage_states);
         double sum = 0;
         json states = json::array();
         for (const StateLeakage& l : leaks) {
             sum += l.pw;
-            states.push_back({{"when", l.when}, {"bits", bits_of(l.state, pins)}, {"pw", round6(l.pw)}, {"y_v", round6(l.vy)},
+            json volts;
+            for (const auto& [name, v] : l.outputs_v) volts[name] = round6(v);
+            states.push_back({{"when", l.when}, {"bits", bits_of(l.state, pins)}, {"pw", round6(l.pw)}, {"outputs_v", volts},
                               {"deck", l.deck}, {"instance", l.instance}});
         }
+        json left_out = json::array();
+        for (const State& s : all_states(pins))
+            if (std::find(w.leakage_states.begin(), w.leakage_states.end(), s) == w.leakage_states.end())
+                left_out.push_back({{"when", when_of(s, pins)},
+                                    {"bits", bits_of(s, pins)},
+                                    {"floating_gates", cell_levels(cell, s).floating_gates}});
         const StateLeakage& worst = worst_leakage(leaks, pins);
         doc["leakage"] = {{"pins", pins},
                           {"states", states},
+                          {"left_out", left_out},
+                          {"left_out_why", "asleep off the standby vector a gate inside the cell floats, and the block's "
+                                           "protocol never holds the cell there"},
                           {"mean_pw", round6(sum / static_cast<double>(leaks.size()))},
                           {"worst", {{"when", worst.when}, {"pw", round6(worst.pw)}}}};
 
@@ -758,8 +892,8 @@ void run_measure(const MeasureOptions& o, std::ostream& out) {
         for (ArcRun& arc : w.arcs) {
             for (double slew : grid.slews_ns)
                 for (double load : grid.loads_pf)
-                    arc.transients.push_back(
-                        {arc.start, arc.plan.moved, arc.plan.related, arc.plan.edge, slew, load, {}, arc.plan.initial_output});
+                    arc.transients.push_back({arc.start, arc.plan.moved, arc.plan.related, arc.plan.edge, slew, load, {},
+                                              arc.plan.initial_output, arc.plan.output});
             arc.deck = w.bench.corner.name + "_" + arc.plan.name();
             second.push_back(transient_deck(arc.deck, w.bench, arc.transients, arc.expected));
         }
@@ -792,7 +926,7 @@ void run_measure(const MeasureOptions& o, std::ostream& out) {
             const State after = flipped(arc.start, arc.plan.moved);
             json a = {{"name", arc.plan.name()},
                       {"related", arc.plan.related},
-                      {"output", cell.output},
+                      {"output", arc.plan.output},
                       {"edge", edge_name(arc.plan.edge)},
                       {"sense", arc.plan.sense},
                       {"wakeup", arc.plan.wakeup},

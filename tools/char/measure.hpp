@@ -2,11 +2,14 @@
 #pragma once
 #include <iosfwd>
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
 #include "char/logic.hpp"
 #include "char/spice.hpp"
+#include "char/switches.hpp"
+#include "netlist/cdl.hpp"
 
 namespace prstk {
 
@@ -29,52 +32,92 @@ struct Window {
 };
 Window window_of(const Grid& grid);
 
-// The cell as the characteriser drives it: inputs, the sleep pin, one output and its function.
+// One output of a cell and its function of the inputs.
+struct OutputSpec {
+    std::string name;
+    Expression function;
+};
+
+// The cell as the characteriser drives it: inputs, the sleep pin, its outputs and their functions.
 // A kit cell has no sleep pin: `sleep` is empty and the cell is always awake.
 struct CellSpec {
     std::string name;
     std::vector<std::string> inputs;
     std::string sleep = "SLEEP";
-    std::string output;
-    Expression function;
+    std::vector<OutputSpec> outputs;
     State standby;  // the inputs' levels at the standby vector
+    // The cell with its sleep devices, whose switches give its levels asleep. A cell of one
+    // stage may go without.
+    std::optional<Subckt> schematic;
+    bool one_stage = true;
     std::vector<std::string> pins() const;  // inputs, then the sleep pin where there is one
+    std::vector<std::string> output_names() const;
+    const OutputSpec& output(const std::string& name) const;
 };
 
-// From a recipe with one output, its function and its standby vector; anything else is an Error.
+// From a recipe, each output's function and the standby vector. An output without a function
+// is an Error. A cell of several stages needs its schematic for its levels asleep.
 CellSpec cell_spec(const Recipe& recipe);
 
-// The output's level in `state`, awake or asleep, or -1 where it floats: asleep, the
-// pull-down is cut, so the output is driven to 1 where the function gives 1. A cell without a
-// sleep pin gives its function.
+// The same with the cell's schematic with its sleep devices (build/cdl/CELL.cdl). The schematic
+// must give each output its function in every state awake, and asleep at the standby vector
+// drive every output to its function's value with no gate floating; otherwise an Error.
+CellSpec cell_spec(const Recipe& recipe, const Subckt& schematic);
+
+// The cell's levels in one state: each output at 0 or 1, or kFloats; and the nets inside the
+// cell that float and reach a gate there.
+struct Levels {
+    std::map<std::string, int> outputs;
+    std::vector<std::string> floating_gates;
+    bool defined() const { return floating_gates.empty(); }
+};
+
+// Awake, or without a sleep pin, each output is its function. Asleep, the schematic's switches
+// decide: an output whose pull-down is cut is driven to 1 where its pull-up conducts and floats
+// otherwise, and the mirror holds for a cut pull-up; an inner stage that floats leaves the gates
+// it drives floating. A cell of one stage without its schematic is taken to rest asleep by its
+// function: each output is driven where its function gives the level it rests at, and floats
+// otherwise.
+Levels cell_levels(const CellSpec& cell, const State& state);
+
+// The level of a cell's only output in `state` (cell_levels); a cell of several outputs is an Error.
 int output_level(const CellSpec& cell, const State& state);
 
 // One timing arc and the start states that make it.
 struct ArcPlan {
     std::string related;             // the pin whose edge the delay starts from
+    std::string output;              // the output whose edge ends it
     int edge = 0;                    // the output's edge: 1 rise, 0 fall
     std::string sense;               // positive_unate, negative_unate or non_unate
     std::vector<std::string> moved;  // pins that switch at the edge (the wake-up moves an input too)
     std::vector<State> starts;       // every pin's level before the edge, one a side state
     bool wakeup = false;
     int initial_output = -1;         // where the output floats at the start: the level it is held at
-    std::string name() const;        // a1_fall, sleep_fall
+    bool output_in_name = false;     // the cell has several outputs, and the name gives this one
+    std::string name() const;        // a1_fall, sleep_fall; a_sum_rise where the cell has several outputs
 };
 
-// Awake: each input's edges in every side state where it switches the output. The wake-up:
-// SLEEP falls with the inputs held where the output floats asleep and is driven to the other
-// level awake; the output starts at the level it is left at. A cell without a sleep pin has no
-// wake-up.
+// Awake: each input's edges to each output, in every side state where it switches that output.
+// The wake-up: SLEEP falls with the inputs held where an output floats asleep, no gate inside the
+// cell floats, and awake the output is driven to the other level; the output starts at the level
+// it is left at. A cell without a sleep pin has no wake-up.
 std::vector<ArcPlan> plan_arcs(const CellSpec& cell);
 
 struct StateLeakage {
     State state;
     std::string when;
     double pw = 0;
-    double vy = 0;
+    std::map<std::string, double> outputs_v;  // each output's level, V
     std::string deck;
     std::string instance;
 };
+
+// The states whose leakage is measured: every state awake, and asleep every state where no gate
+// inside the cell floats. Asleep off the standby vector, an inner stage of a cell of several
+// stages floats where its cut side would drive it, and the gates it drives settle wherever
+// leakage takes them; the block's protocol (`legal` in the sign-off's [[cell]] entry) never
+// holds the cell there.
+std::vector<State> leakage_states(const CellSpec& cell);
 
 // The state of the greatest leakage; an equal figure goes to the lower binary index.
 const StateLeakage& worst_leakage(const std::vector<StateLeakage>& states, const std::vector<std::string>& pins);
@@ -93,6 +136,9 @@ Measures parse_measures(const std::string& deck, const std::string& text, const 
 
 // One transient of a deck: from the operating point of `start`, the pins of `moved` switch
 // at the window's edge with `slew_ns`.
+// The output named carries `load_pf` and the others the bench's `other_load_pf`. A transient
+// that names no output loads every output with `load_pf`; it may measure a delay only where the
+// cell has one output.
 struct Transient {
     State start;
     std::vector<std::string> moved;
@@ -102,6 +148,7 @@ struct Transient {
     double load_pf = 0;
     std::vector<std::string> charges;  // inputs whose source's charge is measured
     int initial_output = -1;           // the output's level at the start where it floats, or -1
+    std::string output;                // the output whose delay is measured
 };
 
 struct TransientResult {
@@ -109,7 +156,8 @@ struct TransientResult {
     double transition_ns = 0;
     double energy_pj = 0;                   // from the supplies, less their standing current
     std::map<std::string, double> charge_pc;  // delivered by each input's source
-    double vy_end = 0;
+    double vy_end = 0;                        // the transient's output at the end, V
+    std::map<std::string, double> outputs_v;  // each output at the end, V
 };
 
 // What a deck of transients needs besides its transients.
@@ -119,6 +167,7 @@ struct Bench {
     std::vector<std::string> ports;  // the subcircuit's ports in order
     CellSpec cell;
     Window window;
+    double other_load_pf = 0;  // on each output but the one a transient measures
 };
 
 // The deck and its expected meas names; its meas lines go to meas.txt in its run folder.
@@ -126,7 +175,7 @@ Deck transient_deck(const std::string& name, const Bench& bench, const std::vect
                     std::vector<std::string>& expected);
 
 // Reads meas.txt of a finished run. A missing file, a missing or garbled line, and an output
-// that has not reached its rail at the end are Errors naming the deck.
+// that has not reached the rail that the end state drives it to are Errors naming the deck.
 std::vector<TransientResult> read_transients(const Run& run, const Bench& bench, const std::vector<Transient>& transients,
                                              const std::vector<std::string>& expected);
 
@@ -139,6 +188,7 @@ struct MeasureOptions {
     std::string cell;
     std::vector<std::string> corners;
     std::string recipe;     // default cells/CELL/recipe.toml
+    std::string schematic;  // default build/cdl/CELL.cdl
     std::string netlist;    // default build/extracted/CELL.spice
     std::string lef;        // default build/lef/CELL.lef
     std::string limits = "signoff/prstk.limits.toml";
@@ -148,7 +198,23 @@ struct MeasureOptions {
     std::string ngspice = "ngspice";
 };
 
-// Measures the cell at each corner and writes OUT/CORNER/CELL.json.
+// Measures the cell at each corner and writes OUT/CORNER/CELL.json, one object:
+//   made_by, cell, corner {name, process, vdd, temp}, netlist, lef, width_um, height_um
+//   pins {inputs, sleep, outputs [{name, function, rest, cut}], standby}: rest is the output's
+//     level at the standby vector asleep, cut the side its sleep device cuts. A cell of one output
+//     also gives it as pins.output and pins.function.
+//   other_outputs_load_pf: the load on each output but the one an arc measures
+//   thresholds_pct, window_ns, index {slew_ns, load_pf}
+//   leakage {pins, states [{when, bits, pw, outputs_v, deck, instance}], left_out [{when, bits,
+//     floating_gates}], left_out_why, mean_pw, worst {when, pw}}: states holds every state awake
+//     and the states asleep where no gate inside the cell floats (leakage_states); left_out the
+//     others. mean_pw is the mean over states.
+//   capacitance {PIN: {rise_pf, fall_pf, when, slew_ns, load_pf, deck, transients}}
+//   sleep_power {pin, when, slew_ns, rise_pj, fall_pj, deck}: SLEEP's edges at the standby vector
+//   arcs [{name, related, output, edge, sense, wakeup, moved, start, initial_output, when,
+//     side_states, search, deck, transients, delay_ns, transition_ns, supply_energy_pj,
+//     internal_energy_pj}]: tables slew by slew, each over the loads; internal energy is the
+//     supply energy less half the output's load times VDD squared.
 void run_measure(const MeasureOptions& options, std::ostream& out);
 
 // The cell's width from its LEF's SIZE, in um; a missing file, macro or SIZE is an Error.

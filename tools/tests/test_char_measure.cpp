@@ -109,11 +109,11 @@ TEST_CASE("when: a pin missing, named twice, unknown or negated twice fails", "[
 
 TEST_CASE("function: the AOI21 of the recipe, in Liberty's and Verilog's notation", "[char][measure]") {
     const CellSpec c = aoi21();
-    CHECK(c.function.eval({{"A1", 1}, {"A2", 1}, {"B1", 0}}) == 0);
-    CHECK(c.function.eval({{"A1", 1}, {"A2", 0}, {"B1", 0}}) == 1);
-    CHECK(c.function.verilog() == "!((A1 & A2) | B1)");
+    CHECK(c.outputs.front().function.eval({{"A1", 1}, {"A2", 1}, {"B1", 0}}) == 0);
+    CHECK(c.outputs.front().function.eval({{"A1", 1}, {"A2", 0}, {"B1", 0}}) == 1);
+    CHECK(c.outputs.front().function.verilog() == "!((A1 & A2) | B1)");
     const Expression spelt("(A1 A2 + B1)'", c.inputs);
-    for (const State& s : all_states(c.inputs)) CHECK(spelt.eval(s) == c.function.eval(s));
+    for (const State& s : all_states(c.inputs)) CHECK(spelt.eval(s) == c.outputs.front().function.eval(s));
     CHECK_THROWS_WITH(Expression("!(A1 & C1)", c.inputs), ContainsSubstring("\"C1\" is no pin"));
     CHECK_THROWS_WITH(Expression("!(A1 & A2", c.inputs), ContainsSubstring("not closed"));
 }
@@ -214,7 +214,7 @@ TEST_CASE("liberty: the hand-written cell formats, with a when for each state", 
 TEST_CASE("liberty: a missing leakage state and a when of another vector fail", "[char][liberty]") {
     json missing = read_char(case_path("inv.json"));
     missing["leakage"]["states"].erase(1);
-    CHECK_THROWS_WITH(liberty_text("prstk_case", {missing}, {}), ContainsSubstring("3 leakage states, not 4"));
+    CHECK_THROWS_WITH(liberty_text("prstk_case", {missing}, {}), ContainsSubstring("the leakage state 01 is neither measured nor left out"));
     json wrong = read_char(case_path("inv.json"));
     wrong["leakage"]["states"][2]["when"] = "!A&SLEEP";
     CHECK_THROWS_WITH(liberty_text("prstk_case", {wrong}, {}),

@@ -332,8 +332,7 @@ TEST_CASE("measure: a cell without a sleep pin drives its inputs alone and has n
     kit.name = "nokit_aoi21";
     kit.inputs = {"A1", "A2", "B1"};
     kit.sleep.clear();
-    kit.output = "Y";
-    kit.function = Expression("!((A1&A2)|B1)", kit.inputs);
+    kit.outputs = {{"Y", Expression("!((A1&A2)|B1)", kit.inputs)}};
     CHECK(kit.pins() == kit.inputs);
     CHECK(output_level(kit, {{"A1", 1}, {"A2", 1}, {"B1", 0}}) == 0);
     CHECK(output_level(kit, {{"A1", 1}, {"A2", 0}, {"B1", 0}}) == 1);

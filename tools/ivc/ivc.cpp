@@ -15,6 +15,7 @@
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <limits>
 #include <ostream>
 #include <regex>
 #include <set>
@@ -366,8 +367,21 @@ void read_leakage_table(CellModel& model, const std::string& corner, const std::
             throw Error(fmt::format("{}: state {} has {} pW", path, bits, pw));
         if (!table.emplace(bits, pw).second) throw Error(path + ": state " + bits + " given twice");
     }
-    if (table.size() != (std::size_t{1} << pins.size()))
-        throw Error(fmt::format("{}: {} states of the {} that {} pins have", path, table.size(), std::size_t{1} << pins.size(), pins.size()));
+    // states asleep off the cell's vector, where a gate inside it floats, may be left out
+    std::size_t left_out = 0;
+    if (doc["leakage"].contains("left_out")) {
+        for (const json& s : doc["leakage"]["left_out"]) {
+            if (!s.contains("bits") || !s["bits"].is_string()) throw Error(path + ": a state left out without bits");
+            const std::string bits = s["bits"];
+            if (bits.size() != pins.size() || pins.back() != "SLEEP" || bits.back() != '1' || bits == model.standby + "1")
+                throw Error(path + ": state " + bits + " is left out, and only states asleep off the standby vector may be");
+            if (table.count(bits)) throw Error(path + ": state " + bits + " is given and left out");
+            ++left_out;
+        }
+    }
+    if (table.size() + left_out != (std::size_t{1} << pins.size()))
+        throw Error(fmt::format("{}: {} states of the {} that {} pins have", path, table.size() + left_out,
+                                std::size_t{1} << pins.size(), pins.size()));
     model.leakage[corner] = table;
     model.table_pins[corner] = pins;
 }
@@ -475,7 +489,13 @@ VectorResult Ivc::judge(const std::string& bits) const {
         if (s.sleep_device) s.holds = inputs == m.standby;
         if (!s.holds) r.valid = false;
         for (std::size_t k = 0; k < corners_.size(); ++k) {
-            const double pw = m.leakage.at(corners_[k]).at(s.bits);
+            // a state left out of the table lies off the cell's vector, so the block's vector is
+            // not valid and its totals are not used
+            const std::map<std::string, double>& table = m.leakage.at(corners_[k]);
+            const auto it = table.find(s.bits);
+            if (it == table.end() && s.holds)
+                throw Error("cell " + c.name + " (" + c.type + "): no leakage figure at " + s.bits + " at " + corners_[k]);
+            const double pw = it == table.end() ? std::numeric_limits<double>::quiet_NaN() : it->second;
             s.pw.push_back(pw);
             r.total_pw[k] += pw;
             (m.prstk ? r.prstk_pw : r.kit_pw)[k] += pw;

@@ -63,8 +63,10 @@ void tabulate(CellModel& model);
 // Reads a leakage table (leakage.pins and leakage.states[] of bits and pw, the form of
 // prstk-char measure) into model.leakage[corner]. The pins must be the model's inputs, then
 // SLEEP for a cell with a sleep pin; a missing file, garbled JSON, a state given twice or
-// missing, and a figure that is not positive are Errors. A table that says its cell has no
-// transistor (sky130_fd_sc_hd__conb_1) may hold zeros.
+// missing, and a figure that is not positive are Errors. A state asleep off the cell's standby
+// vector may stand in leakage.left_out instead, as prstk-char measure puts the states where a
+// gate inside a cell of several stages floats; a block vector that puts the cell there is not
+// valid. A table that says its cell has no transistor (sky130_fd_sc_hd__conb_1) may hold zeros.
 void read_leakage_table(CellModel& model, const std::string& corner, const std::string& path);
 
 struct IvcOptions {

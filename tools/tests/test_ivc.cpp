@@ -4,6 +4,8 @@
 
 #include <nlohmann/json.hpp>
 
+#include <filesystem>
+#include <fstream>
 #include <iostream>
 #include <map>
 #include <string>
@@ -180,4 +182,37 @@ TEST_CASE("ivc: a kit cell's pins and functions from its Liberty") {
     CHECK(m.truth[2] == std::vector<int>{0, 1});
     CHECK(m.truth[3] == std::vector<int>{1, 0});
     CHECK_THROWS_WITH(prstk::parse_liberty_cell(text, "nokit_cell", "test"), ContainsSubstring("no cell nokit_cell"));
+}
+
+TEST_CASE("ivc: a table may leave out states asleep off the cell's vector, and a vector that needs one is not valid") {
+    prstk::CellModel ha = model("prstk_ha_1", {"A", "B"}, {{"COUT", "A&B"}, {"SUM", "A^B"}}, {}, {}, true, "00");
+    const std::string path = root + "/tests/cases/ivc/table_left_out.json";
+    prstk::read_leakage_table(ha, kCorners[0], path);
+    prstk::read_leakage_table(ha, kCorners[1], path);
+    CHECK(ha.leakage.at(kCorners[0]).size() == 5);
+
+    const std::string text = netlist({{"A", 2}, {"B", 3}, {"SLEEP", 6}}, {{"COUT", 7}, {"SUM", 8}},
+                                     {{"ha", {"prstk_ha_1", {{"A", 2}, {"B", 3}, {"SLEEP", 6}, {"COUT", 7, true}, {"SUM", 8, true}}}}});
+    const prstk::Ivc ivc = ivc_of(text, {{"prstk_ha_1", ha}});
+    const prstk::VectorResult off = ivc.judge("11");
+    CHECK_FALSE(off.valid);
+    const prstk::VectorResult on = ivc.judge("00");
+    CHECK(on.valid);
+    CHECK(on.total_pw[0] == 8.44);
+    CHECK(ivc.least().bits == "00");
+
+    // the standby vector asleep may not be left out, and every state is given or left out
+    nlohmann::json doc = nlohmann::json::parse(std::ifstream(path));
+    doc["leakage"]["left_out"].push_back({{"bits", "001"}});
+    doc["leakage"]["states"].erase(1);
+    const std::string standby = std::string(PRSTK_TEST_RUNS) + "/ivc_left_out_standby.json";
+    std::filesystem::create_directories(PRSTK_TEST_RUNS);
+    std::ofstream(standby) << doc.dump();
+    CHECK_THROWS_WITH(prstk::read_leakage_table(ha, kCorners[0], standby),
+                      ContainsSubstring("state 001 is left out, and only states asleep off the standby vector may be"));
+    doc = nlohmann::json::parse(std::ifstream(path));
+    doc["leakage"]["left_out"].erase(2);
+    const std::string short_by_one = std::string(PRSTK_TEST_RUNS) + "/ivc_left_out_short.json";
+    std::ofstream(short_by_one) << doc.dump();
+    CHECK_THROWS_WITH(prstk::read_leakage_table(ha, kCorners[0], short_by_one), ContainsSubstring("7 states of the 8"));
 }

@@ -1,4 +1,4 @@
-// prstk_maj3b_1: made by prstk-char liberty --cell prstk_aoi21_1 --cell prstk_aoi21t_1 --cell prstk_maj3b_1 --corner tt_025C_1v80 --corner ss_100C_1v60
+// prstk_maj3b_1: made by prstk-char liberty --cell prstk_aoi21_1 --cell prstk_aoi21t_1 --cell prstk_maj3b_1 --cell prstk_ha_1 --cell prstk_pri2_1 --corner tt_025C_1v80 --corner ss_100C_1v60
 // delays from build/char/tt_025C_1v80/prstk_maj3b_1.json; do not edit
 `timescale 1ns / 1ps
 

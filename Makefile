@@ -246,7 +246,7 @@ IVC         := build/tools/prstk-ivc
 KIT_REF     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 KIT_LIB_TT  := $(KIT_REF)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 BLOCK_CELLS := prstk_ha_1 prstk_pri2_1 prstk_aoi21_1 prstk_aoi21t_1 prstk_maj3b_1
-BLOCK_KIT   := $(addprefix sky130_fd_sc_hd__,conb_1 inv_1 buf_2 buf_4 ha_1 and2b_1 or2_1 a21oi_1 maj3_1)
+BLOCK_KIT   := $(addprefix sky130_fd_sc_hd__,conb_1 inv_1 buf_1 buf_2 buf_4 nand2b_1 ha_1 and2b_1 or2_1 a21oi_1 maj3_1)
 BLOCK_LEFS  := $(foreach c,$(BLOCK_CELLS),build/lef/$(c).lef)
 BLOCK_GDS   := $(foreach c,$(BLOCK_CELLS),build/gds/$(c).gds)
 BLOCK_TABLES := $(foreach k,$(CORNERS),$(foreach c,$(BLOCK_CELLS),build/char/$(k)/$(c).json) \
@@ -278,7 +278,7 @@ $(BLOCK)/kit/central.v $(BLOCK)/kit/central.json &: block/central/central_kit.v 
 block-prove:
 	block/central/prove.sh block/central/central.v block/ref/central.v $(BLOCK)/prove
 	block/central/prove.sh block/central/central_kit.v block/ref/central.v $(BLOCK)/prove_kit \
-	  $(filter-out %conb_1 %inv_1 %buf_2 %buf_4,$(BLOCK_KIT))
+	  $(filter-out %conb_1 %inv_1 %buf_1 %buf_2 %buf_4 %nand2b_1,$(BLOCK_KIT))
 
 # the standby vector, and the kit-only block at the same vector and at its own least
 $(BLOCK)/vector.json: $(BLOCK)/central.json $(BLOCK_TABLES) $(IVC) $(foreach c,$(BLOCK_CELLS),cells/$(c)/recipe.toml)

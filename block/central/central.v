@@ -33,20 +33,20 @@ module inc8 (
     sky130_fd_sc_hd__inv_1 co_inv (.A(co_n), .Y(CO));
 endmodule
 
-// arb8: fixed priority, REQ[0] first, one-hot GNT, a ripple of prstk_pri2_1
+// arb8: fixed priority, REQ[0] first, one-hot GNT; bit 0 is a buffer and bits 1 to 7 a ripple of
+// prstk_pri2_1 whose first block input is REQ[0]
 module arb8 (
     input  [7:0] REQ,
     input        SLEEP,
     output [7:0] GNT,
     output       ANY
 );
-    wire [7:0] block;
+    wire [7:2] block;
     wire       any_n;
 
-    sky130_fd_sc_hd__conb_1 tie (.HI(), .LO(block[0]));
+    sky130_fd_sc_hd__buf_1 bit0 (.A(REQ[0]), .X(GNT[0]));
 
-    prstk_pri2_1 bit0 (.REQ(REQ[0]), .BLKI(block[0]), .SLEEP(SLEEP), .BLKO(block[1]), .GNT(GNT[0]));
-    prstk_pri2_1 bit1 (.REQ(REQ[1]), .BLKI(block[1]), .SLEEP(SLEEP), .BLKO(block[2]), .GNT(GNT[1]));
+    prstk_pri2_1 bit1 (.REQ(REQ[1]), .BLKI(REQ[0]), .SLEEP(SLEEP), .BLKO(block[2]), .GNT(GNT[1]));
     prstk_pri2_1 bit2 (.REQ(REQ[2]), .BLKI(block[2]), .SLEEP(SLEEP), .BLKO(block[3]), .GNT(GNT[2]));
     prstk_pri2_1 bit3 (.REQ(REQ[3]), .BLKI(block[3]), .SLEEP(SLEEP), .BLKO(block[4]), .GNT(GNT[3]));
     prstk_pri2_1 bit4 (.REQ(REQ[4]), .BLKI(block[4]), .SLEEP(SLEEP), .BLKO(block[5]), .GNT(GNT[4]));
@@ -54,9 +54,10 @@ module arb8 (
     prstk_pri2_1 bit6 (.REQ(REQ[6]), .BLKI(block[6]), .SLEEP(SLEEP), .BLKO(block[7]), .GNT(GNT[6]));
     prstk_pri2_1 bit7 (.REQ(REQ[7]), .BLKI(block[7]), .SLEEP(SLEEP), .BLKO(), .GNT(GNT[7]));
 
-    // ANY is a NOR2 of REQ[7] and bit 7's block in, the AOI21 with A1 and A2 joined
-    prstk_aoi21_1 any_nor (.A1(REQ[7]), .A2(REQ[7]), .B1(block[7]), .SLEEP(SLEEP), .Y(any_n));
-    sky130_fd_sc_hd__inv_1 any_inv (.A(any_n), .Y(ANY));
+    // ANY skips the last two bits: the AOI21 with A1 and A2 joined gives the NOR2 of REQ[7] and
+    // REQ[6], which rests at 1 with both low, and the NAND2B adds bit 5's block out
+    prstk_aoi21_1 any_nor (.A1(REQ[7]), .A2(REQ[7]), .B1(REQ[6]), .SLEEP(SLEEP), .Y(any_n));
+    sky130_fd_sc_hd__nand2b_1 any_or (.A_N(block[6]), .B(any_n), .Y(ANY));
 endmodule
 
 module central (
@@ -73,7 +74,7 @@ module central (
     wire sleep_inc;
     wire sleep_arb;
 
-    // fan SLEEP out: one buffer a function, each driving its 10 or 9 SLEEP pins
+    // fan SLEEP out: one buffer a function, each driving its 10 or 8 SLEEP pins
     sky130_fd_sc_hd__buf_2 sleep_in (.A(SLEEP), .X(sleep_root));
     sky130_fd_sc_hd__buf_4 sleep_inc_buf (.A(sleep_root), .X(sleep_inc));
     sky130_fd_sc_hd__buf_4 sleep_arb_buf (.A(sleep_root), .X(sleep_arb));

@@ -32,22 +32,20 @@ module inc8 (
     sky130_fd_sc_hd__maj3_1 co_maj (.A(top), .B(carry[6]), .C(low), .X(CO));
 endmodule
 
-// arb8: fixed priority, REQ[0] first, each bit an and2b_1 and an or2_1
+// arb8: fixed priority, REQ[0] first; bit 0 is a buffer and bits 1 to 7 each an and2b_1 and an or2_1
 module arb8 (
     input  [7:0] REQ,
     input        SLEEP,
     output [7:0] GNT,
     output       ANY
 );
-    wire [7:0] block;
+    wire [7:2] block;
     wire       any_n;
 
-    sky130_fd_sc_hd__conb_1 tie (.HI(), .LO(block[0]));
+    sky130_fd_sc_hd__buf_1 bit0 (.A(REQ[0]), .X(GNT[0]));
 
-    sky130_fd_sc_hd__and2b_1 grant0 (.A_N(block[0]), .B(REQ[0]), .X(GNT[0]));
-    sky130_fd_sc_hd__or2_1 block0 (.A(REQ[0]), .B(block[0]), .X(block[1]));
-    sky130_fd_sc_hd__and2b_1 grant1 (.A_N(block[1]), .B(REQ[1]), .X(GNT[1]));
-    sky130_fd_sc_hd__or2_1 block1 (.A(REQ[1]), .B(block[1]), .X(block[2]));
+    sky130_fd_sc_hd__and2b_1 grant1 (.A_N(REQ[0]), .B(REQ[1]), .X(GNT[1]));
+    sky130_fd_sc_hd__or2_1 block1 (.A(REQ[1]), .B(REQ[0]), .X(block[2]));
     sky130_fd_sc_hd__and2b_1 grant2 (.A_N(block[2]), .B(REQ[2]), .X(GNT[2]));
     sky130_fd_sc_hd__or2_1 block2 (.A(REQ[2]), .B(block[2]), .X(block[3]));
     sky130_fd_sc_hd__and2b_1 grant3 (.A_N(block[3]), .B(REQ[3]), .X(GNT[3]));
@@ -60,8 +58,8 @@ module arb8 (
     sky130_fd_sc_hd__or2_1 block6 (.A(REQ[6]), .B(block[6]), .X(block[7]));
     sky130_fd_sc_hd__and2b_1 grant7 (.A_N(block[7]), .B(REQ[7]), .X(GNT[7]));
 
-    sky130_fd_sc_hd__a21oi_1 any_nor (.A1(REQ[7]), .A2(REQ[7]), .B1(block[7]), .Y(any_n));
-    sky130_fd_sc_hd__inv_1 any_inv (.A(any_n), .Y(ANY));
+    sky130_fd_sc_hd__a21oi_1 any_nor (.A1(REQ[7]), .A2(REQ[7]), .B1(REQ[6]), .Y(any_n));
+    sky130_fd_sc_hd__nand2b_1 any_or (.A_N(block[6]), .B(any_n), .Y(ANY));
 endmodule
 
 module central (

@@ -25,6 +25,8 @@ check() {
 
 check $cases/clean.vcd pass
 check $cases/x_asleep.vcd "asleep_tb.dut.bus is 0x at 200 while asleep"
+check $cases/x_before_fall.vcd "asleep_tb.dut.Y is x at 299 while asleep"
+check $cases/x_at_fall.vcd pass
 check $cases/z_at_rise.vcd "asleep_tb.dut.Y is z when asleep_tb.dut.SLEEP rises"
 check $cases/no_fall.vcd "does not rise and fall"
 check $cases/garbled.vcd "garbled VCD line"

@@ -316,13 +316,15 @@ $(BLOCK)/asleep/passed: $(BLOCK)/6_final.v $(BLOCK)/vector.json block/central/as
 	  --model $(KIT_REF)/verilog/primitives.v --model $(KIT_REF)/verilog/sky130_fd_sc_hd.v --run $(@D)
 	touch $@
 
+# the hand check of the standby sum is a ctest that needs the characterisation, so it runs here
 block: block-prove $(BLOCK)/6_final.odb $(BLOCK)/6_final.gds $(BLOCK)/odd_pair/result.txt $(BLOCK)/vector.json \
   $(BLOCK)/kit_vector.json $(BLOCK)/kit_least.json $(BLOCK)/asleep/passed
+	cd build/tools && ctest --output-on-failure -L characterised
 
 # the tests tagged [miss] fail today; they run after the others and are printed, not counted
-# (signoff/pending lists each)
+# (signoff/pending lists each). Those labelled characterised run in make block.
 ctest: tools
-	cd build/tools && ctest --output-on-failure -j $(JOBS) -LE miss
+	cd build/tools && ctest --output-on-failure -j $(JOBS) -LE "miss|characterised"
 	@echo "=== listed misses (not counted)"
 	@cd build/tools && ctest -L miss -j $(JOBS) 2>&1 | grep -E "Test +#|tests passed" || true
 

@@ -35,6 +35,8 @@ module asleep_tb;
             $display("asleep_tb: error: +A, +CI and +REQ must give the standby vector");
             $finish;
         end
+        // %t prints in the simulation's precision unless told otherwise
+        $timeformat(-9, 0, " ns", 0);
         $dumpfile("asleep.vcd");
         $dumpvars(0, asleep_tb.dut);
         mismatches = 0;
@@ -49,13 +51,13 @@ module asleep_tb;
         phase = 1;
         A = vector_a; CI = vector_ci; REQ = vector_req;
         #20 compare;
-        $display("asleep_tb: %0t ns: SLEEP rises at A=%b CI=%b REQ=%b", $time, A, CI, REQ);
+        $display("asleep_tb: %0t: SLEEP rises at A=%b CI=%b REQ=%b", $time, A, CI, REQ);
         phase = 2;
         SLEEP = 1;
         #100;
 
         // lower SLEEP, then move the inputs
-        $display("asleep_tb: %0t ns: SLEEP falls", $time);
+        $display("asleep_tb: %0t: SLEEP falls", $time);
         SLEEP = 0;
         phase = 3;
         #20 compare;

@@ -9,13 +9,17 @@ in its routed check.
 | module | function | prstk cells | hd cells |
 |---|---|---|---|
 | inc8 | S = A + CI, with CO | 8 prstk_ha_1 in a ripple, COUT to the next bit's B; prstk_aoi21t_1 and prstk_maj3b_1 make CO | conb_1 for the low inputs, two inv_1 |
-| arb8 | fixed priority, REQ[0] first, one-hot GNT, ANY | 8 prstk_pri2_1 in a ripple, BLKO to the next bit's BLKI; prstk_aoi21_1 makes ANY | conb_1 for the first BLKI, one inv_1 |
+| arb8 | fixed priority, REQ[0] first, one-hot GNT, ANY | 7 prstk_pri2_1 for bits 1 to 7 in a ripple, BLKO to the next bit's BLKI; prstk_aoi21_1 for ANY | buf_1 for bit 0, nand2b_1 for ANY |
 | central | both, and the SLEEP fan-out | none | buf_2 from the SLEEP pin, one buf_4 for each function |
 
 CO skips bit 7's carry. prstk_aoi21t_1 with B1 low gives the complement of A7 & A6, and
 prstk_maj3b_1 takes that inverted, bit 6's carry in and a low input, which gives the complement
-of A7 & A6 & carry 6. Bit 7's COUT drives nothing. ANY is a NOR2 of REQ[7] and bit 7's BLKI,
-made by prstk_aoi21_1 with A1 and A2 joined, and inverted. Bit 7's BLKO drives nothing.
+of A7 & A6 & carry 6. Bit 7's COUT drives nothing.
+
+Bit 0 of arb8 has nothing to block it, so GNT[0] is REQ[0] through buf_1, and REQ[0] is the
+block input of bit 1. ANY skips the last two bits. prstk_aoi21_1 with A1 and A2 joined is a
+NOR2 of REQ[7] and REQ[6], and nand2b_1 ORs its complement with bit 5's block out. Bit 7's BLKO
+drives nothing.
 
 | port | direction | width |
 |---|---|---|
@@ -28,9 +32,18 @@ made by prstk_aoi21_1 with A1 and A2 joined, and inverted. Bit 7's BLKO drives n
 | GNT | output | 8 |
 | ANY | output | 1 |
 
-Every prstk cell input is a primary input, a tie low or the chained output of a cell of its
-own kind, and every one of them rests at 0 with all inputs at 0. Each cell's standby vector is
-all zeros, so all inputs at 0 is the block's one valid standby vector.
+## The standby vector
+
+| cell | standby vector | what holds it |
+|---|---|---|
+| prstk_ha_1 | A B = 00 | A = 0 and CI = 0, so every carry rests at 0 |
+| prstk_aoi21t_1, prstk_maj3b_1 | 000 | A[7] = A[6] = 0, the tie low and carry 6 at 0 |
+| prstk_pri2_1 | REQ BLKI = 01 | REQ[1] to REQ[7] at 0, REQ[0] at 1, so every BLKO rests at 1 |
+| prstk_aoi21_1 | A1 A2 B1 = 000 | REQ[7] = REQ[6] = 0 |
+
+The block's one valid standby vector is therefore A = 0, CI = 0 and REQ = 00000001. A tie low
+on the first BLKI, or a first cell fed from anything that rests at 0, would leave no valid
+vector, since prstk_pri2_1 rests at BLKI = 1.
 
 ## Files
 

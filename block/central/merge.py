@@ -1,6 +1,7 @@
 # block/central: the routed DEF and the cells' GDS in one GDS (KLayout)
 import argparse
 import os
+import re
 import sys
 
 import klayout.db as db
@@ -28,7 +29,9 @@ def main():
     options = db.LoadLayoutOptions()
     config = options.lefdef_config
     config.map_file = args.map
-    config.lef_files = args.lef
+    # KLayout looks for a relative LEF path beside the DEF, and where it finds none it makes an
+    # empty macro, which places a flipped cell off its site
+    config.lef_files = [os.path.abspath(path) for path in args.lef]
     config.read_lef_with_def = False
     config.dbu = 0.001
     layout = db.Layout()
@@ -38,10 +41,19 @@ def main():
         fail(f"{args.def_path} holds no cell {args.top}")
     print(f"merge: read {args.def_path}, {top.child_instances()} instances in {args.top}")
 
-    # empty every cell that a GDS draws, then read the GDS over it
-    # The DEF's via cells stay as the reader made them.
+    # every cell needs its LEF macro, or the reader has placed it without its size
     children = {layout.cell(index).name for index in top.each_child_cell()}
     masters = {name for name in children if name.startswith(("sky130_fd_sc_hd__", "prstk_"))}
+    macros = set()
+    for path in args.lef:
+        with open(path) as file:
+            macros.update(re.findall(r"^\s*MACRO\s+(\S+)", file.read(), re.MULTILINE))
+    unknown = sorted(masters - macros)
+    if unknown:
+        fail("no LEF macro of " + ", ".join(unknown))
+
+    # empty every cell that a GDS draws, then read the GDS over it
+    # The DEF's via cells stay as the reader made them.
     for name in masters:
         layout.cell(name).clear()
     for path in args.gds:

@@ -2,17 +2,20 @@
 
 CELLS   := prstk_aoi21_1 prstk_aoi21t_1 prstk_maj3b_1 prstk_ha_1 prstk_pri2_1
 
-# each cell's counterpart in the kit, one cell or several, which the vector sweep, the standby bench and the datasheet
-# set beside it
+# each cell's kit side, which the vector sweep, the standby bench and the datasheet set beside it, in the
+# standby bench's argument form: one bare kit cell, or kit cells each with its pin map, KIT:PIN=NET,...
 KIT_prstk_aoi21_1  := sky130_fd_sc_hd__a21oi_1
 KIT_prstk_aoi21t_1 := sky130_fd_sc_hd__a21oi_1
 KIT_prstk_maj3b_1  := sky130_fd_sc_hd__maj3_1
 KIT_prstk_ha_1     := sky130_fd_sc_hd__ha_1
-KIT_prstk_pri2_1   := sky130_fd_sc_hd__and2b_1 sky130_fd_sc_hd__or2_1
+KIT_prstk_pri2_1   := sky130_fd_sc_hd__and2b_1:A_N=BLKI,B=REQ,X=GNT sky130_fd_sc_hd__or2_1:A=REQ,B=BLKI,X=BLKO
+
+# the kit cells of a cell's kit side, less their maps
+KIT_NAMES = $(foreach k,$(KIT_$(1)),$(firstword $(subst :, ,$(k))))
 
 # Their netlists come from signoff extract, for the standby bench's hand checks and the
 # datasheets. signoff's own runs extract them again, since each bench names its kit cell.
-KIT_NETLIST := $(sort $(foreach c,$(CELLS),$(foreach k,$(KIT_$(c)),build/extracted/$(k).spice)))
+KIT_NETLIST := $(sort $(foreach c,$(CELLS),$(foreach k,$(call KIT_NAMES,$(c)),build/extracted/$(k).spice)))
 
 PYTHON  ?= python3
 # a Python with the klayout module
@@ -116,11 +119,12 @@ standby: all
 	$(foreach c,$(CELLS),signoff sim signoff/prstk.toml $(call STANDBY_BENCH,$(c)) || \
 	  echo "standby: signoff sim exited with status $$?; signoff run judges the rows"$(newline))
 
-$(DATASHEETS) &: $(CHAR_JSON) $(foreach c,$(CELLS),build/lef/$(c).lef cells/$(c)/recipe.toml) lef/prstk_site.lef \
-  $(KIT_NETLIST) signoff/prstk.limits.toml $(wildcard $(STANDBY_LOGS) $(SIZING_POINTS)) $(CHAR) \
+# A kit side of several mapped kit cells passes one --kit CELL=KIT:PIN=NET,... for each.
+$(DATASHEETS) &: $(CHAR_JSON) $(foreach c,$(CELLS),build/lef/$(c).lef build/cdl/$(c).cdl cells/$(c)/recipe.toml cells/$(c)/core.cdl) \
+  lef/prstk_site.lef $(KIT_NETLIST) signoff/prstk.limits.toml $(wildcard $(STANDBY_LOGS) $(SIZING_POINTS)) $(CHAR) \
   $(foreach c,$(CELLS),studies/vectors/$(c).csv)
-	$(CHAR) datasheet $(addprefix --cell ,$(CELLS)) $(foreach c,$(CELLS),--kit $(c)=$(KIT_$(c))) $(addprefix --corner ,$(CORNERS)) \
-	  --sizing $(SIZING_POINTS) --jobs $(JOBS)
+	$(CHAR) datasheet $(addprefix --cell ,$(CELLS)) $(foreach c,$(CELLS),$(foreach k,$(KIT_$(c)),--kit $(c)=$(k))) \
+	  $(addprefix --corner ,$(CORNERS)) --sizing $(SIZING_POINTS) --jobs $(JOBS)
 
 # a bench run older than the cell's GDS is of another layout; the GDS is made first, so that
 # a layout changed since the bench ran is caught here
@@ -163,16 +167,17 @@ study-junction: all $(CHAR)
 # variant placed, and the built cell extracted, every vector at both corners -> build/studies/vectors/.
 # SWEEP_CELLS, SWEEP_STACK and SWEEP_PLACE name other cells or programs in their place, and
 # SWEEP_CORE another core for a single cell. KIT_CELL gives each cell the kit cell swept beside it.
-# A cell whose kit side is several cells (prstk_pri2_1) is swept without one, and the standby
+# A cell whose kit side is mapped kit cells (prstk_pri2_1) is swept without one, and the standby
 # bench sums its kit cells.
 SWEEP_CELLS ?= $(CELLS)
 SWEEP_STACK ?= build/tools/prstk-stack
 SWEEP_PLACE ?= $(PLACE)
 SWEEP_FLAGS ?= --check-recipe
 define sweep_cell
-	signoff extract signoff/prstk.toml $(1) $(KIT_$(1))
+	signoff extract signoff/prstk.toml $(1) $(call KIT_NAMES,$(1))
 	$(CHAR) sweep --cell $(1) --recipe cells/$(1)/recipe.toml --core $(or $(SWEEP_CORE),cells/$(1)/core.cdl) \
-	  --stack $(SWEEP_STACK) --place $(SWEEP_PLACE) $(if $(filter 1,$(words $(KIT_$(1)))),--kit $(KIT_$(1))) \
+	  --stack $(SWEEP_STACK) --place $(SWEEP_PLACE) \
+	  $(if $(and $(filter 1,$(words $(KIT_$(1)))),$(if $(findstring :,$(KIT_$(1))),,bare)),--kit $(KIT_$(1))) \
 	  --out build/studies/vectors --jobs $(JOBS) $(SWEEP_FLAGS)
 
 endef

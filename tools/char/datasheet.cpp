@@ -131,6 +131,19 @@ const ArcFigure& CharFigures::arc(const std::string& name) const {
     throw Error(path + ": no arc " + name);
 }
 
+const OutputFigure& CharFigures::output_of(const std::string& name) const {
+    for (const OutputFigure& o : outputs)
+        if (o.name == name) return o;
+    throw Error(path + ": no output " + name);
+}
+
+std::vector<ArcFigure> CharFigures::arcs_of(const std::string& name) const {
+    std::vector<ArcFigure> out;
+    for (const ArcFigure& a : arcs)
+        if (a.output == name) out.push_back(a);
+    return out;
+}
+
 CharFigures read_char_figures(const std::string& path, double slew_ns, double load_pf) {
     const json j = read_char(path);
     CharFigures c;
@@ -145,8 +158,22 @@ CharFigures read_char_figures(const std::string& path, double slew_ns, double lo
     const json& pins = field(j, "pins", path);
     c.inputs = texts_field(pins, "inputs", path + ": pins");
     c.sleep = text_field(pins, "sleep", path + ": pins");
-    c.output = text_field(pins, "output", path + ": pins");
-    c.function = text_field(pins, "function", path + ": pins");
+    const json& outputs = field(pins, "outputs", path + ": pins");
+    if (!outputs.is_array() || outputs.empty()) throw Error(path + ": pins: \"outputs\" is not a list of outputs");
+    for (std::size_t k = 0; k < outputs.size(); ++k) {
+        const std::string where = fmt::format("{}: pins: outputs[{}]", path, k);
+        OutputFigure o;
+        o.name = text_field(outputs[k], "name", where);
+        o.function = text_field(outputs[k], "function", where);
+        const double rest = number_field(outputs[k], "rest", where);
+        if (rest != 0 && rest != 1) throw Error(fmt::format("{}: \"rest\" is {}, not 0 or 1", where, rest));
+        o.rest = static_cast<int>(rest);
+        for (const OutputFigure& other : c.outputs)
+            if (other.name == o.name) throw Error(where + ": the output " + o.name + " is given twice");
+        c.outputs.push_back(o);
+    }
+    c.output = c.outputs.front().name;
+    c.function = c.outputs.front().function;
     c.standby = text_field(pins, "standby", path + ": pins");
     if (c.standby.size() != c.inputs.size() || c.standby.find_first_not_of("01") != std::string::npos)
         throw Error(path + ": pins: the standby vector \"" + c.standby + "\" does not fit the inputs");
@@ -171,6 +198,7 @@ CharFigures read_char_figures(const std::string& path, double slew_ns, double lo
     const std::size_t s = index_of(slews, slew_ns, "slew_ns", path), l = index_of(loads, load_pf, "load_pf", path);
     c.slew_ns = slews[s];
     c.load_pf = loads[l];
+    c.other_load_pf = number_field(j, "other_outputs_load_pf", path);
 
     const json& arcs = field(j, "arcs", path);
     if (!arcs.is_array() || arcs.empty()) throw Error(path + ": \"arcs\" is not a list of arcs");
@@ -180,6 +208,9 @@ CharFigures read_char_figures(const std::string& path, double slew_ns, double lo
         ArcFigure f;
         f.name = text_field(a, "name", where);
         f.related = text_field(a, "related", where);
+        f.output = text_field(a, "output", where);
+        if (std::none_of(c.outputs.begin(), c.outputs.end(), [&](const OutputFigure& o) { return o.name == f.output; }))
+            throw Error(where + ": the output " + f.output + " is not among pins.outputs");
         f.edge = text_field(a, "edge", where);
         if (f.edge != "rise" && f.edge != "fall") throw Error(where + ": \"edge\" is \"" + f.edge + "\", not rise or fall");
         const json& wakeup = field(a, "wakeup", where);
@@ -193,6 +224,11 @@ CharFigures read_char_figures(const std::string& path, double slew_ns, double lo
         f.energy_pj = table_entry(a, "supply_energy_pj", slews.size(), loads.size(), s, l, where);
         if (!(f.delay_ns > 0)) throw Error(fmt::format("{}: a delay of {} ns at the point", where, f.delay_ns));
         c.arcs.push_back(f);
+    }
+    for (const OutputFigure& o : c.outputs) {
+        const std::vector<ArcFigure> of = c.arcs_of(o.name);
+        if (std::none_of(of.begin(), of.end(), [](const ArcFigure& a) { return !a.wakeup; }))
+            throw Error(path + ": no awake arc ends at the output " + o.name);
     }
     return c;
 }
@@ -221,11 +257,13 @@ const std::vector<std::string>& standby_names() {
 }
 
 StandbyFigures parse_standby_log(const std::string& text, const std::string& source) {
-    static const std::regex head(R"(standby: (\S+) against (\S+) at (\S+) in .*)");
+    static const std::regex head(R"(standby: (\S+) against (\S+(?: \S+)*) at (\S+) in .*)");
+    static const std::regex role(R"(standby: (\S+) (\S+) = .*, as (\S+)'s (\S+))");
     static const std::regex vector(R"(standby: vector [A-Za-z0-9_ ]+ = ([01]+))");
     static const std::regex least(R"(\* kit least at ([01]+))");
     StandbyFigures f;
     std::map<std::string, int> first_line;
+    std::vector<std::pair<std::string, std::string>> role_cells;  // the cell a role names, and where
     const std::vector<std::string> lines = lines_of(text);
     for (std::size_t i = 0; i < lines.size(); ++i) {
         const std::string line = trim(lines[i]);
@@ -236,6 +274,14 @@ StandbyFigures parse_standby_log(const std::string& text, const std::string& sou
             f.cell = m[1];
             f.kit = m[2];
             f.corner = m[3];
+            std::istringstream names(f.kit);
+            f.kits.clear();
+            for (std::string k; names >> k;) f.kits.push_back(k);
+            continue;
+        }
+        if (std::regex_match(line, m, role)) {
+            role_cells.emplace_back(m.str(3), at);
+            f.roles[m.str(1) + " " + m.str(2)] = m.str(4);
             continue;
         }
         if (std::regex_match(line, m, vector)) {
@@ -265,6 +311,8 @@ StandbyFigures parse_standby_log(const std::string& text, const std::string& sou
         throw Error(source + ": no figure " + list);
     }
     if (f.cell.empty()) throw Error(source + ": no line \"standby: CELL against KIT at CORNER\"");
+    for (const auto& [cell, at] : role_cells)
+        if (cell != f.cell) throw Error(at + "a kit output stands for an output of " + cell + ", not of " + f.cell);
     if (f.vector.empty()) throw Error(source + ": no line \"standby: vector ... = BITS\"");
     if (f.kit_least_vector.empty()) throw Error(source + ": no line \"* kit least at VECTOR\"");
     return f;
@@ -674,7 +722,143 @@ std::pair<double, double> read_lef_site(const std::string& path, const std::stri
     throw Error(path + ": no SITE " + site + " with a SIZE");
 }
 
-// the kit cell at the point
+// the kit side at the point
+
+std::string KitMember::text() const {
+    std::string out = cell;
+    for (std::size_t i = 0; i < map.size(); ++i) out += (i == 0 ? ":" : ",") + map[i].first + "=" + map[i].second;
+    return out;
+}
+
+KitMember parse_kit_member(const std::string& text) {
+    static const std::regex name(R"([A-Za-z_][A-Za-z0-9_]*)");
+    static const std::regex entry(R"(([A-Za-z_][A-Za-z0-9_]*)=([A-Za-z_][A-Za-z0-9_]*))");
+    KitMember m;
+    const std::size_t colon = text.find(':');
+    m.cell = text.substr(0, colon);
+    if (!std::regex_match(m.cell, name)) throw Error("kit cell \"" + text + "\": not KIT or KIT:PIN=NET,...");
+    if (colon == std::string::npos) return m;
+    const std::string entries = text.substr(colon + 1);
+    if (entries.empty()) throw Error("kit cell \"" + text + "\": an empty pin map");
+    std::istringstream items(entries);
+    std::string item;
+    while (std::getline(items, item, ',')) {
+        std::smatch e;
+        if (!std::regex_match(item, e, entry)) throw Error("kit cell \"" + text + "\": map entry \"" + item + "\" is not PIN=NET");
+        for (const auto& [pin, net] : m.map)
+            if (pin == e.str(1)) throw Error("kit cell \"" + text + "\": pin " + pin + " is mapped twice");
+        m.map.emplace_back(e.str(1), e.str(2));
+    }
+    if (entries.back() == ',') throw Error("kit cell \"" + text + "\": map entry \"\" is not PIN=NET");
+    return m;
+}
+
+State KitOutput::kit_state(const State& cell_state) const {
+    State out;
+    for (const auto& [kit_pin, cell_pin] : inputs) {
+        const auto it = cell_state.find(cell_pin);
+        if (it == cell_state.end()) throw Error(kit + ": its input " + kit_pin + " lies on " + cell_pin + ", which the state lacks");
+        out[kit_pin] = it->second;
+    }
+    return out;
+}
+
+int KitOutput::eval(const State& cell_state) const {
+    std::vector<std::string> pins;
+    for (const auto& [kit_pin, cell_pin] : inputs) pins.push_back(kit_pin);
+    return Expression(function, pins).eval(kit_state(cell_state));
+}
+
+std::vector<KitOutput> kit_outputs(const CharFigures& cell, const KitSide& side, const std::map<std::string, KitPins>& pins) {
+    if (side.empty()) throw Error(cell.cell + " has no kit cell");
+    auto pins_of = [&](const std::string& kit) -> const KitPins& {
+        const auto it = pins.find(kit);
+        if (it == pins.end()) throw Error("the pins of kit cell " + kit + " are not read");
+        return it->second;
+    };
+    std::vector<KitOutput> found;
+
+    // a bare kit cell takes the cell's inputs by name and stands alone
+    if (side.size() == 1 && side.front().bare()) {
+        const KitPins& k = pins_of(side.front().cell);
+        std::vector<std::string> mine = cell.inputs, theirs = k.inputs;
+        std::sort(mine.begin(), mine.end());
+        std::sort(theirs.begin(), theirs.end());
+        if (mine != theirs)
+            throw Error(fmt::format("{} has inputs {}, {} has {}", k.cell, fmt::join(k.inputs, " "), cell.cell, fmt::join(cell.inputs, " ")));
+        for (const OutputFigure& o : cell.outputs) {
+            KitOutput ko;
+            ko.output = o.name;
+            ko.kit = k.cell;
+            for (const std::string& p : k.inputs) ko.inputs.emplace_back(p, p);
+            if (cell.outputs.size() == 1 && k.outputs.size() == 1) {
+                ko.pin = k.outputs.front().first;
+                ko.function = k.outputs.front().second;
+            } else {
+                const auto it = std::find_if(k.outputs.begin(), k.outputs.end(), [&](const auto& p) { return p.first == o.name; });
+                if (it == k.outputs.end())
+                    throw Error(fmt::format("{} has no output {}; a bare kit cell of several outputs stands for each output of {} by name",
+                                            k.cell, o.name, cell.cell));
+                ko.pin = it->first;
+                ko.function = it->second;
+            }
+            found.push_back(ko);
+        }
+        return found;
+    }
+
+    // mapped kit cells, each pin onto a pin of the cell
+    std::set<std::string> kits;
+    for (const KitMember& m : side) {
+        if (m.bare()) throw Error(m.cell + " has no pin map; with more than one kit cell, map each one's pins");
+        if (!kits.insert(m.cell).second) throw Error("kit cell " + m.cell + " is given twice in the kit side of " + cell.cell);
+        const KitPins& k = pins_of(m.cell);
+        std::vector<std::pair<std::string, std::string>> inputs;
+        for (const std::string& p : k.inputs) {
+            const auto it = std::find_if(m.map.begin(), m.map.end(), [&](const auto& e) { return e.first == p; });
+            if (it == m.map.end()) throw Error(m.text() + ": the map has no entry for pin " + p + " of " + m.cell);
+            if (std::find(cell.inputs.begin(), cell.inputs.end(), it->second) == cell.inputs.end())
+                throw Error(fmt::format("{}: input {} maps onto {}, which is not an input of {} ({})", m.text(), p, it->second, cell.cell,
+                                        fmt::join(cell.inputs, " ")));
+            inputs.emplace_back(p, it->second);
+        }
+        for (const auto& [pin, function] : k.outputs) {
+            const auto it = std::find_if(m.map.begin(), m.map.end(), [&](const auto& e) { return e.first == pin; });
+            if (it == m.map.end()) throw Error(m.text() + ": the map has no entry for pin " + pin + " of " + m.cell);
+            if (std::none_of(cell.outputs.begin(), cell.outputs.end(), [&](const OutputFigure& o) { return o.name == it->second; }))
+                throw Error(fmt::format("{}: output {} maps onto {}, which is not an output of {}", m.text(), pin, it->second, cell.cell));
+            for (const KitOutput& f : found)
+                if (f.output == it->second)
+                    throw Error(fmt::format("{}: {} of {} is taken by {} {} already", m.text(), it->second, cell.cell, f.kit, f.pin));
+            found.push_back({it->second, m.cell, pin, function, inputs, false});
+        }
+        for (const auto& [pin, net] : m.map) {
+            const bool known = std::find(k.inputs.begin(), k.inputs.end(), pin) != k.inputs.end() ||
+                               std::any_of(k.outputs.begin(), k.outputs.end(), [&](const auto& o) { return o.first == pin; });
+            if (!known) throw Error(fmt::format("{}: {} has no pin {}", m.text(), m.cell, pin));
+        }
+    }
+
+    // each output of the cell once, with the kit output's function under the map
+    std::vector<KitOutput> out;
+    for (const OutputFigure& o : cell.outputs) {
+        const auto it = std::find_if(found.begin(), found.end(), [&](const KitOutput& f) { return f.output == o.name; });
+        if (it == found.end()) throw Error("no kit cell's output maps onto " + o.name + " of " + cell.cell);
+        const Expression mine(o.function, cell.inputs);
+        for (const State& st : all_states(cell.inputs))
+            if (it->eval(st) != mine.eval(st))
+                throw Error(fmt::format("{}'s {} = {} under its map differs from {}'s {} = {} at {}", it->kit, it->pin, it->function,
+                                        cell.cell, o.name, o.function, bits_of(st, cell.inputs)));
+        out.push_back(*it);
+    }
+    return out;
+}
+
+const KitOutput& kit_output_of(const std::vector<KitOutput>& outputs, const std::string& output) {
+    for (const KitOutput& k : outputs)
+        if (k.output == output) return k;
+    throw Error("no kit cell stands for " + output);
+}
 
 std::string KitArc::id() const {
     std::string bits;
@@ -682,51 +866,73 @@ std::string KitArc::id() const {
     return name + " " + bits;
 }
 
-std::vector<KitArc> kit_arcs(const CharFigures& cell, const Expression& kit_function) {
+std::vector<KitArc> kit_arcs(const CharFigures& cell, const std::vector<KitOutput>& outputs) {
     std::vector<std::string> pins = cell.inputs;
     pins.push_back(cell.sleep);
     std::vector<KitArc> out;
     for (const ArcFigure& a : cell.arcs) {
         if (a.wakeup) continue;
+        const KitOutput& ko = kit_output_of(outputs, a.output);
+        State start = parse_when(a.start, pins);
+        if (start.at(cell.sleep) != 0) throw Error(cell.path + ": the awake arc " + a.name + " starts asleep");
+        start.erase(cell.sleep);
+        if (!start.count(a.related)) throw Error(cell.path + ": the awake arc " + a.name + " moves " + a.related + ", not an input");
+
         KitArc k;
         k.name = a.name;
-        k.related = a.related;
-        k.start = parse_when(a.start, pins);
-        if (k.start.at(cell.sleep) != 0) throw Error(cell.path + ": the awake arc " + a.name + " starts asleep");
-        k.start.erase(cell.sleep);
-        if (!k.start.count(a.related)) throw Error(cell.path + ": the awake arc " + a.name + " moves " + a.related + ", not an input");
+        k.kit = ko.kit;
+        k.pin = ko.pin;
+        k.start = ko.kit_state(start);
+        for (const auto& [kit_pin, cell_pin] : ko.inputs)
+            if (cell_pin == a.related) k.moved.push_back(kit_pin);
 
         // take the kit cell's own edge
-        State end = k.start;
+        State end = start;
         end[a.related] = !end[a.related];
-        const int before = kit_function.eval(k.start);
-        k.edge = kit_function.eval(end);
-        if (k.edge == before)
-            throw Error(fmt::format("{}: the arc {} from {} does not move the kit cell's output ({})", cell.path, a.name,
-                                    bits_of(k.start, cell.inputs), kit_function.text()));
+        const int before = ko.eval(start);
+        k.edge = ko.eval(end);
+        if (k.moved.empty() || k.edge == before)
+            throw Error(fmt::format("{}: the arc {} from {} does not move the kit cell's output ({} {} = {})", cell.path, a.name,
+                                    bits_of(start, cell.inputs), ko.kit, ko.pin, ko.function));
+        k.related = k.moved.front();
         out.push_back(k);
     }
     return out;
 }
 
-Bench kit_bench(const KitPins& kit, const std::string& netlist, const Corner& corner, const CharFigures& like) {
-    std::vector<std::string> mine = like.inputs, theirs = kit.inputs;
+std::vector<KitArc> kit_arcs(const CharFigures& cell, const Expression& kit_function) {
+    if (cell.outputs.size() != 1) throw Error(cell.path + ": a kit function of one output for a cell of several");
+    KitOutput ko;
+    ko.output = cell.output;
+    ko.kit = "kit";
+    ko.pin = cell.output;
+    ko.function = kit_function.text();
+    for (const std::string& p : cell.inputs) ko.inputs.emplace_back(p, p);
+    return kit_arcs(cell, std::vector<KitOutput>{ko});
+}
+
+Bench kit_bench(const KitPins& kit, const std::string& netlist, const Corner& corner, const std::vector<std::string>& inputs,
+                double other_load_pf) {
+    std::vector<std::string> mine = inputs, theirs = kit.inputs;
     std::sort(mine.begin(), mine.end());
     std::sort(theirs.begin(), theirs.end());
     if (mine != theirs)
-        throw Error(fmt::format("{} has inputs {}, {} has {}", kit.cell, fmt::join(kit.inputs, " "), like.cell,
-                                fmt::join(like.inputs, " ")));
+        throw Error(fmt::format("{} has inputs {}, its deck drives {}", kit.cell, fmt::join(kit.inputs, " "), fmt::join(inputs, " ")));
     const ExtractedCell extracted = read_extracted(netlist, kit.cell);
     CellSpec spec;
     spec.name = kit.cell;
-    spec.inputs = like.inputs;
+    spec.inputs = inputs;
     spec.sleep.clear();
-    spec.outputs = {{kit.output, Expression(kit.function, like.inputs)}};
-    std::vector<std::string> ports = like.inputs;
-    ports.push_back(kit.output);
+    std::vector<std::string> ports = inputs;
+    for (const auto& [pin, function] : kit.outputs) {
+        spec.outputs.push_back({pin, Expression(function, inputs)});
+        ports.push_back(pin);
+    }
     for (const char* supply : {"VGND", "VNB", "VPB", "VPWR"}) ports.push_back(supply);
     require_ports(extracted, ports);
-    return {corner, netlist, extracted.ports, spec, window_of(kit_grid())};
+    Bench bench{corner, netlist, extracted.ports, spec, window_of(kit_grid())};
+    bench.other_load_pf = other_load_pf;
+    return bench;
 }
 
 std::map<std::string, std::string> counterparts(const std::vector<Recipe>& recipes) {
@@ -744,31 +950,51 @@ std::map<std::string, std::string> counterparts(const std::vector<Recipe>& recip
     return out;
 }
 
-std::map<std::string, std::string> kits_of(const std::vector<std::string>& cells, const std::vector<std::string>& kits) {
+std::map<std::string, KitSide> kits_of(const std::vector<std::string>& cells, const std::vector<std::string>& kits) {
     static const std::regex name(R"([A-Za-z_][A-Za-z0-9_]*)");
-    std::map<std::string, std::string> named;
-    std::string bare;
+    std::map<std::string, KitSide> named;
+    std::string bare_text;
+    KitSide bare;
     for (const std::string& k : kits) {
         const std::size_t eq = k.find('=');
-        const std::string cell = eq == std::string::npos ? "" : k.substr(0, eq);
-        const std::string kit = eq == std::string::npos ? k : k.substr(eq + 1);
-        if (!std::regex_match(kit, name) || (eq != std::string::npos && !std::regex_match(cell, name)))
-            throw Error("--kit " + k + ": not KIT or CELL=KIT");
-        if (eq == std::string::npos) {
-            if (!bare.empty()) throw Error("--kit " + bare + " and --kit " + k + ": one bare kit cell serves the cells not named");
-            bare = kit;
+        const std::size_t colon = k.find(':');
+        const bool for_cell = eq != std::string::npos && (colon == std::string::npos || eq < colon);
+        const std::string cell = for_cell ? k.substr(0, eq) : "";
+        KitMember member;
+        try {
+            member = parse_kit_member(for_cell ? k.substr(eq + 1) : k);
+        } catch (const Error& e) {
+            throw Error("--kit " + k + ": not KIT, KIT:PIN=NET,... or CELL= before either (" + e.what() + ")");
+        }
+        if (for_cell && !std::regex_match(cell, name)) throw Error("--kit " + k + ": not KIT, KIT:PIN=NET,... or CELL= before either");
+        if (!for_cell) {
+            if (!bare.empty()) throw Error("--kit " + bare_text + " and --kit " + k + ": one bare kit side serves the cells not named");
+            bare = {member};
+            bare_text = k;
             continue;
         }
         if (std::find(cells.begin(), cells.end(), cell) == cells.end()) throw Error("--kit " + k + ": " + cell + " is not a --cell");
-        if (!named.emplace(cell, kit).second) throw Error("--kit names " + cell + " twice");
+        KitSide& side = named[cell];
+        for (const KitMember& m : side) {
+            if (m.cell == member.cell) throw Error("--kit names " + member.cell + " twice for " + cell);
+            if (m.bare() || member.bare())
+                throw Error("--kit names " + cell + " twice, and a bare kit cell stands alone; map each one's pins");
+        }
+        side.push_back(member);
     }
-    std::map<std::string, std::string> out;
+    std::map<std::string, KitSide> out;
     for (const std::string& c : cells) {
         const auto it = named.find(c);
         if (it != named.end()) out[c] = it->second;
         else if (!bare.empty()) out[c] = bare;
         else throw Error("no --kit for " + c);
     }
+    return out;
+}
+
+std::vector<std::string> kit_cells(const KitSide& side) {
+    std::vector<std::string> out;
+    for (const KitMember& m : side) out.push_back(m.cell);
     return out;
 }
 
@@ -781,7 +1007,7 @@ void simulate_kit(std::vector<KitRun>& runs, const RunOptions& options, std::ost
         std::set<std::string> ids;
         for (const KitArc& a : run.arcs) {
             if (!ids.insert(a.id()).second) throw Error("deck " + run.deck + ": the arc " + a.id() + " is given twice");
-            transients[r].push_back({a.start, {a.related}, a.related, a.edge, run.slew_ns, run.load_pf, {}, -1});
+            transients[r].push_back({a.start, a.moved, a.related, a.edge, run.slew_ns, run.load_pf, {}, -1, a.pin});
         }
         decks.push_back(transient_deck(run.deck, run.bench, transients[r], expected[r]));
     }
@@ -1148,16 +1374,24 @@ namespace {
 struct Sheet {
     std::string cell;
     Recipe recipe;
+    CellSpec spec;  // with its schematic, for its levels asleep
+    std::string schematic_path;
     LefMacro lef;
     std::string lef_path;
     std::map<std::string, CharFigures> chars;       // by corner
     std::map<std::string, StandbyFigures> standby;  // by corner
     std::string standby_folder;                     // the bench's folder, less the corner
     std::string bench;
-    std::string kit;          // its kit cell
+    KitSide side;                      // its kit cells
+    std::vector<KitOutput> kit_outputs;  // the kit cell of each output
     std::string counterpart;  // the same gate with its sleep devices at the other end; none when empty
     bool in_study = false;    // the sizing study's core has this cell's function
     SweepVectors vectors;  // the sweep's schematic pass
+    std::vector<std::pair<std::string, int>> rests;  // each stage and its level asleep at the standby vector
+    double gate_w_um = 0;  // the core's nfet W where every nfet of the core has the same, else 0
+    bool one_output() const { return recipe.outputs.size() == 1; }
+    bool one_stage() const { return spec.one_stage; }
+    bool one_kit() const { return side.size() == 1; }
     double area_um2() const { return lef.width_um * lef.height_um; }
 };
 
@@ -1193,25 +1427,31 @@ std::string vector_words(const Recipe& r, const std::string& bits) {
     return pins + " = " + bits;
 }
 
-const TransientResult& kit_result(const Kit& kit, const std::string& corner, const KitArc& arc) {
-    const KitRun& run = kit.runs.at(corner);
+// "a", "a and b", "a, b and c"
+std::string listed(const std::vector<std::string>& items) {
+    std::string out;
+    for (std::size_t i = 0; i < items.size(); ++i)
+        out += (i == 0 ? "" : i + 1 == items.size() ? " and " : ", ") + items[i];
+    return out;
+}
+
+const TransientResult& kit_result(const std::map<std::string, Kit>& kits, const std::string& corner, const KitArc& arc) {
+    const KitRun& run = kits.at(arc.kit).runs.at(corner);
     const auto it = run.results.find(arc.id());
     if (it == run.results.end()) throw Error("deck " + run.deck + " ran no arc " + arc.id());
     return it->second;
 }
 
-Expression kit_function(const Kit& kit, const CharFigures& c) { return Expression(kit.pins.function, c.inputs); }
-
-// whether the kit cell's output gives the cell's function at every state
-bool same_function(const Kit& kit, const CharFigures& c) {
-    const Expression theirs = kit_function(kit, c), mine(c.function, c.inputs);
+// whether the kit output gives the cell output's function at every state
+bool same_function(const KitOutput& k, const CharFigures& c) {
+    const Expression mine(c.output_of(k.output).function, c.inputs);
     for (const State& st : all_states(c.inputs))
-        if (theirs.eval(st) != mine.eval(st)) return false;
+        if (k.eval(st) != mine.eval(st)) return false;
     return true;
 }
 
-KitArc kit_arc_of(const Kit& kit, const CharFigures& c, const ArcFigure& a) {
-    for (const KitArc& k : kit_arcs(c, kit_function(kit, c)))
+KitArc kit_arc_of(const Sheet& s, const CharFigures& c, const ArcFigure& a) {
+    for (const KitArc& k : kit_arcs(c, s.kit_outputs))
         if (k.name == a.name) return k;
     throw Error(c.path + ": no awake arc " + a.name);
 }
@@ -1234,17 +1474,21 @@ const ArcFigure& wakeup_arc(const CharFigures& c) {
     throw Error(c.path + ": no wake-up arc");
 }
 
-ArcFigure kit_slowest(const Kit& kit, const std::string& corner, const CharFigures& c) {
+// the kit side's arcs with their delays, named by the kit's pins; `related` holds the kit cell
+// where the side has several
+std::vector<ArcFigure> kit_figures(const Sheet& s, const std::map<std::string, Kit>& kits, const std::string& corner,
+                                   const CharFigures& c) {
     std::vector<ArcFigure> arcs;
-    for (const KitArc& k : kit_arcs(c, kit_function(kit, c))) {
+    for (const KitArc& k : kit_arcs(c, s.kit_outputs)) {
         ArcFigure a;
         a.name = k.name;
-        a.related = k.related;
+        a.related = s.one_kit() ? k.related : k.kit + " " + k.related;
+        a.output = k.pin;
         a.edge = k.edge ? "rise" : "fall";
-        a.delay_ns = kit_result(kit, corner, k).delay_ns;
+        a.delay_ns = kit_result(kits, corner, k).delay_ns;
         arcs.push_back(a);
     }
-    return slowest_awake(arcs);
+    return arcs;
 }
 
 std::string sleep_words(const Recipe& r, const std::string& output) {
@@ -1252,6 +1496,50 @@ std::string sleep_words(const Recipe& r, const std::string& output) {
     if (r.sleep.split) return fmt::format("one sleep nfet of {} at the {} end of each branch", w, r.sleep.place);
     if (r.sleep.place == "rail") return fmt::format("one sleep nfet of {} between the whole pull-down and VGND", w);
     return fmt::format("one sleep nfet of {} between {} and the whole pull-down", w, output);
+}
+
+// the stages of a cell of several that rest at `level` asleep
+std::vector<std::string> stages_at(const Sheet& s, int level) {
+    std::vector<std::string> out;
+    for (const auto& [stage, rest] : s.rests)
+        if (rest == level) out.push_back(stage);
+    return out;
+}
+
+// a count in words where it is small
+std::string count_words(std::size_t n) {
+    static const char* words[] = {"no", "one", "two", "three", "four", "five", "six", "seven", "eight", "nine"};
+    return n < 10 ? words[n] : std::to_string(n);
+}
+
+std::string stage_words(const Sheet& s) {
+    const Recipe& r = s.recipe;
+    const std::vector<std::string> footed = stages_at(s, 1), headed = stages_at(s, 0);
+    std::string out = fmt::format("It has {} stages, {}.", count_words(s.rests.size()), listed(r.stages));
+    if (!footed.empty())
+        out += fmt::format(" Each stage that rests at 1 asleep at the standby vector ({}) has a sleep nfet of W {:.2f} um at the {} "
+                           "end of its pull-down, driven by SLEEP_B, which the cell makes from SLEEP.",
+                           listed(footed), r.sleep.w_of(true), r.sleep.place);
+    if (!headed.empty())
+        out += fmt::format(" Each stage that rests at 0 there ({}) has a sleep pfet of W {:.2f} um at the {} end of its pull-up, "
+                           "driven by SLEEP.",
+                           listed(headed), r.sleep.w_of(false), r.sleep.place);
+    return out;
+}
+
+// the kit side as a sentence names it
+std::string side_words(const Sheet& s) {
+    if (s.one_kit()) return s.side.front().cell;
+    std::vector<std::string> parts;
+    for (const KitMember& m : s.side) {
+        std::vector<std::string> outs;
+        for (const KitOutput& k : s.kit_outputs)
+            if (k.kit == m.cell) outs.push_back(k.output);
+        parts.push_back(m.cell + " for " + listed(outs));
+    }
+    std::string out;
+    for (std::size_t i = 0; i < parts.size(); ++i) out += (i == 0 ? "" : " beside ") + parts[i];
+    return out;
 }
 
 std::string standby_source(const Sheet& s, const std::vector<std::string>& corners) {
@@ -1264,32 +1552,111 @@ std::string char_source(const CharFigures& c) {
     return fmt::format("{}, made by `{}`", c.path, without_jobs(c.made_by));
 }
 
-std::string sheet_text(const Sheet& s, const Sheet* other, const Kit& kit, const KitTiming& point,
+std::string level_words(int level) { return level == kFloats ? "floats" : std::to_string(level); }
+
+// why a cell of several stages has no wake-up arc, where its levels asleep say
+std::string wakeup_words(const Sheet& s) {
+    for (State st : all_states(s.spec.inputs)) {
+        st[s.spec.sleep] = 1;
+        const Levels levels = cell_levels(s.spec, st);
+        for (const OutputSpec& o : s.spec.outputs)
+            if (levels.outputs.at(o.name) == kFloats && levels.defined()) return "";
+    }
+    return ", and at every vector where an output of this cell floats asleep a gate inside it floats too (the function table above)";
+}
+
+std::string sheet_text(const Sheet& s, const Sheet* other, const std::map<std::string, Kit>& kits, const KitTiming& point,
                        const std::vector<std::string>& corners, const std::vector<SizingPoint>& optima, const SizingPoints& sizing,
                        const std::string& command) {
     const CharFigures& first = s.chars.at(corners.front());
     const Recipe& r = s.recipe;
     const std::string out_fn = r.function.at(first.output);
+    const Kit& kit = kits.at(s.side.front().cell);
+    const std::string side = side_words(s);
+    // a kit side of several cells is no one counterpart of the cell
+    const std::string context = s.one_kit() ? "" : " (context)";
+    std::vector<std::string> output_names;
+    for (const OutputFigure& o : first.outputs) output_names.push_back(o.name);
     std::ostringstream md;
     md << "<!-- generated by " << command << "; do not edit -->\n\n";
     md << "# " << s.cell << "\n\n";
-    md << fmt::format("{} gives {} = {}. Its pull-down holds {}, driven by SLEEP_B, which the cell makes from {}. You use it "
-                      "in place of {} in a block that idles most of the time. This page gives the cell as built, extracted and "
-                      "characterised.\n\n",
-                      s.cell, first.output, out_fn, sleep_words(r, first.output), first.sleep, kit.cell);
+    if (s.one_output()) {
+        md << fmt::format("{} gives {} = {}. Its pull-down holds {}, driven by SLEEP_B, which the cell makes from {}. You use it "
+                          "in place of {} in a block that idles most of the time. This page gives the cell as built, extracted and "
+                          "characterised.\n\n",
+                          s.cell, first.output, out_fn, sleep_words(r, first.output), first.sleep, kit.cell);
+    } else {
+        std::vector<std::string> functions;
+        for (const OutputFigure& o : first.outputs) functions.push_back(o.name + " = " + r.function.at(o.name));
+        md << fmt::format("{} gives {}. {} You use it in place of {} in a block that idles most of the time. This page gives "
+                          "the cell as built, extracted and characterised.\n\n",
+                          s.cell, listed(functions), stage_words(s), side);
+    }
 
     // function
     md << "## Function\n\n";
     std::string inputs;
     for (const std::string& p : r.inputs) inputs += (inputs.empty() ? "" : " ") + p;
-    markdown(md, {first.sleep, inputs, first.output},
-             {{"0", "any", out_fn},
-              {"1", first.standby + ", the standby vector", "1"},
-              {"1", "any other", fmt::format("1 where {} is 1, floating where it is 0", out_fn)}});
-    md << fmt::format("\nTo put the cell to sleep, set {} and then raise {}. To wake it, lower {} and then release the inputs. "
-                      "The Verilog model gives x asleep at any other vector. The function and the standby vector are those of "
-                      "cells/{}/recipe.toml.\n\n",
-                      vector_words(r, first.standby), first.sleep, first.sleep, s.cell);
+    if (s.one_output() && s.one_stage()) {
+        markdown(md, {first.sleep, inputs, first.output},
+                 {{"0", "any", out_fn},
+                  {"1", first.standby + ", the standby vector", "1"},
+                  {"1", "any other", fmt::format("1 where {} is 1, floating where it is 0", out_fn)}});
+        md << fmt::format("\nTo put the cell to sleep, set {} and then raise {}. To wake it, lower {} and then release the inputs. "
+                          "The Verilog model gives x asleep at any other vector. The function and the standby vector are those of "
+                          "cells/{}/recipe.toml.\n\n",
+                          vector_words(r, first.standby), first.sleep, first.sleep, s.cell);
+    } else {
+        std::vector<std::string> head = {first.sleep, inputs};
+        head.insert(head.end(), output_names.begin(), output_names.end());
+        head.push_back("gates inside that float");
+        std::vector<std::vector<std::string>> rows;
+        std::vector<std::string> awake = {"0", "any"};
+        for (const OutputFigure& o : first.outputs) awake.push_back(r.function.at(o.name));
+        awake.push_back("none");
+        rows.push_back(awake);
+        std::vector<std::string> pins = first.inputs;
+        pins.push_back(first.sleep);
+        std::vector<std::string> rest = {"1", first.standby + ", the standby vector"};
+        for (const OutputFigure& o : first.outputs) rest.push_back(std::to_string(o.rest));
+        rest.push_back("none");
+        rows.push_back(rest);
+        bool undefined = false;
+        for (State st : all_states(first.inputs)) {
+            const std::string bits = bits_of(st, first.inputs);
+            if (bits == first.standby) continue;
+            st[first.sleep] = 1;
+            const Levels levels = cell_levels(s.spec, st);
+            std::vector<std::string> row = {"1", bits};
+            for (const OutputFigure& o : first.outputs) row.push_back(level_words(levels.outputs.at(o.name)));
+            row.push_back(levels.defined() ? "none" : listed(levels.floating_gates));
+            undefined = undefined || !levels.defined();
+            rows.push_back(row);
+        }
+        markdown(md, head, rows);
+        std::vector<std::string> rests;
+        for (const OutputFigure& o : first.outputs)
+            rests.push_back(fmt::format(rests.empty() ? "{} rests at {}" : "{} at {}", o.name, o.rest));
+        md << fmt::format("\nTo put the cell to sleep, set {} and then raise {}. To wake it, lower {} and then release the inputs. "
+                          "Asleep at the standby vector each stage is held at its level by the side that its sleep device leaves "
+                          "whole, so {}, and a gate that they feed sees a firm level.",
+                          vector_words(r, first.standby), first.sleep, first.sleep, listed(rests));
+        for (const OutputFigure& o : first.outputs) {
+            const auto chained = r.chain.find(o.name);
+            if (chained == r.chain.end()) continue;
+            md << fmt::format(" In a chain {} drives the next cell's {}, which {} holds at {}, the level of that input in the standby "
+                              "vector.",
+                              o.name, chained->second, o.name, o.rest);
+        }
+        md << fmt::format(" At any other vector asleep a stage whose driving side is cut floats{}. The Verilog model gives x on "
+                          "every output asleep at any other vector, and the Liberty gives each output's function awake. The "
+                          "function and the standby vector are those of cells/{}/recipe.toml, and the levels asleep come from the "
+                          "switches of {}.\n\n",
+                          undefined ? ", and where it drives a gate inside the cell that gate floats too, so the cell's "
+                                      "levels and leakage there are not defined and no figure here covers them"
+                                    : "",
+                          s.cell, s.schematic_path);
+    }
 
     // pins
     md << "## Pins\n\n";
@@ -1301,7 +1668,7 @@ std::string sheet_text(const Sheet& s, const Sheet* other, const Kit& kit, const
             std::string direction = "supply";
             if (std::find(first.inputs.begin(), first.inputs.end(), p.name) != first.inputs.end() || p.name == first.sleep)
                 direction = "input";
-            else if (p.name == first.output)
+            else if (std::find(output_names.begin(), output_names.end(), p.name) != output_names.end())
                 direction = "output";
             if (!p.direction.empty() && lower(p.direction) != direction && direction != "supply")
                 throw Error(fmt::format("{}: pin {} is {} in the LEF and {} in {}", s.lef_path, p.name, p.direction, direction, first.path));
@@ -1316,6 +1683,9 @@ std::string sheet_text(const Sheet& s, const Sheet* other, const Kit& kit, const
             }
             rows.push_back(row);
         }
+        for (const std::string& o : output_names)
+            if (std::none_of(s.lef.pins.begin(), s.lef.pins.end(), [&](const LefPin& p) { return p.name == o; }))
+                throw Error(s.lef_path + ": " + s.cell + " has no pin " + o);
         markdown(md, head, rows);
         md << fmt::format("\nThe pins and layers are those of {}. Each capacitance is the charge that the pin's source delivers "
                           "over its edge, over VDD ({}).\n\n",
@@ -1325,22 +1695,66 @@ std::string sheet_text(const Sheet& s, const Sheet* other, const Kit& kit, const
     // size
     md << "## Size\n\n";
     const double cell_sites = s.lef.width_um / kit.site.first;
-    markdown(md, {"", s.cell, kit.cell},
-             {{"width x height, um", fmt::format("{:.2f} x {:.2f}", s.lef.width_um, s.lef.height_um),
-               fmt::format("{:.2f} x {:.2f}", kit.lef.width_um, kit.lef.height_um)},
-              {"sites", fmt::format("{:g} of {}", std::round(cell_sites), s.lef.site),
-               fmt::format("{:g} of {}", std::round(kit.lef.width_um / kit.site.first), kit.lef.site)},
-              {"area, um2", fmt::format("{:.2f}", s.area_um2()), fmt::format("{:.2f}", kit.area_um2())},
-              {"area against the kit cell", ratio(s.area_um2() / kit.area_um2()), "1"}});
-    md << fmt::format("\n{} spans two rows of the kit's height. The sizes come from {} and {}, the site of the kit cell from {}.\n\n",
-                      s.cell, s.lef_path, pdk_shown(kit.lef_path), pdk_shown(kit.site_path));
+    if (s.one_kit()) {
+        markdown(md, {"", s.cell, kit.cell},
+                 {{"width x height, um", fmt::format("{:.2f} x {:.2f}", s.lef.width_um, s.lef.height_um),
+                   fmt::format("{:.2f} x {:.2f}", kit.lef.width_um, kit.lef.height_um)},
+                  {"sites", fmt::format("{:g} of {}", std::round(cell_sites), s.lef.site),
+                   fmt::format("{:g} of {}", std::round(kit.lef.width_um / kit.site.first), kit.lef.site)},
+                  {"area, um2", fmt::format("{:.2f}", s.area_um2()), fmt::format("{:.2f}", kit.area_um2())},
+                  {"area against the kit cell", ratio(s.area_um2() / kit.area_um2()), "1"}});
+        md << fmt::format("\n{} spans two rows of the kit's height. The sizes come from {} and {}, the site of the kit cell from {}.\n\n",
+                          s.cell, s.lef_path, pdk_shown(kit.lef_path), pdk_shown(kit.site_path));
+    } else {
+        std::vector<std::string> head = {"", s.cell};
+        std::vector<std::vector<std::string>> rows = {
+            {"width x height, um", fmt::format("{:.2f} x {:.2f}", s.lef.width_um, s.lef.height_um)},
+            {"sites", fmt::format("{:g} of {}", std::round(cell_sites), s.lef.site)},
+            {"area, um2", fmt::format("{:.2f}", s.area_um2())},
+            {"area against the kit side", ""}};
+        double width = 0, area = 0, sites = 0;
+        for (const KitMember& m : s.side) {
+            const Kit& k = kits.at(m.cell);
+            if (k.lef.site != kit.lef.site || std::fabs(k.lef.height_um - kit.lef.height_um) > 1e-6)
+                throw Error(fmt::format("{}: {} and {} are of other sites or heights", pdk_shown(k.lef_path), k.cell, kit.cell));
+            head.push_back(k.cell);
+            rows[0].push_back(fmt::format("{:.2f} x {:.2f}", k.lef.width_um, k.lef.height_um));
+            rows[1].push_back(fmt::format("{:g} of {}", std::round(k.lef.width_um / k.site.first), k.lef.site));
+            rows[2].push_back(fmt::format("{:.2f}", k.area_um2()));
+            rows[3].push_back("");
+            width += k.lef.width_um;
+            area += k.area_um2();
+            sites += std::round(k.lef.width_um / k.site.first);
+        }
+        head.push_back("kit side");
+        rows[0].push_back(fmt::format("{:.2f} x {:.2f}", width, kit.lef.height_um));
+        rows[1].push_back(fmt::format("{:g} of {}", sites, kit.lef.site));
+        rows[2].push_back(fmt::format("{:.2f}", area));
+        rows[3][1] = ratio(s.area_um2() / area);
+        rows[3].push_back("1");
+        markdown(md, head, rows);
+        md << fmt::format("\n{} spans two rows of the kit's height. The kit side is its {} kit cells side by side in one row, so "
+                          "its width, sites and area are their sums. The sizes come from {} and {}, the site of the kit cells from "
+                          "{}.\n\n",
+                          s.cell, count_words(s.side.size()), s.lef_path, pdk_shown(kit.lef_path), pdk_shown(kit.site_path));
+    }
 
     // standby leakage
     md << "## Standby leakage\n\n";
-    md << fmt::format("The standby bench holds the inputs at {} and sets the cell asleep ({} at VDD) and awake ({} at 0 V) beside {} "
-                      "at every vector, each on its extracted netlist. Each figure is the power that VPWR and VPB deliver.\n\n",
-                      first.standby, first.sleep, first.sleep, kit.cell);
+    if (s.one_kit())
+        md << fmt::format("The standby bench holds the inputs at {} and sets the cell asleep ({} at VDD) and awake ({} at 0 V) beside {} "
+                          "at every vector, each on its extracted netlist. Each figure is the power that VPWR and VPB deliver.\n\n",
+                          first.standby, first.sleep, first.sleep, kit.cell);
+    else
+        md << fmt::format("The standby bench holds the inputs at {} and sets the cell asleep ({} at VDD) and awake ({} at 0 V) beside "
+                          "its kit side, {}, at every vector, each on its extracted netlist. Each kit cell takes the inputs through "
+                          "its pin map, and the kit side's figure at a vector is the sum of its cells. Each figure is the power that "
+                          "VPWR and VPB deliver.\n\n",
+                          first.standby, first.sleep, first.sleep, side);
     {
+        const std::string kit_name = s.one_kit() ? kit.cell : "the kit side";
+        const std::string kits_name = s.one_kit() ? "kit cell's" : "kit side's";
+        const std::string against = s.one_kit() ? "the kit cell" : "the kit side";
         std::vector<std::string> head = {"figure"};
         for (const std::string& c : corners) head.push_back(c);
         std::vector<std::vector<std::string>> rows;
@@ -1351,31 +1765,43 @@ std::string sheet_text(const Sheet& s, const Sheet* other, const Kit& kit, const
         };
         row("asleep, pW", [](const StandbyFigures& f) { return sig(f.at("leak_sleep_pw")); });
         row("awake, pW", [](const StandbyFigures& f) { return sig(f.at("leak_awake_pw")); });
-        row(fmt::format("{} at {}, pW", kit.cell, first.standby), [](const StandbyFigures& f) { return sig(f.at("leak_kit_pw")); });
-        row("kit cell's mean over its vectors, pW", [](const StandbyFigures& f) { return sig(f.at("leak_kit_mean_pw")); });
-        row("kit cell's least, pW (its vector)",
+        row(fmt::format("{} at {}, pW", kit_name, first.standby), [](const StandbyFigures& f) { return sig(f.at("leak_kit_pw")); });
+        if (!s.one_kit())
+            for (const KitMember& m : s.side) {
+                const std::string name = fmt::format("leak_kit_{}_{}_pw", m.cell.substr(m.cell.rfind("__") + 2), first.standby);
+                row(fmt::format("{} at {}, pW", m.cell, first.standby), [&](const StandbyFigures& f) { return sig(f.at(name)); });
+            }
+        row(kits_name + " mean over its vectors, pW", [](const StandbyFigures& f) { return sig(f.at("leak_kit_mean_pw")); });
+        row(kits_name + " least, pW (its vector)",
             [](const StandbyFigures& f) { return fmt::format("{} ({})", sig(f.at("leak_kit_least_pw")), f.kit_least_vector); });
         row("asleep over awake", [](const StandbyFigures& f) { return ratio(f.at("ratio_awake")); });
-        row("asleep over the kit cell at the same vector", [](const StandbyFigures& f) { return ratio(f.at("ratio_kit_same")); });
-        row("asleep over the kit cell's mean", [](const StandbyFigures& f) { return ratio(f.at("ratio_kit_mean")); });
-        row("asleep over the kit cell's least", [](const StandbyFigures& f) { return ratio(f.at("ratio_kit_least")); });
+        row("asleep over " + against + " at the same vector" + context, [](const StandbyFigures& f) { return ratio(f.at("ratio_kit_same")); });
+        row("asleep over " + against + "'s mean" + context, [](const StandbyFigures& f) { return ratio(f.at("ratio_kit_mean")); });
+        row("asleep over " + against + "'s least" + context, [](const StandbyFigures& f) { return ratio(f.at("ratio_kit_least")); });
         row(fmt::format("the kit's Liberty at {}, pW (context)", first.standby),
             [](const StandbyFigures& f) { return sig(f.at("lib_kit_same_pw")); });
         row("the kit's Liberty cell_leakage_power, pW (context)", [](const StandbyFigures& f) { return sig(f.at("lib_kit_cell_leakage_pw")); });
         markdown(md, head, rows);
         md << fmt::format("\nFigures from {}. The kit's Liberty comes from another model version than the kit's models, so its "
-                          "two rows are context and no ratio uses them.\n\n",
+                          "two rows are context and no ratio uses them.",
                           standby_source(s, corners));
+        if (s.one_kit())
+            md << "\n\n";
+        else
+            md << fmt::format(" The kit side is {} kit cells, each for part of the outputs, and not one counterpart of {}, so the "
+                              "three ratios against it are context too, and no limit binds them. The Liberty rows are the sums over "
+                              "the kit cells.\n\n",
+                              count_words(s.side.size()), s.cell);
     }
 
-    // the header-side vectors
-    md << "## Vectors that rest the output at 0\n\n";
-    md << fmt::format("A vector that rests {} at 0 calls for a pfet header over the pull-up in place of the footer. This release "
-                      "builds footer cells only, so those vectors belong to the header-side cells of the next release. The vector "
-                      "sweep gives each vector's variant at schematic level, without diffusion geometry, and the table sets them "
-                      "beside this cell's own vector. The figures are not those of the extracted cell above.\n\n",
-                      first.output);
-    {
+    // the vectors
+    if (s.one_stage()) {
+        md << "## Vectors that rest the output at 0\n\n";
+        md << fmt::format("A vector that rests {} at 0 calls for a pfet header over the pull-up in place of the footer. This release "
+                          "builds footer cells only, so those vectors belong to the header-side cells of the next release. The vector "
+                          "sweep gives each vector's variant at schematic level, without diffusion geometry, and the table sets them "
+                          "beside this cell's own vector. The figures are not those of the extracted cell above.\n\n",
+                          first.output);
         std::vector<std::string> head = {"vector", "sleep device"};
         for (const char* state : {"asleep", "awake"})
             for (const std::string& c : corners) head.push_back(fmt::format("{} at {}, pW", state, c));
@@ -1392,66 +1818,150 @@ std::string sheet_text(const Sheet& s, const Sheet* other, const Kit& kit, const
             if (v.header) add_row(v, "");
         markdown(md, head, rows);
         md << fmt::format("\nFigures from the schematic pass of {}, made by `{}`.\n\n", s.vectors.path, without_jobs(s.vectors.made_by));
+    } else {
+        md << "## Standby vectors\n\n";
+        std::string chain;
+        for (const auto& [output, input] : r.chain) chain += fmt::format(" {} drives the next cell's {} in a chain, so a vector "
+                                                                         "that does not give {} the level of {} cannot be held "
+                                                                         "along a chain, and the sweep does not take it.",
+                                                                         output, input, output, input);
+        md << fmt::format("Each vector rests every stage at its level there, and each stage takes an nfet footer where it rests at 1 "
+                          "and a pfet header where it rests at 0. So every vector has a variant of its own, and this cell is the "
+                          "variant of {}.{} The vector sweep gives each vector's variant at schematic level, without diffusion "
+                          "geometry. The figures are not those of the extracted cell above.\n\n",
+                          first.standby, chain);
+        std::vector<std::string> head = {"vector", "nfet footers under", "pfet headers over", "may take"};
+        for (const char* state : {"asleep", "awake"})
+            for (const std::string& c : corners) head.push_back(fmt::format("{} at {}, pW", state, c));
+        std::vector<std::vector<std::string>> rows;
+        for (const SweepVector& v : s.vectors.vectors) {
+            std::vector<std::string> footers, headers;
+            std::istringstream items(v.variant);
+            for (std::string item; items >> item;) {
+                const std::size_t eq = item.find('=');
+                if (eq == std::string::npos || (item.substr(eq + 1) != "0" && item.substr(eq + 1) != "1"))
+                    throw Error(s.vectors.path + ": vector " + v.bits + ": variant \"" + v.variant + "\" is not STAGE=LEVEL ...");
+                (item.substr(eq + 1) == "1" ? footers : headers).push_back(item.substr(0, eq));
+            }
+            std::vector<std::string> row = {v.bits + (v.bits == first.standby ? ", this cell's" : ""),
+                                            footers.empty() ? "none" : listed(footers), headers.empty() ? "none" : listed(headers),
+                                            v.header ? "no, a chain cannot hold it" : "yes"};
+            for (const auto* figures : {&v.asleep_pw, &v.awake_pw})
+                for (const std::string& c : corners) row.push_back(sig(figures->at(c)));
+            rows.push_back(row);
+        }
+        markdown(md, head, rows);
+        md << fmt::format("\nFigures from the schematic pass of {}, made by `{}`.\n\n", s.vectors.path, without_jobs(s.vectors.made_by));
     }
 
     // timing and energy
     md << "## Timing and energy\n\n";
-    md << fmt::format("Each figure is at an input transition of {} ns and a load of {} pF at both corners, the middle entries of the "
-                      "delay tables of {} in {}, whose grid prstk-char measure takes. A delay runs from the input's 50% to the "
-                      "output's 50%, a transition from 20% to 80%. The energy is what VPWR and VPB deliver over the edge, the load's "
-                      "share included. {} is simulated on its extracted netlist, {}, with the same decks, thresholds and start states, "
-                      "in the decks of this command. Its Liberty comes from another model version, so its delays are not set beside "
-                      "these.{}\n",
-                      first.slew_ns, first.load_pf, point.cell, pdk_shown(point.path), kit.cell, kit.netlist,
-                      same_function(kit, first)
-                          ? ""
-                          : fmt::format(" {} gives {} = {}, so it takes the same input edge from the same start and its output "
-                                        "moves by its own function.",
-                                        kit.cell, kit.pins.output, kit.pins.function));
+    if (s.one_output() && s.one_kit()) {
+        const KitOutput& ko = s.kit_outputs.front();
+        md << fmt::format("Each figure is at an input transition of {} ns and a load of {} pF at both corners, the middle entries of the "
+                          "delay tables of {} in {}, whose grid prstk-char measure takes. A delay runs from the input's 50% to the "
+                          "output's 50%, a transition from 20% to 80%. The energy is what VPWR and VPB deliver over the edge, the load's "
+                          "share included. {} is simulated on its extracted netlist, {}, with the same decks, thresholds and start states, "
+                          "in the decks of this command. Its Liberty comes from another model version, so its delays are not set beside "
+                          "these.{}\n",
+                          first.slew_ns, first.load_pf, point.cell, pdk_shown(point.path), kit.cell, kit.netlist,
+                          same_function(ko, first)
+                              ? ""
+                              : fmt::format(" {} gives {} = {}, so it takes the same input edge from the same start and its output "
+                                            "moves by its own function.",
+                                            kit.cell, ko.pin, ko.function));
+    } else {
+        std::vector<std::string> netlists;
+        for (const KitMember& m : s.side) netlists.push_back(kits.at(m.cell).netlist);
+        md << fmt::format("Each figure is at an input transition of {} ns and a load of {} pF at both corners, the middle entries of the "
+                          "delay tables of {} in {}, whose grid prstk-char measure takes. The arc's output carries that load and each "
+                          "other output {} pF. A delay runs from the input's 50% to the output's 50%, a transition from 20% to 80%. The "
+                          "energy is what VPWR and VPB deliver over the edge, the load's share included.",
+                          first.slew_ns, first.load_pf, point.cell, pdk_shown(point.path), first.other_load_pf);
+        if (s.one_kit())
+            md << fmt::format(" {} is simulated on its extracted netlist, {}, with the same decks, thresholds, loads and start states, "
+                              "in the decks of this command, and each output of {} is set beside the output of {} of the same name.",
+                              kit.cell, kit.netlist, s.cell, kit.cell);
+        else
+            md << fmt::format(" Each output is set beside the kit cell that stands for it, {}. Each kit cell is simulated on its "
+                              "extracted netlist, {}, with the same decks, thresholds and start states, in the decks of this command, "
+                              "and takes the cell's input levels through its pin map.",
+                              side, listed(netlists));
+        md << " The kit's Liberty comes from another model version, so its delays are not set beside these.";
+        for (const KitOutput& ko : s.kit_outputs)
+            if (!same_function(ko, first))
+                md << fmt::format(" {} gives {} = {} for {}, so it takes the same input edge from the same start and its output moves "
+                                  "by its own function.",
+                                  ko.kit, ko.pin, ko.function, ko.output);
+        md << "\n";
+    }
     for (const std::string& c : corners) {
         const CharFigures& f = s.chars.at(c);
-        md << "\n### " << c << "\n\n";
-        std::vector<std::vector<std::string>> rows;
-        for (const ArcFigure& a : f.arcs) {
-            std::vector<std::string> row = {arc_label(a, f.output), a.when, ps(a.delay_ns)};
-            if (a.wakeup) {
-                row.insert(row.end(), {"", "", ps(a.transition_ns), fj(a.energy_pj), ""});
-            } else {
-                const TransientResult& k = kit_result(kit, c, kit_arc_of(kit, f, a));
-                row.insert(row.end(), {ps(k.delay_ns), ratio(a.delay_ns / k.delay_ns), ps(a.transition_ns), fj(a.energy_pj),
-                                       fj(k.energy_pj)});
+        for (const OutputFigure& o : f.outputs) {
+            md << "\n### " << (s.one_output() ? c : o.name + ", " + c) << "\n\n";
+            std::vector<std::vector<std::string>> rows;
+            std::vector<std::string> decks;
+            for (const ArcFigure& a : f.arcs_of(o.name)) {
+                std::vector<std::string> row = {arc_label(a, a.output), a.when, ps(a.delay_ns)};
+                if (a.wakeup) {
+                    row.insert(row.end(), {"", "", ps(a.transition_ns), fj(a.energy_pj), ""});
+                } else {
+                    const KitArc ka = kit_arc_of(s, f, a);
+                    const TransientResult& k = kit_result(kits, c, ka);
+                    const std::string deck = kits.at(ka.kit).runs.at(c).deck;
+                    if (std::find(decks.begin(), decks.end(), deck) == decks.end()) decks.push_back(deck);
+                    row.insert(row.end(), {ps(k.delay_ns), ratio(a.delay_ns / k.delay_ns), ps(a.transition_ns), fj(a.energy_pj),
+                                           fj(k.energy_pj)});
+                }
+                rows.push_back(row);
             }
-            rows.push_back(row);
+            markdown(md, {"arc", "other pins", "delay, ps", "kit delay, ps", "against the kit", "transition, ps", "energy, fJ", "kit energy, fJ"},
+                     rows);
+            const KitOutput& ko = kit_output_of(s.kit_outputs, o.name);
+            if (s.one_output())
+                md << fmt::format("\nFigures from {}. The kit cell's come from deck {} of this command.\n", char_source(f), listed(decks));
+            else
+                md << fmt::format("\nFigures from {}. The kit columns are {}'s {}, from deck {} of this command.\n", char_source(f),
+                                  ko.kit, ko.pin, listed(decks));
         }
-        markdown(md, {"arc", "other pins", "delay, ps", "kit delay, ps", "against the kit", "transition, ps", "energy, fJ", "kit energy, fJ"},
-                 rows);
-        md << fmt::format("\nFigures from {}. The kit cell's come from deck {} of this command.\n", char_source(f), kit.runs.at(c).deck);
+        if (!s.one_output() && std::none_of(f.arcs.begin(), f.arcs.end(), [](const ArcFigure& a) { return a.wakeup; }))
+            md << fmt::format("\n{} has no wake-up arc at {}. prstk-char measure takes a wake-up only from a state asleep where an "
+                              "output floats and no gate inside the cell does{}.\n",
+                              s.cell, c, wakeup_words(s));
     }
     md << "\n";
 
     // leakage x delay
     md << "## Leakage x delay\n\n";
-    md << "The product of the leakage asleep and the slowest awake delay at the point above is the figure that the sizing study "
-          "minimises. The kit cell's product takes its leakage at the same vector.\n\n";
+    if (s.one_output())
+        md << "The product of the leakage asleep and the slowest awake delay at the point above is the figure that the sizing study "
+              "minimises. The kit cell's product takes its leakage at the same vector.\n\n";
+    else
+        md << fmt::format("The product of the leakage asleep and the slowest awake delay at the point above, over every output, is "
+                          "the figure that the sizing study minimises. The {} product takes its leakage at the same vector and its "
+                          "slowest arc over every output.{}\n\n",
+                          s.one_kit() ? "kit cell's" : "kit side's",
+                          s.one_kit() ? "" : " Its ratio is context, as the kit side is no one counterpart of the cell.");
     {
         std::vector<std::string> head = {"figure"};
         for (const std::string& c : corners) head.push_back(c);
         std::vector<std::vector<std::string>> rows(5);
         rows[0] = {"slowest awake arc, ps"};
         rows[1] = {"asleep x slowest, pW x ps"};
-        rows[2] = {"kit cell's slowest arc, ps"};
-        rows[3] = {"kit cell at the same vector x its slowest, pW x ps"};
-        rows[4] = {"against the kit cell"};
+        rows[2] = {s.one_kit() ? "kit cell's slowest arc, ps" : "kit side's slowest arc, ps"};
+        rows[3] = {s.one_kit() ? "kit cell at the same vector x its slowest, pW x ps" : "kit side at the same vector x its slowest, pW x ps"};
+        rows[4] = {s.one_kit() ? "against the kit cell" : "against the kit side" + context};
         for (const std::string& c : corners) {
             const CharFigures& f = s.chars.at(c);
             const ArcFigure& slow = slowest_awake(f.arcs);
-            const ArcFigure kit_slow = kit_slowest(kit, c, f);
+            const std::vector<ArcFigure> kit_arcs_at = kit_figures(s, kits, c, f);
+            const ArcFigure& kit_slow = slowest_awake(kit_arcs_at);
             const double kit_delay = kit_slow.delay_ns;
             const double product = s.standby.at(c).at("leak_sleep_pw") * slow.delay_ns * 1000;
             const double kit_product = s.standby.at(c).at("leak_kit_pw") * kit_delay * 1000;
-            rows[0].push_back(fmt::format("{}, {}", arc_label(slow, f.output), ps(slow.delay_ns)));
+            rows[0].push_back(fmt::format("{}, {}", arc_label(slow, slow.output), ps(slow.delay_ns)));
             rows[1].push_back(sig(product));
-            rows[2].push_back(fmt::format("{}, {}", arc_label(kit_slow, f.output), ps(kit_delay)));
+            rows[2].push_back(fmt::format("{}, {}", arc_label(kit_slow, kit_slow.output), ps(kit_delay)));
             rows[3].push_back(sig(kit_product));
             rows[4].push_back(ratio(product / kit_product));
         }
@@ -1461,10 +1971,15 @@ std::string sheet_text(const Sheet& s, const Sheet* other, const Kit& kit, const
 
     // rail end against output end
     md << "## Rail end against output end\n\n";
-    if (!other) {
+    if (!other && s.one_stage()) {
         md << fmt::format("The library has no cell of this function with its sleep devices at the {} end, so this page sets no "
                           "other cell beside {}.\n\n",
                           r.sleep.place == "rail" ? "output" : "rail", s.cell);
+    } else if (!other) {
+        md << fmt::format("{} has every sleep device at the {} end of its stage. The library has no cell of these functions with its "
+                          "sleep devices at the {} end, so this page sets no other cell beside it and gives no rail-end against "
+                          "output-end result for it.\n\n",
+                          s.cell, r.sleep.place, r.sleep.place == "rail" ? "output" : "rail");
     } else {
         md << fmt::format("{} is the same gate with {}, where {} has {}. Both are compared after extraction. The lower column "
                           "names the cell of the lower figure, or alike within {:g}%.\n\n",
@@ -1499,21 +2014,42 @@ std::string sheet_text(const Sheet& s, const Sheet* other, const Kit& kit, const
     const double gate_w = optimum_at(optima, 1, r.sleep.place, corners.front()).gate_w_um;
     md << fmt::format("![optimal sleep W against gate nfet W]({}.svg)\n\n", s.cell);
     const std::string study_cell = sizing_cell(sizing);
-    if (!s.in_study)
+    if (!s.one_stage()) {
+        md << fmt::format("The sizing study places the core of {}, one stage whose sleep devices are nfets, and prstk-char size takes "
+                          "only that gate's awake arcs. It has no point for a cell of several stages, nor for a pfet header, so {} "
+                          "has no sizing point. Its sleep nfets of W {:.2f} um and pfets of W {:.2f} um come from the comparison of "
+                          "built variants that cells/{}/recipe.toml names. ",
+                          study_cell, s.cell, r.sleep.w_of(true), r.sleep.w_of(false), s.cell);
+        if (std::fabs(s.gate_w_um - gate_w) < 1e-6)
+            md << fmt::format("Every nfet of its core has W {:.3f} um, the gate nfet W of the study's 1x gate size.\n\n", s.gate_w_um);
+        else
+            md << fmt::format("The nfets of its core are not all of W {:.3f} um, the gate nfet W of the study's 1x gate size, so its "
+                              "mark at 1x stands for reference only.\n\n",
+                              gate_w);
+    } else if (!s.in_study) {
         md << fmt::format("The sizing study places the core of {}, whose function is not this cell's, and prstk-char size takes "
                           "only that gate's awake arcs. So {} is not in the study, and its sleep place and W come from the "
                           "comparison of built variants that cells/{}/recipe.toml names. The plot and the tables below set the "
                           "cell's W beside the study's optima of {} for the same place and split.\n\n",
                           study_cell, s.cell, s.cell, study_cell);
+    }
     md << fmt::format("The sizing study places and simulates {} at each gate size, every core device's W times the size, with "
                       "{} sleep devices at the rail end and at the output end over a range of W. The optimum is the narrowest W whose "
                       "leakage x slowest awake delay lies within {:g}% of the least. Each entry gives the optimal W in um and its "
-                      "product in pW x ps. {} is built at the 1x gate size, gate nfet W {:.3f} um, with a sleep W of {:.3f} um, the "
-                      "open diamond of the plot.\n\n",
-                      s.in_study ? std::string("the cell") : study_cell, r.sleep.split ? "split" : "single", kAlikeShare * 100,
-                      s.cell, gate_w, r.sleep.w_um);
+                      "product in pW x ps. ",
+                      s.in_study ? std::string("the cell") : study_cell, r.sleep.split ? "split" : "single", kAlikeShare * 100);
+    if (s.one_stage())
+        md << fmt::format("{} is built at the 1x gate size, gate nfet W {:.3f} um, with a sleep W of {:.3f} um, the open diamond of "
+                          "the plot.\n\n",
+                          s.cell, gate_w, r.sleep.w_um);
+    else
+        md << "The open diamond of the plot is its sleep nfet W at the 1x gate size.\n\n";
     md << sizing_table(optima, corners);
     md << fmt::format("\nFigures from {}, made by `{}`.\n\n", sizing.path, sizing.made_by);
+    if (!s.one_stage()) {
+        md << fmt::format("The study's products are those of one stage, so this page sets no product of {} beside them.\n", s.cell);
+        return md.str();
+    }
     md << "The study places each variant at its least width, without the recipe's [layout] width, and simulates the placed "
           "netlist without wiring. The built cell below is extracted with its wiring, at its own width, so the two products "
           "differ in more than the sleep W.\n\n";
@@ -1693,33 +2229,44 @@ void run_datasheet(const DatasheetOptions& o, std::ostream& out) {
     const SizingPoints sizing = read_sizing_points(o.sizing);
     out << fmt::format("prstk-char datasheet: {} points of the sizing study from {}\n", sizing.points.size(), o.sizing);
 
-    // the recipes, each cell's kit cell, and the Liberty that gives the point
-    const std::map<std::string, std::string> kit_of = kits_of(o.cells, o.kits);
+    // the recipes and schematics, each cell's kit side, and the Liberty that gives the point
+    const std::map<std::string, KitSide> side_of = kits_of(o.cells, o.kits);
     std::vector<Sheet> sheets;
     for (const std::string& cell : o.cells) {
         Sheet s;
         s.cell = cell;
         s.recipe = read_recipe("cells/" + cell + "/recipe.toml");
         if (s.recipe.cell != cell) throw Error("cells/" + cell + "/recipe.toml is the recipe of " + s.recipe.cell);
-        if (s.recipe.outputs.size() != 1) throw Error(cell + ": the datasheet takes a cell with one output");
-        s.kit = kit_of.at(cell);
+        s.schematic_path = (fs::path(o.cdl_dir) / (cell + ".cdl")).string();
+        s.spec = cell_spec(s.recipe, read_cdl(s.schematic_path, cell));
+        s.side = side_of.at(cell);
+        const Subckt core = read_cdl("cells/" + cell + "/core.cdl", cell);
+        for (const Device& d : core.devices)
+            if (d.nfet()) s.gate_w_um = s.gate_w_um == 0 || std::fabs(s.gate_w_um - d.w_um) < 1e-9 ? d.w_um : -1;
+        if (s.gate_w_um < 0) s.gate_w_um = 0;
         sheets.push_back(std::move(s));
     }
     const std::string kit_liberty = pdk_path("lib/" + kKitLibrary + "__" + corners.front().name + ".lib");
     std::map<std::string, Kit> kits;
-    for (const auto& [cell, name] : kit_of) {
-        if (kits.count(name)) continue;
-        Kit kit;
-        kit.cell = name;
-        kit.netlist = (fs::path(o.kit_netlists) / (name + ".spice")).string();
-        kit.lef_path = pdk_path("lef/" + kKitLibrary + ".lef");
-        kit.lef = read_lef_macro(kit.lef_path, name);
-        kit.site_path = pdk_path("techlef/" + kKitLibrary + "__nom.tlef");
-        kit.site = read_lef_site(kit.site_path, kit.lef.site);
-        kit.pins = read_kit_pins(kit_liberty, name);
-        out << fmt::format("prstk-char datasheet: {}: {} = {}, from {}\n", name, kit.pins.output, kit.pins.function, kit_liberty);
-        kits[name] = kit;
-    }
+    for (const auto& [cell, side] : side_of)
+        for (const KitMember& m : side) {
+            const std::string& name = m.cell;
+            if (kits.count(name)) continue;
+            Kit kit;
+            kit.cell = name;
+            kit.netlist = (fs::path(o.kit_netlists) / (name + ".spice")).string();
+            kit.lef_path = pdk_path("lef/" + kKitLibrary + ".lef");
+            kit.lef = read_lef_macro(kit.lef_path, name);
+            kit.site_path = pdk_path("techlef/" + kKitLibrary + "__nom.tlef");
+            kit.site = read_lef_site(kit.site_path, kit.lef.site);
+            kit.pins = read_kit_outputs(kit_liberty, name);
+            std::vector<std::string> outs;
+            for (const auto& [pin, function] : kit.pins.outputs) outs.push_back(pin + " = " + function);
+            out << fmt::format("prstk-char datasheet: {}: {}, from {}\n", name, listed(outs), kit_liberty);
+            kits[name] = kit;
+        }
+    std::map<std::string, KitPins> kit_pins;
+    for (const auto& [name, kit] : kits) kit_pins[name] = kit.pins;
     // prstk-char measure takes the grid of sky130_fd_sc_hd__a21oi_1's Liberty at tt_025C_1v80 at every
     // corner, and the Liberty at ss_100C_1v60 has other indices, so the first corner's tables of that
     // cell give the point, whichever kit cell a sheet sets beside
@@ -1738,7 +2285,6 @@ void run_datasheet(const DatasheetOptions& o, std::ostream& out) {
                                     s.lef.height_um, s.lef.site));
         s.bench = standby_bench(s.cell);
         s.standby_folder = std::regex_replace(o.standby, std::regex("\\{bench\\}"), s.bench);
-        const std::string output = s.recipe.outputs.front();
         std::string bits;
         for (const std::string& p : s.recipe.inputs) bits += s.recipe.vector.at(p) ? '1' : '0';
         for (const Corner& c : corners) {
@@ -1747,12 +2293,24 @@ void run_datasheet(const DatasheetOptions& o, std::ostream& out) {
             if (f.cell != s.cell) throw Error(path + " characterises " + f.cell + ", not " + s.cell);
             if (f.corner != c.name || std::fabs(f.vdd - c.vdd) > 1e-9 || std::fabs(f.temp - c.temp) > 1e-9)
                 throw Error(fmt::format("{} is of {} at {} V and {} C, not of {} in {}", path, f.corner, f.vdd, f.temp, c.name, o.limits));
-            if (f.inputs != s.recipe.inputs || f.output != output || f.standby != bits)
+            if (f.inputs != s.recipe.inputs || f.standby != bits)
                 throw Error(path + ": its pins or standby vector differ from cells/" + s.cell + "/recipe.toml");
-            const Expression mine(s.recipe.function.at(output), s.recipe.inputs), theirs(f.function, f.inputs);
-            for (const State& st : all_states(f.inputs))
-                if (mine.eval(st) != theirs.eval(st))
-                    throw Error(path + ": its function " + f.function + " differs from the recipe's at " + bits_of(st, f.inputs));
+            for (const std::string& output : s.recipe.outputs)
+                if (std::none_of(f.outputs.begin(), f.outputs.end(), [&](const OutputFigure& x) { return x.name == output; }))
+                    throw Error(path + ": the output " + output + " of cells/" + s.cell + "/recipe.toml is not among pins.outputs");
+            if (f.outputs.size() != s.recipe.outputs.size())
+                throw Error(fmt::format("{}: {} outputs, cells/{}/recipe.toml has {}", path, f.outputs.size(), s.cell, s.recipe.outputs.size()));
+            State asleep;
+            for (const std::string& p : f.inputs) asleep[p] = s.recipe.vector.at(p);
+            for (const OutputFigure& x : f.outputs) {
+                const Expression mine(s.recipe.function.at(x.name), s.recipe.inputs), theirs(x.function, f.inputs);
+                for (const State& st : all_states(f.inputs))
+                    if (mine.eval(st) != theirs.eval(st))
+                        throw Error(path + ": the function " + x.function + " of " + x.name + " differs from the recipe's at " +
+                                    bits_of(st, f.inputs));
+                if (x.rest != mine.eval(asleep))
+                    throw Error(fmt::format("{}: {} rests at {}, its function gives {} at {}", path, x.name, x.rest, mine.eval(asleep), bits));
+            }
             if (std::fabs(f.width_um - s.lef.width_um) > 1e-6)
                 throw Error(fmt::format("{}: width {} um, {} gives {} um", path, f.width_um, s.lef_path, s.lef.width_um));
             const Window w = window_of(kit_grid());
@@ -1763,17 +2321,41 @@ void run_datasheet(const DatasheetOptions& o, std::ostream& out) {
 
             const std::string folder = s.standby_folder + "/" + c.name;
             StandbyFigures b = read_standby(folder);
-            if (b.cell != s.cell || b.kit != s.kit || b.vector != bits)
+            if (b.cell != s.cell || b.kits != kit_cells(s.side) || b.vector != bits)
                 throw Error(fmt::format("{}/command.log: the bench ran {} against {} at {}, the datasheet needs {} against {} at {}",
-                                        folder, b.cell, b.kit, b.vector, s.cell, s.kit, bits));
+                                        folder, b.cell, b.kit, b.vector, s.cell, fmt::join(kit_cells(s.side), " "), bits));
             s.standby[c.name] = b;
+        }
+        s.kit_outputs = kit_outputs(s.chars.at(corners.front().name), s.side, kit_pins);
+        for (const KitOutput& k : s.kit_outputs) {
+            if (k.bare) continue;
+            const std::string folder = s.standby_folder + "/" + corners.front().name;
+            const auto role = s.standby.at(corners.front().name).roles.find(k.kit + " " + k.pin);
+            if (role == s.standby.at(corners.front().name).roles.end() || role->second != k.output)
+                throw Error(fmt::format("{}/command.log: the bench does not take {}'s {} as {}'s {}", folder, k.kit, k.pin, s.cell, k.output));
+            out << fmt::format("prstk-char datasheet: {}: {}'s {} stands for {}\n", s.cell, k.kit, k.pin, k.output);
         }
         const std::string sweep = (fs::path(o.vectors) / (s.cell + ".csv")).string();
         s.vectors = read_sweep_vectors(sweep, s.cell, o.corners);
         const auto own = std::find_if(s.vectors.vectors.begin(), s.vectors.vectors.end(),
                                       [&](const SweepVector& v) { return v.bits == bits; });
         if (own == s.vectors.vectors.end() || own->header)
-            throw Error(fmt::format("{}: the standby vector {} of {} is not a footer vector there", sweep, bits, s.cell));
+            throw Error(fmt::format("{}: the standby vector {} of {} is not a vector it may take there", sweep, bits, s.cell));
+        if (!s.one_stage()) {
+            std::istringstream items(own->variant);
+            for (std::string item; items >> item;) {
+                const std::size_t eq = item.find('=');
+                const std::string level = eq == std::string::npos ? "" : item.substr(eq + 1);
+                if (level != "0" && level != "1")
+                    throw Error(sweep + ": vector " + bits + ": variant \"" + own->variant + "\" is not STAGE=LEVEL ...");
+                s.rests.emplace_back(item.substr(0, eq), level == "1");
+            }
+            std::vector<std::string> stages;
+            for (const auto& [stage, level] : s.rests) stages.push_back(stage);
+            if (stages != s.recipe.stages)
+                throw Error(fmt::format("{}: vector {}: variant \"{}\" does not name the stages of cells/{}/recipe.toml, {}", sweep, bits,
+                                        own->variant, s.cell, fmt::join(s.recipe.stages, " ")));
+        }
         out << fmt::format("prstk-char datasheet: {}: {}, {} and {}\n", s.cell, o.char_dir, s.standby_folder, sweep);
     }
 
@@ -1798,19 +2380,30 @@ void run_datasheet(const DatasheetOptions& o, std::ostream& out) {
     std::vector<KitRun> runs;
     for (auto& [name, kit] : kits) {
         for (const Corner& c : corners) {
-            const Sheet* like = nullptr;
             KitRun run;
             run.deck = fmt::format("kit_{}_{}", name, c.name);
             std::set<std::string> ids;
+            std::vector<std::string> inputs;
+            const CharFigures* like = nullptr;
             for (const Sheet& s : sheets) {
-                if (s.kit != name) continue;
-                if (!like) like = &s;
-                for (const KitArc& a : kit_arcs(s.chars.at(c.name), kit_function(kit, s.chars.at(c.name))))
-                    if (ids.insert(a.id()).second) run.arcs.push_back(a);
+                const auto member = std::find_if(s.side.begin(), s.side.end(), [&](const KitMember& m) { return m.cell == name; });
+                if (member == s.side.end()) continue;
+                const CharFigures& f = s.chars.at(c.name);
+                // a bare kit cell's deck drives its inputs in the cell's order
+                const std::vector<std::string> order = member->bare() ? f.inputs : kit.pins.inputs;
+                if (!like) {
+                    like = &f;
+                    inputs = order;
+                } else if (order != inputs || f.other_load_pf != like->other_load_pf || f.slew_ns != like->slew_ns ||
+                           f.load_pf != like->load_pf) {
+                    throw Error(fmt::format("{} and {} drive kit cell {} in other orders or at other loads", like->cell, f.cell, name));
+                }
+                for (const KitArc& a : kit_arcs(f, s.kit_outputs))
+                    if (a.kit == name && ids.insert(a.id()).second) run.arcs.push_back(a);
             }
-            run.bench = kit_bench(kit.pins, kit.netlist, c, like->chars.at(c.name));
-            run.slew_ns = like->chars.at(c.name).slew_ns;
-            run.load_pf = like->chars.at(c.name).load_pf;
+            run.bench = kit_bench(kit.pins, kit.netlist, c, inputs, like->other_load_pf);
+            run.slew_ns = like->slew_ns;
+            run.load_pf = like->load_pf;
             runs.push_back(run);
         }
     }
@@ -1834,9 +2427,9 @@ void run_datasheet(const DatasheetOptions& o, std::ostream& out) {
         const std::vector<SizingPoint>& opt = optima.at(s.recipe.sleep.split);
         const fs::path md = fs::path(o.out) / (s.cell + ".md");
         const fs::path svg = fs::path(o.out) / (s.cell + ".svg");
-        write_text(md, sheet_text(s, sheet_of(s.counterpart), kits.at(s.kit), point, o.corners, opt, sizing, command));
+        write_text(md, sheet_text(s, sheet_of(s.counterpart), kits, point, o.corners, opt, sizing, command));
         const double gate_w = optimum_at(opt, 1, s.recipe.sleep.place, o.corners.front()).gate_w_um;
-        write_text(svg, sizing_svg(opt, o.corners, s.cell, gate_w, s.recipe.sleep.w_um, command));
+        write_text(svg, sizing_svg(opt, o.corners, s.cell, gate_w, s.recipe.sleep.w_of(true), command));
         out << "prstk-char datasheet: wrote " << md.string() << " and " << svg.string() << "\n";
     }
 
@@ -1850,7 +2443,7 @@ void run_datasheet(const DatasheetOptions& o, std::ostream& out) {
                                "nothing to compare.\n",
                                command));
     } else {
-        write_text(o.rail_output, comparison_text(*rail, *sheet_of(rail->counterpart), kits.at(rail->kit), o.corners,
+        write_text(o.rail_output, comparison_text(*rail, *sheet_of(rail->counterpart), kits.at(rail->side.front().cell), o.corners,
                                                   optima.at(rail->recipe.sleep.split), sizing, command));
     }
     out << "prstk-char datasheet: wrote " << o.rail_output << "\n";

@@ -18,8 +18,9 @@ constexpr double kAlikeShare = 0.01;
 
 // One arc of a cell's characterisation at the datasheet's point.
 struct ArcFigure {
-    std::string name;     // a1_rise, sleep_fall
+    std::string name;     // a1_rise, sleep_fall; a_sum_rise in a cell of several outputs
     std::string related;  // A1
+    std::string output;   // the output whose edge ends the arc
     std::string edge;     // the output's edge: rise or fall
     bool wakeup = false;
     std::string start;    // every pin's level before the edge, as a when
@@ -28,6 +29,13 @@ struct ArcFigure {
     double transition_ns = 0;
     double energy_pj = 0;  // from the supplies
     std::string deck;
+};
+
+// One output of a characterised cell: its function and its level asleep at the standby vector.
+struct OutputFigure {
+    std::string name;
+    std::string function;
+    int rest = 0;
 };
 
 // What the datasheet takes from build/char/CORNER/CELL.json.
@@ -40,7 +48,8 @@ struct CharFigures {
     double temp = 0;
     std::vector<std::string> inputs;
     std::string sleep;
-    std::string output;
+    std::vector<OutputFigure> outputs;
+    std::string output;    // the first output, and its function
     std::string function;
     std::string standby;
     double width_um = 0;
@@ -49,13 +58,17 @@ struct CharFigures {
     std::map<std::string, std::pair<double, double>> capacitance_pf;  // pin -> rise, fall
     double slew_ns = 0;  // the point, as the JSON's index holds it
     double load_pf = 0;
+    double other_load_pf = 0;  // on each output but the one an arc measures
     std::vector<ArcFigure> arcs;
     const ArcFigure& arc(const std::string& name) const;
+    const OutputFigure& output_of(const std::string& name) const;
+    std::vector<ArcFigure> arcs_of(const std::string& output) const;  // in the file's order
 };
 
 // Reads the JSON of prstk-char measure and its tables at the index entries within 0.1% of
 // `slew_ns` and `load_pf`. A missing file, a missing field, a value of the wrong kind or a
-// point that the index lacks is an Error naming the file and the field.
+// point that the index lacks is an Error naming the file and the field. So is an output given
+// twice, an arc of an output that pins.outputs lacks, and an output without an awake arc.
 CharFigures read_char_figures(const std::string& path, double slew_ns, double load_pf);
 
 // The awake arc of the greatest delay; an equal delay goes to the arc listed first.
@@ -66,7 +79,9 @@ struct StandbyFigures {
     std::string folder;   // build/signoff/.../spec/BENCH/CORNER
     std::string command;  // the signoff command that wrote the folder
     std::string cell;
-    std::string kit;
+    std::string kit;                // the kit cells as the log names them, one blank between two
+    std::vector<std::string> kits;
+    std::map<std::string, std::string> roles;  // "KIT PIN" -> the cell's output that a mapped kit output stands for
     std::string corner;
     std::string vector;
     std::string kit_least_vector;
@@ -79,7 +94,8 @@ const std::vector<std::string>& standby_names();
 
 // The bench's lines in command.log: its own "standby: ..." lines, "name = number" for each
 // figure and "* kit least at VECTOR". Any other line, a name given twice, a value that is not a
-// number and a missing name are Errors naming the source and the line.
+// number and a missing name are Errors naming the source and the line. The head line may name
+// several kit cells, and "standby: KIT PIN = FUNCTION, as CELL's OUTPUT" gives a mapped output's role.
 StandbyFigures parse_standby_log(const std::string& text, const std::string& source);
 
 // Reads FOLDER/command.log; the folder's path gives the command.
@@ -152,33 +168,82 @@ LefMacro read_lef_macro(const std::string& path, const std::string& macro);
 // The SIZE of a SITE definition, width and height in um.
 std::pair<double, double> read_lef_site(const std::string& path, const std::string& site);
 
-// One awake arc of a prstk cell as the kit cell takes it: the same pin, edge and start, less SLEEP.
+// One kit cell of a cell's kit side, in the standby bench's argument form: a bare KIT takes the
+// cell's inputs by name, and KIT:PIN=NET,... maps each of its pins onto a pin of the cell.
+struct KitMember {
+    std::string cell;
+    std::vector<std::pair<std::string, std::string>> map;  // kit pin -> the cell's pin, as given; empty where bare
+    bool bare() const { return map.empty(); }
+    std::string text() const;  // the argument as given
+};
+using KitSide = std::vector<KitMember>;
+
+// A garbled name, an empty map, an entry that is not PIN=NET and a pin given twice are Errors.
+KitMember parse_kit_member(const std::string& text);
+
+// The kit cell that stands for one output of a cell: its output pin, its function in its own
+// pin names, and each of its inputs with the cell's input that drives it.
+struct KitOutput {
+    std::string output;  // the cell's
+    std::string kit;
+    std::string pin;
+    std::string function;
+    std::vector<std::pair<std::string, std::string>> inputs;  // kit input -> the cell's input, in the kit's order
+    bool bare = true;
+    State kit_state(const State& cell_state) const;
+    int eval(const State& cell_state) const;
+};
+
+// Each output of `cell` with its kit cell, in the cell's output order. A bare kit cell stands
+// alone and has the cell's inputs; its one output stands for a cell of one output, and otherwise
+// each cell output takes the kit output of its own name. With a map, every pin of each kit cell
+// has an entry, each kit input lies on an input of the cell, and each output of the cell has one
+// kit output, whose function under the map gives the output's own at every vector. Anything else
+// is an Error naming the kit cell and the pin.
+std::vector<KitOutput> kit_outputs(const CharFigures& cell, const KitSide& side, const std::map<std::string, KitPins>& pins);
+
+// The kit output that stands for `output`; none is an Error.
+const KitOutput& kit_output_of(const std::vector<KitOutput>& outputs, const std::string& output);
+
+// One awake arc of a prstk cell as its kit side takes it: the same edge of the same cell input
+// from the same start, less SLEEP, on the kit cell that stands for the arc's output.
 struct KitArc {
-    std::string name;
-    std::string related;
-    int edge = 0;
-    State start;
+    std::string name;      // the prstk cell's arc
+    std::string related;   // the kit pin whose edge starts the delay
+    int edge = 0;          // the kit output's edge
+    State start;           // the kit cell's inputs
+    std::string kit;       // the kit cell
+    std::string pin;       // its output
+    std::vector<std::string> moved;  // the kit pins that the cell input drives
     std::string id() const;  // a1_rise 110
 };
-// The output's edge is the kit cell's own, from `kit_function` at the start and with the
-// related pin moved, so that a kit cell of the other sense takes the other edge. An arc that does
-// not move the kit cell's output is an Error.
+// The output's edge is the kit cell's own, from its function at the start and with the related
+// pin moved, so that a kit cell of the other sense takes the other edge. An arc that does not
+// move the kit cell's output is an Error.
+std::vector<KitArc> kit_arcs(const CharFigures& cell, const std::vector<KitOutput>& outputs);
+// The same for a bare kit cell of one output with its function over the cell's inputs.
 std::vector<KitArc> kit_arcs(const CharFigures& cell, const Expression& kit_function);
 
-// The kit cell as prstk-char measure's decks drive it: the prstk cell's inputs, in its order,
-// the kit cell's own output and function, and no sleep pin. Inputs other than the cell's are an
-// Error.
-Bench kit_bench(const KitPins& kit, const std::string& netlist, const Corner& corner, const CharFigures& like);
+// The kit cell as prstk-char measure's decks drive it: its inputs in the order given, which
+// must be its own inputs, all its outputs with their functions, `other_load_pf` on each output
+// but the one a transient measures, and no sleep pin.
+Bench kit_bench(const KitPins& kit, const std::string& netlist, const Corner& corner, const std::vector<std::string>& inputs,
+                double other_load_pf);
 
 // Each cell's counterpart: the cell of the same inputs and function with its sleep devices at
 // the other end, or an empty name where none is given. Two such cells and a cell given twice are
 // Errors.
 std::map<std::string, std::string> counterparts(const std::vector<Recipe>& recipes);
 
-// Each cell's kit cell from the --kit values: CELL=KIT names one cell's, a bare KIT serves every
-// cell that no CELL=KIT names. Two bare names, a cell named twice, a CELL=KIT of a cell that is
-// not among `cells`, a garbled value and a cell left without a kit cell are Errors.
-std::map<std::string, std::string> kits_of(const std::vector<std::string>& cells, const std::vector<std::string>& kits);
+// Each cell's kit side from the --kit values: CELL=KIT names one cell's kit cell, CELL=KIT:PIN=NET,...
+// one of its mapped kit cells, and a --kit without CELL= serves every cell that no CELL= names. Two
+// values without CELL=, a cell given a bare kit cell beside another, the same kit cell twice for
+// one cell, a CELL= of a cell that is not among `cells`, a garbled value and a cell left without a
+// kit side are Errors.
+std::map<std::string, KitSide> kits_of(const std::vector<std::string>& cells, const std::vector<std::string>& kits);
+
+// The kit cells of a side, in its order.
+std::vector<std::string> kit_cells(const KitSide& side);
 
 // One deck of the kit cell's arcs at one point, run with prstk-char measure's transient deck.
 struct KitRun {
@@ -268,7 +333,8 @@ struct DatasheetOptions {
     std::string lef_dir = "build/lef";
     std::string site_lef = "lef/prstk_site.lef";
     std::string standby = "build/signoff/prstk.sim.{bench}/spec/{bench}";  // {bench} is the cell's bench
-    std::vector<std::string> kits;               // CELL=KIT or KIT (kits_of)
+    std::vector<std::string> kits;               // CELL=KIT, CELL=KIT:PIN=NET,... or KIT (kits_of)
+    std::string cdl_dir = "build/cdl";           // the cells' schematics with their sleep devices
     std::string kit_netlists = "build/extracted";  // folder of the kit cells' KIT.spice
     std::string sizing = "studies/sizing/points.csv";
     std::string vectors = "studies/vectors";  // the sweep's CELL.csv files

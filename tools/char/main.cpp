@@ -76,7 +76,10 @@ int main(int argc, char** argv) {
     d->add_option("--lef", datasheet.lef_dir, "folder of the cells' LEF files");
     d->add_option("--site-lef", datasheet.site_lef, "the LEF that defines the cells' site");
     d->add_option("--standby", datasheet.standby, "signoff's run folder of the standby bench, {bench} standing for its name");
-    d->add_option("--kit", datasheet.kits, "CELL=KIT, the kit cell set beside a cell, or KIT for every cell not named; repeat for more");
+    d->add_option("--kit", datasheet.kits,
+                  "CELL=KIT, the kit cell set beside a cell, CELL=KIT:PIN=NET,... one of its mapped kit cells, or KIT for every "
+                  "cell not named; repeat for more");
+    d->add_option("--cdl", datasheet.cdl_dir, "folder of the cells' schematics with their sleep devices, CELL.cdl");
     d->add_option("--kit-netlists", datasheet.kit_netlists, "folder of the kit cells' extracted netlists, KIT.spice");
     d->add_option("--sizing", datasheet.sizing, "the sizing study's points file");
     d->add_option("--vectors", datasheet.vectors, "folder of the vector sweep's CELL.csv files");

@@ -15,6 +15,7 @@
 
 #include "char/datasheet.hpp"
 #include "char/spice.hpp"
+#include "char/text.hpp"
 #include "common/error.hpp"
 
 using namespace prstk;
@@ -279,21 +280,56 @@ TEST_CASE("kit pins: the inputs, the one output and its function from a Liberty 
 
 TEST_CASE("kits: CELL=KIT names a cell's kit cell and a bare KIT serves the others, in either order", "[datasheet]") {
     const std::vector<std::string> cells = {"prstk_aoi21_1", "prstk_maj3b_1"};
-    const std::map<std::string, std::string> want = {{"prstk_aoi21_1", "sky130_fd_sc_hd__a21oi_1"},
-                                                     {"prstk_maj3b_1", "sky130_fd_sc_hd__maj3_1"}};
-    CHECK(kits_of(cells, {"sky130_fd_sc_hd__a21oi_1", "prstk_maj3b_1=sky130_fd_sc_hd__maj3_1"}) == want);
-    CHECK(kits_of(cells, {"prstk_maj3b_1=sky130_fd_sc_hd__maj3_1", "sky130_fd_sc_hd__a21oi_1"}) == want);
-    CHECK(kits_of(cells, {"prstk_aoi21_1=sky130_fd_sc_hd__a21oi_1", "prstk_maj3b_1=sky130_fd_sc_hd__maj3_1"}) == want);
-    CHECK(kits_of(cells, {"sky130_fd_sc_hd__a21oi_1"}).at("prstk_maj3b_1") == "sky130_fd_sc_hd__a21oi_1");
+    auto names = [](const std::map<std::string, KitSide>& sides) {
+        std::map<std::string, std::vector<std::string>> out;
+        for (const auto& [cell, side] : sides) out[cell] = kit_cells(side);
+        return out;
+    };
+    const std::map<std::string, std::vector<std::string>> want = {{"prstk_aoi21_1", {"sky130_fd_sc_hd__a21oi_1"}},
+                                                                  {"prstk_maj3b_1", {"sky130_fd_sc_hd__maj3_1"}}};
+    CHECK(names(kits_of(cells, {"sky130_fd_sc_hd__a21oi_1", "prstk_maj3b_1=sky130_fd_sc_hd__maj3_1"})) == want);
+    CHECK(names(kits_of(cells, {"prstk_maj3b_1=sky130_fd_sc_hd__maj3_1", "sky130_fd_sc_hd__a21oi_1"})) == want);
+    CHECK(names(kits_of(cells, {"prstk_aoi21_1=sky130_fd_sc_hd__a21oi_1", "prstk_maj3b_1=sky130_fd_sc_hd__maj3_1"})) == want);
+    CHECK(kits_of(cells, {"sky130_fd_sc_hd__a21oi_1"}).at("prstk_maj3b_1").front().cell == "sky130_fd_sc_hd__a21oi_1");
+    CHECK(kits_of(cells, {"sky130_fd_sc_hd__a21oi_1"}).at("prstk_maj3b_1").front().bare());
 
     CHECK_THROWS_WITH(kits_of(cells, {"prstk_aoi21_1=sky130_fd_sc_hd__a21oi_1"}), ContainsSubstring("no --kit for prstk_maj3b_1"));
     CHECK_THROWS_WITH(kits_of(cells, {}), ContainsSubstring("no --kit for prstk_aoi21_1"));
-    CHECK_THROWS_WITH(kits_of(cells, {"sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__maj3_1"}), ContainsSubstring("one bare kit cell"));
+    CHECK_THROWS_WITH(kits_of(cells, {"sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__maj3_1"}), ContainsSubstring("one bare kit side"));
     CHECK_THROWS_WITH(kits_of(cells, {"prstk_maj3b_1=sky130_fd_sc_hd__maj3_1", "prstk_maj3b_1=sky130_fd_sc_hd__a21oi_1"}),
                       ContainsSubstring("names prstk_maj3b_1 twice"));
     CHECK_THROWS_WITH(kits_of(cells, {"nokit_cell=sky130_fd_sc_hd__maj3_1", "sky130_fd_sc_hd__a21oi_1"}),
                       ContainsSubstring("nokit_cell is not a --cell"));
-    CHECK_THROWS_WITH(kits_of(cells, {"prstk_maj3b_1=", "sky130_fd_sc_hd__a21oi_1"}), ContainsSubstring("not KIT or CELL=KIT"));
+    CHECK_THROWS_WITH(kits_of(cells, {"prstk_maj3b_1=", "sky130_fd_sc_hd__a21oi_1"}), ContainsSubstring("not KIT, KIT:PIN=NET"));
+}
+
+TEST_CASE("kits: a cell of several mapped kit cells in the bench's argument form, and a garbled map fails", "[datasheet]") {
+    const std::vector<std::string> cells = {"prstk_pri2_1", "prstk_ha_1"};
+    const std::string and2b = "sky130_fd_sc_hd__and2b_1:A_N=BLKI,B=REQ,X=GNT", or2 = "sky130_fd_sc_hd__or2_1:A=REQ,B=BLKI,X=BLKO";
+    for (const std::vector<std::string>& given :
+         {std::vector<std::string>{"prstk_pri2_1=" + and2b, "prstk_pri2_1=" + or2, "sky130_fd_sc_hd__ha_1"},
+          std::vector<std::string>{"sky130_fd_sc_hd__ha_1", "prstk_pri2_1=" + or2, "prstk_pri2_1=" + and2b}}) {
+        const std::map<std::string, KitSide> sides = kits_of(cells, given);
+        REQUIRE(sides.at("prstk_pri2_1").size() == 2);
+        CHECK(sides.at("prstk_ha_1").front().text() == "sky130_fd_sc_hd__ha_1");
+        for (const KitMember& m : sides.at("prstk_pri2_1")) {
+            CHECK_FALSE(m.bare());
+            CHECK((m.text() == and2b || m.text() == or2));
+        }
+    }
+    const KitMember m = parse_kit_member(and2b);
+    CHECK(m.cell == "sky130_fd_sc_hd__and2b_1");
+    REQUIRE(m.map.size() == 3);
+    CHECK(m.map[0] == std::pair<std::string, std::string>{"A_N", "BLKI"});
+
+    CHECK_THROWS_WITH(parse_kit_member("sky130_fd_sc_hd__or2_1:"), ContainsSubstring("an empty pin map"));
+    CHECK_THROWS_WITH(parse_kit_member("sky130_fd_sc_hd__or2_1:A=REQ,B"), ContainsSubstring("map entry \"B\" is not PIN=NET"));
+    CHECK_THROWS_WITH(parse_kit_member("sky130_fd_sc_hd__or2_1:A=REQ,A=BLKI"), ContainsSubstring("pin A is mapped twice"));
+    CHECK_THROWS_WITH(parse_kit_member("sky130_fd_sc_hd__or2_1:A=REQ,"), ContainsSubstring("is not PIN=NET"));
+    CHECK_THROWS_WITH(kits_of(cells, {"prstk_pri2_1=" + and2b, "prstk_pri2_1=sky130_fd_sc_hd__or2_1", "sky130_fd_sc_hd__ha_1"}),
+                      ContainsSubstring("a bare kit cell stands alone"));
+    CHECK_THROWS_WITH(kits_of(cells, {"prstk_pri2_1=" + and2b, "prstk_pri2_1=" + and2b, "sky130_fd_sc_hd__ha_1"}),
+                      ContainsSubstring("names sky130_fd_sc_hd__and2b_1 twice for prstk_pri2_1"));
 }
 
 TEST_CASE("counterparts: the same function at the other end, or none, in either order", "[datasheet]") {
@@ -498,12 +534,13 @@ TEST_CASE("hand check: the kit cell's delays at the point within 30% of its Libe
     pins.inputs = {"A1", "A2", "B1"};
     pins.output = "Y";
     pins.function = "(!A1&!B1) | (!A2&!B1)";
-    run.bench = kit_bench(pins, netlist, tt, like);
+    pins.outputs = {{pins.output, pins.function}};
+    run.bench = kit_bench(pins, netlist, tt, like.inputs, 0);
     run.slew_ns = liberty.slew_ns;
     run.load_pf = liberty.load_pf;
     run.deck = "kit_hand_check";
     auto add = [&](const std::string& name, const std::string& related, int edge, int a1, int a2, int b1) {
-        run.arcs.push_back({name, related, edge, {{"A1", a1}, {"A2", a2}, {"B1", b1}}});
+        run.arcs.push_back({name, related, edge, {{"A1", a1}, {"A2", a2}, {"B1", b1}}, pins.cell, "Y", {related}});
     };
     add("a1_rise", "A1", 1, 1, 1, 0);
     add("a1_fall", "A1", 0, 0, 1, 0);
@@ -519,6 +556,234 @@ TEST_CASE("hand check: the kit cell's delays at the point within 30% of its Libe
         const double table = liberty.middle_ns.at(a.name);
         std::cout << fmt::format("{}: ngspice {:.1f} ps, Liberty {:.1f} ps, ratio {:.3f}\n", a.id(), simulated * 1000, table * 1000,
                                  simulated / table);
+        INFO(a.id());
+        CHECK(simulated / table > 0.7);
+        CHECK(simulated / table < 1.3);
+    }
+}
+
+namespace {
+
+// the kit cells of prstk_ha_1 and prstk_pri2_1 as their Liberty gives their pins
+const std::string kKitCells =
+    "library (case) {\n"
+    "  cell (\"sky130_fd_sc_hd__ha_1\") {\n"
+    "    pin (\"A\") { direction : \"input\"; }\n    pin (\"B\") { direction : \"input\"; }\n"
+    "    pin (\"COUT\") { direction : \"output\"; function : \"(A&B)\"; }\n"
+    "    pin (\"SUM\") { direction : \"output\"; function : \"(A&!B) | (!A&B)\"; }\n  }\n"
+    "  cell (\"sky130_fd_sc_hd__and2b_1\") {\n"
+    "    pin (\"A_N\") { direction : \"input\"; }\n    pin (\"B\") { direction : \"input\"; }\n"
+    "    pin (\"X\") { direction : \"output\"; function : \"(!A_N&B)\"; }\n  }\n"
+    "  cell (\"sky130_fd_sc_hd__or2_1\") {\n"
+    "    pin (\"A\") { direction : \"input\"; }\n    pin (\"B\") { direction : \"input\"; }\n"
+    "    pin (\"X\") { direction : \"output\"; function : \"(A) | (B)\"; }\n  }\n"
+    "}\n";
+
+std::map<std::string, KitPins> kit_cell_pins() {
+    std::map<std::string, KitPins> out;
+    for (const char* cell : {"sky130_fd_sc_hd__ha_1", "sky130_fd_sc_hd__and2b_1", "sky130_fd_sc_hd__or2_1"})
+        out[cell] = parse_kit_outputs(kKitCells, cell, "case.lib");
+    return out;
+}
+
+KitSide side(const std::vector<std::string>& members) {
+    KitSide out;
+    for (const std::string& m : members) out.push_back(parse_kit_member(m));
+    return out;
+}
+
+const std::string kAnd2b = "sky130_fd_sc_hd__and2b_1:A_N=BLKI,B=REQ,X=GNT";
+const std::string kOr2 = "sky130_fd_sc_hd__or2_1:A=REQ,B=BLKI,X=BLKO";
+
+std::string changed_case(const std::string& file, const std::string& test, void (*change)(json&)) {
+    json j = json::parse(text_of(case_path(file)));
+    change(j);
+    const std::string path = runs(test) + "/" + file;
+    write(path, j.dump(1));
+    return path;
+}
+
+}  // namespace
+
+TEST_CASE("two outputs: the datasheet gets both outputs' arcs, each on the kit output of its name", "[datasheet]") {
+    std::cout << "two outputs: tests/cases/datasheet/ha.json beside a bare sky130_fd_sc_hd__ha_1\n";
+    const CharFigures c = read_char_figures(case_path("ha.json"), kSlew, kLoad);
+    REQUIRE(c.outputs.size() == 2);
+    CHECK(c.outputs[0].name == "COUT");
+    CHECK(c.outputs[1].name == "SUM");
+    CHECK(c.outputs[1].rest == 0);
+    CHECK(c.other_load_pf == 0);
+    REQUIRE(c.arcs_of("COUT").size() == 2);
+    REQUIRE(c.arcs_of("SUM").size() == 2);
+    CHECK(c.arc("a_sum_rise").delay_ns == 0.2653);
+    CHECK(c.arc("a_cout_fall").output == "COUT");
+
+    const std::vector<KitOutput> outputs = kit_outputs(c, side({"sky130_fd_sc_hd__ha_1"}), kit_cell_pins());
+    REQUIRE(outputs.size() == 2);
+    CHECK(outputs[0].pin == "COUT");
+    CHECK(outputs[1].pin == "SUM");
+    const std::vector<KitArc> arcs = kit_arcs(c, outputs);
+    REQUIRE(arcs.size() == 4);
+    for (const KitArc& a : arcs) {
+        INFO(a.id());
+        CHECK(a.kit == "sky130_fd_sc_hd__ha_1");
+        CHECK(a.pin == (a.name.find("_cout_") != std::string::npos ? "COUT" : "SUM"));
+        CHECK(a.moved == std::vector<std::string>{"A"});
+    }
+    CHECK(arcs[2].id() == "a_sum_rise 00");
+    CHECK(arcs[2].edge == 1);
+    CHECK(arcs[3].id() == "a_sum_fall 01");
+    CHECK(arcs[3].edge == 0);
+}
+
+TEST_CASE("mapped kit side: each output takes its own kit cell through the map, in either order", "[datasheet]") {
+    std::cout << "mapped kit side: tests/cases/datasheet/pri2.json beside sky130_fd_sc_hd__and2b_1 and sky130_fd_sc_hd__or2_1\n";
+    const CharFigures c = read_char_figures(case_path("pri2.json"), kSlew, kLoad);
+    for (const KitSide& given : {side({kAnd2b, kOr2}), side({kOr2, kAnd2b})}) {
+        const std::vector<KitOutput> outputs = kit_outputs(c, given, kit_cell_pins());
+        REQUIRE(outputs.size() == 2);
+        CHECK(outputs[0].output == "BLKO");
+        CHECK(outputs[0].kit == "sky130_fd_sc_hd__or2_1");
+        CHECK(outputs[1].output == "GNT");
+        CHECK(outputs[1].kit == "sky130_fd_sc_hd__and2b_1");
+        CHECK(kit_output_of(outputs, "GNT").pin == "X");
+
+        const std::vector<KitArc> arcs = kit_arcs(c, outputs);
+        REQUIRE(arcs.size() == 4);
+        // BLKI rises from REQ = 1: and2b_1's A_N rises with B at 1, and X falls
+        const KitArc& gnt = arcs[3];
+        CHECK(gnt.name == "blki_gnt_fall");
+        CHECK(gnt.kit == "sky130_fd_sc_hd__and2b_1");
+        CHECK(gnt.related == "A_N");
+        CHECK(gnt.start == State{{"A_N", 0}, {"B", 1}});
+        CHECK(gnt.edge == 0);
+        // REQ rises from 00 on or2_1's A
+        CHECK(arcs[0].kit == "sky130_fd_sc_hd__or2_1");
+        CHECK(arcs[0].related == "A");
+        CHECK(arcs[0].edge == 1);
+    }
+    CHECK_THROWS_WITH(kit_output_of(kit_outputs(c, side({kAnd2b, kOr2}), kit_cell_pins()), "nokit_out"),
+                      ContainsSubstring("no kit cell stands for nokit_out"));
+}
+
+TEST_CASE("mapped kit side: a missing map entry, a pin off the cell, an output twice or left out, and another function fail",
+          "[datasheet]") {
+    const CharFigures c = read_char_figures(case_path("pri2.json"), kSlew, kLoad);
+    const std::map<std::string, KitPins> pins = kit_cell_pins();
+    CHECK_THROWS_WITH(kit_outputs(c, side({"sky130_fd_sc_hd__and2b_1:A_N=BLKI,B=REQ", kOr2}), pins),
+                      ContainsSubstring("the map has no entry for pin X of sky130_fd_sc_hd__and2b_1"));
+    CHECK_THROWS_WITH(kit_outputs(c, side({"sky130_fd_sc_hd__and2b_1:B=REQ,X=GNT", kOr2}), pins),
+                      ContainsSubstring("the map has no entry for pin A_N of sky130_fd_sc_hd__and2b_1"));
+    CHECK_THROWS_WITH(kit_outputs(c, side({kAnd2b}), pins), ContainsSubstring("no kit cell's output maps onto BLKO of prstk_pri2_1"));
+    CHECK_THROWS_WITH(kit_outputs(c, side({"sky130_fd_sc_hd__and2b_1:A_N=BLKI,B=NOKIT,X=GNT", kOr2}), pins),
+                      ContainsSubstring("input B maps onto NOKIT, which is not an input of prstk_pri2_1"));
+    CHECK_THROWS_WITH(kit_outputs(c, side({kAnd2b, "sky130_fd_sc_hd__or2_1:A=REQ,B=BLKI,X=GNT"}), pins),
+                      ContainsSubstring("GNT of prstk_pri2_1 is taken by sky130_fd_sc_hd__and2b_1 X already"));
+    CHECK_THROWS_WITH(kit_outputs(c, side({kAnd2b, "sky130_fd_sc_hd__or2_1:A=REQ,B=BLKI,X=BLKO,C=REQ"}), pins),
+                      ContainsSubstring("sky130_fd_sc_hd__or2_1 has no pin C"));
+    CHECK_THROWS_WITH(kit_outputs(c, side({"sky130_fd_sc_hd__and2b_1:A_N=REQ,B=BLKI,X=GNT", kOr2}), pins),
+                      ContainsSubstring("differs from prstk_pri2_1's GNT = REQ&!BLKI at 01"));
+    CHECK_THROWS_WITH(kit_outputs(c, side({"sky130_fd_sc_hd__or2_1", kAnd2b}), pins),
+                      ContainsSubstring("sky130_fd_sc_hd__or2_1 has no pin map"));
+
+    // a bare kit cell of two outputs takes each output by name
+    const CharFigures ha = read_char_figures(case_path("ha.json"), kSlew, kLoad);
+    CHECK_THROWS_WITH(kit_outputs(c, side({"sky130_fd_sc_hd__ha_1"}), pins), ContainsSubstring("has inputs A B, prstk_pri2_1 has REQ BLKI"));
+    std::map<std::string, KitPins> renamed = pins;
+    renamed.at("sky130_fd_sc_hd__ha_1").outputs[1].first = "S";
+    CHECK_THROWS_WITH(kit_outputs(ha, side({"sky130_fd_sc_hd__ha_1"}), renamed), ContainsSubstring("sky130_fd_sc_hd__ha_1 has no output SUM"));
+}
+
+TEST_CASE("two outputs: an output missing from the JSON, an arc of an output it lacks and an output twice fail", "[datasheet]") {
+    const std::string no_blko = changed_case("pri2.json", "no_blko", [](json& j) { j["pins"]["outputs"].erase(0); });
+    CHECK_THROWS_WITH(read_char_figures(no_blko, kSlew, kLoad),
+                      ContainsSubstring("arcs[0]: the output BLKO is not among pins.outputs"));
+    const std::string no_arcs = changed_case("pri2.json", "no_arcs", [](json& j) {
+        j["arcs"].erase(0);
+        j["arcs"].erase(0);
+    });
+    CHECK_THROWS_WITH(read_char_figures(no_arcs, kSlew, kLoad), ContainsSubstring("no awake arc ends at the output BLKO"));
+    const std::string twice = changed_case("ha.json", "twice", [](json& j) { j["pins"]["outputs"][1]["name"] = "COUT"; });
+    CHECK_THROWS_WITH(read_char_figures(twice, kSlew, kLoad), ContainsSubstring("the output COUT is given twice"));
+    const std::string no_output = changed_case("ha.json", "no_output", [](json& j) { j["arcs"][2].erase("output"); });
+    CHECK_THROWS_WITH(read_char_figures(no_output, kSlew, kLoad), ContainsSubstring("arcs[2]: no field \"output\""));
+    const std::string no_load = changed_case("ha.json", "no_load", [](json& j) { j.erase("other_outputs_load_pf"); });
+    CHECK_THROWS_WITH(read_char_figures(no_load, kSlew, kLoad), ContainsSubstring("no field \"other_outputs_load_pf\""));
+    const std::string rest = changed_case("ha.json", "rest", [](json& j) { j["pins"]["outputs"][0]["rest"] = 2; });
+    CHECK_THROWS_WITH(read_char_figures(rest, kSlew, kLoad), ContainsSubstring("\"rest\" is 2, not 0 or 1"));
+}
+
+TEST_CASE("slowest awake arc across two outputs: the greater of two unequal delays wins in either order", "[datasheet]") {
+    auto on = [](ArcFigure a, const std::string& output) {
+        a.output = output;
+        return a;
+    };
+    const std::vector<ArcFigure> up = {on(arc("a_cout_rise", 0.206), "COUT"), on(arc("a_sum_rise", 0.265), "SUM")};
+    const std::vector<ArcFigure> down = {on(arc("a_sum_rise", 0.265), "SUM"), on(arc("a_cout_rise", 0.206), "COUT")};
+    CHECK(slowest_awake(up).output == "SUM");
+    CHECK(slowest_awake(down).output == "SUM");
+    const std::vector<ArcFigure> other = {on(arc("a_cout_rise", 0.301), "COUT"), on(arc("a_sum_rise", 0.265), "SUM")};
+    CHECK(slowest_awake(other).output == "COUT");
+    CHECK(slowest_awake({other[1], other[0]}).output == "COUT");
+
+    const CharFigures c = read_char_figures(case_path("ha.json"), kSlew, kLoad);
+    CHECK(slowest_awake(c.arcs).name == "a_sum_rise");
+}
+
+TEST_CASE("standby reader: a log of two mapped kit cells gives both and each one's output, and a role of another cell fails",
+          "[datasheet]") {
+    const std::string good = text_of(case_path("standby_pri2_tt.txt"));
+    const StandbyFigures f = parse_standby_log(good, "case");
+    CHECK(f.cell == "prstk_pri2_1");
+    CHECK(f.kits == std::vector<std::string>{"sky130_fd_sc_hd__and2b_1", "sky130_fd_sc_hd__or2_1"});
+    CHECK(f.vector == "01");
+    CHECK(f.roles.at("sky130_fd_sc_hd__and2b_1 X") == "GNT");
+    CHECK(f.roles.at("sky130_fd_sc_hd__or2_1 X") == "BLKO");
+    CHECK(f.at("leak_kit_and2b_1_01_pw") == 6.7753);
+    CHECK(f.kit_least_vector == "00");
+    CHECK_THROWS_WITH(parse_standby_log(replaced(good, "as prstk_pri2_1's BLKO", "as nokit_cell's BLKO"), "case"),
+                      ContainsSubstring("line 6: a kit output stands for an output of nokit_cell, not of prstk_pri2_1"));
+
+    const StandbyFigures one = parse_standby_log(text_of(case_path("standby_tt.txt")), "case");
+    CHECK(one.kits == std::vector<std::string>{"sky130_fd_sc_hd__a21oi_1"});
+    CHECK(one.roles.empty());
+}
+
+// The same hand check through a pin map: sky130_fd_sc_hd__and2b_1 as prstk_pri2_1's GNT, driven by
+// the case's two GNT arcs, REQ on B and BLKI on A_N. A map read the wrong way round would move
+// the other pin or leave the output still.
+TEST_CASE("hand check: a mapped kit cell's delays at the point within 30% of its Liberty, tt", "[datasheet][extracted][ngspice]") {
+    const std::string netlist = root + "/build/extracted/sky130_fd_sc_hd__and2b_1.spice";
+    const char* pdk = std::getenv("PDK_ROOT");
+    REQUIRE(pdk);
+    const std::string lib = std::string(pdk) + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
+    const KitTiming liberty = read_kit_timing(lib, "sky130_fd_sc_hd__and2b_1", "X");
+    Corner tt;
+    for (const Corner& c : load_corners(root + "/signoff/prstk.limits.toml"))
+        if (c.name == "tt_025C_1v80") tt = c;
+    REQUIRE(tt.name == "tt_025C_1v80");
+
+    const CharFigures c = read_char_figures(case_path("pri2.json"), kSlew, kLoad);
+    const KitPins pins = read_kit_outputs(lib, "sky130_fd_sc_hd__and2b_1");
+    std::map<std::string, KitPins> all = kit_cell_pins();
+    all["sky130_fd_sc_hd__and2b_1"] = pins;
+    KitRun run;
+    for (const KitArc& a : kit_arcs(c, kit_outputs(c, side({kAnd2b, kOr2}), all)))
+        if (a.kit == "sky130_fd_sc_hd__and2b_1") run.arcs.push_back(a);
+    REQUIRE(run.arcs.size() == 2);
+    run.bench = kit_bench(pins, netlist, tt, pins.inputs, 0);
+    run.slew_ns = liberty.slew_ns;
+    run.load_pf = liberty.load_pf;
+    run.deck = "kit_mapped_hand_check";
+    std::vector<KitRun> runs_ = {run};
+    simulate_kit(runs_, {runs("mapped_hand_check"), 1, "ngspice"}, std::cout);
+
+    for (const KitArc& a : run.arcs) {
+        const std::string name = lower(a.related) + (a.edge ? "_rise" : "_fall");
+        const double simulated = runs_[0].results.at(a.id()).delay_ns;
+        const double table = liberty.middle_ns.at(name);
+        std::cout << fmt::format("{} as {}: ngspice {:.1f} ps, Liberty {:.1f} ps, ratio {:.3f}\n", a.id(), name, simulated * 1000,
+                                 table * 1000, simulated / table);
         INFO(a.id());
         CHECK(simulated / table > 0.7);
         CHECK(simulated / table < 1.3);

@@ -19,14 +19,14 @@ module prstk_pri2_1 (
 
     wire awake_BLKO = (REQ | BLKI);
     wire awake_GNT = (REQ & !BLKI);
-    wire standby = !REQ & !BLKI;
+    wire standby = !REQ & BLKI;
     reg model_BLKO;
     reg model_GNT;
 
     // asleep, each output is x unless the inputs hold the standby vector
     always @* begin
         if (SLEEP === 1'b0) model_BLKO = awake_BLKO;
-        else if (SLEEP === 1'b1 && standby === 1'b1) model_BLKO = 1'b0;
+        else if (SLEEP === 1'b1 && standby === 1'b1) model_BLKO = 1'b1;
         else model_BLKO = 1'bx;
     end
 
@@ -41,10 +41,10 @@ module prstk_pri2_1 (
 
     // from the tables at slew 0.0531329 ns and load 0.0026468 pF
     specify
-        (REQ => BLKO) = (0.134, 0.141);
-        (BLKI => BLKO) = (0.142, 0.157);
-        (REQ => GNT) = (0.169, 0.096);
-        (BLKI => GNT) = (0.164, 0.042);
+        (REQ => BLKO) = (0.084, 0.198);
+        (BLKI => BLKO) = (0.090, 0.229);
+        (REQ => GNT) = (0.206, 0.111);
+        (BLKI => GNT) = (0.198, 0.047);
     endspecify
 endmodule
 `endcelldefine

@@ -164,15 +164,16 @@ figures and ratios that the spec rows of signoff/prstk.limits.toml judge. Its gu
 README in benches/standby.
 
 `make standby` runs the standby bench of every cell with `signoff sim signoff/prstk.toml
-standby_aoi21_1` (standby_aoi21t_1 and standby_maj3b_1 for the others), and `make datasheet`
+standby_aoi21_1` (standby_aoi21t_1, standby_maj3b_1, standby_ha_1 and standby_pri2_1 for the
+others), and `make datasheet`
 then runs `prstk-char datasheet`.
 It writes one page a cell, build/datasheets/CELL.md with its plot CELL.svg, and the comparison
 of the rail-end and output-end cells, build/studies/rail_output/README.md. The program formats
 figures that other runs made: the JSON of `prstk-char measure`, the bench's command.log in each
 of signoff's run folders, and the sizing study's points in studies/sizing/points.csv. The one
-simulation it runs is each cell's kit cell (KIT_CELL in the Makefile) on its extracted netlist
-at one point, with the decks of `prstk-char measure`, so that each arc has the kit cell's figure
-beside it. The target
+simulation it runs is each cell's kit side (KIT_CELL in the Makefile, in the standby bench's
+argument form) on its extracted netlists at one point, with the decks of `prstk-char measure`, so
+that each arc has the figure of the kit cell that stands for its output beside it. The target
 fails with a plain message when a bench's run folder is missing or older than the cell's GDS,
 and the program fails naming any file that it lacks, the points file among them. Every figure
 on a page names the file or run folder and the command that made it. The guide to reading a

@@ -108,10 +108,9 @@ is a row of ``signoff/pending``.
      - blocks sign-off
      - Two stages with two configurations: the central cells with block/central, then all
        cells with block/full. (Sections 6, 7, 8.)
-     - ``signoff/prstk.toml`` is the stage 1 configuration (the central cells;
-       prstk_aoi21_1 so far). Not built yet: ``prstk-plan:block:central``,
-       ``prstk-plan:block:full`` and ``prstk-plan:ci:stage2``. ``routed`` fails until
-       block/central exists: ``prstk:routed``.
+     - ``signoff/prstk.toml`` is the stage 1 configuration: the five central cells and
+       block/central, whose ``routed`` check passes with every central cell. Not built yet:
+       ``prstk-plan:block:full`` and ``prstk-plan:ci:stage2``.
    * - O3
      - Rebuilt views overwrote the committed ones, so ``[[rebuilt]]`` compared a file with
        itself.
@@ -219,8 +218,10 @@ is a row of ``signoff/pending``.
      - prstk-ivc and its tests in tools/tests/test_ivc.cpp: the least vector in both orders of
        the figures, a block with no valid vector, 25 inputs refused. The asleep gate-level run
        (block/central/asleep.py) and its check's test ``block: the asleep check passes a clean
-       run and fails x, z, ...``; it has not run on block/central yet:
-       ``prstk-plan:block:central``. The chain case: ``prstk-plan:review:R2-1``.
+       run and an x at SLEEP's fall, ...``. On block/central (``make block``), prstk-ivc finds
+       the one valid vector, A = 0, CI = 0, REQ = 00000001, and the asleep run at it passes
+       with no signal x or z (block/central/README.md, section "The standby vector"). The chain
+       case: ``prstk-plan:review:R2-1``.
    * - L5
      - The cells' own site gets no hd neighbours in the abutment check and no tap in the
        cell DRC.
@@ -232,9 +233,8 @@ is a row of ``signoff/pending``.
        block flow. (Sections 6, 7.)
      - ``library.tap`` and ``library.abuts`` in ``signoff/prstk.toml``. The sign-off's
        ``drc`` check (the cell between sky130_fd_sc_hd__tapvpwrvgnd_1 taps) and
-       ``abutment`` check (hd neighbours) on prstk_aoi21_1. The odd row pair: the run in
-       `The odd row pair in OpenROAD`_, on a stand-in of block/central; on block/central itself,
-       ``prstk-plan:block:central``.
+       ``abutment`` check (hd neighbours) on prstk_aoi21_1. The odd row pair: the run on
+       block/central in `The odd row pair in OpenROAD`_, which ``make block`` repeats.
    * - B2
      - Characterisation alone took about 55 of the 60 minutes on 2 cores.
      - 74 arcs a corner x 49 points x two corners: 2,188 device-arcs a corner at 0.028 s a
@@ -272,8 +272,9 @@ is a row of ``signoff/pending``.
      - The case: the deck ``studies/review/case1_pri2_chain.sp`` and its result
        ``studies/review/case1_pri2_chain.txt`` (not run by CI). The chain rule in the sweep
        and its test with a holdable and an unholdable vector (tools/tests/test_sweep.cpp).
-       The chaining check in a block: ``prstk-plan:review:R2-1``. The cell:
-       ``prstk-plan:cell:prstk_pri2_1``.
+       The sweep chose 01 for prstk_pri2_1, and arb8 feeds its first BLKI from REQ[0], so
+       every prstk_pri2_1 holds 01 with no forcing gate (block/central/README.md). The
+       forcing gates themselves: ``prstk-plan:review:R2-1``.
    * - S2 (R2-2)
      - prstk-ivc accepted block vectors at which the Verilog model drives X.
      - prstk_aoi21_1 held at 010 asleep: Y is driven to 1, so the old rule accepts the
@@ -283,8 +284,8 @@ is a row of ``signoff/pending``.
        vector exactly. (Sections 3, 5.)
      - prstk-ivc (tools/ivc) accepts a block vector only where every prstk cell with a sleep
        device holds its own vector. The test ``ivc: prstk_aoi21_1 held at 010 asleep is
-       refused, and at 000 accepted``. The asleep run of a block in Icarus
-       (block/central/asleep.py) has not run on block/central yet: ``prstk-plan:block:central``.
+       refused, and at 000 accepted``. The asleep run of block/central in Icarus
+       (block/central/asleep.py) passes at prstk-ivc's vector.
    * - J1
      - At ss_100C_1v60 the landed cell leaks more than the kit cell. The cause is junction
        leakage of diffusion that rests reverse-biased, which schematic netlists do not
@@ -364,9 +365,9 @@ is a row of ``signoff/pending``.
        flow. Gates go only where no valid vector exists, and their cost is counted.
        (Section 3.)
      - The chain-holdable vector: prstk-char sweep keeps a chained cell's vector to those a
-       chain of itself holds (tests ``chain: ...`` in tools/tests/test_sweep.cpp); no chained
-       cell is built yet. The chaining check and its forcing gates: ``prstk-plan:review:R2-1``. prstk-ivc:
-       ``prstk-plan:prstk-ivc``. The cell: ``prstk-plan:cell:prstk_pri2_1``.
+       chain of itself holds (tests ``chain: ...`` in tools/tests/test_sweep.cpp). block/central
+       needs no forcing gate: its chains of prstk_ha_1 and prstk_pri2_1 hold 00 and 01. The
+       forcing gates: ``prstk-plan:review:R2-1``.
    * - J7
      - L2's reason for a sleep-leakage row at ss only no longer holds after extraction.
      - On the landed cell, the footer short moves tt from 0.185 pW to 0.385 pW and ss from
@@ -393,8 +394,8 @@ is a row of ``signoff/pending``.
        leaves it short``. The pin-access run (block/pinaccess, ``make pinaccess`` in CI):
        prstk_aoi21_1 routes in R0 and MX with no violation, and the tests ``pinaccess: the
        check passes a clean log and fails each broken one`` and ``pinaccess: prstk_aoi21_1
-       routes, and met1 over an input fails the run``. The routed block:
-       ``prstk-plan:block:central`` and ``prstk:routed``.
+       routes, and met1 over an input fails the run``. block/central routes with no violation
+       and no unrouted net (``make block``).
    * - P2
      - The placer does not finish the larger central cells.
      - Time to the first offer is 1.4, 6.1, 88 and 466 s for 8, 10, 14 and 17 devices. The
@@ -420,9 +421,8 @@ is a row of ``signoff/pending``.
      - Remove the prstk_dbl rows around pdngen and create them again. The sign-off's routed
        LVS judges the rails. (Section 7.)
      - block/central/flow.tcl takes the prstk_dbl rows out around pdngen and makes them again.
-       On a stand-in of block/central it passed the sign-off's routed check, LVS and DRC of the
-       merged GDS (``prstk:routed``). block/central itself waits for prstk_ha_1 and
-       prstk_pri2_1: ``prstk-plan:block:central``.
+       block/central passes the sign-off's routed check: LVS of the merged GDS matches 378
+       devices, and Magic and KLayout DRC find no violation.
 
 The ctest tests that exist hold the architecture, not a finding. The CDL reader's
 ``W 0.41 um is refused, naming the device`` and prstk-place's
@@ -531,10 +531,12 @@ Tests
 Status
 ------
 
-Not built yet. The case holds at REQ=1 BLKI=0 (the deck above: schematic, tt, 25 C).
-prstk_pri2_1 and the routed block/central are not built. prstk-ivc fails a block with no
-valid vector, naming the cells and the cell inputs to force, but adds no forcing gate. The
-pending row is ``prstk-plan:review:R2-1``.
+The case holds at REQ=1 BLKI=0 (the deck above: schematic, tt, 25 C). The vector sweep chose
+REQ=0 BLKI=1 for prstk_pri2_1, which a chain holds, since BLKO then rests at 1. arb8 makes bit 0
+from an hd buffer and feeds REQ[0] to the first BLKI, so at REQ = 00000001 every prstk_pri2_1
+holds its vector with no forcing gate, and prstk-ivc finds that vector. prstk-ivc fails a block
+with no valid vector, naming the cells and the cell inputs to force, but adds no forcing gate.
+The pending row is ``prstk-plan:review:R2-1``.
 
 
 S2 (R2-2): prstk-ivc against the Verilog model
@@ -584,8 +586,7 @@ Status
 ------
 
 prstk-ivc applies the rule, and its test holds prstk_aoi21_1 at 010 refused and at 000
-accepted. The asleep run of block/central waits for prstk_ha_1 and prstk_pri2_1
-(``prstk-plan:block:central``).
+accepted. The asleep run of block/central at prstk-ivc's vector passes.
 
 
 The odd row pair in OpenROAD
@@ -599,21 +600,20 @@ where it overlaps no other cell, and runs ``check_placement -verbose``.
 The run
 -------
 
-- OpenROAD 26Q2, flow.tcl with FLOW_ODD_PAIR=arb.any_nor, two threads, on cores 6 and 7.
-- The netlist is a stand-in of block/central, kept outside the repository. prstk_ha_1 and
-  prstk_pri2_1 had no layout, so sky130_fd_sc_hd__ha_1 stood in for both. The three built
-  prstk cells stood as drawn (build/lef of branch h-block).
+- OpenROAD 26Q2, flow.tcl with FLOW_ODD_PAIR=arb.any_nor, two threads, on cores 6 and 7:
+  ``make block`` on the sources of commit d2d1686 (branch h-block2).
+- The netlist is block/central itself, with every central cell as built on that commit.
 - arb.any_nor is the prstk_aoi21_1 that makes ANY.
 
 The result
 ----------
 
-- The core: 26.68 x 32.64 um, six row pairs, for 301.54 um2 of cells.
-- Placed: arb.any_nor at (20.70, 19.04) um, on an even row pair. check_placement passed.
+- The core: 39.10 x 43.52 um, eight row pairs, for 589.32 um2 of cells.
+- Placed: arb.any_nor at (35.88, 13.60) um, on an even row pair. check_placement passed.
 - Moved: to (1.38, 5.44) um, the lowest odd row pair, where no other cell lies.
 - check_placement: ``[WARNING DPL-0004] Placed in rows check failed (1).`` naming arb.any_nor,
   then ``[ERROR DPL-0033] detailed placement checks failed.`` No other check failed.
 
-``make block`` repeats the run on block/central itself into
-build/block/central/odd_pair/result.txt, and fails unless DPL-0004 names arb.any_nor. That
-waits for prstk_ha_1 and prstk_pri2_1 (``prstk-plan:block:central``).
+``make block`` repeats the run into build/block/central/odd_pair/result.txt, and fails unless
+DPL-0004 names arb.any_nor. An earlier run of the same flow on a stand-in of block/central,
+with sky130_fd_sc_hd__ha_1 in place of prstk_ha_1 and prstk_pri2_1, gave the same refusal.

@@ -229,7 +229,11 @@ would have to set.
 
 Fan SLEEP out through hd buffers. Feed a chained cell from its own kind, COUT of prstk_ha_1 to B
 of the next bit and BLKO of prstk_pri2_1 to BLKI of the next, so that the chain holds the
-vector of each cell.
+vector of each cell. The first cell of a chain needs its chained input at its vector's value
+too. prstk_ha_1's vector is A B = 00, so a tie low on the first B serves. prstk_pri2_1's vector is
+REQ BLKI = 01, so a tie low on the first BLKI leaves no valid vector. Feed it from a signal
+that can rest at 1 instead. block/central makes GNT[0] from an hd buffer and feeds REQ[0] to
+BLKI of bit 1, so its vector has REQ[0] = 1.
 
 ### Rows and power in OpenROAD
 

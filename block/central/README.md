@@ -43,7 +43,7 @@ drives nothing.
 
 The block's one valid standby vector is therefore A = 0, CI = 0 and REQ = 00000001. A tie low
 on the first BLKI, or a first cell fed from anything that rests at 0, would leave no valid
-vector, since prstk_pri2_1 rests at BLKI = 1.
+vector, since prstk_pri2_1's vector needs BLKI = 1. prstk-ivc finds this vector (the figures below).
 
 ## Files
 
@@ -72,6 +72,10 @@ Verilog model and characterisation first.
 | build/block/central/odd_pair/result.txt | the odd row pair run: check_placement's report |
 | build/block/central/asleep/passed | the asleep run passed |
 
+Last, `make block` runs the ctest tests labelled characterised, which need the cells'
+characterisation: the hand check of prstk-ivc's sum against ngspice on two prstk_pri2_1 in a
+chain, asleep at REQ = 00 and the first BLKI = 1.
+
 The proof reads each cell's function from the kit's Liberty and the committed prstk Liberty at
 tt. It proves inc8, arb8 and central equal to their references for every input, SLEEP
 included. Then it deletes each prstk cell in turn, holds its outputs at 0 and then at 1, and
@@ -85,6 +89,9 @@ and met3, routing on met1 to met4. The flow fails on any violation left by detai
 on any signal net without a wire. With FLOW_ODD_PAIR set to an instance, it moves that
 instance to the first free place on an odd row pair, and stops after check_placement.
 
+The merge reads the routed DEF with each LEF by its absolute path, empties every cell, and
+reads the cells' GDS over them. It fails on a cell that no LEF declares or no GDS draws.
+
 The asleep run sets the vector, raises SLEEP after 20 ns and holds it for 100 ns, then lowers
 it before the inputs move. It fails on any signal of the routed netlist that is x or z while
 SLEEP is high, and on any output that differs from the reference awake, over 64 random input
@@ -92,24 +99,75 @@ steps.
 
 ## Figures
 
-The kit-only block at its least vector, all zeros, from the leakage tables of `prstk-ivc
-leakage` (ngspice on each kit cell's `signoff extract` netlist, gmin 1e-15). Run:
-`make build/block/central/kit_least.json` on cores 6 and 7, on the sources of commit c7e2f63.
-The search tried all 131,072 vectors.
+Every figure below is from one run of `make block` on cores 6 and 7, on the sources of commit
+d2d1686 (branch h-block2), after `make tools all char`. It took 100 s.
 
-| kit cell | count | tt_025C_1v80, pW | ss_100C_1v60, pW |
+### The routed block
+
+| figure | value |
+|---|---|
+| cells of the netlist | 26: 18 prstk cells and 8 hd cells |
+| prstk cells | 8 prstk_ha_1, 7 prstk_pri2_1, one each of prstk_aoi21_1, prstk_aoi21t_1 and prstk_maj3b_1 |
+| hd cells | 2 inv_1, 2 buf_4, one each of buf_1, buf_2, nand2b_1 and conb_1 |
+| cell area | 589.32 um2, of which the prstk cells take 548.03 um2 |
+| core | 39.10 x 43.52 um, 1701.63 um2, 8 row pairs |
+| die | 41.86 x 48.96 um, 2049.47 um2 |
+| taps and fill | 18 tapvpwrvgnd_1, 156 fill cells |
+| detailed routing | 0 violations, 0 signal nets without a wire |
+| OpenROAD's run | 9.4 s |
+
+`signoff run signoff/prstk.toml --only routed -v` on the merged GDS passes 8 of 8 items. LVS
+matches 378 devices, and Magic and KLayout DRC find no violation, with prstk and hd cells
+abutting. It reads 200 instances that hold devices.
+
+The odd row pair run moves arb.any_nor from (35.88, 13.60) um to (1.38, 5.44) um, the lowest
+odd row pair. check_placement reports `[WARNING DPL-0004] Placed in rows check failed (1).`
+naming arb.any_nor, then DPL-0033.
+
+### The standby vector
+
+prstk-ivc searched all 131,072 vectors of the 17 inputs and found the one valid vector, A = 0,
+CI = 0 and REQ = 00000001. The asleep run at that vector passes, with 786 signals checked from
+SLEEP's rise at 40 ns to its fall at 140 ns and no mismatch awake over 64 random steps.
+
+### Standby leakage against the kit-only block
+
+The sums of each cell's table value, prstk-ivc on build/block/central/central.json and on the
+kit-only block built from central_kit.v. A prstk cell's table is from `prstk-char measure` on
+its extracted netlist, and a kit cell's from `prstk-ivc leakage` on its `signoff extract`
+netlist, both by ngspice with gmin 1e-15.
+
+| block | vector | tt_025C_1v80, pW | ss_100C_1v60, pW |
 |---|---|---|---|
-| sky130_fd_sc_hd__ha_1 | 8 | 44.19 | 108.73 |
-| sky130_fd_sc_hd__and2b_1 | 8 | 22.56 | 64.67 |
-| sky130_fd_sc_hd__or2_1 | 7 | 19.79 | 38.51 |
-| sky130_fd_sc_hd__a21oi_1 | 2 | 0.456 | 14.81 |
-| sky130_fd_sc_hd__maj3_1 | 1 | 2.736 | 7.176 |
-| sky130_fd_sc_hd__inv_1 | 2 | 5.422 | 7.582 |
-| sky130_fd_sc_hd__conb_1 | 2 | 0 | 0 |
-| block | 30 | 95.15 | 241.48 |
+| prstk block, asleep | A = 0, CI = 0, REQ = 00000001 | 89.12 | 373.19 |
+| kit-only block | the same | 130.12 | 263.44 |
+| kit-only block | its least, all zeros | 95.03 | 235.73 |
+
+At tt the prstk block leaks 0.68 times the kit-only block at the same vector and 0.94 times
+its least. At ss_100C_1v60 it leaks 1.42 and 1.58 times as much. The table below shows where.
+
+| part of the prstk block | count | tt, pW | ss, pW | kit counterpart at the same vector, tt, pW | ss, pW |
+|---|---|---|---|---|---|
+| prstk_ha_1 against ha_1 | 8 | 44.85 | 148.92 | 44.19 | 108.73 |
+| prstk_pri2_1 against and2b_1 and or2_1 | 7 | 21.21 | 121.67 | 73.01 | 112.83 |
+| prstk_aoi21_1, prstk_aoi21t_1 against two a21oi_1 | 2 | 0.366 | 11.45 | 0.456 | 14.81 |
+| prstk_maj3b_1 and its inv_1 against maj3_1 | 2 | 2.885 | 8.27 | 2.736 | 7.18 |
+| SLEEP fan-out, buf_2 and two buf_4 | 3 | 10.08 | 62.99 | none | none |
+| hd cells in both blocks, buf_1, nand2b_1, inv_1 and conb_1 | 4 | 9.73 | 19.89 | 9.73 | 19.89 |
+
+The kit-only block has bit 1 to bit 6's or2_1 and bit 1 to bit 7's and2b_1. prstk_ha_1 asleep
+leaks 18.62 pW at ss_100C_1v60 against 13.59 pW for ha_1 at 00, and the SLEEP fan-out, which
+the kit-only block does not need, adds 63 pW there.
 
 sky130_fd_sc_hd__conb_1 is two resistors of poly and draws nothing in ngspice.
 
-Not run yet: the prstk block's vector and leakage, its routing, the odd row pair run on it and
-the asleep run. prstk_ha_1 and prstk_pri2_1 have no layout, Liberty or characterisation yet, so
-`make block` stops at them. signoff/pending holds the rows.
+The hand check holds the sums to a second simulation. For two prstk_pri2_1 in a chain, asleep
+at REQ = 00 and the first BLKI = 1, prstk-ivc sums the tables and ngspice runs both extracted
+cells in one deck.
+
+| corner | prstk-ivc's sum, pW | ngspice on the chain, pW | difference |
+|---|---|---|---|
+| tt_025C_1v80 | 6.061 | 6.063 | -0.04% |
+| ss_100C_1v60 | 34.763 | 34.763 | 0.00% |
+
+The test fails outside 5%.

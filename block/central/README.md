@@ -99,8 +99,10 @@ steps.
 
 ## Figures
 
-Every figure below is from one run of `make block` on cores 6 and 7, on the sources of commit
-d2d1686 (branch h-block2), after `make tools all char`. It took 100 s.
+Every figure below is from `make block` on cores 6 and 7, on the sources of commit d2d1686
+(branch h-block2), after `make tools all char`. A second run on commit 5e2be2a, from no
+build/block/ and no kit tables, gave the same figures and took 114 s, with OpenROAD's run at
+11.0 s.
 
 ### The routed block
 

@@ -15,6 +15,7 @@
 #include "char/junction.hpp"
 #include "char/spice.hpp"
 #include "common/error.hpp"
+#include "tests/support.hpp"
 
 using namespace prstk;
 using Catch::Matchers::ContainsSubstring;
@@ -35,13 +36,6 @@ std::string case_text(const std::string& file) {
 }
 
 std::string runs(const std::string& test) { return std::string(PRSTK_TEST_RUNS) + "/" + test; }
-
-Corner corner(const std::string& name) {
-    for (const Corner& c : load_corners(root + "/signoff/prstk.limits.toml"))
-        if (c.name == name) return c;
-    FAIL("no corner " << name << " in signoff/prstk.limits.toml");
-    return {};
-}
 
 // a deck with no models: one resistor, loaded in milliseconds
 Deck resistor_deck(const std::string& name, const std::string& control) {

@@ -17,6 +17,7 @@
 #include "char/spice.hpp"
 #include "common/error.hpp"
 #include "netlist/recipe.hpp"
+#include "tests/support.hpp"
 
 using namespace prstk;
 using Catch::Matchers::ContainsSubstring;
@@ -38,13 +39,6 @@ std::string case_text(const std::string& file) {
 }
 
 std::string runs(const std::string& test) { return std::string(PRSTK_TEST_RUNS) + "/" + test; }
-
-Corner corner(const std::string& name) {
-    for (const Corner& c : load_corners(root + "/signoff/prstk.limits.toml"))
-        if (c.name == name) return c;
-    FAIL("no corner " << name << " in signoff/prstk.limits.toml");
-    return {};
-}
 
 CellSpec aoi21() { return cell_spec(read_recipe(root + "/cells/prstk_aoi21_1/recipe.toml")); }
 

@@ -21,6 +21,7 @@
 #include "netlist/cdl.hpp"
 #include "netlist/recipe.hpp"
 #include "stack/stack.hpp"
+#include "tests/support.hpp"
 
 using namespace prstk;
 using Catch::Matchers::ContainsSubstring;
@@ -33,13 +34,6 @@ const std::string root = PRSTK_ROOT;
 std::string case_path(const std::string& file) { return root + "/tests/cases/char/" + file; }
 
 std::string runs(const std::string& test) { return std::string(PRSTK_TEST_RUNS) + "/" + test; }
-
-Corner corner(const std::string& name) {
-    for (const Corner& c : load_corners(root + "/signoff/prstk.limits.toml"))
-        if (c.name == name) return c;
-    FAIL("no corner " << name << " in signoff/prstk.limits.toml");
-    return {};
-}
 
 // a cell from its core and recipe, with the schematic prstk-stack makes of them
 CellSpec stacked(const std::string& core, const std::string& recipe_path) {

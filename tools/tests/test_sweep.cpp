@@ -18,6 +18,7 @@
 #include "char/sweep.hpp"
 #include "char/vector_rule.hpp"
 #include "common/error.hpp"
+#include "tests/support.hpp"
 
 using namespace prstk;
 using Catch::Matchers::ContainsSubstring;
@@ -39,13 +40,6 @@ std::string text_of(const std::string& path) {
 }
 
 std::string runs(const std::string& test) { return std::string(PRSTK_TEST_RUNS) + "/sweep/" + test; }
-
-Corner corner(const std::string& name) {
-    for (const Corner& c : load_corners(root + "/signoff/prstk.limits.toml"))
-        if (c.name == name) return c;
-    FAIL("no corner " << name << " in signoff/prstk.limits.toml");
-    return {};
-}
 
 std::vector<std::string> candidates(const std::vector<VectorCall>& calls) {
     std::vector<std::string> out;

@@ -407,9 +407,10 @@ is a row of ``signoff/pending``.
        placement benchmark. (Section 5.)
      - The placement benchmark (studies/placement/benchmark.md, ``make bench-place``):
        NAND2, majority gate, priority cell and half adder each route within their rlimit, in
-       0 to 38 s on one core. The tests ``a refusal's cause forbids its placement and not its
-       mirror image, in both orders``, ``the rlimit bounds the whole run, and a run that it
-       cuts short is an error`` and ``a cell that routes at no width up to the limit is an
+       0 to 35 s on one core. The tests ``a refusal's cause forbids its placement and not its
+       mirror image, in both orders``, ``a router refusal's cause holds the fingers and licons
+       around its nets only, in both orders``, ``the rlimit bounds the whole run, and a run
+       that it cuts short is an error`` and ``a cell that routes at no width up to the limit is an
        error, not a layout``. The library cells themselves:
        ``prstk-plan:cell:prstk_maj3b_1``, ``prstk-plan:cell:prstk_ha_1`` and
        ``prstk-plan:cell:prstk_pri2_1``.

@@ -32,8 +32,13 @@ Cause cause_of(const Placement& p, const RouteError& e) {
         cause.fingers.push_back({f.device, f.index, f.row, f.col, f.flip});
         columns.insert({f.row, f.col});
     }
-    for (auto& [key, h] : p.polycont)
-        if (columns.count(key)) cause.polycont.emplace_back(key.first, key.second, h);
+    // a finger whose licon is remote has it in the other row's channel: leaving that licon out
+    // would forbid the finger's place with every licon, tried or not
+    for (auto& [key, h] : p.polycont) {
+        const std::pair<int, int> other{1 - key.first, key.second};
+        if (columns.count(key) || (columns.count(other) && p.remote.count(other)))
+            cause.polycont.emplace_back(key.first, key.second, h);
+    }
     return cause;
 }
 

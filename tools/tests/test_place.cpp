@@ -4,8 +4,12 @@
 
 #include <algorithm>
 #include <cmath>
+#include <iostream>
 #include <map>
+#include <optional>
+#include <set>
 #include <string>
+#include <tuple>
 
 #include "char/extracted.hpp"
 #include "common/error.hpp"
@@ -41,6 +45,46 @@ int regions_of(const Placement& p, const std::string& net) {
             }
         }
     return n;
+}
+
+// the licon of the gate at (row, col): in its own row's channel, or in the other row's where remote
+std::pair<int, int> licon_key(const Placement& p, int row, int col) {
+    return p.remote.count({row, col}) ? std::make_pair(1 - row, col) : std::make_pair(row, col);
+}
+
+bool holds_finger(const Cause& cause, int row, int col) {
+    for (const Cause::At& a : cause.fingers)
+        if (a.row == row && a.col == col) return true;
+    return false;
+}
+
+bool holds_licon(const Cause& cause, std::pair<int, int> key) {
+    for (auto& [r, c, h] : cause.polycont)
+        if (r == key.first && c == key.second) return true;
+    return false;
+}
+
+// a cause as sets, so that two causes compare whatever their order
+std::pair<std::set<std::tuple<int, int, int, int, bool>>, std::set<std::tuple<int, int, int>>> as_sets(const Cause& cause) {
+    std::set<std::tuple<int, int, int, int, bool>> fingers;
+    for (const Cause::At& a : cause.fingers) fingers.insert({a.device, a.index, a.row, a.col, a.flip});
+    return {fingers, {cause.polycont.begin(), cause.polycont.end()}};
+}
+
+// another half column for a licon, within the three that its gate column offers
+int moved_licon(int col, int h) { return 2 * col + (h - 2 * col + 1) % 3; }
+
+Placement mirror_of(const Placement& p) {
+    Placement mirror = p;
+    for (PlacedFinger& f : mirror.fingers) {
+        f.col = p.cols - 1 - f.col;
+        f.flip = !f.flip;
+    }
+    mirror.polycont.clear();
+    for (auto& [key, h] : p.polycont) mirror.polycont[{key.first, p.cols - 1 - key.second}] = 2 * p.cols - h;
+    mirror.remote.clear();
+    for (auto& [r, c] : p.remote) mirror.remote.insert({r, p.cols - 1 - c});
+    return mirror;
 }
 }  // namespace
 
@@ -183,7 +227,7 @@ TEST_CASE("the rlimit bounds the whole run, and a run that it cuts short is an e
     CHECK_THROWS_AS(generate(c, t, starved), Error);
 }
 
-TEST_CASE("a cell that routes at no width up to the limit is an error, not a layout", "[place]") {
+TEST_CASE("a width limit under the counted bound is an error before z3 runs", "[place]") {
     Subckt c = cdl("aoi21_core");
     GenerateOptions opt;
     opt.max_sites = least_sites(c, tech()).sites - 1;
@@ -193,6 +237,161 @@ TEST_CASE("a cell that routes at no width up to the limit is an error, not a lay
     } catch (const Error& e) {
         CHECK(std::string(e.what()).find("counted bound") != std::string::npos);
     }
+}
+
+TEST_CASE("a router refusal's cause holds the fingers and licons around its nets only, in both orders", "[place]") {
+    // refusal_local: the router refuses X in the first placement at three gate columns, and the
+    // Z stack stands apart. junction_choice_reversed: the first placement at two gate columns is
+    // refused on X, and the finger of A on X has its licon in the other row's channel.
+    struct Case {
+        std::string file, cell;
+        int cols;
+        bool apart;  // some finger stands away from the refused nets
+    };
+    Tech t = tech();
+    for (const Case& k : {Case{"refusal_local", "refusal_local", 3, true},
+                          Case{"junction_choice_reversed", "junction_choice", 2, false}}) {
+        std::cout << "cause_of: " << k.file << " at " << k.cols << " gate columns\n";
+        Subckt c = read_cdl(root + "/tests/cases/place/" + k.file + ".cdl", k.cell);
+        Budget budget;
+        Placer placer(c, t, PlaceOptions{}, k.cols, budget);
+        std::optional<Placement> p = placer.solve();
+        REQUIRE(p);
+
+        // the router's own refusal of the first placement
+        std::optional<RouteError> refusal;
+        try {
+            draw_cell(c, t, *p);
+        } catch (const RouteError& e) {
+            refusal = e;
+        }
+        REQUIRE(refusal);
+        REQUIRE_FALSE(refusal->nets.empty());
+        std::cout << "  refused: " << refusal->what() << "\n";
+        const std::set<std::string> nets(refusal->nets.begin(), refusal->nets.end());
+        auto on_nets = [&](const PlacedFinger& f) { return nets.count(f.d) || nets.count(f.g) || nets.count(f.s); };
+        Cause cause = cause_of(*p, *refusal);
+        std::cout << "  cause: " << cause.fingers.size() << " of " << p->fingers.size() << " fingers, "
+                  << cause.polycont.size() << " of " << p->polycont.size() << " licons\n";
+
+        // each finger on a refused net and its licon are in the cause; another finger only
+        // beside them in their row
+        std::map<int, std::pair<int, int>> span;
+        for (const PlacedFinger& f : p->fingers)
+            if (on_nets(f)) {
+                auto it = span.find(f.row);
+                if (it == span.end()) span[f.row] = {f.col, f.col};
+                else it->second = {std::min(it->second.first, f.col), std::max(it->second.second, f.col)};
+            }
+        REQUIRE_FALSE(span.empty());
+        for (const PlacedFinger& f : p->fingers) {
+            INFO("M" << c.devices[f.device].name << "." << f.index << " row " << f.row << " col " << f.col);
+            auto it = span.find(f.row);
+            const bool beside = it != span.end() && f.col >= it->second.first - 1 && f.col <= it->second.second + 1;
+            CHECK(holds_finger(cause, f.row, f.col) == beside);
+            if (on_nets(f)) CHECK(holds_licon(cause, licon_key(*p, f.row, f.col)));
+        }
+        // a licon is in the cause where it stands at a finger of the cause, in that finger's
+        // channel or as that finger's remote licon
+        for (auto& [key, h] : p->polycont) {
+            INFO("licon row " << key.first << " col " << key.second);
+            const std::pair<int, int> other{1 - key.first, key.second};
+            const bool wanted = holds_finger(cause, key.first, key.second) ||
+                                (holds_finger(cause, other.first, other.second) && p->remote.count(other));
+            CHECK(holds_licon(cause, key) == wanted);
+        }
+
+        // the refused placement is excluded
+        CHECK(matches(cause, *p));
+
+        // a placement that differs only away from the refused nets holds the cause all the same
+        if (k.apart) {
+            REQUIRE(cause.fingers.size() < p->fingers.size());
+            Placement apart = *p;
+            for (PlacedFinger& f : apart.fingers)
+                if (!holds_finger(cause, f.row, f.col)) f.flip = !f.flip;
+            for (auto& [key, h] : apart.polycont)
+                if (!holds_licon(cause, key)) h = moved_licon(key.second, h);
+            CHECK(matches(cause, apart));
+        }
+
+        // a placement that differs at a finger on a refused net, or at its licon, does not
+        for (size_t i = 0; i < p->fingers.size(); ++i) {
+            const PlacedFinger& f = p->fingers[i];
+            if (!on_nets(f)) continue;
+            INFO("M" << c.devices[f.device].name << "." << f.index);
+            Placement flipped = *p;
+            flipped.fingers[i].flip = !f.flip;
+            CHECK_FALSE(matches(cause, flipped));
+            Placement moved = *p;
+            const std::pair<int, int> key = licon_key(*p, f.row, f.col);
+            REQUIRE(moved.polycont.count(key));
+            moved.polycont[key] = moved_licon(key.second, moved.polycont[key]);
+            CHECK_FALSE(matches(cause, moved));
+        }
+
+        // the mirror image is allowed
+        CHECK_FALSE(matches(cause, mirror_of(*p)));
+
+        // the cause does not hang on the order of the fingers or of the nets
+        Placement reversed = *p;
+        std::reverse(reversed.fingers.begin(), reversed.fingers.end());
+        CHECK(as_sets(cause_of(reversed, *refusal)) == as_sets(cause));
+        std::vector<std::string> two = {refusal->nets.front()};
+        for (const PlacedFinger& f : p->fingers)
+            if (!holds_finger(cause, f.row, f.col) && !is_supply(f.d)) two.push_back(f.d);
+        if (two.size() > 1) {
+            two.resize(2);
+            std::vector<std::string> owt = {two[1], two[0]};
+            Cause both = cause_of(*p, RouteError("route: nets still conflict", two));
+            CHECK(as_sets(cause_of(*p, RouteError("route: nets still conflict", owt))) == as_sets(both));
+            CHECK(both.fingers.size() > cause.fingers.size());
+        }
+
+        // z3 offers no placement that holds the cause once it is forbidden
+        placer.forbid(cause);
+        for (int i = 0; i < 3; ++i) {
+            std::optional<Placement> next = placer.solve();
+            if (i == 0) REQUIRE(next);
+            if (!next) break;
+            CHECK_FALSE(matches(cause, *next));
+            Cause whole;
+            for (const PlacedFinger& f : next->fingers) whole.fingers.push_back({f.device, f.index, f.row, f.col, f.flip});
+            for (auto& [key, h] : next->polycont) whole.polycont.emplace_back(key.first, key.second, h);
+            placer.forbid(whole);
+        }
+    }
+}
+
+TEST_CASE("a cell that routes at no width up to the limit is an error, not a layout", "[place]") {
+    // By hand: lone_nfet's X is one contact of li1 with fewer than two access points, so the
+    // router refuses every placement. Its counted bound is 3 sites; the limit of 4 sites gives
+    // two widths, and the refusals of a row assignment are not capped, so that each width ends
+    // when z3 has no placement left.
+    Subckt c = cdl("lone_nfet");
+    Tech t = tech();
+    REQUIRE(least_sites(c, t).sites == 3);
+    GenerateOptions opt;
+    opt.max_sites = 4;
+    opt.refusals_per_width = 1000;
+    opt.progress = &std::cout;
+    std::string message;
+    try {
+        Generated g = generate(c, t, opt);
+        FAIL("a layout of " << g.placement.sites << " sites came out");
+    } catch (const RouteError& e) {
+        FAIL("the router's refusal came out of the run: " << e.what());
+    } catch (const Error& e) {
+        message = e.what();
+    }
+    CHECK_THAT(message, Catch::Matchers::StartsWith("place: no placement of lone_nfet routes within 4 sites"));
+    for (const std::string width : {"3 sites (2 gate columns", "4 sites (3 gate columns"}) {
+        INFO(width);
+        CHECK_THAT(message, Catch::Matchers::ContainsSubstring(width + ", rows 1): refused: pin access"));
+        CHECK_THAT(message, Catch::Matchers::ContainsSubstring(width + ", rows free): no placement left after"));
+    }
+    for (const std::string never : {"routed", "undecided", ": 1000 refusals", "5 sites"})
+        CHECK_THAT(message, !Catch::Matchers::ContainsSubstring(never));
 }
 
 TEST_CASE("a fixed seed gives the same .mag on a second run", "[place]") {

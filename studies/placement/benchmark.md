@@ -10,14 +10,14 @@ Each case runs alone, one after the other, on core 0, with prstk-place's default
 
 ## This run
 
-Made on Sun Dec 20 07:39:49 UTC 2026 on the work tree committed with this report, on a machine of this kind (8 cores of an AMD EPYC, the cases one at a time on core 0).
+Made on Sun Dec 20 17:02:22 UTC 2026 on the work tree committed with this report, on a machine of this kind (8 cores of an AMD EPYC). The run used the commands of `make bench-place` with core 6 in place of core 0, the cases one at a time.
 
 | cell | devices | counted bound, sites | sites | placements offered | refused | z3 conflicts | z3 decisions | rlimit used | seconds |
 |---|---|---|---|---|---|---|---|---|---|
-| bench_ha | 21 | 10 | 12 | 1 | 0 | 72335 | 176746 | 75325154 | 25 |
-| bench_maj3 | 14 | 6 | 10 | 7 | 6 | 30610 | 58946 | 70146027 | 27 |
+| bench_ha | 21 | 10 | 12 | 1 | 0 | 72335 | 176746 | 75325154 | 27 |
+| bench_maj3 | 14 | 6 | 10 | 8 | 7 | 30110 | 59690 | 70146027 | 28 |
 | bench_nand2 | 8 | 4 | 5 | 1 | 0 | 290 | 1080 | 689718 | 0 |
-| bench_pri2 | 19 | 9 | 11 | 2 | 1 | 117262 | 253868 | 79249201 | 38 |
+| bench_pri2 | 19 | 9 | 11 | 2 | 1 | 117262 | 253868 | 79249201 | 35 |
 
 "refused" counts the placements that the router turned down before the one that routed. The z3 counts are summed over every solve of the run.
 
@@ -30,7 +30,7 @@ Made on Sun Dec 20 07:39:49 UTC 2026 on the work tree committed with this report
 
 The NAND2 by hand: its three nfets in series (A, B and the footer) and its two pfets fit one row in three columns, and the SLEEP_B driver fits the other row in two. SLEEP_B then has to cross the rows. The one contact column that both pfet strips leave free is the one beside the footer's licon, which a licon at the 430 nm gate pitch must bar. So a fourth column is needed, and z3 proves three columns infeasible in every row assignment it tries.
 
-The majority gate by hand: its nfets form one strip of six gates, the footer, B, A, C, A and B, along the Euler path VGND, sleep_n, n1, Y, n2, sleep_n, n2 of the pull-down. At the 430 nm gate pitch at most three neighbouring licons fit one channel, so three of the six gate lines run on to licons in the other row's channel. Those lines keep the driver's two pfets at least a column away, which gives eight gate columns. z3 proves seven infeasible with the core in one row, and the router turned down six placements of eight columns (nets that stayed in conflict, and one SLEEP_B contact that it could not reach), so the generator's cell has nine.
+The majority gate by hand: its nfets form one strip of six gates, the footer, B, A, C, A and B, along the Euler path VGND, sleep_n, n1, Y, n2, sleep_n, n2 of the pull-down. At the 430 nm gate pitch at most three neighbouring licons fit one channel, so three of the six gate lines run on to licons in the other row's channel. Those lines keep the driver's two pfets at least a column away, which gives eight gate columns. z3 proves seven infeasible with the core in one row, and the router turned down seven placements of eight columns (nets that stayed in conflict, and one SLEEP_B contact that it could not reach), so the generator's cell has nine.
 
 ## Before: the first generator
 

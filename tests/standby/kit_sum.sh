@@ -12,7 +12,7 @@ or2=sky130_fd_sc_hd__or2_1
 rm -rf "$work"
 mkdir -p "$work"
 
-# The pins are mapped here by hand, apart from the bench's map: and2b_1 takes A_N from BLKI and
+# The pins are written out here, apart from the bench's map: and2b_1 takes A_N from BLKI and
 # B from REQ, or2_1 takes A from REQ and B from BLKI. Each vector is REQ BLKI.
 and2b_levels() { echo "A_N=${1:1:1} B=${1:0:1}"; }
 or2_levels() { echo "A=${1:0:1} B=${1:1:1}"; }

@@ -205,7 +205,7 @@ ctest runs these checks on the netlists in build/extracted, outside `signoff`, w
 | leak_sleep_pw of prstk_aoi21_1 against the mean supply power of a transient that puts the cell to sleep and holds it 100 ms, averaged over the last 50 ms (tests/cases/standby/transient.sp) | within 3% | -0.25% at tt, -0.03% at ss |
 | leak_kit_pw against lib_kit_same_pw at tt, sky130_fd_sc_hd__a21oi_1 beside prstk_aoi21_1 | inside a factor of 2, a factor of exactly 2 fails | ratio 0.665 |
 | the same, sky130_fd_sc_hd__maj3_1 beside prstk_maj3b_1 | inside a factor of 2, a factor of exactly 2 fails | ratio 1.042 (build of commit a3a5a37) |
-| each vector's kit figure of prstk_pri2_1, the pair's sum, against sky130_fd_sc_hd__and2b_1 and sky130_fd_sc_hd__or2_1 each simulated alone in a deck of tests/standby/kit_sum.sh, with the pins mapped there by hand | within 0.1% | under 0.01% at every vector at tt and ss (build of commit 3ff6787) |
+| each vector's kit figure of prstk_pri2_1, the pair's sum, against sky130_fd_sc_hd__and2b_1 and sky130_fd_sc_hd__or2_1 each simulated alone in a deck of tests/standby/kit_sum.sh, whose pins are written out in that script apart from the bench's map | within 0.1% | under 0.01% at every vector at tt and ss (build of commit 3ff6787) |
 
 The check against the kit's Liberty is made at the standby vector and not at the kit's least state. At tt the least state by ngspice is 110, 0.2% under 000, and there the Liberty gives 2.709 pW against 0.2274 pW simulated. The Liberty's figures for 110 and 111 match the simulated figures for 111 and 110, on the extracted netlist and on the kit's schematic netlist alike.
 

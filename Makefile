@@ -26,7 +26,7 @@ CHAR    := build/tools/prstk-char
 GEOMCHECK := build/tools/prstk-geomcheck
 JOBS    ?= $(shell nproc)
 
-.PHONY: all tools test ctest signoff clean study-junction study-vectors study-sizing study-drivers bench-place pinaccess char standby datasheet block block-prove
+.PHONY: all tools test ctest signoff clean study-junction study-vectors study-sizing study-sizing-maj3b study-drivers bench-place pinaccess char standby datasheet block block-prove
 
 define newline
 
@@ -203,6 +203,22 @@ SIZING_PLACE  := --min-sites 3=17 --rlimit 3=2400000000 --width-rlimit 3=2400000
 study-sizing: $(CHAR) $(STACK) $(PLACE)
 	$(CHAR) size $(foreach g,$(SIZING_GATES),--gate $(g)=$(SIZING_WIDTHS)) $(SIZING_PLACE) \
 	  --note "$(SIZING_NOTE_4X)" --note "$(SIZING_NOTE_3X)" --note "$(SIZING_NOTE_W)" --jobs $(JOBS)
+
+# the sizing study of prstk_maj3b_1: its core swept as above at gate 1x, its kit cell's tables giving the
+# point -> build/studies/sizing/prstk_maj3b_1/. It takes about a quarter of an hour on 2 cores;
+# studies/sizing/prstk_maj3b_1/ holds the committed copy.
+SIZING_MAJ3B_WIDTHS := 0.42,0.55,0.65,0.84,1.0
+SIZING_MAJ3B_NOTE_SPLIT := Split is left out: the C nfet lies on two paths from Y to VGND, so prstk-stack cannot give \
+  each branch its own sleep nfet.
+SIZING_MAJ3B_NOTE_2X := Gate 2x is left out: prstk-place could not place its variants with the sleep nfet at the rail \
+  end, single, W 0.42 and 0.55 um (no placement in fixed rows, undecided with rows free within its default rlimit of \
+  7.5e6 a width) at any width from 10 to 37 sites, where the run was stopped.
+SIZING_MAJ3B_NOTE_W := The sleep widths 1.26, 1.68 and 1.95 um of the AOI21 study are not swept, to keep the run to about \
+  a quarter of an hour on 2 cores.
+study-sizing-maj3b: $(CHAR) $(STACK) $(PLACE)
+	$(CHAR) size --cell prstk_maj3b_1 $(addprefix --kit ,$(call KIT_NAMES,prstk_maj3b_1)) --splits single \
+	  --gate 1=$(SIZING_MAJ3B_WIDTHS) --note "$(SIZING_MAJ3B_NOTE_SPLIT)" --note "$(SIZING_MAJ3B_NOTE_2X)" \
+	  --note "$(SIZING_MAJ3B_NOTE_W)" --out build/studies/sizing/prstk_maj3b_1 --jobs $(JOBS)
 
 # the SLEEP_B driver study: each driver form at four pfet widths on prstk_aoi21_1's sleep nfets,
 # placed from the narrowest width as the sizing study places, and again from the recipe's 8 sites

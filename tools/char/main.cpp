@@ -96,6 +96,9 @@ int main(int argc, char** argv) {
     z->add_option("--recipe", size.recipe, "the cell's recipe (default cells/CELL/recipe.toml)");
     z->add_option("--core", size.core, "the cell's core (default cells/CELL/core.cdl)");
     z->add_option("--gate", size.gate_widths, "GATE=W,W,...: a gate size and its sleep widths in um; repeat for more");
+    z->add_option("--kit", size.kits, "a kit cell whose delay tables give the point, without its pin map; repeat for more "
+                  "(default sky130_fd_sc_hd__a21oi_1 for prstk_aoi21_1)");
+    z->add_option("--splits", size.splits, "split, single or split,single: the sleep devices swept (default split,single)");
     z->add_flag("--drivers", size.drivers, "sweep the SLEEP_B driver's form and pfet W at gate 1x and the recipe's sleep nfets");
     z->add_option("--driver-pfet", size.driver_pfet_widths, "W,W,...: the driver's pfet widths in um for --drivers");
     z->add_option("--corner", size.corners, "a corner, PROCESS_TEMPC_VvHH; repeat for more");

@@ -36,7 +36,6 @@ namespace {
 namespace fs = std::filesystem;
 using Clock = std::chrono::steady_clock;
 
-const std::string kKit = "sky130_fd_sc_hd__a21oi_1";
 const std::vector<std::string> kProcesses = {"tt", "ss", "ff", "sf", "fs"};
 
 // SLEEP_B's rise, shares of the supply
@@ -55,6 +54,14 @@ std::string w_id(double w_um) {
 std::string split_name(bool split) { return split ? "split" : "single"; }
 
 std::string place_title(const std::string& place) { return place == "rail" ? "rail end" : "output end"; }
+
+// "A, B and C"
+std::string listed(const std::vector<std::string>& words) {
+    std::string out;
+    for (std::size_t i = 0; i < words.size(); ++i)
+        out += (i == 0 ? "" : i + 1 == words.size() ? " and " : ", ") + words[i];
+    return out;
+}
 
 std::string kit_path(const std::string& tail) {
     const char* root = std::getenv("PDK_ROOT");
@@ -113,6 +120,7 @@ SleepVariant recipe_driver(const std::string& recipe_text, const std::string& so
     v.place = r.sleep.place;
     v.split = r.sleep.split;
     v.w_um = r.sleep.w_um;
+    v.pfet_w_um = r.sleep.pfet_w_um.value_or(0);
     v.driver = r.sleep.driver;
     v.driver_pfet_um = r.sleep.driver_pfet_w();
     return v;
@@ -124,6 +132,8 @@ std::string variant_recipe(const std::string& recipe_text, const std::string& so
         throw Error(fmt::format("a variant's sleep place \"{}\" is not rail or output", v.place));
     if (v.w_um < kMinW_um - 1e-9)
         throw Error(fmt::format("a sleep W of {} um is under {} um, the least W the kit's models simulate", v.w_um, kMinW_um));
+    if (v.pfet_w_um != 0 && v.pfet_w_um < kMinW_um - 1e-9)
+        throw Error(fmt::format("a pfet sleep W of {} um is under {} um, the least W the kit's models simulate", v.pfet_w_um, kMinW_um));
     if (std::find(kDriverForms.begin(), kDriverForms.end(), v.driver) == kDriverForms.end())
         throw Error(fmt::format("a variant's SLEEP_B driver \"{}\" is not always_on, inverter or two_switching", v.driver));
     if (title.find('\n') != std::string::npos) throw Error("recipe title \"" + title + "\" holds a line break");
@@ -134,6 +144,7 @@ std::string variant_recipe(const std::string& recipe_text, const std::string& so
     std::vector<std::string> sleep_lines = {fmt::format("place = \"{}\"", v.place),
                                             fmt::format("split = {}", v.split ? "true" : "false"),
                                             fmt::format("w = {}", v.w_um)};
+    if (v.pfet_w_um > 0) sleep_lines.push_back(fmt::format("pfet_w = {}", v.pfet_w_um));
     if (other_driver) {
         sleep_lines.push_back(fmt::format("driver = \"{}\"", v.driver));
         sleep_lines.push_back(fmt::format("driver_pfet_w = {}", v.driver_pfet_um));
@@ -159,7 +170,7 @@ std::string variant_recipe(const std::string& recipe_text, const std::string& so
         if (table == "layout") continue;
         if (table == "sleep" && line.find('=') != std::string::npos) {
             const std::string key = trim(line.substr(0, line.find('=')));
-            if (key == "place" || key == "split" || key == "w") continue;
+            if (key == "place" || key == "split" || key == "w" || key == "pfet_w") continue;
             if (other_driver && (key == "driver" || key == "driver_pfet_w")) continue;
         }
         if (line.empty() && !out.empty() && trim(out.back()).empty()) continue;
@@ -176,7 +187,8 @@ std::string variant_recipe(const std::string& recipe_text, const std::string& so
 
     // the text must read back as the variant
     const Recipe r = parse_recipe(text, source + " as " + title);
-    if (r.sleep.place != v.place || r.sleep.split != v.split || !same_w(r.sleep.w_um, v.w_um) || r.sleep.driver != v.driver ||
+    if (r.sleep.place != v.place || r.sleep.split != v.split || !same_w(r.sleep.w_um, v.w_um) ||
+        !same_w(r.sleep.pfet_w_um.value_or(0), v.pfet_w_um) || r.sleep.driver != v.driver ||
         !same_w(r.sleep.driver_pfet_w(), v.driver_pfet_um) || r.min_sites != 0)
         throw Error("the variant recipe of " + source + " (" + title + ") does not read back as the variant");
     return text;
@@ -188,6 +200,78 @@ Subckt scaled_core(const Subckt& core, int gate) {
     for (Device& d : c.devices) d.w_um = std::round(d.w_um * gate * 1000) / 1000;
     return c;
 }
+
+bool has_pfet_sleep(const Subckt& schematic) {
+    for (const Device& d : schematic.devices)
+        if (!d.nfet() && lower(d.g) == "sleep" && d.name.rfind("PS_", 0) == 0) return true;
+    return false;
+}
+
+// the kit's point
+
+std::vector<std::string> study_kits(const std::string& cell, const std::vector<std::string>& kits) {
+    if (kits.empty()) {
+        if (cell == kDefaultCell) return {kDefaultKit};
+        throw Error("no kit cell for " + cell + ": give --kit, the cell's kit cells of KIT_" + cell + " in the Makefile less their maps");
+    }
+    std::set<std::string> seen;
+    for (const std::string& k : kits) {
+        if (k.empty() || k.find(':') != std::string::npos || k.find('=') != std::string::npos)
+            throw Error("--kit \"" + k + "\": a kit cell's name, without a pin map");
+        if (!seen.insert(k).second) throw Error("kit cell " + k + " given twice");
+    }
+    return kits;
+}
+
+StudyPoint study_point(const std::vector<std::string>& kits) {
+    if (kits.empty()) throw Error("the study's point: no kit cell");
+    const std::string lib = kit_path("libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
+    StudyPoint point;
+    bool first = true;
+    for (const std::string& kit : kits)
+        for (const auto& [output, function] : read_kit_outputs(lib, kit).outputs) {
+            const KitTiming t = read_kit_timing(lib, kit, output);
+            if (first) {
+                point.timing = t;
+                point.output = output;
+                first = false;
+            } else if (std::fabs(t.slew_ns / point.timing.slew_ns - 1) > 1e-3 || std::fabs(t.load_pf / point.timing.load_pf - 1) > 1e-3) {
+                point.agree = false;
+            }
+        }
+    return point;
+}
+
+namespace {
+
+// "the middle of the delay tables of KIT"
+std::string point_source(const std::vector<std::string>& kits, const StudyPoint& point) {
+    if (point.agree) return "the middle of the delay tables of " + listed(kits);
+    return fmt::format("the middle of the delay tables of {}'s {}, the first of the kit cells {}, whose other tables have "
+                       "another middle",
+                       point.timing.cell, point.output, listed(kits));
+}
+
+// "SLEEP falling to Y, the slowest side state where Y floats asleep, ..."
+std::string wake_described(const CellSpec& cell) {
+    if (cell.outputs.size() == 1) {
+        const std::string& y = cell.outputs.front().name;
+        return fmt::format("SLEEP falling to {}, the slowest side state where {} floats asleep, as prstk-char measure takes it", y, y);
+    }
+    std::string names;
+    const std::vector<std::string> outputs = cell.output_names();
+    for (std::size_t i = 0; i < outputs.size(); ++i) names += (i == 0 ? "" : i + 1 == outputs.size() ? " or " : ", ") + outputs[i];
+    return "SLEEP falling to " + names + ", the slowest state where that output floats asleep, as prstk-char measure takes it";
+}
+
+// "ten"
+std::string count_word(std::size_t n) {
+    static const std::vector<std::string> words = {"no",    "one",  "two", "three",  "four",  "five", "six",
+                                                   "seven", "eight", "nine", "ten", "eleven", "twelve"};
+    return n < words.size() ? words[n] : std::to_string(n);
+}
+
+}  // namespace
 
 // width bins
 
@@ -273,22 +357,99 @@ std::string arc_title(const std::string& column) {
     return t;
 }
 
-const std::vector<std::string>& arc_columns() {
-    static const std::vector<std::string> columns = {"a1_fall",    "a1_rise",    "a2_fall",    "a2_rise",
-                                                     "b1_00_fall", "b1_00_rise", "b1_01_fall", "b1_01_rise",
-                                                     "b1_10_fall", "b1_10_rise"};
+namespace {
+
+std::string bits_without(const State& s, const std::vector<std::string>& inputs, const std::string& pin) {
+    std::string bits;
+    for (const std::string& p : inputs)
+        if (p != pin) bits += static_cast<char>('0' + s.at(p));
+    return bits;
+}
+
+// the sort key of a column: output, input, side state, fall first
+struct ArcKey {
+    std::size_t output, input;
+    std::string side;
+    int edge;
+    bool operator<(const ArcKey& o) const { return std::tie(output, input, side, edge) < std::tie(o.output, o.input, o.side, o.edge); }
+};
+
+ArcKey arc_key(const CellSpec& cell, const AwakeArc& a) {
+    const auto& outs = cell.outputs;
+    const std::size_t output = std::find_if(outs.begin(), outs.end(), [&](const OutputSpec& o) { return o.name == a.plan.output; }) - outs.begin();
+    const std::size_t input = std::find(cell.inputs.begin(), cell.inputs.end(), a.plan.related) - cell.inputs.begin();
+    return {output, input, bits_without(a.start, cell.inputs, a.plan.related), a.plan.edge};
+}
+
+const std::vector<std::string> kHead = {"gate",   "gate_w_um", "place",         "split",       "w_um",    "driver",  "driver_pfet_um",
+                                        "corner", "sites",     "sleep_fingers", "finger_bins", "leak_pw", "awake_pw"};
+const std::vector<std::string> kTail = {"worst_ps", "worst_arc", "product_pw_ps", "wake_ps", "sleep_b_ps"};
+
+std::vector<std::string> size_columns(const std::vector<std::string>& arcs) {
+    std::vector<std::string> columns = kHead;
+    for (const std::string& c : arcs) columns.push_back(c + "_ps");
+    columns.insert(columns.end(), kTail.begin(), kTail.end());
     return columns;
+}
+
+}  // namespace
+
+std::vector<AwakeArc> awake_arcs(const CellSpec& cell) {
+    std::vector<AwakeArc> out;
+    for (const ArcPlan& p : plan_arcs(cell)) {
+        if (p.wakeup) continue;
+        for (const State& s : p.starts) {
+            const std::string side = p.starts.size() > 1 ? "_" + bits_without(s, cell.inputs, p.related) : "";
+            const std::string output = cell.outputs.size() > 1 ? "_" + lower(p.output) : "";
+            out.push_back({lower(p.related) + output + side + (p.edge ? "_rise" : "_fall"), p, s});
+        }
+    }
+    if (out.empty()) throw Error(cell.name + ": no input switches an output, so the study has no awake arc");
+    std::set<std::string> seen;
+    for (const AwakeArc& a : out)
+        if (!seen.insert(a.column).second) throw Error(cell.name + ": two awake arcs take the column " + a.column);
+    return out;
+}
+
+std::vector<std::string> arc_columns(const CellSpec& cell, const std::vector<AwakeArc>& arcs) {
+    if (arcs.empty()) throw Error(cell.name + ": no awake arc, so points.csv has no arc column");
+    std::vector<std::pair<ArcKey, std::string>> keyed;
+    for (const AwakeArc& a : arcs) keyed.push_back({arc_key(cell, a), a.column});
+    std::sort(keyed.begin(), keyed.end(), [](const auto& x, const auto& y) { return x.first < y.first; });
+    std::vector<std::string> out;
+    for (const auto& k : keyed) out.push_back(k.second);
+    return out;
+}
+
+std::string arcs_described(const CellSpec& cell, const std::vector<AwakeArc>& arcs) {
+    std::vector<std::string> sides;
+    for (const std::string& pin : cell.inputs) {
+        std::vector<std::string> bits;
+        for (const AwakeArc& a : arcs) {
+            if (a.plan.related != pin || a.plan.starts.size() < 2) continue;
+            const std::string b = bits_without(a.start, cell.inputs, pin);
+            if (std::find(bits.begin(), bits.end(), b) == bits.end()) bits.push_back(b);
+        }
+        if (bits.empty()) continue;
+        std::sort(bits.begin(), bits.end());
+        std::vector<std::string> others;
+        for (const std::string& p : cell.inputs)
+            if (p != pin) others.push_back(p);
+        std::string names;
+        for (const std::string& o : others) names += (names.empty() ? "" : " ") + o;
+        sides.push_back(pin + " at " + names + " = " + listed(bits));
+    }
+    std::string text = listed(cell.inputs);
+    if (cell.outputs.size() > 1) text += " to " + listed(cell.output_names());
+    if (!sides.empty()) {
+        text += " (";
+        for (std::size_t i = 0; i < sides.size(); ++i) text += (i ? ", " : "") + sides[i];
+        text += ")";
+    }
+    return text;
 }
 
 namespace {
-
-std::vector<std::string> size_columns() {
-    std::vector<std::string> columns = {"gate",   "gate_w_um", "place", "split",         "w_um",        "driver",  "driver_pfet_um",
-                                        "corner", "sites",     "sleep_fingers",  "finger_bins", "leak_pw", "awake_pw"};
-    for (const std::string& c : arc_columns()) columns.push_back(c + "_ps");
-    for (const char* c : {"worst_ps", "worst_arc", "product_pw_ps", "wake_ps", "sleep_b_ps"}) columns.push_back(c);
-    return columns;
-}
 
 // "0.42,0.55" -> the widths, rising; `what` names the list in errors
 std::vector<double> parse_widths(const std::string& list, const std::string& what) {
@@ -309,22 +470,23 @@ std::vector<double> parse_widths(const std::string& list, const std::string& wha
 
 }  // namespace
 
-std::string points_csv(const std::vector<SizeRow>& rows, const std::string& command) {
+std::string points_csv(const std::vector<SizeRow>& rows, const std::vector<std::string>& arcs, const std::string& command) {
+    if (arcs.empty()) throw Error("points.csv: no arc column");
     std::ostringstream csv;
     csv << "# generated by " << without_jobs(command) << "; do not edit\n";
-    const std::vector<std::string> columns = size_columns();
+    const std::vector<std::string> columns = size_columns(arcs);
     for (std::size_t i = 0; i < columns.size(); ++i) csv << (i ? "," : "") << columns[i];
     csv << "\n";
     for (const SizeRow& r : rows) {
-        if (r.arcs.size() != arc_columns().size())
+        if (r.arcs.size() != arcs.size())
             throw Error(fmt::format("points.csv: the row of gate {}x, W {} um at {} has {} arcs, not {}", r.gate,
-                                    r.variant.w_um, r.corner, r.arcs.size(), arc_columns().size()));
+                                    r.variant.w_um, r.corner, r.arcs.size(), arcs.size()));
         csv << fmt::format("{},{:.3f},{},{},{:.3f},{},{:.3f},{},{},{},{},{:.6g},{:.6g}", r.gate, r.gate_w_um, r.variant.place,
                            split_name(r.variant.split), r.variant.w_um, r.variant.driver, r.variant.driver_pfet_um, r.corner,
                            r.sites, r.sleep_fingers, r.finger_bins, r.leak_pw, r.awake_pw);
         for (std::size_t i = 0; i < r.arcs.size(); ++i) {
-            if (r.arcs[i].column != arc_columns()[i])
-                throw Error(fmt::format("points.csv: arc {} where the column is {}", r.arcs[i].column, arc_columns()[i]));
+            if (r.arcs[i].column != arcs[i])
+                throw Error(fmt::format("points.csv: arc {} where the column is {}", r.arcs[i].column, arcs[i]));
             csv << fmt::format(",{:.6g}", r.arcs[i].ps);
         }
         csv << fmt::format(",{:.6g},{},{:.6g},{:.6g},{:.6g}\n", r.worst_ps, r.worst_arc, r.product, r.wake_ps, r.sleep_b_ps);
@@ -370,6 +532,21 @@ void require_complete(const std::vector<SizeRow>& rows, const SizePlan& plan) {
     std::vector<std::string> keys;
     for (const SizeRow& r : rows) keys.push_back(key(r.gate, r.variant.place, r.variant.split, r.variant.w_um, r.corner));
     require_each_once(planned, keys, "the sweep");
+}
+
+std::vector<bool> parse_splits(const std::string& text) {
+    std::vector<bool> out;
+    std::istringstream in(text);
+    for (std::string word; std::getline(in, word, ',');) {
+        word = trim(word);
+        if (word != "split" && word != "single") throw Error("--splits \"" + text + "\": \"" + word + "\" is not split or single");
+        const bool split = word == "split";
+        if (std::find(out.begin(), out.end(), split) != out.end()) throw Error("--splits \"" + text + "\" gives " + word + " twice");
+        out.push_back(split);
+    }
+    if (out.empty()) throw Error("--splits gives neither split nor single");
+    std::sort(out.begin(), out.end(), std::greater<bool>());
+    return out;
 }
 
 std::pair<int, std::vector<double>> parse_gate_widths(const std::string& text) {
@@ -434,7 +611,7 @@ SizeRows parse_size_rows(const std::string& text, const std::string& source) {
     const std::size_t tail = out.made_by.rfind("; do not edit");
     if (tail != std::string::npos) out.made_by = out.made_by.substr(0, tail);
 
-    const std::vector<std::string> columns = size_columns();
+    std::vector<std::string> columns;
     bool header = false;
     for (std::size_t n = 1; n < lines.size(); ++n) {
         const std::string line = trim(lines[n]);
@@ -447,7 +624,19 @@ SizeRows parse_size_rows(const std::string& text, const std::string& source) {
             if (line.back() == ',') c.push_back("");
         }
         if (!header) {
-            if (c != columns) throw Error(at + ": the header is not that of prstk-char size");
+            // the arc columns lie between the head and the tail
+            const bool framed = c.size() > kHead.size() + kTail.size() && std::equal(kHead.begin(), kHead.end(), c.begin()) &&
+                                std::equal(kTail.begin(), kTail.end(), c.end() - static_cast<long>(kTail.size()));
+            if (!framed) throw Error(at + ": the header is not that of prstk-char size");
+            for (std::size_t k = kHead.size(); k + kTail.size() < c.size(); ++k) {
+                const std::string& arc = c[k];
+                if (arc.size() < 4 || arc.compare(arc.size() - 3, 3, "_ps") != 0 || arc == "_ps")
+                    throw Error(at + ": the header's column \"" + arc + "\" is no arc's delay (NAME_ps)");
+                out.arcs.push_back(arc.substr(0, arc.size() - 3));
+            }
+            if (std::set<std::string>(out.arcs.begin(), out.arcs.end()).size() != out.arcs.size())
+                throw Error(at + ": the header names an arc twice");
+            columns = c;
             header = true;
             continue;
         }
@@ -491,7 +680,7 @@ SizeRows parse_size_rows(const std::string& text, const std::string& source) {
         r.finger_bins = text_field();
         r.leak_pw = number();
         r.awake_pw = number();
-        for (const std::string& arc : arc_columns()) r.arcs.push_back({arc, number()});
+        for (const std::string& arc : out.arcs) r.arcs.push_back({arc, number()});
         r.worst_ps = number();
         r.worst_arc = text_field();
         r.product = number();
@@ -639,7 +828,8 @@ struct PointWork {
     Bench bench;
     SweepDeck leakage;
     std::vector<Transient> awake;
-    std::vector<std::string> awake_columns;
+    std::vector<std::string> awake_columns;  // in the deck's order
+    std::vector<std::string> columns;        // in points.csv's order
     std::vector<std::string> awake_expected;
     std::vector<Transient> wake;
     std::vector<std::string> wake_expected;
@@ -817,13 +1007,6 @@ Deck with_sleep_b(Deck deck, std::size_t count, double vdd, std::vector<std::str
 
 namespace {
 
-std::string bits_without(const State& s, const std::vector<std::string>& inputs, const std::string& pin) {
-    std::string bits;
-    for (const std::string& p : inputs)
-        if (p != pin) bits += static_cast<char>('0' + s.at(p));
-    return bits;
-}
-
 PointWork point_work(const Variant& v, const Corner& corner, const std::string& cell_name, const KitTiming& kit,
                      const std::string& prefix) {
     PointWork w;
@@ -831,31 +1014,30 @@ PointWork point_work(const Variant& v, const Corner& corner, const std::string& 
     w.corner = corner;
     const Recipe recipe = read_recipe(v.recipe_path);
     const Subckt core = read_cdl(v.core_path, cell_name);
-    const CellSpec cell = cell_spec(recipe);
+    const CellSpec cell = cell_spec(recipe, read_cdl(v.stack_path, cell_name));
     const std::vector<VectorCall> calls = vector_calls(recipe, &core);
     const SweepNetlist netlist = read_geometry_netlist(v.placed_path, cell_name);
     std::string bits;
     for (const std::string& in : recipe.inputs) bits += static_cast<char>('0' + recipe.vector.at(in));
     const std::string id = prefix + v.id + "_" + corner.name;
     w.leakage = sweep_deck(id + "_leakage", corner, netlist, recipe, calls, {{bits, Sleep::asleep}, {bits, Sleep::awake}});
-    w.bench = {corner, v.placed_path, netlist.ports, cell, window_of(kit_grid())};
+    // the outputs that an arc does not measure carry the lightest load of the grid, as in prstk-char measure
+    w.bench = {corner, v.placed_path, netlist.ports, cell, window_of(kit_grid()), kit_grid().loads_pf.front()};
 
-    for (const ArcPlan& p : plan_arcs(cell)) {
-        for (const State& s : p.starts) {
-            if (p.wakeup) {
-                if (p.edge != 0) throw Error(cell_name + ": a wake-up that raises the output; prstk-char size takes footer cells");
-                w.wake.push_back({s, p.moved, p.related, p.edge, kit.slew_ns, kit.load_pf, {}, p.initial_output});
-                continue;
-            }
-            w.awake.push_back({s, p.moved, p.related, p.edge, kit.slew_ns, kit.load_pf, {}, -1});
-            const std::string side = p.starts.size() > 1 ? "_" + bits_without(s, cell.inputs, p.related) : "";
-            w.awake_columns.push_back(lower(p.related) + side + (p.edge ? "_rise" : "_fall"));
-        }
+    // the transient of a cell of one output names none, as the AOI21 study's decks did
+    const bool several = cell.outputs.size() > 1;
+    const std::vector<AwakeArc> arcs = awake_arcs(cell);
+    for (const AwakeArc& a : arcs) {
+        w.awake.push_back({a.start, a.plan.moved, a.plan.related, a.plan.edge, kit.slew_ns, kit.load_pf, {}, -1,
+                           several ? a.plan.output : ""});
+        w.awake_columns.push_back(a.column);
     }
-    std::vector<std::string> sorted = w.awake_columns, wanted = arc_columns();
-    std::sort(sorted.begin(), sorted.end());
-    std::sort(wanted.begin(), wanted.end());
-    if (sorted != wanted) throw Error(cell_name + ": the awake arcs are not the AOI21's ten columns of points.csv");
+    w.columns = arc_columns(cell, arcs);
+    for (const ArcPlan& p : plan_arcs(cell)) {
+        if (!p.wakeup) continue;
+        for (const State& s : p.starts)
+            w.wake.push_back({s, p.moved, p.related, p.edge, kit.slew_ns, kit.load_pf, {}, p.initial_output, several ? p.output : ""});
+    }
     if (w.wake.empty()) throw Error(cell_name + ": no wake-up arc");
     w.awake_deck = id + "_awake";
     w.wake_deck = id + "_wake";
@@ -879,7 +1061,7 @@ SizeRow read_point(PointWork& w, const Run& awake, const Run& wake) {
     const std::vector<TransientResult> a = read_transients(awake, w.bench, w.awake, w.awake_expected);
     std::map<std::string, double> by_column;
     for (std::size_t k = 0; k < a.size(); ++k) by_column[w.awake_columns[k]] = a[k].delay_ns * 1000;
-    for (const std::string& c : arc_columns()) r.arcs.push_back({c, by_column.at(c)});
+    for (const std::string& c : w.columns) r.arcs.push_back({c, by_column.at(c)});
     const ArcDelay& worst = worst_arc(r.arcs);
     r.worst_ps = worst.ps;
     r.worst_arc = arc_title(worst.column);
@@ -994,6 +1176,26 @@ struct CellInputs {
     double gate_nfet_um = 0;
 };
 
+// the cell as a placed variant's recipe and schematic give it
+CellSpec variant_spec(const Variant& v, const std::string& cell) {
+    return cell_spec(read_recipe(v.recipe_path), read_cdl(v.stack_path, cell));
+}
+
+// the arc columns of the rows, which must all share them
+std::vector<std::string> arc_names(const std::vector<SizeRow>& rows) {
+    if (rows.empty()) throw Error("the sweep gives no row");
+    std::vector<std::string> names;
+    for (const ArcDelay& a : rows.front().arcs) names.push_back(a.column);
+    return names;
+}
+
+// the pfet sleep devices' W at a gate size: the recipe's pfet_w times the gate size
+double scaled_pfet_w(const SleepVariant& held, int gate) {
+    return held.pfet_w_um > 0 ? std::round(held.pfet_w_um * gate * 1000) / 1000 : 0;
+}
+
+bool has_headers(const Variant& v, const std::string& cell) { return has_pfet_sleep(read_cdl(v.stack_path, cell)); }
+
 bool same_driver(const SizeRow& r, const SleepVariant& v) {
     return r.variant.driver == v.driver && same_w(r.variant.driver_pfet_um, v.driver_pfet_um);
 }
@@ -1022,8 +1224,9 @@ void run_drivers(const SizeOptions& o, const CellInputs& cell, Clock::time_point
     for (const Corner& c : corners) plan.corners.push_back(c.name);
     if (!folds_exactly(cell.held.w_um, max_nfet_finger_nm(o.tech)))
         throw Error(fmt::format("the recipe's sleep W {} um: prstk-place cannot fold it", cell.held.w_um));
-    const std::string kit_lib = kit_path("libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
-    const KitTiming kit = read_kit_timing(kit_lib, kKit, cell.recipe.outputs.front());
+    const std::vector<std::string> kits = study_kits(o.cell, o.kits);
+    const StudyPoint point = study_point(kits);
+    const KitTiming& kit = point.timing;
     const std::vector<WidthBin> bins = read_nfet_bins();
 
     const fs::path dir(o.out);
@@ -1053,6 +1256,7 @@ void run_drivers(const SizeOptions& o, const CellInputs& cell, Clock::time_point
         << std::flush;
     place_variants(variants, o, o.cell, settings, bins, out);
     const double place_seconds = std::chrono::duration<double>(Clock::now() - place_start).count();
+    const CellSpec spec = variant_spec(variants.front(), o.cell);
 
     // simulate every point
     std::vector<std::pair<const Variant*, Corner>> points;
@@ -1074,7 +1278,8 @@ void run_drivers(const SizeOptions& o, const CellInputs& cell, Clock::time_point
     require_drivers_complete(rows, plan);
 
     // drivers.csv, and the report from its figures as read back
-    write_text(dir / "drivers.csv", points_csv(rows, o.command));
+    const std::vector<std::string> columns = arc_names(rows);
+    write_text(dir / "drivers.csv", points_csv(rows, columns, o.command));
     const SizeRows read_back = read_size_rows((dir / "drivers.csv").string());
     if (read_back.rows.size() != rows.size()) throw Error("drivers.csv does not read back with every row");
     require_drivers_complete(read_back.rows, plan);
@@ -1157,10 +1362,11 @@ void run_drivers(const SizeOptions& o, const CellInputs& cell, Clock::time_point
     md << "At each point you get these figures:\n\n";
     markdown(md, {"figure", "how"},
              {{"leakage asleep and awake", "an operating point at the recipe's vector, the current from VPWR and VPB"},
-              {"worst delay", fmt::format("the greatest delay of the ten awake arcs of A1, A2 and B1 at a slew of {} ns and a load of "
-                                          "{} pF, the middle of the delay tables of {}",
-                                          kit.slew_ns, kit.load_pf, kKit)},
-              {"wake-up delay", "SLEEP falling to Y, the slowest side state where Y floats asleep, as prstk-char measure takes it"},
+              {"worst delay", fmt::format("the greatest delay of the {} awake arcs of {} at a slew of {} ns and a load of "
+                                          "{} pF, {}",
+                                          count_word(columns.size()), listed(spec.inputs), kit.slew_ns, kit.load_pf,
+                                          point_source(kits, point))},
+              {"wake-up delay", wake_described(spec)},
               {"SLEEP_B rise", "20% to 80% of the supply, in the wake-up transient of the slowest side state"}});
     md << "\nCorners:\n\n";
     {
@@ -1235,7 +1441,7 @@ void run_drivers(const SizeOptions& o, const CellInputs& cell, Clock::time_point
               {"placement", fmt::format("{} variants, {:.0f} s", variants.size(), place_seconds)},
               {"simulation", fmt::format("{} decks, {:.0f} s", sim_decks, sim_seconds)},
               {"in all", fmt::format("{:.0f} s ({:.1f} minutes) on {} worker{}", total, total / 60, o.jobs, o.jobs == 1 ? "" : "s")}});
-    md << "\nEach point's ten arc delays, its sleep fingers and their nfet_01v8 model bins stand in drivers.csv.\n";
+    md << "\nEach point's " << count_word(columns.size()) << " arc delays, its sleep fingers and their nfet_01v8 model bins stand in drivers.csv.\n";
     write_text(dir / "drivers.md", md.str());
     out << fmt::format("prstk-char size --drivers: wrote {} and {} in {:.1f} minutes\n", (dir / "drivers.csv").string(),
                        (dir / "drivers.md").string(), total / 60);
@@ -1273,6 +1479,7 @@ void run_size(const SizeOptions& o, std::ostream& out) {
     }
     if (plan.gates.empty()) throw Error("no gate size: give --gate GATE=W,W,...");
     std::sort(plan.gates.begin(), plan.gates.end());
+    plan.splits = parse_splits(o.splits);
     std::set<int> gates(plan.gates.begin(), plan.gates.end());
     const PlaceSettings settings = place_settings(o, gates);
     const std::vector<Corner> corners = study_corners(o.corners, o.limits);
@@ -1284,8 +1491,9 @@ void run_size(const SizeOptions& o, std::ostream& out) {
                 throw Error(fmt::format("sleep W {} um: prstk-place cannot fold it into fingers of 5 nm steps, {} to {} nm "
                                         "wide, that add up to it",
                                         w, 420, max_finger));
-    const std::string kit_lib = kit_path("libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
-    const KitTiming kit = read_kit_timing(kit_lib, kKit, recipe.outputs.front());
+    const std::vector<std::string> kits = study_kits(o.cell, o.kits);
+    const StudyPoint point = study_point(kits);
+    const KitTiming& kit = point.timing;
     const std::vector<WidthBin> bins = read_nfet_bins();
 
     const fs::path dir(o.out);
@@ -1299,8 +1507,9 @@ void run_size(const SizeOptions& o, std::ostream& out) {
     for (int g : plan.gates) point_count += plan.widths.at(g).size() * plan.places.size() * plan.splits.size() * corners.size();
     out << fmt::format("prstk-char size: {}, gates", o.cell);
     for (int g : plan.gates) out << fmt::format(" {}x ({} widths)", g, plan.widths.at(g).size());
-    out << fmt::format(", rail and output end, split and single, {} corners: {} points; the point slew {} ns, load {} pF from {}\n",
-                       corners.size(), point_count, kit.slew_ns, kit.load_pf, kit.path);
+    out << fmt::format(", rail and output end, {}, {} corners: {} points; the point slew {} ns, load {} pF from {}\n",
+                       plan.splits.size() == 2 ? "split and single" : split_name(plan.splits.front()), corners.size(), point_count,
+                       kit.slew_ns, kit.load_pf, kit.path);
 
     // place every variant, the widest gates first
     std::vector<Variant> variants;
@@ -1312,12 +1521,16 @@ void run_size(const SizeOptions& o, std::ostream& out) {
                     s.place = place;
                     s.split = split;
                     s.w_um = w;
+                    s.pfet_w_um = scaled_pfet_w(held, *g);
                     variants.push_back(make_variant("", *g, s, dir / "variants", recipe_text, recipe_path, core, o.cell));
                 }
     const auto place_start = Clock::now();
     out << fmt::format("prstk-char size: placing {} variants, {} at a time\n", variants.size(), o.jobs) << std::flush;
     place_variants(variants, o, o.cell, settings, bins, out);
     const double place_seconds = std::chrono::duration<double>(Clock::now() - place_start).count();
+    const CellSpec spec = variant_spec(variants.front(), o.cell);
+    const std::vector<AwakeArc> arcs = awake_arcs(spec);
+    const bool headers = has_headers(variants.front(), o.cell);
 
     // simulate every point
     std::vector<std::pair<const Variant*, Corner>> points;
@@ -1387,6 +1600,7 @@ void run_size(const SizeOptions& o, std::ostream& out) {
             s.place = g.place;
             s.split = g.split;
             s.w_um = w;
+            s.pfet_w_um = scaled_pfet_w(held, fine_gate);
             const std::string key = fmt::format("{}_{}_{}", g.place, g.split, w_id(w));
             if (!fine_index.count(key)) {
                 fine_index[key] = fine_variants.size();
@@ -1452,22 +1666,31 @@ void run_size(const SizeOptions& o, std::ostream& out) {
     }
 
     // points.csv
-    write_text(dir / "points.csv", points_csv(rows, o.command));
+    write_text(dir / "points.csv", points_csv(rows, arc_columns(spec, arcs), o.command));
     const SizingPoints read_back = read_sizing_points((dir / "points.csv").string());
     if (read_back.points.size() != rows.size()) throw Error("points.csv does not read back with every row");
 
-    // sizing.svg: the split optima, with the cell as built
-    const std::vector<SizingPoint> split_optima = sizing_optima(read_back, true, plan.corners);
-    write_text(dir / "sizing.svg", sizing_svg(split_optima, plan.corners, o.cell, gate_nfet_um, recipe.sleep.w_um, command));
+    // sizing.svg: the split optima, or the single ones where split is not swept, with the cell as built
+    const bool plotted = plan.splits.front();
+    const std::vector<SizingPoint> plotted_optima = sizing_optima(read_back, plotted, plan.corners);
+    write_text(dir / "sizing.svg", sizing_svg(plotted_optima, plan.corners, o.cell, gate_nfet_um, recipe.sleep.w_um, command));
 
     // README.md
     const double total = std::chrono::duration<double>(Clock::now() - start).count();
     std::ostringstream md;
     md << "<!-- generated by " << command << "; do not edit -->\n\n";
     md << "# Sizing study of " << o.cell << "\n\n";
+    const bool one_stage = recipe.stages.size() <= 1 && recipe.outputs.size() == 1;
+    const std::string pull_down = one_stage ? "the pull-down" : "each stage's pull-down";
+    const std::string split_text = one_stage ? "one sleep nfet a branch (split)" : "one sleep nfet a branch of each stage (split)";
+    const std::string single_text = one_stage ? "one for the whole pull-down (single)" : "one a stage (single)";
     md << "This page is generated by `prstk-char size`. It gives the sleep nfet's W that minimises the leakage asleep times the "
-          "slowest awake delay, at each gate size, at the rail end and the output end of the pull-down, with one sleep nfet "
-          "a branch (split) and one for the whole pull-down (single).\n\n";
+          "slowest awake delay, at each gate size, at the rail end and the output end of "
+       << pull_down << ", with "
+       << (plan.splits.size() == 2 ? split_text + " and " + single_text
+                                   : plan.splits.front() ? split_text : (one_stage ? "one sleep nfet for the whole pull-down (single)"
+                                                                                   : "one sleep nfet a stage (single)"))
+       << ".\n\n";
     md << "## What was swept\n\n";
     {
         std::vector<std::vector<std::string>> table;
@@ -1483,6 +1706,16 @@ void run_size(const SizeOptions& o, std::ostream& out) {
                       "inserts the sleep devices and prstk-place places the variant without routing, with the settings below. "
                       "ngspice simulates the placed netlist, which carries each device's ad, as, pd and ps.\n\n",
                       core_path, recipe_path, held.driver, held.driver_pfet_um);
+    if (headers)
+        md << (held.pfet_w_um > 0
+                   ? fmt::format("The pfet sleep devices take the recipe's pfet_w of {} um times the gate size at every sleep W, so "
+                                 "only the nfet sleep devices are swept.\n\n",
+                                 held.pfet_w_um)
+                   : std::string("The recipe gives no pfet_w, so the pfet sleep devices take the swept W with the nfet ones.\n\n"));
+    if (!one_stage)
+        md << fmt::format("An awake arc that measures one output loads each other output with {} pF, the lightest load of the "
+                          "grid, as prstk-char measure does.\n\n",
+                          kit_grid().loads_pf.front());
     {
         std::vector<std::vector<std::string>> table;
         for (int g : plan.gates) {
@@ -1498,11 +1731,10 @@ void run_size(const SizeOptions& o, std::ostream& out) {
     md << "At each point you get these figures:\n\n";
     markdown(md, {"figure", "how"},
              {{"leakage asleep and awake", "an operating point at the recipe's vector, the current from VPWR and VPB"},
-              {"awake delay", fmt::format("each arc of A1, A2 and B1 (B1 at A1 A2 = 00, 01 and 10) at a slew of {} ns and a load of "
-                                          "{} pF, the middle of the delay tables of {}",
-                                          kit.slew_ns, kit.load_pf, kKit)},
+              {"awake delay", fmt::format("each arc of {} at a slew of {} ns and a load of {} pF, {}", arcs_described(spec, arcs),
+                                          kit.slew_ns, kit.load_pf, point_source(kits, point))},
               {"worst delay", "the greatest of the awake delays"},
-              {"wake-up delay", "SLEEP falling to Y, the slowest side state where Y floats asleep, as prstk-char measure takes it"},
+              {"wake-up delay", wake_described(spec)},
               {"SLEEP_B rise", "20% to 80% of the supply, in the wake-up transient of the slowest side state"},
               {"product", "leakage asleep x worst delay, pW x ps"}});
     md << "\nThe optimum of a group is the narrowest W whose product lies within 1% of the group's least.\n\n";
@@ -1540,8 +1772,39 @@ void run_size(const SizeOptions& o, std::ostream& out) {
         markdown(md, head, table);
         md << "\n";
     }
+    md << "## The cell as built\n\n";
+    {
+        const bool swept = gates.count(1) && std::find(plan.splits.begin(), plan.splits.end(), held.split) != plan.splits.end() &&
+                           std::find(plan.places.begin(), plan.places.end(), held.place) != plan.places.end();
+        md << fmt::format("{} is built at gate 1x with its sleep nfets at the {}, {}, W {} um. ", o.cell, place_title(held.place),
+                          split_name(held.split), held.w_um);
+        if (!swept) {
+            md << "The study sweeps no group of that gate size, place and split, so this page sets no optimum against it.\n\n";
+        } else {
+            md << "The table gives the study's optimum of that group at each corner, the product at the built W where the sweep "
+                  "holds it, and that product over the optimum's.\n\n";
+            std::vector<std::vector<std::string>> table;
+            for (const Group& gr : groups) {
+                if (gr.gate != 1 || gr.place != held.place || gr.split != held.split) continue;
+                const SizeRow& best = row_at(rows, gr.optimum);
+                const SizeRow* built = nullptr;
+                for (const SizeRow& r : rows)
+                    if (r.gate == 1 && r.variant.place == held.place && r.variant.split == held.split && r.corner == gr.corner &&
+                        same_w(r.variant.w_um, held.w_um))
+                        built = &r;
+                table.push_back({gr.corner, fmt::format("{:.3f}", gr.optimum.w_um), sig(best.product),
+                                 built ? sig(built->product) : "not swept",
+                                 built ? fmt::format("{:.3f}", built->product / best.product) : "",
+                                 same_w(gr.optimum.w_um, held.w_um) ? "yes" : "no"});
+            }
+            markdown(md, {"corner", "optimum W, um", "optimum's product, pW x ps", "built W's product, pW x ps",
+                          "built / optimum", "built W is the optimum"},
+                     table);
+            md << "\n";
+        }
+    }
     md << "## Optimal sleep W against gate W\n\n";
-    md << "sizing.svg plots the split optima against the gate's nfet W at each corner, with " << o.cell << " as built (W "
+    md << "sizing.svg plots the " << (plotted ? "split" : "single") << " optima against the gate's nfet W at each corner, with " << o.cell << " as built (W "
        << recipe.sleep.w_um << " um). The ratio below is the optimal sleep W over the gate's nfet W.\n\n";
     for (bool split : plan.splits) {
         std::vector<std::string> head = {"gate nfet W, um"};
@@ -1561,40 +1824,61 @@ void run_size(const SizeOptions& o, std::ostream& out) {
         markdown(md, head, table);
         md << "\n";
     }
+    // the slowest fall: a footer of one stage slows the output's falling arcs alone
+    std::size_t rising = 0;
+    for (const Group& g : groups) {
+        const std::string& arc = row_at(rows, g.optimum).worst_arc;
+        if (arc.size() > 5 && arc.compare(arc.size() - 5, 5, " rise") == 0) ++rising;
+    }
     md << "## Optima by the slowest fall\n\n";
-    md << "A footer sits in the pull-down, so it slows the falling arcs only. In this gate the worst awake arc is a rise "
-          "through the pull-up, which the footer leaves alone, so the product above follows the leakage. The table below "
-          "takes the slowest falling arc in place of the worst arc, the delay that the trade of the reference paper "
-          "\"Design Guidelines for Leakage Control Transistor\" (section V) weighs, and picks the optimum the same way. Each "
-          "cell gives the optimal W in um and the ratio to the gate's nfet W, then the leakage asleep in pW, the slowest "
-          "fall in ps and their product in pW x ps.\n\n";
-    for (bool split : plan.splits) {
-        std::vector<std::string> head = {"gate nfet W, um"};
-        for (const std::string& place : plan.places)
-            for (const std::string& c : plan.corners) head.push_back(place_title(place) + ", " + c);
-        std::vector<std::vector<std::string>> table;
-        for (int g : plan.gates) {
-            std::vector<std::string> row = {fmt::format("{:.3f}", gate_nfet_um * g)};
+    if (!one_stage) {
+        md << "This section is left out for a cell of several stages: a sleep nfet under an inner stage slows that stage's fall, "
+              "which reaches an output as a rise, so the output's slowest fall is not the delay the sleep nfets add.\n\n";
+    } else {
+        std::string worst_text;
+        if (rising == groups.size())
+            worst_text = "In this gate the worst awake arc is a rise through the pull-up, which the footer leaves alone, so the "
+                         "product above follows the leakage.";
+        else if (rising == 0)
+            worst_text = "In this gate the worst awake arc of every optimum above is a fall, which the footer slows.";
+        else
+            worst_text = fmt::format("In this gate the worst awake arc of {} of the {} optima above is a rise through the pull-up, "
+                                     "which the footer leaves alone, and of the others a fall.",
+                                     rising, groups.size());
+        md << "A footer sits in the pull-down, so it slows the falling arcs only. " << worst_text
+           << " The table below "
+              "takes the slowest falling arc in place of the worst arc, the delay that the trade of the reference paper "
+              "\"Design Guidelines for Leakage Control Transistor\" (section V) weighs, and picks the optimum the same way. Each "
+              "cell gives the optimal W in um and the ratio to the gate's nfet W, then the leakage asleep in pW, the slowest "
+              "fall in ps and their product in pW x ps.\n\n";
+        for (bool split : plan.splits) {
+            std::vector<std::string> head = {"gate nfet W, um"};
             for (const std::string& place : plan.places)
-                for (const std::string& c : plan.corners) {
-                    std::vector<SizingPoint> group;
-                    for (std::size_t i = 0; i < rows.size(); ++i) {
-                        const SizeRow& r = rows[i];
-                        if (r.gate != g || r.variant.place != place || r.variant.split != split || r.corner != c) continue;
-                        SizingPoint p = as_point(r, static_cast<int>(i) + 3);
-                        p.worst_ps = slowest_fall(r.arcs).ps;
-                        p.product = r.leak_pw * p.worst_ps;
-                        group.push_back(p);
+                for (const std::string& c : plan.corners) head.push_back(place_title(place) + ", " + c);
+            std::vector<std::vector<std::string>> table;
+            for (int g : plan.gates) {
+                std::vector<std::string> row = {fmt::format("{:.3f}", gate_nfet_um * g)};
+                for (const std::string& place : plan.places)
+                    for (const std::string& c : plan.corners) {
+                        std::vector<SizingPoint> group;
+                        for (std::size_t i = 0; i < rows.size(); ++i) {
+                            const SizeRow& r = rows[i];
+                            if (r.gate != g || r.variant.place != place || r.variant.split != split || r.corner != c) continue;
+                            SizingPoint p = as_point(r, static_cast<int>(i) + 3);
+                            p.worst_ps = slowest_fall(r.arcs).ps;
+                            p.product = r.leak_pw * p.worst_ps;
+                            group.push_back(p);
+                        }
+                        const SizingPoint& best = sizing_optimum(group);
+                        row.push_back(fmt::format("{:.3f} ({:.2f}; {} pW, {} ps, {})", best.w_um, best.w_um / (gate_nfet_um * g),
+                                                  sig(best.leak_pw), sig(best.worst_ps), sig(best.product)));
                     }
-                    const SizingPoint& best = sizing_optimum(group);
-                    row.push_back(fmt::format("{:.3f} ({:.2f}; {} pW, {} ps, {})", best.w_um, best.w_um / (gate_nfet_um * g),
-                                              sig(best.leak_pw), sig(best.worst_ps), sig(best.product)));
-                }
-            table.push_back(row);
+                table.push_back(row);
+            }
+            md << "### " << (split ? "Split" : "Single") << "\n\n";
+            markdown(md, head, table);
+            md << "\n";
         }
-        md << "### " << (split ? "Split" : "Single") << "\n\n";
-        markdown(md, head, table);
-        md << "\n";
     }
     md << "## Fine check\n\n";
     md << fmt::format("For each group of the {}x gate the study places and simulates {} more widths evenly between the coarse "

@@ -6,6 +6,7 @@
 #include <vector>
 
 #include "char/datasheet.hpp"
+#include "char/measure.hpp"
 #include "char/spice.hpp"
 #include "char/sweep.hpp"
 #include "netlist/cdl.hpp"
@@ -25,6 +26,7 @@ struct SleepVariant {
     std::string place = "rail";  // rail or output
     bool split = true;
     double w_um = 0.65;
+    double pfet_w_um = 0;  // the pfet sleep devices' W, or 0 where the recipe gives no pfet_w
     std::string driver = "always_on";
     double driver_pfet_um = 0.42;
 };
@@ -32,7 +34,7 @@ struct SleepVariant {
 // The sleep devices and the SLEEP_B driver that the recipe's [sleep] gives.
 SleepVariant recipe_driver(const std::string& recipe_text, const std::string& source);
 
-// The recipe of a variant: the cell's recipe text with [sleep] place, split and w set, the
+// The recipe of a variant: the cell's recipe text with [sleep] place, split, w and any pfet_w set, the
 // driver's keys only where the variant's driver differs from the recipe's, and [layout] dropped
 // with the comment above it. A W under 0.42 um, a place other than rail or output, a driver form
 // prstk-stack does not draw, and text that does not read back as the variant are Errors.
@@ -41,6 +43,10 @@ std::string variant_recipe(const std::string& recipe_text, const std::string& so
 
 // The core with every device's W times `gate`.
 Subckt scaled_core(const Subckt& core, int gate);
+
+// Whether a schematic of prstk-stack has pfet sleep devices (MPS_STAGE, gated by SLEEP); the
+// SLEEP_B driver's pfets do not count.
+bool has_pfet_sleep(const Subckt& schematic);
 
 // The width bins of a model at one L, from the kit's model cards.
 struct WidthBin {
@@ -57,6 +63,26 @@ std::vector<WidthBin> read_nfet_bins();
 
 // "0.42-0.55", the bin that holds `w_um` (a W on a bin's upper edge belongs to the next bin).
 std::string bin_name(const std::vector<WidthBin>& bins, double w_um);
+
+// One awake arc of the study: its column in points.csv, its plan and its start.
+struct AwakeArc {
+    std::string column;  // a1_fall, b1_01_rise; a_sum_rise where the cell has several outputs
+    ArcPlan plan;
+    State start;
+};
+
+// Every awake arc of the cell from measure's planner: each input to each output it switches, in
+// every side state, each its own column. The side state's bits (the other inputs' levels in the
+// inputs' order) stand in the column where an arc has several. The arcs come in the planner's
+// order. A cell without an awake arc is an Error.
+std::vector<AwakeArc> awake_arcs(const CellSpec& cell);
+
+// The arc columns of points.csv: by output, input and side state, the fall before the rise.
+std::vector<std::string> arc_columns(const CellSpec& cell, const std::vector<AwakeArc>& arcs);
+
+// "A1, A2 and B1 (B1 at A1 A2 = 00, 01 and 10)": the inputs, the outputs where there are several,
+// and the side states of each input that has several.
+std::string arcs_described(const CellSpec& cell, const std::vector<AwakeArc>& arcs);
 
 // An awake arc's delay at the study's point.
 struct ArcDelay {
@@ -94,12 +120,10 @@ struct SizeRow {
     double sleep_b_ps = 0;      // SLEEP_B's 20% to 80% rise in that transient
 };
 
-// The arc columns of points.csv, in order.
-const std::vector<std::string>& arc_columns();
-
 // points.csv: the first line names the command (its --jobs counts left out), then the header
-// and one line a row. A row whose arcs are not the arc columns is an Error.
-std::string points_csv(const std::vector<SizeRow>& rows, const std::string& command);
+// and one line a row, the arcs' delays under `arcs`. No arc column, and a row whose arcs are not
+// those columns, are Errors.
+std::string points_csv(const std::vector<SizeRow>& rows, const std::vector<std::string>& arcs, const std::string& command);
 
 // The sweep's plan: for each gate, its widths; every width at each place, split and corner.
 struct SizePlan {
@@ -109,6 +133,10 @@ struct SizePlan {
     std::vector<bool> splits = {true, false};
     std::vector<std::string> corners;
 };
+
+// "split,single" -> the plan's splits, split first. A word other than split or single, a word
+// given twice and an empty list are Errors.
+std::vector<bool> parse_splits(const std::string& text);
 
 // Fails unless `rows` hold each point of the plan exactly once and no other.
 void require_complete(const std::vector<SizeRow>& rows, const SizePlan& plan);
@@ -133,11 +161,13 @@ const SizeRow& least_leakage(const std::vector<SizeRow>& rows, const std::string
 // points.csv or drivers.csv read back whole, with the command of its first line.
 struct SizeRows {
     std::string made_by;
+    std::vector<std::string> arcs;  // the arc columns, less _ps
     std::vector<SizeRow> rows;
 };
 
-// A first line that names no command, a header other than points_csv's, a field that does not
-// parse, and a file without rows are Errors.
+// A first line that names no command, a header other than points_csv's (its arc columns those
+// between awake_pw and worst_ps, each ending in _ps, one at least), a field that does not parse,
+// and a file without rows are Errors.
 SizeRows parse_size_rows(const std::string& text, const std::string& source);
 SizeRows read_size_rows(const std::string& path);
 
@@ -191,8 +221,26 @@ Deck with_sleep_b(Deck deck, std::size_t count, double vdd, std::vector<std::str
 // (`expected` holds both). A missing or garbled line and a rise that is not positive are Errors.
 std::vector<double> read_sleep_b(const Run& run, const std::vector<std::string>& expected, std::size_t count);
 
+// The study's cell and its kit cell where no --cell and no --kit are given.
+inline const std::string kDefaultCell = "prstk_aoi21_1";
+inline const std::string kDefaultKit = "sky130_fd_sc_hd__a21oi_1";
+
+// The kit cells whose tables give the study's point: those given, or the default cell's kit cell
+// for the default cell. Another cell without a kit cell, and a kit cell given twice, are Errors.
+std::vector<std::string> study_kits(const std::string& cell, const std::vector<std::string>& kits);
+
+// The delay point of the study: the middle of the delay tables of the first kit cell's first
+// output. `agree` is false where another kit cell or output gives another middle.
+struct StudyPoint {
+    KitTiming timing;
+    std::string output;  // the kit output whose tables give the point
+    bool agree = true;
+};
+StudyPoint study_point(const std::vector<std::string>& kits);
+
 struct SizeOptions {
-    std::string cell = "prstk_aoi21_1";
+    std::string cell = kDefaultCell;
+    std::vector<std::string> kits;  // the kit cells by name, maps stripped
     std::string recipe;  // default cells/CELL/recipe.toml
     std::string core;    // default cells/CELL/core.cdl
     std::string stack = "build/tools/prstk-stack";
@@ -201,6 +249,7 @@ struct SizeOptions {
     std::string limits = "signoff/prstk.limits.toml";
     std::vector<std::string> corners = {"tt_025C_1v80", "ss_100C_1v60", "ss_n40C_1v60"};
     std::vector<std::string> gate_widths;  // GATE=W,W,...
+    std::string splits = "split,single";
     bool drivers = false;                  // the driver sweep in place of the sleep W sweep
     std::string driver_pfet_widths = "0.42,0.55,0.84,1.0";
     std::vector<std::string> min_sites;    // GATE=N, prstk-place's first width tried

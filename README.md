@@ -137,6 +137,16 @@ It takes about an hour on 4 cores, so `make test` does not run it. The committed
 build/studies/sizing/ (points.csv, README.md and sizing.svg) is in studies/sizing, and `make
 datasheet` reads its points.csv.
 
+`prstk-char size` takes another cell with `--cell`. Its awake arcs come from the recipe's
+functions: every input to every output it switches, each side state its own column of points.csv,
+named as a1_fall or b1_01_rise (a_sum_0_rise where the cell has several outputs). Give the cell's
+kit cells with `--kit`, named as in its KIT_ line of the Makefile without their pin maps, since
+their delay tables give the point. `--splits single` sweeps only one sleep device a stage, for a
+cell whose stack cannot be split. In a cell of several stages the pfet sleep devices keep the
+recipe's pfet_w times the gate size, and only the nfet ones are swept. `make study-sizing-maj3b`
+runs prstk_maj3b_1 at gate 1x in about a quarter of an hour on 2 cores, and its committed copy is
+in studies/sizing/prstk_maj3b_1.
+
 `make study-drivers` runs `prstk-char size --drivers`, which holds prstk_aoi21_1's sleep nfets as
 the recipe gives them at gate 1x and sweeps the SLEEP_B driver instead: each form of [sleep]
 driver at pfet W 0.42, 0.55, 0.84 and 1.0 um, with MNDRV at driver_w. It takes the same figures

@@ -2027,11 +2027,19 @@ std::string sheet_text(const Sheet& s, const Sheet* other, const std::map<std::s
                               "mark at 1x stands for reference only.\n\n",
                               gate_w);
     } else if (!s.in_study) {
-        md << fmt::format("The sizing study places the core of {}, whose function is not this cell's, and prstk-char size takes "
-                          "only that gate's awake arcs. So {} is not in the study, and its sleep place and W come from the "
-                          "comparison of built variants that cells/{}/recipe.toml names. The plot and the tables below set the "
-                          "cell's W beside the study's optima of {} for the same place and split.\n\n",
-                          study_cell, s.cell, s.cell, study_cell);
+        const std::string own = "studies/sizing/" + s.cell + "/README.md";
+        if (fs::exists(own))
+            md << fmt::format("The sizing study that this page reads places the core of {}, whose function is not this cell's. "
+                              "{} has a study of its own, {}, which this page does not read. Its sleep place and W come from "
+                              "the comparison of built variants that cells/{}/recipe.toml names. The plot and the tables below set "
+                              "the cell's W beside the study's optima of {} for the same place and split.\n\n",
+                              study_cell, s.cell, own, s.cell, study_cell);
+        else
+            md << fmt::format("The sizing study places the core of {}, whose function is not this cell's. So {} is not in the "
+                              "study, and its sleep place and W come from the comparison of built variants that "
+                              "cells/{}/recipe.toml names. The plot and the tables below set the cell's W beside the study's "
+                              "optima of {} for the same place and split.\n\n",
+                              study_cell, s.cell, s.cell, study_cell);
     }
     md << fmt::format("The sizing study places and simulates {} at each gate size, every core device's W times the size, with "
                       "{} sleep devices at the rail end and at the output end over a range of W. The optimum is the narrowest W whose "

@@ -129,7 +129,7 @@ The library has no cell of this function with its sleep devices at the rail end,
 
 ![optimal sleep W against gate nfet W](prstk_maj3b_1.svg)
 
-The sizing study places the core of prstk_aoi21_1, whose function is not this cell's, and prstk-char size takes only that gate's awake arcs. So prstk_maj3b_1 is not in the study, and its sleep place and W come from the comparison of built variants that cells/prstk_maj3b_1/recipe.toml names. The plot and the tables below set the cell's W beside the study's optima of prstk_aoi21_1 for the same place and split.
+The sizing study that this page reads places the core of prstk_aoi21_1, whose function is not this cell's. prstk_maj3b_1 has a study of its own, studies/sizing/prstk_maj3b_1/README.md, which this page does not read. Its sleep place and W come from the comparison of built variants that cells/prstk_maj3b_1/recipe.toml names. The plot and the tables below set the cell's W beside the study's optima of prstk_aoi21_1 for the same place and split.
 
 The sizing study places and simulates prstk_aoi21_1 at each gate size, every core device's W times the size, with single sleep devices at the rail end and at the output end over a range of W. The optimum is the narrowest W whose leakage x slowest awake delay lies within 1% of the least. Each entry gives the optimal W in um and its product in pW x ps. prstk_maj3b_1 is built at the 1x gate size, gate nfet W 0.650 um, with a sleep W of 0.420 um, the open diamond of the plot.
 

@@ -2015,10 +2015,10 @@ std::string sheet_text(const Sheet& s, const Sheet* other, const std::map<std::s
     md << fmt::format("![optimal sleep W against gate nfet W]({}.svg)\n\n", s.cell);
     const std::string study_cell = sizing_cell(sizing);
     if (!s.one_stage()) {
-        md << fmt::format("The sizing study places the core of {}, one stage whose sleep devices are nfets, and prstk-char size takes "
-                          "only that gate's awake arcs. It has no point for a cell of several stages, nor for a pfet header, so {} "
-                          "has no sizing point. Its sleep nfets of W {:.2f} um and pfets of W {:.2f} um come from the comparison of "
-                          "built variants that cells/{}/recipe.toml names. ",
+        md << fmt::format("The sizing study that this page reads places the core of {}, one stage whose sleep devices are nfets. "
+                          "It has no point for a cell of several stages, nor for a pfet header, and no study of this cell's core "
+                          "has been run, so {} has no sizing point. Its sleep nfets of W {:.2f} um and pfets of W {:.2f} um are those of "
+                          "cells/{}/recipe.toml, whose comment gives the variants tried. ",
                           study_cell, s.cell, r.sleep.w_of(true), r.sleep.w_of(false), s.cell);
         if (std::fabs(s.gate_w_um - gate_w) < 1e-6)
             md << fmt::format("Every nfet of its core has W {:.3f} um, the gate nfet W of the study's 1x gate size.\n\n", s.gate_w_um);

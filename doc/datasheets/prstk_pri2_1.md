@@ -152,7 +152,7 @@ prstk_pri2_1 has every sleep device at the rail end of its stage. The library ha
 
 ![optimal sleep W against gate nfet W](prstk_pri2_1.svg)
 
-The sizing study places the core of prstk_aoi21_1, one stage whose sleep devices are nfets, and prstk-char size takes only that gate's awake arcs. It has no point for a cell of several stages, nor for a pfet header, so prstk_pri2_1 has no sizing point. Its sleep nfets of W 0.65 um and pfets of W 1.00 um come from the comparison of built variants that cells/prstk_pri2_1/recipe.toml names. Every nfet of its core has W 0.650 um, the gate nfet W of the study's 1x gate size.
+The sizing study that this page reads places the core of prstk_aoi21_1, one stage whose sleep devices are nfets. It has no point for a cell of several stages, nor for a pfet header, and no study of this cell's core has been run, so prstk_pri2_1 has no sizing point. Its sleep nfets of W 0.65 um and pfets of W 1.00 um are those of cells/prstk_pri2_1/recipe.toml, whose comment gives the variants tried. Every nfet of its core has W 0.650 um, the gate nfet W of the study's 1x gate size.
 
 The sizing study places and simulates prstk_aoi21_1 at each gate size, every core device's W times the size, with single sleep devices at the rail end and at the output end over a range of W. The optimum is the narrowest W whose leakage x slowest awake delay lies within 1% of the least. Each entry gives the optimal W in um and its product in pW x ps. The open diamond of the plot is its sleep nfet W at the 1x gate size.
 

@@ -23,12 +23,26 @@ cell.shapes(layout.layer(235, 4)).insert(db.Box(0, 0, 3680, 5440))
 layout.write(sys.argv[1] + "/outline.gds")
 PYTHON
 
-# merge tests/cases/block/one_cell.def, whose cell stands flipped at (1.38, 2.72) um, with
-# relative paths
+# a DEF whose one cell stands flipped at (1.38, 2.72) um, in the run folder, so that a LEF path
+# taken next to the DEF would miss
+cat >"$run/one_cell.def" <<'DEF'
+VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN central ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 6440 10880 ) ;
+COMPONENTS 1 ;
+    - any_nor prstk_aoi21_1 + PLACED ( 1380 2720 ) FS ;
+END COMPONENTS
+END DESIGN
+DEF
+
+# merge it with relative LEF paths
 merge() {
     local gds=$1
     shift
-    "$python" block/central/merge.py --def tests/cases/block/one_cell.def --lef "$kit/techlef/sky130_fd_sc_hd__nom.tlef" \
+    "$python" block/central/merge.py --def "$run/one_cell.def" --lef "$kit/techlef/sky130_fd_sc_hd__nom.tlef" \
         --lef lef/prstk_site.lef "$@" --gds "$gds" --map "$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.map" \
         --top central --out "$run/merged.gds" 2>&1
 }

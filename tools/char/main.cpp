@@ -9,6 +9,7 @@
 #include "char/datasheet.hpp"
 #include "char/junction.hpp"
 #include "char/liberty.hpp"
+#include "char/loaded.hpp"
 #include "char/measure.hpp"
 #include "char/size.hpp"
 #include "char/sweep.hpp"
@@ -67,6 +68,23 @@ int main(int argc, char** argv) {
     l->add_option("--lib", liberty.lib_dir, "folder for prstk_CORNER.lib");
     l->add_option("--verilog", liberty.verilog_dir, "folder for CELL.v");
     l->add_option("--verilog-corner", liberty.verilog_corner, "the corner whose tables give the specify delays");
+
+    prstk::LoadedOptions loaded;
+    CLI::App* o = app.add_subcommand("loaded", "one output's arcs with the other output loaded, against the Liberty's tables");
+    o->add_option("--cell", loaded.cell, "the cell")->required();
+    o->add_option("--output", loaded.output, "the output whose arcs are timed")->required();
+    o->add_option("--loaded", loaded.loaded, "the other output, which carries the loads")->required();
+    o->add_option("--corner", loaded.corner, "a corner of the limits file")->required();
+    o->add_option("--netlist", loaded.netlist, "the netlist of signoff extract")->required();
+    o->add_option("--liberty", loaded.liberty, "the Liberty of the corner")->required();
+    o->add_option("--header", loaded.header, "a models file that each deck includes in place of the kit's");
+    o->add_option("--recipe", loaded.recipe, "the cell's recipe (default cells/CELL/recipe.toml)");
+    o->add_option("--schematic", loaded.schematic, "the cell's schematic with its sleep devices (default build/cdl/CELL.cdl)");
+    o->add_option("--limits", loaded.limits, "the limits file whose [[corner]] tables name the corners");
+    o->add_option("--load", loaded.loads_pf, "a further load on the other output, in pF; repeat for more");
+    o->add_option("--out", loaded.out, "folder of the run folders");
+    o->add_option("--jobs", loaded.jobs, "ngspice workers");
+    o->add_option("--ngspice", loaded.ngspice, "the ngspice program");
 
     prstk::DatasheetOptions datasheet;
     CLI::App* d = app.add_subcommand("datasheet", "one page a cell and the rail-end against output-end comparison, from other runs' figures");
@@ -144,6 +162,7 @@ int main(int argc, char** argv) {
             liberty.command = command;
             prstk::run_liberty(liberty, std::cout);
         }
+        if (o->parsed()) prstk::run_loaded(loaded, std::cout);
         if (z->parsed()) {
             size.command = command;
             prstk::run_size(size, std::cout);

@@ -446,7 +446,11 @@ Deck transient_deck(const std::string& name, const Bench& bench, const std::vect
     deck.name = name;
     deck.temp = bench.corner.temp;
     std::ostringstream text;
-    text << deck_head("prstk-char measure " + cell.name + ", " + name, bench.corner);
+    if (bench.header.empty())
+        text << deck_head("prstk-char measure " + cell.name + ", " + name, bench.corner);
+    else
+        text << "* prstk-char measure " << cell.name << ", " << name << "\n.include " << fs::absolute(bench.header).string()
+             << "\n";
     text << ".include " << fs::absolute(bench.netlist).string() << "\n";
     std::string nets;
     for (const std::string& port : bench.ports) nets += " " + lower(port);

@@ -168,6 +168,9 @@ struct Bench {
     CellSpec cell;
     Window window;
     double other_load_pf = 0;  // on each output but the one a transient measures
+    // A models file that the deck includes in place of the kit's (the corner's header of a
+    // signoff bench), or empty
+    std::string header;
 };
 
 // The deck and its expected meas names; its meas lines go to meas.txt in its run folder.

@@ -1,0 +1,490 @@
+// prstk-char loaded: one output's arcs with another output loaded, against the Liberty
+#include "char/loaded.hpp"
+
+#include "char/extracted.hpp"
+#include "char/measure.hpp"
+#include "char/spice.hpp"
+#include "common/error.hpp"
+#include "netlist/cdl.hpp"
+#include "netlist/recipe.hpp"
+
+#include <fmt/format.h>
+
+#include <algorithm>
+#include <cctype>
+#include <charconv>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <ostream>
+#include <sstream>
+#include <system_error>
+
+namespace prstk {
+namespace {
+
+namespace fs = std::filesystem;
+
+constexpr double kAllowedShare = 0.05;
+constexpr double kAllowed_ns = 0.002;
+
+std::string lower(std::string s) {
+    std::transform(s.begin(), s.end(), s.begin(), [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
+    return s;
+}
+
+bool number_of(const std::string& text, double& v) {
+    std::size_t b = text.find_first_not_of(" \t\r\n");
+    if (b == std::string::npos) return false;
+    std::size_t e = text.find_last_not_of(" \t\r\n") + 1;
+    const char* first = text.data() + b;
+    const char* last = text.data() + e;
+    if (*first == '+') ++first;
+    const auto r = std::from_chars(first, last, v);
+    return r.ec == std::errc() && r.ptr == last && std::isfinite(v);
+}
+
+std::vector<double> numbers_of(const std::string& list, const std::string& where) {
+    std::vector<double> out;
+    std::stringstream in(list);
+    std::string item;
+    while (std::getline(in, item, ',')) {
+        double v = 0;
+        if (!number_of(item, v)) {
+            const std::size_t b = item.find_first_not_of(" \t\r\n");
+            const std::size_t e = item.find_last_not_of(" \t\r\n");
+            const std::string word = b == std::string::npos ? std::string() : item.substr(b, e - b + 1);
+            throw Error(fmt::format("{}: \"{}\" is not a number", where, word));
+        }
+        out.push_back(v);
+    }
+    if (out.empty()) throw Error(where + ": an empty list");
+    return out;
+}
+
+// tokens of Liberty text: words, quoted strings and the marks ( ) { } : ; ,
+struct Token {
+    enum Kind { word, string, mark, end } kind = end;
+    std::string text;
+    int line = 0;
+};
+
+class Lexer {
+public:
+    Lexer(const std::string& text, const std::string& source) : text_(text), source_(source) {}
+
+    Token next() {
+        skip();
+        Token t;
+        t.line = line_;
+        if (at_ >= text_.size()) return t;
+        const char c = text_[at_];
+        if (std::string("(){}:;,").find(c) != std::string::npos) {
+            ++at_;
+            t.kind = Token::mark;
+            t.text = std::string(1, c);
+            return t;
+        }
+        if (c == '"') {
+            const std::size_t close = text_.find('"', at_ + 1);
+            if (close == std::string::npos) throw Error(fmt::format("{}: line {}: a string without its end", source_, line_));
+            t.kind = Token::string;
+            t.text = text_.substr(at_ + 1, close - at_ - 1);
+            // a value list may run over continued lines inside its string
+            std::string joined;
+            for (std::size_t i = 0; i < t.text.size(); ++i) {
+                if (t.text[i] == '\n') ++line_;
+                if (t.text[i] == '\\' && i + 1 < t.text.size() && (t.text[i + 1] == '\n' || t.text[i + 1] == '\r')) continue;
+                joined += t.text[i];
+            }
+            t.text = joined;
+            at_ = close + 1;
+            return t;
+        }
+        const std::size_t stop = text_.find_first_of(" \t\r\n(){}:;,\"", at_);
+        t.kind = Token::word;
+        t.text = text_.substr(at_, (stop == std::string::npos ? text_.size() : stop) - at_);
+        at_ += t.text.size();
+        return t;
+    }
+
+    const std::string& source() const { return source_; }
+
+private:
+    void skip() {
+        while (at_ < text_.size()) {
+            const char c = text_[at_];
+            if (c == '\n') {
+                ++line_;
+                ++at_;
+            } else if (c == ' ' || c == '\t' || c == '\r') {
+                ++at_;
+            } else if (c == '\\' && at_ + 1 < text_.size() && (text_[at_ + 1] == '\n' || text_[at_ + 1] == '\r')) {
+                ++at_;
+            } else if (text_.compare(at_, 2, "/*") == 0) {
+                const std::size_t close = text_.find("*/", at_ + 2);
+                if (close == std::string::npos) throw Error(fmt::format("{}: line {}: a comment without its end", source_, line_));
+                line_ += static_cast<int>(std::count(text_.begin() + static_cast<long>(at_), text_.begin() + static_cast<long>(close), '\n'));
+                at_ = close + 2;
+            } else {
+                return;
+            }
+        }
+    }
+
+    const std::string& text_;
+    std::string source_;
+    std::size_t at_ = 0;
+    int line_ = 1;
+};
+
+class Parser {
+public:
+    Parser(const std::string& text, const std::string& source) : lex_(text, source) { advance(); }
+
+    LibertyGroup top() {
+        const Token name = expect_word();
+        LibertyGroup g = group(name);
+        if (here_.kind != Token::end) fail("text after the library's group");
+        return g;
+    }
+
+private:
+    [[noreturn]] void fail(const std::string& what) const {
+        throw Error(fmt::format("{}: line {}: {}", lex_.source(), here_.line, what));
+    }
+
+    void advance() { here_ = lex_.next(); }
+
+    bool is(const char* mark) const { return here_.kind == Token::mark && here_.text == mark; }
+
+    void expect(const char* mark) {
+        if (!is(mark)) fail(fmt::format("\"{}\" expected, \"{}\" found", mark, here_.text));
+        advance();
+    }
+
+    Token expect_word() {
+        if (here_.kind != Token::word) fail(fmt::format("a name expected, \"{}\" found", here_.text));
+        Token t = here_;
+        advance();
+        return t;
+    }
+
+    std::vector<std::string> arguments() {
+        expect("(");
+        std::vector<std::string> args;
+        while (!is(")")) {
+            if (here_.kind != Token::word && here_.kind != Token::string) fail(fmt::format("an argument expected, \"{}\" found", here_.text));
+            args.push_back(here_.text);
+            advance();
+            if (is(",")) {
+                advance();
+                if (is(")")) fail("an argument expected after \",\"");
+            } else if (!is(")")) {
+                fail(fmt::format("\",\" or \")\" expected, \"{}\" found", here_.text));
+            }
+        }
+        advance();
+        return args;
+    }
+
+    LibertyGroup group(const Token& name) {
+        LibertyGroup g;
+        g.kind = name.text;
+        g.args = arguments();
+        body(g);
+        return g;
+    }
+
+    // the statements between a group's brackets
+    void body(LibertyGroup& g) {
+        expect("{");
+        while (!is("}")) {
+            if (here_.kind == Token::end) fail("the group " + g.kind + " has no closing \"}\"");
+            const Token head = expect_word();
+            if (is(":")) {
+                advance();
+                if (here_.kind != Token::word && here_.kind != Token::string) fail("a value expected after " + head.text);
+                g.simple.emplace_back(head.text, here_.text);
+                advance();
+                expect(";");
+                continue;
+            }
+            if (!is("(")) fail(fmt::format("\":\" or \"(\" expected after {}", head.text));
+            std::vector<std::string> args = arguments();
+            if (is(";")) {
+                advance();
+                g.complex.emplace_back(head.text, std::move(args));
+            } else if (is("{")) {
+                LibertyGroup inner;
+                inner.kind = head.text;
+                inner.args = std::move(args);
+                body(inner);
+                g.groups.push_back(std::move(inner));
+            } else {
+                fail("\";\" or \"{\" expected after " + head.text + " (...)");
+            }
+        }
+        advance();
+    }
+
+    Lexer lex_;
+    Token here_;
+};
+
+const LibertyGroup& only_group(const LibertyGroup& parent, const std::string& kind, const std::string& arg,
+                               const std::string& where) {
+    const LibertyGroup* found = nullptr;
+    for (const LibertyGroup& g : parent.groups)
+        if (g.kind == kind && !g.args.empty() && g.args.front() == arg) {
+            if (found) throw Error(fmt::format("{}: two groups {} (\"{}\")", where, kind, arg));
+            found = &g;
+        }
+    if (!found) throw Error(fmt::format("{}: no group {} (\"{}\")", where, kind, arg));
+    return *found;
+}
+
+const std::vector<std::string>* complex_of(const LibertyGroup& g, const std::string& name) {
+    const std::vector<std::string>* found = nullptr;
+    for (const auto& [n, args] : g.complex)
+        if (n == name) {
+            if (found) return nullptr;
+            found = &args;
+        }
+    return found;
+}
+
+std::vector<double> index_of(const LibertyGroup& table, const LibertyGroup* templ, const std::string& name,
+                             const std::string& where) {
+    for (const LibertyGroup* g : {&table, templ}) {
+        if (!g) continue;
+        int count = 0;
+        for (const auto& [n, args] : g->complex) count += n == name;
+        if (count > 1) throw Error(fmt::format("{}: {} given twice", where, name));
+        if (const auto* args = complex_of(*g, name)) {
+            if (args->size() != 1) throw Error(fmt::format("{}: {} is not one quoted list", where, name));
+            return numbers_of(args->front(), where + ": " + name);
+        }
+    }
+    throw Error(fmt::format("{}: no {}, in the table or its template", where, name));
+}
+
+bool close_to(double a, double b) { return std::fabs(a - b) <= 1e-9 * std::max(1.0, std::fabs(b)); }
+
+std::size_t point_of(const std::vector<double>& index, double v, const char* what) {
+    for (std::size_t i = 0; i < index.size(); ++i)
+        if (close_to(index[i], v)) return i;
+    throw Error(fmt::format("{} {} is not a point of the table's index", what, v));
+}
+
+}  // namespace
+
+const std::string& LibertyGroup::value(const std::string& name, const std::string& where) const {
+    const std::string* found = nullptr;
+    for (const auto& [n, v] : simple)
+        if (n == name) {
+            if (found) throw Error(fmt::format("{}: {} given twice", where, name));
+            found = &v;
+        }
+    if (!found) throw Error(fmt::format("{}: no {}", where, name));
+    return *found;
+}
+
+LibertyGroup parse_liberty(const std::string& text, const std::string& source) {
+    Parser p(text, source);
+    LibertyGroup top = p.top();
+    if (top.kind != "library") throw Error(source + ": the top group is " + top.kind + ", not library");
+    return top;
+}
+
+LibertyGroup read_liberty(const std::string& path) {
+    std::ifstream in(path, std::ios::binary);
+    if (!in) throw Error(path + ": no such Liberty file");
+    std::ostringstream text;
+    text << in.rdbuf();
+    return parse_liberty(text.str(), path);
+}
+
+double LibertyTable::at(double slew_ns, double load_pf) const {
+    return values.at(point_of(slews_ns, slew_ns, "slew")).at(point_of(loads_pf, load_pf, "load"));
+}
+
+LibertyTable liberty_table(const LibertyGroup& library, const std::string& cell, const std::string& output,
+                           const std::string& related, const std::string& kind) {
+    const std::string where = fmt::format("Liberty {}: cell {} pin {}", library.args.empty() ? "" : library.args.front(), cell, output);
+    const LibertyGroup& c = only_group(library, "cell", cell, "Liberty");
+    const LibertyGroup& pin = only_group(c, "pin", output, "cell " + cell);
+    const LibertyGroup* timing = nullptr;
+    for (const LibertyGroup& g : pin.groups) {
+        if (g.kind != "timing") continue;
+        if (g.value("related_pin", where + " timing") != related) continue;
+        if (timing) throw Error(fmt::format("{}: two timing groups related to {}", where, related));
+        timing = &g;
+    }
+    if (!timing) throw Error(fmt::format("{}: no timing group related to {}", where, related));
+    const std::string at = fmt::format("{} related to {}: {}", where, related, kind);
+    const LibertyGroup* table = nullptr;
+    for (const LibertyGroup& g : timing->groups)
+        if (g.kind == kind) {
+            if (table) throw Error(at + " given twice");
+            table = &g;
+        }
+    if (!table) throw Error(at + ": no such table");
+    if (table->args.size() != 1) throw Error(at + ": no template named");
+    const LibertyGroup* templ = nullptr;
+    for (const LibertyGroup& g : library.groups)
+        if (g.kind == "lu_table_template" && !g.args.empty() && g.args.front() == table->args.front()) templ = &g;
+    if (!templ && table->args.front() != "scalar") throw Error(at + ": no lu_table_template " + table->args.front());
+
+    LibertyTable out;
+    out.slews_ns = index_of(*table, templ, "index_1", at);
+    out.loads_pf = index_of(*table, templ, "index_2", at);
+    const auto* rows = complex_of(*table, "values");
+    if (!rows) throw Error(at + ": no values, or values given twice");
+    for (const std::string& row : *rows) out.values.push_back(numbers_of(row, at + ": values"));
+    if (out.values.size() != out.slews_ns.size())
+        throw Error(fmt::format("{}: {} rows of values for {} slews", at, out.values.size(), out.slews_ns.size()));
+    for (const auto& row : out.values)
+        if (row.size() != out.loads_pf.size())
+            throw Error(fmt::format("{}: a row of {} values for {} loads", at, row.size(), out.loads_pf.size()));
+    return out;
+}
+
+double liberty_pin_number(const LibertyGroup& library, const std::string& cell, const std::string& pin,
+                          const std::string& attribute) {
+    const LibertyGroup& c = only_group(library, "cell", cell, "Liberty");
+    const LibertyGroup& p = only_group(c, "pin", pin, "cell " + cell);
+    const std::string where = fmt::format("Liberty: cell {} pin {}", cell, pin);
+    const std::string& text = p.value(attribute, where);
+    double v = 0;
+    if (!number_of(text, v)) throw Error(fmt::format("{}: {} \"{}\" is not a number", where, attribute, text));
+    return v;
+}
+
+double error_share(double simulated_ns, double table_ns) {
+    if (!std::isfinite(simulated_ns) || !std::isfinite(table_ns) || !(table_ns > 0))
+        throw Error(fmt::format("error_share: a simulated {} ns against a table entry of {} ns", simulated_ns, table_ns));
+    return std::fabs(simulated_ns - table_ns) / std::max(kAllowedShare * table_ns, kAllowed_ns);
+}
+
+double greatest(const std::vector<double>& figures, const std::string& what) {
+    if (figures.empty()) throw Error(what + ": no figure");
+    double out = figures.front();
+    for (double f : figures) {
+        if (!std::isfinite(f)) throw Error(what + ": a figure that is not a number");
+        out = std::max(out, f);
+    }
+    return out;
+}
+
+void run_loaded(const LoadedOptions& o, std::ostream& out) {
+    if (o.jobs < 1) throw Error(fmt::format("--jobs {}: at least one worker", o.jobs));
+    const std::string recipe_path = o.recipe.empty() ? "cells/" + o.cell + "/recipe.toml" : o.recipe;
+    const std::string schematic = o.schematic.empty() ? "build/cdl/" + o.cell + ".cdl" : o.schematic;
+    if (!o.header.empty() && !fs::is_regular_file(o.header)) throw Error(o.header + ": no such models file");
+    const Recipe recipe = read_recipe(recipe_path);
+    if (recipe.cell != o.cell) throw Error(recipe_path + " is the recipe of " + recipe.cell + ", not " + o.cell);
+    const CellSpec cell = cell_spec(recipe, read_cdl(schematic, o.cell));
+    cell.output(o.output);
+    cell.output(o.loaded);
+    if (o.output == o.loaded) throw Error("--output and --loaded name the same output " + o.output);
+    if (cell.outputs.size() != 2) throw Error(fmt::format("{} has {} outputs; loaded takes a cell of two", o.cell, cell.outputs.size()));
+    const auto chained = recipe.chain.find(o.loaded);
+    if (chained == recipe.chain.end())
+        throw Error(fmt::format("{}: [chain] feeds {} to no input of the next cell", recipe_path, o.loaded));
+
+    const ExtractedCell extracted = read_extracted(o.netlist, o.cell);
+    std::vector<std::string> ports = cell.pins();
+    for (const OutputSpec& output : cell.outputs) ports.push_back(output.name);
+    for (const char* s : {"VGND", "VNB", "VPWR", "VPB"}) ports.push_back(s);
+    require_ports(extracted, ports);
+
+    const std::vector<Corner> known = load_corners(o.limits);
+    const auto corner = std::find_if(known.begin(), known.end(), [&](const Corner& c) { return c.name == o.corner; });
+    if (corner == known.end()) throw Error("corner " + o.corner + " is not in " + o.limits);
+
+    // the loads and the tables, from the Liberty
+    const LibertyGroup library = read_liberty(o.liberty);
+    std::vector<std::pair<std::string, double>> loads = {
+        {"pin", liberty_pin_number(library, o.cell, chained->second, "capacitance")},
+        {"max", liberty_pin_number(library, o.cell, o.loaded, "max_capacitance")}};
+    for (std::size_t i = 0; i < o.loads_pf.size(); ++i) {
+        if (!(o.loads_pf[i] >= 0)) throw Error(fmt::format("--load {}: a load of 0 pF or more", o.loads_pf[i]));
+        loads.emplace_back(fmt::format("given{}", i + 1), o.loads_pf[i]);
+    }
+
+    std::vector<ArcPlan> arcs;
+    for (const ArcPlan& p : plan_arcs(cell))
+        if (p.output == o.output && !p.wakeup) arcs.push_back(p);
+    if (arcs.empty()) throw Error(o.output + " of " + o.cell + " has no awake arc");
+    struct Entry {
+        double delay_ns = 0;
+        double transition_ns = 0;
+    };
+    std::vector<Entry> table;
+    Grid grid;
+    for (const ArcPlan& a : arcs) {
+        const LibertyTable delay = liberty_table(library, o.cell, o.output, a.related, a.edge ? "cell_rise" : "cell_fall");
+        const LibertyTable slope = liberty_table(library, o.cell, o.output, a.related, a.edge ? "rise_transition" : "fall_transition");
+        if (grid.slews_ns.empty()) grid = {delay.slews_ns, delay.loads_pf};
+        const double slew = grid.slews_ns[grid.slews_ns.size() / 2], load = grid.loads_pf[grid.loads_pf.size() / 2];
+        table.push_back({delay.at(slew, load), slope.at(slew, load)});
+    }
+    const double slew = grid.slews_ns[grid.slews_ns.size() / 2], load = grid.loads_pf[grid.loads_pf.size() / 2];
+    out << fmt::format("* loaded: {} {} at {}, slew {} ns, load {} pF, {} arcs, {} carrying {}\n", o.cell, o.output, o.corner,
+                       slew, load, arcs.size(), o.loaded, fmt::format("{} loads", loads.size()));
+
+    // one deck a load on the other output, every side state of every arc in it
+    const Bench base{*corner, o.netlist, extracted.ports, cell, window_of(grid), 0, o.header};
+    std::vector<Bench> benches;
+    std::vector<Deck> decks;
+    std::vector<std::vector<Transient>> transients;
+    std::vector<std::vector<std::string>> expected(loads.size());
+    for (std::size_t l = 0; l < loads.size(); ++l) {
+        Bench b = base;
+        b.other_load_pf = loads[l].second;
+        std::vector<Transient> ts;
+        for (const ArcPlan& a : arcs)
+            for (const State& s : a.starts) ts.push_back({s, a.moved, a.related, a.edge, slew, load, {}, a.initial_output, a.output});
+        decks.push_back(transient_deck(fmt::format("{}_{}_{}", o.corner, lower(o.output), loads[l].first), b, ts, expected[l]));
+        benches.push_back(b);
+        transients.push_back(ts);
+    }
+    std::error_code ec;
+    fs::create_directories(o.out, ec);
+    if (ec) throw Error("cannot make " + o.out + ": " + ec.message());
+    std::ostringstream progress;
+    const std::vector<Run> runs = run_decks(decks, {o.out, o.jobs, o.ngspice}, progress);
+
+    // the slowest side state of each arc, delay and transition apart
+    out << fmt::format("{}_slew_ps = {:.6g}\n{}_load_pf = {:.6g}\n", lower(o.output), slew * 1e3, lower(o.output), load);
+    for (std::size_t a = 0; a < arcs.size(); ++a)
+        out << fmt::format("{}_table_delay_ps = {:.6g}\n{}_table_transition_ps = {:.6g}\n", arcs[a].name(), table[a].delay_ns * 1e3,
+                           arcs[a].name(), table[a].transition_ns * 1e3);
+    for (std::size_t l = 0; l < loads.size(); ++l) {
+        const std::string& label = loads[l].first;
+        const std::vector<TransientResult> r = read_transients(runs[l], benches[l], transients[l], expected[l]);
+        out << fmt::format("{}_{}_pf = {:.6g}\n", lower(o.loaded), label, loads[l].second);
+        std::vector<double> shares;
+        std::size_t k = 0;
+        for (std::size_t a = 0; a < arcs.size(); ++a) {
+            std::vector<double> delays, slopes;
+            for (std::size_t s = 0; s < arcs[a].starts.size(); ++s, ++k) {
+                delays.push_back(r[k].delay_ns);
+                slopes.push_back(r[k].transition_ns);
+            }
+            const std::string name = arcs[a].name() + "_" + label;
+            const double delay = greatest(delays, runs[l].deck + ": " + name + " delay");
+            const double slope = greatest(slopes, runs[l].deck + ": " + name + " transition");
+            const double delay_share = error_share(delay, table[a].delay_ns);
+            const double slope_share = error_share(slope, table[a].transition_ns);
+            shares.push_back(delay_share);
+            shares.push_back(slope_share);
+            out << fmt::format("{}_delay_ps = {:.6g}\n{}_delay_error = {:.6g}\n{}_transition_ps = {:.6g}\n{}_transition_error = {:.6g}\n",
+                               name, delay * 1e3, name, delay_share, name, slope * 1e3, name, slope_share);
+        }
+        out << fmt::format("error_{} = {:.6g}\n", label, greatest(shares, "the error shares at " + label));
+    }
+}
+
+}  // namespace prstk

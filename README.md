@@ -173,6 +173,11 @@ at every vector in one deck, on netlists from the same `signoff extract` run, an
 figures and ratios that the spec rows of signoff/prstk.limits.toml judge. Its guide is the
 README in benches/standby.
 
+The loaded-output bench, benches/loaded/loaded.sh, also runs inside `signoff run`. It times
+SUM of prstk_ha_1 again with COUT loaded as a block loads it, on one B pin of the next bit and at
+COUT's max_capacitance, and sets each arc against its table. Its guide is the README in
+benches/loaded.
+
 `make standby` runs the standby bench of every cell with `signoff sim signoff/prstk.toml
 standby_aoi21_1` (standby_aoi21t_1, standby_maj3b_1, standby_ha_1 and standby_pri2_1 for the
 others), and `make datasheet`

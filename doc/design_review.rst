@@ -424,6 +424,12 @@ is a row of ``signoff/pending``.
      - block/central/flow.tcl takes the prstk_dbl rows out around pdngen and makes them again.
        block/central passes the sign-off's routed check: LVS of the merged GDS matches 378
        devices, and Magic and KLayout DRC find no violation.
+   * - ha_1 SUM
+     - prstk_ha_1's SUM stage took COUT as an input.
+     - COUT on one B pin: A to SUM fall 30% over its table.
+     - wrong figure
+     - SUM inverts an XNOR of n1, A and B.
+     - Rows ``ha_1_sum_cout_pin``, ``ha_1_sum_cout_max``.
 
 The ctest tests that exist hold the architecture, not a finding. The CDL reader's
 ``W 0.41 um is refused, naming the device`` and prstk-place's

@@ -41,10 +41,10 @@ module prstk_ha_1 (
 
     // from the tables at slew 0.0531329 ns and load 0.0026468 pF
     specify
-        (A => COUT) = (0.206, 0.117);
-        (B => COUT) = (0.214, 0.128);
-        (A => SUM) = (0.265, 0.230);
-        (B => SUM) = (0.276, 0.238);
+        (A => COUT) = (0.203, 0.139);
+        (B => COUT) = (0.211, 0.149);
+        (A => SUM) = (0.309, 0.256);
+        (B => SUM) = (0.309, 0.265);
     endspecify
 endmodule
 `endcelldefine

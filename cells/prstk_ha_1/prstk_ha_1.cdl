@@ -14,15 +14,15 @@ MP1B n1 B VPWR VPB pfet_01v8_hvt w=1 l=0.15
 MNC COUT n1 VGND VNB nfet_01v8 w=0.65 l=0.15
 MPC COUT n1 sleep_p_COUT VPB pfet_01v8_hvt w=1 l=0.15
 MPS_COUT sleep_p_COUT SLEEP VPWR VPB pfet_01v8_hvt w=1 l=0.15
-MN2A n2 A sleep_n_n2 VNB nfet_01v8 w=0.65 l=0.15
-MN2B n2 B sleep_n_n2 VNB nfet_01v8 w=0.65 l=0.15
+MN2A n2 A n2m VNB nfet_01v8 w=0.65 l=0.15
+MN2B n2 B n2m VNB nfet_01v8 w=0.65 l=0.15
+MN2C n2m n1 sleep_n_n2 VNB nfet_01v8 w=0.65 l=0.15
 MNS_n2 sleep_n_n2 SLEEP_B VGND VNB nfet_01v8 w=0.65 l=0.15
-MP2A n2 A n2m VPB pfet_01v8_hvt w=1 l=0.15
-MP2B n2m B VPWR VPB pfet_01v8_hvt w=1 l=0.15
-MNSA SUM n2 VGND VNB nfet_01v8 w=0.65 l=0.15
-MNSB SUM COUT VGND VNB nfet_01v8 w=0.65 l=0.15
-MPSA SUM n2 sm VPB pfet_01v8_hvt w=1 l=0.15
-MPSB sm COUT sleep_p_SUM VPB pfet_01v8_hvt w=1 l=0.15
+MP2C n2 n1 VPWR VPB pfet_01v8_hvt w=1 l=0.15
+MP2A n2 A n2p VPB pfet_01v8_hvt w=1 l=0.15
+MP2B n2p B VPWR VPB pfet_01v8_hvt w=1 l=0.15
+MNSUM SUM n2 VGND VNB nfet_01v8 w=0.65 l=0.15
+MPSUM SUM n2 sleep_p_SUM VPB pfet_01v8_hvt w=1 l=0.15
 MPS_SUM sleep_p_SUM SLEEP VPWR VPB pfet_01v8_hvt w=1 l=0.15
 MPSW sb_mid SLEEP VPWR VPB pfet_01v8_hvt w=0.42 l=0.15
 MPON SLEEP_B VGND sb_mid VPB pfet_01v8_hvt w=0.42 l=0.15

@@ -122,12 +122,20 @@ Recipe parse_recipe(const std::string& text, const std::string& source) {
     }
     if (const toml::table* layout = tbl["layout"].as_table()) {
         for (auto&& [k, v] : *layout)
-            if (std::string(k.str()) != "min_sites")
+            if (std::string(k.str()) != "min_sites" && std::string(k.str()) != "seed")
                 throw Error("recipe " + source + ": unknown key layout." + std::string(k.str()));
-        auto sites = (*layout)["min_sites"].value<int64_t>();
-        if (!sites || *sites < 1 || *sites > 200)
-            throw Error("recipe " + source + ": layout.min_sites is not a width in sites");
-        r.min_sites = static_cast<int>(*sites);
+        if ((*layout).contains("min_sites")) {
+            auto sites = (*layout)["min_sites"].value<int64_t>();
+            if (!sites || *sites < 1 || *sites > 200)
+                throw Error("recipe " + source + ": layout.min_sites is not a width in sites");
+            r.min_sites = static_cast<int>(*sites);
+        }
+        if ((*layout).contains("seed")) {
+            auto seed = (*layout)["seed"].value<int64_t>();
+            if (!seed || *seed < 0 || *seed > 2147483647)
+                throw Error("recipe " + source + ": layout.seed is not a seed of 0 to 2147483647");
+            r.seed = static_cast<unsigned>(*seed);
+        }
     }
     return r;
 }

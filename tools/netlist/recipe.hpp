@@ -36,6 +36,7 @@ struct Recipe {
     std::map<std::string, std::string> chain;    // chained output -> the input it drives in the next cell
     std::map<std::string, int> vector;      // standby vector, input -> 0 or 1 ([standby] vector)
     int min_sites = 0;                      // [layout] min_sites: narrowest width the generator offers
+    std::optional<unsigned> seed;           // [layout] seed: prstk-place's z3 seed, where the recipe gives it
 };
 
 // Reads a recipe. A missing file, a missing or garbled vector, an input named twice, an unknown

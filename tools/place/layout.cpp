@@ -860,6 +860,23 @@ private:
         return subtract({g}, same).empty();
     }
 
+    // The box between two pieces of one net, where it is at least the layer's width across, or
+    // the net's metal beside it makes it so; otherwise notch_fill, which leaves no sliver. Across
+    // is along the side that the pieces share, or either way where they face corner to corner.
+    Rect gap_fill(const Shape& a, const Shape& b) const {
+        const long w = a.layer == Layer::li ? R("li.1") : R("m1.1");
+        const Rect g = gap_rect(a, b);
+        const bool apart_x = a.r.x1 <= b.r.x0 || b.r.x1 <= a.r.x0, apart_y = a.r.y1 <= b.r.y0 || b.r.y1 <= a.r.y0;
+        std::vector<Rect> same = {g};
+        for (const Shape& s : out.shapes)
+            if (s.layer == a.layer && s.net == a.net) same.push_back(s.r);
+        auto covered = [&](const Rect& r) { return subtract({r}, same).empty(); };
+        auto wide_x = [&] { return g.x1 - g.x0 >= w || covered({g.x1 - w, g.y0, g.x1, g.y1}) || covered({g.x0, g.y0, g.x0 + w, g.y1}); };
+        auto wide_y = [&] { return g.y1 - g.y0 >= w || covered({g.x0, g.y1 - w, g.x1, g.y1}) || covered({g.x0, g.y0, g.x1, g.y0 + w}); };
+        const bool wide = apart_x && apart_y ? wide_x() || wide_y() : apart_x ? wide_y() : wide_x();
+        return wide ? g : notch_fill(a.r, b.r, w);
+    }
+
     // Fills a gap under the spacing between two pieces of one net with that net's metal where no
     // other net comes near: the router may leave two wires of one net side by side.
     void fill_notches() {
@@ -875,7 +892,7 @@ private:
                         if (b.layer != l || b.net != a.net) continue;
                         long dx = gap(a.r.x0, a.r.x1, b.r.x0, b.r.x1), dy = gap(a.r.y0, a.r.y1, b.r.y0, b.r.y1);
                         if (!((dx > 0 || dy > 0) && dx < space(l) && dy < space(l)) || gap_filled(a, b)) continue;
-                        Rect g = gap_rect(a, b);
+                        Rect g = gap_fill(a, b);
                         if (!legal(l, g, a.net)) continue;
                         out.shapes.push_back({l, g, a.net});
                         indexed = out.shapes.size() + 1;
@@ -1254,6 +1271,36 @@ public:
 };
 
 }  // namespace
+
+Rect notch_fill(const Rect& a, const Rect& b, long width) {
+    const bool apart_x = a.x1 <= b.x0 || b.x1 <= a.x0, apart_y = a.y1 <= b.y0 || b.y1 <= a.y0;
+    const long overlap = apart_x ? std::min(a.y1, b.y1) - std::max(a.y0, b.y0) : std::min(a.x1, b.x1) - std::max(a.x0, b.x0);
+    // a joint narrower than the width reaches a width into each piece across the gap too, so
+    // that the corners of the two pieces leave no neck
+    const bool reach = (apart_x && apart_y) || overlap < width;
+    auto span = [&](long a0, long a1, long b0, long b1, bool apart, long& lo, long& hi) {
+        if (apart) {
+            lo = std::min(a1, b1);
+            hi = std::max(a0, b0);
+            if (reach) {
+                lo -= width;
+                hi += width;
+            }
+            return;
+        }
+        lo = std::max(a0, b0);
+        hi = std::min(a1, b1);
+        if (hi - lo < width) {
+            const long first = lo;
+            lo = std::min(lo, hi - width);
+            hi = std::max(hi, first + width);
+        }
+    };
+    Rect g;
+    span(a.x0, a.x1, b.x0, b.x1, apart_x, g.x0, g.x1);
+    span(a.y0, a.y1, b.y0, b.y1, apart_y, g.y0, g.y1);
+    return g;
+}
 
 int count_access_points(const Layout& l, const Tech& t, const std::string& pin) {
     const long hc = t.r("ct.1") / 2, ex = hc + t.r("m1.5"), ey = hc + t.r("m1.4");

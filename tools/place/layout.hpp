@@ -56,6 +56,13 @@ struct RouteError : Error {
 
 Layout draw_cell(const Subckt& cell, const Tech& tech, const Placement& p);
 
+// The metal that fills the space between two pieces of one net closer than the spacing rule.
+// Along a side that the pieces share it spans their overlap. Where that overlap is narrower
+// than `width`, it is widened to `width` and reaches `width` into each piece across the gap, so
+// that it leaves neither a sliver nor a neck between the pieces' corners; where the pieces face
+// each other only corner to corner it reaches `width` into each of them along both sides.
+Rect notch_fill(const Rect& a, const Rect& b, long width);
+
 // Access points of a signal pin on a drawn cell: vias from its li1 to met1 on the kit's met1
 // track grid whose met1 pad keeps m1.2 from other nets' met1 and the cell's sides and whose mcon
 // keeps ct.2 from other mcons, counted so that no two via pads overlap. The cell is a whole

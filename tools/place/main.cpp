@@ -45,7 +45,7 @@ int main(int argc, char** argv) {
     app.add_option("--report", report, "the placement report to write");
     app.add_option("--rlimit", opt.rlimit, "z3 resource limit over the whole run, by count");
     app.add_option("--width-rlimit", opt.width_rlimit, "of it, the most one width may use");
-    app.add_option("--seed", opt.place.seed, "z3 random seed");
+    CLI::Option* seed = app.add_option("--seed", opt.place.seed, "z3 random seed, in place of the recipe's [layout] seed");
     app.add_option("--min-sites", opt.min_sites, "narrowest cell tried, in sites (a study of wider cells)");
     app.add_option("--max-sites", opt.max_sites, "widest cell tried, in sites");
     app.add_option("--refusals", opt.refusals_per_width, "refused placements of one row assignment before the next");
@@ -72,6 +72,7 @@ int main(int argc, char** argv) {
             if (r.cell != cellname) throw prstk::Error("recipe " + recipe + " is for " + r.cell + ", not " + cellname);
             opt.place.rest = prstk::resting_values(cell, r);
             opt.min_sites = std::max(opt.min_sites, r.min_sites);
+            if (r.seed && seed->count() == 0) opt.place.seed = *r.seed;
         }
 
         opt.progress = &std::cerr;

@@ -106,11 +106,12 @@ TEST_CASE("switch levels: a header-side output asleep is driven 0 where its pull
         CHECK(l.floating_gates == std::vector<std::string>{"n2"});
     }
 
-    // at 11 n1 and n2 float: COUT and SUM float, though SUM's function gives 0, the level it rests at
+    // at 11 n1 and n2 float: COUT and SUM float, though SUM's function gives 0, the level it rests
+    // at; COUT gates nothing inside the cell
     const Levels l = cell_levels(c, state(c.pins(), "111"));
     CHECK(l.outputs.at("COUT") == kFloats);
     CHECK(l.outputs.at("SUM") == kFloats);
-    CHECK(l.floating_gates == std::vector<std::string>{"COUT", "n1", "n2"});
+    CHECK(l.floating_gates == std::vector<std::string>{"n1", "n2"});
 }
 
 TEST_CASE("switch levels: a single-stage cell that rests at 0, without its schematic, is driven 0 where its function gives 0",

@@ -496,3 +496,23 @@ TEST_CASE("geometry: the placed netlist of prstk_aoi21_1's placement has Magic's
         }
     }
 }
+
+TEST_CASE("notch fill: a narrow overlap is widened to the metal's width and reaches into both pieces, in either order", "[place]") {
+    // the two via pads of prstk_ha_1 that overlapped by 15 nm, with the 135 nm gap between them
+    const Rect a{1570, 3680, 1800, 3970}, b{1785, 4105, 2015, 4395};
+    const Rect fill{1660, 3830, 1925, 4245};
+    CHECK(notch_fill(a, b, 140) == fill);
+    CHECK(notch_fill(b, a, 140) == fill);
+
+    // an overlap of the width itself is kept, one nm less is widened
+    CHECK(notch_fill({0, 0, 500, 200}, {360, 300, 800, 500}, 140) == Rect{360, 200, 500, 300});
+    CHECK(notch_fill({0, 0, 500, 200}, {361, 300, 800, 500}, 140) == Rect{360, 60, 501, 440});
+
+    // side by side, sharing a span in y
+    CHECK(notch_fill({0, 0, 200, 400}, {300, 100, 500, 500}, 140) == Rect{200, 100, 300, 400});
+}
+
+TEST_CASE("notch fill: pieces that face corner to corner are joined a width into each", "[place]") {
+    CHECK(notch_fill({0, 0, 200, 200}, {300, 300, 500, 500}, 140) == Rect{60, 60, 440, 440});
+    CHECK(notch_fill({300, 300, 500, 500}, {0, 0, 200, 200}, 140) == Rect{60, 60, 440, 440});
+}

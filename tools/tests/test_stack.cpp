@@ -212,6 +212,15 @@ TEST_CASE("recipe: every table is read", "[recipe]") {
     CHECK(r.sleep.driver_w_um == 0.45);
     CHECK(r.chain.at("BLKO") == "BLKI");
     CHECK(r.min_sites == 6);
+    CHECK(r.seed == 5u);
+}
+
+TEST_CASE("recipe: a [layout] seed of 2147483647 is taken, and -1 and 2147483648 refused", "[recipe][limit]") {
+    const std::string dir = root + "/tests/cases/recipe/";
+    CHECK(read_recipe(dir + "layout_seed_largest.toml").seed == 2147483647u);
+    CHECK_FALSE(read_recipe(dir + "good.toml").seed.has_value());
+    CHECK_THROWS_WITH(read_recipe(dir + "layout_seed_negative.toml"), ContainsSubstring("layout.seed is not a seed"));
+    CHECK_THROWS_WITH(read_recipe(dir + "layout_seed_past.toml"), ContainsSubstring("layout.seed is not a seed"));
 }
 
 TEST_CASE("recipe: a sleep W of 0.42 um is taken and 0.41 um refused", "[recipe][limit]") {

@@ -24,3 +24,4 @@ vector = "01"
 
 [layout]
 min_sites = 6
+seed = 5

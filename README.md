@@ -97,7 +97,9 @@ message names the fault.
 prstk-place folds a device into the least count of fingers that fit its row, or one more, each
 at least 420 nm wide on Magic's 5 nm grid, and offers only a count whose fingers add up to the
 device's W (2.0 um takes four fingers of 500 nm, never three of 665 nm). prstk-place tries
-widths upward from a bound it counts before z3 starts. At each width it
+widths upward from a bound it counts before z3 starts, or from the recipe's [layout] min_sites
+where that is larger. z3's seed is 0, or the recipe's [layout] seed, and `--seed` stands in place
+of either. At each width it
 first tries the cell's diffusion groups in their most even row assignments, then lets z3 choose
 the rows. A placement that the router refuses goes back to z3 as the local configuration that
 caused it. Every z3 call of a run draws on one rlimit (a count), of which one width may use a

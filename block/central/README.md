@@ -99,10 +99,8 @@ steps.
 
 ## Figures
 
-Every figure below is from `make block` on cores 6 and 7, on the sources of commit d2d1686
-(branch h-block2), after `make tools all char`. A second run on commit 5e2be2a, from no
-build/block/ and no kit tables, gave the same figures and took 114 s, with OpenROAD's run at
-11.0 s.
+Every figure below is from `make block JOBS=8` on eight cores, on commit HAXNOR, after `make
+tools all char`.
 
 ### The routed block
 
@@ -114,13 +112,13 @@ build/block/ and no kit tables, gave the same figures and took 114 s, with OpenR
 | cell area | 589.32 um2, of which the prstk cells take 548.03 um2 |
 | core | 39.10 x 43.52 um, 1701.63 um2, 8 row pairs |
 | die | 41.86 x 48.96 um, 2049.47 um2 |
-| taps and fill | 18 tapvpwrvgnd_1, 156 fill cells |
+| taps and fill | 18 tapvpwrvgnd_1, 164 fill cells |
 | detailed routing | 0 violations, 0 signal nets without a wire |
-| OpenROAD's run | 9.4 s |
+| OpenROAD's run | 4.0 s on 8 threads |
 
 `signoff run signoff/prstk.toml --only routed -v` on the merged GDS passes 8 of 8 items. LVS
 matches 378 devices, and Magic and KLayout DRC find no violation, with prstk and hd cells
-abutting. It reads 200 instances that hold devices.
+abutting. It reads 208 instances.
 
 The odd row pair run moves arb.any_nor from (35.88, 13.60) um to (1.38, 5.44) um, the lowest
 odd row pair. check_placement reports `[WARNING DPL-0004] Placed in rows check failed (1).`
@@ -141,16 +139,16 @@ netlist, both by ngspice with gmin 1e-15.
 
 | block | vector | tt_025C_1v80, pW | ss_100C_1v60, pW |
 |---|---|---|---|
-| prstk block, asleep | A = 0, CI = 0, REQ = 00000001 | 89.12 | 373.19 |
+| prstk block, asleep | A = 0, CI = 0, REQ = 00000001 | 89.12 | 374.91 |
 | kit-only block | the same | 130.12 | 263.44 |
 | kit-only block | its least, all zeros | 95.03 | 235.73 |
 
 At tt the prstk block leaks 0.68 times the kit-only block at the same vector and 0.94 times
-its least. At ss_100C_1v60 it leaks 1.42 and 1.58 times as much. The table below shows where.
+its least. At ss_100C_1v60 it leaks 1.42 and 1.59 times as much. The table below shows where.
 
 | part of the prstk block | count | tt, pW | ss, pW | kit counterpart at the same vector, tt, pW | ss, pW |
 |---|---|---|---|---|---|
-| prstk_ha_1 against ha_1 | 8 | 44.85 | 148.92 | 44.19 | 108.73 |
+| prstk_ha_1 against ha_1 | 8 | 44.85 | 150.64 | 44.19 | 108.73 |
 | prstk_pri2_1 against and2b_1 and or2_1 | 7 | 21.21 | 121.67 | 73.01 | 112.83 |
 | prstk_aoi21_1, prstk_aoi21t_1 against two a21oi_1 | 2 | 0.366 | 11.45 | 0.456 | 14.81 |
 | prstk_maj3b_1 and its inv_1 against maj3_1 | 2 | 2.885 | 8.27 | 2.736 | 7.18 |
@@ -158,7 +156,7 @@ its least. At ss_100C_1v60 it leaks 1.42 and 1.58 times as much. The table below
 | hd cells in both blocks, buf_1, nand2b_1, inv_1 and conb_1 | 4 | 9.73 | 19.89 | 9.73 | 19.89 |
 
 The kit-only block has bit 1 to bit 6's or2_1 and bit 1 to bit 7's and2b_1. prstk_ha_1 asleep
-leaks 18.62 pW at ss_100C_1v60 against 13.59 pW for ha_1 at 00, and the SLEEP fan-out, which
+leaks 18.83 pW at ss_100C_1v60 against 13.59 pW for ha_1 at 00, and the SLEEP fan-out, which
 the kit-only block does not need, adds 63 pW there.
 
 sky130_fd_sc_hd__conb_1 is two resistors of poly and draws nothing in ngspice.

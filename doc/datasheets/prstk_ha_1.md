@@ -12,7 +12,7 @@ prstk_ha_1 gives COUT = A&B and SUM = A^B. It has four stages, n1, COUT, n2 and 
 | 1 | 00, the standby vector | 0 | 0 | none |
 | 1 | 01 | 0 | floats | n2 |
 | 1 | 10 | 0 | floats | n2 |
-| 1 | 11 | floats | floats | COUT, n1 and n2 |
+| 1 | 11 | floats | floats | n1 and n2 |
 
 To put the cell to sleep, set A B = 00 and then raise SLEEP. To wake it, lower SLEEP and then release the inputs. Asleep at the standby vector each stage is held at its level by the side that its sleep device leaves whole, so COUT rests at 0 and SUM at 0, and a gate that they feed sees a firm level. In a chain COUT drives the next cell's B, which COUT holds at 0, the level of that input in the standby vector. At any other vector asleep a stage whose driving side is cut floats, and where it drives a gate inside the cell that gate floats too, so the cell's levels and leakage there are not defined and no figure here covers them. The Verilog model gives x on every output asleep at any other vector, and the Liberty gives each output's function awake. The function and the standby vector are those of cells/prstk_ha_1/recipe.toml, and the levels asleep come from the switches of build/cdl/prstk_ha_1.cdl.
 
@@ -20,9 +20,9 @@ To put the cell to sleep, set A B = 00 and then raise SLEEP. To wake it, lower S
 
 | pin | direction | use | layers | capacitance at tt_025C_1v80, rise / fall, fF | capacitance at ss_100C_1v60, rise / fall, fF |
 |---|---|---|---|---|---|
-| A | input | signal | li1 | 4.054 / 4.036 | 3.984 / 3.965 |
-| B | input | signal | li1 | 4.525 / 4.515 | 4.427 / 4.418 |
-| SLEEP | input | signal | li1, met1 | 4.773 / 4.791 | 4.692 / 4.718 |
+| A | input | signal | li1 | 3.355 / 3.285 | 3.319 / 3.251 |
+| B | input | signal | li1 | 3.934 / 3.880 | 3.869 / 3.817 |
+| SLEEP | input | signal | li1, met1 | 5.026 / 5.058 | 4.941 / 4.982 |
 | VGND | supply | ground | li1, met1 |  |  |
 | VNB | supply | ground | pwell |  |  |
 | VPB | supply | power | nwell |  |  |
@@ -49,15 +49,15 @@ The standby bench holds the inputs at 00 and sets the cell asleep (SLEEP at VDD)
 
 | figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| asleep, pW | 5.606 | 18.62 |
+| asleep, pW | 5.606 | 18.83 |
 | awake, pW | 5.916 | 23.26 |
 | sky130_fd_sc_hd__ha_1 at 00, pW | 5.524 | 13.59 |
 | kit cell's mean over its vectors, pW | 8.720 | 15.06 |
 | kit cell's least, pW (its vector) | 5.524 (00) | 13.59 (00) |
-| asleep over awake | 0.948 | 0.800 |
-| asleep over the kit cell at the same vector | 1.015 | 1.370 |
-| asleep over the kit cell's mean | 0.643 | 1.236 |
-| asleep over the kit cell's least | 1.015 | 1.370 |
+| asleep over awake | 0.947 | 0.809 |
+| asleep over the kit cell at the same vector | 1.015 | 1.385 |
+| asleep over the kit cell's mean | 0.643 | 1.250 |
+| asleep over the kit cell's least | 1.015 | 1.385 |
 | the kit's Liberty at 00, pW (context) | 11.57 | 10938 |
 | the kit's Liberty cell_leakage_power, pW (context) | 7.815 | 9259 |
 
@@ -84,10 +84,10 @@ Each figure is at an input transition of 0.1224745 ns and a load of 0.0060897 pF
 
 | arc | other pins | delay, ps | kit delay, ps | against the kit | transition, ps | energy, fJ | kit energy, fJ |
 |---|---|---|---|---|---|---|---|
-| A to COUT rise | B&!SLEEP | 281.3 | 190.7 | 1.475 | 228.8 | 35.06 | 35.78 |
-| A to COUT fall | B&!SLEEP | 161.9 | 247.9 | 0.653 | 50.3 | 31.60 | 29.53 |
-| B to COUT rise | A&!SLEEP | 287.3 | 190.9 | 1.504 | 228.8 | 33.00 | 36.19 |
-| B to COUT fall | A&!SLEEP | 173.1 | 229.6 | 0.754 | 51.0 | 35.80 | 28.77 |
+| A to COUT rise | B&!SLEEP | 283.3 | 190.7 | 1.486 | 172.4 | 51.61 | 35.78 |
+| A to COUT fall | B&!SLEEP | 188.2 | 247.9 | 0.759 | 48.2 | 42.40 | 29.53 |
+| B to COUT rise | A&!SLEEP | 289.3 | 190.9 | 1.515 | 172.4 | 49.76 | 36.19 |
+| B to COUT fall | A&!SLEEP | 199.0 | 229.6 | 0.867 | 49.3 | 44.35 | 28.77 |
 
 Figures from build/char/tt_025C_1v80/prstk_ha_1.json, made by `prstk-char measure --cell prstk_ha_1 --corner tt_025C_1v80 --corner ss_100C_1v60`. The kit columns are sky130_fd_sc_hd__ha_1's COUT, from deck build/datasheets/runs/kit_sky130_fd_sc_hd__ha_1_tt_025C_1v80 of this command.
 
@@ -95,10 +95,10 @@ Figures from build/char/tt_025C_1v80/prstk_ha_1.json, made by `prstk-char measur
 
 | arc | other pins | delay, ps | kit delay, ps | against the kit | transition, ps | energy, fJ | kit energy, fJ |
 |---|---|---|---|---|---|---|---|
-| A to SUM rise | B&!SLEEP | 378.8 | 351.0 | 1.079 | 258.0 | 49.85 | 47.54 |
-| A to SUM fall | B&!SLEEP | 269.2 | 263.7 | 1.021 | 55.7 | 17.12 | 17.73 |
-| B to SUM rise | A&!SLEEP | 389.4 | 340.8 | 1.143 | 257.9 | 54.01 | 46.74 |
-| B to SUM fall | A&!SLEEP | 275.0 | 263.4 | 1.044 | 55.7 | 15.05 | 18.16 |
+| A to SUM rise | B&!SLEEP | 395.4 | 351.0 | 1.127 | 164.3 | 60.22 | 47.54 |
+| A to SUM fall | B&!SLEEP | 294.3 | 263.7 | 1.116 | 43.7 | 33.69 | 17.73 |
+| B to SUM rise | A&!SLEEP | 395.4 | 340.8 | 1.160 | 163.8 | 62.21 | 46.74 |
+| B to SUM fall | A&!SLEEP | 300.9 | 263.4 | 1.142 | 43.7 | 31.85 | 18.16 |
 
 Figures from build/char/tt_025C_1v80/prstk_ha_1.json, made by `prstk-char measure --cell prstk_ha_1 --corner tt_025C_1v80 --corner ss_100C_1v60`. The kit columns are sky130_fd_sc_hd__ha_1's SUM, from deck build/datasheets/runs/kit_sky130_fd_sc_hd__ha_1_tt_025C_1v80 of this command.
 
@@ -108,10 +108,10 @@ prstk_ha_1 has no wake-up arc at tt_025C_1v80. prstk-char measure takes a wake-u
 
 | arc | other pins | delay, ps | kit delay, ps | against the kit | transition, ps | energy, fJ | kit energy, fJ |
 |---|---|---|---|---|---|---|---|
-| A to COUT rise | B&!SLEEP | 420.2 | 301.7 | 1.393 | 328.2 | 28.27 | 28.68 |
-| A to COUT fall | B&!SLEEP | 218.8 | 376.1 | 0.582 | 75.5 | 25.49 | 23.53 |
-| B to COUT rise | A&!SLEEP | 434.1 | 294.1 | 1.476 | 328.2 | 26.71 | 28.98 |
-| B to COUT fall | A&!SLEEP | 234.1 | 347.5 | 0.674 | 76.3 | 28.64 | 23.03 |
+| A to COUT rise | B&!SLEEP | 435.8 | 301.7 | 1.444 | 252.8 | 41.49 | 28.68 |
+| A to COUT fall | B&!SLEEP | 256.3 | 376.1 | 0.682 | 70.7 | 34.20 | 23.53 |
+| B to COUT rise | A&!SLEEP | 449.9 | 294.1 | 1.530 | 252.8 | 40.07 | 28.98 |
+| B to COUT fall | A&!SLEEP | 271.2 | 347.5 | 0.780 | 71.9 | 35.58 | 23.03 |
 
 Figures from build/char/ss_100C_1v60/prstk_ha_1.json, made by `prstk-char measure --cell prstk_ha_1 --corner tt_025C_1v80 --corner ss_100C_1v60`. The kit columns are sky130_fd_sc_hd__ha_1's COUT, from deck build/datasheets/runs/kit_sky130_fd_sc_hd__ha_1_ss_100C_1v60 of this command.
 
@@ -119,10 +119,10 @@ Figures from build/char/ss_100C_1v60/prstk_ha_1.json, made by `prstk-char measur
 
 | arc | other pins | delay, ps | kit delay, ps | against the kit | transition, ps | energy, fJ | kit energy, fJ |
 |---|---|---|---|---|---|---|---|
-| A to SUM rise | B&!SLEEP | 547.4 | 551.1 | 0.993 | 375.9 | 39.90 | 37.74 |
-| A to SUM fall | B&!SLEEP | 416.1 | 442.6 | 0.940 | 83.2 | 14.11 | 14.40 |
-| B to SUM rise | A&!SLEEP | 561.6 | 535.8 | 1.048 | 375.6 | 43.02 | 37.21 |
-| B to SUM fall | A&!SLEEP | 429.8 | 434.6 | 0.989 | 83.2 | 12.54 | 14.71 |
+| A to SUM rise | B&!SLEEP | 589.7 | 551.1 | 1.070 | 238.5 | 48.24 | 37.74 |
+| A to SUM fall | B&!SLEEP | 458.9 | 442.6 | 1.037 | 65.3 | 27.32 | 14.40 |
+| B to SUM rise | A&!SLEEP | 585.4 | 535.8 | 1.093 | 237.5 | 49.67 | 37.21 |
+| B to SUM fall | A&!SLEEP | 474.0 | 434.6 | 1.091 | 65.3 | 25.92 | 14.71 |
 
 Figures from build/char/ss_100C_1v60/prstk_ha_1.json, made by `prstk-char measure --cell prstk_ha_1 --corner tt_025C_1v80 --corner ss_100C_1v60`. The kit columns are sky130_fd_sc_hd__ha_1's SUM, from deck build/datasheets/runs/kit_sky130_fd_sc_hd__ha_1_ss_100C_1v60 of this command.
 
@@ -134,11 +134,11 @@ The product of the leakage asleep and the slowest awake delay at the point above
 
 | figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| slowest awake arc, ps | B to SUM rise, 389.4 | B to SUM rise, 561.6 |
-| asleep x slowest, pW x ps | 2183 | 10455 |
+| slowest awake arc, ps | B to SUM rise, 395.4 | A to SUM rise, 589.7 |
+| asleep x slowest, pW x ps | 2216 | 11103 |
 | kit cell's slowest arc, ps | A to SUM rise, 351.0 | A to SUM rise, 551.1 |
 | kit cell at the same vector x its slowest, pW x ps | 1939 | 7491 |
-| against the kit cell | 1.126 | 1.396 |
+| against the kit cell | 1.143 | 1.482 |
 
 The leakage comes from the standby bench and the delays from the tables above.
 

@@ -99,7 +99,7 @@ steps.
 
 ## Figures
 
-Every figure below is from `make block JOBS=8` on eight cores, on commit HAXNOR, after `make
+Every figure below is from `make block JOBS=8` on eight cores, on commit 1e1a1bf, after `make
 tools all char`.
 
 ### The routed block

@@ -110,7 +110,7 @@ The sweep chose 000, as the recipe holds. The four footer vectors lie within 0.3
 
 ### prstk_ha_1 and prstk_pri2_1
 
-prstk_pri2_1.csv and prstk_pri2_1.md come from `make study-vectors SWEEP_CELLS="prstk_ha_1 prstk_pri2_1" JOBS=2` on the work tree of commit 3ff6787, and prstk_ha_1.csv and prstk_ha_1.md from `make study-vectors SWEEP_CELLS=prstk_ha_1 JOBS=8` on commit HAXNOR. Both cells have footers of W 0.65 um and headers of W 1 um at the rail end of every stage. Both cells have two stages an output, so every vector may be taken, and [chain] leaves out the vectors that a chain of the cell cannot hold (01 of prstk_ha_1, 10 of prstk_pri2_1).
+prstk_pri2_1.csv and prstk_pri2_1.md come from `make study-vectors SWEEP_CELLS="prstk_ha_1 prstk_pri2_1" JOBS=2` on the work tree of commit 3ff6787, and prstk_ha_1.csv and prstk_ha_1.md from `make study-vectors SWEEP_CELLS=prstk_ha_1 JOBS=8` on commit 1e1a1bf. Both cells have footers of W 0.65 um and headers of W 1 um at the rail end of every stage. Both cells have two stages an output, so every vector may be taken, and [chain] leaves out the vectors that a chain of the cell cannot hold (01 of prstk_ha_1, 10 of prstk_pri2_1).
 
 prstk_ha_1 is swept beside sky130_fd_sc_hd__ha_1, which has the same inputs and both outputs, COUT and SUM. prstk_pri2_1 has no one kit counterpart, so it is swept without a kit cell. The standby bench sets sky130_fd_sc_hd__and2b_1 and sky130_fd_sc_hd__or2_1 beside it and sums the two.
 

@@ -430,6 +430,12 @@ is a row of ``signoff/pending``.
      - wrong figure
      - SUM inverts an XNOR of n1, A and B.
      - Rows ``ha_1_sum_cout_pin``, ``ha_1_sum_cout_max``.
+   * - side states
+     - Each table took the side state slowest in delay mid-grid.
+     - prstk_ha_1 A to SUM fall, 1.5 ns: 24% over its table.
+     - wrong figure
+     - Each entry the slowest side state, delay and transition apart.
+     - Row ``side_states``.
 
 The ctest tests that exist hold the architecture, not a finding. The CDL reader's
 ``W 0.41 um is refused, naming the device`` and prstk-place's

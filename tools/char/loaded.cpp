@@ -16,6 +16,7 @@
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <map>
 #include <ostream>
 #include <sstream>
 #include <system_error>
@@ -485,6 +486,182 @@ void run_loaded(const LoadedOptions& o, std::ostream& out) {
         }
         out << fmt::format("error_{} = {:.6g}\n", label, greatest(shares, "the error shares at " + label));
     }
+}
+
+std::vector<TablePoint> parse_points(const std::string& text, const std::string& source) {
+    std::vector<TablePoint> out;
+    std::istringstream in(text);
+    std::string raw;
+    for (int n = 1; std::getline(in, raw); ++n) {
+        const std::string line = raw.substr(0, raw.find('#'));
+        std::istringstream words(line);
+        std::vector<std::string> w;
+        for (std::string word; words >> word;) w.push_back(word);
+        if (w.empty()) continue;
+        const std::string at = fmt::format("{}: line {}: ", source, n);
+        if (w.size() != 6) throw Error(at + "not \"CELL RELATED OUTPUT rise|fall SLEW_NS LOAD_PF\"");
+        TablePoint p;
+        p.cell = w[0];
+        p.related = w[1];
+        p.output = w[2];
+        p.line = n;
+        if (w[3] != "rise" && w[3] != "fall") throw Error(at + "edge \"" + w[3] + "\" is not rise or fall");
+        p.edge = w[3] == "rise";
+        p.every_slew = w[4] == "*";
+        p.every_load = w[5] == "*";
+        if (!p.every_slew && (!number_of(w[4], p.slew_ns) || !(p.slew_ns > 0)))
+            throw Error(at + "slew \"" + w[4] + "\" is not a number above 0 or *");
+        if (!p.every_load && (!number_of(w[5], p.load_pf) || p.load_pf < 0))
+            throw Error(at + "load \"" + w[5] + "\" is not a number of 0 or more or *");
+        out.push_back(p);
+    }
+    if (out.empty()) throw Error(source + ": no point");
+    return out;
+}
+
+std::vector<TablePoint> read_points(const std::string& path) {
+    std::ifstream in(path, std::ios::binary);
+    if (!in) throw Error(path + ": no such points file");
+    std::ostringstream text;
+    text << in.rdbuf();
+    return parse_points(text.str(), path);
+}
+
+void run_sides(const SidesOptions& o, std::ostream& out) {
+    if (o.jobs < 1) throw Error(fmt::format("--jobs {}: at least one worker", o.jobs));
+    if (!o.header.empty() && !fs::is_regular_file(o.header)) throw Error(o.header + ": no such models file");
+    const std::vector<TablePoint> listed = read_points(o.points);
+    const std::vector<Corner> known = load_corners(o.limits);
+    const auto corner = std::find_if(known.begin(), known.end(), [&](const Corner& c) { return c.name == o.corner; });
+    if (corner == known.end()) throw Error("corner " + o.corner + " is not in " + o.limits);
+    const LibertyGroup library = read_liberty(o.liberty);
+
+    // each point's arc, its side states and its table entries
+    struct Checked {
+        ArcPlan arc;
+        std::vector<std::string> states;  // the other pins' levels, one a side state
+        double table_delay_ns = 0;
+        double table_transition_ns = 0;
+        std::size_t deck = 0;
+        std::size_t first = 0;  // the deck's transient of its first side state
+    };
+    std::map<std::string, CellSpec> cells;
+    std::map<std::string, std::vector<std::string>> ports;
+    std::vector<Checked> checked;
+    std::vector<TablePoint> points;
+    std::vector<std::string> deck_keys;
+    std::vector<Bench> benches;
+    std::vector<std::vector<Transient>> transients;
+    for (const TablePoint& given : listed) {
+        // a point of "*" stands for every entry of its table's index
+        std::vector<TablePoint> expanded = {given};
+        if (given.every_slew || given.every_load) {
+            const LibertyTable t = liberty_table(library, given.cell, given.output, given.related, given.edge ? "cell_rise" : "cell_fall");
+            expanded.clear();
+            for (double slew : given.every_slew ? t.slews_ns : std::vector<double>{given.slew_ns})
+                for (double load : given.every_load ? t.loads_pf : std::vector<double>{given.load_pf}) {
+                    TablePoint p = given;
+                    p.slew_ns = slew;
+                    p.load_pf = load;
+                    p.every_slew = p.every_load = false;
+                    expanded.push_back(p);
+                }
+        }
+        for (const TablePoint& p : expanded) {
+            const std::string at = fmt::format("{}: line {}: ", o.points, p.line);
+            if (!cells.count(p.cell)) {
+                const std::string recipe_path = o.cells + "/" + p.cell + "/recipe.toml";
+                const Recipe recipe = read_recipe(recipe_path);
+                if (recipe.cell != p.cell) throw Error(recipe_path + " is the recipe of " + recipe.cell + ", not " + p.cell);
+                cells.emplace(p.cell, cell_spec(recipe, read_cdl(o.schematics + "/" + p.cell + ".cdl", p.cell)));
+                const CellSpec& spec = cells.at(p.cell);
+                const ExtractedCell extracted = read_extracted(o.netlist, p.cell);
+                std::vector<std::string> wanted = spec.pins();
+                for (const OutputSpec& output : spec.outputs) wanted.push_back(output.name);
+                for (const char* supply : {"VGND", "VNB", "VPWR", "VPB"}) wanted.push_back(supply);
+                require_ports(extracted, wanted);
+                ports[p.cell] = extracted.ports;
+            }
+            const CellSpec& spec = cells.at(p.cell);
+            const std::vector<ArcPlan> arcs = plan_arcs(spec);
+            const auto arc = std::find_if(arcs.begin(), arcs.end(), [&](const ArcPlan& a) {
+                return a.related == p.related && a.output == p.output && a.edge == p.edge;
+            });
+            if (arc == arcs.end())
+                throw Error(fmt::format("{}{} has no arc from {} to {} {}", at, p.cell, p.related, p.output, p.edge ? "rise" : "fall"));
+            const char* delay_kind = p.edge ? "cell_rise" : "cell_fall";
+            const char* slope_kind = p.edge ? "rise_transition" : "fall_transition";
+            const LibertyTable delay = liberty_table(library, p.cell, p.output, p.related, delay_kind);
+            const LibertyTable slope = liberty_table(library, p.cell, p.output, p.related, slope_kind);
+            Checked c;
+            c.arc = *arc;
+            c.table_delay_ns = delay.at(p.slew_ns, p.load_pf);
+            c.table_transition_ns = slope.at(p.slew_ns, p.load_pf);
+            std::vector<std::string> others;
+            for (const std::string& pin : spec.pins())
+                if (pin != p.related) others.push_back(pin);
+            for (const State& start : arc->starts) c.states.push_back(when_of(start, others));
+
+            // one deck a cell and start level of the measured output, since a deck starts every
+            // floating output alike
+            const std::string key = arc->initial_output < 0 ? p.cell : fmt::format("{}_{}{}", p.cell, lower(p.output), arc->initial_output);
+            auto found = std::find(deck_keys.begin(), deck_keys.end(), key);
+            if (found == deck_keys.end()) {
+                deck_keys.push_back(key);
+                benches.push_back({*corner, o.netlist, ports.at(p.cell), spec, window_of({delay.slews_ns, delay.loads_pf}),
+                                   delay.loads_pf.front(), o.header});
+                transients.emplace_back();
+                found = deck_keys.end() - 1;
+            }
+            c.deck = static_cast<std::size_t>(found - deck_keys.begin());
+            c.first = transients[c.deck].size();
+            for (const State& start : arc->starts)
+                transients[c.deck].push_back({start, arc->moved, arc->related, arc->edge, p.slew_ns, p.load_pf, {}, arc->initial_output, arc->output});
+            checked.push_back(c);
+            points.push_back(p);
+        }
+    }
+
+    std::vector<Deck> decks;
+    std::vector<std::vector<std::string>> expected(deck_keys.size());
+    for (std::size_t d = 0; d < deck_keys.size(); ++d)
+        decks.push_back(transient_deck(o.corner + "_" + deck_keys[d], benches[d], transients[d], expected[d]));
+    std::error_code ec;
+    fs::create_directories(o.out, ec);
+    if (ec) throw Error("cannot make " + o.out + ": " + ec.message());
+    std::ostringstream progress;
+    const std::vector<Run> runs = run_decks(decks, {o.out, o.jobs, o.ngspice}, progress);
+    std::vector<std::vector<TransientResult>> results;
+    for (std::size_t d = 0; d < decks.size(); ++d) results.push_back(read_transients(runs[d], benches[d], transients[d], expected[d]));
+
+    // the slowest side state of each point, delay and transition apart
+    std::vector<double> shares;
+    for (std::size_t i = 0; i < checked.size(); ++i) {
+        const Checked& c = checked[i];
+        const TablePoint& p = points[i];
+        const std::string name = fmt::format("p{}", i + 1);
+        out << fmt::format("* {}: {} {} to {} {}, slew {} ns, load {} pF, {} side state{}\n", name, p.cell, p.related, p.output,
+                           p.edge ? "rise" : "fall", p.slew_ns, p.load_pf, c.states.size(), c.states.size() == 1 ? "" : "s");
+        std::vector<double> delays, slopes;
+        for (std::size_t k = 0; k < c.states.size(); ++k) {
+            const TransientResult& r = results[c.deck][c.first + k];
+            delays.push_back(r.delay_ns);
+            slopes.push_back(r.transition_ns);
+            out << fmt::format("* {}_s{}: {}\n{}_s{}_delay_ps = {:.6g}\n{}_s{}_transition_ps = {:.6g}\n", name, k + 1, c.states[k], name,
+                               k + 1, r.delay_ns * 1e3, name, k + 1, r.transition_ns * 1e3);
+        }
+        const double delay = greatest(delays, runs[c.deck].deck + ": " + name + " delay");
+        const double slope = greatest(slopes, runs[c.deck].deck + ": " + name + " transition");
+        const double delay_share = error_share(delay, c.table_delay_ns);
+        const double slope_share = error_share(slope, c.table_transition_ns);
+        shares.push_back(delay_share);
+        shares.push_back(slope_share);
+        out << fmt::format("{}_delay_ps = {:.6g}\n{}_table_delay_ps = {:.6g}\n{}_delay_error = {:.6g}\n", name, delay * 1e3, name,
+                           c.table_delay_ns * 1e3, name, delay_share);
+        out << fmt::format("{}_transition_ps = {:.6g}\n{}_table_transition_ps = {:.6g}\n{}_transition_error = {:.6g}\n", name,
+                           slope * 1e3, name, c.table_transition_ns * 1e3, name, slope_share);
+    }
+    out << fmt::format("error = {:.6g}\n", greatest(shares, "the error shares of the points"));
 }
 
 }  // namespace prstk

@@ -79,4 +79,47 @@ struct LoadedOptions {
 // and their error shares; and for each load the greatest error share over the arcs.
 void run_loaded(const LoadedOptions& options, std::ostream& out);
 
+// One point of a timing table: CELL's arc from RELATED to OUTPUT's EDGE (rise or fall) at an input
+// slew and a load that are entries of the table's index.
+struct TablePoint {
+    std::string cell;
+    std::string related;
+    std::string output;
+    int edge = 0;  // 1 rise, 0 fall
+    double slew_ns = 0;
+    double load_pf = 0;
+    bool every_slew = false;  // "*": every slew of the table's index
+    bool every_load = false;  // "*": every load of the table's index
+    int line = 0;  // in the points file
+};
+
+// Reads a points file: one point a line, "CELL RELATED OUTPUT rise|fall SLEW_NS LOAD_PF", where
+// "*" in place of the slew or the load stands for every entry of the table's index, and "#"
+// starts a comment. A missing file, a line of another form, a slew of 0 or less, a negative load
+// and a file without a point are Errors naming the file and the line.
+std::vector<TablePoint> read_points(const std::string& path);
+std::vector<TablePoint> parse_points(const std::string& text, const std::string& source);
+
+struct SidesOptions {
+    std::string points;      // the points file
+    std::string corner;
+    std::string netlist;     // the netlists of signoff extract, every cell of the points in one file
+    std::string liberty;     // the Liberty of the corner
+    std::string header;      // a models file in place of the kit's (signoff's), or empty
+    std::string cells = "cells";       // folder of CELL/recipe.toml
+    std::string schematics = "build/cdl";  // folder of CELL.cdl
+    std::string limits = "signoff/prstk.limits.toml";
+    std::string out = "build/sides";
+    int jobs = 1;
+    std::string ngspice = "ngspice";
+};
+
+// Times each point's arc in every side state that makes it, each other output at the
+// characteriser's light load, and sets the slowest delay and the slowest transition over those
+// side states, each taken apart, against the table entries of the Liberty. Prints, as
+// name = number, for point N: pN_sK_delay_ps and pN_sK_transition_ps for each side state K (a
+// comment line names each state's pins), pN_delay_ps and pN_transition_ps, their table entries
+// and their error shares; and error, the greatest share over every point.
+void run_sides(const SidesOptions& options, std::ostream& out);
+
 }  // namespace prstk

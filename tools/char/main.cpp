@@ -86,6 +86,20 @@ int main(int argc, char** argv) {
     o->add_option("--jobs", loaded.jobs, "ngspice workers");
     o->add_option("--ngspice", loaded.ngspice, "the ngspice program");
 
+    prstk::SidesOptions sides;
+    CLI::App* e = app.add_subcommand("sides", "table points in every side state of their arcs, against the Liberty's tables");
+    e->add_option("--points", sides.points, "the points file: CELL RELATED OUTPUT rise|fall SLEW_NS LOAD_PF a line")->required();
+    e->add_option("--corner", sides.corner, "a corner of the limits file")->required();
+    e->add_option("--netlist", sides.netlist, "the netlists of signoff extract, every cell of the points")->required();
+    e->add_option("--liberty", sides.liberty, "the Liberty of the corner")->required();
+    e->add_option("--header", sides.header, "a models file that each deck includes in place of the kit's");
+    e->add_option("--cells", sides.cells, "folder of CELL/recipe.toml (default cells)");
+    e->add_option("--schematics", sides.schematics, "folder of CELL.cdl, the schematics with sleep devices (default build/cdl)");
+    e->add_option("--limits", sides.limits, "the limits file whose [[corner]] tables name the corners");
+    e->add_option("--out", sides.out, "folder of the run folders");
+    e->add_option("--jobs", sides.jobs, "ngspice workers");
+    e->add_option("--ngspice", sides.ngspice, "the ngspice program");
+
     prstk::DatasheetOptions datasheet;
     CLI::App* d = app.add_subcommand("datasheet", "one page a cell and the rail-end against output-end comparison, from other runs' figures");
     d->add_option("--cell", datasheet.cells, "a cell; repeat for more")->required();
@@ -163,6 +177,7 @@ int main(int argc, char** argv) {
             prstk::run_liberty(liberty, std::cout);
         }
         if (o->parsed()) prstk::run_loaded(loaded, std::cout);
+        if (e->parsed()) prstk::run_sides(sides, std::cout);
         if (z->parsed()) {
             size.command = command;
             prstk::run_size(size, std::cout);

@@ -21,6 +21,7 @@
 #include <set>
 #include <sstream>
 #include <system_error>
+#include <tuple>
 
 namespace prstk {
 namespace {
@@ -328,6 +329,16 @@ std::vector<State> leakage_states(const CellSpec& cell) {
     return out;
 }
 
+std::size_t slowest_of(const std::vector<double>& figures) {
+    if (figures.empty()) throw Error("slowest_of: no figure");
+    std::size_t slowest = 0;
+    for (std::size_t i = 0; i < figures.size(); ++i) {
+        if (!std::isfinite(figures[i])) throw Error(fmt::format("slowest_of: side state {} has no figure", i));
+        if (figures[i] > figures[slowest]) slowest = i;
+    }
+    return slowest;
+}
+
 const StateLeakage& worst_leakage(const std::vector<StateLeakage>& states, const std::vector<std::string>& pins) {
     if (states.empty()) throw Error("worst_leakage: no states");
     const StateLeakage* worst = &states.front();
@@ -599,9 +610,11 @@ namespace {
 
 struct ArcRun {
     ArcPlan plan;
-    State start;
+    State start;             // the side state slowest in delay at the middle of the grid
+    std::size_t start_index = 0;
     json search;
-    double search_delay_ns = 0;
+    double search_delay_ns = 0;       // the slowest side state's, in the search deck
+    double search_transition_ns = 0;  // the slowest transition of any side state there
     std::string deck;
     std::vector<Transient> transients;
     std::vector<std::string> expected;
@@ -715,7 +728,7 @@ void run_measure(const MeasureOptions& o, std::ostream& out) {
         CornerWork w;
         w.bench = {c, netlist, extracted.ports, cell, window, grid.loads_pf.front()};
         w.grid = grid;
-        for (const ArcPlan& p : plans) w.arcs.push_back({p, p.starts.front(), json(), 0, "", {}, {}});
+        for (const ArcPlan& p : plans) w.arcs.push_back({p, p.starts.front(), 0, json(), 0, 0, "", {}, {}});
         w.leakage_states = leakage_states(cell);
 
         // pins: each input's edges in its first arc's side state, and SLEEP at the standby
@@ -875,14 +888,19 @@ void run_measure(const MeasureOptions& o, std::ostream& out) {
             const Run& run = first_runs[at++];
             const std::vector<TransientResult> r = read_transients(run, w.bench, w.search_transients[s], w.search_expected[s]);
             std::size_t slowest = 0;
+            double transition = 0;
             json tried = json::array();
             for (std::size_t t = 0; t < r.size(); ++t) {
                 if (r[t].delay_ns > r[slowest].delay_ns) slowest = t;
+                transition = std::max(transition, r[t].transition_ns);
                 tried.push_back({{"when", other_pins_when(cell, flipped(arc.plan.starts[t], arc.plan.moved), arc.plan.related)},
-                                 {"delay_ns", round6(r[t].delay_ns)}});
+                                 {"delay_ns", round6(r[t].delay_ns)},
+                                 {"transition_ns", round6(r[t].transition_ns)}});
             }
             arc.start = arc.plan.starts[slowest];
+            arc.start_index = slowest;
             arc.search_delay_ns = r[slowest].delay_ns;
+            arc.search_transition_ns = transition;
             arc.search = {{"deck", run.deck}, {"slew_ns", grid.slews_ns[search_slew]}, {"load_pf", grid.loads_pf[search_load]},
                           {"states", tried}, {"slowest", slowest}};
             out << fmt::format("{} {}: slowest side state {} of {}\n", c.name, arc.plan.name(),
@@ -890,14 +908,15 @@ void run_measure(const MeasureOptions& o, std::ostream& out) {
         }
     }
 
-    // second pass: one deck an arc, the whole grid
+    // second pass: one deck an arc, every side state over the whole grid
     std::vector<Deck> second;
     for (CornerWork& w : work)
         for (ArcRun& arc : w.arcs) {
-            for (double slew : grid.slews_ns)
-                for (double load : grid.loads_pf)
-                    arc.transients.push_back({arc.start, arc.plan.moved, arc.plan.related, arc.plan.edge, slew, load, {},
-                                              arc.plan.initial_output, arc.plan.output});
+            for (const State& start : arc.plan.starts)
+                for (double slew : grid.slews_ns)
+                    for (double load : grid.loads_pf)
+                        arc.transients.push_back({start, arc.plan.moved, arc.plan.related, arc.plan.edge, slew, load, {},
+                                                  arc.plan.initial_output, arc.plan.output});
             arc.deck = w.bench.corner.name + "_" + arc.plan.name();
             second.push_back(transient_deck(arc.deck, w.bench, arc.transients, arc.expected));
         }
@@ -911,20 +930,37 @@ void run_measure(const MeasureOptions& o, std::ostream& out) {
         for (ArcRun& arc : w.arcs) {
             const Run& run = second_runs[at++];
             const std::vector<TransientResult> r = read_transients(run, w.bench, arc.transients, arc.expected);
+            // each delay and each transition the slowest of the side states, taken apart; the
+            // energy that of the side state slowest in delay at the middle of the grid
+            const std::size_t per_state = grid.slews_ns.size() * grid.loads_pf.size();
             std::vector<std::vector<double>> delay, transition, energy, internal;
-            std::size_t k = 0;
+            std::vector<std::vector<std::size_t>> delay_state, transition_state;
             for (std::size_t s = 0; s < grid.slews_ns.size(); ++s) {
                 delay.emplace_back();
                 transition.emplace_back();
                 energy.emplace_back();
                 internal.emplace_back();
-                for (std::size_t l = 0; l < grid.loads_pf.size(); ++l, ++k) {
-                    if (!(r[k].delay_ns > 0))
-                        throw Error(fmt::format("deck {}: transient {}: a delay of {} ns", run.deck, k, r[k].delay_ns));
-                    delay.back().push_back(round6(r[k].delay_ns));
-                    transition.back().push_back(round6(r[k].transition_ns));
-                    energy.back().push_back(round6(r[k].energy_pj));
-                    internal.back().push_back(round6(r[k].energy_pj - grid.loads_pf[l] * c.vdd * c.vdd / 2));
+                delay_state.emplace_back();
+                transition_state.emplace_back();
+                for (std::size_t l = 0; l < grid.loads_pf.size(); ++l) {
+                    const std::size_t at_point = s * grid.loads_pf.size() + l;
+                    std::vector<double> delays, transitions;
+                    for (std::size_t k = 0; k < arc.plan.starts.size(); ++k) {
+                        const TransientResult& t = r[k * per_state + at_point];
+                        if (!(t.delay_ns > 0))
+                            throw Error(fmt::format("deck {}: transient {}: a delay of {} ns", run.deck, k * per_state + at_point,
+                                                    t.delay_ns));
+                        delays.push_back(t.delay_ns);
+                        transitions.push_back(t.transition_ns);
+                    }
+                    const std::size_t d = slowest_of(delays), v = slowest_of(transitions);
+                    const TransientResult& e = r[arc.start_index * per_state + at_point];
+                    delay.back().push_back(round6(delays[d]));
+                    transition.back().push_back(round6(transitions[v]));
+                    delay_state.back().push_back(d);
+                    transition_state.back().push_back(v);
+                    energy.back().push_back(round6(e.energy_pj));
+                    internal.back().push_back(round6(e.energy_pj - grid.loads_pf[l] * c.vdd * c.vdd / 2));
                 }
             }
             const State after = flipped(arc.start, arc.plan.moved);
@@ -940,19 +976,32 @@ void run_measure(const MeasureOptions& o, std::ostream& out) {
                       {"when", other_pins_when(cell, after, arc.plan.related)},
                       {"side_states", arc.plan.starts.size()}};
             if (!arc.search.is_null()) {
-                // the search deck ran the chosen state at one grid point: a second simulation of that entry
+                // the search deck ran every side state at one grid point: a second simulation of
+                // that entry's slowest delay and slowest transition
                 const double table = delay[search_slew][search_load];
-                const double allowed = std::max(kAgreeShare * arc.search_delay_ns, kAgree_ns);
-                if (std::fabs(table - arc.search_delay_ns) > allowed)
-                    throw Error(fmt::format("deck {}: the delay at slew {} ns, load {} pF is {:.6g} ns, and deck {} gave {:.6g} ns "
-                                            "for the same state (allowed {:.3g} ns)",
-                                            run.deck, grid.slews_ns[search_slew], grid.loads_pf[search_load], table,
-                                            arc.search["deck"].get<std::string>(), arc.search_delay_ns, allowed));
+                const double table_transition = transition[search_slew][search_load];
+                for (const auto& [what, entry, searched] : {std::tuple<const char*, double, double>{"delay", table, arc.search_delay_ns},
+                                                            {"transition", table_transition, arc.search_transition_ns}}) {
+                    const double allowed = std::max(kAgreeShare * searched, kAgree_ns);
+                    if (std::fabs(entry - searched) > allowed)
+                        throw Error(fmt::format("deck {}: the slowest {} at slew {} ns, load {} pF is {:.6g} ns, and deck {} gave "
+                                                "{:.6g} ns over the same side states (allowed {:.3g} ns)",
+                                                run.deck, what, grid.slews_ns[search_slew], grid.loads_pf[search_load], entry,
+                                                arc.search["deck"].get<std::string>(), searched, allowed));
+                }
                 arc.search["table_delay_ns"] = table;
+                arc.search["table_transition_ns"] = table_transition;
                 a["search"] = arc.search;
             }
+            json whens = json::array();
+            for (const State& start : arc.plan.starts)
+                whens.push_back(other_pins_when(cell, flipped(start, arc.plan.moved), arc.plan.related));
+            a["side_state_whens"] = whens;
+            a["energy_side_state"] = arc.start_index;
+            a["delay_side_state"] = delay_state;
+            a["transition_side_state"] = transition_state;
             a["deck"] = run.deck;
-            a["transients"] = "one a table entry, slew by slew, each over the loads";
+            a["transients"] = "one a table entry and side state: side state by side state, slew by slew, each over the loads";
             a["delay_ns"] = matrix(delay);
             a["transition_ns"] = matrix(transition);
             a["supply_energy_pj"] = matrix(energy);

@@ -119,6 +119,10 @@ struct StateLeakage {
 // holds the cell there.
 std::vector<State> leakage_states(const CellSpec& cell);
 
+// The side state of the greatest figure, by its index in the list; an equal figure goes to the
+// lower index. An empty list or a figure that is not finite is an Error.
+std::size_t slowest_of(const std::vector<double>& figures);
+
 // The state of the greatest leakage; an equal figure goes to the lower binary index.
 const StateLeakage& worst_leakage(const std::vector<StateLeakage>& states, const std::vector<std::string>& pins);
 
@@ -215,9 +219,15 @@ struct MeasureOptions {
 //   capacitance {PIN: {rise_pf, fall_pf, when, slew_ns, load_pf, deck, transients}}
 //   sleep_power {pin, when, slew_ns, rise_pj, fall_pj, deck}: SLEEP's edges at the standby vector
 //   arcs [{name, related, output, edge, sense, wakeup, moved, start, initial_output, when,
-//     side_states, search, deck, transients, delay_ns, transition_ns, supply_energy_pj,
-//     internal_energy_pj}]: tables slew by slew, each over the loads; internal energy is the
-//     supply energy less half the output's load times VDD squared.
+//     side_states, search, side_state_whens, energy_side_state, delay_side_state,
+//     transition_side_state, deck, transients, delay_ns, transition_ns, supply_energy_pj,
+//     internal_energy_pj}]: tables slew by slew, each over the loads. Each delay and each
+//     transition is the slowest over the arc's side states, taken apart, and delay_side_state and
+//     transition_side_state give the index into side_state_whens of the state that made it. The
+//     energies are those of the side state slowest in delay at the middle of the grid (start,
+//     when and energy_side_state). Internal energy is the supply energy less half the output's
+//     load times VDD squared. search holds each side state's delay and transition at the middle
+//     of the grid from a deck of its own, where the arc has several.
 void run_measure(const MeasureOptions& options, std::ostream& out);
 
 // The cell's width from its LEF's SIZE, in um; a missing file, macro or SIZE is an Error.

@@ -7,6 +7,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <limits>
 #include <sstream>
 #include <string>
 
@@ -80,6 +81,17 @@ TEST_CASE("worst leakage: an equal figure goes to the lower binary index, in eit
     CHECK(worst_leakage(up, pins).when == "!A1&A2&B1&!SLEEP");
     CHECK(worst_leakage(down, pins).when == "!A1&A2&B1&!SLEEP");
     CHECK_THROWS_WITH(worst_leakage({}, pins), ContainsSubstring("no states"));
+}
+
+TEST_CASE("slowest side state: the greater of unequal figures wins, in either order, and a tie goes to the lower index",
+          "[char][measure]") {
+    CHECK(slowest_of({0.101853, 0.108594, 0.102331}) == 1);
+    CHECK(slowest_of({0.108594, 0.101853}) == 0);
+    CHECK(slowest_of({0.101853, 0.108594}) == 1);
+    CHECK(slowest_of({0.2, 0.2}) == 0);
+    CHECK(slowest_of({0.3}) == 0);
+    CHECK_THROWS_WITH(slowest_of({}), ContainsSubstring("no figure"));
+    CHECK_THROWS_WITH(slowest_of({0.1, std::numeric_limits<double>::infinity()}), ContainsSubstring("side state 1 has no figure"));
 }
 
 TEST_CASE("when: each of the 16 states of A1 A2 B1 SLEEP is written and read back to itself", "[char][measure]") {

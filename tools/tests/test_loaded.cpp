@@ -156,3 +156,72 @@ TEST_CASE("loaded: refusals before any simulation, naming what is wrong", "[load
     o.jobs = 0;
     CHECK_THROWS_WITH(run_loaded(o, out), ContainsSubstring("at least one worker"));
 }
+
+TEST_CASE("sides: the points file is read, with * for a whole index and comments", "[loaded][sides]") {
+    const std::vector<TablePoint> p = parse_points(
+        "# a comment\n\nprstk_ha_1 A SUM fall 1.5 0.0060897  # trailing\nprstk_aoi21_1 B1 Y rise * 0.0005\nc X Y fall 0.01 *\n",
+        "made.txt");
+    REQUIRE(p.size() == 3);
+    CHECK(p[0].cell == "prstk_ha_1");
+    CHECK(p[0].related == "A");
+    CHECK(p[0].output == "SUM");
+    CHECK(p[0].edge == 0);
+    CHECK(p[0].slew_ns == 1.5);
+    CHECK(p[0].load_pf == 0.0060897);
+    CHECK(p[0].line == 3);
+    CHECK(p[1].edge == 1);
+    CHECK(p[1].every_slew);
+    CHECK_FALSE(p[1].every_load);
+    CHECK(p[2].every_load);
+    CHECK(read_points(root + "/benches/sides/points.txt").size() > 10);
+}
+
+TEST_CASE("sides: a garbled points file fails, naming the line", "[loaded][sides]") {
+    CHECK_THROWS_WITH(parse_points("c A Y fall 1.5\n", "short.txt"), ContainsSubstring("short.txt: line 1: not \"CELL"));
+    CHECK_THROWS_WITH(parse_points("# x\nc A Y up 1.5 0.001\n", "edge.txt"), ContainsSubstring("line 2: edge \"up\""));
+    CHECK_THROWS_WITH(parse_points("c A Y rise 0 0.001\n", "slew.txt"), ContainsSubstring("slew \"0\" is not a number above 0"));
+    CHECK_THROWS_WITH(parse_points("c A Y rise 1e-9 -1e-9\n", "load.txt"), ContainsSubstring("load \"-1e-9\""));
+    CHECK(parse_points("c A Y rise 1e-9 0\n", "zero.txt").front().load_pf == 0);
+    CHECK_THROWS_WITH(parse_points("c A Y rise 1.5ns 0.001\n", "unit.txt"), ContainsSubstring("slew \"1.5ns\""));
+    CHECK_THROWS_WITH(parse_points("# only a comment\n", "none.txt"), ContainsSubstring("none.txt: no point"));
+    CHECK_THROWS_WITH(read_points(case_path("no_such_points.txt")), ContainsSubstring("no such points file"));
+}
+
+TEST_CASE("sides: refusals before any simulation, naming what is wrong", "[loaded][sides]") {
+    std::ostringstream out;
+    auto options = [] {
+        SidesOptions o;
+        o.points = case_path("one_point.txt");
+        o.corner = "tt_025C_1v80";
+        o.netlist = root + "/tests/cases/char/prstk_ha_1.spice";
+        o.liberty = root + "/lib/prstk_tt_025C_1v80.lib";
+        o.cells = root + "/cells";
+        o.schematics = root + "/cells/prstk_ha_1";
+        o.limits = root + "/signoff/prstk.limits.toml";
+        o.out = std::string(PRSTK_TEST_RUNS) + "/sides";
+        return o;
+    };
+    SidesOptions o = options();
+    o.points = case_path("no_arc.txt");
+    CHECK_THROWS_WITH(run_sides(o, out), ContainsSubstring("line 2: prstk_ha_1 has no arc from SLEEP to SUM fall"));
+
+    o = options();
+    o.points = case_path("off_index.txt");
+    CHECK_THROWS_WITH(run_sides(o, out), ContainsSubstring("slew 0.2 is not a point of the table's index"));
+
+    o = options();
+    o.netlist = case_path("no_such.spice");
+    CHECK_THROWS_WITH(run_sides(o, out), ContainsSubstring("no such netlist file"));
+
+    o = options();
+    o.liberty = case_path("two.lib");
+    CHECK_THROWS_WITH(run_sides(o, out), ContainsSubstring("no group cell (\"prstk_ha_1\")"));
+
+    o = options();
+    o.corner = "nokit_corner";
+    CHECK_THROWS_WITH(run_sides(o, out), ContainsSubstring("corner nokit_corner is not in"));
+
+    o = options();
+    o.header = case_path("no_such_header.spice");
+    CHECK_THROWS_WITH(run_sides(o, out), ContainsSubstring("no such models file"));
+}

@@ -160,8 +160,12 @@ recipe's 8 sites into min_sites_8/. Both committed copies are in studies/sizing.
 `make char` characterises every cell at tt_025C_1v80 and ss_100C_1v60 on the netlist of
 `signoff extract`. `prstk-char measure` runs one ngspice deck an arc in a pool of workers
 (JOBS, one thread each), over a 5 x 5 grid of input slew and output load taken from the kit's
-sky130_fd_sc_hd__a21oi_1 tables. Where several side states make an arc, it first runs them all
-at the middle of the grid and keeps the slowest. It also measures each input's capacitance,
+sky130_fd_sc_hd__a21oi_1 tables. Where several side states make an arc, it runs every one of them
+over the whole grid, and each delay entry and each transition entry is the slowest of them, taken
+apart, since a table without `when` stands for every side state. The energy tables are those of
+the side state slowest in delay at the middle of the grid. A search deck runs every side state
+again at that point, and the run fails unless the table's delay and transition there agree with
+its slowest within 5% or 2 ps. It also measures each input's capacitance,
 SLEEP's internal energy and the leakage of every state of the inputs and SLEEP, and writes
 every figure with the deck that made it to build/char/CORNER/CELL.json. `prstk-char liberty`
 only formats those files, so a change to the Liberty or Verilog writer rebuilds in seconds.
@@ -179,6 +183,10 @@ The loaded-output bench, benches/loaded/loaded.sh, also runs inside `signoff run
 SUM of prstk_ha_1 again with COUT loaded as a block loads it, on one B pin of the next bit and at
 COUT's max_capacitance, and sets each arc against its table. Its guide is the README in
 benches/loaded.
+
+The side-state bench, benches/sides/sides.sh, also runs inside `signoff run`. It times the table
+points listed in benches/sides/points.txt in every side state of their arcs, and sets the slowest
+delay and the slowest transition against the tables. Its guide is the README in benches/sides.
 
 `make standby` runs the standby bench of every cell with `signoff sim signoff/prstk.toml
 standby_aoi21_1` (standby_aoi21t_1, standby_maj3b_1, standby_ha_1 and standby_pri2_1 for the

@@ -89,8 +89,8 @@ Each figure is at an input transition of 0.1224745 ns and a load of 0.0060897 pF
 | A2 to Y rise | A1&!B1&!SLEEP | 201.4 | 227.6 | 0.885 | 186.1 | 30.80 | 33.07 |
 | A2 to Y fall | A1&!B1&!SLEEP | 113.7 | 100.9 | 1.127 | 87.3 | -0.5807 | 2.056 |
 | B1 to Y rise | A1&!A2&!SLEEP | 228.7 | 201.4 | 1.136 | 186.3 | 33.15 | 30.44 |
-| B1 to Y fall | !A1&!A2&!SLEEP | 108.6 | 71.3 | 1.522 | 75.1 | 2.746 | -0.5468 |
-| SLEEP to Y fall, wake-up | !A1&!A2&B1 | 352.1 |  |  | 92.5 | 19.17 |  |
+| B1 to Y fall | !A1&!A2&!SLEEP | 108.6 | 71.3 | 1.522 | 82.2 | 2.746 | -0.5468 |
+| SLEEP to Y fall, wake-up | !A1&!A2&B1 | 352.1 |  |  | 100.6 | 19.17 |  |
 
 Figures from build/char/tt_025C_1v80/prstk_aoi21_1.json, made by `prstk-char measure --cell prstk_aoi21_1 --corner tt_025C_1v80 --corner ss_100C_1v60`. The kit cell's come from deck build/datasheets/runs/kit_sky130_fd_sc_hd__a21oi_1_tt_025C_1v80 of this command.
 
@@ -103,8 +103,8 @@ Figures from build/char/tt_025C_1v80/prstk_aoi21_1.json, made by `prstk-char mea
 | A2 to Y rise | A1&!B1&!SLEEP | 276.7 | 315.3 | 0.877 | 267.0 | 24.60 | 26.28 |
 | A2 to Y fall | A1&!B1&!SLEEP | 174.9 | 149.6 | 1.169 | 144.5 | -0.2206 | 1.980 |
 | B1 to Y rise | A1&!A2&!SLEEP | 318.5 | 276.7 | 1.151 | 267.0 | 26.41 | 24.33 |
-| B1 to Y fall | !A1&!A2&!SLEEP | 156.6 | 97.6 | 1.605 | 116.2 | 2.599 | -0.2168 |
-| SLEEP to Y fall, wake-up | !A1&!A2&B1 | 578.2 |  |  | 150.2 | 15.34 |  |
+| B1 to Y fall | !A1&!A2&!SLEEP | 156.6 | 97.6 | 1.605 | 126.1 | 2.599 | -0.2168 |
+| SLEEP to Y fall, wake-up | !A1&!A2&B1 | 578.2 |  |  | 169.3 | 15.34 |  |
 
 Figures from build/char/ss_100C_1v60/prstk_aoi21_1.json, made by `prstk-char measure --cell prstk_aoi21_1 --corner tt_025C_1v80 --corner ss_100C_1v60`. The kit cell's come from deck build/datasheets/runs/kit_sky130_fd_sc_hd__a21oi_1_ss_100C_1v60 of this command.
 

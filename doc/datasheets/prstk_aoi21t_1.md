@@ -90,7 +90,7 @@ Each figure is at an input transition of 0.1224745 ns and a load of 0.0060897 pF
 | A2 to Y fall | A1&!B1&!SLEEP | 141.3 | 100.9 | 1.400 | 105.3 | 2.534 | 2.056 |
 | B1 to Y rise | A1&!A2&!SLEEP | 250.4 | 201.4 | 1.243 | 207.3 | 34.07 | 30.44 |
 | B1 to Y fall | !A1&!A2&!SLEEP | 137.6 | 71.3 | 1.928 | 98.9 | 5.400 | -0.5468 |
-| SLEEP to Y fall, wake-up | !A1&!A2&B1 | 305.5 |  |  | 111.3 | 14.49 |  |
+| SLEEP to Y fall, wake-up | !A1&!A2&B1 | 305.5 |  |  | 119.5 | 14.49 |  |
 
 Figures from build/char/tt_025C_1v80/prstk_aoi21t_1.json, made by `prstk-char measure --cell prstk_aoi21t_1 --corner tt_025C_1v80 --corner ss_100C_1v60`. The kit cell's come from deck build/datasheets/runs/kit_sky130_fd_sc_hd__a21oi_1_tt_025C_1v80 of this command.
 
@@ -104,7 +104,7 @@ Figures from build/char/tt_025C_1v80/prstk_aoi21t_1.json, made by `prstk-char me
 | A2 to Y fall | A1&!B1&!SLEEP | 234.1 | 149.6 | 1.565 | 186.8 | 2.088 | 1.980 |
 | B1 to Y rise | A1&!A2&!SLEEP | 345.3 | 276.7 | 1.248 | 292.1 | 26.93 | 24.33 |
 | B1 to Y fall | !A1&!A2&!SLEEP | 224.1 | 97.6 | 2.296 | 171.4 | 4.531 | -0.2168 |
-| SLEEP to Y fall, wake-up | !A1&!A2&B1 | 510.7 |  |  | 190.1 | 11.76 |  |
+| SLEEP to Y fall, wake-up | !A1&!A2&B1 | 510.7 |  |  | 208.1 | 11.76 |  |
 
 Figures from build/char/ss_100C_1v60/prstk_aoi21t_1.json, made by `prstk-char measure --cell prstk_aoi21t_1 --corner tt_025C_1v80 --corner ss_100C_1v60`. The kit cell's come from deck build/datasheets/runs/kit_sky130_fd_sc_hd__a21oi_1_ss_100C_1v60 of this command.
 

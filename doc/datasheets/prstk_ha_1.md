@@ -69,10 +69,10 @@ Each vector rests every stage at its level there, and each stage takes an nfet f
 
 | vector | nfet footers under | pfet headers over | may take | asleep at tt_025C_1v80, pW | asleep at ss_100C_1v60, pW | awake at tt_025C_1v80, pW | awake at ss_100C_1v60, pW |
 |---|---|---|---|---|---|---|---|
-| 00, this cell's | n1 and n2 | COUT and SUM | yes | 5.816 | 2.481 | 6.043 | 12.07 |
-| 01 | n1 and SUM | COUT and n2 | no, a chain cannot hold it | 3.289 | 2.426 | 3.658 | 15.52 |
-| 10 | n1 and SUM | COUT and n2 | yes | 5.856 | 2.766 | 6.198 | 14.91 |
-| 11 | COUT | n1, n2 and SUM | yes | 8.619 | 2.673 | 8.660 | 8.176 |
+| 00, this cell's | n1 and n2 | COUT and SUM | yes | 5.838 | 2.492 | 6.043 | 12.07 |
+| 01 | n1 and SUM | COUT and n2 | no, a chain cannot hold it | 5.975 | 2.803 | 6.160 | 12.10 |
+| 10 | n1 and SUM | COUT and n2 | yes | 8.543 | 3.139 | 8.700 | 11.49 |
+| 11 | COUT and n2 | n1 and SUM | yes | 8.584 | 3.158 | 8.745 | 11.60 |
 
 Figures from the schematic pass of studies/vectors/prstk_ha_1.csv, made by `prstk-char sweep --cell prstk_ha_1 --recipe cells/prstk_ha_1/recipe.toml --core cells/prstk_ha_1/core.cdl --stack build/tools/prstk-stack --place build/tools/prstk-place --kit sky130_fd_sc_hd__ha_1 --out build/studies/vectors --check-recipe`.
 
@@ -96,9 +96,9 @@ Figures from build/char/tt_025C_1v80/prstk_ha_1.json, made by `prstk-char measur
 | arc | other pins | delay, ps | kit delay, ps | against the kit | transition, ps | energy, fJ | kit energy, fJ |
 |---|---|---|---|---|---|---|---|
 | A to SUM rise | B&!SLEEP | 395.4 | 351.0 | 1.127 | 164.3 | 60.22 | 47.54 |
-| A to SUM fall | B&!SLEEP | 294.3 | 263.7 | 1.116 | 43.7 | 33.69 | 17.73 |
-| B to SUM rise | A&!SLEEP | 395.4 | 340.8 | 1.160 | 163.8 | 62.21 | 46.74 |
-| B to SUM fall | A&!SLEEP | 300.9 | 263.4 | 1.142 | 43.7 | 31.85 | 18.16 |
+| A to SUM fall | B&!SLEEP | 294.3 | 263.7 | 1.116 | 53.4 | 33.69 | 17.73 |
+| B to SUM rise | A&!SLEEP | 395.4 | 340.8 | 1.160 | 164.1 | 62.21 | 46.74 |
+| B to SUM fall | A&!SLEEP | 300.9 | 263.4 | 1.142 | 53.4 | 31.85 | 18.16 |
 
 Figures from build/char/tt_025C_1v80/prstk_ha_1.json, made by `prstk-char measure --cell prstk_ha_1 --corner tt_025C_1v80 --corner ss_100C_1v60`. The kit columns are sky130_fd_sc_hd__ha_1's SUM, from deck build/datasheets/runs/kit_sky130_fd_sc_hd__ha_1_tt_025C_1v80 of this command.
 
@@ -120,9 +120,9 @@ Figures from build/char/ss_100C_1v60/prstk_ha_1.json, made by `prstk-char measur
 | arc | other pins | delay, ps | kit delay, ps | against the kit | transition, ps | energy, fJ | kit energy, fJ |
 |---|---|---|---|---|---|---|---|
 | A to SUM rise | B&!SLEEP | 589.7 | 551.1 | 1.070 | 238.5 | 48.24 | 37.74 |
-| A to SUM fall | B&!SLEEP | 458.9 | 442.6 | 1.037 | 65.3 | 27.32 | 14.40 |
-| B to SUM rise | A&!SLEEP | 585.4 | 535.8 | 1.093 | 237.5 | 49.67 | 37.21 |
-| B to SUM fall | A&!SLEEP | 474.0 | 434.6 | 1.091 | 65.3 | 25.92 | 14.71 |
+| A to SUM fall | B&!SLEEP | 458.9 | 442.6 | 1.037 | 79.8 | 27.32 | 14.40 |
+| B to SUM rise | A&!SLEEP | 585.4 | 535.8 | 1.093 | 238.5 | 49.67 | 37.21 |
+| B to SUM fall | A&!SLEEP | 474.0 | 434.6 | 1.091 | 79.7 | 25.92 | 14.71 |
 
 Figures from build/char/ss_100C_1v60/prstk_ha_1.json, made by `prstk-char measure --cell prstk_ha_1 --corner tt_025C_1v80 --corner ss_100C_1v60`. The kit columns are sky130_fd_sc_hd__ha_1's SUM, from deck build/datasheets/runs/kit_sky130_fd_sc_hd__ha_1_ss_100C_1v60 of this command.
 

@@ -86,8 +86,8 @@ Each figure is at an input transition of 0.1224745 ns and a load of 0.0060897 pF
 | A to Y rise | !B&C&!SLEEP | 247.2 | 390.3 | 0.633 | 216.9 | 38.91 | 20.36 |
 | A to Y fall | B&!C&!SLEEP | 167.0 | 199.6 | 0.837 | 120.9 | 1.815 | 26.52 |
 | B to Y rise | !A&C&!SLEEP | 254.3 | 383.7 | 0.663 | 216.9 | 39.08 | 18.85 |
-| B to Y fall | !A&C&!SLEEP | 161.4 | 204.0 | 0.791 | 114.5 | 0.4862 | 26.98 |
-| C to Y rise | A&!B&!SLEEP | 222.1 | 356.2 | 0.623 | 204.9 | 32.02 | 19.24 |
+| B to Y fall | !A&C&!SLEEP | 161.4 | 204.0 | 0.791 | 121.4 | 0.4862 | 26.98 |
+| C to Y rise | A&!B&!SLEEP | 222.1 | 356.2 | 0.623 | 221.2 | 32.02 | 19.24 |
 | C to Y fall | !A&B&!SLEEP | 150.9 | 199.7 | 0.755 | 114.8 | 3.242 | 25.39 |
 | SLEEP to Y fall, wake-up | A&B&!C | 308.0 |  |  | 131.5 | 14.17 |  |
 
@@ -101,7 +101,7 @@ Figures from build/char/tt_025C_1v80/prstk_maj3b_1.json, made by `prstk-char mea
 | A to Y fall | B&!C&!SLEEP | 281.2 | 319.4 | 0.881 | 214.3 | 1.792 | 21.36 |
 | B to Y rise | !A&C&!SLEEP | 350.3 | 641.8 | 0.546 | 304.8 | 30.81 | 15.16 |
 | B to Y fall | A&!C&!SLEEP | 267.8 | 316.2 | 0.847 | 214.7 | 1.072 | 22.32 |
-| C to Y rise | A&!B&!SLEEP | 303.6 | 597.9 | 0.508 | 289.0 | 25.40 | 15.35 |
+| C to Y rise | A&!B&!SLEEP | 303.6 | 597.9 | 0.508 | 315.8 | 25.40 | 15.35 |
 | C to Y fall | !A&B&!SLEEP | 251.5 | 319.3 | 0.788 | 203.0 | 2.792 | 20.49 |
 | SLEEP to Y fall, wake-up | A&B&!C | 518.5 |  |  | 228.9 | 11.46 |  |
 

@@ -55,4 +55,4 @@ The whole grid, 425 points at each corner, with the models of `prstk-char measur
 | Liberty | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
 | tables of the side state slowest in delay at the middle of the grid, commit 3e355b0 | 13 delay or transition tables miss, greatest error 17.2 (prstk_ha_1 A to SUM fall transition at 1.5 ns, 2.6 fF) | 10 tables miss, greatest error 16.4 |
-| each entry the slowest side state's, commit SIDESCOMMIT | no table misses, greatest error 0.0001 | no table misses, greatest error 0.0001 |
+| each entry the slowest side state's, commit 36d3dba | no table misses, greatest error 0.0001 | no table misses, greatest error 0.0001 |

@@ -35,7 +35,7 @@ A figure is the power that VPWR and VPB deliver, in pW. Asleep is SLEEP at VDD w
 
 ### Timing and energy
 
-Every figure is at one point, an input transition of 0.1224745 ns and a load of 0.0060897 pF. These are the middle entries of the delay tables of sky130_fd_sc_hd__a21oi_1 in the kit's Liberty at tt_025C_1v80, whose grid `prstk-char measure` takes for every cell, and the same entries of the cell's own tables at both corners, whichever kit cell the page sets beside. A delay runs from the input's 50% to the output's 50%, and a transition from 20% to 80%. Where several side states make an arc, each delay and each transition is the slowest of them, taken apart, and the other pins column gives the levels of the side state slowest in delay, whose energy the tables carry.
+Every figure is at one point, an input transition of 0.1224745 ns and a load of 0.0060897 pF. These are the middle entries of the delay tables of sky130_fd_sc_hd__a21oi_1 in the kit's Liberty at tt_025C_1v80, whose grid `prstk-char measure` takes for every cell, and the same entries of the cell's own tables at both corners, whichever kit cell the page sets beside. A delay runs from the input's 50% to the output's 50%, and a transition from 20% to 80%. Where several side states make an arc, each delay and each transition is the slowest of them, taken apart, and the other pins column gives the levels of the side state slowest in delay, whose energy the tables carry. A wake-up arc starts asleep, with the other pins long at the levels of its side state and the floating output at its rest level. An input that moves shortly before SLEEP falls pushes that output past the rail, and the arc is then slower than its table.
 
 The energy is what the supplies deliver over the edge, less their standing current, with the load's share included. A rising output draws the load's charge from VPWR. A falling one draws almost nothing, since the load discharges into VGND, and its figure can be slightly negative.
 

@@ -255,10 +255,9 @@ const std::vector<std::string>* complex_of(const LibertyGroup& g, const std::str
     return found;
 }
 
-std::vector<double> index_of(const LibertyGroup& table, const LibertyGroup* templ, const std::string& name,
+std::vector<double> index_of(const LibertyGroup& table, const LibertyGroup& templ, const std::string& name,
                              const std::string& where) {
-    for (const LibertyGroup* g : {&table, templ}) {
-        if (!g) continue;
+    for (const LibertyGroup* g : {&table, &templ}) {
         int count = 0;
         for (const auto& [n, args] : g->complex) count += n == name;
         if (count > 1) throw Error(fmt::format("{}: {} given twice", where, name));
@@ -335,11 +334,11 @@ LibertyTable liberty_table(const LibertyGroup& library, const std::string& cell,
     const LibertyGroup* templ = nullptr;
     for (const LibertyGroup& g : library.groups)
         if (g.kind == "lu_table_template" && !g.args.empty() && g.args.front() == table->args.front()) templ = &g;
-    if (!templ && table->args.front() != "scalar") throw Error(at + ": no lu_table_template " + table->args.front());
+    if (!templ) throw Error(at + ": no lu_table_template " + table->args.front());
 
     LibertyTable out;
-    out.slews_ns = index_of(*table, templ, "index_1", at);
-    out.loads_pf = index_of(*table, templ, "index_2", at);
+    out.slews_ns = index_of(*table, *templ, "index_1", at);
+    out.loads_pf = index_of(*table, *templ, "index_2", at);
     const auto* rows = complex_of(*table, "values");
     if (!rows) throw Error(at + ": no values, or values given twice");
     for (const std::string& row : *rows) out.values.push_back(numbers_of(row, at + ": values"));
@@ -395,14 +394,8 @@ void run_loaded(const LoadedOptions& o, std::ostream& out) {
         throw Error(fmt::format("{}: [chain] feeds {} to no input of the next cell", recipe_path, o.loaded));
 
     const ExtractedCell extracted = read_extracted(o.netlist, o.cell);
-    std::vector<std::string> ports = cell.pins();
-    for (const OutputSpec& output : cell.outputs) ports.push_back(output.name);
-    for (const char* s : {"VGND", "VNB", "VPWR", "VPB"}) ports.push_back(s);
-    require_ports(extracted, ports);
-
-    const std::vector<Corner> known = load_corners(o.limits);
-    const auto corner = std::find_if(known.begin(), known.end(), [&](const Corner& c) { return c.name == o.corner; });
-    if (corner == known.end()) throw Error("corner " + o.corner + " is not in " + o.limits);
+    require_ports(extracted, cell.ports());
+    const Corner corner = corner_named(o.limits, o.corner);
 
     // the loads and the tables, from the Liberty
     const LibertyGroup library = read_liberty(o.liberty);
@@ -436,7 +429,7 @@ void run_loaded(const LoadedOptions& o, std::ostream& out) {
                        slew, load, arcs.size(), o.loaded, fmt::format("{} loads", loads.size()));
 
     // one deck a load on the other output, every side state of every arc in it
-    const Bench base{*corner, o.netlist, extracted.ports, cell, window_of(grid), 0, o.header};
+    const Bench base{corner, o.netlist, extracted.ports, cell, window_of(grid), 0, o.header};
     std::vector<Bench> benches;
     std::vector<Deck> decks;
     std::vector<std::vector<Transient>> transients;
@@ -531,9 +524,7 @@ void run_sides(const SidesOptions& o, std::ostream& out) {
     if (o.jobs < 1) throw Error(fmt::format("--jobs {}: at least one worker", o.jobs));
     if (!o.header.empty() && !fs::is_regular_file(o.header)) throw Error(o.header + ": no such models file");
     const std::vector<TablePoint> listed = read_points(o.points);
-    const std::vector<Corner> known = load_corners(o.limits);
-    const auto corner = std::find_if(known.begin(), known.end(), [&](const Corner& c) { return c.name == o.corner; });
-    if (corner == known.end()) throw Error("corner " + o.corner + " is not in " + o.limits);
+    const Corner corner = corner_named(o.limits, o.corner);
     const LibertyGroup library = read_liberty(o.liberty);
 
     // each point's arc, its side states and its table entries
@@ -576,10 +567,7 @@ void run_sides(const SidesOptions& o, std::ostream& out) {
                 cells.emplace(p.cell, cell_spec(recipe, read_cdl(o.schematics + "/" + p.cell + ".cdl", p.cell)));
                 const CellSpec& spec = cells.at(p.cell);
                 const ExtractedCell extracted = read_extracted(o.netlist, p.cell);
-                std::vector<std::string> wanted = spec.pins();
-                for (const OutputSpec& output : spec.outputs) wanted.push_back(output.name);
-                for (const char* supply : {"VGND", "VNB", "VPWR", "VPB"}) wanted.push_back(supply);
-                require_ports(extracted, wanted);
+                require_ports(extracted, spec.ports());
                 ports[p.cell] = extracted.ports;
             }
             const CellSpec& spec = cells.at(p.cell);
@@ -608,7 +596,7 @@ void run_sides(const SidesOptions& o, std::ostream& out) {
             auto found = std::find(deck_keys.begin(), deck_keys.end(), key);
             if (found == deck_keys.end()) {
                 deck_keys.push_back(key);
-                benches.push_back({*corner, o.netlist, ports.at(p.cell), spec, window_of({delay.slews_ns, delay.loads_pf}),
+                benches.push_back({corner, o.netlist, ports.at(p.cell), spec, window_of({delay.slews_ns, delay.loads_pf}),
                                    delay.loads_pf.front(), o.header});
                 transients.emplace_back();
                 found = deck_keys.end() - 1;

@@ -170,6 +170,14 @@ std::vector<std::string> CellSpec::pins() const {
     return out;
 }
 
+std::vector<std::string> CellSpec::ports() const {
+    std::vector<std::string> out = pins();
+    for (const OutputSpec& o : outputs) out.push_back(o.name);
+    for (const std::string& s : kGroundPorts) out.push_back(s);
+    for (const std::string& s : kPowerPorts) out.push_back(s);
+    return out;
+}
+
 std::vector<std::string> CellSpec::output_names() const {
     std::vector<std::string> out;
     for (const OutputSpec& o : outputs) out.push_back(o.name);
@@ -699,20 +707,11 @@ void run_measure(const MeasureOptions& o, std::ostream& out) {
     if (recipe.cell != o.cell) throw Error(recipe_path + " is the recipe of " + recipe.cell + ", not " + o.cell);
     const CellSpec cell = cell_spec(recipe, read_cdl(schematic, o.cell));
     const ExtractedCell extracted = read_extracted(netlist, o.cell);
-    std::vector<std::string> ports = cell.pins();
-    for (const OutputSpec& output : cell.outputs) ports.push_back(output.name);
-    for (const std::string& s : kGroundPorts) ports.push_back(s);
-    for (const std::string& s : kPowerPorts) ports.push_back(s);
-    require_ports(extracted, ports);
+    require_ports(extracted, cell.ports());
     const double width = lef_width_um(lef, o.cell);
 
     std::vector<Corner> corners;
-    const std::vector<Corner> known = load_corners(o.limits);
-    for (const std::string& name : o.corners) {
-        const auto it = std::find_if(known.begin(), known.end(), [&](const Corner& c) { return c.name == name; });
-        if (it == known.end()) throw Error("corner " + name + " is not in " + o.limits);
-        corners.push_back(*it);
-    }
+    for (const std::string& name : o.corners) corners.push_back(corner_named(o.limits, name));
 
     const Grid grid = kit_grid();
     const Window window = window_of(grid);
@@ -887,20 +886,20 @@ void run_measure(const MeasureOptions& o, std::ostream& out) {
             ArcRun& arc = w.arcs[w.search_of[s]];
             const Run& run = first_runs[at++];
             const std::vector<TransientResult> r = read_transients(run, w.bench, w.search_transients[s], w.search_expected[s]);
-            std::size_t slowest = 0;
-            double transition = 0;
+            std::vector<double> delays, transitions;
             json tried = json::array();
             for (std::size_t t = 0; t < r.size(); ++t) {
-                if (r[t].delay_ns > r[slowest].delay_ns) slowest = t;
-                transition = std::max(transition, r[t].transition_ns);
+                delays.push_back(r[t].delay_ns);
+                transitions.push_back(r[t].transition_ns);
                 tried.push_back({{"when", other_pins_when(cell, flipped(arc.plan.starts[t], arc.plan.moved), arc.plan.related)},
                                  {"delay_ns", round6(r[t].delay_ns)},
                                  {"transition_ns", round6(r[t].transition_ns)}});
             }
+            const std::size_t slowest = slowest_of(delays);
             arc.start = arc.plan.starts[slowest];
             arc.start_index = slowest;
-            arc.search_delay_ns = r[slowest].delay_ns;
-            arc.search_transition_ns = transition;
+            arc.search_delay_ns = delays[slowest];
+            arc.search_transition_ns = transitions[slowest_of(transitions)];
             arc.search = {{"deck", run.deck}, {"slew_ns", grid.slews_ns[search_slew]}, {"load_pf", grid.loads_pf[search_load]},
                           {"states", tried}, {"slowest", slowest}};
             out << fmt::format("{} {}: slowest side state {} of {}\n", c.name, arc.plan.name(),

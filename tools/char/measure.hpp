@@ -52,6 +52,7 @@ struct CellSpec {
     bool one_stage = true;
     std::vector<std::string> pins() const;  // inputs, then the sleep pin where there is one
     std::vector<std::string> output_names() const;
+    std::vector<std::string> ports() const;  // pins, outputs, then VGND VNB VPWR VPB
     const OutputSpec& output(const std::string& name) const;
 };
 

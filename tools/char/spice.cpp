@@ -223,6 +223,12 @@ std::string models_path() {
     return path;
 }
 
+Corner corner_named(const std::string& path, const std::string& name) {
+    for (const Corner& c : load_corners(path))
+        if (c.name == name) return c;
+    throw Error("corner " + name + " is not in " + path);
+}
+
 std::string deck_head(const std::string& title, const Corner& corner) {
     if (title.find('\n') != std::string::npos) throw Error("deck title \"" + title + "\" holds a line break");
     return fmt::format("* {}\n.lib {} {}\n.option gmin=1e-15\n.temp {}\n", title, models_path(),

@@ -17,6 +17,9 @@ struct Corner {
 // The [[corner]] tables of a sign-off limits file (signoff/prstk.limits.toml).
 std::vector<Corner> load_corners(const std::string& path);
 
+// The corner of that name in a limits file; a name the file lacks is an Error naming both.
+Corner corner_named(const std::string& path, const std::string& name);
+
 // The models file of the kit under $PDK_ROOT; an unset PDK_ROOT or a missing file is an Error.
 std::string models_path();
 
